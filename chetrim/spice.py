@@ -1,0 +1,132 @@
+"""Deck assembly and batch runs of ngspice for the command benches."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = "ihp-sg13g2"
+STDCELL_SPICE = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# ngspice prints these for a run that went wrong but still exits 0; a singular
+# matrix or a short time step on the way to an operating point is recovered by
+# gmin and source stepping, and is fatal only when the analysis is aborted
+FATAL = re.compile(
+    r"(^\s*Error[: ]|error on line|Unknown model type|could not find a valid modelname|"
+    r"simulation\(s\) aborted|Fatal error|"
+    r"no such (vector|function)|measure .* failed|Could not open|doAnalyses: )",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, KIT).is_dir():
+        raise SimulationError(f"PDK_ROOT does not hold {KIT}")
+    return Path(root)
+
+
+def corner():
+    """Corner settings that signoff passes to a command bench."""
+    missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(k)]
+    if missing:
+        raise SimulationError("not started by signoff: " + ", ".join(missing) + " unset")
+    env = os.environ
+    return {
+        "name": env.get("SIGNOFF_CORNER", ""),
+        "header": Path(env["SIGNOFF_HEADER"]),
+        "netlist": Path(env["SIGNOFF_NETLIST"]),
+        "dir": Path(env["SIGNOFF_DIR"]),
+        "vdd": float(env["SIGNOFF_VDD"]),
+        "vddd": float(env.get("SIGNOFF_VDDD", "1.2")),
+        "temp": float(env["SIGNOFF_TEMP"]),
+        "seed": env.get("SIGNOFF_SEED", ""),
+    }
+
+
+def includes(settings, stdcells=False, extra=()):
+    """The .include lines every bench deck starts with."""
+    lines = [f".include {settings['header']}", f".include {settings['netlist']}"]
+    if stdcells:
+        lines.append(f".include {pdk_root() / KIT / STDCELL_SPICE}")
+    lines += [f".include {Path(p).resolve()}" for p in extra]
+    return "\n".join(lines)
+
+
+def _spiceinit(workdir):
+    source = pdk_root() / KIT / "libs.tech/ngspice/.spiceinit"
+    shutil.copy(source, Path(workdir) / ".spiceinit")
+
+
+def run(deck, workdir, name, timeout_s=None):
+    """Run one deck in batch mode in workdir and return its log text.
+
+    The kit's .spiceinit is copied beside the deck because it loads the PSP and
+    r3_cmc OSDI models that the header's libraries need.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    _spiceinit(workdir)
+    path = workdir / f"{name}.cir"
+    path.write_text(deck if deck.endswith("\n") else deck + "\n")
+    log = workdir / f"{name}.log"
+    env = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root()))
+    try:
+        proc = subprocess.run(
+            ["ngspice", "-b", path.name], cwd=workdir, env=env,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=timeout_s,
+        )
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{name}: ngspice did not finish in {timeout_s} s") from exc
+    text = proc.stdout
+    log.write_text(text)
+    if proc.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit {proc.returncode}, see {log}")
+    bad = FATAL.search(text)
+    if bad:
+        raise SimulationError(f"{name}: '{bad.group(0).strip()}' in {log}")
+    return text
+
+
+def read_wrdata(path, names):
+    """Read a file written by `wrdata file v1 v2 ...` into {name: array}, with 'time'.
+
+    wrdata writes the scale before every vector, so a file of n vectors has 2n
+    columns. A missing or short file raises.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no waveform file {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
+        raise SimulationError(f"{path}: {data.shape} does not hold {len(names)} vectors")
+    out = {"time": data[:, 0]}
+    for i, n in enumerate(names):
+        out[n] = data[:, 2 * i + 1]
+    return out
+
+
+def measures(text):
+    """`meas` results from an ngspice log, {name: value}; failed ones are absent."""
+    found = {}
+    for m in re.finditer(r"^\s*([a-z_][\w]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)", text, re.MULTILINE | re.IGNORECASE):
+        try:
+            found[m.group(1).lower()] = float(m.group(2))
+        except ValueError:
+            continue
+    return found
+
+
+def figure(name, value, fmt="{:.4g}"):
+    """Print one figure in the form signoff reads."""
+    if value is None or not np.isfinite(value):
+        raise SimulationError(f"figure {name} has no value")
+    print(f"{name} = {fmt.format(value)}", flush=True)

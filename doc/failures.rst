@@ -1,0 +1,116 @@
+Design failures
+===============
+
+Each entry records what failed, its cause and the fix, in the order met.
+
+Logic and co-simulation
+-----------------------
+
+One output vector of 74 bits would not build
+   vlnggen wrote ``VL_DATA(W,dout,73,0,3)``, five arguments to a four-argument macro, so the C++
+   compile failed. Ports of 33 to 64 bits compile but come out wrong, because the glue code shifts
+   an ``int``. The wrapper now has one input vector and three output vectors of 17 to 32 bits, a
+   width class in which Verilator keeps the declared order, and ``make cosim`` checks the generated
+   port order.
+
+vlnggen names its library after the first ``.v`` argument
+   With only ``.sv`` sources it wrote a hidden ``.so``, and ngspice exits 0 even when Verilator
+   fails. The build runs in a clean folder, checks that the library exists and renames it.
+
+Icarus refused constant selects in ``always`` processes
+   Packed-array selects inside ``always_*`` blocks gave "sorry: constant selects". They were moved
+   into continuous assignments.
+
+Icarus reset saw no falling edge
+   A reset that starts at 0 from its declaration gives no negative edge, so flip-flops stayed
+   unknown until the first clock. The reset test asserts reset as a 1-to-0 edge at 1 ns, before any
+   clock edge.
+
+Loop gains
+----------
+
+The first gear ladder did not lock (model)
+   With rungs of 200, 46 and 11 pgain codes over 4, 4 and 6 cycles and integral steps of 8, 4 and 2
+   LSB, 1,414 of 8,364 model starts (phase -200 to 200 ps, integral -8 to +8 LSB, M = 5 to 8, K at
+   0.7 to 1.3 of nominal) never locked within 200 cycles. Each rung's integral step left a frequency
+   error larger than the next rung's proportional step: the tracking step of ±0.52 MHz each way is
+   below one integral LSB of 0.60 MHz. In the first rung the start phase error also drove the
+   integral the wrong way. The ladder became 160, 32 and 11 pgain codes over 3, 12 and 7 cycles with
+   integral steps of 0, 1.5 and 0.5 LSB, and the model's worst lock over the same grid is 41 cycles
+   at M = 5 and 6 and 36 at M = 7 and 8.
+
+A tracking pgain base of 3 limit-cycled at M = 5 and 6 (model)
+   With a tracking pgain of 2 the loop settled into a ±150 to 230 ps limit cycle with the code swinging
+   ±5 LSB, 18.4 ps p-p of dither at M = 5. The proportional step was below one integral LSB. A base of
+   4 (pgain 3, 3, 4, 4 for M = 5 to 8) keeps the model's dither at or below 9.2 ps at every M.
+
+Ring and output buffer
+----------------------
+
+Ring latched
+   Three stages wired output to like input are non-inverting, so the ring latched. The inputs of the
+   first stage are crossed.
+
+Saturated pairs under a one-VBE clamp
+   A plain diode clamp let the swing reach about 0.8 V, with 0.85 V of base-collector forward bias,
+   VCE near 0.07 V, and a frequency that rose less than in proportion to the current. The clamp
+   transistor's base is now lifted 0.4 to 0.5 V by a VBE/R current through a matched rhigh, which
+   holds the swing near 0.38 V differential and the forward bias at 0.47 V or less.
+
+AC-coupled and level-shifted stages
+   An AC-coupled stage had a high-pass corner at 0.4 ns and a bias that drifted with base current. A
+   level-shifted stage reached VCE of 1.63 V, because its highest VCE is the shift plus half the swing
+   plus VBE. Both were dropped for the direct-coupled stage with the lifted clamp.
+
+Clamp lift collapsed
+   A weak lift network (20 kΩ with a small bypass capacitor) fell to 0.2 V under the clamp's base
+   current and the ramp's coupling. The lift now takes 50 µA through 8 kΩ with a 96 fF bypass and a
+   matched sink that returns the current.
+
+Common mode drifted
+   A 1.7% dynamic imbalance between the pull-ups and the tail moved the common mode by 0.2 to 0.4 V
+   with resistors alone, and pull-ups mirrored straight from the sum diode moved it 0.5 V over the
+   range. The pull-ups carry 0.45 of the tail from a copy of the tail reference, and a small PMOS
+   driven from the centre tap of two 40 kΩ resistors carries the rest.
+
+Tail mirror not linear
+   The tail was 4.36 times the sum current at the bottom of the range and 3.36 times at the top. The
+   tail NMOS has L = 2 µm, the sum-side PMOS L = 1 µm, and an hv NMOS holds the reference PMOS at the
+   same VSD as the sum diode.
+
+Buffer tails too strong
+   A weak-inversion reference diode gave about twice the intended buffer tail, and kick-back on iref
+   modulated the tails by ±30%. The diode is 1 µm by 1 µm, the tails are sized from simulation, and
+   the buffer output common mode sits at 1.8 V.
+
+Output duty cycle 52.3%
+   The buffer's load resistors differed (270 Ω and 400 Ω). Both are 270 Ω, giving 50.0%.
+
+Closed loop on transistors
+--------------------------
+
+The loop's operating point did not converge
+   With the bandgap in the loop, ngspice's operating point failed after gmin and source stepping,
+   although the bandgap alone and the loop with the bandgap replaced by its output currents both
+   converged in seconds. Replacing the divider chain by resistors also let it converge. The benches
+   now solve the bandgap alone and hold its inner nodes at that solution with ``.ic`` while the
+   transient's initial point is found (``chetrim/startup.py``). The hold is released at time zero.
+
+The logic's outputs are zero at the operating point
+   d_cosim starts every output at 0, so at the operating point the bias was disabled and every code
+   was zero. The loop bench solves the operating point with the logic's outputs held at the presets
+   by sources, starts the transient from every node voltage of that solution, and gives the logic an
+   input event at 1 ps, after which its outputs hold the same presets.
+
+Bandgap start-up from a supply ramp took about 200 ns
+   The bandgap's amplifier runs on 5 µA into a 1.35 pF compensation capacitor. A supply ramp at the
+   start of every run would have set the run time, so the loop and the block benches start from the
+   operating point. Start-up belongs to the cold-start row of the model.
+
+KLU ran out of memory
+   With ``.option klu`` and initial conditions on every node, the transient stopped with "out of
+   memory" at its first point. The loop runs with the default sparse solver.
+
+A recovered singular matrix failed a bench
+   The deck runner treated ngspice's warning of a singular matrix during gmin stepping as an error,
+   although the operating point was then found. Only an aborted analysis fails a run now.

@@ -1,0 +1,124 @@
+import numpy as np
+import pytest
+
+from chetrim import measure
+
+
+def square(freq, duty, t_stop, step=1e-12, delay=0.0, low=0.0, high=1.0):
+    t = np.arange(0.0, t_stop, step)
+    phase = ((t - delay) * freq) % 1.0
+    return t, np.where(phase < duty, high, low)
+
+
+def sine(freq, t_stop, step=1e-12, amplitude=0.2, offset=1.5):
+    t = np.arange(0.0, t_stop, step)
+    return t, offset + amplitude * np.sin(2 * np.pi * freq * t)
+
+
+def test_crossings_rise_and_fall_are_not_swapped():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.0, 1.0, 0.0, 0.0])
+    assert measure.crossings(t, v, 0.5, "rise") == pytest.approx([0.5])
+    assert measure.crossings(t, v, 0.5, "fall") == pytest.approx([2.5])
+    assert measure.crossings(t, v, 0.5, "both") == pytest.approx([0.5, 2.5])
+
+
+def test_frequency_of_known_sine():
+    t, v = sine(3.2e9, 10e-9)
+    assert measure.frequency(t, v, 1.5) == pytest.approx(3.2e9, rel=1e-4)
+
+
+def test_frequency_catches_factor_of_two():
+    t, v = sine(1.6e9, 10e-9)
+    f = measure.frequency(t, v, 1.5)
+    assert abs(f - 3.2e9) / 3.2e9 > 0.4
+
+
+def test_frequency_needs_edges():
+    t, v = sine(0.1e9, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency(t, v, 1.5)
+
+
+def test_duty_of_known_square_both_ways():
+    t, v = square(1e9, 0.40, 12e-9)
+    assert measure.duty_cycle(t, v - 0.5) == pytest.approx(40.0, abs=0.2)
+    assert measure.duty_cycle(t, 0.5 - v) == pytest.approx(60.0, abs=0.2)
+
+
+def test_duty_rejects_garbled_waveform():
+    t, v = square(1e9, 0.5, 12e-9)
+    v[len(v) // 2] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.duty_cycle(t, v - 0.5)
+
+
+def test_tie_of_shifted_edge():
+    period = 312.5e-12
+    edges = np.arange(20) * period
+    edges[10] += 3e-12
+    tie = measure.tie(edges, period)
+    assert tie[10] - np.median(tie) == pytest.approx(3e-12, abs=1e-15)
+    assert measure.peak_to_peak(np.arange(20), tie) == pytest.approx(3e-12, abs=1e-15)
+
+
+def test_tie_needs_three_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.tie([0.0, 1.0])
+
+
+def test_worst_in_both_orders():
+    assert measure.worst([1.2, 1.5]) == 1.5
+    assert measure.worst([1.5, 1.2]) == 1.5
+    assert measure.worst([3.0, -4.0], key=min) == -4.0
+    assert measure.worst([-4.0, 3.0], key=min) == -4.0
+
+
+def test_worst_refuses_empty_and_nan():
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+    with pytest.raises(measure.MeasureError):
+        measure.worst([1.0, float("nan")])
+
+
+def test_lock_figures():
+    assert measure.lock_figures([0, 0, 1, 1, 1]) == (2, 0)
+    assert measure.lock_figures([0, 1, 0, 1, 1, 0]) == (1, 2)
+    assert measure.lock_figures([0, 0, 0]) == (None, 0)
+
+
+def test_lock_figures_refuse_garbage():
+    with pytest.raises(measure.MeasureError):
+        measure.lock_figures([])
+    with pytest.raises(measure.MeasureError):
+        measure.lock_figures([0, 2, 1])
+
+
+def test_phase_errors_sign():
+    period = 10e-9
+    ref = np.array([10e-9, 20e-9, 30e-9])
+    late = ref + 200e-12
+    early = ref - 150e-12
+    assert measure.phase_errors(ref, late, period) == pytest.approx([200e-12] * 3)
+    assert measure.phase_errors(ref, early, period) == pytest.approx([-150e-12] * 3)
+
+
+def test_phase_errors_missing_edge():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_errors([10e-9, 20e-9], [10e-9], 10e-9)
+
+
+def test_average_power_known_load():
+    t = np.linspace(0, 10e-9, 101)
+    i_a = np.full_like(t, -4e-3)  # 4 mA drawn from 2.5 V
+    i_d = np.full_like(t, -1e-3)  # 1 mA drawn from 1.2 V
+    p = measure.average_power(t, [(2.5, i_a), (1.2, i_d)], 0.0)
+    assert p == pytest.approx(11.2e-3)
+    p_late = measure.average_power(t, [(2.5, np.where(t > 5e-9, -8e-3, -4e-3))], 6e-9)
+    assert p_late == pytest.approx(20e-3)
+
+
+def test_average_power_needs_window():
+    t = np.linspace(0, 1e-9, 5)
+    with pytest.raises(measure.MeasureError):
+        measure.average_power(t, [(2.5, -np.ones(5))], 2e-9)

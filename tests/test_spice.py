@@ -1,0 +1,55 @@
+import numpy as np
+import pytest
+
+from chetrim import spice
+
+
+def test_read_wrdata_pairs_columns(tmp_path):
+    path = tmp_path / "w.txt"
+    rows = [[0.0, 1.0, 0.0, 5.0], [1e-9, 2.0, 1e-9, 6.0], [2e-9, 3.0, 2e-9, 7.0]]
+    np.savetxt(path, rows)
+    data = spice.read_wrdata(path, ["a", "b"])
+    assert data["time"] == pytest.approx([0.0, 1e-9, 2e-9])
+    assert data["a"] == pytest.approx([1.0, 2.0, 3.0])
+    assert data["b"] == pytest.approx([5.0, 6.0, 7.0])
+
+
+def test_read_wrdata_refuses_missing_and_garbled(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.read_wrdata(tmp_path / "none.txt", ["a"])
+    path = tmp_path / "short.txt"
+    np.savetxt(path, [[0.0, 1.0, 0.0]])
+    with pytest.raises(spice.SimulationError):
+        spice.read_wrdata(path, ["a", "b"])
+
+
+def test_measures_skips_failed():
+    log = "tdelay               =  1.234e-10 targ=  2.0e-09 trig=  1.9e-09\nfreq = failed\n"
+    found = spice.measures(log)
+    assert found["tdelay"] == pytest.approx(1.234e-10)
+    assert "freq" not in found
+
+
+def test_figure_refuses_nan(capsys):
+    spice.figure("lock_cycles", 27)
+    assert capsys.readouterr().out.strip() == "lock_cycles = 27"
+    with pytest.raises(spice.SimulationError):
+        spice.figure("lock_cycles", float("nan"))
+
+
+def test_corner_outside_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(spice.SimulationError):
+        spice.corner()
+
+
+def test_run_fails_on_error(tmp_path):
+    deck = "* broken deck\nr1 a 0 1k\n.control\nrun_nothing_here\n.endc\n.end\n"
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, tmp_path, "broken")
+
+
+def test_run_reads_a_divider(tmp_path):
+    deck = "* divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet vb = v(b)\nprint vb\n.endc\n.end\n"
+    text = spice.run(deck, tmp_path, "div")
+    assert spice.measures(text)["vb"] == pytest.approx(1.5)
