@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/chetrim.toml
 
-.PHONY: all test loop signoff plots clean
+.PHONY: all test loop check-bias signoff plots clean
 
 all: cosim
 
@@ -12,6 +12,11 @@ test: cosim filter
 
 loop: cosim
 	signoff sim $(CONFIG) loop --corner tt
+
+check-bias:
+	mkdir -p build
+	signoff sim $(CONFIG) bias --corner tt | tee build/check-bias.log
+	grep -q 'prop_mean_na_worst=' build/check-bias.log
 
 signoff: cosim
 	signoff run $(CONFIG)

@@ -17,6 +17,8 @@ TC_MID = 16
 TC_CODES = (0, TC_MID, 31)
 TC_TEMPS = (-40.0, 27.0, 110.0)
 PGAINS = (3, 11, 46, 200, 255)
+# the cells couple weakly through gate leakage on iref, about 1e-4 of the current at full scale
+INTEGRAL_CHECK_LSB = 0.25
 BB_HIGH_DROP, BB_LOW_DROP = 0.05, 0.45
 DIODE_LOADS = ["i_div", "i_c2c", "i_pd", "i_ob"]
 DAC_INPUTS = {"coarse": "i_cdac", "integral": "i_idac", "prop": "i_prop"}
@@ -25,9 +27,11 @@ COARSE = [f"tmc{i}" for i in range(15)]
 FINE = [f"tmf{i}" for i in range(15)]
 INTEGRAL = [f"it{i}" for i in range(7)] + [f"ib{i}" for i in range(7)]
 PGAIN = [f"pg{i}" for i in range(8)]
-# the chain takes up to a few hundred newton steps from its guesses, and gmin stepping does not help it
+# Newton gets up to 1000 steps from the blocks' guesses. The gmin stepping that ngspice falls back on can leave
+# the bandgap settled a few tenths of a percent off, which the unit current check below then reports.
 NEWTON_ITERATIONS = 1000
-ROW = re.compile(r"^row (\S+) (\S*)$", re.MULTILINE)
+ROW = re.compile(r"^row (\S+) (\S*) (\S*)$", re.MULTILINE)
+UNIT_SPREAD = 2e-4
 
 
 def bits(code, count):
@@ -54,7 +58,8 @@ def setting(names, levels, vddd):
 
 
 def point(tag, vector):
-    return f'op\necho "row {tag} $&{vector}"\nsetplot const\ndestroy all'
+    """One operating point; the unit current rides along so that a point which settled elsewhere shows."""
+    return f'op\necho "row {tag} $&{vector} $&i(vring)"\nsetplot const\ndestroy all'
 
 
 def block_under_test(dac, vdd):
@@ -140,21 +145,37 @@ def prop_body(vdd, vddd):
     return "\n".join(steps)
 
 
+def integral_checks():
+    """Codes on both sides of every thermometer boundary and of every binary carry at 64."""
+    codes = set()
+    for segment in range(8):
+        codes.update((128 * segment + 63, 128 * segment + 64))
+        if segment:
+            codes.update((128 * segment - 1, 128 * segment))
+    return sorted(codes)
+
+
 def integral_body(vddd):
-    steps = []
-    for code in range(1024):
+    steps = [setting(INTEGRAL, [0] * 14, vddd), point("integral_base", "i(vsum)")]
+    for index, name in enumerate(INTEGRAL):
+        steps.append(setting(INTEGRAL, [1 if i == index else 0 for i in range(14)], vddd))
+        steps.append(point(f"integral_line_{name}", "i(vsum)"))
+    for code in integral_checks():
         steps.append(setting(INTEGRAL, integral_levels(code), vddd))
-        steps.append(point(f"integral_{code}", "i(vsum)"))
+        steps.append(point(f"integral_code_{code}", "i(vsum)"))
     return "\n".join(steps)
 
 
-def rows(text):
+def rows(text, unit_ua=None):
     found = {}
-    for name, value in ROW.findall(text):
+    for name, value, unit in ROW.findall(text):
         try:
             found[name] = float(value)
+            unit_now = float(unit) * 1e6
         except ValueError as exc:
             raise spice.SimulationError(f"no value for {name}") from exc
+        if unit_ua is not None and abs(unit_now / unit_ua - 1) > UNIT_SPREAD:
+            raise spice.SimulationError(f"bandgap at {unit_now:.5f} uA in {name}, not {unit_ua:.5f} uA")
     return found
 
 
@@ -178,7 +199,7 @@ def main():
         slopes[code] = (hot - cold) / (TC_TEMPS[2] - TC_TEMPS[0]) / room * 1e6
 
     # coarse dac, a sink reads as a negative source current
-    values = rows(spice.run(deck(settings, coarse_body(vddd), "coarse"), workdir, "bias_coarse"))
+    values = rows(spice.run(deck(settings, coarse_body(vddd), "coarse"), workdir, "bias_coarse"), unit_ua)
     coarse = np.array([value(values, f"coarse_{n}", -1e6) for n in range(16)])
     fine = np.array([value(values, f"fine_{n}", -1e6) for n in range(16)])
     failures = []
@@ -186,7 +207,7 @@ def main():
         failures.append("coarse dac not monotonic")
 
     # proportional switch
-    values = rows(spice.run(deck(settings, prop_body(vdd, vddd), "prop"), workdir, "bias_prop"))
+    values = rows(spice.run(deck(settings, prop_body(vdd, vddd), "prop"), workdir, "bias_prop"), unit_ua)
     means, steps = [], {}
     for gain in PGAINS:
         up = value(values, f"prop_{gain}_up", -1e9)
@@ -198,16 +219,25 @@ def main():
     if prop_mean > PROP_MEAN_LIMIT_NA:
         failures.append(f"proportional mean of {prop_mean:.1f} nA beyond {PROP_MEAN_LIMIT_NA:.0f} nA")
 
-    # integral dac, tighter tolerances because one LSB is under 0.1% of full scale
-    values = rows(spice.run(deck(settings, integral_body(vddd), "integral", "reltol=1e-6 abstol=1e-15"),
-                            workdir, "bias_integral"))
-    sweep = np.array([value(values, f"integral_{code}", -1e9) for code in range(1024)])
+    # integral dac: every line alone, then the full sweep by superposition, which holds because sum is held
+    # and no cell loads another; codes around each boundary and carry are also simulated as a check
+    values = rows(spice.run(deck(settings, integral_body(vddd), "integral", "reltol=1e-5"),
+                            workdir, "bias_integral"), unit_ua)
+    base = value(values, "integral_base", -1e9)
+    lines = np.array([value(values, f"integral_line_{name}", -1e9) - base for name in INTEGRAL])
+    sweep = np.array([base + np.dot(integral_levels(code), lines) for code in range(1024)])
     lsb_na = (sweep[-1] - sweep[0]) / 1023
     dnl = np.diff(sweep) / lsb_na - 1
+    checked = {code: value(values, f"integral_code_{code}", -1e9) for code in integral_checks()}
+    mismatch = max(abs(current - sweep[code]) for code, current in checked.items()) / lsb_na
+    if mismatch > INTEGRAL_CHECK_LSB:
+        failures.append(f"integral superposition off by {mismatch:.3f} LSB")
     if np.any(np.diff(sweep) <= 0):
         failures.append("integral dac not monotonic")
+    boundaries = [(checked[128 * k] - checked[128 * k - 1]) / lsb_na - 1 for k in range(1, 8)]
     print("integral dnl at the thermometer boundaries in LSB: "
-          + ", ".join(f"{128 * k} {dnl[128 * k - 1]:+.4f}" for k in range(1, 8)))
+          + ", ".join(f"{128 * k} {step:+.4f}" for k, step in zip(range(1, 8), boundaries)))
+    integral_dnl = measure.worst(list(dnl) + boundaries, key=lambda v: max(v, key=abs))
     print("unit current slope in ppm/K over -40 to 110 C: "
           + ", ".join(f"tc {code} {slope:+.0f}" for code, slope in slopes.items()))
 
@@ -216,7 +246,7 @@ def main():
     spice.figure("coarse_step_ua", (coarse[-1] - coarse[0]) / 15)
     spice.figure("fine_step_ua", (fine[-1] - fine[0]) / 15)
     spice.figure("integral_lsb_na", lsb_na)
-    spice.figure("integral_dnl_lsb", measure.worst(dnl, key=lambda v: max(v, key=abs)))
+    spice.figure("integral_dnl_lsb", integral_dnl)
     spice.figure("prop_step_na_per_code", steps[max(PGAINS)])
     spice.figure("prop_mean_na_worst", prop_mean)
     for code, slope in slopes.items():

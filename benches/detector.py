@@ -17,16 +17,17 @@ RING_FLOOR_UNITS = 20  # 200 uA through the ring's input diode, the floor plus m
 
 SEARCH_SPAN = 50e-12
 SEARCH_STEPS = 12
-# A run that ends with a timestep too small is repeated once with the smaller step.
+# A run that ends with a timestep too small is repeated once with the smaller step. The search
+# stops at a failed step and goes on in a new session that runs only that step at the smaller one.
 MAX_STEPS = (10e-12, 4e-12)
+SEARCH_SESSIONS = 4
 
 UNUSED_BIAS = ["i_idac", "i_ring", "i_div", "i_c2c", "i_ob"]
-# each used bias output loaded by a copy of the diode it feeds
-BIAS_DIODES = {
-    "i_pd": "sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
-    "i_cdac": "sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
-    "i_prop": "sg13_lv_nmos w=0.5u l=8u m=370 as=0.17p ad=0.17p ps=1.68u pd=1.68u",
-}
+SUPPLIES = {"vdda": "vdd", "vddd": "vddd", "vdda_pd": "vdd", "vddd_pd": "vddd"}
+POWER_UP = 2e-6  # the bandgap starts near 0.3 us and settles by 1 us at tt
+# The bandgap's start has ended power-up runs with a timestep too small, at times that move with
+# the step, so a failed run is repeated with a smaller step and more damping (trap xmu).
+POWER_UP_TRIES = ((2e-9, 0.5), (1e-9, 0.4), (0.5e-9, 0.3))
 CLOCK_SIGNALS = ["ref", "fb", "bb_d", "bb", "i_pd_a", "i_pd_d"]
 
 
@@ -46,96 +47,92 @@ def bias_loads():
     )
 
 
-def bias_deck(settings):
-    """The bandgap alone, its used outputs into copies of their diodes, for a starting point."""
-    ties = "\n".join([tie("en", True)] + [tie(f"tc{i}", (TC_MID >> i) & 1) for i in range(5)])
-    tc = " ".join(f"tc{i}" for i in range(5))
-    diodes = "\n".join(f"XM{name} {name} {name} 0 0 {device}" for name, device in BIAS_DIODES.items())
-    return f"""* detector bias point
-{spice.includes(settings, stdcells=True)}
-Vdda vdda 0 {settings['vdd']}
-Vddd vddd 0 {settings['vddd']}
-{ties}
-Xbandgap vdda vddd 0 en {tc} i_cdac i_idac i_prop i_ring i_div i_c2c i_pd i_ob bandgap
-{bias_loads()}
-{diodes}
-
+def power_up_deck(settings, max_step, xmu):
+    """The fixture powered up from rest with ref and fb low, keeping only its last moments."""
+    return f"""* detector power-up
+{fixture(settings, None, None, f".option xmu={xmu}", ramp=True)}
 .control
 set num_threads=1
-op
-print all > bias_op.txt
+set filetype=ascii
+tran {max_step:.4g} {POWER_UP:.6g} {POWER_UP - 10 * max_step:.6g} {max_step:.4g} uic
+write power_up.raw
 .endc
 .end
 """
 
 
-def read_op(path, keep):
-    """Node voltages that `print all` wrote after an op, for the names that keep() accepts."""
+def last_point(path):
+    """{node: volts} at the last point of an ASCII raw file, device-internal nodes left out."""
     if not path.is_file():
-        raise spice.SimulationError(f"no operating point in {path}")
-    found = {}
-    for line in path.read_text().splitlines():
+        raise spice.SimulationError(f"no raw file {path}")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        start = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as exc:
+        raise spice.SimulationError(f"{path} is not an ASCII raw file") from exc
+    names = []
+    for line in lines[first:first + count]:
         words = line.split()
-        if len(words) == 3 and words[1] == "=" and "#" not in words[0] and "(" not in words[0]:
-            name = words[0].lower()
-            if keep(name):
-                found[name] = float(words[2])
+        names.append((words[1].lower(), words[2]))
+    values = [line.split()[-1] for line in lines[start:] if line.strip()]
+    if len(values) < count or len(values) % count:
+        raise spice.SimulationError(f"{path} holds {len(values)} values for {count} vectors")
+    last = [float(v) for v in values[-count:]]
+    found = {}
+    for (name, kind), value in zip(names, last):
+        if kind == "voltage" and "#" not in name:
+            name = name[2:-1] if name.startswith("v(") else name
+            if name not in SUPPLIES:
+                found[name] = value
     return found
 
 
-def nodeset_lines(values):
-    return "\n".join(f".nodeset v({name})={value:.6g}" for name, value in sorted(values.items()))
-
-
-def op_deck(settings, start):
-    return f"""* detector operating point
-{fixture(settings, 0.0, PERIOD, start)}
-.control
-set num_threads=1
-op
-print all > fixture_op.txt
-.endc
-.end
-"""
-
-
 def starting_point(settings):
-    """.nodeset lines for every node of the fixture.
+    """.nodeset lines for every node of the fixture, from a power-up transient.
 
-    The bandgap reaches its operating point only through ngspice's transient start, which fails
-    once the detector shares the matrix. Its own operating point seeds one op of the whole
-    fixture, and every later run starts from that, which also saves the op's gmin stepping.
+    The bandgap's DC solution fails under mismatch, and so does the op of the whole fixture, so
+    the fixture is started from rest once and every later run begins from its settled state.
     """
-    work = settings["dir"]
-    spice.run(bias_deck(settings), work, "bias")
-    bias = read_op(work / "bias_op.txt", lambda n: n.startswith("xbandgap.") or n in BIAS_DIODES)
-    if "i_pd" not in bias or len(bias) < 10:
-        raise spice.SimulationError("the bias run gave no operating point")
-    spice.run(op_deck(settings, nodeset_lines(bias)), work, "fixture")
-    supplies = {"vdda", "vddd", "vdda_pd", "vddd_pd"}
-    every = read_op(work / "fixture_op.txt", lambda n: n not in supplies and not n.endswith("branch"))
-    if "xbbpd.vcas" not in every:
-        raise spice.SimulationError("the fixture run gave no operating point")
-    return nodeset_lines(every)
+    for attempt, (max_step, xmu) in enumerate(POWER_UP_TRIES):
+        try:
+            spice.run(power_up_deck(settings, max_step, xmu), settings["dir"], f"power_up_{attempt}")
+            break
+        except spice.SimulationError as exc:
+            if attempt == len(POWER_UP_TRIES) - 1:
+                raise
+            print(f"detector: power-up failed ({exc}), repeated")
+    volts = last_point(settings["dir"] / "power_up.raw")
+    if abs(volts.get("i_pd", 0.0) - 0.8) > 0.3 or len(volts) < 50:
+        raise spice.SimulationError("the bias did not start in the power-up run")
+    return "\n".join(f".nodeset v({name})={value:.6g}" for name, value in sorted(volts.items()))
 
 
-def fixture(settings, fb_delay, fb_period, start):
-    """Bias, detector, proportional switch and the ring's summing node, with ref and fb behind kit buffers."""
+def fixture(settings, fb_delay, fb_period, start, ramp=False):
+    """Bias, detector, proportional switch and the ring's summing node, with ref and fb behind kit buffers.
+
+    With ramp the supplies rise from zero in 10 ns and ref and fb stay low.
+    """
     vdd, vddd = settings["vdd"], settings["vddd"]
+    level = {"vdd": vdd, "vddd": vddd}
+    supply = {node: (f"pwl(0 0 10n {level[kind]})" if ramp else f"{level[kind]}") for node, kind in SUPPLIES.items()}
+    ref_source = "0" if ramp else pulse(settings, FIRST_EDGE, PERIOD)
+    fb_source = "0" if ramp else pulse(settings, FIRST_EDGE + fb_delay, fb_period)
     ties = "\n".join([tie("en", True)] + [tie(f"tc{i}", (TC_MID >> i) & 1) for i in range(5)]
                      + [tie(f"pg{i}", (PGAIN >> i) & 1) for i in range(8)])
     tc = " ".join(f"tc{i}" for i in range(5))
     pg = " ".join(f"pg{i}" for i in range(8))
     return f"""{spice.includes(settings, stdcells=True)}
 .option method=trap
-.option rshunt=1e12
+.option rshunt=1e9
 {start}
 
 * supplies, the detector on its own so that its power can be read
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vddd}
-Vpd_a vdda_pd 0 {vdd}
-Vpd_d vddd_pd 0 {vddd}
+Vdda vdda 0 {supply['vdda']}
+Vddd vddd 0 {supply['vddd']}
+Vpd_a vdda_pd 0 {supply['vdda_pd']}
+Vpd_d vddd_pd 0 {supply['vddd_pd']}
 
 * bias at mid TC code; outputs for other blocks feed copies of their input diodes
 {ties}
@@ -143,8 +140,8 @@ Xbandgap vdda vddd 0 en {tc} i_cdac i_idac i_prop i_ring i_div i_c2c i_pd i_ob b
 {bias_loads()}
 
 * ref and fb through identical kit buffers
-Vref_src ref_src 0 {pulse(settings, FIRST_EDGE, PERIOD)}
-Vfb_src fb_src 0 {pulse(settings, FIRST_EDGE + fb_delay, fb_period)}
+Vref_src ref_src 0 {ref_source}
+Vfb_src fb_src 0 {fb_source}
 Xref_buf ref ref_src vddd 0 sg13g2_buf_2
 Xfb_buf fb fb_src vddd 0 sg13g2_buf_2
 Cw_ref ref 0 5f ; wire load estimate, buffer to detector
@@ -184,7 +181,7 @@ wrdata clock.txt v(ref) v(fb) bb_d v(bb) i_pd_a i_pd_d
 """
 
 
-def search_deck(settings, max_step, start):
+def search_deck(settings, first_step, start, low, high, steps, first):
     """Bisection over the fb delay inside one ngspice session, two ref edges a step."""
     vddd = settings["vddd"]
     stop = FIRST_EDGE + PERIOD + 2e-9
@@ -197,15 +194,22 @@ def search_deck(settings, max_step, start):
 
 .control
 set num_threads=1
-let low = {-SEARCH_SPAN}
-let high = {SEARCH_SPAN}
-let count = 0
-while count < {SEARCH_STEPS}
+let low = {low:.6e}
+let high = {high:.6e}
+let count = {first}
+while count < {first + steps}
   let shift = (low + high) / 2
   let start = {FIRST_EDGE} + shift
   alter @vfb_src[pulse] = [ 0 {vddd} $&start {EDGE} {EDGE} {width:.6g} {PERIOD} ]
-  tran {max_step:.4g} {stop:.6g} 0 {max_step:.4g}
+  if count = {first}
+    tran {first_step:.4g} {stop:.6g} 0 {first_step:.4g}
+  else
+    tran {MAX_STEPS[0]:.4g} {stop:.6g} 0 {MAX_STEPS[0]:.4g}
+  end
   let finish = time[length(time) - 1]
+  if finish < {stop - 1e-12:.6g}
+    break
+  end
   meas tran early_p find v(bb_p) at={early:.6g}
   meas tran early_n find v(bb_n) at={early:.6g}
   meas tran late_p find v(bb_p) at={late:.6g}
@@ -229,33 +233,67 @@ end
 """
 
 
-def read_search(text, settings):
-    """Steps of the bisection from the log, checked against the bisection they should make."""
+def search_rows(text):
+    """Steps a session finished, up to the first that did not reach the stop time."""
     stop = FIRST_EDGE + PERIOD + 2e-9
     rows = []
     for line in text.splitlines():
         words = line.split()
-        if words[:1] == ["search"] and len(words) == 8:
-            rows.append([float(w) for w in words[1:]])
-    if len(rows) != SEARCH_STEPS:
-        raise spice.SimulationError(f"search gave {len(rows)} of {SEARCH_STEPS} steps")
+        if words[:1] != ["search"]:
+            continue
+        try:
+            row = [float(w) for w in words[1:]]
+        except ValueError:
+            break
+        if len(row) != 7 or row[6] < stop - 1e-12:
+            break
+        rows.append(row)
+    return rows
+
+
+def search(settings, start):
+    """Switching delay, mean buffer skew and the count of steps whose decisions disagreed."""
+    work = settings["dir"]
     low, high = -SEARCH_SPAN, SEARCH_SPAN
+    rows = []
     disagree = 0
-    for step, delay, early_d, late_d, late_bb, skew, finish in rows:
-        if finish < stop - 1e-12:
-            raise spice.SimulationError(f"search step {step:.0f} ended at {finish:.4g} s")
-        if abs(delay - (low + high) / 2) > 1e-15:
-            raise spice.SimulationError(f"search step {step:.0f} ran at {delay:.4g} s, out of order")
-        up = late_d > 0
-        if up != (early_d > 0) or up != (late_bb > settings["vddd"] / 2):
-            disagree += 1
-        if up:
-            high = delay
-        else:
-            low = delay
+    first_step = MAX_STEPS[0]
+    for session in range(SEARCH_SESSIONS):
+        tag = f"search_{session}"
+        deck = search_deck(settings, first_step, start, low, high, SEARCH_STEPS - len(rows), len(rows))
+        failure = None
+        try:
+            text = spice.run(deck, work, tag)
+        except spice.SimulationError as exc:
+            failure = exc
+            log = work / f"{tag}.log"
+            text = log.read_text() if log.is_file() else ""
+        done = search_rows(text)
+        for step, shift, early_d, late_d, late_bb, skew, finish in done:
+            if abs(shift - (low + high) / 2) > 1e-15:
+                raise spice.SimulationError(f"search step {step:.0f} ran at {shift:.4g} s, out of order")
+            up = late_d > 0
+            if up != (early_d > 0) or up != (late_bb > settings["vddd"] / 2):
+                disagree += 1
+            if up:
+                high = shift
+            else:
+                low = shift
+            rows.append((shift, skew))
+        if len(rows) == SEARCH_STEPS:
+            break
+        if failure is None:
+            raise spice.SimulationError(f"search stopped after {len(rows)} of {SEARCH_STEPS} steps")
+        if not done and first_step == MAX_STEPS[-1]:
+            raise failure
+        first_step = MAX_STEPS[-1]
+        print(f"detector: search step {len(rows)} failed ({failure}), run again with "
+              f"{first_step * 1e12:.0f} ps steps")
+    else:
+        raise spice.SimulationError(f"search took more than {SEARCH_SESSIONS} sessions")
     if low == -SEARCH_SPAN or high == SEARCH_SPAN:
         raise measure.MeasureError(f"the output does not switch within +-{SEARCH_SPAN * 1e12:.0f} ps")
-    return (low + high) / 2, float(np.mean([row[5] for row in rows])), disagree
+    return (low + high) / 2, float(np.mean([skew for _, skew in rows])), disagree
 
 
 def run_retried(make_deck, settings, tag):
@@ -318,8 +356,7 @@ def main():
     print(f"detector: bb_p - bb_n swings from {low:.3f} V to {high:.3f} V")
 
     # static phase error
-    text = run_retried(lambda step: search_deck(settings, step, start), settings, "search")
-    switch, skew, disagree = read_search(text, settings)
+    switch, skew, disagree = search(settings, start)
     offset = switch + skew
     print(f"detector: output switches at fb {switch * 1e12:.3f} ps after ref at the sources, "
           f"buffer skew {skew * 1e12:.3f} ps")

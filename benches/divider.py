@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from chetrim import measure, netlist, spice  # noqa: E402
+from chetrim import measure, netlist, spice, startup  # noqa: E402
 
 COMMON_MODE = 1.65
 RATIO_SWING = 0.30  # single-ended peak-to-peak, middle of the ring buffer's range
@@ -40,7 +40,7 @@ def source(side, frequency, swing):
     return f"sin({COMMON_MODE} {swing / 2:.4g} {frequency:.6g} 0 0 {phase})"
 
 
-def deck(settings, frequency, m_code, swing, stop, tag, vce_lines=()):
+def deck(settings, frequency, m_code, swing, stop, tag, vce_lines=(), hold=""):
     vdd, vddd = settings["vdd"], settings["vddd"]
     step = min(1 / frequency / 50, MAX_STEP)
     bias = " ".join(f"tc{i}" for i in range(5))
@@ -54,8 +54,6 @@ def deck(settings, frequency, m_code, swing, stop, tag, vce_lines=()):
     return f"""* divider chain {tag}
 {spice.includes(settings, stdcells=True)}
 .option method=trap
-* the bandgap's operating point can take a few hundred Newton steps from its guesses
-.option itl1=1000
 
 * supplies, one a block so that each block's power can be read
 Vdda vdda 0 {vdd}
@@ -69,6 +67,9 @@ Vtspc vddd_tspc 0 {vddd}
 {ties}
 Xbandgap vdda vddd 0 en {bias} {outputs} bandgap
 {loads}
+
+* bandgap held at its own solution while the initial point is found (chetrim/startup.py)
+{hold}
 
 * ring buffer stand-in
 Vsrc_p src_p 0 {source('p', frequency, swing)}
@@ -140,6 +141,8 @@ def main():
         terminals += netlist.npn_terminals(cells, model, path, nodes)
     vce_lines = netlist.vce_control(terminals)
 
+    hold = "\n".join(startup.bandgap_ic(settings, work))
+
     # every ratio at 3.2 GHz
     ratio_errors = 0
     vce = []
@@ -147,8 +150,11 @@ def main():
         m = 5 + m_code
         tag = f"ratio_m{m}"
         stop = stop_time(RATIO_FREQUENCY, m)
-        text = spice.run(deck(settings, RATIO_FREQUENCY, m_code, RATIO_SWING, stop, tag, vce_lines), work, tag)
-        vce.append(spice.measures(text)["vce_max"])
+        text = spice.run(deck(settings, RATIO_FREQUENCY, m_code, RATIO_SWING, stop, tag, vce_lines, hold), work, tag)
+        found = spice.measures(text)
+        if "vce_max" not in found:
+            raise spice.SimulationError(f"{tag}: no vce_max in the log")
+        vce.append(found["vce_max"])
         data = spice.read_wrdata(work / f"{tag}.txt", SIGNALS)
         good, _ = divided_correctly(data, RATIO_FREQUENCY, m, vddd)
         print(f"divider: M {m} at 3.2 GHz {'divides correctly' if good else 'WRONG RATIO'}")
@@ -156,21 +162,21 @@ def main():
         if m == 8:
             # power and clk4 duty over the last PERIODS * 32 input cycles
             t = data["time"]
-            start = t[-1] - PERIODS * 4 * m / RATIO_FREQUENCY
+            window = t[-1] - PERIODS * 4 * m / RATIO_FREQUENCY
 
             def power(*pairs):
-                return measure.average_power(t, [(v, data[n]) for v, n in pairs], start)
+                return measure.average_power(t, [(v, data[n]) for v, n in pairs], window)
 
             div_power = power((vdd, "i_div"))
             conv_power = power((vdd, "i_c2c_a"), (vddd, "i_c2c_d"), (vddd, "i_tspc"))
-            sel = t > start
+            sel = t > window
             duty = measure.duty_cycle(t[sel], data["clk4"][sel] - vddd / 2, skip=0)
 
     # highest input frequency at M = 8, by bisection
     def passes(frequency):
         tag = f"fmax_{frequency / 1e9:.4f}ghz"
         stop = stop_time(frequency, 8)
-        spice.run(deck(settings, frequency, 3, FMAX_SWING, stop, tag), work, tag)
+        spice.run(deck(settings, frequency, 3, FMAX_SWING, stop, tag, hold=hold), work, tag)
         data = spice.read_wrdata(work / f"{tag}.txt", SIGNALS)
         good, _ = divided_correctly(data, frequency, 8, vddd)
         print(f"divider: {frequency / 1e9:.4f} GHz {'divides correctly' if good else 'fails'}")

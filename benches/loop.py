@@ -26,8 +26,9 @@ EDGE = 40e-12
 M_CODE = 3  # M = 8, N = 32, 3.2 GHz
 TC_MID = 16
 
-# in-band preset and lock code at tt, from the ring bench (schematic)
-PRESETS = {"tt": {"tm": 153, "lock_code": 506}}
+# in-band preset at tt and the integral code at which the loop at that preset
+# runs at 3.2 GHz, from the open-loop run of this bench (schematic)
+PRESETS = {"tt": {"tm": 153, "lock_code": 499}}
 INTEGRAL_OFFSET = -8
 PHASE_ERROR = 200e-12  # fb behind ref
 

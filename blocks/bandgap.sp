@@ -137,8 +137,8 @@ Cw_na na gnd 5f ; wire load estimate
 Cw_nb nb gnd 5f ; wire load estimate
 
 * operating point guess
-* The guess sits above the solution at every corner. From below, newton falls into the state with both
-* transistors off, which the start-up circuit then fights without converging.
+* The guess sits at the top of the range of na over the corners. Started lower, newton falls towards the state
+* with both transistors off, which the start-up circuit then fights without converging.
 .nodeset v(na)=0.75 v(nb)=0.75 v(nq2)=0.7 v(vg)=1.5 v(amp)=0.95 v(vcas)=1.25 v(x)=2.4 v(n1)=2.15 v(n2)=2.15
 + v(ntail)=1.7 v(nld)=0.9 v(nbc)=1.0 v(nsc)=1.4 v(nsq)=0.4
 .ends bandgap

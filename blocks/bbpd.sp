@@ -1,4 +1,4 @@
-* bang-bang phase detector: CML master-slave flip-flop clocked by ref, sampling fb
+* bang-bang phase detector, a CML master-slave flip-flop clocked by ref that samples fb
 .subckt bbpd vdda vddd gnd iref ref fb bb_p bb_n bb
 
 * bias
@@ -16,8 +16,8 @@ XMRp2 ref_ep vth ref_s gnd sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=1
 XMRt ref_s iref gnd gnd sg13_hv_nmos w=40u l=1u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u ; 100 uA tail
 XMRc1 ref_n vcas ref_en gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u ; cascode keeps the lv pair drain near 1 V
 XMRc2 ref_p vcas ref_ep gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u ; cascode keeps the lv pair drain near 1 V
-XMRk1 ref_en iref gnd gnd sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2.5 uA keeps the off cascode on
-XMRk2 ref_ep iref gnd gnd sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2.5 uA keeps the off cascode on
+XMRk1 ref_en iref gnd gnd sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2.5 uA keeps the idle cascode on
+XMRk2 ref_ep iref gnd gnd sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2.5 uA keeps the idle cascode on
 XRRl1 vdda ref_p gnd rppd w=2u l=22.6u ; 3 kohm, 0.3 V swing, wide for matching
 XRRl2 vdda ref_n gnd rppd w=2u l=22.6u ; 3 kohm, 0.3 V swing, wide for matching
 XCRd1 ref_p gnd cap_cmim w=1.35u l=1.35u ; 2.9 fF delays the clock by the master setup time
@@ -29,14 +29,14 @@ XMFp2 fb_ep vth fb_s gnd sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.
 XMFt fb_s iref gnd gnd sg13_hv_nmos w=40u l=1u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u ; 100 uA tail
 XMFc1 fb_n vcas fb_en gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u ; cascode keeps the lv pair drain near 1 V
 XMFc2 fb_p vcas fb_ep gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u ; cascode keeps the lv pair drain near 1 V
-XMFk1 fb_en iref gnd gnd sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2.5 uA keeps the off cascode on
-XMFk2 fb_ep iref gnd gnd sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2.5 uA keeps the off cascode on
+XMFk1 fb_en iref gnd gnd sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2.5 uA keeps the idle cascode on
+XMFk2 fb_ep iref gnd gnd sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2.5 uA keeps the idle cascode on
 XRFl1 vdda fb_p gnd rppd w=2u l=22.6u ; 3 kohm, 0.3 V swing, wide for matching
 XRFl2 vdda fb_n gnd rppd w=2u l=22.6u ; 3 kohm, 0.3 V swing, wide for matching
 
 * clock level shift
-* Self-heating is off in every npn13G2 here: at under 0.2 mW a device it moves the offset by under
-* 0.1 ps, and its thermal node has stalled the DC solution under mismatch.
+* Self-heating is turned off in every npn13G2 here because its thermal node has stalled the DC
+* solution under mismatch. No device dissipates more than 0.3 mW, and the offset moves by under 0.1 ps.
 XQK1 vdda ref_p clock_p gnd npn13G2 Nx=1 selft=0 ; one VBE down to the clock pairs
 XQK2 vdda ref_n clock_n gnd npn13G2 Nx=1 selft=0 ; one VBE down to the clock pairs
 XMK1 clock_p iref gnd gnd sg13_hv_nmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u ; 80 uA, sets the falling clock edge into two clock pairs
@@ -50,10 +50,10 @@ XQM4 master_p master_n master_h gnd npn13G2 Nx=1 selft=0 ; hold pair
 XQM5 master_d clock_n master_s gnd npn13G2 Nx=1 selft=0 ; clock pair
 XQM6 master_h clock_p master_s gnd npn13G2 Nx=1 selft=0 ; clock pair
 XMMt master_s iref gnd gnd sg13_hv_nmos w=120u l=1u ng=30 as=24p ad=22.8p ps=140u pd=131u ; 300 uA tail, fast master keeps the setup time short
-* A small standing current keeps the hold pair's emitters from jumping when ref rises, so that
+* Small standing currents keep the idle pair's emitters from jumping when ref rises, so that
 * mismatched base-emitter charge does not kick the outputs at the moment of decision.
-XMMb master_h iref gnd gnd sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2.5 uA hold pair bleed, small to keep hysteresis low
-XMMd master_d iref gnd gnd sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2.5 uA data pair bleed
+XMMb master_h iref gnd gnd sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2.5 uA, small because it adds hysteresis
+XMMd master_d iref gnd gnd sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2.5 uA
 XRMl1 vdda master_p gnd rppd w=2u l=7.4u ; 1 kohm, 0.3 V swing
 XRMl2 vdda master_n gnd rppd w=2u l=7.4u ; 1 kohm, 0.3 V swing
 
@@ -65,9 +65,9 @@ XQS4 bb_n bb_p slave_h gnd npn13G2 Nx=1 selft=0 ; hold pair
 XQS5 slave_d clock_p slave_s gnd npn13G2 Nx=1 selft=0 ; clock pair
 XQS6 slave_h clock_n slave_s gnd npn13G2 Nx=1 selft=0 ; clock pair
 XMSt slave_s iref gnd gnd sg13_hv_nmos w=40u l=1u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u ; 100 uA tail
-* The same for the slave's data pair, whose base charge would otherwise land on the master outputs.
-XMSb slave_d iref gnd gnd sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2.5 uA data pair bleed
-XMSh slave_h iref gnd gnd sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2.5 uA hold pair bleed
+* The slave's data pair would otherwise kick its base charge onto the master outputs.
+XMSb slave_d iref gnd gnd sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2.5 uA
+XMSh slave_h iref gnd gnd sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2.5 uA
 XRSl1 out_top bb_p gnd rppd w=1u l=15.1u ; 4 kohm, 0.4 V swing
 XRSl2 out_top bb_n gnd rppd w=1u l=15.1u ; 4 kohm, 0.4 V swing
 XRSt vdda out_top gnd rppd w=2u l=3.6u ; 500 ohm, high level 50 mV below vdda

@@ -74,6 +74,8 @@ Cw_w_n w_n gnd 2f ; wire load estimate
 Cw_clk4 clk4 gnd 10f ; wire load estimate
 
 * operating point guess
-.nodeset v(vb)=2.0 v(g_p)=2.0 v(g_n)=2.0 v(e)=1.2 v(o_p)=2.27 v(o_n)=2.27 v(x_p)=0.63 v(x_n)=0.63 v(y_p)=0.63 v(y_n)=0.63
+.nodeset v(e)=1.152 v(g_n)=1.951 v(g_p)=1.951 v(iref)=0.42 v(o_n)=2.261 v(o_p)=2.261 v(t)=0.618 v(vb)=1.954
+.nodeset v(w_dummy)=1.104 v(w_n)=0.577 v(w_p)=0.577 v(x_n)=0.623 v(x_p)=0.623 v(y_n)=0.623 v(y_p)=0.623 v(z_n)=0.626
+.nodeset v(z_p)=0.626
 
 .ends cml2cmos

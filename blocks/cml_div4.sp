@@ -108,10 +108,10 @@ Cw_q_p q_p gnd 8f ; wire load estimate
 Cw_q_n q_n gnd 8f ; wire load estimate
 
 * operating point guess, the balanced state
-.nodeset v(iref)=0.42 v(vcm)=1.95 v(b_p)=1.95 v(b_n)=1.95 v(e0)=1.15 v(t0)=0.6 v(a_p)=2.34 v(a_n)=2.34
-.nodeset v(ck1p)=1.53 v(ck1n)=1.53 v(f3)=0.75 v(f4)=0.75 v(e1d)=1.55 v(e1h)=1.55 v(e2d)=1.55 v(e2h)=1.55
-.nodeset v(t1m)=0.73 v(t1s)=0.73 v(m1p)=2.33 v(m1n)=2.33 v(s1p)=2.33 v(s1n)=2.33
-.nodeset v(ck2p)=1.54 v(ck2n)=1.54 v(f1)=0.76 v(f2)=0.76 v(e3d)=1.56 v(e3h)=1.56 v(e4d)=1.56 v(e4h)=1.56
-.nodeset v(t2m)=0.75 v(t2s)=0.75 v(m2p)=2.33 v(m2n)=2.33 v(q_p)=2.33 v(q_n)=2.33
+.nodeset v(a_n)=2.339 v(a_p)=2.339 v(b_n)=1.949 v(b_p)=1.949 v(ck1n)=1.533 v(ck1p)=1.533 v(ck2n)=1.54 v(ck2p)=1.54
+.nodeset v(e0)=1.145 v(e1d)=1.548 v(e1h)=1.548 v(e2d)=1.548 v(e2h)=1.548 v(e3d)=1.56 v(e3h)=1.56 v(e4d)=1.56
+.nodeset v(e4h)=1.56 v(f1)=0.76 v(f2)=0.76 v(f3)=0.751 v(f4)=0.751 v(iref)=0.42 v(m1n)=2.333 v(m1p)=2.333
+.nodeset v(m2n)=2.333 v(m2p)=2.333 v(s1n)=2.333 v(s1p)=2.333 v(t0)=0.605 v(t1m)=0.728 v(t1s)=0.728 v(t2m)=0.747
+.nodeset v(t2s)=0.747 v(vcm)=1.953 v(q_p)=2.333 v(q_n)=2.333
 
 .ends cml_div4

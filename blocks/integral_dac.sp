@@ -63,4 +63,7 @@ XMb0w nsb0 ib0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u m=1 as=0.17p ad=0.17p ps=1.68
 Cw_sum sum gnd 30f ; wire load estimate
 Cw_iref iref gnd 20f ; wire load estimate
 Cw_vbc vbc gnd 20f ; wire load estimate
+
+* operating point guess
+.nodeset v(iref)=0.28 v(vbc)=1.0 v(nb1)=1.56 v(nb2)=0.29
 .ends integral_dac

@@ -39,6 +39,7 @@ XMs6 nsk iref nss6 gnd sg13_lv_nmos w=0.5u l=8u m=128 as=0.17p ad=0.17p ps=1.68u
 XMs6w nss6 pg6 gnd gnd sg13_lv_nmos w=0.5u l=0.13u m=128 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMs7 nsk iref nss7 gnd sg13_lv_nmos w=0.5u l=8u m=256 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMs7w nss7 pg7 gnd gnd sg13_lv_nmos w=0.5u l=0.13u m=256 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsb nsk iref gnd gnd sg13_lv_nmos w=0.5u l=8u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; always-on pgain LSB keeps the cascode and tail from floating up while the cells are off
 
 * companion replica and sinks, pgain x 27 nA
 * Each device is a half copy of the steering side, so both sink arrays see the same voltages. The replica gate
@@ -64,12 +65,21 @@ XMh6 nhk iref nsh6 gnd sg13_lv_nmos w=0.5u l=8u m=64 as=0.17p ad=0.17p ps=1.68u 
 XMh6w nsh6 pg6 gnd gnd sg13_lv_nmos w=0.5u l=0.13u m=64 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMh7 nhk iref nsh7 gnd sg13_lv_nmos w=0.5u l=8u m=128 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMh7w nsh7 pg7 gnd gnd sg13_lv_nmos w=0.5u l=0.13u m=128 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMhb nhk iref gnd gnd sg13_lv_nmos w=0.5u l=8u m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of XMsb, keeps the mean at zero
 
 * companion mirror into sum
 XMm1 nm1 ncd vdda vdda sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.7u pd=16.7u ; long, up to 7 uA with small overdrive
 XMm1c ncd vcp nm1 vdda sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u ; cascode equalises VSD of the pair
 XMm2 nm2 ncd vdda vdda sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.7u pd=16.7u ; matches XMm1
 XMm2c sum vcp nm2 vdda sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u ; matches XMm1c
+
+* standing current in the companion mirror
+* 4 uA through the mirror at every pgain, taken back out of sum, so its gate
+* settles in a few ns after a gear shift instead of a few hundred
+XMkb ncd vbs nkb gnd sg13_hv_nmos w=4u l=0.45u m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; cascode as XMsk
+XMkbs nkb iref gnd gnd sg13_lv_nmos w=0.5u l=8u m=148 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 4 uA
+XMkr sum vbs nkr gnd sg13_hv_nmos w=4u l=0.45u m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; cascode as XMkb
+XMkrs nkr iref gnd gnd sg13_lv_nmos w=0.5u l=8u m=148 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; returns the 4 uA
 
 * cascode biases
 XMb1 vcp iref gnd gnd sg13_lv_nmos w=0.5u l=8u m=74 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 2 uA copy

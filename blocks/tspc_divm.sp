@@ -115,7 +115,12 @@ Cw_g1 g1 gnd 1f ; wire load estimate
 Cw_g2 g2 gnd 1f ; wire load estimate
 
 * operating point guess, the reset state
-.nodeset v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q1b)=1.2 v(qb1)=1.2 v(qb2)=1.2 v(qb3)=1.2 v(qb4)=1.2 v(g1)=1.2 v(g2)=1.2
-+ v(x1)=0 v(x2)=1.2 v(x3)=1.2 v(x4)=1.2 v(y1)=1.2 v(y2)=0 v(y3)=0 v(y4)=0 v(fb)=0
+.nodeset v(a1)=1.19 v(a2)=1.2 v(a3)=1.2 v(a4)=1.2 v(b1)=0 v(b2)=0 v(b3)=0 v(b4)=0
+.nodeset v(clk4)=1.1 v(e1)=1.027 v(e2)=0.143 v(e3)=0.143 v(e4)=0.143 v(fb)=0 v(g1)=1.2 v(g2)=1.2
+.nodeset v(h1)=0 v(ng1a)=1.032 v(ng1b)=1.032 v(ng2a)=0.05 v(ng2b)=1.012 v(ntap3)=0.05 v(pg1)=1.2 v(pg2a)=1.2
+.nodeset v(pg2b)=1.2 v(ptap2)=1.2 v(q1)=0 v(q1b)=1.2 v(q2)=0 v(q3)=0 v(q4)=0 v(qb1)=1.2
+.nodeset v(qb2)=1.2 v(qb3)=1.2 v(qb4)=1.2 v(r1)=0.937 v(r2)=0.143 v(r3)=0.143 v(r4)=0.143 v(tap2)=1.2
+.nodeset v(tap3)=1.2 v(x1)=0 v(x2)=1.188 v(x3)=1.188 v(x4)=1.188 v(y1)=1.191 v(y2)=0 v(y3)=0
+.nodeset v(y4)=0
 
 .ends tspc_divm

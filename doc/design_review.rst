@@ -59,8 +59,9 @@ for every finding below, and the last column names the run or test that covers i
        23.5 MHz and trips loss of lock.
      - serious
      - Zero-mean steering beside a companion source of pgain·I_p/2 switched by the same bits.
-     - Bias bench: ``prop_mean_na_worst`` at pgain 3, 11, 46, 200 and 255, bounded at half a pgain LSB;
-       rows lock and lock_held.
+     - Bias bench (``make check-bias``, run in CI): ``prop_mean_na_worst`` at pgain 3, 11, 46, 200
+       and 255 is 1.8 nA at tt, and the bench fails above half a pgain LSB (27 nA). Rows lock_typical
+       and lock_held at tt; lock at the other corners pending.
    * - 7
      - 400 mV p-p into 100 Ω differential needs about 16 mW, and with the extracted ring the total
        reaches 41 to 59 mW. The logic's power is never seen in Verilator.
@@ -78,7 +79,8 @@ for every finding below, and the last column names the run or test that covers i
      - A tracking step fixed in hertz gives 11.1 ps p-p at 2.0 GHz.
      - minor
      - Tracking pgain scales with M.
-     - Logic: ``tests/logic/tb_filter.sv`` checks the tracking pgain for M = 5 to 8. Row
+     - Logic: ``tests/logic/tb_filter.sv`` checks the tracking pgain for M = 5 to 8. The model gives
+       at most 9.2 ps p-p over M = 5 to 8 with the tracking base of 4 (``doc/failures.rst``). Row
        dither_every_m pending.
    * - 10
      - 5 ps systematic plus 10 ps at 3σ equals the 15 ps limit, and σ from 30 samples spreads 13%.
@@ -97,9 +99,10 @@ for every finding below, and the last column names the run or test that covers i
        MSB-to-LSB skew kicks the phase by 3.5 ps.
      - minor
      - Top three bits thermometer-coded in seven cells.
-     - Bias bench: ``integral_dnl_lsb`` at tt. Corners, mismatch and the dither rows pending.
+     - Bias bench: ``integral_dnl_lsb`` of -0.0009 LSB at tt, with every thermometer boundary simulated
+       directly. Corners, mismatch and the dither rows pending.
    * - 13
      - The integral full scale was written as 48 coarse units in one place and 48 TM steps in another.
      - minor
      - Written once: 48 fine TM units, three coarse cells.
-     - Ring bench: ``integral_lsb_mhz``.
+     - Ring bench: ``integral_lsb_mhz`` of 0.63 MHz at tt (full scale at TM 128 over 1023 codes).

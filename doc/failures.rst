@@ -114,3 +114,48 @@ KLU ran out of memory
 A recovered singular matrix failed a bench
    The deck runner treated ngspice's warning of a singular matrix during gmin stepping as an error,
    although the operating point was then found. Only an aborted analysis fails a run now.
+
+Bias chain
+----------
+
+The bandgap's operating point ended in NaN
+   The npn13G2 thermal node broke under gmin stepping. The bandgap's eleven transistors run with
+   ``selft=0``, since their self-heating at a few µA is under 0.1 K.
+
+Newton found the bandgap off
+   At -40 °C Newton settled in the state with both transistors nearly off (1.7 µA), which the start-up
+   circuit then fought without converging. A ``.nodeset`` at the top of the range of the base node
+   (0.75 V) makes Newton come from above.
+
+gmin stepping left the bandgap 0.1 to 0.3% off
+   This showed as a false +1.4 LSB of DNL at integral codes 384 and 512. Nodesets in the DACs let
+   Newton converge directly, and the bias bench fails a point whose bandgap output moved by more than
+   2e-4.
+
+Proportional sinks 8% high and unequal between the bb states
+   The reference sat at a VDS of 0.28 V and the sinks at about 0.42 V, so DIBL raised the sinks. The
+   steered and companion arrays have unit-scaled shared cascodes.
+
+Mean current of 101 nA in the proportional switch
+   The two cascodes had different drain voltages. A half-copy replica device sits in the companion
+   path, and the mean is now 1.8 nA at every pgain tried, against a bound of half a pgain LSB (27 nA).
+
+Slow edges and a residual tail in the proportional switch
+   5 µA followers slew-limited into about 35 fF, so the falling edge took 0.9 ns to cross mid-level.
+   The followers run at 30 µA. Switching the replica with bb then disturbed the 320 fF companion mirror
+   gate and left 1.5% of the step 0.9 ns after each edge. The replica gate is now static, driven by a
+   narrow follower of its own.
+
+The proportional switch took 20 to 100 ns to settle after a gear shift
+   In the first loop runs at tt the first rung's proportional step had no effect on the phase for
+   three cycles, and the integral code then overshot its lock value by 2 to 3 LSB. A bench of the
+   switch alone with sum held at 1.4 V showed why: with pgain at 0 its cascode and tail nodes floated
+   up and the companion mirror's gate rose to vdda, so after pgain stepped to 160 the steered current
+   arrived after about 20 ns and the companion source after about 40 ns, with a mean error of
+   +2.7 µA in between. At the later shifts the companion's tiny currents left a mean error of
+   -300 to -400 nA for over 100 ns. An always-on pgain LSB now holds the cascode and tail (with its
+   half-LSB partner in the companion path, so the mean stays at zero and every pgain is one code
+   higher in effect), and a standing 4 µA runs through the companion mirror and is taken back out of
+   sum. The static mean is 7.5 nA at the worst pgain (bias bench), and the mean error after a shift
+   falls to about -200 nA at once and under -50 nA within 60 ns. The tail and cascode still take tens
+   of ns to reach the new step after a shift.

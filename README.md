@@ -31,7 +31,43 @@ longer sets a comparator's delay but the slew of an HBT CML ring, to reach GHz.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet) at the typical corner (tt,
+2.5 V and 1.2 V, 27 °C), and names the bench that made it. The benches run with
+`signoff sim signoff/chetrim.toml BENCH --corner tt`.
+
+| Figure | Value | Specification | Source |
+|---|---|---|---|
+| Ring, lowest band bottom (TM 0, integral 0) | 1.004 GHz | at most 2.0 GHz | ring bench, schematic |
+| Ring, highest band top (TM 255, integral 1023) | 5.104 GHz | at least 3.2, at most 7.0 GHz | ring bench, schematic |
+| Ring at TM 0 and TM 255, integral at mid | 1.293 and 4.714 GHz | | ring bench, schematic |
+| Ring gain K at the summing node | 13.36 MHz per unit (2 µA) | | ring bench, schematic |
+| Integral DAC step | 0.630 MHz per LSB | | ring bench, schematic |
+| Worst band overlap | 97.9% | at least 30% | ring bench, schematic |
+| Highest npn13G2 VCE over the code sweep | 1.412 V | at most 1.6 V | ring bench, schematic |
+| Ring start-up failures at TM 0 to 255 | 0 of 33 runs | | ring bench, schematic |
+| Output at 3.2 GHz (TM 151, integral 507) | 3.201 GHz | | outbuf bench, schematic |
+| Output duty cycle | 50.0% | 47 to 53% | outbuf bench, schematic |
+| Output swing into 100 Ω differential | 344.5 mV p-p | at least 300 mV | outbuf bench, schematic |
+| Output buffer power, ring and ring buffers power | 10.4 mW, 15.0 mW | | outbuf bench, schematic |
+| Divider ratio errors over M = 5 to 8 at 3.2 GHz | 0 | 0 | divider bench, schematic |
+| Highest input divided correctly | 12 GHz (top of the search) | at least 7 GHz | divider bench, schematic |
+| Divider power, converter and TSPC power | 5.19 mW, 1.03 mW | | divider bench, schematic |
+| Unit current, TC mid (16) | 10.03 µA | | bias bench, schematic |
+| Unit current slope at TC 0, 16 and 31 | -1979, -1062 and -468 ppm/K | | bias bench, schematic |
+| Integral DAC LSB and worst DNL | 94.25 nA, -0.0009 LSB | | bias bench, schematic |
+| Proportional step per pgain code | 54.7 nA | | bias bench, schematic |
+| Worst mean current of the proportional switch, pgain 3 to 255 | 1.8 nA | | bias bench, schematic |
+LOOP_ROWS
+| Logic outputs unknown after reset | 0 | 0 | reset bench (Icarus) |
+| Worst lock from ±200 ps and ±8 LSB, M = 8 (M = 5 to 8) | 36 (41) cycles | 40 cycles | sampled model, `tests/test_model.py` grid |
+
+The ring bench took 654 s of ngspice CPU for 33 runs. The measured ring gain sets the loop's gains:
+one pgain LSB (54 nA) is 0.36 MHz and one integral LSB 0.63 MHz. The gear ladder is 160, 32 and 11
+pgain codes over 3, 12 and 7 cycles with integral steps of 0, 1.5 and 0.5 LSB a cycle, then tracking
+at pgain 4 (M = 8) and 1/4 LSB a cycle. The tracking step is then ±0.72 MHz, or ±2.25 ps of phase a
+reference cycle, which stays above the 0.63 MHz of one integral LSB.
+
+![Ring tuning at tt](plots/ring_tuning_tt.png)
 
 ## Use
 
