@@ -23,22 +23,25 @@ for every finding below, and the last column names the run or test that covers i
      - serious
      - Current-source pull-ups at half the tail from the same summing node, a two-sided clamp at a
        fixed fraction of VBE and a weak common-mode resistor.
-     - Ring bench at tt: tuning curve against the sum current, start-up at TM 0 and 255
-       (``startup_fails``), rows range_low, range_high, band_overlap. Slow and fast corners pending.
+     - Ring bench: tuning curve against the sum current and start-up at TM 0 and 255 with no failure
+       (``startup_fails``) at tt, slow and fast; rows range_low, range_high and band_overlap met at the
+       three corners on the schematic.
    * - 2
      - Emitter followers over a one-VBE swing reach VCE of 1.66 V at 27 °C and 1.77 V at -40 °C,
        above the npn13G2 card's 1.6 V.
      - serious
      - Swing held at a fraction of VBE, every npn13G2 below 1.6 V.
-     - Rows ring_vce (ring bench) and loop_vce (loop bench) at tt. Slow and fast corners pending.
+     - Row ring_vce: 1.412, 1.313 and 1.454 V at tt, slow and fast (ring bench, schematic). Row
+       loop_vce: 1.378 V at tt (loop bench); slow and fast pending.
    * - 3
      - f per code moves by -20% to +28% over corners and an extracted ring runs at 0.45 to 0.8 of its
        schematic, so a 1.6 to 4.0 GHz tt range misses 2.0 to 3.2 GHz at both ends.
      - serious
      - tt range on the extracted ring with the integral at mid of at most 1.5 GHz at TM 0 and at least
        4.3 GHz at TM 255, divider limit 7 GHz.
-     - Rows range_low, range_high, top_band, divider_top at tt on the schematic. Extraction and the
-       other corners pending.
+     - Rows range_low, range_high, top_band and divider_top met at tt, slow and fast on the schematic:
+       0.785 to 3.638 GHz at slow, 1.30 to 6.938 GHz at fast, divider to 8.875 GHz at slow. The ring is
+       not drawn, so the extracted ring's range is pending.
    * - 4
      - Band search over 16-cycle windows of the divided clock resolves 6.25%, and a plain SAR leaves
        residuals up to 29 TM steps.
@@ -52,15 +55,17 @@ for every finding below, and the last column names the run or test that covers i
      - serious
      - Gear ladder of about 70, 16, 4 and 1 MHz with integral gains of 8, 4, 2 and 1/4 LSB a cycle
        through an accumulator three bits wider than the DAC.
-     - Row lock_typical (loop bench, transistors, tt), model lock over start phases and integral
-       offsets (``tests/test_model.py``). Row lock at the other corners pending.
+     - Row lock_typical: 30 cycles on the transistor loop at tt (loop bench, schematic). The model's
+       worst lock over start phases of ±200 ps, integral offsets of ±8 LSB, M = 5 to 8 and K of 0.7 to
+       1.3 times nominal is 41 cycles (36 at M = 8). Row lock at the other corners pending.
    * - 6
      - A one-sided proportional sink has a mean of pgain·I/2, so a gear shift moves the frequency by
        23.5 MHz and trips loss of lock.
      - serious
      - Zero-mean steering beside a companion source of pgain·I_p/2 switched by the same bits.
      - Bias bench (``make check-bias``, run in CI): ``prop_mean_na_worst`` at pgain 3, 11, 46, 200
-       and 255 is 1.8 nA at tt, and the bench fails above half a pgain LSB (27 nA). Rows lock_typical
+       and 255 is 7.5 nA at tt, and the bench fails above half a pgain LSB (27 nA). The mean after a
+       gear shift settles in tens of ns (``doc/failures.rst``). Rows lock_typical
        and lock_held at tt; lock at the other corners pending.
    * - 7
      - 400 mV p-p into 100 Ω differential needs about 16 mW, and with the extracted ring the total
@@ -68,8 +73,9 @@ for every finding below, and the last column names the run or test that covers i
      - serious
      - Swing row set at 300 mV p-p (3.75 mA, 200 Ω pull-ups), ring current budgeted from the extracted
        ring, logic power from the flow.
-     - Rows power (loop bench) and output_swing (outbuf bench) at tt. Row logic_power and the goal
-       total_power_mw pending until the flow exists.
+     - Row power: 34.3 mW on the transistor loop at tt (loop bench, schematic, logic not included).
+       Row output_swing: 344.5 mV at tt, missed at slow (261 mV) and pending. Row logic_power and the
+       goal total_power_mw pending until the flow exists.
    * - 8
      - A dither run of 192,000 steps inside the loop bench takes 34 minutes in series.
      - minor
@@ -86,7 +92,9 @@ for every finding below, and the last column names the run or test that covers i
      - 5 ps systematic plus 10 ps at 3σ equals the 15 ps limit, and σ from 30 samples spreads 13%.
      - minor
      - 3σ budget of 8 ps.
-     - Rows static_phase_error and static_phase_error_mismatch (detector bench).
+     - Rows static_phase_error (0.44, 6.1 and -2.8 ps at tt, slow and fast) and
+       static_phase_error_mismatch (3σ -6.4 to 7.7 ps over 30 samples at tt), detector bench,
+       schematic.
    * - 11
      - The CMOS copy of bb changes 0.1 to 0.3 ns after the reference edge, about the logic's clock
        insertion delay, so the integral latency is 0 or 1 cycle by corner.

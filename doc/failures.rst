@@ -159,3 +159,66 @@ The proportional switch took 20 to 100 ns to settle after a gear shift
    sum. The static mean is 7.5 nA at the worst pgain (bias bench), and the mean error after a shift
    falls to about -200 nA at once and under -50 nA within 60 ns. The tail and cascode still take tens
    of ns to reach the new step after a shift.
+
+Divider chain
+-------------
+
+Slow input edges divided by 1.37
+   A 250 mV sine at 0.5 GHz was divided by 1.37 instead of 4, because both latches were half open
+   during the slow crossings and the loop toggled twice. A limiter with a gain of about 6 now drives
+   the first divide-by-2.
+
+Time step too small at low input frequencies
+   Runs at 0.5 to 1 GHz stopped with a maximum step of 10 to 40 ps. The divider bench caps the step at
+   5 ps.
+
+Tail currents 24% high
+   5 µm tail fingers against a 2 µm reference diode gave a narrow-width error. Every mirror uses 2 µm
+   fingers.
+
+First converter too slow, then over the VCE limit
+   A 0.3 V swing into small inverters stuck at 3 GHz, and the cross-coupled pair held the state. An
+   emitter-follower level shift then put 1.72 V across the gain pair. The converter is an AC-coupled
+   gain stage biased 0.5 V below vdda with a series resistor on each tail, followed by larger
+   inverters. The limiter had the same 1.78 V excess and the same fix.
+
+First TSPC counter too slow
+   A loadable down counter with two logic levels divided by 6 instead of 8 at 10 GHz input. A shift
+   register of four TSPC flip-flops with the feedback merged into one complex gate replaced it. Every
+   ratio recovers from any state within three clocks (found by enumerating the states, not
+   simulated).
+
+Node-name clash in the TSPC divider
+   The ratio enables shared names with flip-flop inner nodes, so the third flip-flop never captured
+   for M = 5 to 7. The enables were renamed.
+
+A diode-connected npn13G2 from vdda stalled the operating point
+   It was replaced by a resistor drop, and every divider block carries a complete ``.nodeset`` list.
+
+Detector
+--------
+
+Static phase error of -11 ps in the first cut
+   The CML master needs its data about 20 ps before the clock, and only the follower delayed the
+   clock. The master is faster (1 kΩ, 300 µA) and a 3 fF trim on the reference stage's outputs delays
+   the clock by the remaining setup time.
+
+Mismatch σ of 4.6 ps
+   Inverter delay spread in the complementary drive, npn cascode capacitance, and the slave's data
+   pair kicking charge onto the master's outputs at the decision all added up. The input stages became
+   single-ended lv NMOS pairs against one shared threshold, with hv cascodes, wider loads, 2.5 µA
+   bleeds on idle latch emitters and the faster master. σ is now 2.6 to 2.8 ps over 30 samples.
+
+Operating point NaN and failed Newton steps
+   The npn13G2 self-heating node stalled the solution, idle cascode sources floated, and level-shift
+   followers with their collectors on vcas made the solution unstable. The detector's npn13G2 run
+   with ``selft=0`` (the offset moved by 0.03 ps), 2.5 µA keep-alive sinks hold the cascode sources,
+   and the second level shift is a diode.
+
+Tail current in the knee
+   With the input threshold at 0.7·vddd the tail sat at 0.27 V. The threshold is 0.75·vddd.
+
+Mismatch samples failed at the operating point
+   19 of 30 samples failed in the bench's operating point, because the bandgap reached its solution
+   only through ngspice's transient operating point. The detector bench brings the fixture up from
+   rest over 2 µs once and uses every settled node voltage as a ``.nodeset`` for its later runs.

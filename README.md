@@ -56,18 +56,54 @@ Every figure below is from the schematic (no layout is drawn yet) at the typical
 | Unit current slope at TC 0, 16 and 31 | -1979, -1062 and -468 ppm/K | | bias bench, schematic |
 | Integral DAC LSB and worst DNL | 94.25 nA, -0.0009 LSB | | bias bench, schematic |
 | Proportional step per pgain code | 54.7 nA | | bias bench, schematic |
-| Worst mean current of the proportional switch, pgain 3 to 255 | 1.8 nA | | bias bench, schematic |
-LOOP_ROWS
+| Worst mean current of the proportional switch, pgain 3 to 255 | 7.5 nA | under 27 nA (half a pgain code) | bias bench, schematic |
+| Detector static phase error | 0.44 ps | within ±15 ps | detector bench, schematic |
+| Detector static phase error, 30 mismatch samples | mean 0.62 ps, 3σ -6.4 to 7.7 ps | within ±15 ps | detector bench, schematic |
+| Detector clock to output, CMOS copy delay, power | 206.5 ps, 0.73 ns, 2.24 mW | | detector bench, schematic |
+| Lock from 200 ps and 8 LSB below the lock code | 30 reference cycles | at most 40 | loop bench, transistors, schematic |
+| Lock drops after first lock | 0 | 0 | loop bench, transistors, schematic |
+| Power from both supplies at 3.2 GHz (logic not included) | 34.3 mW | at most 40 mW | loop bench, transistors, schematic |
+| Highest npn13G2 VCE in the closed loop | 1.378 V | at most 1.6 V | loop bench, transistors, schematic |
+| Loop bench CPU time (ngspice) | 1485 s | under 30 minutes a corner (plan) | loop bench |
 | Logic outputs unknown after reset | 0 | 0 | reset bench (Icarus) |
-| Worst lock from ±200 ps and ±8 LSB, M = 8 (M = 5 to 8) | 36 (41) cycles | 40 cycles | sampled model, `tests/test_model.py` grid |
+| Worst lock over start phases of ±200 ps, integral offsets of ±8 LSB and K of 0.7 to 1.3 times nominal, M = 8 (M = 5 to 8) | 36 (41) cycles | 40 cycles | sampled model (`chetrim/model.py`, `worst_lock_over`) |
 
 The ring bench took 654 s of ngspice CPU for 33 runs. The measured ring gain sets the loop's gains:
 one pgain LSB (54 nA) is 0.36 MHz and one integral LSB 0.63 MHz. The gear ladder is 160, 32 and 11
 pgain codes over 3, 12 and 7 cycles with integral steps of 0, 1.5 and 0.5 LSB a cycle, then tracking
-at pgain 4 (M = 8) and 1/4 LSB a cycle. The tracking step is then ±0.72 MHz, or ±2.25 ps of phase a
+at pgain 4 (M = 8) and 1/4 LSB a cycle. The proportional switch holds one pgain code always on to keep
+its nodes biased, so every rung acts one code higher. The tracking step is then ±0.9 MHz, or ±2.8 ps of phase a
 reference cycle, which stays above the 0.63 MHz of one integral LSB.
 
 ![Ring tuning at tt](plots/ring_tuning_tt.png)
+
+## The transistor loop
+
+The loop bench (`benches/loop.py`) runs every analog block as transistors with the logic in
+d_cosim from its Verilator model, at 3.2 GHz (M = 8). The reference is a pulse source behind a kit
+buffer, the pads drive 100 Ω differential, and the logic's switching outputs reach the DACs and the
+proportional switch through kit buffers. The loop starts from its operating point at the presets
+(TM 153, integral code 491, eight LSB below the 499 at which the open loop runs at 3.2 GHz), with the
+divided clock 200 ps behind the reference, and runs 50 reference cycles at 50 time steps a ring
+cycle. It locks in 30 reference cycles and holds lock to the end of the run, with the integral code
+settling at 498 to 500. The run took 1485 s of ngspice CPU time at tt.
+
+The loop is the only bench that runs at tt alone. At the slow and fast corners the ring bench covers
+0.785 to 3.638 GHz and 1.30 to 6.938 GHz with 97.9% band overlap, the detector's static phase error is
++6.1 and -2.8 ps, and the divider divides correctly up to 8.875 GHz and 12 GHz. The output buffer
+gives 50.0% duty at every corner, but its swing at the slow corner is 261 mV p-p, below the
+specification's 300 mV, and its duty under mismatch spreads beyond 47 to 53% there. These figures are
+schematic, from one sign-off run of the benches at all three corners.
+
+![Lock transient at tt](plots/lock_tt.png)
+
+## Status
+
+This is the first loop. Every block exists as first-cut transistors and is checked at tt, and the
+ring, detector and output buffer benches also run at the slow and fast corners. Nothing is drawn.
+`signoff/pending` lists every row that is missed or not built and every part of the specification
+not built yet, among them the band search, loss of lock, the register block, the model bench, the
+drift, dither and logic benches, the logic's flow, the layout, the faults and the datasheet.
 
 ## Use
 
