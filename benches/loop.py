@@ -6,7 +6,6 @@ behind the reference, and runs a fixed count of reference cycles.
 """
 
 import csv
-import os
 import resource
 import sys
 from pathlib import Path
@@ -32,7 +31,7 @@ PRESETS = {"tt": {"tm": 153, "lock_code": 499}}
 INTEGRAL_OFFSET = -8
 PHASE_ERROR = 200e-12  # fb behind ref
 
-RUN_CYCLES = int(os.environ.get("CHETRIM_LOOP_CYCLES", 50))
+RUN_CYCLES = 50
 RESET_CYCLE = 0  # logic reset released in the middle of this reference cycle
 START_CYCLE = RESET_CYCLE + 3  # first rung: release edge plus the logic's two-cycle wait
 DIVIDER_RELEASE = 2e-9
