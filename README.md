@@ -38,11 +38,11 @@ Every figure below is from the schematic (no layout is drawn yet) at the typical
 | Figure | Value | Specification | Source |
 |---|---|---|---|
 | Ring, lowest band bottom (TM 0, integral 0) | 1.004 GHz | at most 2.0 GHz | ring bench, schematic |
-| Ring, highest band top (TM 255, integral 1023) | 5.104 GHz | at least 3.2, at most 7.0 GHz | ring bench, schematic |
-| Ring at TM 0 and TM 255, integral at mid | 1.293 and 4.714 GHz | | ring bench, schematic |
+| Ring, highest band top (TM 255, integral 1023) | 5.105 GHz | at least 3.2, at most 7.0 GHz | ring bench, schematic |
+| Ring at TM 0 and TM 255, integral at mid | 1.294 and 4.714 GHz | | ring bench, schematic |
 | Ring gain K at the summing node | 13.36 MHz per unit (2 µA) | | ring bench, schematic |
 | Integral DAC step | 0.630 MHz per LSB | | ring bench, schematic |
-| Worst band overlap | 97.9% | at least 30% | ring bench, schematic |
+| Worst band overlap | 97.8% | at least 30% | ring bench, schematic |
 | Highest npn13G2 VCE over the code sweep | 1.412 V | at most 1.6 V | ring bench, schematic |
 | Ring start-up failures at TM 0 to 255 | 0 of 33 runs | | ring bench, schematic |
 | Output at 3.2 GHz (TM 151, integral 507) | 3.201 GHz | | outbuf bench, schematic |
@@ -68,7 +68,7 @@ Every figure below is from the schematic (no layout is drawn yet) at the typical
 | Logic outputs unknown after reset | 0 | 0 | reset bench (Icarus) |
 | Worst lock over start phases of ±200 ps, integral offsets of ±8 LSB and K of 0.7 to 1.3 times nominal, M = 8 (M = 5 to 8) | 36 (41) cycles | 40 cycles | sampled model (`chetrim/model.py`, `worst_lock_over`) |
 
-The ring bench took 654 s of ngspice CPU for 33 runs. The measured ring gain sets the loop's gains:
+The ring bench took 532 s of ngspice CPU for 33 runs in the sign-off run of these blocks. The measured ring gain sets the loop's gains:
 one pgain LSB (54 nA) is 0.36 MHz and one integral LSB 0.63 MHz. The gear ladder is 160, 32 and 11
 pgain codes over 3, 12 and 7 cycles with integral steps of 0, 1.5 and 0.5 LSB a cycle, then tracking
 at pgain 4 (M = 8) and 1/4 LSB a cycle. The proportional switch holds one pgain code always on to keep
