@@ -1,24 +1,31 @@
 PYTHON ?= python3
 CONFIG := signoff/chetrim.toml
 
-.PHONY: all test loop check-bias signoff plots clean
+.PHONY: all setup test loop check-bias signoff plots clean
 
 all: cosim
 
 -include mk/logic.mk
 
-test: cosim filter
+# the Python packages that the tests and benches import, installed once a clone
+setup: build/setup.done
+
+build/setup.done: requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	mkdir -p build
+	touch $@
+
+test: setup cosim filter
 	$(PYTHON) -m pytest -q tests
 
-loop: cosim
+loop: setup cosim
 	signoff sim $(CONFIG) loop --corner tt
 
-check-bias:
-	mkdir -p build
-	signoff sim $(CONFIG) bias --corner tt | tee build/check-bias.log
-	grep -q 'prop_mean_na_worst=' build/check-bias.log
+check-bias: setup
+	signoff sim $(CONFIG) bias --corner tt,fast --out build/check-bias | tee build/check-bias.log
+	test "$$(grep -c 'prop_mean_na_worst=' build/check-bias.log)" -eq 2
 
-signoff: cosim
+signoff: setup cosim
 	signoff run $(CONFIG)
 
 plots:

@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from chetrim import measure, spice  # noqa: E402
+from chetrim import measure, spice, startup  # noqa: E402
 
 U_NA = 2000.0
 IP_NA = 0.027 * U_NA
@@ -25,13 +25,24 @@ DAC_INPUTS = {"coarse": "i_cdac", "integral": "i_idac", "prop": "i_prop"}
 TRIM = [f"tc{i}" for i in range(5)]
 COARSE = [f"tmc{i}" for i in range(15)]
 FINE = [f"tmf{i}" for i in range(15)]
-INTEGRAL = [f"it{i}" for i in range(7)] + [f"ib{i}" for i in range(7)]
+INTEGRAL = [f"it{i}" for i in range(7)] + [f"ib{i}" for i in range(8)]
+INTEGRAL_TOP = 2047
+SEGMENT = 256
 PGAIN = [f"pg{i}" for i in range(8)]
-# Newton gets up to 1000 steps from the blocks' guesses. The gmin stepping that ngspice falls back on can leave
-# the bandgap settled a few tenths of a percent off, which the unit current check below then reports.
+# Every dac deck steps one selector through its points, and every deck starts from the bandgap's own solution.
+# The gmin stepping that ngspice falls back on can leave the bandgap a few tenths of a percent off, which the
+# unit current check below reports.
 NEWTON_ITERATIONS = 1000
-ROW = re.compile(r"^row (\S+) (\S*) (\S*)$", re.MULTILINE)
+SWEEP_ITERATIONS = 200
 UNIT_SPREAD = 2e-4
+PAIRS_PER_LINE = 12
+UNIT = re.compile(r"^unit_current (\S*)$", re.MULTILINE)
+ROW = re.compile(r"^row (\S+) (\S*) (\S*)$", re.MULTILINE)
+# A dc sweep starts each point from the one before, which converges for the coarse dac and the switch at slow
+# but lands off the bandgap's solution for the switch at fast; a fresh operating point at each point does the
+# reverse. Those decks try the sweep first and fall back on fresh points. The integral dac's steered cells stall
+# newton in a sweep, so its points are always fresh.
+METHODS = {"coarse": ("sweep", "fresh"), "prop": ("sweep", "fresh"), "integral": ("fresh",)}
 
 
 def bits(code, count):
@@ -39,13 +50,19 @@ def bits(code, count):
 
 
 def integral_levels(code):
-    thermometer = [1 if i < code >> 7 else 0 for i in range(7)]
-    return thermometer + bits(code & 127, 7)
+    thermometer = [1 if i < code // SEGMENT else 0 for i in range(7)]
+    return thermometer + bits(code % SEGMENT, 8)
 
 
-def driven(names):
-    """A source behind a kit resistor for each line, altered between operating points."""
-    return "\n".join(f"V{name} {name}_src 0 0\nXR{name} {name}_src {name} 0 rppd w=1u l=3.9u" for name in names)
+def stepped(names, table):
+    """A source behind a kit resistor for each line, following its column of table as sel counts points."""
+    sources = []
+    for index, name in enumerate(names):
+        pairs = [f"{point},{levels[index]:g}" for point, levels in enumerate(table)]
+        rows = [", ".join(pairs[i:i + PAIRS_PER_LINE]) for i in range(0, len(pairs), PAIRS_PER_LINE)]
+        sources.append(f"B{name} {name}_src 0 V=pwl(v(sel),\n+ " + ",\n+ ".join(rows) + ")")
+        sources.append(f"XR{name} {name}_src {name} 0 rppd w=1u l=3.9u")
+    return "\n".join(sources)
 
 
 def tied(names, levels):
@@ -53,39 +70,40 @@ def tied(names, levels):
                      for name, level in zip(names, levels))
 
 
-def setting(names, levels, vddd):
-    return "\n".join(f"alter V{name} dc={vddd * level:g}" for name, level in zip(names, levels))
-
-
-def point(tag, vector):
-    """One operating point; the unit current rides along so that a point which settled elsewhere shows."""
-    return f'op\necho "row {tag} $&{vector} $&i(vring)"\nsetplot const\ndestroy all'
-
-
-def block_under_test(dac, vdd):
+def block_under_test(dac, table, vdd, vddd):
+    lines = {"coarse": COARSE + FINE, "integral": INTEGRAL, "prop": PGAIN}[dac]
+    codes = [[vddd * level for level in levels[:len(lines)]] for levels in table]
     if dac == "coarse":
-        return f"{driven(COARSE + FINE)}\nXcoarse vdda 0 i_cdac sum {' '.join(COARSE + FINE)} coarse_dac"
+        return f"{stepped(lines, codes)}\nXcoarse vdda vddd 0 i_cdac sum {' '.join(lines)} coarse_dac"
     if dac == "integral":
-        return f"{driven(INTEGRAL)}\nXintegral vdda 0 i_idac sum {' '.join(INTEGRAL)} integral_dac"
-    return f"""{driven(PGAIN)}
-Vbb_p bb_p_src 0 {vdd - BB_HIGH_DROP:g}
-Vbb_n bb_n_src 0 {vdd - BB_LOW_DROP:g}
-XRbb_p bb_p_src bb_p 0 rppd w=1u l=3.9u
-XRbb_n bb_n_src bb_n 0 rppd w=1u l=3.9u
-Xprop vdda 0 i_prop sum bb_p bb_n {' '.join(PGAIN)} prop_switch"""
+        return f"{stepped(lines, codes)}\nXintegral vdda vddd 0 i_idac sum {' '.join(lines)} integral_dac"
+    drops = [levels[len(lines):] for levels in table]
+    rails = [[vdd - plus, vdd - minus] for plus, minus in drops]
+    return f"""{stepped(lines, codes)}
+{stepped(["bb_p", "bb_n"], rails)}
+Xprop vdda 0 i_prop sum bb_p bb_n {' '.join(lines)} prop_switch"""
 
 
-def deck(settings, body, dac=None, options=""):
+def deck(settings, start, dac=None, table=None, name="bias_unit", options="", method="fresh"):
+    """The bias chain at TC mid, an operating point alone or a dc sweep of sel over the rows of table."""
     vdd, vddd = settings["vdd"], settings["vddd"]
-    trim = driven(TRIM) if dac is None else tied(TRIM, bits(TC_MID, 5))
     loads = "\n".join(
-        f"XM{name} {name} {name} 0 0 sg13_lv_nmos w=0.5u l=4u m=5 as=0.17p ad=0.17p ps=1.68u pd=1.68u"
-        for name in DIODE_LOADS + [pin for key, pin in DAC_INPUTS.items() if key != dac]
+        f"XM{load} {load} {load} 0 0 sg13_lv_nmos w=0.5u l=4u m=5 as=0.17p ad=0.17p ps=1.68u pd=1.68u"
+        for load in DIODE_LOADS + [pin for key, pin in DAC_INPUTS.items() if key != dac]
     )
-    test = f"{block_under_test(dac, vdd)}\nVsum sum 0 {SUM_VOLTS}" if dac else ""
+    if dac:
+        test = f"Vsel sel 0 0\n{block_under_test(dac, table, vdd, vddd)}\nVsum sum 0 {SUM_VOLTS}"
+        analysis = "\n".join(f"alter Vsel dc={point}\nop\necho \"row {point} $&i(vsum) $&i(vring)\"\n"
+                              "setplot const\ndestroy all" for point in range(len(table)))
+        if method == "sweep":
+            analysis = f"dc Vsel 0 {len(table) - 1} 1\nwrdata {name}.txt i(vsum) i(vring)"
+    else:
+        test = ""
+        analysis = 'op\necho "unit_current $&i(vring)"'
     return f"""* bias chain, {dac or 'bandgap'}
 {spice.includes(settings, stdcells=True)}
-.option itl1={NEWTON_ITERATIONS} {options}
+.option itl1={NEWTON_ITERATIONS} itl2={SWEEP_ITERATIONS} {options}
+{chr(10).join(start)}
 
 * supplies
 Vdda vdda 0 {vdd}
@@ -93,7 +111,7 @@ Vddd vddd 0 {vddd}
 
 * bandgap, every output into a copy of its receiving diode
 Xen en vddd 0 sg13g2_tiehi
-{trim}
+{tied(TRIM, bits(TC_MID, 5))}
 Xbandgap vdda vddd 0 en {' '.join(TRIM)} i_cdac i_idac i_prop i_ring_m {' '.join(DIODE_LOADS)} bandgap
 Vring i_ring_m i_ring 0
 XMring i_ring i_ring 0 0 sg13_lv_nmos w=0.5u l=4u m=5 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -105,78 +123,106 @@ XMring i_ring i_ring 0 0 sg13_lv_nmos w=0.5u l=4u m=5 as=0.17p ad=0.17p ps=1.68u
 .control
 set num_threads=1
 setplot const
-{body}
+{analysis}
 .endc
 .end
 """
 
 
-def bandgap_body(vddd, temp):
-    """Each temperature is reached in steps of 25 K or less, since newton fails on larger jumps."""
-    steps = [f"option temp={temp:g}", setting(TRIM, bits(TC_MID, 5), vddd), point("unit", "i(vring)")]
-    path = [27.0, 5.0, -20.0, -40.0, -20.0, 5.0, 27.0, 50.0, 70.0, 90.0, 110.0, 90.0, 70.0, 50.0, 27.0]
-    for code in TC_CODES:
-        steps.append(f"option temp={path[0]:g}")
-        steps.append(setting(TRIM, bits(code, 5), vddd))
-        for index, point_temp in enumerate(path):
-            steps.append(f"option temp={point_temp:g}")
-            steps.append(point(f"tc_{code}_{point_temp:g}_{index}", "i(vring)"))
-    steps.append(f"option temp={temp:g}")
-    return "\n".join(steps)
-
-
-def coarse_body(vddd):
-    steps = []
-    for group, names in (("coarse", COARSE), ("fine", FINE)):
+def coarse_table():
+    table, tags = [], []
+    for group in ("coarse", "fine"):
         for cells in range(16):
-            steps.append(setting(names, [1 if i < cells else 0 for i in range(15)], vddd))
-            steps.append(point(f"{group}_{cells}", "i(vsum)"))
-        steps.append(setting(names, [0] * 15, vddd))
-    return "\n".join(steps)
+            step = [1 if i < cells else 0 for i in range(15)]
+            table.append(step + [0] * 15 if group == "coarse" else [0] * 15 + step)
+            tags.append(f"{group}_{cells}")
+    return table, tags
 
 
-def prop_body(vdd, vddd):
-    steps = []
+def prop_table():
+    table, tags = [], []
     for gain in PGAINS:
-        steps.append(setting(PGAIN, bits(gain, 8), vddd))
-        for state, (plus, minus) in (("up", (BB_HIGH_DROP, BB_LOW_DROP)), ("down", (BB_LOW_DROP, BB_HIGH_DROP))):
-            steps.append(f"alter Vbb_p dc={vdd - plus:g}\nalter Vbb_n dc={vdd - minus:g}")
-            steps.append(point(f"prop_{gain}_{state}", "i(vsum)"))
-    return "\n".join(steps)
+        for state, drops in (("up", (BB_HIGH_DROP, BB_LOW_DROP)), ("down", (BB_LOW_DROP, BB_HIGH_DROP))):
+            table.append(bits(gain, 8) + list(drops))
+            tags.append(f"prop_{gain}_{state}")
+    return table, tags
 
 
 def integral_checks():
-    """Codes on both sides of every thermometer boundary and of every binary carry at 64."""
+    """Codes on both sides of every thermometer boundary and of every binary carry at 128."""
     codes = set()
     for segment in range(8):
-        codes.update((128 * segment + 63, 128 * segment + 64))
+        codes.update((SEGMENT * segment + 127, SEGMENT * segment + 128))
         if segment:
-            codes.update((128 * segment - 1, 128 * segment))
+            codes.update((SEGMENT * segment - 1, SEGMENT * segment))
     return sorted(codes)
 
 
-def integral_body(vddd):
-    steps = [setting(INTEGRAL, [0] * 14, vddd), point("integral_base", "i(vsum)")]
+def integral_table():
+    table, tags = [[0] * len(INTEGRAL)], ["integral_base"]
     for index, name in enumerate(INTEGRAL):
-        steps.append(setting(INTEGRAL, [1 if i == index else 0 for i in range(14)], vddd))
-        steps.append(point(f"integral_line_{name}", "i(vsum)"))
+        table.append([1 if i == index else 0 for i in range(len(INTEGRAL))])
+        tags.append(f"integral_line_{name}")
     for code in integral_checks():
-        steps.append(setting(INTEGRAL, integral_levels(code), vddd))
-        steps.append(point(f"integral_code_{code}", "i(vsum)"))
-    return "\n".join(steps)
+        table.append(integral_levels(code))
+        tags.append(f"integral_code_{code}")
+    return table, tags
 
 
-def rows(text, unit_ua=None):
-    found = {}
-    for name, value, unit in ROW.findall(text):
+def unit_current(settings, start):
+    found = UNIT.findall(spice.run(deck(settings, start), settings["dir"], "bias_unit"))
+    try:
+        ring = float(found[0]) if len(found) == 1 else float("nan")
+    except ValueError:
+        ring = float("nan")
+    if not ring > 0:
+        raise spice.SimulationError(f"bias_unit: no unit current in {found}")
+    return ring * 1e6
+
+
+def swept(settings, start, dac, table, tags, unit_ua, options=""):
+    """{tag: current into sum} by the first method that solves every point at the unit current."""
+    for attempt, method in enumerate(METHODS[dac], 1):
         try:
-            found[name] = float(value)
-            unit_now = float(unit) * 1e6
+            return solved(settings, start, dac, table, tags, unit_ua, options, method)
+        except spice.SimulationError as exc:
+            if attempt == len(METHODS[dac]):
+                raise
+            print(f"bias_{dac}: {method} points failed ({exc}), solving each point afresh")
+
+
+def solved(settings, start, dac, table, tags, unit_ua, options, method):
+    work = settings["dir"]
+    name = f"bias_{dac}_{method}"
+    text = spice.run(deck(settings, start, dac, table, name, options, method), work, name)
+    if method == "sweep":
+        data = spice.read_wrdata(work / f"{name}.txt", ["sum", "ring"])
+        points, sums, rings = data["time"], data["sum"], data["ring"]
+    else:
+        try:
+            points, sums, rings = np.array([[float(v) for v in row] for row in ROW.findall(text)]).reshape(-1, 3).T
         except ValueError as exc:
-            raise spice.SimulationError(f"no value for {name}") from exc
-        if unit_ua is not None and abs(unit_now / unit_ua - 1) > UNIT_SPREAD:
-            raise spice.SimulationError(f"bandgap at {unit_now:.5f} uA in {name}, not {unit_ua:.5f} uA")
+            raise spice.SimulationError(f"{name}: a point without a value") from exc
+    if points.size != len(tags) or not np.allclose(points, np.arange(len(tags))):
+        raise spice.SimulationError(f"{name}: {points.size} of {len(tags)} points solved")
+    found = {}
+    for tag, current, ring in zip(tags, sums, rings):
+        if not (np.isfinite(current) and np.isfinite(ring)):
+            raise spice.SimulationError(f"no value for {tag}")
+        if abs(ring * 1e6 / unit_ua - 1) > UNIT_SPREAD:
+            raise spice.SimulationError(f"bandgap at {ring * 1e6:.5f} uA in {tag}, not {unit_ua:.5f} uA")
+        found[tag] = current
     return found
+
+
+def tc_slopes(settings):
+    """Unit current slope in ppm/K over the temperature range, from the bandgap alone at each code."""
+    slopes = {}
+    for code in TC_CODES:
+        cold, room, hot = (startup.bandgap_point(settings, settings["dir"], tc=code, temp=temp)[1]["i_ring"]
+                           for temp in TC_TEMPS)
+        slopes[code] = (hot - cold) / (TC_TEMPS[2] - TC_TEMPS[0]) / room * 1e6
+    return slopes
 
 
 def value(values, name, scale):
@@ -187,19 +233,14 @@ def value(values, name, scale):
 
 def main():
     settings = spice.corner()
-    vdd, vddd, temp = settings["vdd"], settings["vddd"], settings["temp"]
-    workdir = settings["dir"]
 
-    # bandgap output at mid code, and its slope over temperature
-    values = rows(spice.run(deck(settings, bandgap_body(vddd, temp)), workdir, "bias_bandgap"))
-    unit_ua = value(values, "unit", 1e6)
-    slopes = {}
-    for code in TC_CODES:
-        cold, room, hot = (value(values, f"tc_{code}_{t:g}_{index}", 1e6) for t, index in zip(TC_TEMPS, (3, 6, 10)))
-        slopes[code] = (hot - cold) / (TC_TEMPS[2] - TC_TEMPS[0]) / room * 1e6
+    # bandgap at mid code, and every deck started from its own solution
+    start = startup.bandgap_nodeset(settings, settings["dir"], tc=TC_MID)
+    unit_ua = unit_current(settings, start)
+    slopes = tc_slopes(settings)
 
     # coarse dac, a sink reads as a negative source current
-    values = rows(spice.run(deck(settings, coarse_body(vddd), "coarse"), workdir, "bias_coarse"), unit_ua)
+    values = swept(settings, start, "coarse", *coarse_table(), unit_ua)
     coarse = np.array([value(values, f"coarse_{n}", -1e6) for n in range(16)])
     fine = np.array([value(values, f"fine_{n}", -1e6) for n in range(16)])
     failures = []
@@ -207,7 +248,7 @@ def main():
         failures.append("coarse dac not monotonic")
 
     # proportional switch
-    values = rows(spice.run(deck(settings, prop_body(vdd, vddd), "prop"), workdir, "bias_prop"), unit_ua)
+    values = swept(settings, start, "prop", *prop_table(), unit_ua)
     means, steps = [], {}
     for gain in PGAINS:
         up = value(values, f"prop_{gain}_up", -1e9)
@@ -221,12 +262,11 @@ def main():
 
     # integral dac: every line alone, then the full sweep by superposition, which holds because sum is held
     # and no cell loads another; codes around each boundary and carry are also simulated as a check
-    values = rows(spice.run(deck(settings, integral_body(vddd), "integral", "reltol=1e-5"),
-                            workdir, "bias_integral"), unit_ua)
+    values = swept(settings, start, "integral", *integral_table(), unit_ua, "reltol=1e-5")
     base = value(values, "integral_base", -1e9)
     lines = np.array([value(values, f"integral_line_{name}", -1e9) - base for name in INTEGRAL])
-    sweep = np.array([base + np.dot(integral_levels(code), lines) for code in range(1024)])
-    lsb_na = (sweep[-1] - sweep[0]) / 1023
+    sweep = np.array([base + np.dot(integral_levels(code), lines) for code in range(INTEGRAL_TOP + 1)])
+    lsb_na = (sweep[-1] - sweep[0]) / INTEGRAL_TOP
     dnl = np.diff(sweep) / lsb_na - 1
     checked = {code: value(values, f"integral_code_{code}", -1e9) for code in integral_checks()}
     mismatch = max(abs(current - sweep[code]) for code, current in checked.items()) / lsb_na
@@ -234,9 +274,9 @@ def main():
         failures.append(f"integral superposition off by {mismatch:.3f} LSB")
     if np.any(np.diff(sweep) <= 0):
         failures.append("integral dac not monotonic")
-    boundaries = [(checked[128 * k] - checked[128 * k - 1]) / lsb_na - 1 for k in range(1, 8)]
+    boundaries = [(checked[SEGMENT * k] - checked[SEGMENT * k - 1]) / lsb_na - 1 for k in range(1, 8)]
     print("integral dnl at the thermometer boundaries in LSB: "
-          + ", ".join(f"{128 * k} {step:+.4f}" for k, step in zip(range(1, 8), boundaries)))
+          + ", ".join(f"{SEGMENT * k} {step:+.4f}" for k, step in zip(range(1, 8), boundaries)))
     integral_dnl = measure.worst(list(dnl) + boundaries, key=lambda v: max(v, key=abs))
     print("unit current slope in ppm/K over -40 to 110 C: "
           + ", ".join(f"tc {code} {slope:+.0f}" for code, slope in slopes.items()))

@@ -21,6 +21,7 @@ SEARCH_STEPS = 12
 # stops at a failed step and goes on in a new session that runs only that step at the smaller one.
 MAX_STEPS = (10e-12, 4e-12)
 SEARCH_SESSIONS = 4
+FORCED = 25e-12
 
 UNUSED_BIAS = ["i_idac", "i_ring", "i_div", "i_c2c", "i_ob"]
 SUPPLIES = {"vdda": "vdd", "vddd": "vddd", "vdda_pd": "vdd", "vddd_pd": "vddd"}
@@ -109,7 +110,7 @@ def starting_point(settings):
     return "\n".join(f".nodeset v({name})={value:.6g}" for name, value in sorted(volts.items()))
 
 
-def fixture(settings, fb_delay, fb_period, start, ramp=False):
+def fixture(settings, fb_delay, fb_period, start, ramp=False, pgain=PGAIN):
     """Bias, detector, proportional switch and the ring's summing node, with ref and fb behind kit buffers.
 
     With ramp the supplies rise from zero in 10 ns and ref and fb stay low.
@@ -120,7 +121,7 @@ def fixture(settings, fb_delay, fb_period, start, ramp=False):
     ref_source = "0" if ramp else pulse(settings, FIRST_EDGE, PERIOD)
     fb_source = "0" if ramp else pulse(settings, FIRST_EDGE + fb_delay, fb_period)
     ties = "\n".join([tie("en", True)] + [tie(f"tc{i}", (TC_MID >> i) & 1) for i in range(5)]
-                     + [tie(f"pg{i}", (PGAIN >> i) & 1) for i in range(8)])
+                     + [tie(f"pg{i}", (pgain >> i) & 1) for i in range(8)])
     tc = " ".join(f"tc{i}" for i in range(5))
     pg = " ".join(f"pg{i}" for i in range(8))
     return f"""{spice.includes(settings, stdcells=True)}
@@ -151,11 +152,13 @@ Cw_fb fb 0 5f ; wire load estimate, buffer to detector
 Xbbpd vdda_pd vddd_pd 0 i_pd ref fb bb_p bb_n bb bbpd
 
 * its loads: the proportional switch at full gain and the logic's input
-Xprop vdda 0 i_prop sum bb_p bb_n {pg} prop_switch
+Xprop vdda 0 i_prop sum_prop bb_p bb_n {pg} prop_switch
+Vprop_sense sum_prop sum 0
+Vsum_sense vdda vdda_sum 0
 Xbb_load bb_q bb vddd 0 sg13g2_inv_1
 
 * ring's summing node: a copy of its input diode, carrying a floor current mirrored from the bias
-XMsum sum sum vdda vdda sg13_hv_pmos w=120u l=1u ng=12 as=34.8p ad=34.8p ps=127u pd=127u
+XMsum sum sum vdda_sum vdda_sum sg13_hv_pmos w=120u l=1u ng=12 as=34.8p ad=34.8p ps=127u pd=127u
 XMfloor_ref i_cdac i_cdac 0 0 sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMfloor sum i_cdac 0 0 sg13_hv_nmos w=4u l=1u m={RING_FLOOR_UNITS} as=1.36p ad=1.36p ps=8.68u pd=8.68u
 """
@@ -181,13 +184,18 @@ wrdata clock.txt v(ref) v(fb) bb_d v(bb) i_pd_a i_pd_d
 """
 
 
-def search_deck(settings, first_step, start, low, high, steps, first):
-    """Bisection over the fb delay inside one ngspice session, two ref edges a step."""
+def search_deck(settings, first_step, start, low, high, steps, first, pre=None):
+    """Bisection over the fb delay inside one ngspice session, two ref edges a step.
+
+    The first fb edge lies at pre when given, so that the decision under test follows a known one,
+    and at the delay under test otherwise.
+    """
     vddd = settings["vddd"]
     stop = FIRST_EDGE + PERIOD + 2e-9
     early = FIRST_EDGE + PERIOD - 0.1e-9
     late = stop - 0.05e-9
     width = PERIOD / 2 - EDGE
+    first_edge = f"{FIRST_EDGE} + shift" if pre is None else f"{FIRST_EDGE + pre:.6e}"
     return f"""* detector static phase error
 {fixture(settings, 0.0, PERIOD, start)}
 .save v(ref) v(fb) v(bb_p) v(bb_n) v(bb)
@@ -199,8 +207,9 @@ let high = {high:.6e}
 let count = {first}
 while count < {first + steps}
   let shift = (low + high) / 2
-  let start = {FIRST_EDGE} + shift
-  alter @vfb_src[pulse] = [ 0 {vddd} $&start {EDGE} {EDGE} {width:.6g} {PERIOD} ]
+  let start = {first_edge}
+  let period = {PERIOD} + {FIRST_EDGE} + shift - start
+  alter @vfb_src[pulse] = [ 0 {vddd} $&start {EDGE} {EDGE} {width:.6g} $&period ]
   if count = {first}
     tran {first_step:.4g} {stop:.6g} 0 {first_step:.4g}
   else
@@ -251,7 +260,7 @@ def search_rows(text):
     return rows
 
 
-def search(settings, start):
+def search(settings, start, pre=None, tag="search"):
     """Switching delay, mean buffer skew and the count of steps whose decisions disagreed."""
     work = settings["dir"]
     low, high = -SEARCH_SPAN, SEARCH_SPAN
@@ -259,21 +268,22 @@ def search(settings, start):
     disagree = 0
     first_step = MAX_STEPS[0]
     for session in range(SEARCH_SESSIONS):
-        tag = f"search_{session}"
-        deck = search_deck(settings, first_step, start, low, high, SEARCH_STEPS - len(rows), len(rows))
+        name = f"{tag}_{session}"
+        deck = search_deck(settings, first_step, start, low, high, SEARCH_STEPS - len(rows), len(rows), pre)
         failure = None
         try:
-            text = spice.run(deck, work, tag)
+            text = spice.run(deck, work, name)
         except spice.SimulationError as exc:
             failure = exc
-            log = work / f"{tag}.log"
+            log = work / f"{name}.log"
             text = log.read_text() if log.is_file() else ""
         done = search_rows(text)
         for step, shift, early_d, late_d, late_bb, skew, finish in done:
             if abs(shift - (low + high) / 2) > 1e-15:
                 raise spice.SimulationError(f"search step {step:.0f} ran at {shift:.4g} s, out of order")
             up = late_d > 0
-            if up != (early_d > 0) or up != (late_bb > settings["vddd"] / 2):
+            first_up = up if pre is None else pre > 0
+            if first_up != (early_d > 0) or up != (late_bb > settings["vddd"] / 2):
                 disagree += 1
             if up:
                 high = shift
@@ -294,6 +304,17 @@ def search(settings, start):
     if low == -SEARCH_SPAN or high == SEARCH_SPAN:
         raise measure.MeasureError(f"the output does not switch within +-{SEARCH_SPAN * 1e12:.0f} ps")
     return (low + high) / 2, float(np.mean([skew for _, skew in rows])), disagree
+
+
+def flip_points(settings, start):
+    """fb delays at which the output flips for a slowly rising and a slowly falling delay, and the skew.
+
+    In a slow sweep the decision before each flip lies on the side the delay comes from, so each search
+    forces that decision with an fb edge FORCED to that side one reference cycle earlier.
+    """
+    rising, rising_skew, rising_bad = search(settings, start, -FORCED, "rising")
+    falling, falling_skew, falling_bad = search(settings, start, FORCED, "falling")
+    return rising, falling, (rising_skew + falling_skew) / 2, rising_bad + falling_bad
 
 
 def run_retried(make_deck, settings, tag):
@@ -364,6 +385,16 @@ def main():
         print(f"detector: {disagree} search steps near the switching point gave unlike decisions "
               "on the two edges or on bb")
 
+    # flip points from each side, on the nominal run only, since mismatch samples would double the time
+    hysteresis = None
+    if not settings["seed"]:
+        rising, falling, flip_skew, flip_bad = flip_points(settings, start)
+        hysteresis = rising - falling
+        print(f"detector: flips at fb {(rising + flip_skew) * 1e12:.3f} ps rising and "
+              f"{(falling + flip_skew) * 1e12:.3f} ps falling")
+        if flip_bad:
+            print(f"detector: {flip_bad} flip-point steps gave a first decision off the forced side or unlike bb")
+
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"detector: ngspice CPU {cpu:.0f} s")
     spice.figure("offset_ps", offset * 1e12)
@@ -371,6 +402,8 @@ def main():
     spice.figure("cmos_delay_ns", cmos_delay * 1e9)
     spice.figure("pd_power_mw", power * 1e3)
     spice.figure("vce_max_v", vce)
+    if hysteresis is not None:
+        spice.figure("hysteresis_ps", hysteresis * 1e12)
     return 0
 
 

@@ -5,17 +5,15 @@ no kit models.
 """
 
 import argparse
-import csv
 import os
 import resource
 import sys
+from dataclasses import replace
 from pathlib import Path
-
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from chetrim import measure, model, spice  # noqa: E402
+from chetrim import closed_loop, measure, model, spice  # noqa: E402
 
 ROOT = spice.ROOT
 COSIM = ROOT / "build/cosim/chetrim_cosim.so"
@@ -28,77 +26,77 @@ TC_MID = 16
 TM_PRESET = 148
 
 RESET_CYCLE = 2  # rst_n released in the middle of this reference cycle
-START_CYCLE = RESET_CYCLE + 3  # release edge plus the logic's two-cycle wait
 LOGIC_DELAY = 100e-12
 BRIDGE_EDGE = 100e-12
 DETECTOR_DELAY = 50e-12
 MAX_STEP = 0.5e-12  # fb edges are placed to one time step by adc_bridge
 GRID = 50e-12
 DCO_RELEASE = 2e-9
+CHECK_WINDOW = 64  # reference cycles of the logic's frequency check in tracking
 
-# d_cosim takes every vector MSB first, inputs in din order and the outputs as
-# dout_dac, dout_loop, dout_status (rtl/chetrim_cosim.sv)
-DIN = ([f"cfg_tc{i}" for i in range(4, -1, -1)] + ["cfg_m1", "cfg_m0"]
-       + [f"cfg_int{i}" for i in range(9, -1, -1)] + [f"cfg_tm{i}" for i in range(7, -1, -1)]
-       + ["cfg_preset", "bb", "rst_n", "clk"])
-DIGITAL_IN = {"bb": "d_bb", "clk": "d_ref"}
+# the wrapper's lines in d_cosim order (rtl/chetrim_cosim.sv); clk and bb are
+# event nodes of this deck, the rest come through bridges
+DIN = closed_loop.DIN
+DIGITAL_IN = {"ref": "d_ref", "bb": "d_bb"}
 STATIC_IN = [n for n in DIN if n not in DIGITAL_IN]
-DOUT = ([f"tmc{i}" for i in range(14, -1, -1)] + [f"tmf{i}" for i in range(14, -1, -1)]
-        + [f"pg{i}" for i in range(7, -1, -1)] + [f"it{i}" for i in range(6, -1, -1)]
-        + [f"ib{i}" for i in range(6, -1, -1)]
-        + [f"code{i}" for i in range(9, -1, -1)] + ["gear1", "gear0", "lock", "div_rst_n", "en"]
-        + [f"tc{i}" for i in range(4, -1, -1)] + ["m1", "m0"])
-SAVED = ["fb_phase", "error"] + [f"code{i}" for i in range(10)] + [f"pg{i}" for i in range(8)] + ["gear0", "gear1", "lock"]
-ANALOG_OUT = ([f"pg{i}" for i in range(8)] + [f"it{i}" for i in range(7)] + [f"ib{i}" for i in range(7)]
-              + [f"code{i}" for i in range(10)] + ["gear0", "gear1", "lock"])
+DOUT = closed_loop.DOUT
+INTEGRAL_LINES = closed_loop.INTEGRAL_LINES
+SAVED = (["fb_phase", "error"] + INTEGRAL_LINES + [f"l_pg{i}" for i in range(8)] + ["gear0", "gear1", "lock"])
+ANALOG_OUT = INTEGRAL_LINES + [f"l_pg{i}" for i in range(8)] + ["gear0", "gear1", "lock"]
 
 
 def static_levels(m, code):
-    levels = []
-    for name, value, width in (("cfg_tc", TC_MID, 5), ("cfg_m", m - 5, 2), ("cfg_int", code, 10), ("cfg_tm", TM_PRESET, 8)):
-        levels += [(f"{name}{i}", (value >> i) & 1) for i in range(width)]
-    return levels + [("cfg_preset", 1)]
+    """Straps for the preset mode, and the counter's lines.
+
+    The counter is not modelled. Its lines hold the count that a locked loop
+    gives over the logic's frequency check, so that check passes.
+    """
+    levels = closed_loop.strap_levels(TM_PRESET, code)
+    levels.update({f"strap_m{i}": ((m - 5) >> i) & 1 for i in range(2)})
+    count = CHECK_WINDOW * m
+    levels.update({f"cnt{i}": (count >> i) & 1 for i in range(11)})
+    levels["ovf"] = 0
+    return levels
 
 
-def dco_offset_expression(params):
+def dco_offset_expression(corner, band_error_hz):
     """DCO frequency minus N * f_ref in Hz, from the logic's DAC lines and the detector."""
     def bit(node):
         return f"v({node})/{VDDD}"
-    code = " + ".join([f"128*{bit(f'it{i}')}" for i in range(7)] + [f"{1 << i}*{bit(f'ib{i}')}" for i in range(7)])
-    pgain = " + ".join(f"{1 << i}*{bit(f'pg{i}')}" for i in range(8))
-    return (f"{params.band_error_hz:.6g} + {params.integral_step_hz:.9g}*({code} - {model.MID_CODE})"
-            f" + (2*{bit('bb')} - 1)*({pgain})*{params.pgain_step_hz / 2:.9g}")
+    code = " + ".join([f"256*{bit(f'l_it{i}')}" for i in range(7)] + [f"{1 << i}*{bit(f'l_ib{i}')}" for i in range(8)])
+    pgain = " + ".join(f"{1 << i}*{bit(f'l_pg{i}')}" for i in range(8))
+    return (f"{band_error_hz:.6g} + {corner.integral_step_hz:.9g}*({code} - {closed_loop.CODE_MID})"
+            f" + (2*{bit('bb')} - 1)*({pgain} + {corner.always_on_codes:.6g})*{corner.pgain_step_hz / 2:.9g}")
 
 
-def deck(params, code, start_phase_s, cycles, cosim):
-    f_target = params.f_target_hz
+def deck(corner, m, band_error_hz, code, start_phase_s, start_cycle, cycles, cosim):
+    f_target = 4 * m / PERIOD
     ref_edge = REF_DELAY + EDGE / 2
-    start = ref_edge + START_CYCLE * PERIOD
+    start = ref_edge + start_cycle * PERIOD
     stop = start + (cycles + 0.5) * PERIOD
 
     # The preset code runs the DCO off target before the loop closes, so the
-    # start error is set back by the drift up to the first rung. The drift is
-    # held until the bridges show the preset, since they start from code 0.
-    preset_offset = params.band_error_hz + params.integral_step_hz * (code - model.MID_CODE)
+    # start error is set back by the drift up to the first rung.
+    preset_offset = band_error_hz + corner.integral_step_hz * (code - closed_loop.CODE_MID)
     error_ic = start_phase_s + preset_offset / f_target * (start - DCO_RELEASE)
 
     release = REF_DELAY + (RESET_CYCLE + 0.5) * PERIOD
-    levels = "\n".join(f"V{node} {node} 0 {VDDD if level else 0}" for node, level in static_levels(params.m, code))
-
+    levels = static_levels(m, code)
+    sources = "\n".join(f"V{node} {node} 0 {VDDD if level else 0}" for node, level in levels.items())
     digital_in = " ".join(DIGITAL_IN.get(n, "d_" + n) for n in DIN)
 
     return f"""* chetrim behavioural loop
 .option method=trap reltol=1e-6 abstol=1e-15
 
-* reference, resets and static configuration
+* reference, reset, straps and counter lines
 Vref ref 0 pulse(0 {VDDD} {REF_DELAY} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
 Vrst rst_n 0 pwl(0 0 {release} 0 {release + 50e-12} {VDDD})
-{levels}
+{sources}
 
 * dco as a time error in ps, integrating its own frequency offset
 Cerror error 0 1p
 Vdco_en dco_en 0 pwl(0 0 {DCO_RELEASE - 5e-12} 0 {DCO_RELEASE + 5e-12} 1)
-Berror 0 error i=-v(dco_en)*({dco_offset_expression(params)})/{f_target:.9g}
+Berror 0 error i=-v(dco_en)*({dco_offset_expression(corner, band_error_hz)})/{f_target:.9g}
 .ic v(error)={error_ic * 1e12:.6f}
 
 * divide by N on the phase, so fb rises where the time error meets a reference period
@@ -137,40 +135,12 @@ wrdata loop.txt {' '.join(f'v({n})' for n in SAVED)}
 def per_cycle(data, start, cycles):
     """Phase error, code, gear, pgain and lock at each reference edge from the loop start."""
     t = data["time"]
-    ref_edges = start + PERIOD * np.arange(cycles)
+    ref_edges = [start + PERIOD * k for k in range(cycles)]
     fb_edges = measure.crossings(t, data["fb_phase"], 0.0, "rise")
-    errors = measure.phase_errors(ref_edges, fb_edges, PERIOD)
-
-    def word(prefix, width, at):
-        return sum(int(np.interp(at, t, data[f"{prefix}{i}"]) > VDDD / 2) << i for i in range(width))
-
-    rows = []
-    for k, (edge, error) in enumerate(zip(ref_edges, errors)):
-        sample = edge + PERIOD / 2
-        rows.append({
-            "cycle": k,
-            "phase_error_ps": error * 1e12,
-            "integral_code": word("code", 10, sample),
-            "gear": word("gear", 2, sample),
-            "pgain": word("pg", 8, sample),
-            "lock": int(np.interp(sample, t, data["lock"]) > VDDD / 2),
-        })
+    rows = closed_loop.cycle_table(dict(data, bb=0 * t), ref_edges, fb_edges, VDDD)
+    for row in rows:
+        del row["bb"]
     return rows
-
-
-def write_csv(path, rows):
-    with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
-        writer.writeheader()
-        writer.writerows(rows)
-
-
-def ladder(text):
-    """Rungs written as pgain/step/cycles, comma separated."""
-    try:
-        return tuple(model.Rung(*(int(v) for v in rung.split("/"))) for rung in text.split(","))
-    except (TypeError, ValueError) as exc:
-        raise argparse.ArgumentTypeError(f"rungs are pgain/step/cycles, not {text!r}") from exc
 
 
 def first_lock(rows):
@@ -179,19 +149,15 @@ def first_lock(rows):
 
 
 def main(argv=None):
-    defaults = model.LoopParams()
     parser = argparse.ArgumentParser(description="behavioural loop around the logic in d_cosim")
+    parser.add_argument("--corner", default="tt", help="the model's nominal corner whose steps the DCO takes")
     parser.add_argument("--m", type=int, default=8)
-    parser.add_argument("--kdco", type=float, default=defaults.kdco_hz_per_unit,
-                        help="DCO gain in Hz per unit current u at the sum node (from benches/ring.py)")
     parser.add_argument("--band-error", type=float, default=0.0, help="f(TM) at integral mid-scale minus N*f_ref, Hz")
     parser.add_argument("--phase", type=float, default=200.0, help="start phase error in ps, positive when fb lags")
     parser.add_argument("--offset", type=int, default=-8, help="start integral code minus lock code, LSB")
     parser.add_argument("--cycles", type=int, default=60)
-    parser.add_argument("--ladder", type=ladder, default=defaults.ladder,
-                        help="the rungs built into the cosim library, as pgain/step/cycles,...")
-    parser.add_argument("--tracking-base", type=int, default=defaults.tracking_base)
-    parser.add_argument("--tracking-step", type=int, default=defaults.tracking_step)
+    parser.add_argument("--start-cycle", type=int, default=RESET_CYCLE + 3,
+                        help="reference edge at which the first rung acts")
     parser.add_argument("--cosim", type=Path, default=COSIM)
     parser.add_argument("--dir", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/loop_behavioural")))
     args = parser.parse_args(argv)
@@ -199,40 +165,42 @@ def main(argv=None):
     if not args.cosim.is_file():
         print(f"loop_behavioural: {args.cosim} missing; run make cosim")
         return 1
-    params = model.LoopParams(m=args.m, kdco_hz_per_unit=args.kdco, band_error_hz=args.band_error,
-                              ladder=args.ladder, tracking_base=args.tracking_base, tracking_step=args.tracking_step,
-                              prop_delay_ns=(DETECTOR_DELAY + BRIDGE_EDGE / 2) * 1e9,
-                              integral_delay_ns=(LOGIC_DELAY + BRIDGE_EDGE / 2) * 1e9)
-    code = model.MID_CODE + args.offset
-    start = REF_DELAY + EDGE / 2 + START_CYCLE * PERIOD
+    corner = replace(model.nominal_corner(args.corner), detector_offset_ps=0.0, detector_hysteresis_ps=0.0,
+                     prop_mean_hz=0.0, prop_delay_ns=(DETECTOR_DELAY + BRIDGE_EDGE / 2) * 1e9,
+                     integral_delay_ns=(LOGIC_DELAY + BRIDGE_EDGE / 2) * 1e9, bias_start_us=0.0)
+    lock_code = closed_loop.CODE_MID - args.band_error / corner.integral_step_hz
+    code = int(round(lock_code)) + args.offset
+    start = REF_DELAY + EDGE / 2 + args.start_cycle * PERIOD
 
-    spice.run(deck(params, code, args.phase * 1e-12, args.cycles, args.cosim.resolve()), args.dir, "loop")
+    spice.run(deck(corner, args.m, args.band_error, code, args.phase * 1e-12, args.start_cycle, args.cycles,
+                   args.cosim.resolve()), args.dir, "loop")
     data = spice.read_wrdata(args.dir / "loop.txt", SAVED)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
     rows = per_cycle(data, start, args.cycles)
     if rows[0]["pgain"] == 0 or rows[0]["gear"] != 0:
         raise spice.SimulationError("the first rung is not in force at the loop start")
-    write_csv(args.dir / "lock.csv", rows)
+    closed_loop.write_csv(args.dir / "lock.csv", rows)
 
-    reference = model.simulate(params, rows[0]["phase_error_ps"], args.offset, args.cycles)
-    expected = reference.table()
-    write_csv(args.dir / "model.csv", expected)
+    shift = 4 * args.m / PERIOD + args.band_error - corner.band_hz(TM_PRESET)
+    plant_corner = replace(corner, tm_freq_hz=tuple(f + shift for f in corner.tm_freq_hz))
+    expected = closed_loop.model_run(plant_corner, TM_PRESET, code, rows[0]["phase_error_ps"], args.cycles)
+    closed_loop.write_csv(args.dir / "model.csv", expected)
 
     lock = first_lock(rows)
     lock_model = first_lock(expected)
     if lock is None:
         print(f"loop_behavioural: no lock within {args.cycles} reference cycles")
-    peak = max(abs(r["phase_error_ps"]) for r in rows[1:])
-    peak_model = max(abs(r["phase_error_ps"]) for r in expected[1:])
+    phase = [r["phase_error_ps"] for r in rows]
+    phase_model = [r["phase_error_ps"] for r in expected]
     code_gap = max(abs(a["integral_code"] - b["integral_code"]) for a, b in zip(rows, expected))
-    phase_gap = max(abs(a["phase_error_ps"] - b["phase_error_ps"]) for a, b in zip(rows, expected))
+    phase_gap = max(abs(a - b) for a, b in zip(phase, phase_model))
 
-    spice.figure("start_phase_ps", rows[0]["phase_error_ps"])
+    spice.figure("start_phase_ps", phase[0])
     spice.figure("lock_cycles", args.cycles + 1 if lock is None else lock)
     spice.figure("model_lock_cycles", args.cycles + 1 if lock_model is None else lock_model)
-    spice.figure("peak_error_ps", peak)
-    spice.figure("model_peak_error_ps", peak_model)
+    spice.figure("peak_error_ps", measure.peak_error(phase)[0])
+    spice.figure("model_peak_error_ps", measure.peak_error(phase_model)[0])
     spice.figure("phase_gap_ps", phase_gap)
     spice.figure("code_gap_lsb", code_gap)
     spice.figure("cpu_s", cpu)
@@ -242,6 +210,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError, ValueError) as exc:
+    except (spice.SimulationError, measure.MeasureError, closed_loop.LoopError, ValueError) as exc:
         print(f"loop_behavioural: {exc}")
         sys.exit(1)

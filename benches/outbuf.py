@@ -12,22 +12,31 @@ from chetrim import measure, netlist, spice, startup  # noqa: E402
 from benches import ring  # noqa: E402
 
 TARGET_HZ = 3.2e9
-TM_START = (128, 192)
-TM_STEPS = 2  # secant steps after the two starting points
-INTEGRAL_STEPS = 2
-INTEGRAL_MID = 512
-SETTLE = 5e-9
-SEARCH_CYCLES = 12
+TC_MID = 16
+TC_EXTREMES = (0, 31)
+HZ_PER_UNIT = 13.0e6  # first guess only
+OFFSET_UNITS = 10.0  # f rises close to in proportion to the summing-node current above this, at every corner
+FIRST_RANGE = (1 / 1.5, 1.55)  # frequency bounds of the first run, as fractions of the target
+NEAR_RANGE = (1 / 1.05, 1.05)  # bounds once a run has been made
+FINAL_RANGE = (1 / 1.02, 1.02)
+SETTLE = 5e-9  # the period still drifts 0.1% at 5 ns from the operating point
+SEARCH_RUNS = 4
+SEARCH_CYCLES = 5
 SEARCH_STEPS_PER_CYCLE = 55
-FINAL_CYCLES = 20
+SEARCH_TOLERANCE = 3e-3
+FINAL_CYCLES = 8  # duty still creeps about 0.01% in three cycles at 5 ns, so 8 cycles read within 0.02% of 20
+SWING_CYCLES = 4
+SWING_SETTLE = 3e-9  # the swing holds within 1 mV from 1 ns on
 FINAL_STEPS_PER_CYCLE = 150
+FINAL_TOLERANCE = 1e-2
 PAD_CAP = "300f"
 OUTBUF_PORTS = ["vdda_ob", "0", "i_ob", "vddd", "out_p", "out_n", "pad_p", "pad_n"]
+WAVES = ["pad_d", "in_d", "ring_i", "ob_i"]
 
 
-def deck(settings, tm, integral, tag, step, stop, vce_lines, hold):
+def deck(settings, tm, integral, tc, tag, step, stop, vce_lines, hold):
     vdd = settings["vdd"]
-    body = ring.chain(settings, tm, integral, [name for name in ring.UNUSED_BIAS if name != "i_ob"])
+    body = ring.chain(settings, tm, integral, [name for name in ring.UNUSED_BIAS if name != "i_ob"], tc=tc)
     return f"""* output buffer {tag}
 {spice.includes(settings)}
 .option method=trap
@@ -48,39 +57,42 @@ Rterm pad_p pad_n 100
 set num_threads=1
 run
 let pad_d = v(pad_p) - v(pad_n)
+let in_d = v(out_p) - v(out_n)
 let ring_i = i(vring)
 let ob_i = i(vob)
-wrdata {tag}.txt pad_d ring_i ob_i
+wrdata {tag}.txt {' '.join(WAVES)}
 {chr(10).join(vce_lines)}
 .endc
 .end
 """
 
 
-def run(settings, vce_lines, hold, tm, integral, cycles, steps_per_cycle, tag):
-    guess = ring.GUESS_HZ_PER_UNIT * ring.units(tm, integral)
-    step = 1 / (guess * steps_per_cycle)
-    stop = SETTLE + cycles / guess * 1.3
-    text = spice.run(deck(settings, tm, integral, tag, step, stop, vce_lines, hold), settings["dir"], tag)
-    vce = spice.measures(text).get("vce_max")
-    if vce is None:
-        raise spice.SimulationError(f"{tag}: no vce_max in the log")
-    data = spice.read_wrdata(settings["dir"] / f"{tag}.txt", ["pad_d", "ring_i", "ob_i"])
-    t = data["time"]
-    sel = t > SETTLE
-    f = measure.frequency(t[sel], data["pad_d"][sel], 0.0)
-    per_cycle = (np.count_nonzero(sel) - 1) / ((t[sel][-1] - t[sel][0]) * f)
-    if per_cycle < 0.9 * steps_per_cycle:
-        raise spice.SimulationError(f"{tag}: {per_cycle:.0f} time steps per cycle, fewer than {steps_per_cycle}")
-    print(f"outbuf: TM {tm} integral {integral} at {f / 1e9:.4f} GHz")
-    return f, vce, data
+def codes_for(units):
+    """(TM, integral code) nearest to a summing-node current, with the integral code near mid-scale."""
+    span = ring.INTEGRAL_FULL_SCALE_UNITS
+    tm = int(np.clip(round(units - ring.FLOOR_UNITS - span / 2), 0, 255))
+    integral = round((units - ring.FLOOR_UNITS - tm) * ring.INTEGRAL_STEPS / span)
+    return tm, int(np.clip(integral, 0, ring.INTEGRAL_TOP))
 
 
-def secant(x0, f0, x1, f1, low, high):
-    if f1 == f0:
-        raise measure.MeasureError("two search points at the same frequency")
-    x = x1 + (TARGET_HZ - f1) * (x1 - x0) / (f1 - f0)
-    return int(np.clip(round(x), low, high))
+def next_units(tried, target=TARGET_HZ):
+    """Summing-node current expected to give the target, from the runs so far [(units, f)].
+
+    One run scales the current above OFFSET_UNITS in proportion; more runs give the secant through the
+    two closest to the target.
+    """
+    if not tried:
+        raise measure.MeasureError("no search runs to estimate from")
+    closest = sorted(tried, key=lambda run: abs(run[1] - target))
+    units, f = closest[0]
+    if f <= 0:
+        raise measure.MeasureError(f"search run at {units:.3f} units has no frequency")
+    if len(closest) == 1:
+        return OFFSET_UNITS + (units - OFFSET_UNITS) * target / f
+    other_units, other_f = closest[1]
+    if other_f == f or other_units == units:
+        raise measure.MeasureError("two search runs at the same frequency or current")
+    return units + (target - f) * (other_units - units) / (other_f - f)
 
 
 def smallest_swing(t, diff, t_from):
@@ -96,63 +108,100 @@ def smallest_swing(t, diff, t_from):
     return min(swings)
 
 
+class Bench:
+    def __init__(self, settings):
+        self.settings = settings
+        cells = netlist.read(settings["netlist"])
+        terminals = netlist.npn_terminals(cells, "ring", "xring", ring.RING_PORTS)
+        terminals += netlist.npn_terminals(cells, "outbuf", "xoutbuf", OUTBUF_PORTS)
+        self.vce_lines = netlist.vce_control(terminals)
+        self.holds = {}
+        self.vce = []
+
+    def run(self, tm, integral, tc, bounds, cycles, steps_per_cycle, tag, settle=SETTLE):
+        """One static-code run: (frequency at the pads, waveforms after settle).
+
+        The time step suits the highest frequency in bounds and the run lasts long enough for the lowest.
+        """
+        if tc not in self.holds:
+            self.holds[tc] = startup.bandgap_ic(self.settings, self.settings["dir"], tc=tc)
+        step = 1 / (TARGET_HZ * bounds[1] * steps_per_cycle)
+        stop = settle + cycles / (TARGET_HZ * bounds[0])
+        text = spice.run(deck(self.settings, tm, integral, tc, tag, step, stop, self.vce_lines, self.holds[tc]),
+                         self.settings["dir"], tag)
+        vce = spice.measures(text).get("vce_max")
+        if vce is None:
+            raise spice.SimulationError(f"{tag}: no vce_max in the log")
+        self.vce.append(vce)
+        data = spice.read_wrdata(self.settings["dir"] / f"{tag}.txt", WAVES)
+        sel = data["time"] > settle
+        window = {name: values[sel] for name, values in data.items()}
+        f = measure.frequency(window["time"], window["pad_d"], 0.0, skip=0, minimum_edges=4)
+        per_cycle = (np.count_nonzero(sel) - 1) / ((window["time"][-1] - window["time"][0]) * f)
+        if per_cycle < 0.9 * steps_per_cycle:
+            raise spice.SimulationError(f"{tag}: {per_cycle:.0f} time steps per cycle, fewer than {steps_per_cycle}")
+        print(f"outbuf: TC {tc} TM {tm} integral {integral} at {f / 1e9:.4f} GHz")
+        return f, window
+
+    def search(self, tc, units):
+        """(TM, integral code) for the target, from short runs at this TC code."""
+        tried = []
+        for _ in range(SEARCH_RUNS):
+            tm, integral = codes_for(units)
+            units = ring.units(tm, integral)
+            if any(units == done for done, _ in tried):
+                break
+            f, _ = self.run(tm, integral, tc, NEAR_RANGE if tried else FIRST_RANGE, SEARCH_CYCLES,
+                            SEARCH_STEPS_PER_CYCLE, f"tc{tc:02d}_tm{tm:03d}_int{integral:04d}")
+            tried.append((units, f))
+            close = abs(f / TARGET_HZ - 1) < SEARCH_TOLERANCE
+            if len(tried) > 1 or not close:
+                units = next_units(tried)
+            if close:
+                break
+        return codes_for(units)
+
+    def pads(self, tc, units, cycles, tag, settle=SETTLE):
+        tm, integral = self.search(tc, units)
+        f, window = self.run(tm, integral, tc, FINAL_RANGE, cycles, FINAL_STEPS_PER_CYCLE, tag, settle)
+        if abs(f / TARGET_HZ - 1) > FINAL_TOLERANCE:
+            raise spice.SimulationError(f"{tag}: ring at {f / 1e9:.4f} GHz after the search")
+        return tm, integral, f, window
+
+
 def main():
     settings = spice.corner()
-    cells = netlist.read(settings["netlist"])
-    terminals = netlist.npn_terminals(cells, "ring", "xring", ring.RING_PORTS)
-    terminals += netlist.npn_terminals(cells, "outbuf", "xoutbuf", OUTBUF_PORTS)
-    vce_lines = netlist.vce_control(terminals)
-    hold = startup.bandgap_ic(settings, settings["dir"])
-    vce = []
-
-    def search(tm, integral, tag):
-        f, v, _ = run(settings, vce_lines, hold, tm, integral, SEARCH_CYCLES, SEARCH_STEPS_PER_CYCLE, tag)
-        vce.append(v)
-        return f
-
-    # TM at integral mid, secant steps from two starting codes
-    tried = {tm: search(tm, INTEGRAL_MID, f"tm{tm:03d}") for tm in TM_START}
-    for _ in range(TM_STEPS):
-        (x0, f0), (x1, f1) = sorted(tried.items(), key=lambda item: abs(item[1] - TARGET_HZ))[:2][::-1]
-        tm = secant(x0, f0, x1, f1, 0, 255)
-        if tm in tried:
-            break
-        tried[tm] = search(tm, INTEGRAL_MID, f"tm{tm:03d}")
-    tm = min(tried, key=lambda x: abs(tried[x] - TARGET_HZ))
-
-    # integral code at that TM, from the TM slope scaled to integral codes
-    codes = sorted(tried)
-    hz_per_tm = (tried[codes[-1]] - tried[codes[0]]) / (codes[-1] - codes[0])
-    hz_per_code = hz_per_tm * ring.INTEGRAL_FULL_SCALE_UNITS / 1024
-    found = {INTEGRAL_MID: tried[tm]}
-    code = int(np.clip(round(INTEGRAL_MID + (TARGET_HZ - tried[tm]) / hz_per_code), 0, 1023))
-    for _ in range(INTEGRAL_STEPS):
-        if code in found:
-            break
-        found[code] = search(tm, code, f"tm{tm:03d}_int{code:04d}")
-        (x0, f0), (x1, f1) = sorted(found.items(), key=lambda item: abs(item[1] - TARGET_HZ))[:2][::-1]
-        code = secant(x0, f0, x1, f1, 0, 1023)
-    integral = min(found, key=lambda x: abs(found[x] - TARGET_HZ))
-
-    # pads at the chosen codes
-    f, v, data = run(settings, vce_lines, hold, tm, integral, FINAL_CYCLES, FINAL_STEPS_PER_CYCLE, "final")
-    vce.append(v)
-    t = data["time"]
-    sel = t > SETTLE
-    duty = measure.duty_cycle(t[sel], data["pad_d"][sel])
-    swing = smallest_swing(t, data["pad_d"], SETTLE)
+    bench = Bench(settings)
     vdd = settings["vdd"]
-    ring_power = measure.average_power(t, [(vdd, data["ring_i"])], SETTLE)
-    outbuf_power = measure.average_power(t, [(vdd, data["ob_i"])], SETTLE)
+
+    # duty, swing and power at mid TC
+    tm, integral, f, window = bench.pads(TC_MID, OFFSET_UNITS + TARGET_HZ / HZ_PER_UNIT, FINAL_CYCLES, "final")
+    t = window["time"]
+    duty = measure.duty_cycle(t, window["pad_d"])
+    ring_duty = measure.duty_cycle(t, window["in_d"])
+    swings = {TC_MID: smallest_swing(t, window["pad_d"], t[0])}
+    ring_power = measure.average_power(t, [(vdd, window["ring_i"])], t[0])
+    outbuf_power = measure.average_power(t, [(vdd, window["ob_i"])], t[0])
+
+    # swing at the trim extremes, ring retuned to the target at each; a mismatch sample judges duty only
+    if settings["seed"]:
+        print(f"outbuf: mismatch sample {settings['seed']}, swing at TC {TC_EXTREMES} not run")
+    else:
+        for tc in TC_EXTREMES:
+            _, _, _, extreme = bench.pads(tc, ring.units(tm, integral), SWING_CYCLES, f"swing_tc{tc:02d}", SWING_SETTLE)
+            swings[tc] = smallest_swing(extreme["time"], extreme["pad_d"], extreme["time"][0])
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"outbuf: set to TM {tm}, integral {integral}; ngspice CPU {cpu:.0f} s")
+    print(f"outbuf: set to TM {tm}, integral {integral} at TC {TC_MID}; ngspice CPU {cpu:.0f} s")
     spice.figure("f_ghz", f / 1e9)
     spice.figure("duty_pct", duty)
-    spice.figure("swing_mvppd", swing * 1e3)
+    spice.figure("ring_duty_pct", ring_duty)
+    for tc, swing in sorted(swings.items()):
+        spice.figure(f"swing_tc{tc:02d}_mvppd", swing * 1e3)
+    spice.figure("swing_mvppd", measure.worst(swings.values(), min) * 1e3)
     spice.figure("outbuf_power_mw", outbuf_power * 1e3)
     spice.figure("ring_power_mw", ring_power * 1e3)
-    spice.figure("vce_max_v", measure.worst(vce))
+    spice.figure("vce_max_v", measure.worst(bench.vce))
     return 0
 
 

@@ -9,42 +9,6 @@ XMenN2 enh enb gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4
 XMenP1 enhb enh vdda vdda sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak keeper
 XMenP2 enh enhb vdda vdda sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak keeper
 
-* trim level shifters
-XMt0I1 tcb0 tc0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter, static load
-XMt0I2 tcb0 tc0 vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter, static load
-XMt0N1 tchb0 tc0 gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; beats the keeper at 1.14 V gate drive
-XMt0N2 tch0 tcb0 gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; beats the keeper at 1.14 V gate drive
-XMt0P1 tchb0 tch0 vdda vdda sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak keeper
-XMt0P2 tch0 tchb0 vdda vdda sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak keeper
-
-XMt1I1 tcb1 tc1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter, static load
-XMt1I2 tcb1 tc1 vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter, static load
-XMt1N1 tchb1 tc1 gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; beats the keeper at 1.14 V gate drive
-XMt1N2 tch1 tcb1 gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; beats the keeper at 1.14 V gate drive
-XMt1P1 tchb1 tch1 vdda vdda sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak keeper
-XMt1P2 tch1 tchb1 vdda vdda sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak keeper
-
-XMt2I1 tcb2 tc2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter, static load
-XMt2I2 tcb2 tc2 vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter, static load
-XMt2N1 tchb2 tc2 gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; beats the keeper at 1.14 V gate drive
-XMt2N2 tch2 tcb2 gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; beats the keeper at 1.14 V gate drive
-XMt2P1 tchb2 tch2 vdda vdda sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak keeper
-XMt2P2 tch2 tchb2 vdda vdda sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak keeper
-
-XMt3I1 tcb3 tc3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter, static load
-XMt3I2 tcb3 tc3 vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter, static load
-XMt3N1 tchb3 tc3 gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; beats the keeper at 1.14 V gate drive
-XMt3N2 tch3 tcb3 gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; beats the keeper at 1.14 V gate drive
-XMt3P1 tchb3 tch3 vdda vdda sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak keeper
-XMt3P2 tch3 tchb3 vdda vdda sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak keeper
-
-XMt4I1 tcb4 tc4 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter, static load
-XMt4I2 tcb4 tc4 vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter, static load
-XMt4N1 tchb4 tc4 gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; beats the keeper at 1.14 V gate drive
-XMt4N2 tch4 tcb4 gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; beats the keeper at 1.14 V gate drive
-XMt4P1 tchb4 tch4 vdda vdda sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak keeper
-XMt4P2 tch4 tchb4 vdda vdda sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak keeper
-
 * core mirror
 XM1 n1 vg vdda vdda sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u ; 10 uA at 0.3 V overdrive, long for matching
 XM1c na vcas n1 vdda sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7u pd=20.7u ; wide cascode, small saturation voltage
@@ -55,31 +19,38 @@ XM2c nb vcas n2 vdda sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 * Self-heating is switched off on every npn13G2 here. At a few microamps it is below 0.1 K, and the kit's thermal
 * node makes the gmin stepping of an operating point end in NaN.
 XQ1 na na gnd gnd npn13G2 Nx=1 selft=0 ; unit emitter
-XRa na gnd gnd rppd w=0.5u l=153u ; sets VBE/R_A, about 8.5 uA
+XRa na gnd gnd rppd w=0.5u l=198u ; sets VBE/R_A, about 6.7 uA
 
 * ptat branch, area ratio 8
-XQ2a nq2 nq2 gnd gnd npn13G2 Nx=1 selft=0 ; one of eight unit emitters
-XQ2b nq2 nq2 gnd gnd npn13G2 Nx=1 selft=0 ; one of eight unit emitters
-XQ2c nq2 nq2 gnd gnd npn13G2 Nx=1 selft=0 ; one of eight unit emitters
-XQ2d nq2 nq2 gnd gnd npn13G2 Nx=1 selft=0 ; one of eight unit emitters
-XQ2e nq2 nq2 gnd gnd npn13G2 Nx=1 selft=0 ; one of eight unit emitters
-XQ2f nq2 nq2 gnd gnd npn13G2 Nx=1 selft=0 ; one of eight unit emitters
-XQ2g nq2 nq2 gnd gnd npn13G2 Nx=1 selft=0 ; one of eight unit emitters
-XQ2h nq2 nq2 gnd gnd npn13G2 Nx=1 selft=0 ; one of eight unit emitters
-XRb nb gnd gnd rppd w=0.5u l=153u ; equal to XRa
+* R_T sits below the emitters, so the trim switches are ground-referenced lv devices driven by tc directly.
+XQ2a nb nb nrt gnd npn13G2 Nx=1 selft=0 ; one of eight unit emitters
+XQ2b nb nb nrt gnd npn13G2 Nx=1 selft=0 ; one of eight unit emitters
+XQ2c nb nb nrt gnd npn13G2 Nx=1 selft=0 ; one of eight unit emitters
+XQ2d nb nb nrt gnd npn13G2 Nx=1 selft=0 ; one of eight unit emitters
+XQ2e nb nb nrt gnd npn13G2 Nx=1 selft=0 ; one of eight unit emitters
+XQ2f nb nb nrt gnd npn13G2 Nx=1 selft=0 ; one of eight unit emitters
+XQ2g nb nb nrt gnd npn13G2 Nx=1 selft=0 ; one of eight unit emitters
+XQ2h nb nb nrt gnd npn13G2 Nx=1 selft=0 ; one of eight unit emitters
+XRb nb gnd gnd rppd w=0.5u l=198u ; equal to XRa
 
 * trimmed R_T
-XRt nb nq2 gnd rppd w=0.5u l=210u ; fixed part, 0.5 uA of ptat current at code 0
-XRt4 nb nt4 gnd rhigh w=0.5u l=19.6u ; 16 units
-XMs4 nt4 tch4 nq2 gnd sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.7u pd=12.7u ; on-resistance under 1% of its segment
-XRt3 nb nt3 gnd rhigh w=0.5u l=39.2u ; 8 units
-XMs3 nt3 tch3 nq2 gnd sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; scaled with its segment
-XRt2 nb nt2 gnd rhigh w=0.5u l=78.3u ; 4 units
-XMs2 nt2 tch2 nq2 gnd sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; scaled with its segment
-XRt1 nb nt1 gnd rhigh w=0.5u l=156.6u ; 2 units
-XMs1 nt1 tch1 nq2 gnd sg13_hv_nmos w=0.8u l=0.45u as=0.272p ad=0.272p ps=2.28u pd=2.28u ; scaled with its segment
-XRt0 nb nt0 gnd rhigh w=0.5u l=313u ; 1 unit
-XMs0 nt0 tch0 nq2 gnd sg13_hv_nmos w=0.4u l=0.45u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; scaled with its segment
+* Every segment is rhigh (-2300 ppm/K), so each code adds current that rises about 5800 ppm/K. The fixed part
+* sets TC 0 near -400 ppm/K at tt, and the 31 units take it to about +800 ppm/K with 2.1 uA more current.
+* The fixed part is split between rhigh and rppd because a ptat current through rhigh bows upwards over
+* temperature and the ring at fixed current bows the other way. All in rhigh, the ring at the fast corner
+* ended 1.4% high at both ends of the range; all in rppd, the slow corner would end about 1.3% low.
+XRt nrt gnd gnd rhigh w=0.5u l=19.96u ; fixed part in rhigh, 13 units
+XRtp nrt gnd gnd rppd w=0.5u l=84u ; fixed part in rppd, 18 units
+XRt4 nrt nt4 gnd rhigh w=0.5u l=16.69u ; 16 units
+XMs4 nt4 tc4 gnd gnd sg13_lv_nmos w=8u l=0.3u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; on-resistance under 1% of its segment
+XRt3 nrt nt3 gnd rhigh w=0.5u l=33.38u ; 8 units
+XMs3 nt3 tc3 gnd gnd sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; scaled with its segment
+XRt2 nrt nt2 gnd rhigh w=0.5u l=66.75u ; 4 units
+XMs2 nt2 tc2 gnd gnd sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; scaled with its segment
+XRt1 nrt nt1 gnd rhigh w=0.5u l=133.5u ; 2 units
+XMs1 nt1 tc1 gnd gnd sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; scaled with its segment
+XRt0 nrt nt0 gnd rhigh w=0.5u l=267u ; 1 unit, 68 nA of ptat current
+XMs0 nt0 tc0 gnd gnd sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; scaled with its segment
 
 * error amplifier
 XMtail ntail vg vdda vdda sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u ; half the unit, 5 uA tail
@@ -135,10 +106,12 @@ Cw_vg vg gnd 30f ; wire load estimate
 Cw_vcas vcas gnd 30f ; wire load estimate
 Cw_na na gnd 5f ; wire load estimate
 Cw_nb nb gnd 5f ; wire load estimate
+Cw_nrt nrt gnd 10f ; wire load estimate, the whole array
 
 * operating point guess
-* The guess sits at the top of the range of na over the corners. Started lower, newton falls towards the state
-* with both transistors off, which the start-up circuit then fights without converging.
-.nodeset v(na)=0.75 v(nb)=0.75 v(nq2)=0.7 v(vg)=1.5 v(amp)=0.95 v(vcas)=1.25 v(x)=2.4 v(n1)=2.15 v(n2)=2.15
-+ v(ntail)=1.7 v(nld)=0.9 v(nbc)=1.0 v(nsc)=1.4 v(nsq)=0.4
+* The guess is the tt solution at 27 C, with na and nb at the top of their range over the corners. Started lower,
+* newton falls towards the state with both transistors off, which the start-up circuit then fights without
+* converging. Away from 27 C newton can still fail from here, so benches start from chetrim/startup.py.
+.nodeset v(na)=0.75 v(nb)=0.75 v(nrt)=0.055 v(vg)=1.59 v(amp)=0.92 v(vcas)=1.26 v(n1)=2.17 v(n2)=2.17
++ v(ntail)=1.63 v(nld)=0.92 v(nbc)=1.06 v(x)=2.49 v(nsc)=1.0 v(nsq)=0.34 v(enb)=0 v(enh)=2.5 v(enhb)=0
 .ends bandgap

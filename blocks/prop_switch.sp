@@ -17,8 +17,17 @@ XMlpb lsp nq2 gnd gnd sg13_lv_nmos w=2u l=2u m=15 as=0.68p ad=0.68p ps=4.68u pd=
 XMlnb lsn nq2 gnd gnd sg13_lv_nmos w=2u l=2u m=15 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches XMlpb
 
 * steering pair, up sinks from sum
-XMpu sum lsp ntail gnd sg13_hv_nmos w=4u l=0.45u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; two units, wide so the tail stays high for the cascode
-XMpd vdda lsn ntail gnd sg13_hv_nmos w=4u l=0.45u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matches XMpu
+XMpu sum lsp ntail gnd sg13_hv_nmos w=2u l=0.45u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; two units, narrow to keep the gate charge small; the tail still sits near 0.52 V at full scale
+XMpd ndump lsn ntail gnd sg13_hv_nmos w=2u l=0.45u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches XMpu
+
+* dump load and gate feedthrough
+* The dump side drops to about the level of sum, so DIBL gives the same tail voltage in both
+* states. A tail that moves between states takes its charge out of the step at the few hundred nA
+* of the tracking gear, over several ns.
+XMdd vdda vdda ndump gnd sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 0.9 V VGS with body effect at tracking pgain
+* XMpx cancels the charge that the XMpu gate edge pushes into sum through its overlap capacitance.
+* Without it the feedthrough is about a third of the step's charge at tracking pgain.
+XMpx sum lsn sum gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half of XMpu, both overlaps on sum; never inverted since lsn stays below sum
 
 * steered sinks, pgain x 54 nA
 * The shared cascode holds the sink drains still when bb flips, so the steered current is the same in both states.
@@ -47,7 +56,7 @@ XMsb nsk iref gnd gnd sg13_lv_nmos w=0.5u l=8u m=2 as=0.17p ad=0.17p ps=1.68u pd
 * for several nanoseconds.
 XMlr vdda vdda lsr gnd sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; narrow, so the replica tail sits at ntail
 XMlrb lsr nq2 gnd gnd sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA
-XMcr ncd lsr nht gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one unit of XMpu
+XMcr ncd lsr nht gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one unit of XMpu
 XMhk nht vbs nhk gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one unit of XMsk
 XMh0 nhk iref nsh0 gnd sg13_lv_nmos w=0.5u l=8u m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMh0w nsh0 pg0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -92,6 +101,7 @@ Cw_sum sum gnd 20f ; wire load estimate
 Cw_lsp lsp gnd 5f ; wire load estimate
 Cw_lsn lsn gnd 5f ; wire load estimate
 Cw_lsr lsr gnd 5f ; wire load estimate
+Cw_ndump ndump gnd 5f ; wire load estimate
 Cw_iref iref gnd 20f ; wire load estimate
 
 * operating point guess

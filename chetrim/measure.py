@@ -140,3 +140,118 @@ def average_power(t, supplies, t_from):
     for volts, current in supplies:
         energy -= volts * np.trapezoid(np.asarray(current, float)[sel], t[sel])
     return energy / span
+
+
+def detector_runs(bb):
+    """Length of the run of equal detector decisions that ends at each cycle."""
+    bb = [int(b) for b in bb]
+    if any(b not in (0, 1) for b in bb):
+        raise MeasureError("detector decisions must be 0 or 1")
+    runs = []
+    for n, b in enumerate(bb):
+        runs.append(runs[-1] + 1 if n and b == bb[n - 1] else 1)
+    return runs
+
+
+def lock_drops(phase_ps, bb, first_lock, bound_ps, longest_run):
+    """Drops of lock seen in the waveforms after the first lock.
+
+    A cycle is out of lock when its phase error lies beyond bound_ps either
+    way, or when the detector's run ending there is longer than longest_run.
+    Every stretch of such cycles from first_lock on counts as one drop,
+    whatever the logic's lock flag shows.
+    """
+    phase_ps = np.asarray(phase_ps, float)
+    if phase_ps.size != len(bb) or phase_ps.size == 0:
+        raise MeasureError("phase errors and detector decisions must be equal in number and not empty")
+    if not np.all(np.isfinite(phase_ps)):
+        raise MeasureError("a phase error is not finite")
+    if first_lock is None or not 0 <= first_lock < phase_ps.size:
+        raise MeasureError("the first lock must be a cycle of the run")
+    out = (np.abs(phase_ps) > bound_ps) | (np.asarray(detector_runs(bb)) > longest_run)
+    out = out[first_lock:]
+    return int(np.count_nonzero(out[1:] & ~out[:-1]) + out[0])
+
+
+def peak_error(phase_ps):
+    """Largest phase error beyond the first zero crossing, signed, and its cycle.
+
+    The start error is left out, since model and circuit start from the same
+    value. What counts is the overshoot of the first rung and what follows.
+    """
+    phase_ps = np.asarray(phase_ps, float)
+    if phase_ps.size < 2 or not np.all(np.isfinite(phase_ps)):
+        raise MeasureError("two finite phase errors or more are needed")
+    sign = np.sign(phase_ps[0])
+    if sign == 0:
+        raise MeasureError("the run starts with no phase error")
+    crossed = np.nonzero(np.sign(phase_ps) != sign)[0]
+    if crossed.size == 0:
+        raise MeasureError("the phase error never crosses zero")
+    tail = phase_ps[crossed[0]:]
+    index = int(np.argmax(np.abs(tail)))
+    return float(tail[index]), int(crossed[0] + index)
+
+
+def settling_cycle(phase_ps, band_ps, tail=8):
+    """First cycle from which the phase error stays within band_ps of its final value.
+
+    The final value is the mean of the last `tail` cycles, so a static offset
+    does not count as an error. None when the last cycle before the tail is
+    still outside the band.
+    """
+    phase_ps = np.asarray(phase_ps, float)
+    if phase_ps.size <= tail or not np.all(np.isfinite(phase_ps)):
+        raise MeasureError(f"more than {tail} finite phase errors are needed")
+    if band_ps <= 0:
+        raise MeasureError("the settling band must be positive")
+    final = np.mean(phase_ps[-tail:])
+    outside = np.nonzero(np.abs(phase_ps - final) > band_ps)[0]
+    if outside.size == 0:
+        return 0
+    if outside[-1] >= phase_ps.size - tail:
+        return None
+    return int(outside[-1] + 1)
+
+
+def percent_difference(value, reference):
+    """|value - reference| in percent of |reference|."""
+    if not (np.isfinite(value) and np.isfinite(reference)) or reference == 0:
+        raise MeasureError("a difference needs finite values and a reference that is not zero")
+    return 100.0 * abs(value - reference) / abs(reference)
+
+
+def segmented_code(thermometer, binary, segment):
+    """Code of a DAC whose top part is thermometer-coded in cells of `segment` LSB.
+
+    thermometer and binary are line levels, LSB first. Lines that are not a
+    thermometer code (a 0 below a 1) raise.
+    """
+    levels = [int(v) for v in (*thermometer, *binary)]
+    if any(v not in (0, 1) for v in levels):
+        raise MeasureError("line levels must be 0 or 1")
+    count = sum(thermometer)
+    if [int(v) for v in thermometer] != [1] * count + [0] * (len(thermometer) - count):
+        raise MeasureError(f"lines {list(thermometer)} are not a thermometer code")
+    if segment != 1 << len(binary):
+        raise MeasureError(f"{len(binary)} binary lines do not fill a segment of {segment}")
+    return segment * count + sum(int(v) << i for i, v in enumerate(binary))
+
+
+def window_tie_pp(edges, start, stop, period):
+    """Peak-to-peak TIE of the edges from start to stop against a clock of the given period.
+
+    The window must hold every edge of that clock, give or take one, so a
+    missing or extra edge raises rather than shrinking the figure.
+    """
+    edges = np.asarray(edges, float)
+    if period <= 0 or stop <= start:
+        raise MeasureError("a TIE window needs a positive period and length")
+    inside = edges[(edges >= start) & (edges < stop)]
+    expected = (stop - start) / period
+    if abs(inside.size - expected) > 1:
+        raise MeasureError(f"{inside.size} edges in a window of {expected:.1f} periods")
+    if np.any(np.diff(inside) < period / 2) or np.any(np.diff(inside) > 1.5 * period):
+        raise MeasureError("an edge is missing or doubled inside the window")
+    values = tie(inside, period)
+    return float(values.max() - values.min())

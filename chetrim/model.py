@@ -1,13 +1,316 @@
-"""Sampled model of the bang-bang loop at the reference rate.
+"""Sampled models of the bang-bang loop at the reference rate.
 
-Phase error is the DCO's phase lag at each reference edge, in ps of output
+Phase error is the divided clock's lag at each reference edge, in ps of output
 time, so a positive error means fb lags and the detector asks for more
 frequency.
 """
 
+import math
+import random
 from dataclasses import dataclass, replace
 
 import numpy as np
+
+INTEGRAL_BITS = 11
+INTEGRAL_MID = 1 << (INTEGRAL_BITS - 1)
+INTEGRAL_MAX = (1 << INTEGRAL_BITS) - 1
+COUNTER_BITS = 11
+COUNTER_WRAP = 1 << COUNTER_BITS
+TM_MAX = 255
+PGAIN_MAX = 255
+RATIOS = (5, 6, 7, 8)
+
+# design values from the DAC structure, in 2 uA units
+FLOOR_UNITS = 76
+INTEGRAL_FULL_SCALE_UNITS = 48
+PGAIN_LSB_UNITS = 0.027
+
+# Corner.prop_mean_hz is read as measured at this pgain code (plus the always-on
+# code), and the plant scales the switch's mean error with its steered current.
+PROP_MEAN_PGAIN = 4
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    tm_codes: tuple
+    tm_freq_hz: tuple
+    integral_step_hz: float
+    pgain_step_hz: float
+    always_on_codes: float
+    prop_mean_hz: float
+    detector_offset_ps: float
+    detector_hysteresis_ps: float
+    prop_delay_ns: float
+    integral_delay_ns: float
+    bias_start_us: float
+    coarse_settle_ns: float
+
+    def __post_init__(self):
+        codes, freqs = tuple(self.tm_codes), tuple(self.tm_freq_hz)
+        if len(codes) != len(freqs) or len(codes) < 2:
+            raise ValueError("tm_codes and tm_freq_hz need the same length, at least two")
+        if any(int(c) != c for c in codes) or list(codes) != sorted(set(codes)):
+            raise ValueError("tm_codes must be distinct whole codes in ascending order")
+        if codes[0] != 0 or codes[-1] != TM_MAX:
+            raise ValueError("tm_codes must include 0 and 255")
+        if not all(math.isfinite(f) and f > 0 for f in freqs):
+            raise ValueError("tm_freq_hz must be positive and finite")
+        for name in ("integral_step_hz", "pgain_step_hz"):
+            value = getattr(self, name)
+            if not (math.isfinite(value) and value > 0):
+                raise ValueError(f"{name} must be positive and finite, not {value!r}")
+        for name in ("always_on_codes", "detector_hysteresis_ps", "prop_delay_ns", "integral_delay_ns",
+                     "bias_start_us", "coarse_settle_ns"):
+            value = getattr(self, name)
+            if not (math.isfinite(value) and value >= 0):
+                raise ValueError(f"{name} must be finite and not negative, not {value!r}")
+        for name in ("prop_mean_hz", "detector_offset_ps"):
+            if not math.isfinite(getattr(self, name)):
+                raise ValueError(f"{name} is not finite")
+        object.__setattr__(self, "tm_codes", tuple(int(c) for c in codes))
+        object.__setattr__(self, "tm_freq_hz", tuple(float(f) for f in freqs))
+
+    def band_hz(self, tm):
+        """Free-running frequency at TM with the integral code at mid-scale."""
+        return float(np.interp(tm, self.tm_codes, self.tm_freq_hz))
+
+
+# first-loop figures: ring range at (TM 0, integral 0) and (TM 255, integral
+# full scale), ring gain per unit, detector offset
+NOMINAL = {
+    "tt": (1.004e9, 5.104e9, 13.36e6, 0.44),
+    "slow": (0.785e9, 3.638e9, 9.33e6, 6.1),
+    "fast": (1.30e9, 6.938e9, 18.4e6, -2.8),
+}
+
+
+def nominal_corner(name):
+    """Corner built from the first loop's ring, bias and detector figures.
+
+    f(TM) is a straight line through the measured range ends. The switch's
+    mean is the bias bench's 7.5 nA at tt, the delays are estimates, and no
+    hysteresis was measured.
+    """
+    if name not in NOMINAL:
+        raise ValueError(f"no nominal figures for corner {name!r}")
+    low, high, gain, offset = NOMINAL[name]
+    span = TM_MAX + INTEGRAL_FULL_SCALE_UNITS
+    codes = tuple(range(TM_MAX + 1))
+    freqs = tuple(low + (high - low) * (tm + INTEGRAL_FULL_SCALE_UNITS / 2) / span for tm in codes)
+    return Corner(
+        name=name,
+        tm_codes=codes,
+        tm_freq_hz=freqs,
+        integral_step_hz=gain * INTEGRAL_FULL_SCALE_UNITS / (1 << INTEGRAL_BITS),
+        pgain_step_hz=gain * PGAIN_LSB_UNITS,
+        always_on_codes=1.0,
+        prop_mean_hz=gain * 7.5e-9 / 2e-6,
+        detector_offset_ps=offset,
+        detector_hysteresis_ps=0.0,
+        prop_delay_ns=0.5,
+        integral_delay_ns=0.5,
+        bias_start_us=0.2,
+        coarse_settle_ns=5.0,
+    )
+
+
+def _code(name, value, low, high):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not low <= value <= high:
+        raise ValueError(f"{name} must be a whole number from {low} to {high}, not {value!r}")
+    return int(value)
+
+
+class Plant:
+    """DCO, dividers, counter and detector between two reference edges.
+
+    Time runs from the supply ramp. The DCO runs from there with TM 0 and the
+    integral at mid-scale until the logic's first cycle, the first reference
+    edge lies at ref_phase_s, and the CML divide-by-4 starts at div4_phase of
+    its period. f = bias(t) * (f_TM + integral_step * (code - 1024) + proportional),
+    where bias(t) rises as 1 - exp(-t / tau) and reaches 1% at bias_start_us.
+    A TM change acts after coarse_settle_ns, a code change after
+    integral_delay_ns, and a new detector decision or pgain after
+    prop_delay_ns. The proportional term is +-(pgain + always_on) *
+    pgain_step / 2 by the decision, plus the switch's mean error scaled from
+    PROP_MEAN_PGAIN.
+
+    The divide-by-M leaves reset on the reference edge that starts the first
+    cycle with div_rst_n high, and its first fb edge is the M-th divide-by-4
+    edge after that. The detector compares the nearest fb edge with the
+    reference edge: bb is 1 when fb lags by more than the offset plus half the
+    hysteresis, 0 when it lags by less than the offset minus half the
+    hysteresis, and holds in between (an exact tie takes the seeded random
+    generator). With the divider in reset fb stays low, which reads as late,
+    and phase_ps is NaN.
+    """
+
+    def __init__(self, corner, m, f_ref_hz=100e6, ref_phase_s=0.0, div4_phase=0.0, seed=1):
+        if not isinstance(corner, Corner):
+            raise ValueError("corner must be a Corner")
+        self.corner = corner
+        self.ratio = _code("m", m, RATIOS[0], RATIOS[-1])
+        self.period = self._period(f_ref_hz)
+        if not (math.isfinite(ref_phase_s) and 0 <= ref_phase_s < self.period):
+            raise ValueError("ref_phase_s must lie within one reference period")
+        if not (math.isfinite(div4_phase) and 0 <= div4_phase < 1):
+            raise ValueError("div4_phase must lie from 0 to below 1")
+        self.random = random.Random(seed)
+        self.band = [corner.band_hz(tm) for tm in range(TM_MAX + 1)]
+        self.tau = corner.bias_start_us * 1e-6 / math.log(100)
+
+        self.time = 0.0
+        self.dco_cycles = 0.0
+        self.div4_phase = float(div4_phase)
+        self.tm = 0
+        self.tm_requested = 0
+        self.tm_pending = []
+        self.code = INTEGRAL_MID
+        self.prop_hz = 0.0
+        self.bb = 1
+        self.jump = 0.0
+        self.running = False
+        self.next_fb = None
+        self.last_fb = None
+        self.count = 0
+        self.overflow = 0
+        self.cycles = 0
+        self.first_edge = float(ref_phase_s)
+        self._advance(self.first_edge, [])
+
+    def preset(self, tm, code):
+        """Start with these codes already acting, as a loop started from its operating point does."""
+        if self.cycles:
+            raise ValueError("presets act only before the first cycle")
+        self.tm = self.tm_requested = _code("tm", tm, 0, TM_MAX)
+        self.code = _code("code", code, 0, INTEGRAL_MAX)
+        self.time, self.dco_cycles = 0.0, 0.0
+        self._advance(self.first_edge, [])
+
+    @staticmethod
+    def _period(f_ref_hz):
+        if not (isinstance(f_ref_hz, (int, float)) and math.isfinite(f_ref_hz) and 1e6 <= f_ref_hz <= 1e9):
+            raise ValueError(f"reference frequency must lie from 1 MHz to 1 GHz, not {f_ref_hz!r}")
+        return 1.0 / f_ref_hz
+
+    def jump_reference(self, seconds):
+        """Move every later reference edge by seconds (positive is later)."""
+        if not (isinstance(seconds, (int, float)) and math.isfinite(seconds) and abs(seconds) < self.period / 2):
+            raise ValueError("a reference jump must be finite and under half a period")
+        self.jump += seconds
+
+    def set_reference(self, f_ref_hz):
+        """Run at another reference frequency from the next cycle."""
+        self.period = self._period(f_ref_hz)
+
+    def div4_position(self):
+        return self.dco_cycles / 4 + self.div4_phase
+
+    def frequency(self, time=None):
+        """DCO frequency with the codes now acting."""
+        time = self.time if time is None else time
+        return self._bias(time) * max(self._static_hz(), 0.0)
+
+    def _bias(self, time):
+        return 1.0 if self.tau == 0 else 1.0 - math.exp(-time / self.tau)
+
+    def _bias_integral(self, start, stop):
+        if self.tau == 0 or start > 40 * self.tau:
+            return stop - start
+        return stop - start - self.tau * (math.exp(-start / self.tau) - math.exp(-stop / self.tau))
+
+    def _static_hz(self):
+        return self.band[self.tm] + self.corner.integral_step_hz * (self.code - INTEGRAL_MID) + self.prop_hz
+
+    def _advance(self, stop, events):
+        """Run the DCO to stop, applying (time, attribute, value) events in order."""
+        for when, name, value in sorted(events + [e for e in self.tm_pending if e[0] < stop],
+                                        key=lambda e: e[0]):
+            when = max(when, self.time)
+            self.dco_cycles += max(self._static_hz(), 0.0) * self._bias_integral(self.time, when)
+            self.time = when
+            setattr(self, name, value)
+        self.tm_pending = [e for e in self.tm_pending if e[0] >= stop]
+        self.dco_cycles += max(self._static_hz(), 0.0) * self._bias_integral(self.time, stop)
+        self.time = stop
+
+    def _proportional_hz(self, bb, pgain):
+        corner = self.corner
+        steered = pgain + corner.always_on_codes
+        mean = corner.prop_mean_hz * steered / (PROP_MEAN_PGAIN + corner.always_on_codes)
+        return (1 if bb else -1) * steered * corner.pgain_step_hz / 2 + mean
+
+    def cycle(self, *, tm, code, pgain, m, div_rst_n, cnt_en, cnt_clr):
+        tm = _code("tm", tm, 0, TM_MAX)
+        code = _code("code", code, 0, INTEGRAL_MAX)
+        pgain = _code("pgain", pgain, 0, PGAIN_MAX)
+        m = _code("m", m, RATIOS[0], RATIOS[-1])
+        div_rst_n = _code("div_rst_n", div_rst_n, 0, 1)
+        cnt_en = _code("cnt_en", cnt_en, 0, 1)
+        cnt_clr = _code("cnt_clr", cnt_clr, 0, 1)
+        corner = self.corner
+        start = self.time
+        stop = start + self.period + self.jump
+        self.jump = 0.0
+        self.ratio = m
+
+        # divider reset and release
+        if not div_rst_n:
+            self.running, self.next_fb, self.last_fb = False, None, None
+        elif not self.running:
+            self.running = True
+            self.next_fb = math.floor(self.div4_position()) + m
+            self.last_fb = None
+
+        # dco through the cycle
+        if tm != self.tm_requested:
+            self.tm_requested = tm
+            self.tm_pending.append((start + corner.coarse_settle_ns * 1e-9, "tm", tm))
+        events = [(start + corner.prop_delay_ns * 1e-9, "prop_hz", self._proportional_hz(self.bb, pgain))]
+        if code != self.code:
+            events.append((start + corner.integral_delay_ns * 1e-9, "code", code))
+        before = self.div4_position()
+        self._advance(stop, events)
+        after = self.div4_position()
+
+        # divide-by-M edges
+        if self.running:
+            while self.next_fb <= after:
+                self.last_fb = self.next_fb
+                self.next_fb += m
+
+        # counter of divide-by-4 edges
+        if cnt_clr:
+            self.count, self.overflow = 0, 0
+        elif cnt_en:
+            self.count += math.floor(after) - math.floor(before)
+            if self.count >= COUNTER_WRAP:
+                self.count %= COUNTER_WRAP
+                self.overflow = 1
+
+        # detector at the rising reference edge
+        if self.running:
+            late = (self.next_fb - after) / m
+            if self.last_fb is not None and (after - self.last_fb) / m < late:
+                late = -(after - self.last_fb) / m
+            phase_ps = late * self.period * 1e12
+            error = phase_ps - corner.detector_offset_ps
+            half = corner.detector_hysteresis_ps / 2
+            if error > half:
+                self.bb = 1
+            elif error < -half:
+                self.bb = 0
+            elif half == 0:
+                self.bb = self.random.randint(0, 1)
+        else:
+            phase_ps = math.nan
+            self.bb = 1
+
+        self.cycles += 1
+        return {"bb": self.bb, "count": self.count, "overflow": self.overflow,
+                "phase_ps": phase_ps, "f_hz": self.frequency()}
+
+
 
 MID_CODE = 512
 CODE_BITS = 10

@@ -114,3 +114,156 @@ for every finding below, and the last column names the run or test that covers i
      - minor
      - Written once: 48 fine TM units, three coarse cells.
      - Ring bench: ``integral_lsb_mhz`` of 0.63 MHz at tt (full scale at TM 128 over 1023 codes).
+
+Second review of the plan, and the review of the first loop
+-----------------------------------------------------------
+
+The three cases of the second review were found by reading the plan; the later findings come from a
+reading of the first loop's netlists, benches and waveforms and from runs of its sampled model. The
+plan was fixed for each, and the last column names what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - M written from 8 to 6 while locked leaves the feedback clock at 4/3 of the reference, where
+       the detector dithers without going one-sided, so lock stays flagged at the old frequency.
+     - serious
+     - Any write to M, TC or a preset, and a start command, clears lock and restarts the sequence.
+     - Logic bench (cocotb around the model): M from 8 to 6 and from 5 to 8 while locked, with the
+       output frequency and the flags checked; row logic_bench, 0 failing checks.
+   * - 15
+     - A 16 MHz reference with M = 8 wraps a 10-bit count to a value near its target, and the loop
+       locks falsely on every third reference edge.
+     - serious
+     - An 11-bit counter in ``tspc_divm`` with a sticky overflow bit, read as too fast in every
+       window and as a failure in the final count.
+     - Logic bench: the 16 MHz case ends in the failure flag; the planted fault overflow_ignored
+       makes it lock falsely and is caught. Divider bench: row band_count (0 wrong counts, a count
+       past 2047 sets the overflow) at tt, slow and fast.
+   * - 16
+     - Nothing aligns the divider after the search, and a ladder of fixed length leaves cold starts
+       from some closing phases unlocked.
+     - serious
+     - The TSPC divider is released on a reference edge; each rung ends after detector reversals
+       with a cycle cap.
+     - Model bench: cold start as the worst over the ÷4 phase, the reference phase and the search
+       residual both ways at M = 5 to 8 (row cold_start). Logic bench cold-start cases. Divider
+       bench: first divided edge 3.44 ns after the release with 1.09 ns of spread over one ÷4
+       period.
+   * - 17
+     - ``lock_drops`` was read from a sticky lock flag, so the row could not fail.
+     - serious
+     - Drops are judged from the waveforms: a phase error beyond 30 ps or a detector run over three
+       cycles after the first lock.
+     - ``chetrim/measure.py`` ``lock_drops`` with a test of a drop that the flag hides. Row lock_held
+       pending, since no transistor loop ran to the end.
+   * - 18
+     - The loop bench carried tt codes from an earlier run and stopped at slow and fast.
+     - serious
+     - The bench finds TM and the lock code at its corner from open-loop runs of the bias, DACs and
+       ring, and corrects them from a probe of the whole loop.
+     - Loop bench (``chetrim/closed_loop.py``); rows lock, lock_held and loop_vce pending.
+   * - 19
+     - Tracking at tt swung 10.6 ps p-p in runs of four to five cycles, and the ring gain spread 0.70
+       to 1.38 times tt.
+     - serious
+     - Steering DAC cells; the proportional step response and the detector's flip points measured
+       and put in the model at each corner; the proportional switch's slow tail fixed.
+     - Characterisation at each corner (model bench). The switch's charge-equivalent delay fell from
+       5.4 ns to 0.53 ns at tt (row prop_charge_delay); detector hysteresis 0.81, 1.76 and 1.22 ps
+       at tt, slow and fast. Rows dither_every_m (model) met at every corner; dither (transistors)
+       pending.
+   * - 31
+     - The tt loop from -200 ps with the code eight LSB high never flagged lock, because of the
+       tracking pattern of finding 19.
+     - serious
+     - The loop bench starts from the model's worst of the four starts at its corner.
+     - Model bench ``lock_worst_cycles`` over the four starts at M = 5 to 8 at each corner. Rows lock
+       and lock_typical pending.
+   * - 32
+     - The integral DAC switched each cell at the source of its sink, so it remembered its codes for
+       tens of ns (13.6 LSB with neighbouring codes alternating).
+     - serious
+     - Current-steering cells above always-on sinks in both DACs.
+     - DAC bench at every corner: code memory 0.018 LSB, 495/496 alternating within 0.01 LSB, but
+       rows dac_alternation (0.70 LSB at 1791/1792 at tt) and dac_settling (3.3 ns on carries)
+       missed after two recorded attempts and pending.
+   * - 33
+     - The TC array spanned -1979 to -468 ppm/K, and the ring needs a unit current rising about
+       200 ppm/K, so the best code left about ±5% of drift.
+     - serious
+     - PTAT resistor re-centred: rhigh segments switched to ground below the ×8 device, with a fixed
+       rhigh and rppd part, R_A lengthened.
+     - Drift bench at every process corner: -402 to +790 ppm/K at tt; drift 0.18, 0.95 and 0.82% at
+       tt, slow and fast at the best code (rows drift and drift_stretch).
+   * - 20
+     - The spec check took 3485 s in CI, and each output-buffer sample repeated a five-point search.
+     - minor
+     - CI within 75 minutes; the output buffer's search is a secant from a proportional first guess.
+     - The README's table of CI times.
+   * - 21
+     - ``make test`` stopped on a new machine without pytest.
+     - minor
+     - ``make setup`` installs ``requirements.txt``, and every target that needs it depends on it.
+     - A fresh clone with an empty HOME (``.ci/run``).
+   * - 22
+     - The search's rounding left about one TM unit, which the first rung cannot capture.
+     - serious
+     - A final 128-cycle count whose remainder presets the integral code.
+     - Model cold start over the residual both ways at every corner; logic bench rounding cases at
+       band edges.
+   * - 23
+     - The CML ÷4 runs on during the search, so the first divided edge lies anywhere in one ÷4
+       period.
+     - serious
+     - The model sweeps the ÷4 phase over its period in cold start, and the first rung's cap covers
+       it.
+     - Divider bench (first edge and its spread); model cold start.
+   * - 24
+     - The 10-bit integral step left the fast corner's dither at M = 5 above 10 ps.
+     - serious
+     - An 11-bit integral DAC over the same full scale.
+     - Row dither_every_m at every corner with the lock point swept over one LSB: 7.2, 9.3 and
+       8.8 ps at tt, slow and fast (model).
+   * - 25
+     - A target above the top band at slow passed the search, and neither lock, loss nor failure was
+       ever flagged.
+     - serious
+     - A lock timeout with counted retries ending in the failure flag, and a frequency check in
+       tracking.
+     - Logic bench: a target three units above the slow top ends in the failure flag within 20 µs.
+   * - 26
+     - A 16-cycle transistor window reads 1.9 to 7.4 ps where the true figure is 7.4 ps.
+     - serious
+     - The dither bench places its lock point at the model's worst window and is compared with the
+       model's figure for it.
+     - Model bench ``dither_window_*`` figures; row dither pending, since the bench's run exceeds
+       30 minutes.
+   * - 27
+     - The model left out the always-on pgain code.
+     - minor
+     - The model takes the proportional step and its always-on share from the characterisation.
+     - ``char_always_on_codes`` (1.12, 1.27 and 1.08 codes at tt, slow and fast) in the plant.
+   * - 28
+     - Band and code probes on the whole deck cost about 114 s each.
+     - minor
+     - Codes found on the bias, DAC and ring deck alone.
+     - Loop bench ``find_codes``; CPU per corner recorded in the README.
+   * - 29
+     - An extracted ring that reaches 3.2 GHz by more tail current passes 40 mW.
+     - minor
+     - Slew capacitors take up the extracted wiring.
+     - Pending with the layout.
+   * - 30
+     - The output buffer's tail followed the TC-trimmed unit current, giving about 275 mV at slow
+       with TC 0.
+     - minor
+     - The buffer has its own VBE/R reference, which TC does not move.
+     - Row output_swing at every corner with TC 0, 16 and 31: worst 319.2 mV at slow with TC 0.

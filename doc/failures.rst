@@ -89,6 +89,21 @@ Output duty cycle 52.3%
 Closed loop on transistors
 --------------------------
 
+The bias collapsed at the start of the closed-loop run
+   The logic's reset acts on the falling edge of rst_n, and the bench held rst_n low from time zero,
+   so the logic reset only at the first reference edge. Until then en and tc sat at 0 V (the .ic
+   lines cannot hold lines driven by bridges), the bandgap went into power-down for 0.5 to 6 ns, and
+   its bias took hundreds of ns to recover (ring from 3.236 to 3.107 GHz over 100 ns at tt, and a
+   full collapse with a 6 ns low). rst_n now falls 1 ps after the operating point, the straps are
+   static, and en and tc come through a bridge with 1 ps edges. With the logic held in reset the
+   ring holds within 0.13% and the supply current within 0.8% from 5 to 100 ns.
+
+The closed loop costs 45 s of CPU a reference cycle
+   The steering DACs' drivers and the band-search counter made the whole loop about 1.7 times as
+   costly a cycle as the first loop, so a 50-cycle lock run with its probe passes the 30 minutes that
+   the specification allows a single run. The bench projects the run's CPU from its probe and stops
+   there; the two-run form is to follow.
+
 The loop's operating point did not converge
    With the bandgap in the loop, ngspice's operating point failed after gmin and source stepping,
    although the bandgap alone and the loop with the bandgap replaced by its output currents both
@@ -222,3 +237,166 @@ Mismatch samples failed at the operating point
    19 of 30 samples failed in the bench's operating point, because the bandgap reached its solution
    only through ngspice's transient operating point. The detector bench brings the fixture up from
    rest over 2 µs once and uses every settled node voltage as a ``.nodeset`` for its later runs.
+
+Calibration logic
+-----------------
+
+The gear ladder left the integral offset to tracking (model)
+   Rung 1 at pgain 32, ending after two reversals, had barely moved the integral code at its
+   first reversal, so an eight-LSB preset offset was left to tracking and lock from the presets took
+   54 cycles at tt with M = 5. Rung 1 now runs at pgain 24 and three LSB a cycle until six
+   reversals, and rung 2 at pgain 8. The worst lock from the four starts fell to 33 cycles.
+
+Restart fan-out on the half-cycle path
+   The detector decision, taken on the falling reference edge, fed the loss-of-lock rules and the
+   restart's wide fan-out within half a cycle (-6.3 ns unbuffered at the slow library in a rough
+   timing run). A loss or a lock timeout now acts one edge after it is found.
+
+Strap reset values
+   Registers reset from strap inputs would need an asynchronous load. Each preset field reads its
+   strap until it is first written.
+
+Band-search counter
+-------------------
+
+Counter bit 0 toggled once and stuck
+   Keepers of 0.3/0.4 µm held the slave node at 0.47 V against the pass gate. They are now
+   0.15/1 µm.
+
+A clear did not take
+   The clear acted through gates after the storage nodes, so a keeper had to be overpowered within a
+   0.5 ns pulse, and one window read 14 for 13 edges. The clear now pulls the master node low and the
+   slave node high directly.
+
+The counter's power-up state sat between the rails at slow
+   Bit 10 started at 0.86 V. The counter is cleared before its first window, as the logic does.
+
+Steering DACs
+-------------
+
+A switch pair straight on the sink moved with vddd
+   A 47 nA sink of L = 8 µm in weak inversion changes 3% per 100 mV of drain voltage, so the
+   switches' source followed the gate drive. A cascode under the pair, biased from a replica, holds
+   the sink's drain.
+
+Both switches off at the crossing
+   The line drove one gate and a single inverter the other, so both sides were briefly off: -9 LSB
+   at 511/512. The gates are driven make-before-break by cross-coupled NAND2 gates.
+
+One cascode per cell shifted the sinks
+   A single wide cascode moved the sinks' drain voltage through the narrow-width effect, giving
+   +2.4 LSB of DNL at every thermometer carry, and one per unit left 1 ns tails. One unit cascode per
+   four units serves.
+
+Dump node far from the summing node
+   With the dump node at vdda, the drains of the pair differed by 0.2 to 0.6 V, and drain-induced
+   threshold shift moved the cascode node at every edge (-1.4 LSB mean error at 1791/1792). A
+   diode-connected dump with a 40 µA standing current halved it. The rest is still open (row
+   dac_alternation).
+
+The alternation error's zero lies below the summing node, and moves with the corner
+   A second attempt found that the mean error of alternating codes is zero with the dump node about
+   0.12 V below the summing node at tt, not at equal voltages, and that the centre of the error over
+   the codes moves from -0.62 LSB at slow to +0.16 LSB at fast. A smaller dump diode that centred tt
+   took fast from 0.47 to 0.84 LSB, and narrower switches, which settled carries in 2.6 to 2.8 ns
+   instead of 3.3 ns, cost cascode or sink headroom and moved the thermometer cells' static currents
+   by 0.07 LSB each. A decoupling capacitor on the cascode bias slowed the bench's settling. The landed
+   cells stand; the rows need a dump node that follows the summing node with a set offset.
+
+Trapezoidal integration rang on the ammeter
+   The DAC bench's current read back rang for tens of ns after each edge under trap. Its decks use
+   gear.
+
+Bias chain
+----------
+
+The TC array could not null the ring
+   The codes spanned -1979 to -468 ppm/K against the roughly +200 ppm/K that the ring needs at fixed
+   codes. The PTAT resistor moved to the emitters of the ×8 device with rhigh segments switched to
+   ground, and R_A was lengthened, for -402 to +790 ppm/K at tt.
+
+All-rhigh PTAT share bowed the drift at fast
+   A PTAT current through rhigh alone gave 1.41% drift at fast with both ends high. The fixed part of
+   R_T is split between rhigh and rppd.
+
+Newton failed away from 27 °C
+   The bandgap's operating point failed at scattered temperatures at every corner. It is now solved
+   at 27 °C first, with a transient operating point where Newton fails, and walked to other
+   temperatures in steps of at most 10 K at reltol 1e-6.
+
+Two runs in one folder read a half-written .spiceinit
+   Two ngspice processes that start in one folder can read the kit's .spiceinit while the other
+   writes it ("Unknown model type psp103va"). Each parallel run gets its own folder.
+
+Proportional switch
+-------------------
+
+Gate feedthrough set the proportional charge delay
+   The level-shifted bb edge pushed about 1 fC into the summing node through the steering device's
+   overlap capacitance, a third of the step's charge at tracking pgain. The step's half-value came
+   1.45 ns after the edge but its charge-equivalent delay was 5.4 ns, which raised the model's
+   dither at M = 5 to 13.6 ps. A cross-coupled dummy device on the other phase cancels the charge,
+   and the pair is half as wide: 0.53 ns at tt.
+
+The tail voltage differed between the two states
+   The dump device's drain at vdda had 1 V more drain voltage than the steering device's at the
+   summing node, so the tail sat 18 mV apart in the two states and its charge came out of the step
+   over about 3 ns. The dump goes through a diode-connected hv device that holds it near the summing
+   node.
+
+Output buffer
+-------------
+
+Swing of 261 mV at slow
+   The tail was mirrored from the TC-trimmed unit current, so it fell with wcs resistors and heat.
+   The buffer has its own VBE/R plus ΔVBE/R reference (about +300 ppm/K), a 144-finger tail and six
+   emitters a side: 319 mV at slow with TC 0.
+
+Duty error from one npn13G2 instance
+   The kit draws one 10% area mismatch for each npn13G2 instance whatever its Nx, so a single Nx = 6
+   device a side shifted the duty by up to 2.4%. Each side is six Nx = 1 instances. The ring's own
+   single-instance stages keep the duty spread open (row duty_mismatch).
+
+Fast samples failed the bench's time-step check
+   The time step came from a fixed gain guess that fast samples exceeded. Each run's step comes from
+   an upper bound of its frequency.
+
+Characterisation and model
+--------------------------
+
+Preset runs started far off in the model
+   The plant began at TM 0 while the landed coarse DAC took 30 ns to settle, longer than the closing
+   state, so a preset start jumped by more than half a period. A preset start begins with its codes
+   acting.
+
+The detector fixture did not converge at slow
+   gmin stepping, source stepping and the transient operating point all failed in the flip-point
+   search at slow, on the whole fixture with a free bandgap at 110 °C. The search and the
+   proportional step run start from the fixture's own power-up state, with the bandgap's nodes held.
+
+The ring ran about 1.2% fast from the lone bandgap's hold
+   The bandgap solved alone with its outputs at a default level is a few mV off at its output
+   cascodes, and the bias drifted for tens of ns after its release. The characterisation solves the
+   hold at the levels that the chain gives the outputs, reads the ring from 10 ns, and prints the
+   drift between the halves of its window. The ring bench still uses the lone hold.
+
+Every DAC point in the characterisation fell back on gmin stepping
+   Operating points from nodesets took 14 minutes at slow. Each point is a short transient with the
+   bandgap held.
+
+The bias bench failed at slow and fast
+   Each DAC point was solved from the blocks' own guesses, which fails away from 27 °C. Every deck
+   starts from the bandgap's solution, the TC slopes come from the bandgap alone at each code and
+   temperature, and a dc sweep of the code lines is tried before fresh points, with the unit current
+   checked at every point because a sweep point can fall back to a wrong bandgap state. The integral
+   DAC at slow is still not solved.
+
+.noise aborted with "ac input not found"
+   The noise decks need a source with an AC value. A dedicated source that drives nothing serves.
+
+Operating points after .noise failed
+   The npn13G2 thermal node went to NaN. Each bias point gets its own settling transient and a
+   nodeset of every node but the thermal ones, in its own session.
+
+Same-sign charge kicks bunched the impulse-sensitivity phases
+   The kicks alternate in sign and come in a seeded random phase order.

@@ -3,7 +3,7 @@ LOGIC_BUILD := build/logic
 COSIM_DIR   := build/cosim
 COSIM_WORK  := $(COSIM_DIR)/vlnggen
 
-.PHONY: cosim reset filter
+.PHONY: cosim reset filter logic
 
 cosim: $(COSIM_DIR)/chetrim_cosim.so
 
@@ -19,11 +19,14 @@ $(COSIM_DIR)/chetrim_cosim.so: $(LOGIC_RTL)
 	  || { cat vlnggen.log; exit 1; }
 	test -f $(COSIM_WORK)/.so || { cat $(COSIM_WORK)/vlnggen.log; exit 1; }
 	test "$$(sed -n 's/^VL_DATA([^,]*,\([a-z_]*\),.*/\1/p' $(COSIM_WORK)/_obj_dir/inputs.h $(COSIM_WORK)/_obj_dir/outputs.h | tr '\n' ' ')" \
-	  = "din dout_dac dout_loop dout_status "
+	  = "din_loop din_preset dout_dac dout_loop dout_status "
 	mv $(COSIM_WORK)/.so $@
 
 reset:
 	python3 benches/reset.py
+
+logic:
+	python3 benches/logic.py
 
 filter: $(LOGIC_BUILD)/tb_filter.vvp
 	vvp -n $< | tee $(LOGIC_BUILD)/tb_filter.log

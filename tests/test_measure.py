@@ -122,3 +122,130 @@ def test_average_power_needs_window():
     t = np.linspace(0, 1e-9, 5)
     with pytest.raises(measure.MeasureError):
         measure.average_power(t, [(2.5, -np.ones(5))], 2e-9)
+
+
+def test_detector_runs():
+    assert measure.detector_runs([1, 1, 0, 0, 0, 1]) == [1, 2, 1, 2, 3, 1]
+    with pytest.raises(measure.MeasureError):
+        measure.detector_runs([0, 1, 2])
+
+
+def alternating(cycles):
+    return [n % 2 for n in range(cycles)]
+
+
+def test_lock_drops_sees_a_wander_that_the_flag_hides():
+    # the phase walks out to 60 ps and back after lock while the flag stays up
+    phase = [200, 110, 20, -5, 4, -3, 3, -2, 2] + [2, 20, 45, 60, 40, 15] + [2, -2] * 5
+    bb = [1] * 3 + alternating(6) + [1] * 6 + alternating(10)
+    flags = [0] * 5 + [1] * (len(phase) - 5)
+    assert measure.lock_figures(flags) == (5, 0)
+    assert measure.lock_drops(phase, bb, 5, 30.0, 3) == 1
+
+
+def test_lock_drops_counts_each_stretch():
+    phase = [0.0] * 30
+    bb = alternating(8) + [1] * 5 + alternating(8) + [0] * 4 + [1 - b for b in alternating(5)]
+    assert measure.lock_drops(phase, bb, 0, 30.0, 3) == 2
+    assert measure.lock_drops(phase, bb, 0, 30.0, 4) == 1
+    phase[25] = -31.0
+    assert measure.lock_drops(phase, bb, 0, 30.0, 4) == 2
+
+
+def test_lock_drops_before_lock_do_not_count():
+    phase = [300.0, 200.0, 100.0] + [1.0, -1.0] * 10
+    bb = [1, 1, 1, 1] + alternating(19)
+    assert measure.lock_drops(phase, bb, 4, 30.0, 3) == 0
+    assert measure.lock_drops(phase, bb, 0, 30.0, 3) == 1
+
+
+def test_lock_drops_refuses_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.lock_drops([1.0, 2.0], [0], 0, 30.0, 3)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_drops([1.0, float("nan")], [0, 1], 0, 30.0, 3)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_drops([1.0, 2.0], [0, 1], None, 30.0, 3)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_drops([1.0, 2.0], [0, 1], 2, 30.0, 3)
+
+
+def test_peak_error_is_the_overshoot():
+    assert measure.peak_error([200, 110, 20, -70, -30, 10, -5]) == (-70, 3)
+    assert measure.peak_error([-200, -110, -20, 70, 30, -10, 5]) == (70, 3)
+    # a later, larger excursion wins over the first overshoot
+    assert measure.peak_error([200, 20, -40, 10, 55, 3]) == (55, 4)
+
+
+def test_peak_error_refuses_runs_without_a_crossing():
+    with pytest.raises(measure.MeasureError):
+        measure.peak_error([200, 150, 100, 50])
+    with pytest.raises(measure.MeasureError):
+        measure.peak_error([0.0, 1.0, -1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.peak_error([200.0])
+
+
+def test_settling_cycle_known_answer():
+    phase = [200, 110, 20, -70, -30, 10, -5, 4] + [3, -3] * 6
+    assert measure.settling_cycle(phase, 6.0, tail=8) == 6
+    assert measure.settling_cycle(phase, 12.0, tail=8) == 5
+    # measured from the final value, so a static offset changes nothing
+    assert measure.settling_cycle([p + 7 for p in phase], 6.0, tail=8) == 6
+
+
+def test_settling_cycle_unsettled_and_garbled():
+    assert measure.settling_cycle([200, 100] + [50, -50] * 6, 6.0, tail=4) is None
+    with pytest.raises(measure.MeasureError):
+        measure.settling_cycle([1.0, 2.0], 6.0, tail=8)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_cycle([1.0] * 12, 0.0, tail=8)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_cycle([1.0] * 11 + [float("nan")], 6.0, tail=8)
+
+
+def test_percent_difference_both_orders():
+    assert measure.percent_difference(12.0, 10.0) == pytest.approx(20.0)
+    assert measure.percent_difference(10.0, 12.0) == pytest.approx(100 * 2 / 12)
+    with pytest.raises(measure.MeasureError):
+        measure.percent_difference(1.0, 0.0)
+
+
+def test_segmented_code_known_answers():
+    assert measure.segmented_code([1, 1, 1, 1, 0, 0, 0], [0, 0, 0, 0, 0, 0, 0, 0], 256) == 1024
+    assert measure.segmented_code([1, 1, 1, 1, 0, 0, 0], [1, 0, 0, 0, 0, 0, 0, 1], 256) == 1024 + 129
+    assert measure.segmented_code([0] * 7, [1] * 8, 256) == 255
+    assert measure.segmented_code([1] * 7, [1] * 8, 256) == 2047
+
+
+def test_segmented_code_refuses_bad_lines():
+    with pytest.raises(measure.MeasureError):
+        measure.segmented_code([1, 0, 1, 0, 0, 0, 0], [0] * 8, 256)
+    with pytest.raises(measure.MeasureError):
+        measure.segmented_code([1, 0, 0, 0, 0, 0, 0], [0] * 7, 256)
+    with pytest.raises(measure.MeasureError):
+        measure.segmented_code([2, 0, 0, 0, 0, 0, 0], [0] * 8, 256)
+
+
+def test_window_tie_pp_known_wander():
+    period = 312.5e-12
+    n = np.arange(700)
+    wander = 4e-12 * np.sin(2 * np.pi * n / 320)
+    edges = 1e-9 + n * period + wander
+    start, stop = edges[100] - period / 2, edges[100] - period / 2 + 512 * period
+    inside = (n >= 100) & (n < 612)
+    expected = wander[inside[: n.size]].max() - wander[inside[: n.size]].min()
+    assert measure.window_tie_pp(edges, start, stop, period) == pytest.approx(expected, rel=0.05)
+    # a clock at twice the period is no clock of this window
+    with pytest.raises(measure.MeasureError):
+        measure.window_tie_pp(edges[::2], start, stop, period)
+
+
+def test_window_tie_pp_catches_a_missing_edge():
+    period = 312.5e-12
+    edges = np.arange(100) * period
+    edges = np.delete(edges, 50)
+    with pytest.raises(measure.MeasureError):
+        measure.window_tie_pp(edges, -period / 2, 99.5 * period, period)
+    with pytest.raises(measure.MeasureError):
+        measure.window_tie_pp(edges, 0.0, 0.0, period)

@@ -29,7 +29,7 @@ def test_clean_logic_has_no_unknown_output(tmp_path):
 
 def test_planted_missing_reset_is_counted(tmp_path):
     root = copy_project(tmp_path)
-    patch = ROOT / "tests/cases/lock_without_reset.patch"
+    patch = ROOT / "tests/cases/logic_lock_without_reset.patch"
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=root, check=True, stdout=subprocess.PIPE)
     result = run_reset(root)
     assert result.returncode == 0, result.stdout
@@ -48,7 +48,7 @@ def test_missing_sources_fail(tmp_path):
 
 def test_garbled_source_fails(tmp_path):
     root = copy_project(tmp_path)
-    path = root / "rtl/lock_detect.sv"
+    path = root / "rtl/chetrim_sequencer.sv"
     path.write_text(path.read_text().replace("endmodule", "endmodul"))
     result = run_reset(root)
     assert result.returncode != 0

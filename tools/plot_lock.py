@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot phase error and integral code against reference cycles from a loop CSV."""
+"""Plot phase error and integral code against reference cycles from the loop bench's CSV files."""
 
 import argparse
 import csv
@@ -12,8 +12,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-LOOP_CSV = ROOT / "build/signoff/chetrim.sim.loop/lock.csv"
-LOOP_PNG = ROOT / "plots/lock.png"
+RUNS = ROOT / "build/signoff/chetrim"
+PLOTS = ROOT / "plots"
+CORNERS = ("tt", "slow", "fast")
 COLUMNS = ("cycle", "phase_error_ps", "integral_code")
 
 
@@ -40,17 +41,22 @@ def first_lock(data):
     return None
 
 
-def plot(data, out, title=None, lock_cycle=None):
-    fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5.5, 4.0), dpi=120)
-    top.plot(data["cycle"], data["phase_error_ps"], marker=".", lw=0.8)
+def plot(data, out, title=None, lock_cycle=None, model=None):
+    fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5.0, 3.6), dpi=100)
+    top.plot(data["cycle"], data["phase_error_ps"], marker=".", lw=0.8, label="loop")
+    bottom.step(data["cycle"], data["integral_code"], where="post", lw=0.8, label="loop")
+    if model is not None:
+        top.plot(model["cycle"], model["phase_error_ps"], lw=0.8, ls="--", color="tab:orange", label="model")
+        bottom.step(model["cycle"], model["integral_code"], where="post", lw=0.8, ls="--", color="tab:orange",
+                    label="model")
+        top.legend(fontsize=7, frameon=False)
     top.axhline(0.0, color="0.6", lw=0.6)
     top.set_ylabel("phase error (ps)")
-    bottom.step(data["cycle"], data["integral_code"], where="post", lw=0.8)
     bottom.set_ylabel("integral code")
     bottom.set_xlabel("reference cycle")
     if lock_cycle is not None:
         for axis in (top, bottom):
-            axis.axvline(lock_cycle, color="tab:green", ls="--", lw=0.8)
+            axis.axvline(lock_cycle, color="tab:green", ls=":", lw=0.8)
     if title:
         top.set_title(title, fontsize=9)
     fig.tight_layout()
@@ -58,23 +64,42 @@ def plot(data, out, title=None, lock_cycle=None):
     plt.close(fig)
 
 
+def corner_plot(runs, corner):
+    folder = runs / "spec" / "loop" / corner
+    data = read(folder / "lock.csv")
+    model_csv = folder / "model.csv"
+    model = read(model_csv) if model_csv.is_file() else None
+    out = PLOTS / f"lock_{corner}.png"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    plot(data, out, f"lock from the presets, {corner}", first_lock(data), model)
+    return out
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("csv", type=Path, nargs="?", help=f"default {LOOP_CSV.relative_to(ROOT)}")
-    parser.add_argument("png", type=Path, nargs="?", help="default beside the CSV, or plots/lock.png")
+    parser.add_argument("csv", type=Path, nargs="?", help="one CSV to plot, in place of the corners' runs")
+    parser.add_argument("png", type=Path, nargs="?", help="default beside the CSV")
+    parser.add_argument("--corner", action="append", choices=CORNERS,
+                        help="corner to plot from the sign-off runs (default every corner)")
+    parser.add_argument("--runs", type=Path, default=RUNS,
+                        help=f"signoff's output folder (default {RUNS.relative_to(ROOT)})")
+    parser.add_argument("--model", type=Path, help="the model's CSV to draw beside a single CSV")
     parser.add_argument("--title")
-    parser.add_argument("--lock", type=float, help="reference cycle to mark as lock, else the CSV's first lock flag")
     args = parser.parse_args(argv)
-    source = args.csv or LOOP_CSV
-    out = args.png or (source.with_suffix(".png") if args.csv else LOOP_PNG)
     try:
-        data = read(source)
-        out.parent.mkdir(parents=True, exist_ok=True)
-        plot(data, out, args.title, first_lock(data) if args.lock is None else args.lock)
+        if args.csv:
+            data = read(args.csv)
+            out = args.png or args.csv.with_suffix(".png")
+            out.parent.mkdir(parents=True, exist_ok=True)
+            plot(data, out, args.title, first_lock(data), read(args.model) if args.model else None)
+            written = [out]
+        else:
+            written = [corner_plot(args.runs, corner) for corner in args.corner or CORNERS]
     except (OSError, ValueError) as exc:
         print(f"plot_lock: {exc}", file=sys.stderr)
         return 1
-    print(f"wrote {out}")
+    for out in written:
+        print(f"wrote {out}")
     return 0
 
 

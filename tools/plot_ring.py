@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_CSV = ROOT / "build/signoff/chetrim.sim.ring/spec/ring/tt/ring_tuning.csv"
 DEFAULT_PNG = ROOT / "plots/ring_tuning_tt.png"
 COLUMNS = ("tm", "integral", "units", "f_hz")
+INTEGRAL_TOP = 2047
 
 
 def read(path):
@@ -32,6 +33,8 @@ def read(path):
                 rows.append((int(row["tm"]), int(row["integral"]), float(row["units"]), float(row["f_hz"])))
             except ValueError as exc:
                 raise ValueError(f"{path}: a value is not a number") from exc
+            if not 0 <= rows[-1][1] <= INTEGRAL_TOP:
+                raise ValueError(f"{path}: integral code {rows[-1][1]} outside 0 to {INTEGRAL_TOP}")
     if len(rows) < 2:
         raise ValueError(f"{path}: fewer than two points")
     return rows
@@ -47,6 +50,8 @@ def plot(rows, out, title):
         points = sorted(bands[tm])
         left.plot([p[0] for p in points], [p[1] / 1e9 for p in points], marker="o", ms=3, lw=1,
                   color=colours(i / max(1, len(bands) - 1)), label=f"TM {tm}")
+    left.set_xlim(0, INTEGRAL_TOP)
+    left.set_xticks([0, 512, 1024, 1536, INTEGRAL_TOP])
     left.set_xlabel("integral code")
     left.set_ylabel("frequency (GHz)")
     left.grid(alpha=0.3)

@@ -1,0 +1,244 @@
+"""Free-running drift of the ring over temperature at fixed codes, with the best TC code for the corner."""
+
+import csv
+import inspect
+import re
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import ring  # noqa: E402
+from chetrim import measure, spice, startup  # noqa: E402
+
+TM = 150
+TEMPS = (-40.0, -10.0, 27.0, 55.0, 85.0, 110.0)
+ROOM, COLD, HOT = 27.0, TEMPS[0], TEMPS[-1]
+SEARCH_TEMPS = (COLD, ROOM, HOT)
+FIRST_CODES = (8, 24)
+SEARCH_ROUNDS = 3
+REPORT_CODES = (0, 16, 31)
+TC_MAX = 31
+SETTLE = 5e-9
+CYCLES = 12
+STEPS_PER_CYCLE = 55
+MIN_STEPS_PER_CYCLE = 50
+GUESS_HZ_PER_UNIT = 13e6 * 1.5  # sets the time step only, with room for the fast corner when cold
+PARALLEL = 2
+
+
+def temperature_name(temp):
+    return f"{'m' if temp < 0 else ''}{abs(temp):g}"
+
+
+def drift_percent(temps, freqs):
+    """Largest |f(T)/f(27 C) - 1| in percent."""
+    temps = np.asarray(temps, float)
+    freqs = np.asarray(freqs, float)
+    if temps.shape != freqs.shape or temps.size < 2:
+        raise measure.MeasureError("temperatures and frequencies do not pair up")
+    if not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise measure.MeasureError("a frequency is missing or not positive")
+    room = np.flatnonzero(temps == ROOM)
+    if room.size != 1:
+        raise measure.MeasureError(f"no single run at {ROOM:g} C")
+    return float(100 * np.max(np.abs(freqs / freqs[room[0]] - 1)))
+
+
+def slope_ppm(cold, room, hot, t_cold=COLD, t_hot=HOT):
+    """Endpoint temperature coefficient in ppm/K, referred to the room value."""
+    values = np.array([cold, room, hot], float)
+    if not np.all(np.isfinite(values)) or room == 0 or t_hot <= t_cold:
+        raise measure.MeasureError("a current is missing, or the range is empty")
+    return float((hot - cold) / (t_hot - t_cold) / room * 1e6)
+
+
+def best_code(ends, low=0, high=TC_MAX):
+    """The code whose interpolated drift at the two ends of the range is smallest.
+
+    ends maps each code run to its (cold, hot) fractional deviations from 27 C. Between
+    and beyond the codes run, each end is interpolated linearly in the code.
+    """
+    if len(ends) < 2:
+        raise measure.MeasureError("at least two codes are needed to interpolate")
+    codes = np.array(sorted(ends), float)
+    values = np.array([ends[int(c)] for c in codes], float)
+    if values.shape != (codes.size, 2) or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("a deviation is not finite")
+    candidates = np.arange(low, high + 1)
+    worst = np.zeros(candidates.size)
+    for end in range(2):
+        line = np.array([local_line(codes, values[:, end], c) for c in candidates])
+        worst = np.maximum(worst, np.abs(line))
+    return int(candidates[np.argmin(worst)])
+
+
+def local_line(codes, values, code):
+    """Linear interpolation between the two codes run that are nearest to code."""
+    order = np.argsort(np.abs(codes - code), kind="stable")[:2]
+    (c0, c1), (v0, v1) = codes[order], values[order]
+    return v0 + (code - c0) * (v1 - v0) / (c1 - c0)
+
+
+def chain_deck(settings, tc, integral):
+    """The shared bias, DAC and ring chain at TC code tc."""
+    if "tc" in inspect.signature(ring.chain).parameters:
+        return ring.chain(settings, TM, integral, tc=tc)
+    text = ring.chain(settings, TM, integral)
+    lines = " ".join("vddd" if (tc >> i) & 1 else "0" for i in range(5))
+    text, count = re.subn(r"^(Xbandgap vdda vddd 0 vddd) \S+ \S+ \S+ \S+ \S+ (i_cdac)", rf"\1 {lines} \2", text, flags=re.M)
+    if count != 1:
+        raise spice.SimulationError("the ring chain has no bandgap line to set the TC code on")
+    return text
+
+
+def mid_integral():
+    # the 11-bit integral DAC and the tc argument of chain() land together
+    return 1024 if "tc" in inspect.signature(ring.chain).parameters else 512
+
+
+def deck(settings, tc, temp, tag, step, stop, hold):
+    return f"""* ring drift {tag}
+{spice.includes(settings)}
+.option method=trap
+
+{chain_deck(settings, tc, mid_integral())}
+{chr(10).join(hold)}
+
+* outbuf input: Nx=4 pair bases and wire
+Cload_out_p out_p 0 40f
+Cload_out_n out_n 0 40f
+
+.tran {step:.4g} {stop:.6g} 0 {step:.4g}
+
+.control
+set num_threads=1
+option temp={temp:.6f}
+run
+let div_d = v(div_p) - v(div_n)
+wrdata {tag}.txt div_d
+.endc
+.end
+"""
+
+
+class Runs:
+    """Ring runs and bandgap solutions of one corner, each made once."""
+
+    def __init__(self, settings):
+        self.settings = settings
+        self.work = settings["dir"]
+        self.freq = {}
+
+    def hold(self, tc, temp):
+        return startup.bandgap_ic(self.settings, code_folder(self.work, tc), tc=tc, temp=temp)
+
+    def frequency(self, tc, temp):
+        tag = f"ring_tc{tc:02d}_{temperature_name(temp)}c"
+        guess = GUESS_HZ_PER_UNIT * ring.units(TM, mid_integral())
+        step = 1 / (guess * STEPS_PER_CYCLE)
+        stop = SETTLE + CYCLES / guess * 1.3
+        folder = self.work / tag
+        text = spice.run(deck(self.settings, tc, temp, tag, step, stop, self.hold(tc, temp)), folder, tag)
+        if not re.search(rf"TEMP = {temp:.6f}\b", text):
+            raise spice.SimulationError(f"{tag}: the log does not show the run at {temp:g} C")
+        data = spice.read_wrdata(folder / f"{tag}.txt", ["div_d"])
+        t = data["time"]
+        sel = t > SETTLE
+        if np.count_nonzero(sel) < 2:
+            raise spice.SimulationError(f"{tag}: run ended before the measurement window")
+        if measure.peak_to_peak(t, data["div_d"], SETTLE) < ring.MIN_SWING:
+            raise spice.SimulationError(f"{tag}: the ring does not oscillate")
+        f = measure.frequency(t[sel], data["div_d"][sel], 0.0)
+        per_cycle = (np.count_nonzero(sel) - 1) / ((t[sel][-1] - t[sel][0]) * f)
+        if per_cycle < MIN_STEPS_PER_CYCLE:
+            raise spice.SimulationError(f"{tag}: {per_cycle:.0f} time steps per cycle, fewer than {MIN_STEPS_PER_CYCLE}")
+        print(f"drift: TC {tc} at {temp:g} C, {f / 1e9:.4f} GHz", flush=True)
+        return f
+
+    def measure(self, points):
+        points = [p for p in dict.fromkeys(points) if p not in self.freq]
+        with ThreadPoolExecutor(PARALLEL) as pool:
+            for point, f in zip(points, pool.map(lambda p: self.frequency(*p), points)):
+                self.freq[point] = f
+
+    def ends(self, tc):
+        room = self.freq[tc, ROOM]
+        return self.freq[tc, COLD] / room - 1, self.freq[tc, HOT] / room - 1
+
+
+def code_folder(work, tc):
+    # Every run copies the kit's .spiceinit into its folder, so two runs side by side never share one.
+    return work / f"tc{tc:02d}"
+
+
+def unit_currents(settings, codes, temps):
+    """Unit current (i_ring) of the bandgap alone at each code and temperature."""
+    points = [(code, temp) for code in codes for temp in temps]
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        results = list(pool.map(
+            lambda p: startup.bandgap_point(settings, code_folder(settings["dir"], p[0]), tc=p[0], temp=p[1])[1], points))
+    return {point: currents["i_ring"] for point, currents in zip(points, results)}
+
+
+def main():
+    settings = spice.corner()
+    work = settings["dir"]
+
+    # unit current over temperature at three codes
+    currents = unit_currents(settings, REPORT_CODES, SEARCH_TEMPS)
+    slopes = {code: slope_ppm(*(currents[code, temp] for temp in SEARCH_TEMPS)) for code in REPORT_CODES}
+    shifts = {code: 100 * (currents[code, ROOM] / currents[16, ROOM] - 1) for code in REPORT_CODES}
+
+    # best code from the ends of the range, by interpolation over the codes run
+    runs = Runs(settings)
+    codes = list(FIRST_CODES)
+    runs.measure([(code, temp) for code in codes for temp in SEARCH_TEMPS])
+    best = None
+    for _ in range(SEARCH_ROUNDS):
+        best = best_code({code: runs.ends(code) for code in codes})
+        if best in codes:
+            break
+        codes.append(best)
+        runs.measure([(best, temp) for temp in SEARCH_TEMPS])
+    best = min(codes, key=lambda code: max(np.abs(runs.ends(code))))
+
+    # every temperature at the best code
+    runs.measure([(best, temp) for temp in TEMPS])
+    freqs = [runs.freq[best, temp] for temp in TEMPS]
+    drift = drift_percent(TEMPS, freqs)
+
+    with open(work / "drift.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "tc", "temp_c", "f_hz", "best"])
+        for (code, temp), f in sorted(runs.freq.items()):
+            writer.writerow([settings["name"], code, f"{temp:g}", f"{f:.6e}", int(code == best)])
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"drift: codes run {sorted(codes)}, {len(runs.freq)} ring runs, ngspice CPU {cpu.ru_utime + cpu.ru_stime:.0f} s")
+    spice.figure("drift_pct", drift, "{:.3f}")
+    spice.figure("best_tc", best, "{:d}")
+    spice.figure("f27_ghz", runs.freq[best, ROOM] / 1e9, "{:.4f}")
+    for temp, f in zip(TEMPS, freqs):
+        if temp != ROOM:
+            spice.figure(f"f_{temperature_name(temp)}_ghz", f / 1e9, "{:.4f}")
+    for code in REPORT_CODES:
+        spice.figure(f"tc{code}_ppm", slopes[code], "{:.0f}")
+    spice.figure("unit_ua", currents[16, ROOM] * 1e6, "{:.3f}")
+    spice.figure("shift_tc0_pct", shifts[0], "{:.2f}")
+    spice.figure("shift_tc31_pct", shifts[31], "{:.2f}")
+    spice.figure("cpu_s", cpu.ru_utime + cpu.ru_stime, "{:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasureError) as exc:
+        print(f"drift: {exc}", file=sys.stderr)
+        sys.exit(1)

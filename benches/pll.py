@@ -1,0 +1,59 @@
+"""The model, loop and dither benches, each from the block figures measured at its corner."""
+
+import importlib
+import importlib.util
+import resource
+import sys
+import traceback
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from chetrim import model, spice  # noqa: E402
+
+PARTS = ("model", "loop", "dither")
+
+
+def characterised_corner(settings):
+    """The corner's Corner from the block benches, or the first loop's figures while they are not built."""
+    if importlib.util.find_spec("chetrim.characterise") is None:
+        print("chetrim/characterise.py is not there, so the first loop's nominal figures stand in")
+        spice.figure("characterised", 0)
+        return model.nominal_corner(settings["name"])
+    corner = importlib.import_module("chetrim.characterise").measure_corner(settings)
+    if not isinstance(corner, model.Corner):
+        raise spice.SimulationError("measure_corner did not return a Corner")
+    spice.figure("characterised", 1)
+    return corner
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in PARTS:
+        print(f"usage: pll.py {'|'.join(PARTS)}", file=sys.stderr)
+        return 2
+    part = argv[1]
+    try:
+        settings = spice.corner()
+        corner = characterised_corner(settings)
+        if part == "model":
+            from chetrim import model_bench
+            model_bench.main(settings, corner)
+        else:
+            # the transistor benches load only when asked for
+            closed_loop = importlib.import_module("chetrim.closed_loop")
+            getattr(closed_loop, f"{part}_bench")(settings, corner)
+    except Exception:
+        traceback.print_exc()
+        return 1
+    spice.figure("cpu_s", cpu_seconds())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

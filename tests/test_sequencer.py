@@ -1,0 +1,157 @@
+import pytest
+
+from chetrim.model import Plant, nominal_corner
+from chetrim.sequencer import (
+    CLOSE, FAIL, LADDER, START, TRACK, Sequencer, preset_from_search, round_third, tracking_pgain,
+)
+
+PLANT_INPUTS = ("tm", "code", "pgain", "m", "div_rst_n", "cnt_en", "cnt_clr")
+
+
+def close_loop(sequencer, plant, cycles, until=None):
+    out = sequencer.outputs()
+    trace = []
+    for _ in range(cycles):
+        result = plant.cycle(**{key: out[key] for key in PLANT_INPUTS})
+        out = sequencer.cycle(bb=result["bb"], count=result["count"], overflow=result["overflow"])
+        trace.append((out, result))
+        if until is not None and until(out):
+            break
+    return trace
+
+
+def test_correction_of_four_counts_slow():
+    # 34 counts over 64 TM units in 16 cycles is 4.25 counts a unit in 128 cycles,
+    # so 4 counts short is 0.941 units up: TM 101 and 2.7 LSB below mid-scale
+    assert preset_from_search(100, 4, 34, 10) == (101, 1021)
+
+
+def test_correction_of_four_counts_fast():
+    assert preset_from_search(100, -4, 34, 10) == (99, 1027)
+
+
+def test_no_error_keeps_the_search_result():
+    assert preset_from_search(77, 0, 20, 10) == (77, 1024)
+
+
+def test_steeper_slope_gives_a_smaller_correction():
+    assert preset_from_search(100, 4, 68, 10) == (100, 1044)
+
+
+def test_correction_beyond_the_top_band_fails():
+    assert preset_from_search(255, 200, 34, 10) is None
+    assert preset_from_search(0, -200, 34, 10) is None
+
+
+def test_integral_range_edges():
+    # with a slope of one count and no shift the correction is the error in thirds of an LSB
+    assert preset_from_search(255, 3070, 1, 0) == (255, 2047)
+    assert preset_from_search(255, 3071, 1, 0) is None
+    assert preset_from_search(0, -3073, 1, 0) == (0, 0)
+    assert preset_from_search(0, -3074, 1, 0) is None
+
+
+def test_round_third_is_exact():
+    for value in range(-4096, 4097):
+        exact = (2 * value + 3) // 6
+        assert round_third(value) == exact, value
+
+
+def test_tracking_pgain_scales_with_m():
+    assert [tracking_pgain(4, code) for code in range(4)] == [3, 3, 4, 4]
+    assert [tracking_pgain(8, code) for code in range(4)] == [5, 6, 7, 8]
+
+
+def test_cold_start_locks_at_the_target():
+    corner = nominal_corner("tt")
+    sequencer = Sequencer({"m": 3})
+    plant = Plant(corner, 8, ref_phase_s=2e-9, div4_phase=0.4)
+    trace = close_loop(sequencer, plant, 1500, until=lambda out: out["lock"] or out["fail"])
+    out, _ = trace[-1]
+    assert out["lock"] == 1 and out["fail"] == 0
+    assert plant.time < 10e-6
+    assert abs(corner.band_hz(out["tm_found"]) - 3.2e9) < 0.6 * 13.6e6
+    trace = close_loop(sequencer, plant, 64)
+    mean = sum(result["f_hz"] for _, result in trace) / len(trace)
+    assert abs(mean / 3.2e9 - 1) < 5e-4
+
+
+def test_reference_below_every_band_fails():
+    sequencer = Sequencer({"m": 3})
+    plant = Plant(nominal_corner("tt"), 8, f_ref_hz=16e6)
+    trace = close_loop(sequencer, plant, 3000, until=lambda out: out["fail"])
+    assert trace[-1][0]["fail"] == 1
+    assert not any(out["lock"] for out, _ in trace)
+    assert trace[-1][0]["code"] == 1024 and trace[-1][0]["div_rst_n"] == 0
+
+
+def test_overflow_reads_as_too_fast():
+    sequencer = Sequencer({"m": 3, "bias_wait": 0})
+    states = []
+    for _ in range(600):
+        out = sequencer.cycle(bb=0, count=0, overflow=1)
+        states.append(out["state"])
+        if out["state"] == FAIL:
+            break
+    assert out["fail"] == 1 and out["tm"] == 0
+
+
+def test_empty_count_reads_as_too_slow():
+    sequencer = Sequencer({"m": 3, "bias_wait": 0})
+    for _ in range(600):
+        out = sequencer.cycle(bb=0, count=0, overflow=0)
+        if out["state"] == FAIL:
+            break
+    assert out["fail"] == 1 and out["tm"] == 255
+
+
+def test_preset_mode_closes_at_the_third_edge():
+    sequencer = Sequencer({"preset_mode": 1, "tm_preset": 153, "int_preset": 998})
+    first = sequencer.outputs()
+    assert (first["tm"], first["code"], first["en"], first["div_rst_n"]) == (153, 998, 1, 0)
+    states = [sequencer.cycle(bb=1, count=0, overflow=0)["state"] for _ in range(3)]
+    assert states == [CLOSE, CLOSE, LADDER]
+
+
+def test_rungs_end_on_reversals():
+    sequencer = Sequencer({"preset_mode": 1})
+    gears = [sequencer.cycle(bb=n % 2, count=512, overflow=0)["gear"] for n in range(16)]
+    # three edges to close, one blank, then updates from the decision before
+    assert gears[3:15] == [0, 0, 1, 1, 1, 1, 1, 1, 2, 2, 3, 3]
+
+
+def test_write_to_m_restarts_and_clears_lock():
+    sequencer = Sequencer({"preset_mode": 1})
+    for n in range(30):
+        out = sequencer.cycle(bb=n % 2, count=512, overflow=0)
+    assert out["lock"] == 1 and out["state"] == TRACK
+    sequencer.write("m", 1)
+    out = sequencer.cycle(bb=0, count=512, overflow=0)
+    assert out["lock"] == 0 and out["state"] == START and out["m"] == 6
+
+
+def test_unknown_register_fails():
+    with pytest.raises(ValueError):
+        Sequencer({"gain": 3})
+
+
+def test_register_out_of_range_fails():
+    with pytest.raises(ValueError):
+        Sequencer({"m": 4})
+    with pytest.raises(ValueError):
+        Sequencer().write("rung0_pgain", 256)
+    with pytest.raises(ValueError):
+        Sequencer().write("start", 0)
+
+
+@pytest.mark.parametrize("inputs", [
+    {"bb": 2, "count": 0, "overflow": 0},
+    {"bb": 0, "count": 2048, "overflow": 0},
+    {"bb": 0, "count": -1, "overflow": 0},
+    {"bb": 0, "count": None, "overflow": 0},
+    {"bb": 0, "count": 12.5, "overflow": 0},
+    {"bb": True, "count": 0, "overflow": 0},
+])
+def test_garbled_plant_result_fails(inputs):
+    with pytest.raises(ValueError):
+        Sequencer().cycle(**inputs)

@@ -7,12 +7,13 @@ and a CML divide-by-4 followed by a TSPC divide-by-M (M = 5 to 8) gives 2.0, 2.4
 
 The ring's bias sets chetrim apart. Every current that tunes the ring is a multiple of one
 bandgap-referenced unit current. The temperature coefficient of that unit current is trimmed by
-TC[4:0], a binary-weighted array of rppd and rhigh segments in the PTAT branch, and process and band
-are set by TM[7:0] through two 4-bit binary-to-thermometer decoders that drive the coarse current
-DAC. The bias follows the one of the temperature-compensated relaxation oscillator in *A 70 MHz
-Temperature-Compensated On-Chip CMOS Relaxation Oscillator for Mobile Display Driver ICs*
-(Section II), with two changes: the parasitic vertical NPN pair became npn13G2, and the current no
-longer sets a comparator's delay but the slew of an HBT CML ring, to reach GHz.
+TC[4:0], a binary-weighted array of rhigh segments beside a fixed rhigh and rppd part in the PTAT
+branch, and process and band are set by TM[7:0] through two 4-bit binary-to-thermometer decoders
+that drive the coarse current DAC. The bias follows the one of the temperature-compensated
+relaxation oscillator in *A 70 MHz Temperature-Compensated On-Chip CMOS Relaxation Oscillator for
+Mobile Display Driver ICs* (Section II), with two changes: the parasitic vertical NPN pair became
+npn13G2, and the current no longer sets a comparator's delay but the slew of an HBT CML ring, to
+reach GHz.
 
 ```
  ref 100 MHz ──►┌──────┐ bb (CML) ┌─────────────┐
@@ -20,100 +21,167 @@ longer sets a comparator's delay but the slew of an HBT CML ring, to reach GHz.
         fb ────►│      ├─bb──┐    └─────────────┘  │     ┌──────┐ ──► outbuf ──► 100 Ω diff
                 └──────┘     │    ┌──────────────┐ ├────►│ ring │
                              ▼    │ coarse_dac   ├─┤     └──┬───┘
-                    ┌──────────┐  │ (TM, therm.) │ │        ▼
+  registers ◄──────►┌──────────┐  │ (TM, therm.) │ │        ▼
                     │  logic   ├─►├──────────────┤ │   cml_div4 ──► cml2cmos ──► tspc_divm ──► fb
-                    │ (100 MHz)│  │ integral_dac ├─┘
-                    └────┬─────┘  └──────▲───────┘
-                         │ TC[4:0]  ┌────┴────┐
+                    │ (100 MHz)│◄─┤ integral_dac ├─┘                   count[10:0], ovf ◄─┘
+                    └────┬─────┘  │ (11 bits)    │
+                         │ TC[4:0]└──────▲───────┘
+                         │          ┌────┴────┐
                          └─────────►│ bandgap │ unit currents to every DAC and CML tail
                                     └─────────┘
 ```
 
+## Operation
+
+After reset the logic enables the bias and waits a programmable time, then searches TM by
+successive approximation on a count of the ÷4 clock: 16-cycle windows for TM[7:3], 64-cycle windows
+for TM[2:0] and a final 128-cycle count. The slope of f(TM) is measured from the first two windows,
+which lie 64 TM units apart, and the final count's error corrects TM through it and presets the
+11-bit integral code with the remainder (one TM unit is 2048/48 integral LSB). The counter in
+`tspc_divm` has a sticky overflow bit, which reads as too fast in every window and as a failure in
+the final count. The dividers are then released on a reference edge and the loop steps down a gear
+ladder whose rungs end after a set number of detector reversals, with a cycle cap, into tracking.
+
+| Rung | pgain | Integral step (1/8 LSB a cycle) | Ends after | Cap (cycles) |
+|---|---|---|---|---|
+| 0 | 160 | 0 | 1 reversal | 24 |
+| 1 | 24 | 24 | 6 reversals | 16 |
+| 2 | 8 | 8 | 2 reversals | 12 |
+| tracking | round(4·M/8) | 4 | | |
+
+Lock is flagged when the detector's longest run stays at most 3 for 8 tracking cycles. After the
+first lock, loss of lock is flagged when the integral code reaches a rail, when the detector stays
+one-sided for 32 cycles, or when a 64-cycle count of the ÷4 clock differs from 64·M by more than 2;
+it clears lock, restarts the search and is counted. A lock timeout of 92 cycles after each closing
+retries the search, and after two retries the failure flag is set. A search that ends at TM 0 still
+too fast, at 255 still too slow, or with an integral preset outside the DAC's range also sets the
+failure flag, and the loop stays open with the integral code at mid-scale. Any write to TC, M or a
+preset and any start command clears lock and restarts the sequence.
+
+### Start-up sequence
+
+| State | Code | Outputs | Leaves when |
+|---|---|---|---|
+| START | 0 | presets, dividers held | next edge |
+| BIAS | 1 | en = 1 | BIAS_WAIT cycles |
+| SEARCH | 2 | TM trials, counter gated | eight windows |
+| FINAL | 3 | TM found | 128-cycle count |
+| COMPUTE | 4 | | 27 cycles |
+| CLOSE | 5 | TM and integral preset | settle cycles |
+| LADDER | 6 | div_rst_n = 1, rungs | rung 2 ends |
+| TRACK | 7 | tracking gains, lock | loss of lock or timeout |
+| FAIL | 8 | integral code 1024, dividers held | start, or a write that restarts |
+
+In preset mode the sequence goes from START to CLOSE with the TM and integral presets.
+
+### Registers
+
+The register port is synchronous (write enable, 4-bit address, 32-bit data, combinational read).
+The TC, M, TM and integral presets and the preset mode read their strap inputs until first written.
+
+| Address | Name | Bits | Reset | Meaning |
+|---|---|---|---|---|
+| 0x0 | CONTROL | [0] start (write 1), [1] preset_mode | 0, strap | start restarts the sequence; preset mode skips the bias wait and the search |
+| 0x1 | TC | [4:0] | strap | temperature-coefficient trim; a write restarts |
+| 0x2 | M | [1:0] | strap | M = 5 + m; a write restarts |
+| 0x3 | TM_PRESET | [7:0] | strap | a write restarts |
+| 0x4 | INT_PRESET | [10:0] | strap | a write restarts |
+| 0x5 | BIAS_WAIT | [15:0] | 100 | reference cycles |
+| 0x6 | SEARCH | [2:0] coarse, [6:4] fine and [10:8] final window as log2 cycles, [15:12] settle, [19:16] retries, [31:24] timeout margin | 4, 6, 7, 2, 2, 32 | |
+| 0x7 to 0x9 | RUNG0 to RUNG2 | [7:0] pgain, [15:8] step, [19:16] reversals, [31:24] cap | the ladder above | |
+| 0xA | TRACK | [7:0] pgain at M = 8, [15:8] step | 4, 4 | |
+| 0xB | STATUS | [0] lock, [1] loss of lock, [2] fail, [6:3] state, [8:7] gear, [23:16] loss count, [27:24] retries used | 0 | read only |
+| 0xC | RESULT | [7:0] TM found, [18:8] integral code | 0 | read only |
+
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) at the typical corner (tt,
-2.5 V and 1.2 V, 27 °C), and names the bench that made it. The benches run with
-`signoff sim signoff/chetrim.toml BENCH --corner tt`.
+Each figure names the run that made it and comes from the schematic (nothing is drawn yet) or from
+the sampled model. Runs named `signoff sim` are `signoff sim signoff/chetrim.toml BENCH --corner X`.
 
-| Figure | Value | Specification | Source |
-|---|---|---|---|
-| Ring, lowest band bottom (TM 0, integral 0) | 1.004 GHz | at most 2.0 GHz | ring bench, schematic |
-| Ring, highest band top (TM 255, integral 1023) | 5.105 GHz | at least 3.2, at most 7.0 GHz | ring bench, schematic |
-| Ring at TM 0 and TM 255, integral at mid | 1.294 and 4.714 GHz | | ring bench, schematic |
-| Ring gain K at the summing node | 13.36 MHz per unit (2 µA) | | ring bench, schematic |
-| Integral DAC step | 0.630 MHz per LSB | | ring bench, schematic |
-| Worst band overlap | 97.8% | at least 30% | ring bench, schematic |
-| Highest npn13G2 VCE over the code sweep | 1.412 V | at most 1.6 V | ring bench, schematic |
-| Ring start-up failures at TM 0 to 255 | 0 of 33 runs | | ring bench, schematic |
-| Output at 3.2 GHz (TM 151, integral 507) | 3.201 GHz | | outbuf bench, schematic |
-| Output duty cycle | 50.0% | 47 to 53% | outbuf bench, schematic |
-| Output swing into 100 Ω differential | 344.5 mV p-p | at least 300 mV | outbuf bench, schematic |
-| Output buffer power, ring and ring buffers power | 10.4 mW, 15.0 mW | | outbuf bench, schematic |
-| Divider ratio errors over M = 5 to 8 at 3.2 GHz | 0 | 0 | divider bench, schematic |
-| Highest input divided correctly | 12 GHz (top of the search) | at least 7 GHz | divider bench, schematic |
-| Divider power, converter and TSPC power | 5.19 mW, 1.03 mW | | divider bench, schematic |
-| Unit current, TC mid (16) | 10.03 µA | | bias bench, schematic |
-| Unit current slope at TC 0, 16 and 31 | -1979, -1062 and -468 ppm/K | | bias bench, schematic |
-| Integral DAC LSB and worst DNL | 94.25 nA, -0.0009 LSB | | bias bench, schematic |
-| Proportional step per pgain code | 54.7 nA | | bias bench, schematic |
-| Worst mean current of the proportional switch, pgain 3 to 255 | 7.5 nA | under 27 nA (half a pgain code) | bias bench, schematic |
-| Detector static phase error | 0.44 ps | within ±15 ps | detector bench, schematic |
-| Detector static phase error, 30 mismatch samples | mean 0.62 ps, 3σ -6.4 to 7.7 ps | within ±15 ps | detector bench, schematic |
-| Detector clock to output, CMOS copy delay, power | 206.5 ps, 0.73 ns, 2.24 mW | | detector bench, schematic |
-| Lock from 200 ps and 8 LSB below the lock code | 30 reference cycles | at most 40 | loop bench, transistors, schematic |
-| Lock drops after first lock | 0 | 0 | loop bench, transistors, schematic |
-| Power from both supplies at 3.2 GHz (logic not included) | 34.3 mW | at most 40 mW | loop bench, transistors, schematic |
-| Highest npn13G2 VCE in the closed loop | 1.378 V | at most 1.6 V | loop bench, transistors, schematic |
-| Loop bench CPU time (ngspice) | 1485 s | under 30 minutes a corner (plan) | loop bench |
-| Logic outputs unknown after reset | 0 | 0 | reset bench (Icarus) |
-| Worst lock over start phases of ±200 ps, integral offsets of ±8 LSB and K of 0.7 to 1.3 times nominal, M = 8 (M = 5 to 8) | 36 (41) cycles | 40 cycles | sampled model (`chetrim/model.py`, `worst_lock_over`) |
+| Figure | tt | slow | fast | Specification | Source |
+|---|---|---|---|---|---|
+| Ring, lowest band bottom and highest band top | 0.984 and 5.011 GHz | | | at most 2.0, at least 3.2 and at most 7.0 GHz | ring bench, tt run by hand with the blocks of this release |
+| Free-running f(TM) at integral mid, TM 0 and 255 | 1.264 and 4.572 GHz | 1.073 and 3.674 GHz | 1.548 and 5.741 GHz | | characterisation (`signoff sim` model) |
+| Ring gain at the summing node | 12.97 MHz per unit | 10.20 | 16.44 | | characterisation |
+| Integral DAC step, 11-bit LSB | 0.321 MHz (47.6 nA) | 0.265 MHz (43.3 nA) | 0.387 MHz (53.8 nA) | | characterisation |
+| Integral DAC worst DNL and INL | -0.075 and 0.083 LSB | -0.075 and -0.085 | -0.079 and 0.075 | | `signoff sim` dac |
+| Integral DAC, neighbouring codes alternating every 10 ns, worst mean error | 0.70 LSB | 1.24 LSB | 0.47 LSB | at most 0.25 LSB (project row) | `signoff sim` dac |
+| Integral DAC, carry step settled within 0.25 LSB | 3.32 ns | 4.52 ns | 2.99 ns | at most 2 ns (project row) | `signoff sim` dac |
+| Proportional step, always-on share | 0.370 MHz a code, 1.12 codes | 0.304, 1.27 | 0.450, 1.08 | | characterisation |
+| Proportional switch charge-equivalent delay, worst over pgain | 0.53 ns | 0.63 ns | 0.47 ns | at most 1.5 ns (project row) | `signoff sim` prop |
+| Proportional switch mean with bb toggling, worst over pgain | 23.5 nA | 21.9 nA | 25.7 nA | at most 27 nA (project row) | `signoff sim` prop |
+| Detector offset and hysteresis (flip points) | 0.68 and 0.81 ps | 4.57 and 1.76 ps | -2.13 and 1.22 ps | offset within ±15 ps | characterisation |
+| Drift at fixed codes, best TC code | 0.18% (TC 10) | 0.95% (TC 4) | 0.82% (TC 12) | within ±2%, stretch ±1% | `signoff sim` drift |
+| Unit current slope at TC 0, 16 and 31 | -402, +278, +790 ppm/K | -492, +144, +627 | -208, +511, +1048 | about -400 to +800 ppm/K | `signoff sim` drift |
+| Output swing into 100 Ω differential, worst of TC 0, 16 and 31 | 379 mV | 319 mV | 436 mV | at least 300 mV | `signoff sim` outbuf |
+| Output buffer power | 11.6 mW | 10.0 mW | 13.6 mW | | `signoff sim` outbuf |
+| Band-search count errors | 0 | 0 | 0 | 0 (project row) | `signoff sim` divider |
+| First divided edge after the divider's release, and its spread over one ÷4 period | 3.44 and 1.09 ns | 3.51 and 1.09 ns | 3.39 and 1.09 ns | | `signoff sim` divider |
+| Cold start, worst over M, closing phase and residual | 6.03 µs | 6.05 µs | 6.03 µs | at most 10 µs | model, `signoff sim` model |
+| Dither in tracking, worst over M = 5 to 8 and the lock point | 7.21 ps | 9.33 ps | 8.77 ps | at most 10 ps | model, `signoff sim` model |
+| Lock from the four starts (±200 ps, ±8 LSB), worst | 37 cycles | 33 cycles | 34 cycles | | model, `signoff sim` model |
+| Random jitter, 10 kHz to 50 MHz at 3.2 GHz | 5.97 ps rms | | | at most 8 ps, stretch 5 ps | estimate, model bench |
+| Logic bench failing checks | 0 of 1073 | | | 0 | `signoff sim` logic (Icarus and cocotb around the model) |
+| Logic outputs unknown after reset | 0 | | | 0 | `signoff sim` reset (Icarus) |
 
-The ring bench took 532 s of ngspice CPU for 33 runs in the sign-off run of these blocks. The measured ring gain sets the loop's gains:
-one pgain LSB (54 nA) is 0.36 MHz and one integral LSB 0.63 MHz. The gear ladder is 160, 32 and 11
-pgain codes over 3, 12 and 7 cycles with integral steps of 0, 1.5 and 0.5 LSB a cycle, then tracking
-at pgain 4 (M = 8) and 1/4 LSB a cycle. The proportional switch holds one pgain code always on to keep
-its nodes biased, so every rung acts one code higher. The tracking step is then ±0.9 MHz, or ±2.8 ps of phase a
-reference cycle, which stays above the 0.63 MHz of one integral LSB.
+The model and the logic bench close the loop around a sampled plant (`chetrim/model.py`): the DCO
+frequency is f = b(t)·[F(TM) + S_i·(code − 1024) + P], with F interpolated from the characterised
+f(TM), S_i the integral step, P the proportional step of ±(pgain + a)·S_p/2 plus the switch's
+measured mean, each acting after its measured delay, and b(t) the bias start-up. The ÷4 runs free
+through the dividers' reset, and the detector has the measured offset and hysteresis. Random jitter
+is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so
+the ring's impulse sensitivity comes from 20 charge kicks in one transient and the device noise from
+.noise at eight bias points over the cycle, referred through the loop linearised at the model's
+tracking dither. That linearisation gives a loop bandwidth of about 23 MHz; with the loop held to
+the 4 MHz of the specification's tracking gear the same sources integrate to 23.9 ps, so the
+estimate rests on the bang-bang gain and is not yet checked on transistors.
+
+![Cold start, model at tt](plots/coldstart.png)
+
+![Phase noise by source at tt](plots/phase_noise_tt.png)
+
+![Drift at the best TC code](plots/drift.png)
 
 ![Ring tuning at tt](plots/ring_tuning_tt.png)
 
 ## The transistor loop
 
-The loop bench (`benches/loop.py`) runs every analog block as transistors with the logic in
-d_cosim from its Verilator model, at 3.2 GHz (M = 8). The reference is a pulse source behind a kit
-buffer, the pads drive 100 Ω differential, and the logic's switching outputs reach the DACs and the
-proportional switch through kit buffers. The loop starts from its operating point at the presets
-(TM 153, integral code 491, eight LSB below the 499 at which the open loop runs at 3.2 GHz), with the
-divided clock 200 ps behind the reference, and runs 50 reference cycles at 50 time steps a ring
-cycle. It locks in 30 reference cycles and holds lock to the end of the run, with the integral code
-settling at 498 to 500. The run took 1485 s of ngspice CPU time at tt.
+The loop bench (`python3 benches/pll.py loop`, `chetrim/closed_loop.py`) runs every analog block as
+transistors with the logic in d_cosim from its Verilator model, at 3.2 GHz (M = 8). It finds its own
+band and lock code at its corner from open-loop runs of the bias, DACs and ring, corrects the code
+from a probe of the whole loop, and starts from the worst of the four starts (±200 ps, ±8 LSB) that
+the model gives at that corner, with the logic in preset mode. Peak phase error is the largest phase
+error after the first zero crossing; settling time is the first cycle from which the phase error
+stays within three tracking steps of its final value; a drop is any stretch after the first lock
+with a phase error beyond 30 ps or a detector run longer than three cycles. The model is started
+from the same codes and measured phase.
 
-The loop is the only bench that runs at tt alone. At the slow and fast corners the ring bench covers
-0.785 to 3.638 GHz and 1.30 to 6.938 GHz with 97.9% band overlap, the detector's static phase error is
-+6.1 and -2.8 ps, and the divider divides correctly up to 8.875 GHz and 12 GHz. The output buffer
-gives 50.0% duty at every corner, but its swing at the slow corner is 261 mV p-p, below the
-specification's 300 mV, and its duty under mismatch spreads beyond 47 to 53% there. These figures are
-schematic, from one sign-off run of the benches at all three corners.
+The bench has not yet run to lock with the blocks of this release. With the steering DACs and the
+band-search counter the whole loop costs about 45 s of ngspice CPU a reference cycle at tt (27 s in
+the first loop), so a 50-cycle lock run passes the 30 minutes that the specification allows a single
+run. The bench therefore projects the run's CPU from its probe and stops there with the band, the
+codes and the projection as figures, and the rows of the loop stay in `signoff/pending` until the
+specification's two-run form is built. The first loop locked in 30 cycles at tt on its blocks. The
+behavioural loop (`benches/loop_behavioural.py`) locks in 29 cycles at tt, as the model does.
 
-![Lock transient at tt](plots/lock_tt.png)
+## CI times
 
-## Status
-
-This is the first loop. Every block exists as first-cut transistors and is checked at tt, and the
-ring, detector and output buffer benches also run at the slow and fast corners. Nothing is drawn.
-`signoff/pending` lists every row that is missed or not built and every part of the specification
-not built yet, among them the band search, loss of lock, the register block, the model bench, the
-drift, dither and logic benches, the logic's flow, the layout, the faults and the datasheet.
+The times of the last sign-off run are recorded here once it has run on these blocks.
 
 ## Use
+
+The tests, with the Python packages of `requirements.txt` installed first:
+
+    make test
 
 The loop at the typical corner (transistors, logic in d_cosim):
 
     make loop
 
-The tests:
+The logic bench (the RTL in Icarus around the model, through cocotb) and the reset test:
 
-    make test
+    make logic
+    make reset
 
 The sign-off needs `signoff`, a tool installed on the project's machines, which judges every row of
 the specification from the benches in `signoff/chetrim.toml` (`make signoff` runs it whole). Only a
@@ -121,8 +189,9 @@ last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything 
 `signoff/pending` with its reason.
 
 The machine needs ngspice with XSPICE and its Verilator script `vlnggen`, Verilator, Icarus Verilog,
-the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with NumPy and pytest (`.ci/run` installs what is
-missing). `make cosim` builds the logic's Verilator model for ngspice into `build/cosim/`.
+the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3. `make setup` installs NumPy, pytest and cocotb
+from `requirements.txt`, and every target that needs them depends on it. `make cosim` builds the
+logic's Verilator model for ngspice into `build/cosim/`.
 
 ## Layout of the repository
 
@@ -130,9 +199,9 @@ missing). `make cosim` builds the logic's Verilator model for ngspice into `buil
 |---|---|
 | `blocks/` | one SPICE subcircuit a block, and `chetrim_analog.sp`, which wires them |
 | `rtl/` | the logic in SystemVerilog and its d_cosim wrapper |
-| `benches/` | the command benches that signoff runs, one a row group |
-| `chetrim/` | deck assembly, waveform measurements, the netlist walker and the sampled loop model |
+| `benches/` | the command benches that signoff runs |
+| `chetrim/` | deck assembly, waveform measurements, the netlist walker, the characterisation, the sampled model and plant, the logic's Python mirror and the jitter estimate |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests, the Icarus logic tests under `tests/logic/` |
+| `tests/` | pytest tests, the Icarus logic tests under `tests/logic/`, the cocotb bench under `tests/cocotb/`, planted faults under `tests/faults/` |
 | `tools/` | plot scripts |
 | `doc/` | design review, design failures |
