@@ -2,8 +2,8 @@
 
 import os
 import re
-import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -62,8 +62,16 @@ def includes(settings, stdcells=False, extra=()):
 
 
 def _spiceinit(workdir):
+    # Runs started side by side in one folder must never read a half-written
+    # file, so the copy goes in under a private name and is renamed into place.
     source = pdk_root() / KIT / "libs.tech/ngspice/.spiceinit"
-    shutil.copy(source, Path(workdir) / ".spiceinit")
+    target = Path(workdir) / ".spiceinit"
+    text = source.read_bytes()
+    if target.is_file() and target.read_bytes() == text:
+        return
+    partial = target.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    partial.write_bytes(text)
+    os.replace(partial, target)
 
 
 def run(deck, workdir, name, timeout_s=None):

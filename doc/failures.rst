@@ -326,7 +326,9 @@ Newton failed away from 27 °C
 
 Two runs in one folder read a half-written .spiceinit
    Two ngspice processes that start in one folder can read the kit's .spiceinit while the other
-   writes it ("Unknown model type psp103va"). Each parallel run gets its own folder.
+   writes it ("Unknown model type psp103va"). The drift bench gives each run its own folder, and the
+   ring bench at tt stopped on it in a sign-off run. The deck runner now writes the copy under a
+   private name and renames it into place, and leaves an equal copy alone.
 
 Proportional switch
 -------------------

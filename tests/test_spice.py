@@ -53,3 +53,19 @@ def test_run_reads_a_divider(tmp_path):
     deck = "* divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet vb = v(b)\nprint vb\n.endc\n.end\n"
     text = spice.run(deck, tmp_path, "div")
     assert spice.measures(text)["vb"] == pytest.approx(1.5)
+
+
+def test_spiceinit_is_copied_whole_and_kept(tmp_path, monkeypatch):
+    kit = tmp_path / "kit"
+    source = kit / spice.KIT / "libs.tech/ngspice"
+    source.mkdir(parents=True)
+    (source / ".spiceinit").write_text("osdi psp103va.osdi\n")
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    work = tmp_path / "run"
+    work.mkdir()
+    spice._spiceinit(work)
+    assert (work / ".spiceinit").read_text() == "osdi psp103va.osdi\n"
+    assert [p.name for p in work.iterdir()] == [".spiceinit"]
+    (work / ".spiceinit").write_text("osdi")
+    spice._spiceinit(work)
+    assert (work / ".spiceinit").read_text() == "osdi psp103va.osdi\n"

@@ -100,7 +100,8 @@ the sampled model. Runs named `signoff sim` are `signoff sim signoff/chetrim.tom
 
 | Figure | tt | slow | fast | Specification | Source |
 |---|---|---|---|---|---|
-| Ring, lowest band bottom and highest band top | 0.984 and 5.011 GHz | | | at most 2.0, at least 3.2 and at most 7.0 GHz | ring bench, tt run by hand with the blocks of this release |
+| Ring, lowest band bottom and highest band top | 0.984 and 5.011 GHz (hand run) | 0.843 and 3.996 GHz | 1.205 and 6.318 GHz | at most 2.0, at least 3.2 and at most 7.0 GHz | ring bench; slow and fast from the sign-off run, tt run by hand with these blocks |
+| Worst band overlap, highest npn13G2 VCE | 97.9%, 1.411 V (hand run) | 97.99%, 1.271 V | 97.92%, 1.478 V | at least 30%, at most 1.6 V | ring bench, as above |
 | Free-running f(TM) at integral mid, TM 0 and 255 | 1.264 and 4.572 GHz | 1.073 and 3.674 GHz | 1.548 and 5.741 GHz | | characterisation (`signoff sim` model) |
 | Ring gain at the summing node | 12.97 MHz per unit | 10.20 | 16.44 | | characterisation |
 | Integral DAC step, 11-bit LSB | 0.321 MHz (47.6 nA) | 0.265 MHz (43.3 nA) | 0.387 MHz (53.8 nA) | | characterisation |
@@ -113,14 +114,16 @@ the sampled model. Runs named `signoff sim` are `signoff sim signoff/chetrim.tom
 | Detector offset and hysteresis (flip points) | 0.68 and 0.81 ps | 4.57 and 1.76 ps | -2.13 and 1.22 ps | offset within ±15 ps | characterisation |
 | Drift at fixed codes, best TC code | 0.18% (TC 10) | 0.95% (TC 4) | 0.82% (TC 12) | within ±2%, stretch ±1% | `signoff sim` drift |
 | Unit current slope at TC 0, 16 and 31 | -402, +278, +790 ppm/K | -492, +144, +627 | -208, +511, +1048 | about -400 to +800 ppm/K | `signoff sim` drift |
-| Output swing into 100 Ω differential, worst of TC 0, 16 and 31 | 379 mV | 319 mV | 436 mV | at least 300 mV | `signoff sim` outbuf |
+| Output swing into 100 Ω differential, worst of TC 0, 16 and 31 | 379.7 mV | 320.6 mV | 436.5 mV | at least 300 mV | sign-off run, outbuf bench |
+| Output duty at 3.2 GHz, and its 3σ range over 20 mismatch samples | 50.0%, 47.73 to 52.70% | 50.0%, 47.53 to 53.13% | 49.99%, 47.92 to 52.31% | 47 to 53% | sign-off run, outbuf bench |
 | Output buffer power | 11.6 mW | 10.0 mW | 13.6 mW | | `signoff sim` outbuf |
 | Band-search count errors | 0 | 0 | 0 | 0 (project row) | `signoff sim` divider |
 | First divided edge after the divider's release, and its spread over one ÷4 period | 3.44 and 1.09 ns | 3.51 and 1.09 ns | 3.39 and 1.09 ns | | `signoff sim` divider |
-| Cold start, worst over M, closing phase and residual | 6.03 µs | 6.05 µs | 6.03 µs | at most 10 µs | model, `signoff sim` model |
-| Dither in tracking, worst over M = 5 to 8 and the lock point | 7.21 ps | 9.33 ps | 8.77 ps | at most 10 ps | model, `signoff sim` model |
+| Cold start, worst over M, closing phase and residual | 6.00 to 6.05 µs over the corners (6.05 at slow) | | | at most 10 µs | model, sign-off run |
+| Dither in tracking, worst over M = 5 to 8 and the lock point | 7.22 ps | 9.33 ps | | at most 10 ps | model, sign-off run |
 | Lock from the four starts (±200 ps, ±8 LSB), worst | 37 cycles | 33 cycles | 34 cycles | | model, `signoff sim` model |
-| Random jitter, 10 kHz to 50 MHz at 3.2 GHz | 5.97 ps rms | | | at most 8 ps, stretch 5 ps | estimate, model bench |
+| Random jitter, 10 kHz to 50 MHz at 3.2 GHz | 6.63 ps rms | | | at most 8 ps, stretch 5 ps | estimate, sign-off run, model bench |
+| Detector static phase error, and its 3σ range over 30 samples at tt | -6.06 to 5.82 ps | 3.73 ps | -2.74 ps | within ±15 ps | sign-off run, detector bench |
 | Logic bench failing checks | 0 of 1073 | | | 0 | `signoff sim` logic (Icarus and cocotb around the model) |
 | Logic outputs unknown after reset | 0 | | | 0 | `signoff sim` reset (Icarus) |
 
@@ -157,16 +160,28 @@ with a phase error beyond 30 ps or a detector run longer than three cycles. The 
 from the same codes and measured phase.
 
 The bench has not yet run to lock with the blocks of this release. With the steering DACs and the
-band-search counter the whole loop costs about 45 s of ngspice CPU a reference cycle at tt (27 s in
-the first loop), so a 50-cycle lock run passes the 30 minutes that the specification allows a single
-run. The bench therefore projects the run's CPU from its probe and stops there with the band, the
+band-search counter the whole loop costs 54.5 s of ngspice CPU a reference cycle at tt (27 s in the
+first loop), so a 50-cycle lock run is projected at 3207 s at tt and 3224 s at slow in the sign-off
+run, past the 30 minutes that the specification allows a single run; at fast the whole loop's
+operating point did not converge. The bench therefore projects the run's CPU from its probe and stops there with the band, the
 codes and the projection as figures, and the rows of the loop stay in `signoff/pending` until the
 specification's two-run form is built. The first loop locked in 30 cycles at tt on its blocks. The
 behavioural loop (`benches/loop_behavioural.py`) locks in 29 cycles at tt, as the model does.
 
 ## CI times
 
-The times of the last sign-off run are recorded here once it has run on these blocks.
+`.ci/run` on a clean clone with an empty HOME took 72 minutes on 8 cores: the spec check 3562 s and
+the two faults 465 s, with the packages, the logic model, 298 tests and `make check-bias` before them.
+The ngspice CPU of the benches that record it, by corner (tt, slow, fast):
+
+| Bench | CPU |
+|---|---|
+| model (characterisation, model runs, and the jitter estimate at tt) | 956, 650 and 510 s |
+| drift | 521, 421 and 526 s |
+| loop, stopped after its probe | projected 3207 and 3224 s for the full run at tt and slow |
+| ring (hand run at tt) | 1010 s |
+| divider | 500, 1119 and 606 s (divider runs of this release) |
+| outbuf, one mismatch sample | 112 to 172 s |
 
 ## Use
 
