@@ -100,8 +100,8 @@ the sampled model. Runs named `signoff sim` are `signoff sim signoff/chetrim.tom
 
 | Figure | tt | slow | fast | Specification | Source |
 |---|---|---|---|---|---|
-| Ring, lowest band bottom and highest band top | 0.984 and 5.011 GHz (hand run) | 0.843 and 3.996 GHz | 1.205 and 6.318 GHz | at most 2.0, at least 3.2 and at most 7.0 GHz | ring bench; slow and fast from the sign-off run, tt run by hand with these blocks |
-| Worst band overlap, highest npn13G2 VCE | 97.9%, 1.411 V (hand run) | 97.99%, 1.271 V | 97.92%, 1.478 V | at least 30%, at most 1.6 V | ring bench, as above |
+| Ring, lowest band bottom and highest band top | 0.987 and 5.029 GHz | 0.843 and 3.996 GHz | 1.205 and 6.318 GHz | at most 2.0, at least 3.2 and at most 7.0 GHz | ring bench; slow and fast from the sign-off run, tt from `signoff sim` after the .spiceinit fix |
+| Worst band overlap, highest npn13G2 VCE | 97.91%, 1.409 V | 97.99%, 1.271 V | 97.92%, 1.478 V | at least 30%, at most 1.6 V | ring bench, as above |
 | Free-running f(TM) at integral mid, TM 0 and 255 | 1.264 and 4.572 GHz | 1.073 and 3.674 GHz | 1.548 and 5.741 GHz | | characterisation (`signoff sim` model) |
 | Ring gain at the summing node | 12.97 MHz per unit | 10.20 | 16.44 | | characterisation |
 | Integral DAC step, 11-bit LSB | 0.321 MHz (47.6 nA) | 0.265 MHz (43.3 nA) | 0.387 MHz (53.8 nA) | | characterisation |
@@ -179,7 +179,7 @@ The ngspice CPU of the benches that record it, by corner (tt, slow, fast):
 | model (characterisation, model runs, and the jitter estimate at tt) | 956, 650 and 510 s |
 | drift | 521, 421 and 526 s |
 | loop, stopped after its probe | projected 3207 and 3224 s for the full run at tt and slow |
-| ring (hand run at tt) | 1010 s |
+| ring | 1010 s at tt (a run of this release by hand) |
 | divider | 500, 1119 and 606 s (divider runs of this release) |
 | outbuf, one mismatch sample | 112 to 172 s |
 
