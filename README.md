@@ -100,30 +100,30 @@ the sampled model. Runs named `signoff sim` are `signoff sim signoff/chetrim.tom
 
 | Figure | tt | slow | fast | Specification | Source |
 |---|---|---|---|---|---|
-| Ring, lowest band bottom and highest band top | 0.987 and 5.029 GHz | 0.843 and 3.996 GHz | 1.205 and 6.318 GHz | at most 2.0, at least 3.2 and at most 7.0 GHz | ring bench; slow and fast from the sign-off run, tt from `signoff sim` after the .spiceinit fix |
-| Worst band overlap, highest npn13G2 VCE | 97.91%, 1.409 V | 97.99%, 1.271 V | 97.92%, 1.478 V | at least 30%, at most 1.6 V | ring bench, as above |
-| Free-running f(TM) at integral mid, TM 0 and 255 | 1.264 and 4.572 GHz | 1.073 and 3.674 GHz | 1.548 and 5.741 GHz | | characterisation (`signoff sim` model) |
-| Ring gain at the summing node | 12.97 MHz per unit | 10.20 | 16.44 | | characterisation |
-| Integral DAC step, 11-bit LSB | 0.321 MHz (47.6 nA) | 0.265 MHz (43.3 nA) | 0.387 MHz (53.8 nA) | | characterisation |
-| Integral DAC worst DNL and INL | -0.075 and 0.083 LSB | -0.075 and -0.085 | -0.079 and 0.075 | | `signoff sim` dac |
-| Integral DAC, neighbouring codes alternating every 10 ns, worst mean error | 0.70 LSB | 1.24 LSB | 0.47 LSB | at most 0.25 LSB (project row) | `signoff sim` dac |
-| Integral DAC, carry step settled within 0.25 LSB | 3.32 ns | 4.52 ns | 2.99 ns | at most 2 ns (project row) | `signoff sim` dac |
-| Proportional step, always-on share | 0.370 MHz a code, 1.12 codes | 0.304, 1.27 | 0.450, 1.08 | | characterisation |
-| Proportional switch charge-equivalent delay, worst over pgain | 0.53 ns | 0.63 ns | 0.47 ns | at most 1.5 ns (project row) | `signoff sim` prop |
-| Proportional switch mean with bb toggling, worst over pgain | 23.5 nA | 21.9 nA | 25.7 nA | at most 27 nA (project row) | `signoff sim` prop |
-| Detector offset and hysteresis (flip points) | 0.68 and 0.81 ps | 4.57 and 1.76 ps | -2.13 and 1.22 ps | offset within ±15 ps | characterisation |
-| Drift at fixed codes, best TC code | 0.18% (TC 10) | 0.95% (TC 4) | 0.82% (TC 12) | within ±2%, stretch ±1% | `signoff sim` drift |
-| Unit current slope at TC 0, 16 and 31 | -402, +278, +790 ppm/K | -492, +144, +627 | -208, +511, +1048 | about -400 to +800 ppm/K | `signoff sim` drift |
-| Output swing into 100 Ω differential, worst of TC 0, 16 and 31 | 379.7 mV | 320.6 mV | 436.5 mV | at least 300 mV | sign-off run, outbuf bench |
-| Output duty at 3.2 GHz, and its 3σ range over 20 mismatch samples | 50.0%, 47.73 to 52.70% | 50.0%, 47.53 to 53.13% | 49.99%, 47.92 to 52.31% | 47 to 53% | sign-off run, outbuf bench |
-| Output buffer power | 11.6 mW | 10.0 mW | 13.6 mW | | `signoff sim` outbuf |
-| Band-search count errors | 0 | 0 | 0 | 0 (project row) | `signoff sim` divider |
-| First divided edge after the divider's release, and its spread over one ÷4 period | 3.44 and 1.09 ns | 3.51 and 1.09 ns | 3.39 and 1.09 ns | | `signoff sim` divider |
+| Ring, lowest band bottom and highest band top | 0.987 and 5.029 GHz | 0.843 and 3.996 GHz | 1.205 and 6.318 GHz | at most 2.0, at least 3.2 and at most 7.0 GHz | ring bench; slow and fast from the sign-off run, tt from `signoff sim` after the .spiceinit fix, schematic |
+| Worst band overlap, highest npn13G2 VCE | 97.91%, 1.409 V | 97.99%, 1.271 V | 97.92%, 1.478 V | at least 30%, at most 1.6 V | ring bench, as above, schematic |
+| Free-running f(TM) at integral mid, TM 0 and 255 | 1.264 and 4.572 GHz | 1.073 and 3.674 GHz | 1.548 and 5.741 GHz | | characterisation of the schematic in the model bench (`signoff sim` model) |
+| Ring gain at the summing node | 12.97 MHz per unit | 10.20 | 16.44 | | characterisation in the model bench (`signoff sim` model), schematic |
+| Integral DAC step, 11-bit LSB | 0.321 MHz (47.6 nA) | 0.265 MHz (43.3 nA) | 0.387 MHz (53.8 nA) | | characterisation in the model bench (`signoff sim` model), schematic |
+| Integral DAC worst DNL and INL | -0.075 and 0.083 LSB | -0.075 and -0.085 | -0.079 and 0.075 | | `signoff sim` dac, schematic |
+| Integral DAC, neighbouring codes alternating every 10 ns, worst mean error | 0.70 LSB | 1.24 LSB | 0.47 LSB | at most 0.25 LSB (project row) | `signoff sim` dac, schematic |
+| Integral DAC, carry step settled within 0.25 LSB | 3.32 ns | 4.52 ns | 2.99 ns | at most 2 ns (project row) | `signoff sim` dac, schematic |
+| Proportional step, always-on share | 0.370 MHz a code, 1.12 codes | 0.304, 1.27 | 0.450, 1.08 | | characterisation in the model bench (`signoff sim` model), schematic |
+| Proportional switch charge-equivalent delay, worst over pgain | 0.53 ns | 0.63 ns | 0.47 ns | at most 1.5 ns (project row) | `signoff sim` prop, schematic |
+| Proportional switch mean with bb toggling, worst over pgain | 23.5 nA | 21.9 nA | 25.7 nA | at most 27 nA (project row) | `signoff sim` prop, schematic |
+| Detector offset and hysteresis (flip points) | 0.68 and 0.81 ps | 4.57 and 1.76 ps | -2.13 and 1.22 ps | offset within ±15 ps | characterisation in the model bench (`signoff sim` model), schematic |
+| Drift at fixed codes, best TC code | 0.18% (TC 10) | 0.95% (TC 4) | 0.82% (TC 12) | within ±2%, stretch ±1% | `signoff sim` drift, schematic |
+| Unit current slope at TC 0, 16 and 31 | -402, +278, +790 ppm/K | -492, +144, +627 | -208, +511, +1048 | about -400 to +800 ppm/K | `signoff sim` drift, schematic |
+| Output swing into 100 Ω differential, worst of TC 0, 16 and 31 | 379.7 mV | 320.6 mV | 436.5 mV | at least 300 mV | sign-off run, outbuf bench, schematic |
+| Output duty at 3.2 GHz, and its 3σ range over 20 mismatch samples | 50.0%, 47.73 to 52.70% | 50.0%, 47.53 to 53.13% | 49.99%, 47.92 to 52.31% | 47 to 53% | sign-off run, outbuf bench, schematic |
+| Output buffer power | 11.6 mW | 10.0 mW | 13.6 mW | | `signoff sim` outbuf, schematic |
+| Band-search count errors | 0 | 0 | 0 | 0 (project row) | `signoff sim` divider, schematic |
+| First divided edge after the divider's release, and its spread over one ÷4 period | 3.44 and 1.09 ns | 3.51 and 1.09 ns | 3.39 and 1.09 ns | | `signoff sim` divider, schematic |
 | Cold start, worst over M, closing phase and residual | 6.00 to 6.05 µs over the corners (6.05 at slow) | | | at most 10 µs | model, sign-off run |
 | Dither in tracking, worst over M = 5 to 8 and the lock point | 7.22 ps | 9.33 ps | | at most 10 ps | model, sign-off run |
 | Lock from the four starts (±200 ps, ±8 LSB), worst | 37 cycles | 33 cycles | 34 cycles | | model, `signoff sim` model |
 | Random jitter, 10 kHz to 50 MHz at 3.2 GHz | 6.63 ps rms | | | at most 8 ps, stretch 5 ps | estimate, sign-off run, model bench |
-| Detector static phase error, and its 3σ range over 30 samples at tt | -6.06 to 5.82 ps | 3.73 ps | -2.74 ps | within ±15 ps | sign-off run, detector bench |
+| Detector static phase error, and its 3σ range over 30 samples at tt | -6.06 to 5.82 ps | 3.73 ps | -2.74 ps | within ±15 ps | sign-off run, detector bench, schematic |
 | Logic bench failing checks | 0 of 1073 | | | 0 | `signoff sim` logic (Icarus and cocotb around the model) |
 | Logic outputs unknown after reset | 0 | | | 0 | `signoff sim` reset (Icarus) |
 
