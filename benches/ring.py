@@ -79,14 +79,13 @@ Cload_div_n div_n 0 28f
 """
 
 
-def deck(settings, tm, integral, tag, step, stop, vce_lines, hold):
-    # Every run starts from the DC operating point with nothing to kick the ring, so each run is also a
-    # start-up test. Supplies are not ramped, since the bandgap's own start-up would set the run time.
-    return f"""* ring tuning {tag}
+def free_run(settings, title, chain_text, hold, step, stop, control):
+    """A free-running deck of the chain with its ring loaded as in the loop, control lines after run."""
+    return f"""* {title}
 {spice.includes(settings)}
 .option method=trap
 
-{chain(settings, tm, integral)}
+{chain_text}
 {chr(10).join(hold)}
 
 * outbuf input: Nx=4 pair bases and wire
@@ -99,12 +98,17 @@ Cload_out_n out_n 0 40f
 set num_threads=1
 run
 let div_d = v(div_p) - v(div_n)
-let ring_i = i(vring)
-wrdata {tag}.txt div_d v(sum) ring_i v(xring.tail1)
-{chr(10).join(vce_lines)}
+{chr(10).join(control)}
 .endc
 .end
 """
+
+
+def deck(settings, tm, integral, tag, step, stop, vce_lines, hold):
+    # Every run starts from the DC operating point with nothing to kick the ring, so each run is also a
+    # start-up test. Supplies are not ramped, since the bandgap's own start-up would set the run time.
+    control = ["let ring_i = i(vring)", f"wrdata {tag}.txt div_d v(sum) ring_i v(xring.tail1)"] + list(vce_lines)
+    return free_run(settings, f"ring tuning {tag}", chain(settings, tm, integral), hold, step, stop, control)
 
 
 def simulate(settings, terminals, hold, tm, integral):

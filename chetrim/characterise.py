@@ -379,27 +379,8 @@ def ring_deck(settings, tm, integral, tag, hold):
     guess = GUESS_HZ_PER_UNIT * units
     step = 1 / (guess * STEPS_PER_CYCLE)
     stop = RING_SETTLE + RING_CYCLES / guess * 1.5
-    return f"""* characterisation ring run {tag}
-{spice.includes(settings)}
-.option method=trap
-
-{ring_bench.chain(settings, tm, integral)}
-{chr(10).join(hold)}
-
-* outbuf input: Nx=4 pair bases and wire
-Cload_out_p out_p 0 40f
-Cload_out_n out_n 0 40f
-
-.tran {step:.4g} {stop:.6g} 0 {step:.4g}
-
-.control
-set num_threads=1
-run
-let div_d = v(div_p) - v(div_n)
-wrdata {tag}.txt div_d v(sum)
-.endc
-.end
-"""
+    return ring_bench.free_run(settings, f"characterisation ring run {tag}", ring_bench.chain(settings, tm, integral),
+                               hold, step, stop, [f"wrdata {tag}.txt div_d v(sum)"])
 
 
 def period_drift(t, wave, skip=2):

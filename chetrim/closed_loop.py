@@ -123,14 +123,14 @@ class LoopError(RuntimeError):
 
 
 def ring_bench():
-    """benches/ring.py as a module, for its chain() of bias, DACs and ring."""
+    """benches/ring.py as a module, for its chain() of bias, DACs and ring and its free-running deck."""
     if not RING_BENCH.is_file():
         raise LoopError(f"{RING_BENCH} missing")
     spec = importlib.util.spec_from_file_location("chetrim_ring_bench", RING_BENCH)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    if not hasattr(module, "chain"):
-        raise LoopError(f"{RING_BENCH} has no chain()")
+    if not (hasattr(module, "chain") and hasattr(module, "free_run")):
+        raise LoopError(f"{RING_BENCH} has no chain() or free_run()")
     return module
 
 
@@ -150,30 +150,10 @@ def code_from_lines(levels):
 
 # open-loop runs of bias, DACs and ring
 
-def open_loop_deck(settings, chain_text, tag, hold):
+def open_loop_deck(settings, ring, chain_text, tag, hold):
     step = 1 / (TARGET_HZ * OPEN_STEPS)
     stop = OPEN_SETTLE + OPEN_CYCLES / TARGET_HZ * 1.2
-    return f"""* chetrim open loop {tag}
-{spice.includes(settings)}
-.option method=trap
-
-{chain_text}
-{chr(10).join(hold)}
-
-* outbuf input: pair bases and wire
-Cload_out_p out_p 0 40f
-Cload_out_n out_n 0 40f
-
-.tran {step:.4g} {stop:.6g} 0 {step:.4g}
-
-.control
-set num_threads=1
-run
-let div_d = v(div_p) - v(div_n)
-wrdata {tag}.txt div_d
-.endc
-.end
-"""
+    return ring.free_run(settings, f"chetrim open loop {tag}", chain_text, hold, step, stop, [f"wrdata {tag}.txt div_d"])
 
 
 def open_loop_frequency(settings, ring, hold, tm, code):
@@ -181,7 +161,7 @@ def open_loop_frequency(settings, ring, hold, tm, code):
     work = Path(settings["dir"])
     tag = f"open_tm{tm:03d}_code{code:04d}"
     text = ring.chain(settings, tm, code, tc=TC_MID)
-    spice.run(open_loop_deck(settings, text, tag, hold), work, tag)
+    spice.run(open_loop_deck(settings, ring, text, tag, hold), work, tag)
     data = spice.read_wrdata(work / f"{tag}.txt", ["div_d"])
     sel = data["time"] > OPEN_SETTLE
     if np.count_nonzero(sel) < 2:
