@@ -172,6 +172,9 @@ behavioural loop (`benches/loop_behavioural.py`) locks in 29 cycles at tt, as th
 
 `.ci/run` on a clean clone with an empty HOME took 72 minutes on 8 cores: the spec check 3562 s and
 the two faults 465 s, with the packages, the logic model, 298 tests and `make check-bias` before them.
+That run ended SIGNOFF FAIL on one item outside the pending list: the ring bench at tt read the kit's
+.spiceinit while a parallel run in the same folder was writing it. The copy is now atomic, and the
+ring bench at tt, rerun alone, meets its rows; the whole run has not been repeated since.
 The ngspice CPU of the benches that record it, by corner (tt, slow, fast):
 
 | Bench | CPU |
