@@ -22,8 +22,8 @@ loop: setup cosim
 	signoff sim $(CONFIG) loop --corner tt
 
 check-bias: setup
-	signoff sim $(CONFIG) bias --corner tt,fast --out build/check-bias | tee build/check-bias.log
-	test "$$(grep -c 'prop_mean_na_worst=' build/check-bias.log)" -eq 2
+	signoff sim $(CONFIG) bias --corner tt,slow,fast -j 3 --out build/check-bias | tee build/check-bias.log
+	test "$$(grep -c 'prop_mean_na_worst=' build/check-bias.log)" -eq 3
 
 signoff: setup cosim
 	signoff run $(CONFIG)

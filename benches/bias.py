@@ -29,20 +29,23 @@ INTEGRAL = [f"it{i}" for i in range(7)] + [f"ib{i}" for i in range(8)]
 INTEGRAL_TOP = 2047
 SEGMENT = 256
 PGAIN = [f"pg{i}" for i in range(8)]
-# Every dac deck steps one selector through its points, and every deck starts from the bandgap's own solution.
-# The gmin stepping that ngspice falls back on can leave the bandgap a few tenths of a percent off, which the
-# unit current check below reports.
+# Every dac deck steps one selector through its points from the bandgap's own solution. A held point is the
+# initial point of a 2 ps transient with the bandgap's core held there by .ic lines. A plain op from nodesets
+# fails newton at the slow corner's 110 C, and the gmin stepping, source stepping or transient op that ngspice
+# falls back on left the free bandgap up to 0.1% apart from point to point. The unit current comes from a held
+# point, and every point of a deck must give it within UNIT_SPREAD.
 NEWTON_ITERATIONS = 1000
 SWEEP_ITERATIONS = 200
 UNIT_SPREAD = 2e-4
 PAIRS_PER_LINE = 12
 UNIT = re.compile(r"^unit_current (\S*)$", re.MULTILINE)
-ROW = re.compile(r"^row (\S+) (\S*) (\S*)$", re.MULTILINE)
-# A dc sweep starts each point from the one before, which converges for the coarse dac and the switch at slow
-# but lands off the bandgap's solution for the switch at fast; a fresh operating point at each point does the
-# reverse. Those decks try the sweep first and fall back on fresh points. The integral dac's steered cells stall
-# newton in a sweep, so its points are always fresh.
-METHODS = {"coarse": ("sweep", "fresh"), "prop": ("sweep", "fresh"), "integral": ("fresh",)}
+# print keeps ten digits where echo keeps six, 1e-10 A on a thermometer cell or 0.002 LSB
+ROW = re.compile(r"^row (\S+)\s*\ncurrent = (\S*)\s*\nring = (\S*)$", re.MULTILINE)
+# A dc sweep starts each point from the one before and keeps the bandgap free. It converges for the coarse dac
+# and the switch, except for the switch at fast, where it lands off the bandgap's solution. Those decks try the
+# sweep first and fall back on held points. The integral dac's steered cells stall newton in a sweep, so its
+# points are always held.
+METHODS = {"coarse": ("sweep", "held"), "prop": ("sweep", "held"), "integral": ("held",)}
 
 
 def bits(code, count):
@@ -84,8 +87,14 @@ def block_under_test(dac, table, vdd, vddd):
 Xprop vdda 0 i_prop sum bb_p bb_n {' '.join(lines)} prop_switch"""
 
 
-def deck(settings, start, dac=None, table=None, name="bias_unit", options="", method="fresh"):
-    """The bias chain at TC mid, an operating point alone or a dc sweep of sel over the rows of table."""
+def held_points(count):
+    return "set numdgt=10\n" + "\n".join(
+        f"alter Vsel dc={point}\ntran 1p 2p\nlet current = i(vsum)[0]\nlet ring = i(vring)[0]\n"
+        f'echo "row {point}"\nprint current ring\nsetplot const\ndestroy all' for point in range(count))
+
+
+def deck(settings, start, dac=None, table=None, name="bias_unit", options="", method="held"):
+    """The bias chain at TC mid, a held point alone, or sel stepped over the rows of table."""
     vdd, vddd = settings["vdd"], settings["vddd"]
     loads = "\n".join(
         f"XM{load} {load} {load} 0 0 sg13_lv_nmos w=0.5u l=4u m=5 as=0.17p ad=0.17p ps=1.68u pd=1.68u"
@@ -93,13 +102,15 @@ def deck(settings, start, dac=None, table=None, name="bias_unit", options="", me
     )
     if dac:
         test = f"Vsel sel 0 0\n{block_under_test(dac, table, vdd, vddd)}\nVsum sum 0 {SUM_VOLTS}"
-        analysis = "\n".join(f"alter Vsel dc={point}\nop\necho \"row {point} $&i(vsum) $&i(vring)\"\n"
-                              "setplot const\ndestroy all" for point in range(len(table)))
         if method == "sweep":
             analysis = f"dc Vsel 0 {len(table) - 1} 1\nwrdata {name}.txt i(vsum) i(vring)"
+        elif method == "held":
+            analysis = held_points(len(table))
+        else:
+            raise ValueError(f"no method {method}")
     else:
         test = ""
-        analysis = 'op\necho "unit_current $&i(vring)"'
+        analysis = 'tran 1p 2p\nlet ring = i(vring)[0]\necho "unit_current $&ring"'
     return f"""* bias chain, {dac or 'bandgap'}
 {spice.includes(settings, stdcells=True)}
 .option itl1={NEWTON_ITERATIONS} itl2={SWEEP_ITERATIONS} {options}
@@ -180,15 +191,18 @@ def unit_current(settings, start):
     return ring * 1e6
 
 
-def swept(settings, start, dac, table, tags, unit_ua, options=""):
-    """{tag: current into sum} by the first method that solves every point at the unit current."""
+def swept(settings, starts, dac, table, tags, unit_ua, options=""):
+    """{tag: current into sum} by the first method that solves every point at the unit current.
+
+    starts gives each method its starting lines, nodesets for a sweep and .ic holds for held points.
+    """
     for attempt, method in enumerate(METHODS[dac], 1):
         try:
-            return solved(settings, start, dac, table, tags, unit_ua, options, method)
+            return solved(settings, starts[method], dac, table, tags, unit_ua, options, method)
         except spice.SimulationError as exc:
             if attempt == len(METHODS[dac]):
                 raise
-            print(f"bias_{dac}: {method} points failed ({exc}), solving each point afresh")
+            print(f"bias_{dac}: {method} points failed ({exc}), solving held points")
 
 
 def solved(settings, start, dac, table, tags, unit_ua, options, method):
@@ -236,11 +250,12 @@ def main():
 
     # bandgap at mid code, and every deck started from its own solution
     start = startup.bandgap_nodeset(settings, settings["dir"], tc=TC_MID)
-    unit_ua = unit_current(settings, start)
+    starts = {"sweep": start, "held": startup.bandgap_core_ic(settings, settings["dir"], tc=TC_MID)}
+    unit_ua = unit_current(settings, starts["held"])
     slopes = tc_slopes(settings)
 
     # coarse dac, a sink reads as a negative source current
-    values = swept(settings, start, "coarse", *coarse_table(), unit_ua)
+    values = swept(settings, starts, "coarse", *coarse_table(), unit_ua)
     coarse = np.array([value(values, f"coarse_{n}", -1e6) for n in range(16)])
     fine = np.array([value(values, f"fine_{n}", -1e6) for n in range(16)])
     failures = []
@@ -248,7 +263,7 @@ def main():
         failures.append("coarse dac not monotonic")
 
     # proportional switch
-    values = swept(settings, start, "prop", *prop_table(), unit_ua)
+    values = swept(settings, starts, "prop", *prop_table(), unit_ua)
     means, steps = [], {}
     for gain in PGAINS:
         up = value(values, f"prop_{gain}_up", -1e9)
@@ -262,7 +277,7 @@ def main():
 
     # integral dac: every line alone, then the full sweep by superposition, which holds because sum is held
     # and no cell loads another; codes around each boundary and carry are also simulated as a check
-    values = swept(settings, start, "integral", *integral_table(), unit_ua, "reltol=1e-5")
+    values = swept(settings, starts, "integral", *integral_table(), unit_ua, "reltol=1e-5")
     base = value(values, "integral_base", -1e9)
     lines = np.array([value(values, f"integral_line_{name}", -1e9) - base for name in INTEGRAL])
     sweep = np.array([base + np.dot(integral_levels(code), lines) for code in range(INTEGRAL_TOP + 1)])

@@ -49,7 +49,8 @@ def run(work, selected=None):
     return [json.loads(line) for line in results.read_text().splitlines() if line.strip()]
 
 
-WORST = (("cold start time", "cold_start_worst_us"), ("lock from the presets", "preset_lock_worst_cycles"))
+WORST = (("cold start time", "cold_start_worst_us"), ("lock from the presets", "preset_lock_worst_cycles"),
+         ("lock in tracking", "track_lock_worst_cycles"))
 
 
 def report(checks):

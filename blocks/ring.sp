@@ -30,8 +30,12 @@ XMV bias_d bias_u vdda vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=4.5
 XMW bias_d bias_d gnd gnd sg13_hv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=2.58u pd=2.58u ; sink reference for the offset return
 
 * stage 1 (inputs crossed to close the ring)
-XQ1A stage1_n stage3_n tail1 gnd npn13G2 Nx=2 ; Nx=2 for tails up to 1.5 mA with margin at the fast corner
-XQ1B stage1_p stage3_p tail1 gnd npn13G2 Nx=2 ; pair with XQ1A
+* Every pair and clamp device is two Nx=1 instances, because the kit draws one 10% area mismatch for each
+* npn13G2 instance whatever its Nx. Two instances halve the offset's variance at the same emitter area.
+XQ1A1 stage1_n stage3_n tail1 gnd npn13G2 Nx=1 ; two emitters a side for tails up to 1.5 mA with margin at the fast corner
+XQ1A2 stage1_n stage3_n tail1 gnd npn13G2 Nx=1 ; as XQ1A1
+XQ1B1 stage1_p stage3_p tail1 gnd npn13G2 Nx=1 ; pair with XQ1A1 and XQ1A2
+XQ1B2 stage1_p stage3_p tail1 gnd npn13G2 Nx=1 ; as XQ1B1
 XMT1 tail1 tail_ref gnd gnd sg13_lv_nmos w=64u l=2u ng=8 as=18.6p ad=18.6p ps=68.6u pd=68.6u ; 4 times XMN, twice the sum current
 XMP1A stage1_p pull_gate vdda vdda sg13_hv_pmos w=36u l=0.5u ng=8 as=10.4p ad=10.4p ps=40.6u pd=40.6u ; 0.45 of the tail
 XMP1B stage1_n pull_gate vdda vdda sg13_hv_pmos w=36u l=0.5u ng=8 as=10.4p ad=10.4p ps=40.6u pd=40.6u ; as XMP1A
@@ -40,23 +44,27 @@ XMC1B stage1_n cmfb1 vdda vdda sg13_hv_pmos w=40u l=0.5u ng=8 as=11.6p ad=11.6p 
 XRC1A stage1_p cmfb1 gnd rhigh w=1u l=27u ; 40 kohm, weak against the slewing current
 XRC1B stage1_n cmfb1 gnd rhigh w=1u l=27u ; as XRC1A
 XMO1 cmfb1 bias_u vdda vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=2.58u pd=2.58u ; 12 to 17 uA through XRC sets the common mode 0.3 V below the XMC gate
-XQC1A stage1_p lift1_p stage1_n gnd npn13G2 Nx=2 ; conducts half the tail once the outputs differ by its VBE less the lift
-XQC1B stage1_n lift1_n stage1_p gnd npn13G2 Nx=2 ; as XQC1A
-XRU1A stage1_p lift1_p gnd rhigh w=1u l=5.3u ; 8 kohm lifts the clamp base 0.4 to 0.5 V
-XRU1B stage1_n lift1_n gnd rhigh w=1u l=5.3u ; as XRU1A
+XQC1A1 stage1_p lift1_p stage1_n gnd npn13G2 Nx=1 ; with XQC1A2, conducts half the tail once the outputs differ by its VBE less the lift
+XQC1A2 stage1_p lift1_p stage1_n gnd npn13G2 Nx=1 ; as XQC1A1
+XQC1B1 stage1_n lift1_n stage1_p gnd npn13G2 Nx=1 ; as XQC1A1
+XQC1B2 stage1_n lift1_n stage1_p gnd npn13G2 Nx=1 ; as XQC1A1
+XRU1A stage1_p lift1_p gnd rhigh w=2u l=11.17u ; 8 kohm lifts the clamp base 0.4 to 0.5 V, drawn 2u wide because its mismatch moves the clamp level
+XRU1B stage1_n lift1_n gnd rhigh w=2u l=11.17u ; as XRU1A
 XCU1A stage1_p lift1_p cap_cmim w=8u l=8u ; 96 fF holds the lift during a clamp
 XCU1B stage1_n lift1_n cap_cmim w=8u l=8u ; as XCU1A
 XMU1A lift1_p bias_u vdda vdda sg13_hv_pmos w=8u l=1u ng=2 as=2.32p ad=2.32p ps=9.16u pd=9.16u ; 50 uA lift current
 XMU1B lift1_n bias_u vdda vdda sg13_hv_pmos w=8u l=1u ng=2 as=2.32p ad=2.32p ps=9.16u pd=9.16u ; as XMU1A
 XMD1A stage1_p bias_d gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=4.58u pd=4.58u ; returns the 50 uA lift current
 XMD1B stage1_n bias_d gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=4.58u pd=4.58u ; as XMD1A
-XC1 stage1_p stage1_n cap_cmim w=5u l=5u ; 37 fF across the outputs sets the slew
+XC1 stage1_p stage1_n cap_cmim w=4.62u l=4.62u ; 32 fF across the outputs sets the slew, with the three-emitter buffers on stages 2 and 3
 Cw1p stage1_p gnd 3f ; wire load estimate
 Cw1n stage1_n gnd 3f ; wire load estimate
 
 * stage 2
-XQ2A stage2_n stage1_p tail2 gnd npn13G2 Nx=2 ; as XQ1A
-XQ2B stage2_p stage1_n tail2 gnd npn13G2 Nx=2 ; as XQ1A
+XQ2A1 stage2_n stage1_p tail2 gnd npn13G2 Nx=1 ; as XQ1A1
+XQ2A2 stage2_n stage1_p tail2 gnd npn13G2 Nx=1 ; as XQ1A1
+XQ2B1 stage2_p stage1_n tail2 gnd npn13G2 Nx=1 ; as XQ1B1
+XQ2B2 stage2_p stage1_n tail2 gnd npn13G2 Nx=1 ; as XQ1B1
 XMT2 tail2 tail_ref gnd gnd sg13_lv_nmos w=64u l=2u ng=8 as=18.6p ad=18.6p ps=68.6u pd=68.6u ; as XMT1
 XMP2A stage2_p pull_gate vdda vdda sg13_hv_pmos w=36u l=0.5u ng=8 as=10.4p ad=10.4p ps=40.6u pd=40.6u ; as XMP1A
 XMP2B stage2_n pull_gate vdda vdda sg13_hv_pmos w=36u l=0.5u ng=8 as=10.4p ad=10.4p ps=40.6u pd=40.6u ; as XMP1A
@@ -65,23 +73,27 @@ XMC2B stage2_n cmfb2 vdda vdda sg13_hv_pmos w=40u l=0.5u ng=8 as=11.6p ad=11.6p 
 XRC2A stage2_p cmfb2 gnd rhigh w=1u l=27u ; as XRC1A
 XRC2B stage2_n cmfb2 gnd rhigh w=1u l=27u ; as XRC2A
 XMO2 cmfb2 bias_u vdda vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=2.58u pd=2.58u ; as XMO1
-XQC2A stage2_p lift2_p stage2_n gnd npn13G2 Nx=2 ; as XQC1A
-XQC2B stage2_n lift2_n stage2_p gnd npn13G2 Nx=2 ; as XQC2A
-XRU2A stage2_p lift2_p gnd rhigh w=1u l=5.3u ; as XRU1A
-XRU2B stage2_n lift2_n gnd rhigh w=1u l=5.3u ; as XRU1A
+XQC2A1 stage2_p lift2_p stage2_n gnd npn13G2 Nx=1 ; as XQC1A1
+XQC2A2 stage2_p lift2_p stage2_n gnd npn13G2 Nx=1 ; as XQC1A1
+XQC2B1 stage2_n lift2_n stage2_p gnd npn13G2 Nx=1 ; as XQC1A1
+XQC2B2 stage2_n lift2_n stage2_p gnd npn13G2 Nx=1 ; as XQC1A1
+XRU2A stage2_p lift2_p gnd rhigh w=2u l=11.17u ; as XRU1A
+XRU2B stage2_n lift2_n gnd rhigh w=2u l=11.17u ; as XRU1A
 XCU2A stage2_p lift2_p cap_cmim w=8u l=8u ; as XCU1A
 XCU2B stage2_n lift2_n cap_cmim w=8u l=8u ; as XCU1A
 XMU2A lift2_p bias_u vdda vdda sg13_hv_pmos w=8u l=1u ng=2 as=2.32p ad=2.32p ps=9.16u pd=9.16u ; as XMU1A
 XMU2B lift2_n bias_u vdda vdda sg13_hv_pmos w=8u l=1u ng=2 as=2.32p ad=2.32p ps=9.16u pd=9.16u ; as XMU1A
 XMD2A stage2_p bias_d gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=4.58u pd=4.58u ; as XMD1A
 XMD2B stage2_n bias_d gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=4.58u pd=4.58u ; as XMD1A
-XC2 stage2_p stage2_n cap_cmim w=5u l=5u ; as XC1
+XC2 stage2_p stage2_n cap_cmim w=4.62u l=4.62u ; as XC1
 Cw2p stage2_p gnd 3f ; wire load estimate
 Cw2n stage2_n gnd 3f ; wire load estimate
 
 * stage 3
-XQ3A stage3_n stage2_p tail3 gnd npn13G2 Nx=2 ; as XQ1A
-XQ3B stage3_p stage2_n tail3 gnd npn13G2 Nx=2 ; as XQ1A
+XQ3A1 stage3_n stage2_p tail3 gnd npn13G2 Nx=1 ; as XQ1A1
+XQ3A2 stage3_n stage2_p tail3 gnd npn13G2 Nx=1 ; as XQ1A1
+XQ3B1 stage3_p stage2_n tail3 gnd npn13G2 Nx=1 ; as XQ1B1
+XQ3B2 stage3_p stage2_n tail3 gnd npn13G2 Nx=1 ; as XQ1B1
 XMT3 tail3 tail_ref gnd gnd sg13_lv_nmos w=64u l=2u ng=8 as=18.6p ad=18.6p ps=68.6u pd=68.6u ; as XMT1
 XMP3A stage3_p pull_gate vdda vdda sg13_hv_pmos w=36u l=0.5u ng=8 as=10.4p ad=10.4p ps=40.6u pd=40.6u ; as XMP1A
 XMP3B stage3_n pull_gate vdda vdda sg13_hv_pmos w=36u l=0.5u ng=8 as=10.4p ad=10.4p ps=40.6u pd=40.6u ; as XMP1A
@@ -90,23 +102,30 @@ XMC3B stage3_n cmfb3 vdda vdda sg13_hv_pmos w=40u l=0.5u ng=8 as=11.6p ad=11.6p 
 XRC3A stage3_p cmfb3 gnd rhigh w=1u l=27u ; as XRC1A
 XRC3B stage3_n cmfb3 gnd rhigh w=1u l=27u ; as XRC3A
 XMO3 cmfb3 bias_u vdda vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=2.58u pd=2.58u ; as XMO1
-XQC3A stage3_p lift3_p stage3_n gnd npn13G2 Nx=2 ; as XQC1A
-XQC3B stage3_n lift3_n stage3_p gnd npn13G2 Nx=2 ; as XQC3A
-XRU3A stage3_p lift3_p gnd rhigh w=1u l=5.3u ; as XRU1A
-XRU3B stage3_n lift3_n gnd rhigh w=1u l=5.3u ; as XRU1A
+XQC3A1 stage3_p lift3_p stage3_n gnd npn13G2 Nx=1 ; as XQC1A1
+XQC3A2 stage3_p lift3_p stage3_n gnd npn13G2 Nx=1 ; as XQC1A1
+XQC3B1 stage3_n lift3_n stage3_p gnd npn13G2 Nx=1 ; as XQC1A1
+XQC3B2 stage3_n lift3_n stage3_p gnd npn13G2 Nx=1 ; as XQC1A1
+XRU3A stage3_p lift3_p gnd rhigh w=2u l=11.17u ; as XRU1A
+XRU3B stage3_n lift3_n gnd rhigh w=2u l=11.17u ; as XRU1A
 XCU3A stage3_p lift3_p cap_cmim w=8u l=8u ; as XCU1A
 XCU3B stage3_n lift3_n cap_cmim w=8u l=8u ; as XCU1A
 XMU3A lift3_p bias_u vdda vdda sg13_hv_pmos w=8u l=1u ng=2 as=2.32p ad=2.32p ps=9.16u pd=9.16u ; as XMU1A
 XMU3B lift3_n bias_u vdda vdda sg13_hv_pmos w=8u l=1u ng=2 as=2.32p ad=2.32p ps=9.16u pd=9.16u ; as XMU1A
 XMD3A stage3_p bias_d gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=4.58u pd=4.58u ; as XMD1A
 XMD3B stage3_n bias_d gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=4.58u pd=4.58u ; as XMD1A
-XC3 stage3_p stage3_n cap_cmim w=5u l=5u ; as XC1
+XC3 stage3_p stage3_n cap_cmim w=4.62u l=4.62u ; as XC1
 Cw3p stage3_p gnd 3f ; wire load estimate
 Cw3n stage3_n gnd 3f ; wire load estimate
 
 * divider buffer
-XQDA div_n stage3_p bufD_tail gnd npn13G2 Nx=1 ; 0.75 mA, well below the Nx=1 limit
-XQDB div_p stage3_n bufD_tail gnd npn13G2 Nx=1 ; pair with XQDA
+* Three Nx=1 instances a side, as in the output buffer, so stages 2 and 3 carry equal loads.
+XQDA1 div_n stage3_p bufD_tail gnd npn13G2 Nx=1 ; 0.25 mA, one of three emitters
+XQDA2 div_n stage3_p bufD_tail gnd npn13G2 Nx=1 ; 0.25 mA, one of three emitters
+XQDA3 div_n stage3_p bufD_tail gnd npn13G2 Nx=1 ; 0.25 mA, one of three emitters
+XQDB1 div_p stage3_n bufD_tail gnd npn13G2 Nx=1 ; pair with XQDA1 to XQDA3
+XQDB2 div_p stage3_n bufD_tail gnd npn13G2 Nx=1 ; as XQDB1
+XQDB3 div_p stage3_n bufD_tail gnd npn13G2 Nx=1 ; as XQDB1
 XMBD bufD_tail iref gnd gnd sg13_lv_nmos w=60u l=1u ng=12 as=17.4p ad=17.4p ps=67u pd=67u ; 0.75 mA from 10 uA, since the narrow XMI gives 20% more than the width ratio
 XRLDA div_p bufD_top gnd rppd w=2u l=1.7u ; 270 ohm, about 0.27 V p-p per side
 XRLDB div_n bufD_top gnd rppd w=2u l=1.7u ; as XRLDA
@@ -115,8 +134,14 @@ CwDp div_p gnd 10f ; wire load estimate
 CwDn div_n gnd 10f ; wire load estimate
 
 * output buffer
-XQOA out_n stage2_p bufO_tail gnd npn13G2 Nx=1 ; 0.75 mA, well below the Nx=1 limit
-XQOB out_p stage2_n bufO_tail gnd npn13G2 Nx=1 ; pair with XQOA
+* The pair's offset moves both output edges outside the ring, where it counts twice as much on the duty
+* as an offset inside it. Three Nx=1 instances a side cut it by the square root of three.
+XQOA1 out_n stage2_p bufO_tail gnd npn13G2 Nx=1 ; 0.25 mA, one of three emitters
+XQOA2 out_n stage2_p bufO_tail gnd npn13G2 Nx=1 ; 0.25 mA, one of three emitters
+XQOA3 out_n stage2_p bufO_tail gnd npn13G2 Nx=1 ; 0.25 mA, one of three emitters
+XQOB1 out_p stage2_n bufO_tail gnd npn13G2 Nx=1 ; pair with XQOA1 to XQOA3
+XQOB2 out_p stage2_n bufO_tail gnd npn13G2 Nx=1 ; as XQOB1
+XQOB3 out_p stage2_n bufO_tail gnd npn13G2 Nx=1 ; as XQOB1
 XMBO bufO_tail iref gnd gnd sg13_lv_nmos w=60u l=1u ng=12 as=17.4p ad=17.4p ps=67u pd=67u ; 0.75 mA from 10 uA, since the narrow XMI gives 20% more than the width ratio
 XRLOA out_p bufO_top gnd rppd w=2u l=1.7u ; 270 ohm, about 0.27 V p-p per side
 XRLOB out_n bufO_top gnd rppd w=2u l=1.7u ; as XRLOA

@@ -61,7 +61,7 @@ DEFAULT_START = (-8, 200e-12)  # integral offset in LSB, phase error in s (fb la
 
 RUN_CYCLES = 50
 STEPS_PER_RING_CYCLE = 50
-DITHER_STEPS_PER_RING_CYCLE = 200
+DITHER_STEPS_PER_RING_CYCLE = 50  # the pads' crossings are interpolated on a smooth edge
 DITHER_WINDOW = 16
 DITHER_LEAD = 4  # tracking cycles before the window
 RESET_CYCLE = 1  # logic reset released in the middle of this reference cycle, after the ring's start
@@ -94,7 +94,7 @@ SETTLE_TAIL = 8
 # logic lines; d_cosim takes every vector MSB first, the input vectors
 # (din_loop, din_preset) and then the output vectors (dout_dac, dout_loop,
 # dout_status) of rtl/chetrim_cosim.sv
-DIN = ([f"strap_tc{i}" for i in range(4, -1, -1)] + ["strap_m1", "strap_m0", "strap_preset"]
+DIN = (["strap_track"] + [f"strap_tc{i}" for i in range(4, -1, -1)] + ["strap_m1", "strap_m0", "strap_preset"]
        + [f"cnt{i}" for i in range(10, -1, -1)] + ["ovf", "bb", "rst_n", "ref"]
        + [f"strap_int{i}" for i in range(10, -1, -1)] + [f"strap_tm{i}" for i in range(7, -1, -1)])
 DOUT = ([f"tmc{i}" for i in range(14, -1, -1)] + [f"tmf{i}" for i in range(14, -1, -1)]
@@ -153,31 +153,48 @@ def code_from_lines(levels):
 def open_loop_deck(settings, ring, chain_text, tag, hold):
     step = 1 / (TARGET_HZ * OPEN_STEPS)
     stop = OPEN_SETTLE + OPEN_CYCLES / TARGET_HZ * 1.2
-    return ring.free_run(settings, f"chetrim open loop {tag}", chain_text, hold, step, stop, [f"wrdata {tag}.txt div_d"])
+    return ring.free_run(settings, f"chetrim open loop {tag}", chain_text, hold, step, stop,
+                         [f"wrdata {tag}.txt div_d v(xring.tail_ref) v(xring.tail1)"])
 
 
-def open_loop_frequency(settings, ring, hold, tm, code):
-    """Free-running ring frequency at static codes, from the ring and DAC deck alone."""
+@dataclass
+class OpenRun:
+    f_hz: float
+    tail_ref_v: float  # the tails' mirror gate, mean over the window
+    tail_v: float  # a stage's tail node, mean over the window
+
+
+def open_loop_run(settings, ring, hold, tm, code):
+    """Free-running ring frequency and tail bias at static codes, from the ring and DAC deck alone."""
     work = Path(settings["dir"])
     tag = f"open_tm{tm:03d}_code{code:04d}"
     text = ring.chain(settings, tm, code, tc=TC_MID)
     spice.run(open_loop_deck(settings, ring, text, tag, hold), work, tag)
-    data = spice.read_wrdata(work / f"{tag}.txt", ["div_d"])
+    data = spice.read_wrdata(work / f"{tag}.txt", ["div_d", "tail_ref", "tail"])
     sel = data["time"] > OPEN_SETTLE
     if np.count_nonzero(sel) < 2:
         raise spice.SimulationError(f"{tag}: run ended before the measurement window")
     f = measure.frequency(data["time"][sel], data["div_d"][sel], 0.0, minimum_edges=OPEN_CYCLES // 2)
     print(f"loop: open loop at TM {tm} code {code}: {f / 1e9:.5f} GHz")
-    return f
+    return OpenRun(f, float(np.mean(data["tail_ref"][sel])), float(np.mean(data["tail"][sel])))
 
 
-def find_codes(settings, corner):
-    """(TM, lock code, integral step) at which the open loop runs at 3.2 GHz.
+@dataclass
+class OpenLoop:
+    tm: int
+    lock_code: float
+    slope: float  # Hz per integral LSB
+    runs: dict  # {code: OpenRun} at tm
+
+
+def find_codes(settings, corner, fit_span=0):
+    """TM, lock code and integral step at which the open loop runs at 3.2 GHz.
 
     TM starts from the corner's characterised f(TM) and moves by whole fine
     units until the ring at mid-scale lies within half a unit of the target.
     The lock code, a fraction of an LSB, comes from secant steps on the
-    integral code.
+    integral code. With fit_span, two more runs at the lock code +-fit_span
+    give the oscillator's fit for the settling run.
     """
     ring = ring_bench()
     hold = startup.bandgap_ic(settings, Path(settings["dir"]))
@@ -186,8 +203,8 @@ def find_codes(settings, corner):
 
     def f_at(tm, code):
         if (tm, code) not in runs:
-            runs[tm, code] = open_loop_frequency(settings, ring, hold, tm, code)
-        return runs[tm, code]
+            runs[tm, code] = open_loop_run(settings, ring, hold, tm, code)
+        return runs[tm, code].f_hz
 
     tm = int(np.clip(round(float(np.interp(TARGET_HZ, corner.tm_freq_hz, corner.tm_codes))), 0, 255))
     for _ in range(BAND_TRIES):
@@ -215,7 +232,10 @@ def find_codes(settings, corner):
     if not 0 < lock_code < CODE_MAX:
         raise LoopError(f"lock code {lock_code:.1f} at TM {tm} lies on or beyond a rail")
     print(f"loop: open loop at 3.2 GHz with TM {tm} and code {lock_code:.2f}, {slope / 1e6:.4f} MHz per LSB")
-    return tm, lock_code, slope
+    if fit_span:
+        for side in (-1, 1):
+            f_at(tm, int(np.clip(round(lock_code) + side * fit_span, 0, CODE_MAX)))
+    return OpenLoop(tm, lock_code, slope, {code: run for (at, code), run in runs.items() if at == tm})
 
 
 def worst_start(corner):
@@ -237,9 +257,9 @@ def worst_start(corner):
 
 # closed-loop decks
 
-def strap_levels(tm, code):
-    """The logic's strap inputs for its preset mode, {node: 0 or 1}."""
-    levels = {"strap_preset": 1}
+def strap_levels(tm, code, track=0):
+    """The logic's strap inputs for its preset mode, {node: 0 or 1}; track closes straight into tracking."""
+    levels = {"strap_preset": 1, "strap_track": track}
     for name, value, width in (("strap_tc", TC_MID, 5), ("strap_m", M_CODE, 2), ("strap_int", code, 11),
                                ("strap_tm", tm, 8)):
         levels.update({f"{name}{i}": (value >> i) & 1 for i in range(width)})
@@ -271,8 +291,10 @@ class Timing:
 def common(settings, timing, top=None):
     vddd = settings["vddd"]
     period = timing.period
+    # rshunt puts 1 pA/V on every node, a thousandth of a summing-node LSB at worst; without it the whole
+    # loop's operating point fails at the fast corner (the ring's VBE reference)
     return f"""{spice.includes(settings, stdcells=True, extra=[top or TOP])}
-.option method=trap
+.option method=trap rshunt=1e12
 
 Vdda vdda 0 {settings['vdd']}
 Vddd vddd 0 {vddd}
@@ -300,12 +322,12 @@ Cpad_n pad_n 0 200f
 """
 
 
-def held_top(work, currents):
+def held_top(work, currents, top=TOP):
     """A copy of the analog top whose bandgap is replaced by its own output currents."""
-    text = TOP.read_text()
+    text = Path(top).read_text()
     line = next(row for row in text.splitlines() if row.lower().startswith("xbandgap "))
     sources = "\n".join(f"Ihold_{name} vdda {name} {currents[name]:.6g}" for name in startup.OUTPUTS)
-    path = Path(work) / "chetrim_analog_held.sp"
+    path = Path(work) / f"{Path(top).stem}_held.sp"
     path.write_text(text.replace(line, sources))
     return path
 
@@ -326,7 +348,7 @@ print all > op.txt
 """
 
 
-def start_point(settings, tm, code):
+def start_point(settings, tm, code, top=TOP):
     """Node voltages of the loop at rest with its presets.
 
     The loop's operating point is solved around the bandgap's output
@@ -338,7 +360,7 @@ def start_point(settings, tm, code):
     work = Path(settings["dir"])
     _, currents = startup.bandgap_point(settings, work)
     for _ in range(OP_TRIES):
-        spice.run(operating_point_deck(settings, tm, code, held_top(work, currents)), work, "op")
+        spice.run(operating_point_deck(settings, tm, code, held_top(work, currents, top)), work, "op")
         loop_op = startup.read_op(work / "op.txt")
         outputs = {name: loop_op[f"xcore.{name}"] for name in startup.OUTPUTS}
         inner, solved = startup.bandgap_point(settings, work, outputs)
@@ -353,11 +375,13 @@ def start_point(settings, tm, code):
     return voltages
 
 
-def loop_deck(settings, tm, code, timing, stop, step, start, saves, control, tag):
+def loop_deck(settings, tm, code, timing, stop, step, start, saves, control, tag, track=0, top=None, options=""):
     vddd = settings["vddd"]
-    straps = "\n".join(f"V{node} {node} 0 {vddd if level else 0}" for node, level in strap_levels(tm, code).items())
+    straps = "\n".join(f"V{node} {node} 0 {vddd if level else 0}"
+                       for node, level in strap_levels(tm, code, track).items())
     start = dict(start)
-    start["xcore.xring.stage1_p"] += KICK
+    if top is None:
+        start["xcore.xring.stage1_p"] += KICK
     ic_lines = [f".ic v({node})={volts:.9g}" for node, volts in sorted(start.items())]
     digital_in = [f"d_{n}" for n in DIN]
     presets = preset_outputs(tm, code)
@@ -365,7 +389,8 @@ def loop_deck(settings, tm, code, timing, stop, step, start, saves, control, tag
     low = [n for n in DOUT if not presets.get(n) and n not in STATIC_LINES]
     digital_out = [f"d_{n}" for n in DOUT]
     return f"""* chetrim closed loop {tag}
-{common(settings, timing)}
+{common(settings, timing, top)}
+{options}
 
 * logic straps, strap_preset too, static from the operating point
 {straps}
@@ -449,7 +474,7 @@ class Probe:
     cpu_per_cycle: float  # ngspice CPU a reference cycle at the run's time step
 
 
-def probe(settings, corner, tm, code, start, step, saves):
+def probe(settings, corner, tm, code, start, step, saves, track=0):
     """The loop at its presets until the first rung acts.
 
     Before that edge the ring runs at the presets, so the divided clock's
@@ -461,7 +486,7 @@ def probe(settings, corner, tm, code, start, step, saves):
     stop = PROBE_DELAY + (PROBE_CYCLES + 0.6) * PERIOD
     before = cpu_seconds()
     spice.run(loop_deck(settings, tm, code, Timing(PROBE_DELAY), stop, step, start, saves, [wrdata_line("probe")],
-                        "probe"), work, "probe")
+                        "probe", track), work, "probe")
     run = read_run(work / "probe.txt")
     t = run["time"]
     ref_edges = measure.crossings(t, run["ref"], vddd / 2, "rise")
@@ -507,7 +532,7 @@ def place_reference(found, fb_edges, phase_s, period=PERIOD):
     return Timing(ref_start - lag, period), ref_start
 
 
-def prepare(settings, corner, tm, code, lock_code, slope, choose, step, saves):
+def prepare(settings, corner, tm, code, lock_code, slope, choose, step, saves, track=0):
     """(code, operating point, timing, first acting edge) for a run whose start code follows the probe.
 
     choose(deck_lock_code) gives the run's start code and phase error from the
@@ -516,7 +541,7 @@ def prepare(settings, corner, tm, code, lock_code, slope, choose, step, saves):
     time zero.
     """
     start = start_point(settings, tm, code)
-    found = probe(settings, corner, tm, code, start, step, saves)
+    found = probe(settings, corner, tm, code, start, step, saves, track)
     deck_lock = code + (TARGET_HZ - found.f_ring) / slope
     print(f"loop: the whole loop runs at 3.2 GHz at code {deck_lock:.2f}, against {lock_code:.2f} in the open loop")
     run_code, phase_s, period = choose(deck_lock)
@@ -535,15 +560,15 @@ def within_budget(cpu_start, cpu_per_cycle, cycles):
     spice.figure("projected_cpu_s", projected)
     if projected > RUN_BUDGET_S:
         raise LoopError(f"a run of {cycles} reference cycles is projected at {projected:.0f} s of CPU, over the "
-                        f"{RUN_BUDGET_S} s of a single run; the two-run form is not built")
+                        f"{RUN_BUDGET_S} s of a single run")
 
 
-def closed_run(settings, tm, code, timing, ref_start, cycles, step, start, saves, control, tag, extra=()):
+def closed_run(settings, tm, code, timing, ref_start, cycles, step, start, saves, control, tag, extra=(), track=0):
     """(rows, waveforms) of a closed-loop run from its first acting edge."""
     work = Path(settings["dir"])
     vddd = settings["vddd"]
     stop = ref_start + (cycles + 0.6) * timing.period
-    spice.run(loop_deck(settings, tm, code, timing, stop, step, start, saves, control, tag), work, tag)
+    spice.run(loop_deck(settings, tm, code, timing, stop, step, start, saves, control, tag, track), work, tag)
     run = read_run(work / f"{tag}.txt", extra)
     t = run["time"]
     ref_edges = measure.crossings(t, run["ref"], vddd / 2, "rise")
@@ -556,6 +581,194 @@ def closed_run(settings, tm, code, timing, ref_start, cycles, step, start, saves
     return rows, run, ref_edges
 
 
+# settling run: bias, DACs, switch, detector and logic as in the whole loop, the ring and the dividers behavioural
+
+RING = ROOT / "blocks/ring.sp"
+CORE_KEPT_OUT = ("stage", "lift", "cmfb", "buf", "div_", "out_")
+CORE_NEEDED = ("xms", "xmr", "xmk", "xmn", "xmt1", "xmt2", "xmt3")
+FIT_SPAN = 48  # LSB each side of the open loop's lock code
+FIT_REACH = 160  # runs within this many LSB of the lock code enter the fit
+SETTLE_STEP = 20e-12
+SETTLE_OPTIONS = ".option method=gear reltol=1e-4"  # trap stalls on a near-tie in the detector in tracking
+FB_EDGE_WIDTH = 0.0143  # tanh argument of a 50 ps 10-90% divided edge at 100 MHz
+COUNT_HELD = 64 * M  # the frequency check's count in lock
+SETTLE_RECORDED = ["ref", "xcore.fb", "xcore.error"] + RECORDED[3:]
+SETTLE_COLUMNS = ["ref", "fb", "error"] + RECORDED[3:]
+IN_LOCK_CYCLES = 10
+
+
+@dataclass
+class OscillatorFit:
+    lock_v: float  # tail mirror gate at 3.2 GHz
+    hz_per_volt: float
+    volt_per_lsb: float
+    tail_v: float  # tail node, held in the settling run
+    points: int
+
+
+def oscillator_fit(open_loop):
+    """Ring frequency against its tail mirror's gate, a line through the open-loop runs near lock."""
+    near = sorted(code for code in open_loop.runs if abs(code - open_loop.lock_code) <= FIT_REACH)
+    if len(near) < 2:
+        raise LoopError(f"{len(near)} open-loop runs within {FIT_REACH} LSB of the lock code, two needed")
+    runs = [open_loop.runs[code] for code in near]
+    volts = np.array([run.tail_ref_v for run in runs])
+    hz = np.array([run.f_hz for run in runs])
+    hz_per_volt, offset = np.polyfit(volts, hz, 1)
+    volt_per_lsb = np.polyfit(near, volts, 1)[0]
+    if hz_per_volt <= 0 or volt_per_lsb <= 0:
+        raise LoopError("the open-loop ring does not speed up with its tail gate and the integral code")
+    tail_v = float(np.interp(open_loop.lock_code, near, [run.tail_v for run in runs]))
+    fit = OscillatorFit((TARGET_HZ - offset) / hz_per_volt, float(hz_per_volt), float(volt_per_lsb), tail_v,
+                        len(near))
+    worst = max(abs(hz_per_volt * (v - fit.lock_v) + TARGET_HZ - f) for v, f in zip(volts, hz))
+    print(f"loop: oscillator fit over {len(near)} open-loop runs, {fit.hz_per_volt / 1e9:.4f} GHz/V, "
+          f"{fit.volt_per_lsb * 1e6:.2f} uV per LSB, 3.2 GHz at {fit.lock_v:.5f} V, worst residue "
+          f"{worst / 1e3:.1f} kHz")
+    return fit
+
+
+def ring_core():
+    """The ring's summing input, tail reference and tail mirrors, the tails' drains on one held node."""
+    text = RING.read_text()
+    rows = text[text.lower().index(".subckt ring "):text.lower().index(".ends")].splitlines()[1:]
+    kept = []
+    for row in rows:
+        device = row.split(";")[0].split()
+        if not device or row.startswith("*"):
+            continue
+        if row.startswith("+"):
+            raise LoopError(f"{RING} has a continued line, which the settling run's copy cannot follow")
+        nodes = device[1:3] if device[0][0] in "CcRr" else [t for t in device[1:] if "=" not in t][:-1]
+        if any(node.startswith(CORE_KEPT_OUT) for node in nodes):
+            continue
+        name = device[0].lower()
+        if name.startswith("xmt"):
+            device = [device[0], "tail_hold"] + device[2:]
+        kept.append((name, " ".join(device)))
+    missing = [name for name in CORE_NEEDED if name not in dict(kept)]
+    if missing:
+        raise LoopError(f"{RING} lacks {', '.join(missing)}, which the settling run keeps")
+    body = "\n".join(row for _, row in kept)
+    return f".subckt ring_core vdda gnd sum iref tail_ref tail_hold\n{body}\n.ends ring_core\n"
+
+
+def settling_top(work, fit, vddd, oscillator_start, edge_zero):
+    """The analog top with the ring and the dividers replaced by a fitted oscillator and an ideal divide-by-32.
+
+    The oscillator integrates its frequency error into the divided clock's
+    time error (node error, in ps, fb later when positive) from
+    oscillator_start on. Before that the divided clock holds its phase, so
+    the run starts from the chosen phase error whatever the presets. The
+    counter's lines hold the count of a locked loop, so the logic's frequency
+    check in tracking passes.
+    """
+    text = TOP.read_text()
+    dropped = ("xdiv4 ", "xc2c ", "xdivm ", "xoutbuf ", "cw_divp ", "cw_divn ", "cw_outp ", "cw_outn ")
+    rows = [row for row in text.splitlines() if not row.lower().startswith(dropped)]
+    ring_rows = [n for n, row in enumerate(rows) if row.lower().startswith("xring ")]
+    if len(ring_rows) != 1 or len(rows) != len(text.splitlines()) - len(dropped):
+        raise LoopError(f"{TOP} does not hold the ring, dividers and output buffer that the settling run replaces")
+    counts = "\n".join(f"Vcnt{i} cnt{i} gnd {vddd if COUNT_HELD >> i & 1 else 0}" for i in range(11))
+    loads = "\n".join(f"XMload_{name} {name} {name} gnd gnd sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p "
+                      f"ps=1.58u pd=1.58u" for name in ("i_div", "i_c2c", "i_ob"))
+    oscillator = f"""* fitted oscillator and divide-by-{4 * M}
+Xring vdda gnd sum i_ring tail_ref tail_hold ring_core
+Vtail_hold tail_hold gnd {fit.tail_v:.6g}
+{loads}
+Vosc_en osc_en gnd pwl(0 0 {oscillator_start:.9g} 0 {oscillator_start + 5e-12:.9g} 1)
+Cerror error gnd 1p
+Berror gnd error i=-v(osc_en)*{fit.hz_per_volt:.9g}*(v(tail_ref)-{fit.lock_v:.9g})/{TARGET_HZ:.9g}
+Bphase fb_phase gnd v=sin(6.283185307179586*((time-{edge_zero:.9g})/{PERIOD:.9g}-v(error)*{1e-12 / PERIOD:.9g}))
+Bedge fb_edge gnd v={vddd / 2:.6g}*(1+tanh(v(fb_phase)/{FB_EDGE_WIDTH}))
+Xfbbuf fb fb_edge vddd gnd sg13g2_buf_1
+{counts}
+Vovf ovf gnd 0
+Rpad_p pad_p gnd 1meg
+Rpad_n pad_n gnd 1meg"""
+    rows[ring_rows[0]] = oscillator
+    path = Path(work) / "chetrim_analog_settling.sp"
+    path.write_text(ring_core() + "\n" + "\n".join(rows) + "\n")
+    return path
+
+
+@dataclass
+class Settling:
+    rows: list
+    lock_code: float
+    start_code: int
+    cpu_s: float
+
+
+def settling_run(settings, corner, open_loop, offset, phase_s):
+    """The lock transient from the presets, offset LSB and phase_s off, with the fitted oscillator."""
+    cpu_start = cpu_seconds()
+    work = Path(settings["dir"])
+    vddd = settings["vddd"]
+    fit = oscillator_fit(open_loop)
+    tm = open_loop.tm
+    timing = Timing(PROBE_DELAY)
+    edge_zero = timing.ref_delay + EDGE / 2
+    saves = [f"v({n})" for n in SETTLE_RECORDED] + ["v(xcore.tail_ref)"]
+
+    # the deck's own lock code, from the tail gate at the operating point
+    probe_top = settling_top(work, fit, vddd, 1.0, edge_zero)
+    code = int(round(open_loop.lock_code)) + offset
+    tail_ref = start_point(settings, tm, code, probe_top)["xcore.tail_ref"]
+    lock_code = code + (fit.lock_v - tail_ref) / fit.volt_per_lsb
+    run_code = int(round(lock_code)) + offset
+    print(f"loop: the settling deck runs at 3.2 GHz at code {lock_code:.2f}, against {open_loop.lock_code:.2f} "
+          f"in the open loop")
+    start = start_point(settings, tm, run_code, probe_top)
+
+    # first acting edge, with the oscillator held
+    stop = PROBE_DELAY + (PROBE_CYCLES + 0.6) * PERIOD
+    spice.run(loop_deck(settings, tm, run_code, timing, stop, SETTLE_STEP, start, saves,
+                        [f"wrdata settle_probe.txt {' '.join(f'v({n})' for n in SETTLE_RECORDED)}"], "settle_probe",
+                        top=probe_top, options=SETTLE_OPTIONS), work, "settle_probe")
+    run = spice.read_wrdata(work / "settle_probe.txt", SETTLE_COLUMNS)
+    ref_edges = measure.crossings(run["time"], run["ref"], vddd / 2, "rise")
+    acting = [edge for edge in ref_edges if edge + PERIOD / 2 < run["time"][-1]
+              and any(np.interp(edge + PERIOD / 2, run["time"], run[f"l_pg{i}"]) > vddd / 2 for i in range(8))]
+    if not acting:
+        raise LoopError(f"the logic applied no rung within {PROBE_CYCLES} reference cycles of the settling deck")
+    first = acting[0]
+
+    # the run, the phase held until half a period before the first acting edge
+    top = settling_top(work, fit, vddd, first - PERIOD / 2, edge_zero)
+    start = dict(start, **{"xcore.error": phase_s * 1e12})
+    stop = first + (RUN_CYCLES + 0.6) * PERIOD
+    spice.run(loop_deck(settings, tm, run_code, timing, stop, SETTLE_STEP, start, saves,
+                        [f"wrdata settle.txt {' '.join(f'v({n})' for n in SETTLE_RECORDED)}"], "settle",
+                        top=top, options=SETTLE_OPTIONS), work, "settle")
+    run = spice.read_wrdata(work / "settle.txt", SETTLE_COLUMNS)
+    t = run["time"]
+    ref_edges = measure.crossings(t, run["ref"], vddd / 2, "rise")
+    ref_edges = ref_edges[ref_edges > first - PERIOD / 2][:RUN_CYCLES]
+    if ref_edges.size < RUN_CYCLES:
+        raise LoopError(f"{ref_edges.size} reference edges in the settling window of {RUN_CYCLES}")
+    rows = cycle_table(run, ref_edges, measure.crossings(t, run["fb"], vddd / 2, "rise"), vddd)
+    if rows[0]["pgain"] == 0:
+        raise LoopError("no rung acts at the settling run's start")
+    write_csv(work / "settle.csv", rows)
+    return Settling(rows, lock_code, run_code, cpu_seconds() - cpu_start)
+
+
+# ten transistor cycles started in lock
+
+def clock_counts(run, ref_edges, vddd, period=PERIOD):
+    """Divide-by-4 rising edges in each reference cycle, windows set off by half a divide-by-4 period."""
+    edges = measure.crossings(run["time"], run["clk4"], vddd / 2, "rise")
+    shift = period / (2 * M)
+    return [int(np.count_nonzero((edges >= edge + shift) & (edges < edge + period + shift))) for edge in ref_edges]
+
+
+def wrong_corrections(rows):
+    """Cycles whose phase moved against the detector's decision (fb late reads 1 and must come earlier)."""
+    return sum(1 for now, following in zip(rows, rows[1:])
+               if (following["phase_error_ps"] - now["phase_error_ps"]) * (2 * now["bb"] - 1) >= 0)
+
+
 # model run from the same state
 
 def model_corner(corner, tm, lock_code):
@@ -565,17 +778,20 @@ def model_corner(corner, tm, lock_code):
     return replace(corner, tm_freq_hz=tuple(f + shift for f in corner.tm_freq_hz), bias_start_us=0.0)
 
 
-def model_pass(corner, tm, code, cycles, f_ref_hz, jump_s=0.0, start_at=None):
+def model_pass(corner, tm, code, cycles, f_ref_hz, jump_s=0.0, start_at=None, track=0):
     """(first acting cycle, rows) of one model run, the reference stepped by jump_s before it.
 
-    The divider runs from the first cycle, as the bench's own release gives
-    it in the circuit. The step is spread over the cycles before the first
+    The presets act from time zero and the divider runs from the first
+    cycle, as the circuit starts from its operating point and the bench
+    releases the divider itself. The step is spread over the cycles before the first
     acting edge, since the plant takes under half a period at a time.
     """
     from chetrim import model, sequencer
 
     plant = model.Plant(corner, M, f_ref_hz=f_ref_hz)
-    logic = sequencer.Sequencer({"preset_mode": 1, "tm_preset": tm, "int_preset": code, "m": M_CODE, "tc": TC_MID})
+    plant.preset(tm, code)
+    logic = sequencer.Sequencer({"preset_mode": 1, "track_mode": track, "tm_preset": tm, "int_preset": code,
+                                 "m": M_CODE, "tc": TC_MID})
     pieces = math.ceil(abs(jump_s) / (0.45 / f_ref_hz))
     bb, count, overflow, phase = 1, 0, 0, math.nan
     rows, start = [], None
@@ -598,7 +814,7 @@ def model_pass(corner, tm, code, cycles, f_ref_hz, jump_s=0.0, start_at=None):
     raise LoopError(f"the model's logic applied no rung within {MODEL_START_LIMIT} cycles")
 
 
-def model_run(corner, tm, code, phase_ps, cycles, f_ref_hz=1 / PERIOD):
+def model_run(corner, tm, code, phase_ps, cycles, f_ref_hz=1 / PERIOD, track=0):
     """Rows of the sampled model from the first acting edge, in the circuit table's columns.
 
     The plant and the logic's mirror run the preset sequence as the logic
@@ -607,7 +823,7 @@ def model_run(corner, tm, code, phase_ps, cycles, f_ref_hz=1 / PERIOD):
     runs, because the always-on proportional code follows the detector on
     the way.
     """
-    start, rows = model_pass(corner, tm, code, cycles, f_ref_hz)
+    start, rows = model_pass(corner, tm, code, cycles, f_ref_hz, track=track)
     jump = 0.0
     for _ in range(MODEL_TRIES):
         error = rows[0]["phase_error_ps"] - phase_ps
@@ -616,7 +832,7 @@ def model_run(corner, tm, code, phase_ps, cycles, f_ref_hz=1 / PERIOD):
         if abs(error) < 0.05:
             return rows
         jump += error * 1e-12
-        rows = model_pass(corner, tm, code, cycles, f_ref_hz, jump, start)[1]
+        rows = model_pass(corner, tm, code, cycles, f_ref_hz, jump, start, track)[1]
     raise LoopError(f"the model's start phase is {error:.3f} ps off after {MODEL_TRIES} runs")
 
 
@@ -650,57 +866,48 @@ def check_cosim():
 
 
 def loop_bench(settings, corner):
-    """Lock from the model's worst start, held to the end, against the model."""
+    """Lock from the model's worst start, held to the end, against the model.
+
+    The lock transient is the settling run (fitted oscillator and dividers,
+    the rest as transistors). Ten reference cycles of the whole transistor
+    loop, started in lock in tracking, show the divided count and the sign
+    of each correction, and give VCE and power.
+    """
     check_cosim()
     cpu_start = cpu_seconds()
     work = Path(settings["dir"])
     vddd = settings["vddd"]
 
-    tm, open_lock, slope = find_codes(settings, corner)
+    open_loop = find_codes(settings, corner, FIT_SPAN)
+    tm = open_loop.tm
     offset, phase_s, _ = worst_start(corner)
-
-    cells = netlist.read(settings["netlist"], TOP)
-    terminals = netlist.npn_terminals(cells, "chetrim_analog", "xcore", CORE_PORTS)
-    saves = [f"v({n})" for n in RECORDED] + ["i(vdda)", "i(vddd)"]
-    step = 1 / (TARGET_HZ * STEPS_PER_RING_CYCLE)
-
-    code, deck_lock, start, timing, ref_start, cpu_per_cycle = prepare(
-        settings, corner, tm, int(round(open_lock)) + offset, open_lock, slope,
-        lambda lock: (int(round(lock)) + offset, phase_s, PERIOD), step, saves)
-    print(f"loop: start at TM {tm}, code {code} ({offset:+d} LSB), phase {phase_s * 1e12:+.0f} ps")
     spice.figure("band_tm", tm, "{:d}")
-    spice.figure("open_lock_code", open_lock, "{:.2f}")
-    spice.figure("lock_code", deck_lock, "{:.2f}")
-    within_budget(cpu_start, cpu_per_cycle, RUN_CYCLES)
+    spice.figure("open_lock_code", open_loop.lock_code, "{:.2f}")
 
-    control = [wrdata_line("loop", ["i(vdda)", "i(vddd)"])] + netlist.vce_control(terminals)
-    saves = saves + [f"v({n})" for n in netlist.saved_nodes(terminals)]
-    rows, run, _ = closed_run(settings, tm, code, timing, ref_start, RUN_CYCLES, step, start, saves, control, "loop",
-                              ["i_vdda", "i_vddd"])
-    write_csv(work / "lock.csv", rows)
-    t = run["time"]
-    power = measure.average_power(t, [(settings["vdd"], run["i_vdda"]), (vddd, run["i_vddd"])], t[-1] - 10 * PERIOD)
-    found = spice.measures((work / "loop.log").read_text())
-    if "vce_max" not in found:
-        raise spice.SimulationError("highest VCE was not printed")
-
+    # settling run
+    settling = settling_run(settings, corner, open_loop, offset, phase_s)
+    rows = settling.rows
     lock = first_lock(rows)
-    spice.figure("start_code", code, "{:d}")
+    print(f"loop: settling run from code {settling.start_code} ({offset:+d} LSB) and "
+          f"{rows[0]['phase_error_ps']:+.1f} ps, {settling.cpu_s:.0f} s of CPU")
+    spice.figure("settle_lock_code", settling.lock_code, "{:.2f}")
+    spice.figure("start_code", settling.start_code, "{:d}")
     spice.figure("start_phase_ps", rows[0]["phase_error_ps"])
     spice.figure("final_code", float(np.mean([r["integral_code"] for r in rows[-SETTLE_TAIL:]])))
     spice.figure("lock_cycles", RUN_CYCLES + 1 if lock is None else lock, "{:d}")
-    spice.figure("power_mw", power * 1e3)
-    spice.figure("vce_max_v", found["vce_max"])
+    spice.figure("settle_cpu_s", settling.cpu_s)
     failed = []
+    drops = None
     if lock is None:
-        print(f"loop: no lock within {RUN_CYCLES} reference cycles, so no drop count")
+        print(f"loop: no lock within {RUN_CYCLES} reference cycles of the settling run, so no drop count")
         failed.append("lock")
     else:
         drops = measure.lock_drops([r["phase_error_ps"] for r in rows], [r["bb"] for r in rows], lock,
                                    DROP_BOUND_PS, LOCK_RUN)
-        spice.figure("lock_drops", drops, "{:d}")
+        spice.figure("settle_drops", drops, "{:d}")
 
-    expected = model_run(model_corner(corner, tm, deck_lock), tm, code, rows[0]["phase_error_ps"], RUN_CYCLES)
+    expected = model_run(model_corner(corner, tm, settling.lock_code), tm, settling.start_code,
+                         rows[0]["phase_error_ps"], RUN_CYCLES)
     write_csv(work / "model.csv", expected)
     tracking = [r["pgain"] for r in expected if r["gear"] == 3]
     if not tracking:
@@ -715,16 +922,57 @@ def loop_bench(settings, corner):
     spice.figure("model_peak_error_ps", peak_model)
     spice.figure("peak_error_diff_pct", measure.percent_difference(abs(peak), abs(peak_model)))
     if settle is None or settle_model is None:
-        print(f"loop: the {'circuit' if settle is None else 'model'} did not settle within {band:.2f} ps, "
+        print(f"loop: the {'settling run' if settle is None else 'model'} did not settle within {band:.2f} ps, "
               f"so there is no settling comparison")
         failed.append("settling")
     else:
         spice.figure("settling_cycles", settle, "{:d}")
         spice.figure("model_settling_cycles", settle_model, "{:d}")
         spice.figure("settling_diff_pct", measure.percent_difference(settle, settle_model))
+
+    # ten cycles on transistors, started in lock
+    transistor_start = cpu_seconds()
+    cells = netlist.read(settings["netlist"], TOP)
+    terminals = netlist.npn_terminals(cells, "chetrim_analog", "xcore", CORE_PORTS)
+    saves = [f"v({n})" for n in RECORDED] + ["i(vdda)", "i(vddd)"]
+    step = 1 / (TARGET_HZ * STEPS_PER_RING_CYCLE)
+    phase_s = corner.detector_offset_ps * 1e-12
+    code, deck_lock, start, timing, ref_start, cpu_per_cycle = prepare(
+        settings, corner, tm, int(round(open_loop.lock_code)), open_loop.lock_code, open_loop.slope,
+        lambda lock: (int(round(lock)), phase_s, PERIOD), step, saves, track=1)
+    print(f"loop: transistor run in lock at TM {tm}, code {code}, phase {phase_s * 1e12:+.1f} ps")
+    spice.figure("lock_code", deck_lock, "{:.2f}")
+    within_budget(transistor_start, cpu_per_cycle, IN_LOCK_CYCLES)
+    control = [wrdata_line("in_lock", ["i(vdda)", "i(vddd)"])] + netlist.vce_control(terminals)
+    saves = saves + [f"v({n})" for n in netlist.saved_nodes(terminals)]
+    held, run, ref_edges = closed_run(settings, tm, code, timing, ref_start, IN_LOCK_CYCLES, step, start, saves,
+                                      control, "in_lock", ["i_vdda", "i_vddd"], track=1)
+    write_csv(work / "in_lock.csv", held)
+    t = run["time"]
+    power = measure.average_power(t, [(settings["vdd"], run["i_vdda"]), (vddd, run["i_vddd"])],
+                                  t[-1] - IN_LOCK_CYCLES * PERIOD)
+    found = spice.measures((work / "in_lock.log").read_text())
+    if "vce_max" not in found:
+        raise spice.SimulationError("highest VCE was not printed")
+    counts = clock_counts(run, ref_edges, vddd)
+    fb_edges = measure.crossings(t, run["fb"], vddd / 2, "rise")
+    fb_counts = [int(np.count_nonzero((fb_edges >= edge - PERIOD / 2) & (fb_edges < edge + PERIOD / 2)))
+                 for edge in ref_edges]
+    in_lock_drops = measure.lock_drops([r["phase_error_ps"] for r in held], [r["bb"] for r in held], 0,
+                                       DROP_BOUND_PS, LOCK_RUN)
+    spice.figure("count_errors", sum(c != M for c in counts) + sum(c != 1 for c in fb_counts), "{:d}")
+    spice.figure("wrong_corrections", wrong_corrections(held), "{:d}")
+    spice.figure("in_lock_phase_min_ps", min(r["phase_error_ps"] for r in held))
+    spice.figure("in_lock_phase_max_ps", max(r["phase_error_ps"] for r in held))
+    spice.figure("in_lock_drops", in_lock_drops, "{:d}")
+    spice.figure("power_mw", power * 1e3)
+    spice.figure("vce_max_v", found["vce_max"])
+    spice.figure("in_lock_cpu_s", cpu_seconds() - transistor_start)
+    if drops is not None:
+        spice.figure("lock_drops", drops + in_lock_drops, "{:d}")
     spice.figure("loop_cpu_s", cpu_seconds() - cpu_start)
     if failed:
-        raise LoopError("the run ended without " + " and ".join(failed))
+        raise LoopError("the settling run ended without " + " and ".join(failed))
 
 
 def pad_tie_pp_ps(run, ref_edges, first, period):
@@ -745,7 +993,8 @@ def dither_bench(settings, corner):
     print(f"loop: the model's worst 16-cycle window at M = {M} is {window['window_pp_ps']:.2f} ps p-p, "
           f"with the lock point {point:.3f} LSB above a code")
 
-    tm, open_lock, slope = find_codes(settings, corner)
+    open_loop = find_codes(settings, corner)
+    tm, open_lock, slope = open_loop.tm, open_loop.lock_code, open_loop.slope
     saves = [f"v({n})" for n in RECORDED] + ["v(pad_p)", "v(pad_n)"]
     step = 1 / (TARGET_HZ * DITHER_STEPS_PER_RING_CYCLE)
     phase_s = corner.detector_offset_ps * 1e-12
@@ -756,29 +1005,26 @@ def dither_bench(settings, corner):
         return whole, phase_s, 4 * M / f_target
 
     code, deck_lock, start, timing, ref_start, cpu_per_cycle = prepare(
-        settings, corner, tm, math.floor(open_lock), open_lock, slope, choose, step, saves)
+        settings, corner, tm, math.floor(open_lock), open_lock, slope, choose, step, saves, track=1)
     f_ref = 1 / timing.period
-    print(f"loop: start at TM {tm}, code {code}, reference {f_ref / 1e6:.6f} MHz "
+    print(f"loop: start in tracking at TM {tm}, code {code}, reference {f_ref / 1e6:.6f} MHz "
           f"({(f_ref * PERIOD - 1) * 1e6:+.2f} ppm)")
 
-    expected = model_run(model_corner(corner, tm, deck_lock), tm, code, phase_s * 1e12, MODEL_START_LIMIT,
-                         f_ref_hz=f_ref)
-    tracking = next((r["cycle"] for r in expected if r["gear"] == 3), None)
-    if tracking is None:
-        raise LoopError(f"the model does not reach tracking within {MODEL_START_LIMIT} cycles")
-    first = tracking + DITHER_LEAD
+    first = DITHER_LEAD
     cycles = first + DITHER_WINDOW
+    expected = model_run(model_corner(corner, tm, deck_lock), tm, code, phase_s * 1e12, cycles, f_ref_hz=f_ref,
+                         track=1)
     spice.figure("band_tm", tm, "{:d}")
     spice.figure("lock_code", deck_lock, "{:.2f}")
     within_budget(cpu_start, cpu_per_cycle, cycles)
 
     control = [wrdata_line("dither", ["v(pad_p)", "v(pad_n)"])]
     rows, run, ref_edges = closed_run(settings, tm, code, timing, ref_start, cycles, step, start, saves, control,
-                                      "dither", ["pad_p", "pad_n"])
+                                      "dither", ["pad_p", "pad_n"], track=1)
     write_csv(work / "dither.csv", rows)
-    write_csv(work / "dither_model.csv", expected[:cycles])
-    if rows[first]["gear"] != 3:
-        raise LoopError(f"the circuit is not in tracking at cycle {first}")
+    write_csv(work / "dither_model.csv", expected)
+    if any(r["gear"] != 3 for r in rows):
+        raise LoopError("the circuit left tracking during the dither run")
 
     model_window = [r["phase_error_ps"] for r in expected[first:cycles]]
     spice.figure("lock_point_lsb", point, "{:.3f}")

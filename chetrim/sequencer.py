@@ -38,6 +38,7 @@ TRACK_GEAR = 3
 # register fields: (reset value, width in bits)
 FIELDS = {
     "preset_mode": (0, 1),
+    "track_mode": (0, 1),
     "tc": (16, 5),
     "m": (3, 2),
     "tm_preset": (128, 8),
@@ -66,9 +67,9 @@ FIELDS = {
 }
 
 # the straps of the d_cosim wrapper set these reset values
-STRAP_FIELDS = ("preset_mode", "tc", "m", "tm_preset", "int_preset")
+STRAP_FIELDS = ("preset_mode", "track_mode", "tc", "m", "tm_preset", "int_preset")
 
-# a write to any of these, or a start, restarts the sequence
+# a write to any of these, a start, or a write that changes track_mode restarts the sequence
 RESTART_FIELDS = ("tc", "m", "tm_preset", "int_preset")
 
 
@@ -172,6 +173,7 @@ class Sequencer:
         self.check_timer = 0
         self.acquire_pending = False
         self.give_up_pending = False
+        self.direct = False
 
     # helpers
 
@@ -229,6 +231,8 @@ class Sequencer:
             self.en = True
             self.tm = r["tm_preset"]
             self.acc = (r["int_preset"] << FRACTION_BITS) | HALF_STEP
+            # in track mode the first closing goes straight into tracking
+            self.direct = bool(r["preset_mode"] and r["track_mode"])
             if r["preset_mode"]:
                 self._enter_close(r["tm_preset"], r["int_preset"])
             else:
@@ -267,11 +271,13 @@ class Sequencer:
         elif state == CLOSE:
             self.timer += 1
             if self.timer >= self._settle():
-                self.state = LADDER
-                self.gear = 0
+                self.state = TRACK if self.direct else LADDER
+                self.gear = TRACK_GEAR if self.direct else 0
                 self.blank = True
                 self.rung_cycles = self.rung_reversals = 0
                 self.closing = 0
+                self.check_phase, self.check_timer = SETTLE, 0
+                self.armed = self.direct
 
         elif state in (LADDER, TRACK):
             self._loop(decision, count, overflow)
@@ -379,7 +385,8 @@ class Sequencer:
                 self.acquire_pending = True
                 return
 
-        if not self.armed and self.closing >= self._timeout():
+        # the timeout runs until the first lock, also when the loss rules are armed early
+        if not self.lock and self.closing >= self._timeout():
             self.retries_used = min(self.retries_used + 1, RETRY_COUNT_MAX)
             if self.retries_used > r["retries"]:
                 self.give_up_pending = True
@@ -397,7 +404,9 @@ class Sequencer:
         self.fresh = False
 
         # pgain is registered from the values held before this edge's writes
-        if any(name == "start" or name in RESTART_FIELDS for name, _ in self.pending):
+        if any(name == "start" or name in RESTART_FIELDS
+               or (name == "track_mode" and value != self.registers["track_mode"])
+               for name, value in self.pending):
             self._clear_status()
             self._clear_loop()
             self.state = START

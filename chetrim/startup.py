@@ -18,6 +18,9 @@ import numpy as np
 from chetrim import spice
 
 OUTPUTS = ["i_cdac", "i_idac", "i_prop", "i_ring", "i_div", "i_c2c", "i_pd", "i_ob"]
+# Holding the node between an output's mirror and its cascode fixes that output's current at the level
+# it had in the lone solution (0.6 V), 0.1% off at the slow corner for a diode load.
+OUTPUT_SOURCES = [f"no{index}" for index in range(1, len(OUTPUTS) + 1)]
 TC_MID = 16
 TC_CODES = range(32)
 
@@ -40,7 +43,12 @@ def read_op(path):
     for row in Path(path).read_text().splitlines():
         name, _, value = row.partition("=")
         if value:
-            values[name.strip()] = float(value)
+            try:
+                values[name.strip()] = float(value)
+            except ValueError as exc:
+                raise spice.SimulationError(f"{path}: no value in '{row}'") from exc
+            if not np.isfinite(values[name.strip()]):
+                raise spice.SimulationError(f"{path}: '{row}' in the operating point")
     if len(values) < 20:
         raise spice.SimulationError(f"{path}: only {len(values)} values in the operating point")
     return values
@@ -152,6 +160,21 @@ def bandgap_ic(settings, work, instance="xbandgap", tc=TC_MID, temp=None):
     """.ic lines that hold the inner nodes of a bandgap instance at its own solution."""
     inner, _ = bandgap_point(settings, work, tc=tc, temp=temp)
     return [f".ic v({instance}.{node})={volts:.8g}" for node, volts in sorted(inner.items())]
+
+
+def core_nodes(inner):
+    """The inner nodes of a bandgap solution without the output cascodes' sources."""
+    return {node: volts for node, volts in inner.items() if node not in OUTPUT_SOURCES}
+
+
+def bandgap_core_ic(settings, work, instance="xbandgap", tc=TC_MID, temp=None):
+    """.ic lines that hold the bandgap's core at its own solution and leave every output free.
+
+    The core's solution does not depend on the output levels, so a deck whose outputs sit at other
+    levels than the lone solution's still gets each output's own current.
+    """
+    inner, _ = bandgap_point(settings, work, tc=tc, temp=temp)
+    return [f".ic v({instance}.{node})={volts:.8g}" for node, volts in sorted(core_nodes(inner).items())]
 
 
 def bandgap_nodeset(settings, work, instance="xbandgap", tc=TC_MID, temp=None):

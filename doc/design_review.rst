@@ -162,14 +162,18 @@ plan was fixed for each, and the last column names what covers it now.
      - serious
      - Drops are judged from the waveforms: a phase error beyond 30 ps or a detector run over three
        cycles after the first lock.
-     - ``chetrim/measure.py`` ``lock_drops`` with a test of a drop that the flag hides. Row lock_held
-       pending, since no transistor loop ran to the end.
+     - ``chetrim/measure.py`` ``lock_drops`` with a test of a drop that the flag hides. Loop bench at
+       every corner, the settling run and the ten transistor cycles started in lock: 2, 2 and 1
+       drops at tt, slow and fast, so row lock_held is pending (the proportional switch's slow
+       response to a pgain change).
    * - 18
      - The loop bench carried tt codes from an earlier run and stopped at slow and fast.
      - serious
      - The bench finds TM and the lock code at its corner from open-loop runs of the bias, DACs and
        ring, and corrects them from a probe of the whole loop.
-     - Loop bench (``chetrim/closed_loop.py``); rows lock, lock_held and loop_vce pending.
+     - Loop bench (``chetrim/closed_loop.py``) at tt, slow and fast: TM 154, 209 and 106 found at
+       each corner; lock in 32, 34 and 29 cycles (settling run) and VCE 1.373, 1.275 and 1.43 V
+       (transistor run).
    * - 19
      - Tracking at tt swung 10.6 ps p-p in runs of four to five cycles, and the ring gain spread 0.70
        to 1.38 times tt.
@@ -178,15 +182,17 @@ plan was fixed for each, and the last column names what covers it now.
        and put in the model at each corner; the proportional switch's slow tail fixed.
      - Characterisation at each corner (model bench). The switch's charge-equivalent delay fell from
        5.4 ns to 0.53 ns at tt (row prop_charge_delay); detector hysteresis 0.81, 1.76 and 1.22 ps
-       at tt, slow and fast. Rows dither_every_m (model) met at every corner; dither (transistors)
-       pending.
+       at tt, slow and fast. Rows dither_every_m (model) met at every corner. On transistors the
+       loop still misses: the settling run shows the proportional switch following a pgain change
+       over tens of ns, and the dither bench gives 44.6 ps (row dither pending).
    * - 31
      - The tt loop from -200 ps with the code eight LSB high never flagged lock, because of the
        tracking pattern of finding 19.
      - serious
      - The loop bench starts from the model's worst of the four starts at its corner.
-     - Model bench ``lock_worst_cycles`` over the four starts at M = 5 to 8 at each corner. Rows lock
-       and lock_typical pending.
+     - Model bench ``lock_worst_cycles`` over the four starts at M = 5 to 8 at each corner. The loop
+       bench starts from that start at each corner and locks in 32, 34 and 29 cycles (rows lock and
+       lock_typical).
    * - 32
      - The integral DAC switched each cell at the source of its sink, so it remembered its codes for
        tens of ns (13.6 LSB with neighbouring codes alternating).
@@ -244,8 +250,9 @@ plan was fixed for each, and the last column names what covers it now.
      - serious
      - The dither bench places its lock point at the model's worst window and is compared with the
        model's figure for it.
-     - Model bench ``dither_window_*`` figures; row dither pending, since the bench's run exceeds
-       30 minutes.
+     - Model bench ``dither_window_*`` figures. The dither bench starts the transistor loop in lock in
+       tracking (preset and track modes) at that lock point: 44.6 ps against the model's 5.6 ps for
+       the same window, so row dither is pending.
    * - 27
      - The model left out the always-on pgain code.
      - minor

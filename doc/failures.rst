@@ -356,8 +356,18 @@ Swing of 261 mV at slow
 
 Duty error from one npn13G2 instance
    The kit draws one 10% area mismatch for each npn13G2 instance whatever its Nx, so a single Nx = 6
-   device a side shifted the duty by up to 2.4%. Each side is six Nx = 1 instances. The ring's own
-   single-instance stages keep the duty spread open (row duty_mismatch).
+   device a side shifted the duty by up to 2.4%. Each side is six Nx = 1 instances.
+
+Duty spread from the ring's single instances
+   At slow the 3σ duty range over 20 samples was 47.53 to 53.13%. Each device offset by one sigma
+   of its own mismatch at fixed codes, one at a time, showed the spread coming from the ring: the
+   output buffer pair (±0.47% each), the stage pairs (0.17 to 0.27% each) and the clamp lift
+   resistors (0.19 to 0.24% each). An offset in a buffer counts twice as much as one inside the
+   ring, where it moves only one edge of the next stage. Every pair and clamp device is now two
+   Nx = 1 instances, each ring buffer has three a side, and the lift resistors are 2 µm by
+   11.17 µm. The added buffer capacitance slowed the ring by 7% at fixed codes, so the slew
+   capacitors went to 4.62 µm square, which restored the frequency and the ring's power. The 3σ
+   range at slow is now 48.35 to 51.85%.
 
 Fast samples failed the bench's time-step check
    The time step came from a fixed gain guess that fast samples exceeded. Each run's step comes from
@@ -390,8 +400,17 @@ The bias bench failed at slow and fast
    Each DAC point was solved from the blocks' own guesses, which fails away from 27 °C. Every deck
    starts from the bandgap's solution, the TC slopes come from the bandgap alone at each code and
    temperature, and a dc sweep of the code lines is tried before fresh points, with the unit current
-   checked at every point because a sweep point can fall back to a wrong bandgap state. The integral
-   DAC at slow is still not solved.
+   checked at every point because a sweep point can fall back to a wrong bandgap state.
+
+The integral DAC's operating points were not solved at slow
+   At 110 °C Newton fails on every deck that holds npn13G2, even from the bandgap's own solution; a
+   lone npn13G2 under a resistor fails at 100 and 110 °C and converges at 97 and 103 °C. Each point
+   then fell back on gmin stepping, source stepping or a transient operating point, which left the
+   free bandgap at 9.153 to 9.169 µA against 9.1595 µA, and the unit-current check stopped the run.
+   Each point solved on its own is now the start of a 2 ps transient with the bandgap's core held
+   at its own solution by .ic lines. The nodes between the output mirrors and their cascodes stay
+   free, because holding them fixes each output at its lone-solution level, 0.1% off into a diode
+   load. The bench solves at tt, slow and fast (316 s of CPU at slow).
 
 .noise aborted with "ac input not found"
    The noise decks need a source with an AC value. A dedicated source that drives nothing serves.
@@ -402,3 +421,49 @@ Operating points after .noise failed
 
 Same-sign charge kicks bunched the impulse-sensitivity phases
    The kicks alternate in sign and come in a seeded random phase order.
+
+The whole loop's operating point failed at the fast corner
+   Dynamic and true gmin stepping, source stepping and the transient operating point all stopped at
+   the ring's VBE reference (XQR) at -40 °C. A shunt of 1e12 Ω on every node (``rshunt``), 1.4 pA at
+   the summing node against an LSB of 54 nA there, lets the operating point converge.
+
+Lock in track mode took up to 21 cycles (model)
+   Started ±10 ps from zero phase, the loop settles at the detector's offset (6.1 ps at slow) rather
+   than at zero and flagged lock only after 14 to 21 cycles. Started within ±5 ps of the offset it
+   locks at the 8-cycle window at every corner and M, so the logic bench's track-mode cases and the
+   transistor runs started in lock place their first edge at the measured offset.
+
+Alternating codes lost charge through steering skew as well as DIBL
+   Besides the DIBL term from dump and sum at different voltages, the pass-gate copy of each line
+   reached the dump-side gate 20 to 28 ps before the inverter copy reached the sum-side gate, so
+   steering to dump came 14 to 24 ps earlier than steering back, and sum lost I·Δt every period
+   (about 0.3 LSB per 10 ps at 50 MHz). Swapping the switch drains flipped the error's sign. A
+   follower that holds dump at sum and a line inverter sized to match the two instants give ±0.15
+   LSB at 1791/1792 in scratch decks; the block is unchanged until the bench confirms it.
+
+Carry tails came from the cascode gate, the switching node and the summing node
+   A carry kicks the shared cascode gate by 6 mV and every cell's sink node returns through sum.
+   The switching cell's own node swings +60/-25 mV, because its gates cross below vddd and one
+   overshoots it, and recovers with 0.2 to 0.4 ns. At slow the ring input's 0.75 ns recovery shows
+   through the DAC's capacitance on sum. A cascode-gate capacitor helps at one corner and hurts at
+   the other, so row dac_settling stays open.
+
+The proportional switch lags a pgain change
+   In the loop's settling run the ring's offset after pgain 0 to 160 with bb low was +7 MHz for
+   3 ns, -11 MHz after 10 ns and -23.7 MHz after 50 ns, against a step of -29.8 MHz. Each pgain cell
+   is switched at the source of its long sink, so a cell that turns on draws channel charge from the
+   shared reference gate, which recovers only through the reference current, as the first integral
+   DAC did. Every gear shift disturbs the phase for several cycles, and the loop's lock and its
+   agreement with the model (rows lock_held, model_peak_error, model_settling) miss. Steered pgain
+   cells are the fix; they are not built yet.
+
+A settling run stalled on a near-tie at the detector
+   With the trapezoidal method the settling run stopped in tracking with "timestep too small" at the
+   detector's output, where the divided and reference edges met within a picosecond. The settling
+   deck integrates with Gear's method.
+
+The model's start phase missed the circuit's by hundreds of ps
+   The sampled plant ran at TM 0 until the presets acted after the coarse DAC's settling, so a
+   reference step before the first rung moved the phase by only a third of its length and five
+   refinements were not enough. The plant now starts with the presets acting, as the circuit does
+   from its operating point.

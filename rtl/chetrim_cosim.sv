@@ -2,12 +2,14 @@
 // groups them by C type, and its shim handles at most 32 bits a port. Every
 // vector is therefore 17 to 32 bits wide, a width range that keeps the
 // declared order. d_cosim lists each vector MSB first, so the input nodes run
-// from din_loop[22] down to din_preset[0] and the output nodes from
+// from din_loop[23] down to din_preset[0] and the output nodes from
 // dout_dac[29] down to dout_status[0].
 //
-// The straps load the reset values of the presets, the mode, M and TC, since
+// The straps load the reset values of the presets, the modes, M and TC, since
 // the register port is tied off here. With strap_preset high the loop closes
-// from the presets without the bias wait and the search.
+// from the presets without the bias wait and the search, and with
+// strap_track high as well it closes straight into tracking, without the
+// gear ladder. strap_track alone has no effect.
 //
 // din_loop      signal
 // [0]           clk
@@ -18,6 +20,7 @@
 // [15]          strap_preset
 // [17:16]       strap_m[1:0]
 // [22:18]       strap_tc[4:0]
+// [23]          strap_track
 //
 // din_preset    signal
 // [7:0]         strap_tm[7:0]
@@ -45,7 +48,7 @@
 // [18:15]       state[3:0]
 // [29:19]       int_code[10:0]
 module chetrim_cosim (
-  input  logic [22:0] din_loop,
+  input  logic [23:0] din_loop,
   input  logic [18:0] din_preset,
   output logic [29:0] dout_dac,
   output logic [22:0] dout_loop,
@@ -63,6 +66,7 @@ module chetrim_cosim (
     .strap_preset (din_loop[15]),
     .strap_m      (din_loop[17:16]),
     .strap_tc     (din_loop[22:18]),
+    .strap_track  (din_loop[23]),
     .strap_tm     (din_preset[7:0]),
     .strap_int    (din_preset[18:8]),
     .reg_we       (1'b0),

@@ -6,6 +6,7 @@ module chetrim_logic (
   input  logic        overflow,
 
   input  logic        strap_preset,
+  input  logic        strap_track,
   input  logic [7:0]  strap_tm,
   input  logic [10:0] strap_int,
   input  logic [1:0]  strap_m,
@@ -37,6 +38,7 @@ module chetrim_logic (
   logic        decision;
   logic        restart;
   logic        preset_mode;
+  logic        track_mode;
   logic [7:0]  tm_preset;
   logic [10:0] int_preset;
   logic [15:0] bias_wait;
@@ -84,6 +86,7 @@ module chetrim_logic (
     .wdata             (reg_wdata),
     .rdata             (reg_rdata),
     .strap_preset      (strap_preset),
+    .strap_track       (strap_track),
     .strap_tm          (strap_tm),
     .strap_int         (strap_int),
     .strap_m           (strap_m),
@@ -99,6 +102,7 @@ module chetrim_logic (
     .status_code       (int_code),
     .restart           (restart),
     .preset_mode       (preset_mode),
+    .track_mode        (track_mode),
     .tc                (tc),
     .m                 (m),
     .tm_preset         (tm_preset),
@@ -134,6 +138,7 @@ module chetrim_logic (
     .overflow        (overflow),
     .restart         (restart),
     .preset_mode     (preset_mode),
+    .track_mode      (track_mode),
     .m               (m),
     .tm_preset       (tm_preset),
     .int_preset      (int_preset),

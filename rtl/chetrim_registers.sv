@@ -8,6 +8,7 @@ module chetrim_registers (
 
   // straps set the reset values of the presets
   input  logic        strap_preset,
+  input  logic        strap_track,
   input  logic [7:0]  strap_tm,
   input  logic [10:0] strap_int,
   input  logic [1:0]  strap_m,
@@ -25,6 +26,7 @@ module chetrim_registers (
 
   output logic        restart,
   output logic        preset_mode,
+  output logic        track_mode,
   output logic [4:0]  tc,
   output logic [1:0]  m,
   output logic [7:0]  tm_preset,
@@ -69,17 +71,20 @@ module chetrim_registers (
   // A preset field reads its strap until it is first written, so the straps
   // act as reset values without an asynchronous load.
   logic        written_preset;
+  logic        written_track;
   logic        written_tc;
   logic        written_m;
   logic        written_tm;
   logic        written_int;
   logic        stored_preset;
+  logic        stored_track;
   logic [4:0]  stored_tc;
   logic [1:0]  stored_m;
   logic [7:0]  stored_tm;
   logic [10:0] stored_int;
 
   assign preset_mode = written_preset ? stored_preset : strap_preset;
+  assign track_mode  = written_track  ? stored_track  : strap_track;
   assign tc          = written_tc     ? stored_tc     : strap_tc;
   assign m           = written_m      ? stored_m      : strap_m;
   assign tm_preset   = written_tm     ? stored_tm     : strap_tm;
@@ -88,17 +93,20 @@ module chetrim_registers (
   logic unused_wdata_bits;
   assign unused_wdata_bits = ^wdata[23:20];
 
-  assign restart = we && ((addr == CONTROL && wdata[0]) || addr == TC || addr == M
-                          || addr == TM_PRESET || addr == INT_PRESET);
+  // a control write restarts on a start or when it changes the track mode
+  assign restart = we && ((addr == CONTROL && (wdata[0] || wdata[2] != track_mode)) || addr == TC
+                          || addr == M || addr == TM_PRESET || addr == INT_PRESET);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       written_preset  <= 1'b0;
+      written_track   <= 1'b0;
       written_tc      <= 1'b0;
       written_m       <= 1'b0;
       written_tm      <= 1'b0;
       written_int     <= 1'b0;
       stored_preset   <= 1'b0;
+      stored_track    <= 1'b0;
       stored_tc       <= '0;
       stored_m        <= '0;
       stored_tm       <= '0;
@@ -128,7 +136,9 @@ module chetrim_registers (
       case (addr)
         CONTROL: begin
           written_preset <= 1'b1;
+          written_track  <= 1'b1;
           stored_preset  <= wdata[1];
+          stored_track   <= wdata[2];
         end
         TC: begin
           written_tc <= 1'b1;
@@ -183,7 +193,7 @@ module chetrim_registers (
 
   always_comb
     case (addr)
-      CONTROL:    rdata = {30'd0, preset_mode, 1'b0};
+      CONTROL:    rdata = {29'd0, track_mode, preset_mode, 1'b0};
       TC:         rdata = {27'd0, tc};
       M:          rdata = {30'd0, m};
       TM_PRESET:  rdata = {24'd0, tm_preset};

@@ -7,6 +7,7 @@ module chetrim_sequencer (
   input  logic        restart,
 
   input  logic        preset_mode,
+  input  logic        track_mode,
   input  logic [1:0]  m,
   input  logic [7:0]  tm_preset,
   input  logic [10:0] int_preset,
@@ -107,6 +108,7 @@ module chetrim_sequencer (
   logic        range_ok;
   logic        acquire_q;
   logic        give_up_q;
+  logic        direct;
   logic        en_q;
   logic [7:0]  tm_q;
 
@@ -156,6 +158,7 @@ module chetrim_sequencer (
   logic        range_ok_n;
   logic        acquire_n;
   logic        give_up_n;
+  logic        direct_n;
   logic        acquire;
   logic        give_up;
 
@@ -321,6 +324,7 @@ module chetrim_sequencer (
     range_ok_n       = range_ok;
     acquire_n        = acquire_q;
     give_up_n        = give_up_q;
+    direct_n         = direct;
     acquire          = 1'b0;
     give_up          = 1'b0;
 
@@ -331,6 +335,7 @@ module chetrim_sequencer (
         acc_n = {int_preset, 3'b100};
         timer_n = '0;
         state_n = preset_mode ? CLOSE : BIAS;
+        direct_n = preset_mode && track_mode;
       end
 
       BIAS: begin
@@ -415,15 +420,20 @@ module chetrim_sequencer (
         end
       end
 
+      // The first closing after a start in track mode skips the ladder and
+      // arms the loss rules at once. A later closing takes the ladder.
       CLOSE: begin
         timer_n = timer + 16'd1;
         if (timer_n >= 16'(settle_cycles)) begin
-          state_n          = LADDER;
-          gear_n           = 2'd0;
+          state_n          = direct ? TRACK : LADDER;
+          gear_n           = direct ? 2'd3 : 2'd0;
           blank_n          = 1'b1;
           rung_cycles_n    = '0;
           rung_reversals_n = '0;
           closing_n        = '0;
+          check_phase_n    = SETTLE;
+          check_timer_n    = '0;
+          armed_n          = direct;
         end
       end
 
@@ -492,6 +502,8 @@ module chetrim_sequencer (
             end
           end
 
+          // The timeout runs until the first lock, also when the loss rules
+          // were armed at the closing.
           if (armed_n && tracking
               && (acc_n < RAIL_LOW || acc_n >= RAIL_HIGH
                   || run_length_n >= 6'(LOSS_RUN) || (check_phase == HOLD && check_bad))) begin
@@ -500,7 +512,7 @@ module chetrim_sequencer (
             lock_n       = 1'b0;
             armed_n      = 1'b0;
             acquire_n    = 1'b1;
-          end else if (!armed_n && closing_n >= 16'(timeout)) begin
+          end else if (!lock_n && closing_n >= 16'(timeout)) begin
             retries_used_n = (retries_used == 4'hf) ? 4'hf : retries_used + 4'd1;
             if (retries_used_n > retries)
               give_up_n = 1'b1;
@@ -527,6 +539,7 @@ module chetrim_sequencer (
       range_ok_n       = 1'b0;
       acquire_n        = 1'b0;
       give_up_n        = 1'b0;
+      direct_n         = 1'b0;
       final_overflow_n = 1'b0;
       error_negative_n = 1'b0;
       remainder_n      = '0;
@@ -608,6 +621,7 @@ module chetrim_sequencer (
       range_ok       <= 1'b0;
       acquire_q      <= 1'b0;
       give_up_q      <= 1'b0;
+      direct         <= 1'b0;
       final_overflow <= 1'b0;
       error_negative <= 1'b0;
       remainder      <= '0;
@@ -655,6 +669,7 @@ module chetrim_sequencer (
       range_ok       <= range_ok_n;
       acquire_q      <= acquire_n;
       give_up_q      <= give_up_n;
+      direct         <= direct_n;
       final_overflow <= final_overflow_n;
       error_negative <= error_negative_n;
       remainder      <= remainder_n;

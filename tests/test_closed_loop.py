@@ -44,8 +44,100 @@ def test_enable_and_trim_lines_take_the_fast_bridge(deck):
 def test_budget_stops_a_long_run(monkeypatch, capsys):
     monkeypatch.setattr(closed_loop, "cpu_seconds", lambda: 400.0)
     closed_loop.within_budget(100.0, 20.0, 50)
-    with pytest.raises(closed_loop.LoopError, match="two-run form"):
+    with pytest.raises(closed_loop.LoopError, match="single run"):
         closed_loop.within_budget(100.0, 40.0, 50)
     with pytest.raises(closed_loop.LoopError):
         closed_loop.within_budget(0.0, 29.0, 50)
     assert "projected_cpu_s" in capsys.readouterr().out
+
+
+def test_clock_counts_find_a_missing_edge():
+    import numpy as np
+    period, m = 10e-9, closed_loop.M
+    t = np.linspace(0, 3 * period, 30001)
+    clk = (np.sin(2 * np.pi * m / period * t - 0.3) > 0).astype(float) * 1.2
+    edges = [1e-9, 1e-9 + period]
+    assert closed_loop.clock_counts({"time": t, "clk4": clk}, edges, 1.2) == [m, m]
+    clk[(t > 1e-9 + period * 1.3) & (t < 1e-9 + period * 1.3 + period / m)] = 1.2
+    assert closed_loop.clock_counts({"time": t, "clk4": clk}, edges, 1.2) == [m, m - 1]
+
+
+def test_wrong_corrections_follow_the_decision():
+    rows = [{"phase_error_ps": p, "bb": b} for p, b in ((10.0, 1), (7.0, 0), (9.0, 1), (6.0, 1))]
+    assert closed_loop.wrong_corrections(rows) == 0
+    rows[1]["bb"] = 1
+    assert closed_loop.wrong_corrections(rows) == 1
+    rows[0]["bb"] = 0
+    assert closed_loop.wrong_corrections(rows) == 2
+
+
+def open_loop_of(points, lock_code=1000.0):
+    runs = {code: closed_loop.OpenRun(f, v, 0.9 + code * 1e-6) for code, f, v in points}
+    return closed_loop.OpenLoop(150, lock_code, 0.3e6, runs)
+
+
+def test_oscillator_fit_is_the_line_through_the_runs():
+    points = [(950, 3.2e9 - 15e6, 0.70 - 50e-5), (1000, 3.2e9, 0.70), (1048, 3.2e9 + 14.4e6, 0.70 + 48e-5),
+              (1500, 3.5e9, 0.9)]
+    fit = closed_loop.oscillator_fit(open_loop_of(points))
+    assert fit.points == 3
+    assert fit.lock_v == pytest.approx(0.70, abs=1e-5)
+    assert fit.hz_per_volt == pytest.approx(30e9, rel=0.02)
+    assert fit.volt_per_lsb == pytest.approx(1e-5, rel=0.02)
+    assert fit.tail_v == pytest.approx(0.901, abs=1e-6)
+
+
+def test_oscillator_fit_refuses_a_falling_or_lone_ring():
+    with pytest.raises(closed_loop.LoopError):
+        closed_loop.oscillator_fit(open_loop_of([(1000, 3.2e9, 0.70)]))
+    with pytest.raises(closed_loop.LoopError):
+        closed_loop.oscillator_fit(open_loop_of([(950, 3.21e9, 0.69), (1048, 3.19e9, 0.71)]))
+
+
+RING_TEXT = """* ring
+.subckt ring vdda gnd sum iref div_p div_n out_p out_n
+XMS sum sum vdda vdda sg13_hv_pmos w=120u l=1u ; summing input
+XMR ref_top sum vdda vdda sg13_hv_pmos w=60u l=1u
+XMK ref_top ref_top tail_ref gnd sg13_hv_nmos w=80u l=0.5u
+XMN tail_ref tail_ref gnd gnd sg13_lv_nmos w=16u l=2u
+XMT1 tail1 tail_ref gnd gnd sg13_lv_nmos w=64u l=2u
+XMT2 tail2 tail_ref gnd gnd sg13_lv_nmos w=64u l=2u
+XMT3 tail3 tail_ref gnd gnd sg13_lv_nmos w=64u l=2u
+XQ1A stage1_n stage3_n tail1 gnd npn13G2 Nx=2
+XC1 stage1_p stage1_n cap_cmim w=5u l=5u
+Cw1p stage1_p gnd 3f
+XQDA div_n stage3_p bufD_tail gnd npn13G2 Nx=1
+.ends ring
+"""
+
+
+def test_ring_core_keeps_the_bias_and_holds_the_tails(monkeypatch, tmp_path):
+    ring = tmp_path / "ring.sp"
+    ring.write_text(RING_TEXT)
+    monkeypatch.setattr(closed_loop, "RING", ring)
+    core = closed_loop.ring_core()
+    names = [row.split()[0] for row in core.splitlines()[1:-1]]
+    assert names == ["XMS", "XMR", "XMK", "XMN", "XMT1", "XMT2", "XMT3"]
+    assert "XMT2 tail_hold tail_ref gnd gnd" in core
+    ring.write_text(RING_TEXT.replace("XMT3 tail3", "XMT9 tail3"))
+    with pytest.raises(closed_loop.LoopError, match="xmt3"):
+        closed_loop.ring_core()
+
+
+def test_settling_top_replaces_ring_and_dividers(monkeypatch, tmp_path):
+    ring = tmp_path / "ring.sp"
+    ring.write_text(RING_TEXT)
+    monkeypatch.setattr(closed_loop, "RING", ring)
+    fit = closed_loop.OscillatorFit(0.7, 30e9, 1e-5, 0.9, 3)
+    path = closed_loop.settling_top(tmp_path, fit, 1.2, 40e-9, 1e-9)
+    text = path.read_text()
+    for gone in ("Xdiv4 ", "Xc2c ", "Xdivm ", "Xoutbuf ", " ring\n"):
+        assert gone not in text
+    assert "Xring vdda gnd sum i_ring tail_ref tail_hold ring_core" in text
+    counted = sum(1 << i for i in range(11) if f"Vcnt{i} cnt{i} gnd 1.2" in text)
+    assert counted == 64 * closed_loop.M
+    top = tmp_path / "top.sp"
+    top.write_text(closed_loop.TOP.read_text().replace("Xdivm ", "Xdivider "))
+    monkeypatch.setattr(closed_loop, "TOP", top)
+    with pytest.raises(closed_loop.LoopError):
+        closed_loop.settling_top(tmp_path, fit, 1.2, 40e-9, 1e-9)

@@ -155,3 +155,76 @@ def test_register_out_of_range_fails():
 def test_garbled_plant_result_fails(inputs):
     with pytest.raises(ValueError):
         Sequencer().cycle(**inputs)
+
+
+def track_sequencer(**registers):
+    return Sequencer({"preset_mode": 1, "track_mode": 1, "tm_preset": 153, "int_preset": 998, **registers})
+
+
+def test_track_mode_closes_straight_into_tracking():
+    sequencer = track_sequencer()
+    outs = [sequencer.cycle(bb=1, count=512, overflow=0) for _ in range(3)]
+    assert [out["state"] for out in outs] == [CLOSE, CLOSE, TRACK]
+    last = outs[-1]
+    assert (last["gear"], last["pgain"], last["div_rst_n"], last["lock"]) == (3, 4, 1, 0)
+    assert (last["tm"], last["code"]) == (153, 998)
+    assert sequencer.armed
+
+
+def test_track_mode_locks_after_the_window():
+    sequencer = track_sequencer()
+    locks = [sequencer.cycle(bb=n % 2, count=512, overflow=0)["lock"] for n in range(16)]
+    # three edges to close, one blank, then eight updates with short runs
+    assert locks.index(1) == 11 and all(locks[11:])
+
+
+def test_track_strap_alone_changes_nothing():
+    corner = nominal_corner("tt")
+    traces = []
+    for track in (0, 1):
+        sequencer = Sequencer({"m": 3, "track_mode": track})
+        plant = Plant(corner, 8, ref_phase_s=2e-9, div4_phase=0.4)
+        traces.append([out for out, _ in close_loop(sequencer, plant, 1200)])
+    assert any(out["state"] == LADDER for out in traces[0])
+    assert traces[0] == traces[1]
+
+
+def test_track_mode_loss_closes_through_the_ladder():
+    sequencer = track_sequencer()
+    states = []
+    for _ in range(50):
+        out = sequencer.cycle(bb=1, count=512, overflow=0)
+        states.append(out["state"])
+    # armed at the release, so the 32nd one-sided update (edge 36) is a loss
+    # before any lock, acted on at the next edge
+    assert states[:3] == [CLOSE, CLOSE, TRACK]
+    first_close = states.index(CLOSE, 3)
+    assert first_close == 36
+    assert states[first_close:first_close + 3] == [CLOSE, CLOSE, LADDER]
+    assert out["loss_count"] == 1 and out["lock"] == 0
+
+
+def test_track_mode_times_out_into_the_failure_flag():
+    # runs of four neither lock nor lose lock, so only the timeout ends each closing
+    sequencer = track_sequencer()
+    outs = [sequencer.cycle(bb=(n // 4) % 2, count=512, overflow=0) for n in range(600)]
+    assert not any(out["lock"] for out in outs)
+    assert outs[-1]["fail"] == 1 and outs[-1]["state"] == FAIL
+    assert outs[-1]["loss_count"] == 0
+    first_close = [out["state"] for out in outs].index(CLOSE, 3)
+    assert 92 <= first_close <= 100
+
+
+def test_only_a_changed_track_bit_restarts():
+    sequencer = track_sequencer()
+    for n in range(20):
+        out = sequencer.cycle(bb=n % 2, count=512, overflow=0)
+    assert out["lock"] == 1
+    sequencer.write("track_mode", 1)
+    out = sequencer.cycle(bb=0, count=512, overflow=0)
+    assert out["lock"] == 1 and out["state"] == TRACK
+    sequencer.write("track_mode", 0)
+    out = sequencer.cycle(bb=1, count=512, overflow=0)
+    assert out["lock"] == 0 and out["state"] == START
+    states = [sequencer.cycle(bb=n % 2, count=512, overflow=0)["state"] for n in range(3)]
+    assert states == [CLOSE, CLOSE, LADDER]

@@ -8,13 +8,16 @@ import traceback
 
 import cocotb
 
-from chetrim.model import INTEGRAL_FULL_SCALE_UNITS, TM_MAX, nominal_corner
-from chetrim.sequencer import BIAS, CLOSE, LADDER, SEARCH, START, TRACK
-from harness import PLANT_INPUTS, Loop
+from chetrim.model import INTEGRAL_FULL_SCALE_UNITS, Plant, TM_MAX, nominal_corner
+from chetrim.sequencer import (
+    BIAS, CLOSE, FAIL, FIELDS, LADDER, LOCK_WINDOW, SEARCH, START, TRACK, TRACK_GEAR, Sequencer, tracking_pgain,
+)
+from harness import COMPARED, PLANT_INPUTS, Loop
 
 COLD_START_LIMIT_S = 10e-6
 TOP_BAND_LIMIT_S = 20e-6
 PRESET_LOCK_LIMIT = 40
+TRACK_LOCK_LIMIT = 12
 FREQUENCY_TOLERANCE = 5e-4
 HOLD_CYCLES = 128
 MEAN_CYCLES = 64
@@ -123,14 +126,14 @@ def dry_run(loop, jump):
     return None
 
 
-async def preset_start(dut, case, corner_name, m, phase_ps, offset):
-    corner = nominal_corner(corner_name)
-    target = 4 * m * 100e6
+def lock_codes(corner, target):
+    """TM and integral code of the lock point at the model's parameters."""
     tm = lock_band(corner, target)
-    code = 1024 + round((target - corner.band_hz(tm)) / corner.integral_step_hz)
-    loop = Loop(dut, corner, m, registers={"preset_mode": 1, "tm_preset": tm, "int_preset": code + offset})
+    return tm, 1024 + round((target - corner.band_hz(tm)) / corner.integral_step_hz)
 
-    # settle the bias, then place the phase of the first divided edge by dry runs
+
+def place_first_edge(case, loop, phase_ps):
+    """Settle the bias, then find the reference jump that puts the first divided edge at phase_ps."""
     idle = dict(loop.expected)
     for _ in range(100):
         loop.plant.cycle(**{key: idle[key] for key in PLANT_INPUTS})
@@ -139,8 +142,18 @@ async def preset_start(dut, case, corner_name, m, phase_ps, offset):
         first = dry_run(loop, jump)
         if first is None or math.isnan(first):
             case.check("divider released", False)
-            return
+            return None
         jump += (first - phase_ps) * 1e-12
+    return jump
+
+
+async def preset_start(dut, case, corner_name, m, phase_ps, offset):
+    corner = nominal_corner(corner_name)
+    tm, code = lock_codes(corner, 4 * m * 100e6)
+    loop = Loop(dut, corner, m, registers={"preset_mode": 1, "tm_preset": tm, "int_preset": code + offset})
+    jump = place_first_edge(case, loop, phase_ps)
+    if jump is None:
+        return
 
     await loop.reset()
     released = None
@@ -259,6 +272,188 @@ async def register_port(dut, case):
     check_mirror(case, loop)
 
 
+async def track_start(dut, case, corner_name, m, lead_ps):
+    """Preset and track straps: straight into tracking at the preset codes, lock by the usual rule.
+
+    The first divided edge lands lead_ps from the detector's offset, where the loop settles.
+    """
+    corner = nominal_corner(corner_name)
+    target = 4 * m * 100e6
+    tm, code = lock_codes(corner, target)
+    phase_ps = corner.detector_offset_ps + lead_ps
+    loop = Loop(dut, corner, m, registers={"preset_mode": 1, "track_mode": 1, "tm_preset": tm,
+                                            "int_preset": code})
+    jump = place_first_edge(case, loop, phase_ps)
+    if jump is None:
+        return
+
+    await loop.reset()
+    released = None
+    armed = []
+    for cycle in range(64):
+        if loop.expected["div_rst_n"] and released is None:
+            released = cycle
+            loop.plant.jump_reference(jump)
+        if released is not None:
+            armed.append(int(dut.sequencer.armed.value))
+        record = await loop.step()
+        if cycle == released:
+            case.check("start phase", abs(record["phase_ps"] - phase_ps) < 1, f"{record['phase_ps']:.1f} ps")
+            case.check("tracking from the release", record["state"] == TRACK and record["gear"] == TRACK_GEAR
+                       and record["pgain"] == tracking_pgain(FIELDS["track_pgain"][0], m - 5),
+                       f"state {record['state']}, gear {record['gear']}, pgain {record['pgain']}")
+            case.check("preset codes at the release", (record["tm"], record["code"]) == (tm, code),
+                       f"TM {record['tm']}, code {record['code']}")
+        if record["lock"] or record["fail"]:
+            break
+    states = [r["state"] for r in loop.records]
+    case.check("no gear ladder", LADDER not in states)
+    case.check("loss rules armed from the release", bool(armed) and all(armed), armed[:4])
+    if released is None or not record["lock"]:
+        case.check("lock in tracking", False, "failure flag" if record["fail"] else "no lock in 64 cycles")
+    else:
+        cycles = cycle - released
+        case.check("lock not before the lock window", cycles >= LOCK_WINDOW, f"{cycles} cycles")
+        case.check("lock in tracking", cycles <= TRACK_LOCK_LIMIT, f"{cycles} cycles", cycles)
+        await loop.run(HOLD_CYCLES)
+        case.check("lock held", all(r["lock"] for r in loop.records[-HOLD_CYCLES:]))
+        case.check("no loss of lock", loop.records[-1]["loss_count"] == 0, loop.records[-1]["loss_count"])
+        check_locked_at(case, loop, target)
+    check_mirror(case, loop)
+
+
+async def track_strap_alone(dut, case, corner_name, m, ref_phase, div4_phase):
+    """strap_track without strap_preset: the cold start of the mirror without the strap, cycle for cycle."""
+    corner = nominal_corner(corner_name)
+    target = 4 * m * 100e6
+    loop = Loop(dut, corner, m, ref_phase=ref_phase, div4_phase=div4_phase, registers={"track_mode": 1})
+    await loop.reset()
+    record = await loop.run(ACQUIRE_CYCLES, until=lambda r: r["lock"] or r["fail"])
+    case.check("reaches lock", record is not None and record["lock"] == 1)
+    await loop.run(HOLD_CYCLES)
+    states = [r["state"] for r in loop.records]
+    case.check("bias wait, search and ladder", all(s in states for s in (BIAS, SEARCH, LADDER)))
+
+    plant = Plant(corner, m, ref_phase_s=ref_phase / 100e6, div4_phase=div4_phase, seed=1)
+    plain = Sequencer({"m": m - 5})
+    out = plain.outputs()
+    differing = None
+    for n, seen in enumerate(loop.records):
+        if any(seen[key] != out[key] for key in COMPARED):
+            differing = n
+            break
+        result = plant.cycle(**{key: out[key] for key in PLANT_INPUTS})
+        out = plain.cycle(bb=result["bb"], count=result["count"], overflow=result["overflow"])
+    case.check("same as without the strap", differing is None, f"first difference at cycle {differing}")
+    check_locked_at(case, loop, target)
+    check_mirror(case, loop)
+
+
+async def lock_in_track(case, loop):
+    """Reset with the first divided edge in phase, then run to the first lock."""
+    jump = place_first_edge(case, loop, 0.0)
+    if jump is None:
+        return False
+    await loop.reset()
+    for _ in range(8):
+        if loop.expected["div_rst_n"]:
+            break
+        await loop.step()
+    loop.plant.jump_reference(jump)
+    record = await loop.run(64, until=lambda r: r["lock"] or r["fail"])
+    case.check("lock in tracking", record is not None and record["lock"] == 1)
+    if record is None or not record["lock"]:
+        check_mirror(case, loop)
+        return False
+    return True
+
+
+async def track_loss(dut, case, corner_name, m):
+    """A loss of lock in track mode closes again from the presets through the ladder."""
+    corner = nominal_corner(corner_name)
+    target = 4 * m * 100e6
+    tm, code = lock_codes(corner, target)
+    loop = Loop(dut, corner, m, registers={"preset_mode": 1, "track_mode": 1, "tm_preset": tm,
+                                            "int_preset": code})
+    if not await lock_in_track(case, loop):
+        return
+
+    loop.plant.jump_reference(2e-9)
+    start = len(loop.records)
+    await loop.run(ACQUIRE_CYCLES, until=lambda r: not r["lock"])
+    record = await loop.run(ACQUIRE_CYCLES, until=lambda r: r["lock"] or r["fail"])
+    after = loop.records[start:]
+    states = [r["state"] for r in after]
+    case.check("loss of lock counted", loop.records[-1]["loss_count"] == 1, loop.records[-1]["loss_count"])
+    closing = states.index(CLOSE) if CLOSE in states else None
+    case.check("closes again from the presets", closing is not None
+               and (after[closing]["tm"], after[closing]["code"]) == (tm, code))
+    case.check("through the ladder", closing is not None and LADDER in states[closing:])
+    case.check("lock after the loss", record is not None and record["lock"] == 1)
+    if record is not None and record["lock"]:
+        await loop.run(HOLD_CYCLES)
+        check_locked_at(case, loop, target, " after the loss")
+    check_mirror(case, loop)
+
+
+async def track_reference_step(dut, case, step):
+    """A reference step beyond the presets' reach in track mode ends in the failure flag."""
+    corner = nominal_corner("tt")
+    tm, code = lock_codes(corner, 3.2e9)
+    loop = Loop(dut, corner, 8, registers={"preset_mode": 1, "track_mode": 1, "tm_preset": tm,
+                                           "int_preset": code})
+    if not await lock_in_track(case, loop):
+        return
+    loop.plant.set_reference(100e6 * (1 + step))
+    start = len(loop.records)
+    record = await loop.run(3 * ACQUIRE_CYCLES, until=lambda r: r["fail"])
+    case.check("failure flag", record is not None, f"state {loop.records[-1]['state']}")
+    case.check("loss of lock counted", loop.records[-1]["loss_count"] >= 1, loop.records[-1]["loss_count"])
+    after = [r["lock"] for r in loop.records[start:]]
+    case.check("no lock after the loss", 0 in after and not any(after[after.index(0):]))
+    if record is not None:
+        await loop.run(64)
+        case.check("failure flag holds", all(r["fail"] and r["state"] == FAIL for r in loop.records[-64:]))
+    check_mirror(case, loop)
+
+
+async def track_register(dut, case):
+    """The track bit reads back, and only a write that changes it restarts."""
+    corner = nominal_corner("tt")
+    tm, code = lock_codes(corner, 3.2e9)
+    loop = Loop(dut, corner, 8, registers={"preset_mode": 1, "track_mode": 1, "tm_preset": tm,
+                                           "int_preset": code})
+    if not await lock_in_track(case, loop):
+        return
+    word = await loop.read_register(0x0)
+    case.check("control reads both modes", word == 0b110, bin(word))
+
+    loop.write("preset_mode", 1)
+    await loop.run(4)
+    case.check("an unchanged track bit keeps lock", all(r["lock"] for r in loop.records[-4:]))
+
+    loop.write("track_mode", 0)
+    await loop.run(2)
+    case.check("a changed track bit restarts", loop.records[-1]["lock"] == 0
+               and loop.records[-1]["state"] in (START, CLOSE), loop.records[-1]["state"])
+    start = len(loop.records)
+    record = await loop.run(ACQUIRE_CYCLES, until=lambda r: r["lock"] or r["fail"])
+    states = [r["state"] for r in loop.records[start:]]
+    case.check("closes through the ladder without the track bit", LADDER in states)
+    case.check("lock without the track bit", record is not None and record["lock"] == 1)
+    word = await loop.read_register(0x0)
+    case.check("control reads preset mode alone", word == 0b010, bin(word))
+
+    loop.write("track_mode", 1)
+    await loop.step()
+    start = len(loop.records)
+    record = await loop.run(64, until=lambda r: r["lock"] or r["fail"])
+    states = [r["state"] for r in loop.records[start:]]
+    case.check("straight into tracking after setting the bit", LADDER not in states and TRACK in states)
+    case.check("lock with the track bit again", record is not None and record["lock"] == 1)
+    check_mirror(case, loop)
+
+
 def cases():
     """(name, coroutine factory) for every case, in a fixed order."""
     listed = []
@@ -316,6 +511,19 @@ def cases():
     listed.append(("reference_down_2pct_at_closing", lambda dut, case: reference_step_at_closing(dut, case, -0.02)))
     listed.append(("register_port", register_port))
     listed.append(("reference_up_1pct_while_locked", lambda dut, case: reference_step_while_locked(dut, case, 0.01)))
+
+    # straight into tracking from the presets
+    for corner_name in ("tt", "slow", "fast"):
+        for m in (5, 6, 7, 8):
+            for lead_ps in (-5, 5):
+                listed.append((f"track_{corner_name}_m{m}_{lead_ps}ps",
+                               lambda dut, case, c=corner_name, m=m, p=lead_ps: track_start(dut, case, c, m, p)))
+    listed.append(("track_strap_alone_tt_m8", lambda dut, case: track_strap_alone(dut, case, "tt", 8, 0.2, 0.3)))
+    listed.append(("track_strap_alone_slow_m5", lambda dut, case: track_strap_alone(dut, case, "slow", 5, 0.6, 0.7)))
+    listed.append(("track_loss_tt_m8", lambda dut, case: track_loss(dut, case, "tt", 8)))
+    listed.append(("track_loss_fast_m5", lambda dut, case: track_loss(dut, case, "fast", 5)))
+    listed.append(("track_reference_up_3pct", lambda dut, case: track_reference_step(dut, case, 0.03)))
+    listed.append(("track_register", track_register))
     return listed
 
 

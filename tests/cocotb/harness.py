@@ -13,8 +13,8 @@ CLOCK_NS = 10
 
 # register address and lowest bit of every field
 ADDRESS = {
-    "preset_mode": (0x0, 1), "tc": (0x1, 0), "m": (0x2, 0), "tm_preset": (0x3, 0), "int_preset": (0x4, 0),
-    "bias_wait": (0x5, 0),
+    "preset_mode": (0x0, 1), "track_mode": (0x0, 2),
+    "tc": (0x1, 0), "m": (0x2, 0), "tm_preset": (0x3, 0), "int_preset": (0x4, 0), "bias_wait": (0x5, 0),
     "coarse_log2": (0x6, 0), "fine_log2": (0x6, 4), "final_log2": (0x6, 8), "settle": (0x6, 12),
     "retries": (0x6, 16), "margin": (0x6, 24),
     "track_pgain": (0xA, 0), "track_step": (0xA, 8),
@@ -63,6 +63,7 @@ class Loop:
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
         dut.strap_preset.value = values["preset_mode"]
+        dut.strap_track.value = values["track_mode"]
         dut.strap_tm.value = values["tm_preset"]
         dut.strap_int.value = values["int_preset"]
         dut.strap_m.value = values["m"]
@@ -115,7 +116,7 @@ class Loop:
         values = dict(self.mirror.registers)
         if name == "start":
             address = 0x0
-            word = 1 | (values["preset_mode"] << 1)
+            word = 1 | self._word(address, values)
         else:
             values[name] = value
             address = ADDRESS[name][0]

@@ -9,6 +9,7 @@ module tb_filter;
   logic [10:0] count        = 11'd512;
   logic        overflow     = 1'b0;
   logic        strap_preset = 1'b1;
+  logic        strap_track  = 1'b0;
   logic [7:0]  strap_tm     = 8'd0;
   logic [10:0] strap_int    = 11'd1024;
   logic [1:0]  strap_m      = 2'd3;
@@ -338,6 +339,46 @@ module tb_filter;
     #0.1;
     check("rung 0 read back", reg_rdata, 32'h10_3_00_a0);
     write(4'h7, 32'h18_1_00_a0);
+
+    // track mode: straight into tracking, lock by the usual rule
+    strap_track = 1'b1;
+    restart(11'd1024);
+    check("track mode skips the ladder", state, TRACK);
+    check("tracking gear from the release", gear, 3);
+    check("tracking pgain from the release", pgain, 4);
+    check("dividers released in track mode", div_rst_n, 1);
+    check("no lock at the release", lock, 0);
+    for (int n = 1; n <= 7; n++)
+      step(n[0]);
+    check("no lock after seven updates in track mode", lock, 0);
+    step(1'b0);
+    check("lock after eight updates in track mode", lock, 1);
+
+    // track mode: the loss rules are armed before the first lock
+    restart(11'd1024);
+    run(1'b1, 31);
+    check("no loss through 31 one-sided updates in track mode", state, TRACK);
+    step(1'b1);
+    step(1'b1);
+    check("closing again after a loss in track mode", state, CLOSE);
+    reg_addr = 4'hb;
+    #0.1;
+    check("loss count in track mode", reg_rdata[23:16], 1);
+    repeat (2) step(1'b0);
+    check("the closing after a loss takes the ladder", state, LADDER);
+
+    // track mode: only a write that changes the bit restarts
+    restart(11'd1024);
+    write(4'h0, 32'h6);
+    check("an unchanged track bit does not restart", state, TRACK);
+    write(4'h0, 32'h2);
+    check("a changed track bit restarts", state, 0);
+    reg_addr = 4'h0;
+    #0.1;
+    check("control reads the track bit", reg_rdata, 32'h2);
+    repeat (3) step(1'b0);
+    check("preset mode alone takes the ladder", state, LADDER);
+    strap_track = 1'b0;
 
     // search mode: overflow in every window reads as too fast, then fails
     strap_preset = 1'b0;

@@ -12,6 +12,7 @@ module tb_reset;
   logic [10:0] count        = 11'd0;
   logic        overflow     = 1'b0;
   logic        strap_preset = 1'b1;
+  logic        strap_track  = 1'b0;
   logic [7:0]  strap_tm     = 8'h5a;
   logic [10:0] strap_int    = 11'd700;
   logic [1:0]  strap_m      = 2'd2;
@@ -104,7 +105,15 @@ module tb_reset;
     for (int n = 0; n < 120; n++)
       cycle(n);
 
-    // search mode through the bias wait into the band search
+    // preset and track mode straight into tracking
+    rst_n = 1'b0;
+    strap_track = 1'b1;
+    #1 sample_registers("in reset in track mode");
+    rst_n = 1'b1;
+    for (int n = 0; n < 120; n++)
+      cycle(n);
+
+    // search mode, with the track strap alone, through the bias wait into the band search
     rst_n = 1'b0;
     strap_preset = 1'b0;
     #1 sample_registers("in reset in search mode");
@@ -120,6 +129,17 @@ module tb_reset;
     #1 reg_we = 1'b0;
     #5 clk = 1'b0;
     sample_registers("after a write to M");
+
+    // a control write that changes the track mode restarts the sequence
+    reg_we    = 1'b1;
+    reg_addr  = 4'h0;
+    reg_wdata = 32'd6;
+    #4 clk = 1'b1;
+    #1 reg_we = 1'b0;
+    #5 clk = 1'b0;
+    sample_registers("after a write to the track mode");
+    for (int n = 0; n < 20; n++)
+      cycle(n);
 
     $display("unknown outputs %0d", $countones(unknown));
     $finish(0);

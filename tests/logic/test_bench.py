@@ -32,6 +32,15 @@ def test_worst_is_the_largest_in_either_order():
     slow, fast = check("a", True, "lock from the presets", 31), check("b", True, "lock from the presets", 22)
     assert figures(report([slow, fast]))["preset_lock_worst_cycles"] == "31"
     assert figures(report([fast, slow]))["preset_lock_worst_cycles"] == "31"
+    late, early = check("a", True, "lock in tracking", 11), check("b", True, "lock in tracking", 9)
+    assert figures(report([late, early]))["track_lock_worst_cycles"] == "11"
+    assert figures(report([early, late]))["track_lock_worst_cycles"] == "11"
+
+
+def test_track_lock_without_a_value_is_no_figure():
+    lines = report([check("a", False, "lock in tracking")])
+    assert "track_lock_worst_cycles" not in figures(lines)
+    assert figures(lines)["failures"] == "1"
 
 
 def copy_project(tmp_path):

@@ -72,16 +72,19 @@ preset and any start command clears lock and restarts the sequence.
 | TRACK | 7 | tracking gains, lock | loss of lock or timeout |
 | FAIL | 8 | integral code 1024, dividers held | start, or a write that restarts |
 
-In preset mode the sequence goes from START to CLOSE with the TM and integral presets.
+In preset mode the sequence goes from START to CLOSE with the TM and integral presets. With track
+mode as well, CLOSE goes straight to TRACK with the loss-of-lock rules armed, and lock is flagged by
+the usual rule; a loss or a timeout then closes again through the ladder. Track mode alone does nothing.
 
 ### Registers
 
 The register port is synchronous (write enable, 4-bit address, 32-bit data, combinational read).
-The TC, M, TM and integral presets and the preset mode read their strap inputs until first written.
+The TC, M, TM and integral presets and the preset and track modes read their strap inputs until first
+written.
 
 | Address | Name | Bits | Reset | Meaning |
 |---|---|---|---|---|
-| 0x0 | CONTROL | [0] start (write 1), [1] preset_mode | 0, strap | start restarts the sequence; preset mode skips the bias wait and the search |
+| 0x0 | CONTROL | [0] start (write 1), [1] preset_mode, [2] track_mode | 0, strap, strap | start restarts the sequence; preset mode skips the bias wait and the search; track mode with preset mode closes straight into tracking, and a write that changes it restarts |
 | 0x1 | TC | [4:0] | strap | temperature-coefficient trim; a write restarts |
 | 0x2 | M | [1:0] | strap | M = 5 + m; a write restarts |
 | 0x3 | TM_PRESET | [7:0] | strap | a write restarts |
@@ -114,9 +117,9 @@ the sampled model. Runs named `signoff sim` are `signoff sim signoff/chetrim.tom
 | Detector offset and hysteresis (flip points) | 0.68 and 0.81 ps | 4.57 and 1.76 ps | -2.13 and 1.22 ps | offset within ±15 ps | characterisation in the model bench (`signoff sim` model), schematic |
 | Drift at fixed codes, best TC code | 0.18% (TC 10) | 0.95% (TC 4) | 0.82% (TC 12) | within ±2%, stretch ±1% | `signoff sim` drift, schematic |
 | Unit current slope at TC 0, 16 and 31 | -402, +278, +790 ppm/K | -492, +144, +627 | -208, +511, +1048 | about -400 to +800 ppm/K | `signoff sim` drift, schematic |
-| Output swing into 100 Ω differential, worst of TC 0, 16 and 31 | 379.7 mV | 320.6 mV | 436.5 mV | at least 300 mV | sign-off run, outbuf bench, schematic |
-| Output duty at 3.2 GHz, and its 3σ range over 20 mismatch samples | 50.0%, 47.73 to 52.70% | 50.0%, 47.53 to 53.13% | 49.99%, 47.92 to 52.31% | 47 to 53% | sign-off run, outbuf bench, schematic |
-| Output buffer power | 11.6 mW | 10.0 mW | 13.6 mW | | `signoff sim` outbuf, schematic |
+| Output swing into 100 Ω differential, worst of TC 0, 16 and 31 | 380.6 mV | 324.7 mV | 436.4 mV | at least 300 mV | `signoff sim` outbuf, schematic |
+| Output duty at 3.2 GHz, and its 3σ range over 20 mismatch samples | 50.0%, 48.61 to 51.57% | 50.0%, 48.35 to 51.85% | 49.99%, 48.80 to 51.37% | 47 to 53% | `signoff sim` outbuf, schematic |
+| Output buffer power, ring power | 11.5 and 15.0 mW | 9.9 and 14.4 mW | 13.5 and 16.0 mW | | `signoff sim` outbuf, schematic |
 | Band-search count errors | 0 | 0 | 0 | 0 (project row) | `signoff sim` divider, schematic |
 | First divided edge after the divider's release, and its spread over one ÷4 period | 3.44 and 1.09 ns | 3.51 and 1.09 ns | 3.39 and 1.09 ns | | `signoff sim` divider, schematic |
 | Cold start, worst over M, closing phase and residual | 6.00 to 6.05 µs over the corners (6.05 at slow) | | | at most 10 µs | model, sign-off run |
@@ -124,7 +127,8 @@ the sampled model. Runs named `signoff sim` are `signoff sim signoff/chetrim.tom
 | Lock from the four starts (±200 ps, ±8 LSB), worst | 37 cycles | 33 cycles | 34 cycles | | model, `signoff sim` model |
 | Random jitter, 10 kHz to 50 MHz at 3.2 GHz | 6.63 ps rms | | | at most 8 ps, stretch 5 ps | estimate, sign-off run, model bench |
 | Detector static phase error, and its 3σ range over 30 samples at tt | -6.06 to 5.82 ps | 3.73 ps | -2.74 ps | within ±15 ps | sign-off run, detector bench, schematic |
-| Logic bench failing checks | 0 of 1073 | | | 0 | `signoff sim` logic (Icarus and cocotb around the model) |
+| Logic bench failing checks | 0 of 1433 in 191 cases | | | 0 | `signoff sim` logic (Icarus and cocotb around the model) |
+| Lock in track mode from the presets, worst | 9 cycles | | | | model, `signoff sim` logic |
 | Logic outputs unknown after reset | 0 | | | 0 | `signoff sim` reset (Icarus) |
 
 The model and the logic bench close the loop around a sampled plant (`chetrim/model.py`): the DCO
@@ -149,24 +153,55 @@ estimate rests on the bang-bang gain and is not yet checked on transistors.
 
 ## The transistor loop
 
-The loop bench (`python3 benches/pll.py loop`, `chetrim/closed_loop.py`) runs every analog block as
-transistors with the logic in d_cosim from its Verilator model, at 3.2 GHz (M = 8). It finds its own
-band and lock code at its corner from open-loop runs of the bias, DACs and ring, corrects the code
-from a probe of the whole loop, and starts from the worst of the four starts (±200 ps, ±8 LSB) that
-the model gives at that corner, with the logic in preset mode. Peak phase error is the largest phase
-error after the first zero crossing; settling time is the first cycle from which the phase error
-stays within three tracking steps of its final value; a drop is any stretch after the first lock
-with a phase error beyond 30 ps or a detector run longer than three cycles. The model is started
-from the same codes and measured phase.
+A whole-loop transient on transistors costs about 50 s of ngspice CPU a reference cycle (49, 50 and
+70 s at tt, slow and fast), so a run from the start to lock would pass the 30 minutes that the
+specification allows a corner. The loop bench (`python3 benches/pll.py loop`, `chetrim/closed_loop.py`)
+therefore makes the specification's two runs at each corner, at 3.2 GHz (M = 8), with the logic in
+d_cosim from its Verilator model.
 
-The bench has not yet run to lock with the blocks of this release. With the steering DACs and the
-band-search counter the whole loop costs 54.5 s of ngspice CPU a reference cycle at tt (27 s in the
-first loop), so a 50-cycle lock run is projected at 3207 s at tt and 3224 s at slow in the sign-off
-run, past the 30 minutes that the specification allows a single run; at fast the whole loop's
-operating point did not converge. The bench therefore projects the run's CPU from its probe and stops there with the band, the
-codes and the projection as figures, and the rows of the loop stay in `signoff/pending` until the
-specification's two-run form is built. The first loop locked in 30 cycles at tt on its blocks. The
-behavioural loop (`benches/loop_behavioural.py`) locks in 29 cycles at tt, as the model does.
+The settling run keeps the bandgap, both DACs, the proportional switch, the detector, the kit buffers
+and the logic as in the whole loop, and the ring's summing input, tail reference and tail mirrors as
+transistors. The ring and the dividers are replaced by an oscillator whose frequency follows the
+tail mirror's gate, f = 3.2 GHz + K·(V_tail_ref − V_lock), fitted to open-loop runs of the bias, DACs
+and ring at that corner (four runs, the fit within 55 kHz of each), and an ideal divide-by-32 whose
+edge goes through a kit buffer to the detector. It starts from the model's worst of the four starts
+(±200 ps, ±8 LSB) at that corner, in preset mode with the gear ladder. Its own lock code comes from the
+tail gate at its operating point, and it lands within 2.5 LSB of the whole loop's (1169.8 against
+1172.5 at tt), since both carry the bias as the other blocks draw it. The second run is ten reference
+cycles of the whole transistor loop, started in lock in tracking (preset and track modes) at the
+lock code that a probe of the whole loop finds; it gives the divided count in each cycle, the sign of
+each correction, the highest VCE and the power.
+
+Peak phase error is the largest phase error after the first zero crossing; settling time is the
+first cycle from which the phase error stays within three tracking steps of its final value; a drop
+is any stretch after the first lock with a phase error beyond 30 ps or a detector run longer than
+three cycles. The model is started from the same codes and measured phase, with the presets acting
+from time zero as in the circuit.
+
+| Figure | tt | slow | fast | Specification | Run |
+|---|---|---|---|---|---|
+| Band, open-loop lock code, settling-run and whole-loop lock code | TM 154; 1040.7, 1169.8, 1172.5 | TM 209; 1018.7, 1165.9, 1171.4 | TM 106; 1035.2, 1148.6, 1151.1 | | loop bench |
+| Cycles to lock from the worst start | 32 (model 25) | 34 (model 24) | 29 (model 25) | at most 40 | settling run |
+| Lock drops after the first lock | 2 | 2 | 1 | 0 | settling run and transistor run |
+| Peak phase error, circuit and model | 57.5 and -41.8 ps (37.6%) | 35.5 and -59.2 ps (40.1%) | 86.7 and -102.8 ps (15.7%) | within 20% | settling run against the model |
+| Settling time, circuit and model | 28 and 11 cycles (154%) | 34 and 9 (278%) | 24 and 12 (100%) | within 20% | settling run against the model |
+| Cycles with a wrong divided count, of ten | 0 | 0 | 0 | 0 (project row) | transistor run, schematic |
+| Cycle pairs whose phase moved against the decision, of nine | 6 | 3 | 4 | 0 (project row) | transistor run, schematic |
+| Phase in the ten cycles | 13.8 to 29.7 ps | -11.2 to -3.7 ps | 5.6 to 19.8 ps | | transistor run, schematic |
+| Highest npn13G2 VCE | 1.373 V | 1.275 V | 1.43 V | at most 1.6 V | transistor run, schematic |
+| Power from both supplies | 36.28 mW | 32.49 mW | 41.52 mW | at most 40 mW at tt | transistor run, schematic |
+| TIE at the pads over 16 cycles in tracking at the model's worst lock point | 44.6 ps (model 5.6 ps) | | | at most 10 ps | dither bench, transistors, started in lock |
+
+These figures come from `signoff sim` runs of the loop and dither benches on the schematic before
+the last sign-off run. The loop locks within 40 cycles at every corner, but the lock is not clean.
+The proportional switch's current takes tens of ns to follow a pgain change: at the first rung
+(pgain 0 to 160 with bb low) the ring's offset is +7 MHz for 3 ns, -11 MHz after 10 ns and -23.7 MHz
+after 50 ns, against a step of -29.8 MHz. Each cell is switched at the source of its sink, on the
+switch's shared reference gate, as the first integral DAC was. Every gear shift therefore disturbs
+the phase for several cycles, which the model, taking the step as immediate, does not show. The same
+slow start of the switch moves the phase through the ten transistor cycles and the dither window.
+The loop also settles about 10 ps from the detector bench's offset (-11 ps at tt in the settling run).
+The rows that miss stand in `signoff/pending`.
 
 ## CI times
 
