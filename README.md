@@ -103,8 +103,8 @@ the sampled model. Runs named `signoff sim` are `signoff sim signoff/chetrim.tom
 
 | Figure | tt | slow | fast | Specification | Source |
 |---|---|---|---|---|---|
-| Ring, lowest band bottom and highest band top | 0.987 and 5.029 GHz | 0.843 and 3.996 GHz | 1.205 and 6.318 GHz | at most 2.0, at least 3.2 and at most 7.0 GHz | ring bench; slow and fast from the sign-off run, tt from `signoff sim` after the .spiceinit fix, schematic |
-| Worst band overlap, highest npn13G2 VCE | 97.91%, 1.409 V | 97.99%, 1.271 V | 97.92%, 1.478 V | at least 30%, at most 1.6 V | ring bench, as above, schematic |
+| Ring, lowest band bottom and highest band top | 0.995 and 5.082 GHz | 0.849 and 4.051 GHz | 1.212 and 6.354 GHz | at most 2.0, at least 3.2 and at most 7.0 GHz | `signoff sim` ring, schematic |
+| Worst band overlap, highest npn13G2 VCE | 97.89%, 1.381 V | 98.00%, 1.234 V | 97.92%, 1.457 V | at least 30%, at most 1.6 V | `signoff sim` ring, schematic |
 | Free-running f(TM) at integral mid, TM 0 and 255 | 1.264 and 4.572 GHz | 1.073 and 3.674 GHz | 1.548 and 5.741 GHz | | characterisation of the schematic in the model bench (`signoff sim` model) |
 | Ring gain at the summing node | 12.97 MHz per unit | 10.20 | 16.44 | | characterisation in the model bench (`signoff sim` model), schematic |
 | Integral DAC step, 11-bit LSB | 0.321 MHz (47.6 nA) | 0.265 MHz (43.3 nA) | 0.387 MHz (53.8 nA) | | characterisation in the model bench (`signoff sim` model), schematic |
@@ -205,11 +205,13 @@ The rows that miss stand in `signoff/pending`.
 
 ## CI times
 
-`.ci/run` on a clean clone with an empty HOME took 72 minutes on 8 cores: the spec check 3562 s and
-the two faults 465 s, with the packages, the logic model, 298 tests and `make check-bias` before them.
-That run ended SIGNOFF FAIL on one item outside the pending list: the ring bench at tt read the kit's
-.spiceinit while a parallel run in the same folder was writing it. The copy is now atomic, and the
-ring bench at tt, rerun alone, meets its rows; the whole run has not been repeated since.
+The last whole `.ci/run` that finished, on a clean clone of an earlier release with an empty HOME,
+took 72 minutes on 8 cores, with the loop bench stopping after its probe. With the two-run loop at
+every corner the loop bench takes 2158, 2367 and 2952 s of CPU at tt, slow and fast and the dither
+bench 2095 s (`signoff sim` runs), and `make check-bias` now runs slow too (316 s of CPU there). A
+whole `.ci/run` of this release on a clean clone was started and had passed its set-up, tests and
+`make check-bias` and was still in the spec check after 93 minutes, so its time and verdict are not
+recorded here, and the 75 minutes that CI is held to are likely passed.
 The ngspice CPU of the benches that record it, by corner (tt, slow, fast):
 
 | Bench | CPU |
