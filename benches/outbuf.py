@@ -15,15 +15,16 @@ TARGET_HZ = 3.2e9
 TC_MID = 16
 TC_EXTREMES = (0, 31)
 HZ_PER_UNIT = 13.0e6  # first guess only
+# (TM, integral code) at TC 16 without mismatch, from the runs of the bench, so the nominal run starts
+# with a final run; a mismatch sample moves the ring by up to 20% and starts from a short run
+NOMINAL_CODES = {"tt": (152, 1025), "slow": (205, 1044), "fast": (105, 1019)}
 OFFSET_UNITS = 10.0  # f rises close to in proportion to the summing-node current above this, at every corner
 FIRST_RANGE = (1 / 1.5, 1.55)  # frequency bounds of the first run, as fractions of the target
-NEAR_RANGE = (1 / 1.05, 1.05)  # bounds once a run has been made
 FINAL_RANGE = (1 / 1.02, 1.02)
 SETTLE = 5e-9  # the period still drifts 0.1% at 5 ns from the operating point
-SEARCH_RUNS = 4
+FINAL_RUNS = 3
 SEARCH_CYCLES = 5
 SEARCH_STEPS_PER_CYCLE = 55
-SEARCH_TOLERANCE = 3e-3
 FINAL_CYCLES = 8  # duty still creeps about 0.01% in three cycles at 5 ns, so 8 cycles read within 0.02% of 20
 SWING_CYCLES = 4
 SWING_SETTLE = 3e-9  # the swing holds within 1 mV from 1 ns on
@@ -143,30 +144,30 @@ class Bench:
         print(f"outbuf: TC {tc} TM {tm} integral {integral} at {f / 1e9:.4f} GHz")
         return f, window
 
-    def search(self, tc, units):
-        """(TM, integral code) for the target, from short runs at this TC code."""
-        tried = []
-        for _ in range(SEARCH_RUNS):
-            tm, integral = codes_for(units)
-            units = ring.units(tm, integral)
-            if any(units == done for done, _ in tried):
-                break
-            f, _ = self.run(tm, integral, tc, NEAR_RANGE if tried else FIRST_RANGE, SEARCH_CYCLES,
-                            SEARCH_STEPS_PER_CYCLE, f"tc{tc:02d}_tm{tm:03d}_int{integral:04d}")
-            tried.append((units, f))
-            close = abs(f / TARGET_HZ - 1) < SEARCH_TOLERANCE
-            if len(tried) > 1 or not close:
-                units = next_units(tried)
-            if close:
-                break
-        return codes_for(units)
+    def pads(self, tc, units, cycles, tag, settle=SETTLE, known=False):
+        """(TM, integral, f, waveforms) of a final run within FINAL_TOLERANCE of the target.
 
-    def pads(self, tc, units, cycles, tag, settle=SETTLE):
-        tm, integral = self.search(tc, units)
-        f, window = self.run(tm, integral, tc, FINAL_RANGE, cycles, FINAL_STEPS_PER_CYCLE, tag, settle)
-        if abs(f / TARGET_HZ - 1) > FINAL_TOLERANCE:
-            raise spice.SimulationError(f"{tag}: ring at {f / 1e9:.4f} GHz after the search")
-        return tm, integral, f, window
+        One short run at the codes for units scales the current in proportion, then final runs follow
+        the secant. With known codes the short run is left out.
+        """
+        tried = []
+        if not known:
+            tm, integral = codes_for(units)
+            f, _ = self.run(tm, integral, tc, FIRST_RANGE, SEARCH_CYCLES, SEARCH_STEPS_PER_CYCLE,
+                            f"tc{tc:02d}_tm{tm:03d}_int{integral:04d}")
+            tried.append((ring.units(tm, integral), f))
+            units = next_units(tried)
+        for attempt in range(FINAL_RUNS):
+            tm, integral = codes_for(units)
+            f, window = self.run(tm, integral, tc, FINAL_RANGE, cycles, FINAL_STEPS_PER_CYCLE,
+                                 tag if attempt == 0 else f"{tag}_{attempt}", settle)
+            if abs(f / TARGET_HZ - 1) <= FINAL_TOLERANCE:
+                return tm, integral, f, window
+            if any(ring.units(tm, integral) == done for done, _ in tried):
+                break
+            tried.append((ring.units(tm, integral), f))
+            units = next_units(tried)
+        raise spice.SimulationError(f"{tag}: ring at {f / 1e9:.4f} GHz after {len(tried)} runs")
 
 
 def main():
@@ -175,7 +176,11 @@ def main():
     vdd = settings["vdd"]
 
     # duty, swing and power at mid TC
-    tm, integral, f, window = bench.pads(TC_MID, OFFSET_UNITS + TARGET_HZ / HZ_PER_UNIT, FINAL_CYCLES, "final")
+    guess = NOMINAL_CODES.get(settings["name"])
+    if guess is None or settings["seed"]:
+        tm, integral, f, window = bench.pads(TC_MID, OFFSET_UNITS + TARGET_HZ / HZ_PER_UNIT, FINAL_CYCLES, "final")
+    else:
+        tm, integral, f, window = bench.pads(TC_MID, ring.units(*guess), FINAL_CYCLES, "final", known=True)
     t = window["time"]
     duty = measure.duty_cycle(t, window["pad_d"])
     ring_duty = measure.duty_cycle(t, window["in_d"])

@@ -27,6 +27,9 @@ GRID_STEP = 10e-12
 FLOOR_COPIES = 51
 RING_HZ = 3.2e9
 STEPS_PER_CYCLE = 60
+# the ladder's gears from the start of the proportional path to tracking at M = 8, each held 30 ns
+GEAR_SCHEDULE = ((0.0, 0), (8e-9, 160), (38e-9, 24), (68e-9, 8), (98e-9, 4))
+GEAR_HOLD = 30e-9
 UNUSED_BIAS = ("i_idac", "i_div", "i_c2c", "i_ob")
 SIGNALS = ["ref", "sink", "sum", "div_d"]
 
@@ -47,16 +50,41 @@ def pulse(vddd, delay, period):
     return f"pulse(0 {vddd} {delay:.6g} {EDGE} {EDGE} {period / 2 - EDGE:.6g} {period:.6g})"
 
 
-def deck(settings, pgain, hold, max_step):
+def gear_drive(vddd, schedule):
+    """pg lines through kit buffers, stepping through [(time, pgain)] with the first pgain from time zero."""
+    lines = []
+    for i in range(8):
+        points = [(0.0, (schedule[0][1] >> i) & 1)]
+        for when, gain in schedule[1:]:
+            level = (gain >> i) & 1
+            if level != points[-1][1]:
+                points += [(when, points[-1][1]), (when + EDGE, level)]
+        pwl = " ".join(f"{when:.6g} {level * vddd:g}" for when, level in points)
+        lines += [f"Vpg{i}_src pg{i}_src 0 pwl({pwl})", f"Xpg{i}_buf pg{i} pg{i}_src vddd 0 sg13g2_buf_1"]
+    return "\n".join(lines)
+
+
+def deck(settings, pgain, hold, max_step, schedule=None):
+    """Step response at a fixed pgain, or with schedule, the pgain changes with bb held."""
     vdd, vddd = settings["vdd"], settings["vddd"]
-    stop = FIRST_EDGE + PERIODS * PERIOD + 1e-9
-    ties = "\n".join([tie("en", True)] + [tie(f"tc{i}", b) for i, b in enumerate(bits(TC_MID, 5))]
-                     + [tie(f"pg{i}", b) for i, b in enumerate(bits(pgain, 8))])
+    if schedule is None:
+        stop = FIRST_EDGE + PERIODS * PERIOD + 1e-9
+        pg_drive = "\n".join(tie(f"pg{i}", b) for i, b in enumerate(bits(pgain, 8)))
+        fb_wave = pulse(vddd, FIRST_EDGE - FB_LEAD, 2 * PERIOD)
+        tag = f"prop_{pgain}"
+        title = f"proportional switch step response, pgain {pgain}"
+    else:
+        stop = schedule[-1][0] + GEAR_HOLD
+        pg_drive = gear_drive(vddd, schedule)
+        fb_wave = "0"
+        tag = "prop_gears"
+        title = "proportional switch gear changes, bb held"
+    ties = "\n".join([tie("en", True)] + [tie(f"tc{i}", b) for i, b in enumerate(bits(TC_MID, 5))] + [pg_drive])
     loads = "\n".join(f"XM{name} {name} {name} 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
                       for name in UNUSED_BIAS)
     tc = " ".join(f"tc{i}" for i in range(5))
     pg = " ".join(f"pg{i}" for i in range(8))
-    return f"""* proportional switch step response, pgain {pgain}
+    return f"""* {title}
 {spice.includes(settings, stdcells=True)}
 .option method=trap
 .option rshunt=1e9
@@ -72,7 +100,7 @@ Xbandgap vdda vddd 0 en {tc} i_cdac i_idac i_prop i_ring i_div i_c2c i_pd i_ob b
 
 * ref and fb through identical kit buffers
 Vref_src ref_src 0 {pulse(vddd, FIRST_EDGE, PERIOD)}
-Vfb_src fb_src 0 {pulse(vddd, FIRST_EDGE - FB_LEAD, 2 * PERIOD)}
+Vfb_src fb_src 0 {fb_wave}
 Xref_buf ref ref_src vddd 0 sg13g2_buf_2
 Xfb_buf fb fb_src vddd 0 sg13g2_buf_2
 Cw_ref ref 0 5f ; wire load estimate, buffer to detector
@@ -104,7 +132,7 @@ set num_threads=1
 run
 let sink = -i(vprop_sense)
 let div_d = v(div_p) - v(div_n)
-wrdata prop_{pgain}.txt v(ref) sink v(sum) div_d
+wrdata {tag}.txt v(ref) sink v(sum) div_d
 .endc
 .end
 """
@@ -193,11 +221,45 @@ def response(settings, hold, pgain):
     return figures + (mean,)
 
 
+def gear_figures(t, level, schedule, stop):
+    """Worst settling time within SETTLE_BAND of each gear change, and worst charge delay."""
+    settles, charges = [], []
+    ends = [when for when, _ in schedule[2:]] + [stop]
+    for (when, gain), end in zip(schedule[1:], ends):
+        initial = characterise.window_mean(t, level, when - LEVEL_WINDOW, when)
+        final = characterise.window_mean(t, level, end - LEVEL_WINDOW, end)
+        band = SETTLE_BAND * abs(final - initial)
+        inside = (t >= when) & (t <= end - LEVEL_WINDOW)
+        outside = np.nonzero(np.abs(level[inside] - final) > band)[0]
+        settle = float(t[inside][outside[-1]] - when) if outside.size else 0.0
+        charge = characterise.charge_delay(t, level, when, end, initial, final)
+        print(f"pgain to {gain}: {initial * 1e6:+.3f} to {final * 1e6:+.3f} uA, settled in {settle * 1e9:.2f} ns, "
+              f"charge delay {charge * 1e9:.3f} ns")
+        settles.append(settle)
+        charges.append(charge)
+    return max(settles), max(charges)
+
+
+def gears(settings, hold):
+    max_step = 1 / (RING_HZ * STEPS_PER_CYCLE)
+    stop = GEAR_SCHEDULE[-1][0] + GEAR_HOLD
+    spice.run(deck(settings, 0, hold, max_step, GEAR_SCHEDULE), settings["dir"], "prop_gears")
+    data = spice.read_wrdata(settings["dir"] / "prop_gears.txt", SIGNALS)
+    t = data["time"]
+    if measure.peak_to_peak(t, data["div_d"], FIRST_EDGE) < 0.2:
+        raise PropError("gear changes: the ring does not oscillate")
+    ring_edges = measure.crossings(t, data["div_d"], 0.0, "rise")
+    centres, level = ring_mean(t, data["sink"], ring_edges[ring_edges > FIRST_EDGE / 2])
+    return gear_figures(centres, level, GEAR_SCHEDULE, min(stop, centres[-1]))
+
+
 def main():
     settings = spice.corner()
     hold = startup.bandgap_ic(settings, settings["dir"], tc=TC_MID)
     with ThreadPoolExecutor(PARALLEL) as pool:
+        gear_run = pool.submit(gears, settings, hold)
         runs = dict(zip(PGAINS, pool.map(lambda gain: response(settings, hold, gain), PGAINS)))
+        gear_settle, gear_charge = gear_run.result()
 
     for gain, (charge, half, overshoot, settle, mean) in runs.items():
         print(f"pgain {gain}: charge delay {charge * 1e9:.3f} ns, half step {half * 1e9:.3f} ns, "
@@ -207,6 +269,8 @@ def main():
     spice.figure("overshoot_pct", measure.worst([r[2] for r in runs.values()]) * 100)
     spice.figure("settle_ns", measure.worst([r[3] for r in runs.values()]) * 1e9)
     spice.figure("mean_na_worst", measure.worst([abs(r[4]) for r in runs.values()]) * 1e9)
+    spice.figure("gear_settle_ns", gear_settle * 1e9)
+    spice.figure("gear_charge_delay_ns", gear_charge * 1e9)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.1f} s")

@@ -553,9 +553,13 @@ def prepare(settings, corner, tm, code, lock_code, slope, choose, step, saves, t
     return run_code, deck_lock, start, timing, ref_start, found.cpu_per_cycle
 
 
-def within_budget(cpu_start, cpu_per_cycle, cycles):
-    """Stop a run whose projected CPU passes RUN_BUDGET_S, after printing the projection."""
-    projected = cpu_seconds() - cpu_start + cycles * cpu_per_cycle
+def within_budget(cpu_per_cycle, cycles):
+    """Stop a run whose projected CPU passes RUN_BUDGET_S, after printing the projection.
+
+    The projection is the run's own, cycles times the probe's CPU a cycle; the
+    probe and the open-loop runs before it are runs of their own.
+    """
+    projected = cycles * cpu_per_cycle
     spice.figure("cpu_per_cycle_s", cpu_per_cycle)
     spice.figure("projected_cpu_s", projected)
     if projected > RUN_BUDGET_S:
@@ -942,7 +946,7 @@ def loop_bench(settings, corner):
         lambda lock: (int(round(lock)), phase_s, PERIOD), step, saves, track=1)
     print(f"loop: transistor run in lock at TM {tm}, code {code}, phase {phase_s * 1e12:+.1f} ps")
     spice.figure("lock_code", deck_lock, "{:.2f}")
-    within_budget(transistor_start, cpu_per_cycle, IN_LOCK_CYCLES)
+    within_budget(cpu_per_cycle, IN_LOCK_CYCLES)
     control = [wrdata_line("in_lock", ["i(vdda)", "i(vddd)"])] + netlist.vce_control(terminals)
     saves = saves + [f"v({n})" for n in netlist.saved_nodes(terminals)]
     held, run, ref_edges = closed_run(settings, tm, code, timing, ref_start, IN_LOCK_CYCLES, step, start, saves,
@@ -1016,7 +1020,7 @@ def dither_bench(settings, corner):
                          track=1)
     spice.figure("band_tm", tm, "{:d}")
     spice.figure("lock_code", deck_lock, "{:.2f}")
-    within_budget(cpu_start, cpu_per_cycle, cycles)
+    within_budget(cpu_per_cycle, cycles)
 
     control = [wrdata_line("dither", ["v(pad_p)", "v(pad_n)"])]
     rows, run, ref_edges = closed_run(settings, tm, code, timing, ref_start, cycles, step, start, saves, control,

@@ -454,8 +454,21 @@ The proportional switch lags a pgain change
    is switched at the source of its long sink, so a cell that turns on draws channel charge from the
    shared reference gate, which recovers only through the reference current, as the first integral
    DAC did. Every gear shift disturbs the phase for several cycles, and the loop's lock and its
-   agreement with the model (rows lock_held, model_peak_error, model_settling) miss. Steered pgain
-   cells are the fix; they are not built yet.
+   agreement with the model (rows lock_held, model_peak_error, model_settling) miss. The pgain cells
+   are now steered: each sink stays on and a pair sends it to the cascode or to a dump cascode, with
+   the dump side's gate at a replica level about 0.1 V above an off cell's VGS. In the prop bench's
+   gear run at slow (bb held, pgain 0, 160, 24, 8, 4, each 30 ns) the charge delay of the step to 160
+   fell from 19.3 to 7.2 ns and that of the step to 24 from 24.6 to 4.0 ns.
+
+Gear shifts still slew the tail and wait on the companion mirror
+   After steering, the step to 160 still takes about 14 ns to rise and the step down to 24 undershoots
+   and recovers over some 20 ns (prop bench, gear run at slow, probed). At pgain 0 the tail carries only
+   the always-on 54 nA, so the cascode and pair sit near subthreshold, and on the step the sinks must
+   first pull nsk and ntail down by about 0.2 V across some 400 fF of switch and sink-drain
+   capacitance, about 10 ns at 8.6 uA. The companion mirror's gate (two 8/4 um PMOS at 4 to 9 uA)
+   settles with a time constant near 6 ns. Row prop_gear_settling stays open: a regulated cascode that
+   holds nsk, cascodes on the cell sinks that keep their drains off nsk, and a faster companion mirror
+   are the candidates.
 
 A settling run stalled on a near-tie at the detector
    With the trapezoidal method the settling run stopped in tracking with "timestep too small" at the
@@ -467,3 +480,36 @@ The model's start phase missed the circuit's by hundreds of ps
    reference step before the first rung moved the phase by only a third of its length and five
    refinements were not enough. The plant now starts with the presets acting, as the circuit does
    from its operating point.
+
+Alternating codes still lost up to 1.2 LSB on the bench
+   The dump diode left dump 0.12 to 0.14 V away from sum at codes 1791 and 255, and the steps
+   to sum came later than the steps to dump. A follower (XMf1 to XMf4 driving XMdp, with a 150 fF
+   Miller capacitor) holds dump within a few mV of sum, and a line inverter NMOS of 0.45 µm with a
+   pass gate of L = 0.18 µm brings the two steering instants together. The dac bench gives 0.057,
+   0.061 and 0.10 LSB at tt, slow and fast. The follower slews for several ns after a step of a
+   thousand codes, which raises the spread of repeated static codes at slow from 0.018 to 0.11 LSB.
+
+Carry tails from the cascode bias and the switch gates
+   A carry kicked vbc through the replica diode's high impedance, and the gate charge of the 24 µm
+   switches reached sum, whose recovery through the ring input showed through the DAC's own
+   capacitance there. vbc now has 2 pF and eight times the bias current (XMb3 to XMb5), and the
+   switches are a third of their width, which leaves the cascodes about 0.10 V at slow. Carries
+   settle in 1.42 ns at tt and 1.17 ns at fast, but in 3.16 ns at slow, where the switching cell's
+   nodes and the summing node recover with about 0.8 and 1 ns. In scratch decks, halving the
+   cascodes' gate capacitance, doubling the nand pull-downs or an ideal dump node left slow at 2.6 to
+   3.3 ns, so row dac_settling stays open at slow. The worst DNL is now -0.12, -0.14 and -0.11 LSB at
+   tt, slow and fast, against -0.075 LSB before.
+
+The steered switch's static mean rose with pgain at slow
+   With the pgain cells steered, the bias bench's static mean (half the sum of the up and down
+   currents into a summing node held at 1.4 V) reached 37.0 nA at tt with XMkrs a whole unit (27 nA)
+   above the 4 uA that the companion mirror gives back, and with half a unit still 27.2 nA at tt and
+   56.5 nA at slow at pgain 255, against 27 nA; at pgain 3 it was 15.7 and 17.6 nA. Zero-volt sources
+   in a copy of the bench's slow deck showed the cause of the rise: the replica follower XMlr ran its 2 uA at twice XMlp's density,
+   so the replica tail sat 15 mV under ntail and the companion sinks drew 0.33% less than half the
+   steered tail at pgain 255. XMkrs is at 148 units with a half unit of twice the length beside it,
+   and XMlr is 0.45 um wide. At 0.6 um the static mean was at most 18.5, 19.3 and 14.8 nA at tt,
+   slow and fast, but the switching mean (prop bench) fell to -38.6 nA at slow at pgain 255: there the
+   switching mean sits 20 nA below the static one at pgain 3 and 45 nA below it at pgain 255, the
+   charge that each bb edge moves on the tail. At 0.45 um the bias bench gives at most 21.8, 23.2 and
+   16.7 nA at tt, slow and fast (`make check-bias`) and the prop bench 9.3 and 20.0 nA at tt and slow.

@@ -41,13 +41,11 @@ def test_enable_and_trim_lines_take_the_fast_bridge(deck):
     assert "t_rise=1p" in model
 
 
-def test_budget_stops_a_long_run(monkeypatch, capsys):
-    monkeypatch.setattr(closed_loop, "cpu_seconds", lambda: 400.0)
-    closed_loop.within_budget(100.0, 20.0, 50)
+def test_budget_stops_a_long_run(capsys):
+    closed_loop.within_budget(20.0, 50)
+    closed_loop.within_budget(36.0, 50)
     with pytest.raises(closed_loop.LoopError, match="single run"):
-        closed_loop.within_budget(100.0, 40.0, 50)
-    with pytest.raises(closed_loop.LoopError):
-        closed_loop.within_budget(0.0, 29.0, 50)
+        closed_loop.within_budget(36.1, 50)
     assert "projected_cpu_s" in capsys.readouterr().out
 
 

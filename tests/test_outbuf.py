@@ -90,3 +90,9 @@ def test_smallest_swing_rejects_short_or_garbled_waveforms():
     v[len(v) // 2] = np.nan
     with pytest.raises(measure.MeasureError):
         outbuf.smallest_swing(t, v, 0.0)
+
+
+def test_nominal_codes_are_codes():
+    for tm, integral in outbuf.NOMINAL_CODES.values():
+        assert 0 <= tm <= 255
+        assert 0 <= integral <= ring.INTEGRAL_TOP

@@ -108,3 +108,39 @@ def test_whole_period_mean_fails_on_short_or_garbled_runs():
     sink[500] = np.inf
     with pytest.raises(measure.MeasureError):
         prop.whole_period_mean(T, sink, REF_EDGES)
+
+
+def gear_level(t, tau):
+    """Sink level stepping to 27 nA per pgain at each change of the schedule, first order."""
+    level = np.zeros_like(t)
+    previous = 0.0
+    for when, gain in prop.GEAR_SCHEDULE[1:]:
+        target = gain * 27e-9
+        level += np.where(t > when, (target - previous) * (1 - np.exp(-np.clip(t - when, 0, None) / tau)), 0.0)
+        previous = target
+    return level
+
+
+def test_gear_figures_of_a_first_order_response():
+    stop = prop.GEAR_SCHEDULE[-1][0] + prop.GEAR_HOLD
+    t = np.arange(0.0, stop, 10e-12)
+    tau = 1e-9
+    settle, charge = prop.gear_figures(t, gear_level(t, tau), prop.GEAR_SCHEDULE, t[-1])
+    assert settle == pytest.approx(tau * np.log(1 / prop.SETTLE_BAND), abs=20e-12)
+    assert charge == pytest.approx(tau, rel=0.01)
+
+
+def test_gear_figures_see_a_slow_tail():
+    stop = prop.GEAR_SCHEDULE[-1][0] + prop.GEAR_HOLD
+    t = np.arange(0.0, stop, 10e-12)
+    slow = gear_level(t, 0.5e-9) + 0.2 * (gear_level(t, 8e-9) - gear_level(t, 0.5e-9))
+    settle, charge = prop.gear_figures(t, slow, prop.GEAR_SCHEDULE, t[-1])
+    assert settle > 5e-9
+    assert charge > 1.5e-9
+
+
+def test_gear_drive_steps_each_line_once_per_change():
+    text = prop.gear_drive(1.2, prop.GEAR_SCHEDULE)
+    assert text.count("sg13g2_buf_1") == 8
+    line = next(l for l in text.splitlines() if l.startswith("Vpg7_src"))
+    assert line == "Vpg7_src pg7_src 0 pwl(0 0 8e-09 0 8.03e-09 1.2 3.8e-08 1.2 3.803e-08 0)"

@@ -108,12 +108,14 @@ the sampled model. Runs named `signoff sim` are `signoff sim signoff/chetrim.tom
 | Free-running f(TM) at integral mid, TM 0 and 255 | 1.264 and 4.572 GHz | 1.073 and 3.674 GHz | 1.548 and 5.741 GHz | | characterisation of the schematic in the model bench (`signoff sim` model) |
 | Ring gain at the summing node | 12.97 MHz per unit | 10.20 | 16.44 | | characterisation in the model bench (`signoff sim` model), schematic |
 | Integral DAC step, 11-bit LSB | 0.321 MHz (47.6 nA) | 0.265 MHz (43.3 nA) | 0.387 MHz (53.8 nA) | | characterisation in the model bench (`signoff sim` model), schematic |
-| Integral DAC worst DNL and INL | -0.075 and 0.083 LSB | -0.075 and -0.085 | -0.079 and 0.075 | | `signoff sim` dac, schematic |
-| Integral DAC, neighbouring codes alternating every 10 ns, worst mean error | 0.70 LSB | 1.24 LSB | 0.47 LSB | at most 0.25 LSB (project row) | `signoff sim` dac, schematic |
-| Integral DAC, carry step settled within 0.25 LSB | 3.32 ns | 4.52 ns | 2.99 ns | at most 2 ns (project row) | `signoff sim` dac, schematic |
+| Integral DAC worst DNL and INL | -0.116 and 0.119 LSB | -0.141 and -0.181 | -0.114 and 0.101 | | `signoff sim` dac, schematic |
+| Integral DAC, neighbouring codes alternating every 10 ns, worst mean error | 0.057 LSB | 0.061 LSB | 0.105 LSB | at most 0.25 LSB (project row) | `signoff sim` dac, schematic |
+| Integral DAC, carry step settled within 0.25 LSB | 1.42 ns | 3.16 ns | 1.17 ns | at most 2 ns (project row) | `signoff sim` dac, schematic |
 | Proportional step, always-on share | 0.370 MHz a code, 1.12 codes | 0.304, 1.27 | 0.450, 1.08 | | characterisation in the model bench (`signoff sim` model), schematic |
-| Proportional switch charge-equivalent delay, worst over pgain | 0.53 ns | 0.63 ns | 0.47 ns | at most 1.5 ns (project row) | `signoff sim` prop, schematic |
-| Proportional switch mean with bb toggling, worst over pgain | 23.5 nA | 21.9 nA | 25.7 nA | at most 27 nA (project row) | `signoff sim` prop, schematic |
+| Proportional switch charge-equivalent delay, worst over pgain | 0.55 ns | 0.65 ns | 0.49 ns | at most 1.5 ns (project row) | `signoff sim` prop, schematic |
+| Proportional switch mean with bb toggling, worst over pgain | 9.3 nA | 20.0 nA | 10.3 nA | at most 27 nA (project row) | `signoff sim` prop, schematic |
+| Proportional switch static mean, worst over pgain | 21.8 nA | 23.2 nA | 16.7 nA | at most 27 nA (bias bench's own check) | `make check-bias`, schematic |
+| Proportional switch, a gear change (0 to 160, 24, 8, 4) settled within 7% | 27.8 ns | 27.6 ns | 27.7 ns | at most 10 ns (project row) | `signoff sim` prop, schematic |
 | Detector offset and hysteresis (flip points) | 0.68 and 0.81 ps | 4.57 and 1.76 ps | -2.13 and 1.22 ps | offset within ±15 ps | characterisation in the model bench (`signoff sim` model), schematic |
 | Drift at fixed codes, best TC code | 0.18% (TC 10) | 0.95% (TC 4) | 0.82% (TC 12) | within ±2%, stretch ±1% | `signoff sim` drift, schematic |
 | Unit current slope at TC 0, 16 and 31 | -402, +278, +790 ppm/K | -492, +144, +627 | -208, +511, +1048 | about -400 to +800 ppm/K | `signoff sim` drift, schematic |
@@ -192,8 +194,9 @@ from time zero as in the circuit.
 | Power from both supplies | 36.28 mW | 32.49 mW | 41.52 mW | at most 40 mW at tt | transistor run, schematic |
 | TIE at the pads over 16 cycles in tracking at the model's worst lock point | 44.6 ps (model 5.6 ps) | | | at most 10 ps | dither bench, transistors, started in lock |
 
-These figures come from `signoff sim` runs of the loop and dither benches on the schematic before
-the last sign-off run. The loop locks within 40 cycles at every corner, but the lock is not clean.
+These figures come from `signoff sim` runs of the loop and dither benches on the schematic with the
+earlier proportional switch, whose cells were switched at the sources of their sinks; the pgain cells
+are now steered (doc/failures.rst), and the sign-off run gives the loop's figures with them. The loop locks within 40 cycles at every corner, but the lock is not clean.
 The proportional switch's current takes tens of ns to follow a pgain change: at the first rung
 (pgain 0 to 160 with bb low) the ring's offset is +7 MHz for 3 ns, -11 MHz after 10 ns and -23.7 MHz
 after 50 ns, against a step of -29.8 MHz. Each cell is switched at the source of its sink, on the
