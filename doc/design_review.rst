@@ -163,16 +163,18 @@ plan was fixed for each, and the last column names what covers it now.
      - Drops are judged from the waveforms: a phase error beyond 30 ps or a detector run over three
        cycles after the first lock.
      - ``chetrim/measure.py`` ``lock_drops`` with a test of a drop that the flag hides. Loop bench at
-       every corner, the settling run and the ten transistor cycles started in lock: 2, 2 and 1
-       drops at tt, slow and fast, so row lock_held is pending (the proportional switch's slow
-       response to a pgain change).
+       every corner, the settling run and the ten transistor cycles started in lock: with the steered
+       pgain cells 1 drop at tt and at fast (`signoff sim` runs; 2, 2 and 1 at tt, slow and fast with
+       the landed switch), so row lock_held is pending (a gear change settles in about 28 ns, row
+       prop_gear_settling).
    * - 18
      - The loop bench carried tt codes from an earlier run and stopped at slow and fast.
      - serious
      - The bench finds TM and the lock code at its corner from open-loop runs of the bias, DACs and
        ring, and corrects them from a probe of the whole loop.
      - Loop bench (``chetrim/closed_loop.py``) at tt, slow and fast: TM 154, 209 and 106 found at
-       each corner; lock in 32, 34 and 29 cycles (settling run) and VCE 1.373, 1.275 and 1.43 V
+       each corner (TM 152, 206 and 105 with the steered switch); lock in 46, 33 and 30 cycles
+       (settling run; 32, 34 and 29 with the landed switch) and VCE 1.351 and 1.43 V at tt and fast
        (transistor run).
    * - 19
      - Tracking at tt swung 10.6 ps p-p in runs of four to five cycles, and the ring gain spread 0.70
@@ -183,24 +185,25 @@ plan was fixed for each, and the last column names what covers it now.
      - Characterisation at each corner (model bench). The switch's charge-equivalent delay fell from
        5.4 ns to 0.53 ns at tt (row prop_charge_delay); detector hysteresis 0.81, 1.76 and 1.22 ps
        at tt, slow and fast. Rows dither_every_m (model) met at every corner. On transistors the
-       loop still misses: the settling run shows the proportional switch following a pgain change
-       over tens of ns, and the dither bench gives 44.6 ps (row dither pending).
+       loop still misses: the pgain cells are now steered, which took the dither window from 44.6 to
+       20.35 ps at tt (row dither pending), but a gear change still settles in about 28 ns (row
+       prop_gear_settling pending).
    * - 31
      - The tt loop from -200 ps with the code eight LSB high never flagged lock, because of the
        tracking pattern of finding 19.
      - serious
      - The loop bench starts from the model's worst of the four starts at its corner.
      - Model bench ``lock_worst_cycles`` over the four starts at M = 5 to 8 at each corner. The loop
-       bench starts from that start at each corner and locks in 32, 34 and 29 cycles (rows lock and
-       lock_typical).
+       bench starts from that start at each corner and locks in 46, 33 and 30 cycles with the steered
+       switch (32, 34 and 29 with the landed one); rows lock and lock_typical pending at tt.
    * - 32
      - The integral DAC switched each cell at the source of its sink, so it remembered its codes for
        tens of ns (13.6 LSB with neighbouring codes alternating).
      - serious
      - Current-steering cells above always-on sinks in both DACs.
-     - DAC bench at every corner: code memory 0.018 LSB, 495/496 alternating within 0.01 LSB, but
-       rows dac_alternation (0.70 LSB at 1791/1792 at tt) and dac_settling (3.3 ns on carries)
-       missed after two recorded attempts and pending.
+     - DAC bench at every corner: row dac_alternation met (0.057, 0.061 and 0.105 LSB at tt, slow
+       and fast, worst pair) with a follower that holds the dump node at sum; row dac_settling met
+       at tt and fast (1.42 and 1.17 ns) and pending at slow (3.16 ns) after four recorded attempts.
    * - 33
      - The TC array spanned -1979 to -468 ppm/K, and the ring needs a unit current rising about
        200 ppm/K, so the best code left about ±5% of drift.
@@ -212,8 +215,9 @@ plan was fixed for each, and the last column names what covers it now.
    * - 20
      - The spec check took 3485 s in CI, and each output-buffer sample repeated a five-point search.
      - minor
-     - CI within 75 minutes; the output buffer's search is a secant from a proportional first guess.
-     - The README's table of CI times.
+     - CI within 75 minutes; the output buffer's samples start from a formula's guess with no search.
+     - The README's CI times: not met, the last whole CI took 115 minutes, most of it the transistor
+       loop at three corners and the output buffer's mismatch samples.
    * - 21
      - ``make test`` stopped on a new machine without pytest.
      - minor
@@ -251,8 +255,9 @@ plan was fixed for each, and the last column names what covers it now.
      - The dither bench places its lock point at the model's worst window and is compared with the
        model's figure for it.
      - Model bench ``dither_window_*`` figures. The dither bench starts the transistor loop in lock in
-       tracking (preset and track modes) at that lock point: 44.6 ps against the model's 5.6 ps for
-       the same window, so row dither is pending.
+       tracking (preset and track modes) at that lock point: 20.35 ps with the steered switch (44.6 ps
+       with the landed one) against the model's 5.55 ps for the same window, so row dither is
+       pending.
    * - 27
      - The model left out the always-on pgain code.
      - minor

@@ -182,48 +182,55 @@ from time zero as in the circuit.
 
 | Figure | tt | slow | fast | Specification | Run |
 |---|---|---|---|---|---|
-| Band, open-loop lock code, settling-run and whole-loop lock code | TM 154; 1040.7, 1169.8, 1172.5 | TM 209; 1018.7, 1165.9, 1171.4 | TM 106; 1035.2, 1148.6, 1151.1 | | loop bench |
-| Cycles to lock from the worst start | 32 (model 25) | 34 (model 24) | 29 (model 25) | at most 40 | settling run |
-| Lock drops after the first lock | 2 | 2 | 1 | 0 | settling run and transistor run |
-| Peak phase error, circuit and model | 57.5 and -41.8 ps (37.6%) | 35.5 and -59.2 ps (40.1%) | 86.7 and -102.8 ps (15.7%) | within 20% | settling run against the model |
-| Settling time, circuit and model | 28 and 11 cycles (154%) | 34 and 9 (278%) | 24 and 12 (100%) | within 20% | settling run against the model |
-| Cycles with a wrong divided count, of ten | 0 | 0 | 0 | 0 (project row) | transistor run, schematic |
-| Cycle pairs whose phase moved against the decision, of nine | 6 | 3 | 4 | 0 (project row) | transistor run, schematic |
-| Phase in the ten cycles | 13.8 to 29.7 ps | -11.2 to -3.7 ps | 5.6 to 19.8 ps | | transistor run, schematic |
-| Highest npn13G2 VCE | 1.373 V | 1.275 V | 1.43 V | at most 1.6 V | transistor run, schematic |
-| Power from both supplies | 36.28 mW | 32.49 mW | 41.52 mW | at most 40 mW at tt | transistor run, schematic |
-| TIE at the pads over 16 cycles in tracking at the model's worst lock point | 44.6 ps (model 5.6 ps) | | | at most 10 ps | dither bench, transistors, started in lock |
+| Band, open-loop lock code, settling-run and whole-loop lock code | TM 152; 1032.1, 1160.3, 1161.8 | TM 206; 1014.6, 1160.6, 1153.7 | TM 105; 1023.6, 1136.5, 1140.6 | | loop bench |
+| Cycles to lock from the worst start | 46 (model 27) | 33 (model 31) | 30 (model 27) | at most 40 | settling run |
+| Lock drops after the first lock | 1 | 0 in the settling run; the transistor run stopped (below) | 1 | 0 | settling run and transistor run |
+| Peak phase error, circuit and model | -128.1 and -51.4 ps (149%) | -84.1 and -53.4 ps (57.5%) | 73.5 and -91.8 ps (19.9%) | within 20% | settling run against the model |
+| Settling time, circuit and model | 32 and 15 cycles (113%) | 26 and 17 (52.9%) | 20 and 12 (66.7%) | within 20% | settling run against the model |
+| Cycles with a wrong divided count, of ten | 0 | | 0 | 0 (project row) | transistor run, schematic |
+| Cycle pairs whose phase moved against the decision, of nine | 2 | | 1 | 0 (project row) | transistor run, schematic |
+| Phase in the ten cycles | -7.7 to 11.6 ps | | -10.7 to 2.8 ps | | transistor run, schematic |
+| Highest npn13G2 VCE | 1.351 V | | 1.43 V | at most 1.6 V | transistor run, schematic |
+| Power from both supplies | 36.44 mW | | 41.77 mW | at most 40 mW at tt | transistor run, schematic |
+| TIE at the pads over 16 cycles in tracking at the model's worst lock point | 20.35 ps (model 5.55 ps) | | | at most 10 ps | dither bench, transistors, started in lock |
 
 These figures come from `signoff sim` runs of the loop and dither benches on the schematic with the
-earlier proportional switch, whose cells were switched at the sources of their sinks; the pgain cells
-are now steered (doc/failures.rst), and the sign-off run gives the loop's figures with them. The loop locks within 40 cycles at every corner, but the lock is not clean.
-The proportional switch's current takes tens of ns to follow a pgain change: at the first rung
-(pgain 0 to 160 with bb low) the ring's offset is +7 MHz for 3 ns, -11 MHz after 10 ns and -23.7 MHz
-after 50 ns, against a step of -29.8 MHz. Each cell is switched at the source of its sink, on the
-switch's shared reference gate, as the first integral DAC was. Every gear shift therefore disturbs
-the phase for several cycles, which the model, taking the step as immediate, does not show. The same
-slow start of the switch moves the phase through the ten transistor cycles and the dither window.
-The loop also settles about 10 ps from the detector bench's offset (-11 ps at tt in the settling run).
+steered pgain cells, with the switch's replica follower XMlr at 0.6 um; the committed 0.45 um moves
+the switch's mean by a few nA at the ladder's pgains (doc/failures.rst), and the sign-off run gives
+the loop's figures with it. At slow the ten-cycle transistor run stopped with a timestep too small on
+a ring npn13G2 under the trapezoidal method; such a run now runs again with Gear's method and says so
+in its figures (`in_lock_gear_rerun`). With the landed switch, whose cells were switched at the
+sources of their sinks, the loop locked in 32, 34 and 29 cycles, with 2, 2 and 1 drops and 44.6 ps of
+TIE in the dither window. Steering the cells took the dither window to 20.35 ps and cut the charge
+delay of a gear change, but each change still settles in about 28 ns (row prop_gear_settling), and
+the model, which takes the change as immediate, agrees no better: its peak error and settling time
+move far with a few nA of the switch's mean. In tracking at tt (from cycle 30) the phase holds within
+-19 to -8 ps from cycle 32, some 10 to 20 ps from the detector bench's offset, but a detector run of
+eight cycles of one sign (cycles 29 to 36) keeps the lock flag back until cycle 46.
 The rows that miss stand in `signoff/pending`.
 
 ## CI times
 
-The last whole `.ci/run` that finished, on a clean clone of an earlier release with an empty HOME,
-took 72 minutes on 8 cores, with the loop bench stopping after its probe. With the two-run loop at
-every corner the loop bench takes 2158, 2367 and 2952 s of CPU at tt, slow and fast and the dither
-bench 2095 s (`signoff sim` runs), and `make check-bias` now runs slow too (316 s of CPU there). A
-whole `.ci/run` of this release on a clean clone was started and had passed its set-up, tests and
-`make check-bias` and was still in the spec check after 93 minutes, so its time and verdict are not
-recorded here, and the 75 minutes that CI is held to are likely passed.
+The last whole `.ci/run` that finished, on a clean clone of the previous release with an empty HOME,
+took 6922 s (115 minutes) on 8 cores and passed, well over the 75 minutes that CI is held to. The
+output buffer's mismatch samples now start from the formula's first guess with no search, and the
+nominal runs from the corner's known codes. With the steered proportional switch and the integral
+DAC's dump follower the transistor loop costs more: the loop bench took 3534 and 4325 s of CPU at tt
+and fast and the dither bench 3374 s (`signoff sim` runs), so the loop and dither benches have a
+time-out of 90 minutes. A whole `.ci/run` of this release on a clean clone was started; it had
+passed its set-up, tests and `make check-bias` and was in the spec check when this was written, so
+its time and verdict are not recorded here.
 The ngspice CPU of the benches that record it, by corner (tt, slow, fast):
 
 | Bench | CPU |
 |---|---|
 | model (characterisation, model runs, and the jitter estimate at tt) | 956, 650 and 510 s |
 | drift | 521, 421 and 526 s |
-| loop, stopped after its probe | projected 3207 and 3224 s for the full run at tt and slow |
-| ring | 1010 s at tt (a run of this release by hand) |
-| divider | 500, 1119 and 606 s (divider runs of this release) |
+| loop, both runs | 3534 s at tt and 4325 s at fast (`signoff sim` runs with the steered switch) |
+| dither | 3374 s at tt (`signoff sim` run with the steered switch) |
+| prop, with the gear run | 1268, 793 and 2095 s |
+| ring | 1010 s at tt (a run of the previous release by hand) |
+| divider | 500, 1119 and 606 s (divider runs of the previous release; the dividers have not changed since) |
 | outbuf, one mismatch sample | 112 to 172 s |
 
 ## Use
