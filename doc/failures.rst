@@ -513,3 +513,13 @@ The steered switch's static mean rose with pgain at slow
    switching mean sits 20 nA below the static one at pgain 3 and 45 nA below it at pgain 255, the
    charge that each bb edge moves on the tail. At 0.45 um the bias bench gives at most 21.8, 23.2 and
    16.7 nA at tt, slow and fast (`make check-bias`) and the prop bench 9.3 and 20.0 nA at tt and slow.
+
+The transistor run in lock at slow stops at 20.85 ns
+   With the steered proportional switch the ten-cycle transistor run at slow, started in lock,
+   stops with a timestep too small on the ring's npn13G2 xqc1a1 at 20.85 ns, with the trapezoidal
+   method and, in the loop bench's second try, with Gear's too; the probe of the same deck, five
+   cycles long, runs through. The landed switch's run at slow did not stop. In copies of the deck it
+   also stops at 20.853 ns with half the time step and with the trapezoidal method at itl4=100 and
+   gmin=1e-11; a fixed instant under every setting points at an event in the deck (a logic output or
+   a source edge) rather than at the integration. The cause is not yet found, so rows loop_vce and
+   in_lock_count are not measured at slow.
