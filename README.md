@@ -201,7 +201,8 @@ the loop's figures with it. At slow the ten-cycle transistor run stopped with a 
 a ring npn13G2 under the trapezoidal method; such a run now runs again with Gear's method and says so
 in its figures (`in_lock_gear_rerun`), but in the sign-off run of this release the second try
 stopped at the same instant too, so loop_vce and in_lock_count are not measured at slow
-(doc/failures.rst). In that run the loop locked in 51, 51 and 29 cycles at tt, slow and fast. With the landed switch, whose cells were switched at the
+(doc/failures.rst). In that run the loop locked in 51, 51 and 29 cycles at tt, slow and fast,
+and the dither window read 35.84 ps (model 5.58 ps). With the landed switch, whose cells were switched at the
 sources of their sinks, the loop locked in 32, 34 and 29 cycles, with 2, 2 and 1 drops and 44.6 ps of
 TIE in the dither window. Steering the cells took the dither window to 20.35 ps and cut the charge
 delay of a gear change, but each change still settles in about 28 ns (row prop_gear_settling), and
