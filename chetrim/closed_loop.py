@@ -567,26 +567,12 @@ def within_budget(cpu_per_cycle, cycles):
                         f"{RUN_BUDGET_S} s of a single run")
 
 
-def stalled(log):
-    """True when an ngspice log shows a transient stopped on a timestep too small."""
-    return log.exists() and "Timestep too small" in log.read_text(errors="replace")
-
-
 def closed_run(settings, tm, code, timing, ref_start, cycles, step, start, saves, control, tag, extra=(), track=0):
     """(rows, waveforms) of a closed-loop run from its first acting edge."""
     work = Path(settings["dir"])
     vddd = settings["vddd"]
     stop = ref_start + (cycles + 0.6) * timing.period
-    try:
-        spice.run(loop_deck(settings, tm, code, timing, stop, step, start, saves, control, tag, track), work, tag)
-    except spice.SimulationError:
-        if not stalled(work / f"{tag}.log"):
-            raise
-        print(f"loop: the {tag} run stopped on a timestep too small with the trapezoidal method; "
-              f"it runs again with Gear's method ({RETRY_OPTIONS})")
-        spice.figure(f"{tag}_gear_rerun", 1, "{:d}")
-        spice.run(loop_deck(settings, tm, code, timing, stop, step, start, saves, control, tag, track,
-                            options=RETRY_OPTIONS), work, tag)
+    spice.run(loop_deck(settings, tm, code, timing, stop, step, start, saves, control, tag, track), work, tag)
     run = read_run(work / f"{tag}.txt", extra)
     t = run["time"]
     ref_edges = measure.crossings(t, run["ref"], vddd / 2, "rise")
@@ -608,9 +594,6 @@ FIT_SPAN = 48  # LSB each side of the open loop's lock code
 FIT_REACH = 160  # runs within this many LSB of the lock code enter the fit
 SETTLE_STEP = 20e-12
 SETTLE_OPTIONS = ".option method=gear reltol=1e-4"  # trap stalls on a near-tie in the detector in tracking
-# A transistor run that trap stops on a timestep too small (seen once on a ring npn13G2 at slow) runs again with
-# Gear's method, which the figure <tag>_gear_rerun records.
-RETRY_OPTIONS = ".option method=gear"
 FB_EDGE_WIDTH = 0.0143  # tanh argument of a 50 ps 10-90% divided edge at 100 MHz
 COUNT_HELD = 64 * M  # the frequency check's count in lock
 SETTLE_RECORDED = ["ref", "xcore.fb", "xcore.error"] + RECORDED[3:]

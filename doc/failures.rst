@@ -517,7 +517,8 @@ The steered switch's static mean rose with pgain at slow
 The transistor run in lock at slow stops at 20.85 ns
    With the steered proportional switch the ten-cycle transistor run at slow, started in lock,
    stops with a timestep too small on the ring's npn13G2 xqc1a1 at 20.85 ns, with the trapezoidal
-   method and, in the loop bench's second try, with Gear's too; the probe of the same deck, five
+   method and, in a retry with Gear's method that the loop bench carried for one sign-off run and
+   no longer does, with Gear's too; the probe of the same deck, five
    cycles long, runs through. The landed switch's run at slow did not stop. In copies of the deck it
    also stops at 20.853 ns with half the time step and with the trapezoidal method at itl4=100 and
    gmin=1e-11; a fixed instant under every setting points at an event in the deck (a logic output or

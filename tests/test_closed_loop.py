@@ -140,21 +140,3 @@ def test_settling_top_replaces_ring_and_dividers(monkeypatch, tmp_path):
     with pytest.raises(closed_loop.LoopError):
         closed_loop.settling_top(tmp_path, fit, 1.2, 40e-9, 1e-9)
 
-
-def test_stalled_reads_the_timestep_message(tmp_path):
-    log = tmp_path / "run.log"
-    assert not closed_loop.stalled(log)
-    log.write_text("doAnalyses: TRAN:  Timestep too small; time = 2.08532e-08\nrun simulation(s) aborted\n")
-    assert closed_loop.stalled(log)
-    log.write_text("Error: no such vector\n")
-    assert not closed_loop.stalled(log)
-
-
-def test_a_gear_rerun_follows_the_common_options(monkeypatch, tmp_path):
-    monkeypatch.setattr(spice, "includes", lambda *args, **kwargs: "* includes")
-    settings = {"vdd": 2.5, "vddd": 1.2, "dir": tmp_path}
-    start = {"xcore.xring.stage1_p": 1.0, "xcore.sum": 1.3}
-    deck = closed_loop.loop_deck(settings, 156, 1000, closed_loop.Timing(0.5e-9), 20e-9, 6.25e-12, start, [], [],
-                                 "test", options=closed_loop.RETRY_OPTIONS)
-    lines = deck.splitlines()
-    assert lines.index(closed_loop.RETRY_OPTIONS) > lines.index(".option method=trap rshunt=1e12")

@@ -197,10 +197,9 @@ from time zero as in the circuit.
 These figures come from `signoff sim` runs of the loop and dither benches on the schematic with the
 steered pgain cells, with the switch's replica follower XMlr at 0.6 um; the committed 0.45 um moves
 the switch's mean by a few nA at the ladder's pgains (doc/failures.rst), and the sign-off run gives
-the loop's figures with it. At slow the ten-cycle transistor run stopped with a timestep too small on
-a ring npn13G2 under the trapezoidal method; such a run now runs again with Gear's method and says so
-in its figures (`in_lock_gear_rerun`), but in the sign-off run of this release the second try
-stopped at the same instant too, so loop_vce and in_lock_count are not measured at slow
+the loop's figures with it. At slow the ten-cycle transistor run stops with a timestep too small on
+a ring npn13G2 at 20.853 ns, with the trapezoidal method, with Gear's method (a
+retry in the sign-off run) and, in a copy of the deck, with half the time step, so loop_vce and in_lock_count are not measured at slow
 (doc/failures.rst). In that run the loop locked in 51, 51 and 29 cycles at tt, slow and fast,
 and the dither window read 35.84 ps (model 5.58 ps). With the landed switch, whose cells were switched at the
 sources of their sinks, the loop locked in 32, 34 and 29 cycles, with 2, 2 and 1 drops and 44.6 ps of
