@@ -203,7 +203,8 @@ retry in the sign-off run) and, in a copy of the deck, with half the time step, 
 (doc/failures.rst). In that run the loop locked in 51, 51 and 29 cycles at tt, slow and fast,
 and the dither window read 35.84 ps (model 5.58 ps). With the landed switch, whose cells were switched at the
 sources of their sinks, the loop locked in 32, 34 and 29 cycles, with 2, 2 and 1 drops and 44.6 ps of
-TIE in the dither window. Steering the cells took the dither window to 20.35 ps and cut the charge
+TIE in the dither window. Steering the cells gave 20.35 ps in the dither window with an earlier trim and 35.84 ps in the
+sign-off run, and cut the charge
 delay of a gear change, but each change still settles in about 28 ns (row prop_gear_settling), and
 the model, which takes the change as immediate, agrees no better: its peak error and settling time
 move far with a few nA of the switch's mean. In tracking at tt (from cycle 30) the phase holds within
