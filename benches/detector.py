@@ -16,7 +16,7 @@ PGAIN = 255
 RING_FLOOR_UNITS = 20  # 200 uA through the ring's input diode, the floor plus mid integral code
 
 SEARCH_SPAN = 50e-12
-SEARCH_STEPS = 12
+SEARCH_STEPS = 10  # 0.1 ps resolution over the span, against a limit of 15 ps
 # A run that ends with a timestep too small is repeated once with the smaller step. The search
 # stops at a failed step and goes on in a new session that runs only that step at the smaller one.
 MAX_STEPS = (10e-12, 4e-12)
@@ -126,7 +126,9 @@ def fixture(settings, fb_delay, fb_period, start, ramp=False, pgain=PGAIN):
     pg = " ".join(f"pg{i}" for i in range(8))
     return f"""{spice.includes(settings, stdcells=True)}
 .option method=trap
-.option rshunt=1e9
+* 1 pA/V on every node: 1 nA/V (1e9) let the operating point fail at slow with the steered
+* proportional switch, whose nodes carry tens of nA
+.option rshunt=1e12
 {start}
 
 * supplies, the detector on its own so that its power can be read

@@ -22,6 +22,8 @@ OFFSET_UNITS = 10.0  # f rises close to in proportion to the summing-node curren
 FIRST_RANGE = (1 / 1.5, 1.55)  # frequency bounds of the first run, as fractions of the target
 FINAL_RANGE = (1 / 1.02, 1.02)
 SETTLE = 5e-9  # the period still drifts 0.1% at 5 ns from the operating point
+# a mismatch sample judges duty only: from 2.5 ns on the duty moves 0.02% and the period 0.6% (tt sample 1)
+SAMPLE_SETTLE = 2.5e-9
 FINAL_RUNS = 3
 SEARCH_CYCLES = 5
 SEARCH_STEPS_PER_CYCLE = 55
@@ -154,7 +156,7 @@ class Bench:
         if not known:
             tm, integral = codes_for(units)
             f, _ = self.run(tm, integral, tc, FIRST_RANGE, SEARCH_CYCLES, SEARCH_STEPS_PER_CYCLE,
-                            f"tc{tc:02d}_tm{tm:03d}_int{integral:04d}")
+                            f"tc{tc:02d}_tm{tm:03d}_int{integral:04d}", settle)
             tried.append((ring.units(tm, integral), f))
             units = next_units(tried)
         for attempt in range(FINAL_RUNS):
@@ -178,7 +180,8 @@ def main():
     # duty, swing and power at mid TC
     guess = NOMINAL_CODES.get(settings["name"])
     if guess is None or settings["seed"]:
-        tm, integral, f, window = bench.pads(TC_MID, OFFSET_UNITS + TARGET_HZ / HZ_PER_UNIT, FINAL_CYCLES, "final")
+        tm, integral, f, window = bench.pads(TC_MID, OFFSET_UNITS + TARGET_HZ / HZ_PER_UNIT, FINAL_CYCLES, "final",
+                                             SAMPLE_SETTLE if settings["seed"] else SETTLE)
     else:
         tm, integral, f, window = bench.pads(TC_MID, ring.units(*guess), FINAL_CYCLES, "final", known=True)
     t = window["time"]

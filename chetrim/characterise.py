@@ -15,7 +15,8 @@ from benches import detector as detector_bench  # noqa: E402
 from benches import ring as ring_bench  # noqa: E402
 from chetrim import measure, model, netlist, spice, startup  # noqa: E402
 
-PARALLEL = 2
+# runs side by side: the loop and dither benches that characterise first are the last to end in a sign-off run
+PARALLEL = 4
 TC_MID = 16
 MID_CODE = model.INTEGRAL_MID
 INTEGRAL_CODES = model.INTEGRAL_MAX + 1

@@ -34,6 +34,7 @@ peak of its phase error at the reference edges over the same cycles.
 import csv
 import importlib.util
 import math
+from concurrent.futures import ThreadPoolExecutor
 import resource
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -233,8 +234,11 @@ def find_codes(settings, corner, fit_span=0):
         raise LoopError(f"lock code {lock_code:.1f} at TM {tm} lies on or beyond a rail")
     print(f"loop: open loop at 3.2 GHz with TM {tm} and code {lock_code:.2f}, {slope / 1e6:.4f} MHz per LSB")
     if fit_span:
-        for side in (-1, 1):
-            f_at(tm, int(np.clip(round(lock_code) + side * fit_span, 0, CODE_MAX)))
+        sides = [code for code in (int(np.clip(round(lock_code) + side * fit_span, 0, CODE_MAX)) for side in (-1, 1))
+                 if (tm, code) not in runs]
+        with ThreadPoolExecutor(2) as pool:
+            fitted = list(pool.map(lambda code: open_loop_run(settings, ring, hold, tm, code), sides))
+        runs.update({(tm, code): run for code, run in zip(sides, fitted)})
     return OpenLoop(tm, lock_code, slope, {code: run for (at, code), run in runs.items() if at == tm})
 
 
@@ -484,7 +488,7 @@ def probe(settings, corner, tm, code, start, step, saves, track=0):
     work = Path(settings["dir"])
     vddd = settings["vddd"]
     stop = PROBE_DELAY + (PROBE_CYCLES + 0.6) * PERIOD
-    before = cpu_seconds()
+    before = spice.thread_cpu()
     spice.run(loop_deck(settings, tm, code, Timing(PROBE_DELAY), stop, step, start, saves, [wrdata_line("probe")],
                         "probe", track), work, "probe")
     run = read_run(work / "probe.txt")
@@ -513,7 +517,7 @@ def probe(settings, corner, tm, code, start, step, saves, track=0):
     fb_edges = measure.crossings(t, run["fb"], vddd / 2, "rise")
     print(f"loop: probe shows the first rung at reference edge {start_cycle} and the ring at "
           f"{f_ring / 1e9:.6f} GHz")
-    cpu_per_cycle = (cpu_seconds() - before) * PERIOD / stop
+    cpu_per_cycle = (spice.thread_cpu() - before) * PERIOD / stop
     return Probe(start_cycle, ref_edges[start_cycle] - PROBE_DELAY - start_cycle * PERIOD, fb_edges, f_ring,
                  cpu_per_cycle)
 
@@ -706,7 +710,7 @@ class Settling:
 
 def settling_run(settings, corner, open_loop, offset, phase_s):
     """The lock transient from the presets, offset LSB and phase_s off, with the fitted oscillator."""
-    cpu_start = cpu_seconds()
+    cpu_start = spice.thread_cpu()
     work = Path(settings["dir"])
     vddd = settings["vddd"]
     fit = oscillator_fit(open_loop)
@@ -755,7 +759,7 @@ def settling_run(settings, corner, open_loop, offset, phase_s):
     if rows[0]["pgain"] == 0:
         raise LoopError("no rung acts at the settling run's start")
     write_csv(work / "settle.csv", rows)
-    return Settling(rows, lock_code, run_code, cpu_seconds() - cpu_start)
+    return Settling(rows, lock_code, run_code, spice.thread_cpu() - cpu_start)
 
 
 # ten transistor cycles started in lock
@@ -879,16 +883,33 @@ def loop_bench(settings, corner):
     """
     check_cosim()
     cpu_start = cpu_seconds()
-    work = Path(settings["dir"])
-    vddd = settings["vddd"]
-
     open_loop = find_codes(settings, corner, FIT_SPAN)
     tm = open_loop.tm
-    offset, phase_s, _ = worst_start(corner)
     spice.figure("band_tm", tm, "{:d}")
     spice.figure("open_lock_code", open_loop.lock_code, "{:.2f}")
 
-    # settling run
+    # the settling run and the transistor run started in lock need nothing of each other, so they run
+    # side by side, each with one ngspice at a time
+    # side by side; the settling run writes its decks (op, bandgap and held tops among them) in a folder of its own
+    settling_dir = Path(settings["dir"]) / "settling"
+    settling_dir.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(2) as pool:
+        held = pool.submit(in_lock_part, settings, corner, open_loop)
+        drops, failed = settling_part(dict(settings, dir=settling_dir), corner, open_loop)
+        in_lock_drops = held.result()
+    if drops is not None:
+        spice.figure("lock_drops", drops + in_lock_drops, "{:d}")
+    spice.figure("loop_cpu_s", cpu_seconds() - cpu_start)
+    if failed:
+        # the rows of the figures left out judge these as giving no value; the figures above still stand
+        print("loop: the settling run ended without " + " and ".join(failed) + "; those figures are not printed")
+
+
+def settling_part(settings, corner, open_loop):
+    """(drops after lock or None, what the settling run ended without): the settling run against the model."""
+    work = Path(settings["dir"])
+    tm = open_loop.tm
+    offset, phase_s, _ = worst_start(corner)
     settling = settling_run(settings, corner, open_loop, offset, phase_s)
     rows = settling.rows
     lock = first_lock(rows)
@@ -898,7 +919,8 @@ def loop_bench(settings, corner):
     spice.figure("start_code", settling.start_code, "{:d}")
     spice.figure("start_phase_ps", rows[0]["phase_error_ps"])
     spice.figure("final_code", float(np.mean([r["integral_code"] for r in rows[-SETTLE_TAIL:]])))
-    spice.figure("lock_cycles", RUN_CYCLES + 1 if lock is None else lock, "{:d}")
+    if lock is not None:
+        spice.figure("lock_cycles", lock, "{:d}")
     spice.figure("settle_cpu_s", settling.cpu_s)
     failed = []
     drops = None
@@ -920,7 +942,8 @@ def loop_bench(settings, corner):
     peak, settle = response_figures(rows, band)
     peak_model, settle_model = response_figures(expected, band)
     lock_model = first_lock(expected)
-    spice.figure("model_lock_cycles", RUN_CYCLES + 1 if lock_model is None else lock_model, "{:d}")
+    if lock_model is not None:
+        spice.figure("model_lock_cycles", lock_model, "{:d}")
     spice.figure("settling_band_ps", band)
     spice.figure("peak_error_ps", peak)
     spice.figure("model_peak_error_ps", peak_model)
@@ -933,9 +956,15 @@ def loop_bench(settings, corner):
         spice.figure("settling_cycles", settle, "{:d}")
         spice.figure("model_settling_cycles", settle_model, "{:d}")
         spice.figure("settling_diff_pct", measure.percent_difference(settle, settle_model))
+    return drops, failed
 
-    # ten cycles on transistors, started in lock
-    transistor_start = cpu_seconds()
+
+def in_lock_part(settings, corner, open_loop):
+    """Drops in ten reference cycles of the whole transistor loop started in lock; prints its figures."""
+    transistor_start = spice.thread_cpu()
+    work = Path(settings["dir"])
+    vddd = settings["vddd"]
+    tm = open_loop.tm
     cells = netlist.read(settings["netlist"], TOP)
     terminals = netlist.npn_terminals(cells, "chetrim_analog", "xcore", CORE_PORTS)
     saves = [f"v({n})" for n in RECORDED] + ["i(vdda)", "i(vddd)"]
@@ -971,12 +1000,8 @@ def loop_bench(settings, corner):
     spice.figure("in_lock_drops", in_lock_drops, "{:d}")
     spice.figure("power_mw", power * 1e3)
     spice.figure("vce_max_v", found["vce_max"])
-    spice.figure("in_lock_cpu_s", cpu_seconds() - transistor_start)
-    if drops is not None:
-        spice.figure("lock_drops", drops + in_lock_drops, "{:d}")
-    spice.figure("loop_cpu_s", cpu_seconds() - cpu_start)
-    if failed:
-        raise LoopError("the settling run ended without " + " and ".join(failed))
+    spice.figure("in_lock_cpu_s", spice.thread_cpu() - transistor_start)
+    return in_lock_drops
 
 
 def pad_tie_pp_ps(run, ref_edges, first, period):

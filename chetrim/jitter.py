@@ -345,7 +345,9 @@ def settled_nodeset(settings, tm, code, hold, forced, tag):
     """
     deck = f"""* ring frozen at a bias point, settling
 {frozen_circuit(settings, tm, code, forced)}
-.option method=gear
+* rshunt: 1 pA/V on every node; without it the frozen chain's first time point fails at tt
+* (the bandgap's npn13G2) since the steered proportional switch
+.option method=gear rshunt=1e12
 {chr(10).join(hold)}
 
 .control

@@ -74,7 +74,19 @@ def _spiceinit(workdir):
     os.replace(partial, target)
 
 
-def run(deck, workdir, name, timeout_s=None):
+_cpu = threading.local()
+
+
+def thread_cpu():
+    """CPU seconds of the ngspice runs that this thread has made so far.
+
+    Runs made side by side by other threads are not counted, so a run's CPU a
+    cycle is its own even while other runs go on.
+    """
+    return getattr(_cpu, "total", 0.0)
+
+
+def run(deck, workdir, name):
     """Run one deck in batch mode in workdir and return its log text.
 
     The kit's .spiceinit is copied beside the deck because it loads the PSP and
@@ -87,15 +99,14 @@ def run(deck, workdir, name, timeout_s=None):
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
     log = workdir / f"{name}.log"
     env = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root()))
-    try:
-        proc = subprocess.run(
-            ["ngspice", "-b", path.name], cwd=workdir, env=env,
-            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=timeout_s,
-        )
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"{name}: ngspice did not finish in {timeout_s} s") from exc
-    text = proc.stdout
-    log.write_text(text)
+    with open(log, "wb") as stream:
+        proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=workdir, env=env,
+                                stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+        # wait4 gives this run's own CPU, which RUSAGE_CHILDREN mixes with the runs of other threads
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    _cpu.total = thread_cpu() + usage.ru_utime + usage.ru_stime
+    text = log.read_text(errors="replace")
     if proc.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit {proc.returncode}, see {log}")
     bad = FATAL.search(text)

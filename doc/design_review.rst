@@ -163,19 +163,17 @@ plan was fixed for each, and the last column names what covers it now.
      - Drops are judged from the waveforms: a phase error beyond 30 ps or a detector run over three
        cycles after the first lock.
      - ``chetrim/measure.py`` ``lock_drops`` with a test of a drop that the flag hides. Loop bench at
-       every corner, the settling run and the ten transistor cycles started in lock: with the steered
-       pgain cells 1 drop at tt and at fast (`signoff sim` runs; 2, 2 and 1 at tt, slow and fast with
-       the landed switch), so row lock_held is pending (a gear change settles in about 28 ns, row
-       prop_gear_settling).
+       every corner, the settling run and the ten transistor cycles started in lock: 1, 1 and 1 drops at
+       tt, slow and fast, each in the transistor cycles (`signoff sim` runs of this release), so row
+       lock_held is pending (a gear change settles in over 28 ns, row prop_gear_settling).
    * - 18
      - The loop bench carried tt codes from an earlier run and stopped at slow and fast.
      - serious
      - The bench finds TM and the lock code at its corner from open-loop runs of the bias, DACs and
        ring, and corrects them from a probe of the whole loop.
      - Loop bench (``chetrim/closed_loop.py``) at tt, slow and fast: TM 154, 209 and 106 found at
-       each corner (TM 152, 206 and 105 with the steered switch); lock in 51, 51 and 29 cycles in
-       the sign-off run (settling run; 32, 34 and 29 with the landed switch) and VCE 1.351 and 1.43 V at tt and fast
-       (transistor run).
+       each corner (TM 152, 206 and 105 in `signoff sim` runs of this release); lock in 30, 45 and 30
+       cycles (settling run) and VCE 1.351, 1.276 and 1.43 V at tt, slow and fast (transistor run).
    * - 19
      - Tracking at tt swung 10.6 ps p-p in runs of four to five cycles, and the ring gain spread 0.70
        to 1.38 times tt.
@@ -184,19 +182,19 @@ plan was fixed for each, and the last column names what covers it now.
        and put in the model at each corner; the proportional switch's slow tail fixed.
      - Characterisation at each corner (model bench). The switch's charge-equivalent delay fell from
        5.4 ns to 0.53 ns at tt (row prop_charge_delay); detector hysteresis 0.81, 1.76 and 1.22 ps
-       at tt, slow and fast. Rows dither_every_m (model) met at every corner. On transistors the
-       loop still misses: the pgain cells are now steered, and the dither window reads 35.84 ps at tt
-       in the sign-off run (20.35 ps with an earlier trim, 44.6 ps before; row dither pending), but a gear change still settles in about 28 ns (row
-       prop_gear_settling pending).
+       at tt, slow and fast. Row dither_every_m (model) met at tt and slow. On transistors the
+       loop still misses: the dither window reads 26.08 ps at tt (`signoff sim` dither; row dither
+       pending), and a gear change settles in over 28 ns (row prop_gear_settling pending). Steered
+       pgain cells were tried and taken back (doc/failures.rst). The model's dither_every_m now misses
+       at fast (10.44 ps), where the switch's characterised mean is 25.7 nA.
    * - 31
      - The tt loop from -200 ps with the code eight LSB high never flagged lock, because of the
        tracking pattern of finding 19.
      - serious
      - The loop bench starts from the model's worst of the four starts at its corner.
      - Model bench ``lock_worst_cycles`` over the four starts at M = 5 to 8 at each corner. The loop
-       bench starts from that start at each corner and locks in 51, 51 and 29 cycles with the steered
-       switch in the sign-off run (32, 34 and 29 with the landed one); rows lock and lock_typical
-       pending.
+       bench starts from that start at each corner and locks in 30, 45 and 30 cycles (`signoff sim`
+       runs of this release); row lock pending at slow, lock_typical met.
    * - 32
      - The integral DAC switched each cell at the source of its sink, so it remembered its codes for
        tens of ns (13.6 LSB with neighbouring codes alternating).
@@ -256,9 +254,8 @@ plan was fixed for each, and the last column names what covers it now.
      - The dither bench places its lock point at the model's worst window and is compared with the
        model's figure for it.
      - Model bench ``dither_window_*`` figures. The dither bench starts the transistor loop in lock in
-       tracking (preset and track modes) at that lock point: 35.84 ps with the steered switch in the
-       sign-off run (44.6 ps with the landed one) against the model's 5.55 ps for the same window, so row dither is
-       pending.
+       tracking (preset and track modes) at that lock point: 26.08 ps (`signoff sim` dither of this
+       release) against the model's 6.0 ps for the same window, so row dither is pending.
    * - 27
      - The model left out the always-on pgain code.
      - minor

@@ -455,13 +455,14 @@ The proportional switch lags a pgain change
    shared reference gate, which recovers only through the reference current, as the first integral
    DAC did. Every gear shift disturbs the phase for several cycles, and the loop's lock and its
    agreement with the model (rows lock_held, model_peak_error, model_settling) miss. The pgain cells
-   are now steered: each sink stays on and a pair sends it to the cascode or to a dump cascode, with
+   were then steered (an attempt since taken back, see "The steered switch left the loop without
+   lock"): each sink stays on and a pair sends it to the cascode or to a dump cascode, with
    the dump side's gate at a replica level about 0.1 V above an off cell's VGS. In the prop bench's
    gear run at slow (bb held, pgain 0, 160, 24, 8, 4, each 30 ns) the charge delay of the step to 160
    fell from 19.3 to 7.2 ns and that of the step to 24 from 24.6 to 4.0 ns.
 
 Gear shifts still slew the tail and wait on the companion mirror
-   After steering, the step to 160 still takes about 14 ns to rise and the step down to 24 undershoots
+   With the steered cells (since taken back), after steering the step to 160 still takes about 14 ns to rise and the step down to 24 undershoots
    and recovers over some 20 ns (prop bench, gear run at slow, probed). At pgain 0 the tail carries only
    the always-on 54 nA, so the cascode and pair sit near subthreshold, and on the step the sinks must
    first pull nsk and ntail down by about 0.2 V across some 400 fF of switch and sink-drain
@@ -501,7 +502,7 @@ Carry tails from the cascode bias and the switch gates
    tt, slow and fast, against -0.075 LSB before.
 
 The steered switch's static mean rose with pgain at slow
-   With the pgain cells steered, the bias bench's static mean (half the sum of the up and down
+   (The steered cells were since taken back.) With the pgain cells steered, the bias bench's static mean (half the sum of the up and down
    currents into a summing node held at 1.4 V) reached 37.0 nA at tt with XMkrs a whole unit (27 nA)
    above the 4 uA that the companion mirror gives back, and with half a unit still 27.2 nA at tt and
    56.5 nA at slow at pgain 255, against 27 nA; at pgain 3 it was 15.7 and 17.6 nA. Zero-volt sources
@@ -514,13 +515,46 @@ The steered switch's static mean rose with pgain at slow
    charge that each bb edge moves on the tail. At 0.45 um the bias bench gives at most 21.8, 23.2 and
    16.7 nA at tt, slow and fast (`make check-bias`) and the prop bench 9.3 and 20.0 nA at tt and slow.
 
-The transistor run in lock at slow stops at 20.85 ns
+The transistor run in lock at slow stopped at 20.85 ns
    With the steered proportional switch the ten-cycle transistor run at slow, started in lock,
-   stops with a timestep too small on the ring's npn13G2 xqc1a1 at 20.85 ns, with the trapezoidal
-   method and, in a retry with Gear's method that the loop bench carried for one sign-off run and
-   no longer does, with Gear's too; the probe of the same deck, five
-   cycles long, runs through. The landed switch's run at slow did not stop. In copies of the deck it
-   also stops at 20.853 ns with half the time step and with the trapezoidal method at itl4=100 and
-   gmin=1e-11; a fixed instant under every setting points at an event in the deck (a logic output or
-   a source edge) rather than at the integration. The cause is not yet found, so rows loop_vce and
-   in_lock_count are not measured at slow.
+   stopped with a timestep too small on the ring's npn13G2 xqc1a1 at 20.85 ns, with the trapezoidal
+   method, with Gear's method, with half the time step and with itl4=100 and gmin=1e-11 in copies of
+   the deck; a fixed instant under every setting points at an event in the deck rather than at the
+   integration. Its cause was not found. With the landed switch back (below) the run at slow goes
+   through (1.276 V highest VCE, no wrong count; `signoff sim` loop at slow).
+
+The steered switch left the loop without lock at tt and slow
+   In a sign-off run with the steered pgain cells the settling run did not lock within its 50
+   reference cycles at tt and slow. The loop bench then printed lock_cycles = 51 in place of the
+   missing figure and stopped with an error, so every row of the bench failed as not measured, power
+   among them, and the 51 was read as a count of cycles. The bench now leaves out a figure it has not
+   measured and prints the rest. A probe of the prop bench's gear run shows why the ladder disturbs the
+   loop with either switch: with the landed switch a change to pgain 160 pulls the shared reference gate
+   iref down 15 mV, which moves the cascode bias vcp by 100 mV, and the sum current takes over 28 ns to
+   settle; with the steered cells iref stays put but the tail and the companion mirror slew, the step to
+   160 overshoots to 7 uA and the steps to 8 and 4 drift by a few nA for 25 ns. In copies of the gear
+   deck at tt a companion mirror of a quarter of the gate area, 1 pF on vcp and vbs, four times the
+   standing current and two of these together left the gear settling at 27.6 to 27.8 ns. The landed
+   switch is back: with the steering integral DAC it locks in 30, 45 and 30 cycles at tt, slow and fast
+   (`signoff sim` loop), against no lock in 50 at tt and slow with the steered cells.
+
+Operating points failed at slow in the detector bench and at tt in the frozen ring
+   With the steered switch the detector bench's clock decks at slow (110 °C) failed their operating
+   point and their first time point, from the power-up's nodesets and from its final state alike, and
+   so did the jitter estimate's frozen-ring settling deck at tt. The detector decks had a shunt of
+   1e9 Ω on every node, 1 nA/V against the switch's tens of nA; at 1e12 Ω both decks converge, and the
+   frozen-ring deck takes the same 1e12 Ω shunt as the loop decks.
+
+The loop bench's two runs raced on their decks
+   The settling run and the transistor run started in lock now run side by side, each with one ngspice
+   at a time. Both solved their operating points in the same folder under the same deck names, and at
+   slow one read the other's op.txt (a missing ring node). The settling run writes its decks in a
+   folder of its own.
+
+CI ran past its time
+   A sign-off run of the previous release took over 7200 s on the CI machine (6049 s in the spec
+   check). The loop bench runs its two transistor runs side by side and the open loop's fit runs
+   together, the characterisation runs four decks at a time, the output buffer's mismatch samples
+   settle 2.5 ns instead of 5 (the duty moves 0.02% from 2.5 ns on, tt sample 1), the detector's search
+   takes ten steps (0.1 ps over the span) instead of twelve, and `make check-bias` runs beside the
+   sign-off in `.ci/run`.

@@ -105,18 +105,18 @@ the sampled model. Runs named `signoff sim` are `signoff sim signoff/chetrim.tom
 |---|---|---|---|---|---|
 | Ring, lowest band bottom and highest band top | 0.995 and 5.082 GHz | 0.849 and 4.051 GHz | 1.212 and 6.354 GHz | at most 2.0, at least 3.2 and at most 7.0 GHz | `signoff sim` ring, schematic |
 | Worst band overlap, highest npn13G2 VCE | 97.89%, 1.381 V | 98.00%, 1.234 V | 97.92%, 1.457 V | at least 30%, at most 1.6 V | `signoff sim` ring, schematic |
-| Free-running f(TM) at integral mid, TM 0 and 255 | 1.264 and 4.572 GHz | 1.073 and 3.674 GHz | 1.548 and 5.741 GHz | | characterisation of the schematic in the model bench (`signoff sim` model) |
-| Ring gain at the summing node | 12.97 MHz per unit | 10.20 | 16.44 | | characterisation in the model bench (`signoff sim` model), schematic |
-| Integral DAC step, 11-bit LSB | 0.321 MHz (47.6 nA) | 0.265 MHz (43.3 nA) | 0.387 MHz (53.8 nA) | | characterisation in the model bench (`signoff sim` model), schematic |
+| Free-running f(TM) at integral mid, TM 0 and 255 | 1.274 and 4.618 GHz | 1.081 and 3.720 GHz | 1.557 and 5.774 GHz | | characterisation of the schematic in the model bench (`signoff sim` model of this release) |
+| Ring gain at the summing node | 13.11 MHz per unit | 10.35 | 16.53 | | characterisation of the schematic in the model bench (`signoff sim` model of this release) |
+| Integral DAC step, 11-bit LSB | 0.323 MHz (47.6 nA) | 0.269 MHz (43.3 nA) | 0.389 MHz (53.8 nA) | | characterisation of the schematic in the model bench (`signoff sim` model of this release) |
 | Integral DAC worst DNL and INL | -0.116 and 0.119 LSB | -0.141 and -0.181 | -0.114 and 0.101 | | `signoff sim` dac, schematic |
 | Integral DAC, neighbouring codes alternating every 10 ns, worst mean error | 0.057 LSB | 0.061 LSB | 0.105 LSB | at most 0.25 LSB (project row) | `signoff sim` dac, schematic |
 | Integral DAC, carry step settled within 0.25 LSB | 1.42 ns | 3.16 ns | 1.17 ns | at most 2 ns (project row) | `signoff sim` dac, schematic |
-| Proportional step, always-on share | 0.370 MHz a code, 1.12 codes | 0.304, 1.27 | 0.450, 1.08 | | characterisation in the model bench (`signoff sim` model), schematic |
-| Proportional switch charge-equivalent delay, worst over pgain | 0.55 ns | 0.65 ns | 0.49 ns | at most 1.5 ns (project row) | `signoff sim` prop, schematic |
-| Proportional switch mean with bb toggling, worst over pgain | 9.3 nA | 20.0 nA | 10.3 nA | at most 27 nA (project row) | `signoff sim` prop, schematic |
-| Proportional switch static mean, worst over pgain | 21.8 nA | 23.2 nA | 16.7 nA | at most 27 nA (bias bench's own check) | `make check-bias`, schematic |
-| Proportional switch, a gear change (0 to 160, 24, 8, 4) settled within 7% | 27.8 ns | 27.6 ns | 27.7 ns | at most 10 ns (project row) | `signoff sim` prop, schematic |
-| Detector offset and hysteresis (flip points) | 0.68 and 0.81 ps | 4.57 and 1.76 ps | -2.13 and 1.22 ps | offset within ±15 ps | characterisation in the model bench (`signoff sim` model), schematic |
+| Proportional step, always-on share | 0.373 MHz a code, 1.12 codes | 0.309, 1.27 | 0.452, 1.08 | | characterisation of the schematic in the model bench (`signoff sim` model of this release) |
+| Proportional switch charge-equivalent delay, worst over pgain | 0.54 ns | 0.63 ns | 0.47 ns | at most 1.5 ns (project row) | `signoff sim` prop, schematic |
+| Proportional switch mean with bb toggling, worst over pgain | 23.5 nA | 21.9 nA | 25.7 nA | at most 27 nA (project row) | `signoff sim` prop, schematic |
+| Proportional switch static mean, worst over pgain | 9.1 nA | 24.2 nA | 7.5 nA | at most 27 nA (bias bench's own check) | `make check-bias` of this release, schematic |
+| Proportional switch, a gear change (0 to 160, 24, 8, 4) settled within 7% | 27.4 ns | 27.5 ns | 27.3 ns | at most 10 ns (project row) | `signoff sim` prop, schematic |
+| Detector offset and hysteresis (flip points) | 0.76 and 0.63 ps | 4.63 and 1.76 ps | -2.13 and 1.27 ps | offset within ±15 ps | characterisation of the schematic in the model bench (`signoff sim` model of this release) |
 | Drift at fixed codes, best TC code | 0.18% (TC 10) | 0.95% (TC 4) | 0.82% (TC 12) | within ±2%, stretch ±1% | `signoff sim` drift, schematic |
 | Unit current slope at TC 0, 16 and 31 | -402, +278, +790 ppm/K | -492, +144, +627 | -208, +511, +1048 | about -400 to +800 ppm/K | `signoff sim` drift, schematic |
 | Output swing into 100 Ω differential, worst of TC 0, 16 and 31 | 380.6 mV | 324.7 mV | 436.4 mV | at least 300 mV | `signoff sim` outbuf, schematic |
@@ -124,10 +124,10 @@ the sampled model. Runs named `signoff sim` are `signoff sim signoff/chetrim.tom
 | Output buffer power, ring power | 11.5 and 15.0 mW | 9.9 and 14.4 mW | 13.5 and 16.0 mW | | `signoff sim` outbuf, schematic |
 | Band-search count errors | 0 | 0 | 0 | 0 (project row) | `signoff sim` divider, schematic |
 | First divided edge after the divider's release, and its spread over one ÷4 period | 3.44 and 1.09 ns | 3.51 and 1.09 ns | 3.39 and 1.09 ns | | `signoff sim` divider, schematic |
-| Cold start, worst over M, closing phase and residual | 6.00 to 6.05 µs over the corners (6.05 at slow) | | | at most 10 µs | model, sign-off run |
-| Dither in tracking, worst over M = 5 to 8 and the lock point | 7.22 ps | 9.33 ps | | at most 10 ps | model, sign-off run |
-| Lock from the four starts (±200 ps, ±8 LSB), worst | 37 cycles | 33 cycles | 34 cycles | | model, `signoff sim` model |
-| Random jitter, 10 kHz to 50 MHz at 3.2 GHz | 6.63 ps rms | | | at most 8 ps, stretch 5 ps | estimate, sign-off run, model bench |
+| Cold start, worst over M, closing phase and residual | 6.006 µs | 6.074 µs | 6.006 µs | at most 10 µs | model, `signoff sim` model of this release |
+| Dither in tracking, worst over M = 5 to 8 and the lock point | 7.27 ps | 9.56 ps | 10.44 ps | at most 10 ps | model, `signoff sim` model |
+| Lock from the four starts (±200 ps, ±8 LSB), worst | 32 cycles | 33 cycles | 29 cycles | | model, `signoff sim` model of this release |
+| Random jitter, 10 kHz to 50 MHz at 3.2 GHz | 5.83 ps rms | | | at most 8 ps, stretch 5 ps | estimate, `signoff sim` model of this release |
 | Detector static phase error, and its 3σ range over 30 samples at tt | -6.06 to 5.82 ps | 3.73 ps | -2.74 ps | within ±15 ps | sign-off run, detector bench, schematic |
 | Logic bench failing checks | 0 of 1433 in 191 cases | | | 0 | `signoff sim` logic (Icarus and cocotb around the model) |
 | Lock in track mode from the presets, worst | 9 cycles | | | | model, `signoff sim` logic |
@@ -155,8 +155,8 @@ estimate rests on the bang-bang gain and is not yet checked on transistors.
 
 ## The transistor loop
 
-A whole-loop transient on transistors costs about 50 s of ngspice CPU a reference cycle (49, 50 and
-70 s at tt, slow and fast), so a run from the start to lock would pass the 30 minutes that the
+A whole-loop transient on transistors costs about 60 to 100 s of ngspice CPU a reference cycle (66,
+73 and 100 s at tt, slow and fast by the probes of the `signoff sim` runs of this release), so a run from the start to lock would pass the 30 minutes that the
 specification allows a corner. The loop bench (`python3 benches/pll.py loop`, `chetrim/closed_loop.py`)
 therefore makes the specification's two runs at each corner, at 3.2 GHz (M = 8), with the logic in
 d_cosim from its Verilator model.
@@ -168,11 +168,13 @@ tail mirror's gate, f = 3.2 GHz + K·(V_tail_ref − V_lock), fitted to open-loo
 and ring at that corner (four runs, the fit within 55 kHz of each), and an ideal divide-by-32 whose
 edge goes through a kit buffer to the detector. It starts from the model's worst of the four starts
 (±200 ps, ±8 LSB) at that corner, in preset mode with the gear ladder. Its own lock code comes from the
-tail gate at its operating point, and it lands within 2.5 LSB of the whole loop's (1169.8 against
-1172.5 at tt), since both carry the bias as the other blocks draw it. The second run is ten reference
+tail gate at its operating point, and it lands within 1.5 LSB of the whole loop's at tt and 3.4 at fast
+(1160.8 against 1162.2 at tt) but 8.7 LSB above it at slow (table below), since both carry the bias
+as the other blocks draw it. The second run is ten reference
 cycles of the whole transistor loop, started in lock in tracking (preset and track modes) at the
 lock code that a probe of the whole loop finds; it gives the divided count in each cycle, the sign of
-each correction, the highest VCE and the power.
+each correction, the highest VCE and the power. The two runs need nothing of each other, so the
+bench makes them side by side, each with one ngspice at a time.
 
 Peak phase error is the largest phase error after the first zero crossing; settling time is the
 first cycle from which the phase error stays within three tracking steps of its final value; a drop
@@ -182,59 +184,52 @@ from time zero as in the circuit.
 
 | Figure | tt | slow | fast | Specification | Run |
 |---|---|---|---|---|---|
-| Band, open-loop lock code, settling-run and whole-loop lock code | TM 152; 1032.1, 1160.3, 1161.8 | TM 206; 1014.6, 1160.6, 1153.7 | TM 105; 1023.6, 1136.5, 1140.6 | | loop bench |
-| Cycles to lock from the worst start | 46 (model 27) | 33 (model 31) | 30 (model 27) | at most 40 | settling run |
-| Lock drops after the first lock | 1 | 0 in the settling run; the transistor run stopped (below) | 1 | 0 | settling run and transistor run |
-| Peak phase error, circuit and model | -128.1 and -51.4 ps (149%) | -84.1 and -53.4 ps (57.5%) | 73.5 and -91.8 ps (19.9%) | within 20% | settling run against the model |
-| Settling time, circuit and model | 32 and 15 cycles (113%) | 26 and 17 (52.9%) | 20 and 12 (66.7%) | within 20% | settling run against the model |
-| Cycles with a wrong divided count, of ten | 0 | | 0 | 0 (project row) | transistor run, schematic |
-| Cycle pairs whose phase moved against the decision, of nine | 2 | | 1 | 0 (project row) | transistor run, schematic |
-| Phase in the ten cycles | -7.7 to 11.6 ps | | -10.7 to 2.8 ps | | transistor run, schematic |
-| Highest npn13G2 VCE | 1.351 V | | 1.43 V | at most 1.6 V | transistor run, schematic |
-| Power from both supplies | 36.44 mW | | 41.77 mW | at most 40 mW at tt | transistor run, schematic |
-| TIE at the pads over 16 cycles in tracking at the model's worst lock point | 20.35 ps (model 5.55 ps) | | | at most 10 ps | dither bench, transistors, started in lock |
+| Band, open-loop lock code, settling-run and whole-loop lock code | TM 152; 1032.5, 1160.8, 1162.2 | TM 206; 1015.0, 1160.8, 1152.2 | TM 105; 1024.0, 1137.7, 1141.0 | | loop bench |
+| Cycles to lock from the worst start | 30 (model 27) | 45 (model 32) | 30 (model 30) | at most 40 | settling run |
+| Lock drops after the first lock | 1 | 1 | 1 | 0 | settling run (none) and transistor run (one each) |
+| Peak phase error, circuit and model | -50.7 and 73.0 ps (30.5%) | 50.6 and -15.9 ps (219%) | -47.0 and -57.8 ps (18.8%) | within 20% | settling run against the model |
+| Settling time, circuit and model | 25 and 14 cycles (78.6%) | 35 and 15 (133%) | 23 and 15 (53.3%) | within 20% | settling run against the model |
+| Cycles with a wrong divided count, of ten | 0 | 0 | 0 | 0 (project row) | transistor run, schematic |
+| Cycle pairs whose phase moved against the decision, of nine | 4 | 9 | 3 | 0 (project row) | transistor run, schematic |
+| Phase in the ten cycles | 3.0 to 14.9 ps | 18.2 to 45.9 ps | -12.6 to 5.9 ps | | transistor run, schematic |
+| Highest npn13G2 VCE | 1.351 V | 1.276 V | 1.43 V | at most 1.6 V | transistor run, schematic |
+| Power from both supplies | 36.37 mW | 32.51 mW | 41.71 mW | at most 40 mW at tt | transistor run, schematic |
+| TIE at the pads over 16 cycles in tracking at the model's worst lock point | 26.08 ps (model 6.0 ps) | | | at most 10 ps | dither bench, transistors, started in lock |
 
-These figures come from `signoff sim` runs of the loop and dither benches on the schematic with the
-steered pgain cells, with the switch's replica follower XMlr at 0.6 um; the committed 0.45 um moves
-the switch's mean by a few nA at the ladder's pgains (doc/failures.rst), and the sign-off run gives
-the loop's figures with it. At slow the ten-cycle transistor run stops with a timestep too small on
-a ring npn13G2 at 20.853 ns, with the trapezoidal method, with Gear's method (a
-retry in the sign-off run) and, in a copy of the deck, with half the time step, so loop_vce and in_lock_count are not measured at slow
-(doc/failures.rst). In that run the loop locked in 51, 51 and 29 cycles at tt, slow and fast,
-and the dither window read 35.84 ps (model 5.58 ps). With the landed switch, whose cells were switched at the
-sources of their sinks, the loop locked in 32, 34 and 29 cycles, with 2, 2 and 1 drops and 44.6 ps of
-TIE in the dither window. Steering the cells gave 20.35 ps in the dither window with an earlier trim and 35.84 ps in the
-sign-off run, and cut the charge
-delay of a gear change, but each change still settles in about 28 ns (row prop_gear_settling), and
-the model, which takes the change as immediate, agrees no better: its peak error and settling time
-move far with a few nA of the switch's mean. In tracking at tt (from cycle 30) the phase holds within
--19 to -8 ps from cycle 32, some 10 to 20 ps from the detector bench's offset, but a detector run of
-eight cycles of one sign (cycles 29 to 36) keeps the lock flag back until cycle 46.
-The rows that miss stand in `signoff/pending`.
+These figures come from `signoff sim` runs of the loop and dither benches of this release on the
+schematic. The pgain cells are switched at the sources of their sinks, as in the previous release;
+steered cells were tried and taken back, since with them the settling run did not lock within its 50
+cycles at tt and slow in a sign-off run (doc/failures.rst). Every gear change still disturbs the sum
+current for over 28 ns (row prop_gear_settling): a change to pgain 160 pulls the cells' shared
+reference gate down 15 mV and moves the cascode bias by 100 mV. The model, which takes each change as
+immediate, therefore agrees with the circuit only at fast, and lock at slow takes 45 cycles. The
+rows that miss stand in `signoff/pending`.
 
 ## CI times
 
-The last whole `.ci/run` that finished, on a clean clone of the previous release with an empty HOME,
-took 6922 s (115 minutes) on 8 cores and passed, well over the 75 minutes that CI is held to. The
-output buffer's mismatch samples now start from the formula's first guess with no search, and the
-nominal runs from the corner's known codes. With the steered proportional switch and the integral
-DAC's dump follower the transistor loop costs more: the loop bench took 3534 and 4325 s of CPU at tt
-and fast and the dither bench 3374 s (`signoff sim` runs), so the loop and dither benches have a
-time-out of 90 minutes. A whole `.ci/run` of this release on a clean clone was started; it had
-passed its set-up, tests and `make check-bias` and was in the spec check when this was written, so
+The sign-off run of the previous release did not finish within the CI machine's 7200 s: its spec
+check alone took 6049 s there, and 5875 s on a clean clone here (8 cores), where the loop benches,
+last in the specification's order, ended 2768 to 3263 s after they started. This release cuts the
+time without changing what is measured: the loop bench makes its settling run and its transistor run
+side by side and the open loop's two fit runs together, the characterisation runs four decks at a
+time, the output buffer's mismatch samples settle 2.5 ns instead of 5 ns, the detector's search takes
+ten steps (0.1 ps resolution) instead of twelve, and `.ci/run` runs `make check-bias` beside the
+sign-off. A whole `.ci/run` of this release on a clean clone was started when this was written, so
 its time and verdict are not recorded here.
-The ngspice CPU of the benches that record it, by corner (tt, slow, fast):
+The ngspice CPU of the benches that record it, by corner (tt, slow, fast), from the `signoff sim`
+runs of this release (several at once on 8 cores):
 
 | Bench | CPU |
 |---|---|
-| model (characterisation, model runs, and the jitter estimate at tt) | 956, 650 and 510 s |
-| drift | 521, 421 and 526 s |
-| loop, both runs | 3534 s at tt and 4325 s at fast (`signoff sim` runs with the steered switch) |
-| dither | 3374 s at tt (`signoff sim` run with the steered switch) |
-| prop, with the gear run | 1268, 793 and 2095 s |
+| model (characterisation, model runs, and the jitter estimate at tt) | 1302, 735 and 604 s |
+| loop, both runs | 2832, 2896 and 3536 s (wall 2236, 2046 and 2908 s) |
+| dither | 2540 s at tt (wall 2268 s) |
+| prop, with the gear run | 897, 627 and 1463 s |
+| detector, one mismatch sample | 41 s at tt (ten search steps) |
+| drift | 521, 421 and 526 s (previous release) |
 | ring | 1010 s at tt (a run of the previous release by hand) |
 | divider | 500, 1119 and 606 s (divider runs of the previous release; the dividers have not changed since) |
-| outbuf, one mismatch sample | 112 to 172 s |
+| outbuf, one mismatch sample | 112 to 172 s with a 5 ns settle (previous release) |
 
 ## Use
 
