@@ -214,8 +214,10 @@ time without changing what is measured: the loop bench makes its settling run an
 side by side and the open loop's two fit runs together, the characterisation runs four decks at a
 time, the output buffer's mismatch samples settle 2.5 ns instead of 5 ns, the detector's search takes
 ten steps (0.1 ps resolution) instead of twelve, and `.ci/run` runs `make check-bias` beside the
-sign-off. A whole `.ci/run` of this release on a clean clone was started when this was written, so
-its time and verdict are not recorded here.
+sign-off. A whole `.ci/run` of this release's code on a clean clone with an empty HOME took 6336 s
+(106 minutes) here on 8 cores and ended SIGNOFF OPEN with exit 0: 5492 s in the spec check and 828 s
+in the fault runs, which run the prop bench at three corners. That is still over the 75 minutes that
+CI is held to, and within some 860 s of the CI machine's 7200 s.
 The ngspice CPU of the benches that record it, by corner (tt, slow, fast), from the `signoff sim`
 runs of this release (several at once on 8 cores):
 
