@@ -126,8 +126,8 @@ def fixture(settings, fb_delay, fb_period, start, ramp=False, pgain=PGAIN):
     pg = " ".join(f"pg{i}" for i in range(8))
     return f"""{spice.includes(settings, stdcells=True)}
 .option method=trap
-* 1 pA/V on every node: 1 nA/V (1e9) let the operating point fail at slow with the steered
-* proportional switch, whose nodes carry tens of nA
+* 1 pA/V on every node; at 1 nA/V (1e9), large against the proportional switch's tens of nA,
+* the operating point at slow failed
 .option rshunt=1e12
 {start}
 

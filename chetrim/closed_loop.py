@@ -889,8 +889,8 @@ def loop_bench(settings, corner):
     spice.figure("open_lock_code", open_loop.lock_code, "{:.2f}")
 
     # the settling run and the transistor run started in lock need nothing of each other, so they run
-    # side by side, each with one ngspice at a time
-    # side by side; the settling run writes its decks (op, bandgap and held tops among them) in a folder of its own
+    # side by side, each with one ngspice at a time; the settling run writes its decks (op, bandgap and
+    # held tops among them) in a folder of its own
     settling_dir = Path(settings["dir"]) / "settling"
     settling_dir.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(2) as pool:

@@ -345,8 +345,8 @@ def settled_nodeset(settings, tm, code, hold, forced, tag):
     """
     deck = f"""* ring frozen at a bias point, settling
 {frozen_circuit(settings, tm, code, forced)}
-* rshunt: 1 pA/V on every node; without it the frozen chain's first time point fails at tt
-* (the bandgap's npn13G2) since the steered proportional switch
+* rshunt: 1 pA/V on every node, as in the loop decks; without it the frozen chain's first time
+* point failed at tt on the bandgap's npn13G2
 .option method=gear rshunt=1e12
 {chr(10).join(hold)}
 

@@ -539,10 +539,10 @@ The steered switch left the loop without lock at tt and slow
    (`signoff sim` loop), against no lock in 50 at tt and slow with the steered cells.
 
 Operating points failed at slow in the detector bench and at tt in the frozen ring
-   With the steered switch the detector bench's clock decks at slow (110 °C) failed their operating
-   point and their first time point, from the power-up's nodesets and from its final state alike, and
+   In the previous release's sign-off run, with the steered switch, the detector bench's clock decks
+   at slow (110 °C) failed their operating point and their first time point, from the power-up's nodesets and from its final state alike, and
    so did the jitter estimate's frozen-ring settling deck at tt. The detector decks had a shunt of
-   1e9 Ω on every node, 1 nA/V against the switch's tens of nA; at 1e12 Ω both decks converge, and the
+   1e9 Ω on every node, 1 nA/V against the switch's tens of nA; at 1e12 Ω both converge in copies of the decks and in this release's sign-off run, and the
    frozen-ring deck takes the same 1e12 Ω shunt as the loop decks.
 
 The loop bench's two runs raced on their decks
