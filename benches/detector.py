@@ -48,14 +48,14 @@ def bias_loads():
     )
 
 
-def power_up_deck(settings, max_step, xmu):
+def power_up_deck(settings, max_step, xmu, power_up=POWER_UP):
     """The fixture powered up from rest with ref and fb low, keeping only its last moments."""
     return f"""* detector power-up
 {fixture(settings, None, None, f".option xmu={xmu}", ramp=True)}
 .control
 set num_threads=1
 set filetype=ascii
-tran {max_step:.4g} {POWER_UP:.6g} {POWER_UP - 10 * max_step:.6g} {max_step:.4g} uic
+tran {max_step:.4g} {power_up:.6g} {power_up - 10 * max_step:.6g} {max_step:.4g} uic
 write power_up.raw
 .endc
 .end
@@ -90,7 +90,7 @@ def last_point(path):
     return found
 
 
-def starting_point(settings):
+def starting_point(settings, power_up=POWER_UP):
     """.nodeset lines for every node of the fixture, from a power-up transient.
 
     The bandgap's DC solution fails under mismatch, and so does the op of the whole fixture, so
@@ -98,7 +98,7 @@ def starting_point(settings):
     """
     for attempt, (max_step, xmu) in enumerate(POWER_UP_TRIES):
         try:
-            spice.run(power_up_deck(settings, max_step, xmu), settings["dir"], f"power_up_{attempt}")
+            spice.run(power_up_deck(settings, max_step, xmu, power_up), settings["dir"], f"power_up_{attempt}")
             break
         except spice.SimulationError as exc:
             if attempt == len(POWER_UP_TRIES) - 1:

@@ -65,8 +65,11 @@ PROP_SETTLE_BAND = 0.07
 # bias start-up
 RAMP = 100e-9
 START_STOP = 3e-6
+# a bias not settled by START_STOP is run again to LATE_STOP, so that a late start-up is timed
+LATE_STOP = 30e-6
 START_STEPS = (2e-9, 1e-9, 0.5e-9)
 START_BAND = 0.01
+START_FLOOR = 5e-6  # half the unit current, below which the bias has not started
 FINAL_WINDOW = 200e-9
 
 
@@ -573,7 +576,7 @@ def integral_latency(settings, cells, tm, hold):
     return measure.worst(delays)
 
 
-def bias_start_deck(settings, max_step):
+def bias_start_deck(settings, max_step, stop=START_STOP):
     vdd, vddd = settings["vdd"], settings["vddd"]
     tc = " ".join("vddd" if b else "0" for b in bits(TC_MID, 5))
     loads = "\n".join(f"XM{name} {name} {name} 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=1.58u pd=1.58u"
@@ -591,7 +594,7 @@ XMi_ring i_ring i_ring 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=1.58
 
 .control
 set num_threads=1
-tran {max_step:.4g} {START_STOP:.6g} 0 {max_step:.4g} uic
+tran {max_step:.4g} {stop:.6g} 0 {max_step:.4g} uic
 let unit = i(vsense_u)
 wrdata bias_start.txt unit
 .endc
@@ -599,20 +602,31 @@ wrdata bias_start.txt unit
 """
 
 
-def bias_start(settings):
+def bias_start_run(settings, stop, name):
     for attempt, max_step in enumerate(START_STEPS):
         try:
-            spice.run(bias_start_deck(settings, max_step), settings["dir"], f"bias_start_{attempt}")
+            spice.run(bias_start_deck(settings, max_step, stop), settings["dir"], f"{name}_{attempt}")
             break
         except spice.SimulationError as exc:
             if attempt == len(START_STEPS) - 1:
                 raise
             print(f"characterise: bias start-up run failed ({exc}), repeated")
-    data = spice.read_wrdata(settings["dir"] / "bias_start.txt", ["unit"])
-    unit = data["unit"]
-    if window_mean(data["time"], unit, START_STOP - FINAL_WINDOW, START_STOP) <= 0:
-        raise CharacteriseError("the bandgap gives no unit current after start-up")
-    return start_time(data["time"], np.abs(unit), 0.9 * RAMP, START_BAND)
+    return spice.read_wrdata(settings["dir"] / "bias_start.txt", ["unit"])
+
+
+def bias_start(settings):
+    for stop, name in ((START_STOP, "bias_start"), (LATE_STOP, "bias_start_late")):
+        data = bias_start_run(settings, stop, name)
+        unit = data["unit"]
+        if window_mean(data["time"], unit, stop - FINAL_WINDOW, stop) <= START_FLOOR:
+            reason = "below half the unit current"
+        else:
+            try:
+                return start_time(data["time"], np.abs(unit), 0.9 * RAMP, START_BAND)
+            except measure.MeasureError as exc:
+                reason = str(exc)
+        print(f"characterise: unit current not settled {stop * 1e6:g} us after power-up ({reason})")
+    raise CharacteriseError(f"the bandgap gives no settled unit current {LATE_STOP * 1e6:g} us after power-up")
 
 
 def prop_deck(settings, start, max_step):
@@ -680,6 +694,11 @@ def held_start(start, instance="xbandgap"):
     return "\n".join(lines)
 
 
+def detector_starting_point(settings, started):
+    """The detector fixture's power-up state, its run at least twice as long as the bias start-up."""
+    return detector_bench.starting_point(settings, max(detector_bench.POWER_UP, 2 * started.result()))
+
+
 def detector_flips(settings, start):
     rising, falling, skew, bad = detector_bench.flip_points(settings, start)
     if bad:
@@ -704,8 +723,8 @@ def characterise(settings):
 
     with ThreadPoolExecutor(PARALLEL) as pool:
         tuning = [pool.submit(ring_run, local, hold, tm, MID_CODE) for tm in RING_TM_CODES]
-        detector_start = pool.submit(detector_bench.starting_point, local)
         started = pool.submit(bias_start, local)
+        detector_start = pool.submit(detector_starting_point, local, started)
 
         runs = [job.result() for job in tuning]
         for tm, (f, volts, drift) in zip(RING_TM_CODES, runs):

@@ -31,6 +31,9 @@ TC_CODES = range(32)
 # transient from rest when cold. The steps run at a reltol of 1e-6, because the default of 1e-3 allows
 # 0.7 mV on the VBE nodes, about 1% of the ptat current.
 POWER_UP = "optran 0 0 0 10n 4u 0"
+# A start-up too slow for that transient ends with its time step too small or with the bias still off, so it
+# is repeated once, ten times as long at a fifth of the step.
+LATE_POWER_UP = "optran 0 0 0 2n 40u 0"
 RELTOL = 1e-6
 ROOM = 27.0
 TEMP_STEP = 10.0
@@ -63,7 +66,7 @@ def tag(tc, temp):
     return f"bandgap_op_tc{tc:02d}_{'m' if temp < 0 else ''}{abs(temp):g}c"
 
 
-def bandgap_deck(settings, outputs, tc=TC_MID, temp=None, name="bandgap_op", guess=None):
+def bandgap_deck(settings, outputs, tc=TC_MID, temp=None, name="bandgap_op", guess=None, power_up=POWER_UP):
     """The bandgap alone, enabled, with each output held at a voltage.
 
     Without a guess, a transient operating point follows if newton fails; with one, newton starts at
@@ -75,7 +78,7 @@ def bandgap_deck(settings, outputs, tc=TC_MID, temp=None, name="bandgap_op", gue
     held = "\n".join(f"Vo_{output} {output} 0 {outputs.get(output, 0.6):.6g}" for output in OUTPUTS)
     temperature = "" if temp is None else f"option temp={temp:.6f}"
     if guess is None:
-        options, start = ".option itl1=1000", POWER_UP
+        options, start = ".option itl1=1000", power_up
     else:
         options = f".option itl1=1000 reltol={RELTOL:g}\n" + "\n".join(
             f".nodeset v(xbandgap.{node})={volts:.9g}" for node, volts in sorted(guess.items()))
@@ -101,8 +104,8 @@ print all > {name}.txt
 """
 
 
-def solve(settings, work, outputs, tc, temp, name, guess=None):
-    text = spice.run(bandgap_deck(settings, outputs, tc, temp, name, guess), work, name)
+def solve(settings, work, outputs, tc, temp, name, guess=None, power_up=POWER_UP):
+    text = spice.run(bandgap_deck(settings, outputs, tc, temp, name, guess, power_up), work, name)
     if temp is not None and not re.search(rf"TEMP = {temp:.6f}\b", text):
         raise spice.SimulationError(f"{name}: the log does not show the analysis at {temp:g} C")
     values = read_op(Path(work) / f"{name}.txt")
@@ -113,6 +116,16 @@ def solve(settings, work, outputs, tc, temp, name, guess=None):
     if inner.get(START_UP_NODE, 0.0) < settings["vdd"] / 2:
         raise spice.SimulationError(f"{name}: the start-up circuit is still on at the operating point")
     return inner, currents
+
+
+def first_guess(settings, work, outputs, tc):
+    """The bandgap's nodes at 27 C from a transient operating point, the newton start of every later solution."""
+    name = f"{tag(tc, ROOM)}_start"
+    try:
+        return solve(settings, work, outputs, tc, ROOM, name)[0]
+    except spice.SimulationError as exc:
+        print(f"startup: {exc}; repeated with the longer transient")
+    return solve(settings, work, outputs, tc, ROOM, f"{name}_late", power_up=LATE_POWER_UP)[0]
 
 
 def temperature_path(start, temp):
@@ -147,7 +160,7 @@ def bandgap_point(settings, work, outputs=None, tc=TC_MID, temp=None):
         if known:
             start = min(known, key=lambda t: abs(t - target))
         else:
-            guess, _ = solve(settings, work, outputs, tc, ROOM, f"{tag(tc, ROOM)}_start")
+            guess = first_guess(settings, work, outputs, tc)
             start = ROOM
             known[ROOM] = solve(settings, work, outputs, tc, ROOM, tag(tc, ROOM), guess)
         for point in temperature_path(start, target):

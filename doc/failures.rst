@@ -558,3 +558,17 @@ CI ran past its time
    settle 2.5 ns instead of 5 (the duty moves 0.02% from 2.5 ns on, tt sample 1), the detector's search
    takes ten steps (0.1 ps over the span) instead of twelve, and `make check-bias` runs beside the
    sign-off in `.ci/run`.
+
+A late bias start-up stopped the model bench
+   With the bandgap's start-up kick drawn too weak (planted fault bandgap_weak_kick), the model bench
+   ended in an error during the characterisation instead of giving a long cold start. Three runs were
+   timed for a bias that starts within a microsecond. The bandgap's transient operating point in
+   ``chetrim/startup.py`` (4 us at a 10 ns step) ended with its time step too small at tt and with the
+   start-up circuit still on at slow. The bias start-up run stopped at 3 us with the unit current still
+   below half its 10 uA at both corners, and the detector fixture's power-up ran a fixed 2 us. The
+   transient operating point is now repeated once for 40 us at a 2 ns step, the bias start-up run is
+   repeated to 30 us when the unit current at 3 us is below 5 uA or not settled, and the detector's
+   power-up runs for at least twice the measured bias start-up. None of this changes a run of the
+   design as drawn, whose bias settles in 0.51, 0.88 and 0.44 us at tt, slow and fast. With the fault
+   the bias settles in 3.54, 6.70 and 2.25 us, and the model's cold start at tt is 11.53 us against
+   the limit of 10 us (`signoff sim` model at tt on a patched copy).

@@ -1,4 +1,7 @@
 import math
+import re
+from concurrent.futures import Future
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -57,6 +60,66 @@ def test_start_time_fails_when_not_settled():
     y = 10e-6 * (1 - np.exp(-t / 2e-6))
     with pytest.raises(measure.MeasureError):
         characterise.start_time(t, y, 90e-9, 0.01)
+
+
+def bias_runs(monkeypatch, tmp_path, unit):
+    """Fake bias start-up runs whose unit current follows unit(t) up to each run's stop."""
+    stops = []
+
+    def run(deck, work, name):
+        stop = float(re.search(r"^tran \S+ (\S+) ", deck, re.MULTILINE).group(1))
+        stops.append(stop)
+        t = np.arange(0, stop + 1e-9, 2e-9)
+        np.savetxt(Path(work) / "bias_start.txt", np.column_stack([t, unit(t)]))
+        return ""
+
+    monkeypatch.setattr(spice, "includes", lambda *args, **kwargs: "* includes")
+    monkeypatch.setattr(spice, "run", run)
+    return dict(vdd=2.5, vddd=1.2, dir=tmp_path), stops
+
+
+def rising_at(start, tau=100e-9, final=10e-6, leak=1e-12):
+    return lambda t: leak + final * (1 - np.exp(-np.clip(t - start, 0, None) / tau))
+
+
+def test_bias_start_on_time_takes_one_run(monkeypatch, tmp_path):
+    settings, stops = bias_runs(monkeypatch, tmp_path, rising_at(300e-9))
+    assert characterise.bias_start(settings) == pytest.approx(210e-9 + 100e-9 * math.log(100), abs=3e-9)
+    assert stops == [characterise.START_STOP]
+
+
+def test_late_bias_start_is_timed_in_the_longer_run(monkeypatch, tmp_path):
+    # a leak that looks settled at the first stop must not pass for a started bias
+    settings, stops = bias_runs(monkeypatch, tmp_path, rising_at(5e-6))
+    assert characterise.bias_start(settings) == pytest.approx(4.91e-6 + 100e-9 * math.log(100), abs=3e-9)
+    assert stops == [characterise.START_STOP, characterise.LATE_STOP]
+
+
+def test_bias_start_just_short_of_the_first_stop_is_run_again(monkeypatch, tmp_path):
+    settings, stops = bias_runs(monkeypatch, tmp_path, rising_at(2.5e-6, tau=200e-9))
+    assert characterise.bias_start(settings) == pytest.approx(2.41e-6 + 200e-9 * math.log(100), abs=3e-9)
+    assert stops == [characterise.START_STOP, characterise.LATE_STOP]
+
+
+@pytest.mark.parametrize("unit", [lambda t: np.full_like(t, 1e-12), rising_at(29.5e-6), rising_at(1e-6, final=3e-6)])
+def test_bias_that_never_starts_fails(monkeypatch, tmp_path, unit):
+    settings, _ = bias_runs(monkeypatch, tmp_path, unit)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.bias_start(settings)
+
+
+@pytest.mark.parametrize("bias_start, power_up", [(0.5e-6, 2e-6), (0.9e-6, 2e-6), (4e-6, 8e-6)])
+def test_detector_power_up_outlasts_the_bias_start(monkeypatch, bias_start, power_up):
+    started = Future()
+    started.set_result(bias_start)
+    monkeypatch.setattr(characterise.detector_bench, "starting_point", lambda settings, length: length)
+    assert characterise.detector_starting_point({}, started) == pytest.approx(power_up)
+
+
+def test_garbled_bias_run_fails(monkeypatch, tmp_path):
+    settings, _ = bias_runs(monkeypatch, tmp_path, lambda t: np.where(t > 1e-6, np.nan, 1e-5))
+    with pytest.raises(measure.MeasureError):
+        characterise.bias_start(settings)
 
 
 def cubic_ring(units):

@@ -59,3 +59,38 @@ def test_a_short_or_garbled_operating_point_fails(tmp_path, bad):
     garbled.write_text("\n".join(rows + [bad]) + "\n")
     with pytest.raises(spice.SimulationError):
         startup.read_op(garbled)
+
+
+def fake_solve(failing):
+    calls = []
+
+    def solve(settings, work, outputs, tc, temp, name, guess=None, power_up=startup.POWER_UP):
+        calls.append((name, power_up))
+        if power_up in failing:
+            raise spice.SimulationError(f"{name}: the start-up circuit is still on at the operating point")
+        return {"vg": 1.59 if power_up == startup.POWER_UP else 1.60}, {}
+
+    return solve, calls
+
+
+def test_first_guess_takes_the_short_transient_when_it_serves(monkeypatch, tmp_path):
+    solve, calls = fake_solve(failing=())
+    monkeypatch.setattr(startup, "solve", solve)
+    assert startup.first_guess({}, tmp_path, {}, 16) == {"vg": 1.59}
+    assert calls == [("bandgap_op_tc16_27c_start", startup.POWER_UP)]
+
+
+def test_a_late_start_up_gets_the_longer_transient(monkeypatch, tmp_path):
+    solve, calls = fake_solve(failing=(startup.POWER_UP,))
+    monkeypatch.setattr(startup, "solve", solve)
+    assert startup.first_guess({}, tmp_path, {}, 16) == {"vg": 1.60}
+    assert [power_up for _, power_up in calls] == [startup.POWER_UP, startup.LATE_POWER_UP]
+    assert calls[1][0] != calls[0][0]
+
+
+def test_a_bandgap_that_never_starts_fails(monkeypatch, tmp_path):
+    solve, _ = fake_solve(failing=(startup.POWER_UP, startup.LATE_POWER_UP))
+    monkeypatch.setattr(startup, "solve", solve)
+    with pytest.raises(spice.SimulationError):
+        startup.first_guess({}, tmp_path, {}, 16)
+
