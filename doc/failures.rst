@@ -570,5 +570,5 @@ A late bias start-up stopped the model bench
    repeated to 30 us when the unit current at 3 us is below 5 uA or not settled, and the detector's
    power-up runs for at least twice the measured bias start-up. None of this changes a run of the
    design as drawn, whose bias settles in 0.51, 0.88 and 0.44 us at tt, slow and fast. With the fault
-   the bias settles in 3.54, 6.70 and 2.25 us, and the model's cold start at tt is 11.53 us against
-   the limit of 10 us (`signoff sim` model at tt on a patched copy).
+   the bias settles in 3.54, 6.70 and 2.25 us, and the model's cold start is 11.53, 11.58 and 11.49 us
+   against the limit of 10 us (`signoff sim` model at each corner on a patched copy).
