@@ -83,26 +83,45 @@ XMsx x enh vdda vdda sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.
 XMpg vg enh vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; mirrors off
 XMpa amp enhb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; second stage off
 
+* output gate filter
+* The output mirrors hang on vgf, a low-passed copy of vg outside the amplifier's loop. The pole sits near
+* 3 kHz rather than tens of kHz because the resistor's own noise above the pole falls as 1/(C sqrt(R)).
+XRf vg vgf gnd rhigh w=0.5u l=2940u ; 8 MOhm, 1.2 pA/rtHz at 100 kHz on the unit output
+XMcf vdda vgf vdda vdda sg13_hv_pmos w=50u l=10u ng=5 m=2 as=17p ad=17p ps=104u pd=104u ; 4.5 pF held to vdda, inverted at every corner
+
+* filter bypass
+* vgf follows vg through XMbp until the timer has charged dly past the first inverter's threshold. The timer
+* runs on a copy of the unit current, so the delay starts when the core does.
+XMt dly vg vdda vdda sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 0.5 uA
+XCd dly gnd cap_cmim w=23u l=23u ; release near 1.7 us at tt
+XMdd dly enhb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; rearms the timer when disabled
+XMh1n hold dly gnd gnd sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, small crowbar on a slow input
+XMh1p hold dly vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, small crowbar on a slow input
+XMh2n bypass hold gnd gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum
+XMh2p bypass hold vdda vdda sg13_hv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, slow release edge
+XMbp vgf bypass vg vg sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, little charge at release
+
 * outputs
-XMo1 no1 vg vdda vdda sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u ; unit mirror
+XMo1 no1 vgf vdda vdda sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u ; unit mirror
 XMo1c i_cdac vcas no1 vdda sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7u pd=20.7u ; unit cascode
-XMo2 no2 vg vdda vdda sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u ; unit mirror
+XMo2 no2 vgf vdda vdda sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u ; unit mirror
 XMo2c i_idac vcas no2 vdda sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7u pd=20.7u ; unit cascode
-XMo3 no3 vg vdda vdda sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u ; unit mirror
+XMo3 no3 vgf vdda vdda sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u ; unit mirror
 XMo3c i_prop vcas no3 vdda sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7u pd=20.7u ; unit cascode
-XMo4 no4 vg vdda vdda sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u ; unit mirror
+XMo4 no4 vgf vdda vdda sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u ; unit mirror
 XMo4c i_ring vcas no4 vdda sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7u pd=20.7u ; unit cascode
-XMo5 no5 vg vdda vdda sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u ; unit mirror
+XMo5 no5 vgf vdda vdda sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u ; unit mirror
 XMo5c i_div vcas no5 vdda sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7u pd=20.7u ; unit cascode
-XMo6 no6 vg vdda vdda sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u ; unit mirror
+XMo6 no6 vgf vdda vdda sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u ; unit mirror
 XMo6c i_c2c vcas no6 vdda sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7u pd=20.7u ; unit cascode
-XMo7 no7 vg vdda vdda sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u ; unit mirror
+XMo7 no7 vgf vdda vdda sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u ; unit mirror
 XMo7c i_pd vcas no7 vdda sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7u pd=20.7u ; unit cascode
-XMo8 no8 vg vdda vdda sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u ; unit mirror
+XMo8 no8 vgf vdda vdda sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u ; unit mirror
 XMo8c i_ob vcas no8 vdda sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7u pd=20.7u ; unit cascode
 
 * wire loads
 Cw_vg vg gnd 30f ; wire load estimate
+Cw_vgf vgf gnd 30f ; wire load estimate
 Cw_vcas vcas gnd 30f ; wire load estimate
 Cw_na na gnd 5f ; wire load estimate
 Cw_nb nb gnd 5f ; wire load estimate
@@ -114,4 +133,5 @@ Cw_nrt nrt gnd 10f ; wire load estimate, the whole array
 * converging. Away from 27 C newton can still fail from here, so benches start from chetrim/startup.py.
 .nodeset v(na)=0.75 v(nb)=0.75 v(nrt)=0.055 v(vg)=1.59 v(amp)=0.92 v(vcas)=1.26 v(n1)=2.17 v(n2)=2.17
 + v(ntail)=1.63 v(nld)=0.92 v(nbc)=1.06 v(x)=2.49 v(nsc)=1.0 v(nsq)=0.34 v(enb)=0 v(enh)=2.5 v(enhb)=0
++ v(vgf)=1.59 v(dly)=2.5 v(hold)=0 v(bypass)=2.5
 .ends bandgap
