@@ -84,22 +84,46 @@ XMpg vg enh vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMpa amp enhb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; second stage off
 
 * output gate filter
-* The output mirrors hang on vgf, a low-passed copy of vg outside the amplifier's loop. The pole sits near
-* 3 kHz rather than tens of kHz because the resistor's own noise above the pole falls as 1/(C sqrt(R)).
-XRf vg vgf gnd rhigh w=0.5u l=2940u ; 8 MOhm, 1.2 pA/rtHz at 100 kHz on the unit output
-XMcf vdda vgf vdda vdda sg13_hv_pmos w=50u l=10u ng=5 m=2 as=17p ad=17p ps=104u pd=104u ; 4.5 pF held to vdda, inverted at every corner
+* The output mirrors hang on vgf, a copy of vg low-passed near 4.5 kHz outside the amplifier's loop. The pole
+* is kept that low because above it the resistor's own noise on the outputs falls only as 1/(C sqrt(R)).
+* vgf sits behind 2 MOhm, so a deck-wide rshunt of 1e9 raises every output by 45% at DC (1e12 by 0.04%).
+XRf vg vgf gnd rhigh w=0.5u l=735u ; 2 MOhm, 0.75 pA/rtHz on a unit output at 100 kHz
+XMcf vdda vc vdda vdda sg13_hv_pmos w=50u l=10u ng=5 m=8 as=17p ad=17p ps=104u pd=104u ; 16 pF held to vdda, inverted at every corner
+XMsc vgf jg vc vc sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7u pd=20.7u ; in series with the capacitor, 0.4 pA/rtHz on a unit output
 
-* filter bypass
-* vgf follows vg through XMbp until the timer has charged dly past the first inverter's threshold. The timer
-* runs on a copy of the unit current, so the delay starts when the core does.
-XMt dly vg vdda vdda sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 0.5 uA
-XCd dly gnd cap_cmim w=23u l=23u ; release near 1.7 us at tt
+* start-up sequence
+* While the timer runs, the output gates follow vg through XMbp and a copy of the second stage precharges vc,
+* so the outputs come up with the core and the capacitor loads neither. The timer then joins vc to vgf on a
+* slow ramp of jg, disconnects the copy and opens XMbp on a slower ramp. Every edge that reaches vgf is slow,
+* because charge left on vgf decays only with the filter's 36 us.
+
+* precharge
+* The copy runs on after the join, since switching its current would kick amp.
+XMrd nrd nrd vdda vdda sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u ; copy of XMd, so vc settles at vg
+XMrn nrd amp gnd gnd sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; copy of XMdrv
+XMsr vc jgb nrd vdda sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; off with almost no voltage across, so no leakage into vc
+
+* timer
+XMt dly vg vdda vdda sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 0.5 uA, so the delay starts with the core
+XCd dly gnd cap_cmim w=19u l=19u ; hold falls near 1.4 us at tt
 XMdd dly enhb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; rearms the timer when disabled
-XMh1n hold dly gnd gnd sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, small crowbar on a slow input
+XMh1n hold dly gnd gnd sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, small crowbar on a slow input
 XMh1p hold dly vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, small crowbar on a slow input
 XMh2n bypass hold gnd gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum
-XMh2p bypass hold vdda vdda sg13_hv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, slow release edge
-XMbp vgf bypass vg vg sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, little charge at release
+XMh2p bypass hold vdda vdda sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum
+XMju jg bypass vdda vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; keeps XMsc open through the supply ramp
+XMjd jg nbc njs gnd sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.6 uA copy of the cascode bias current
+XMjs njs bypass gnd gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum
+XCj vdda jg cap_cmim w=28u l=28u ; 1.2 pF, jg falls 0.5 V/us; to vdda so that jg rises with the supply
+XMkn jgb jg gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; strong, jgb rises only once XMsc is on
+XMkp jgb jg vdda vdda sg13_hv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, small crowbar on a slow input
+XCk jgb gnd cap_cmim w=12u l=12u ; slow rise, so XMsr leaves its charge gently
+XRs jgb sgate gnd rhigh w=0.5u l=1838u ; 5 MOhm
+XMcs gnd sgate gnd gnd sg13_hv_nmos w=60u l=10u ng=6 as=20.4p ad=20.4p ps=126.8u pd=126.8u ; 2.8 pF, XMbp opens about 5 us after jgb
+XMsd sgate enhb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; closes the bypass at once when disabled
+
+* bypass
+XMbp vgf sgate vg vg sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 7 kOhm, little charge left at release
 
 * outputs
 XMo1 no1 vgf vdda vdda sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u ; unit mirror
@@ -133,5 +157,5 @@ Cw_nrt nrt gnd 10f ; wire load estimate, the whole array
 * converging. Away from 27 C newton can still fail from here, so benches start from chetrim/startup.py.
 .nodeset v(na)=0.75 v(nb)=0.75 v(nrt)=0.055 v(vg)=1.59 v(amp)=0.92 v(vcas)=1.26 v(n1)=2.17 v(n2)=2.17
 + v(ntail)=1.63 v(nld)=0.92 v(nbc)=1.06 v(x)=2.49 v(nsc)=1.0 v(nsq)=0.34 v(enb)=0 v(enh)=2.5 v(enhb)=0
-+ v(vgf)=1.59 v(dly)=2.5 v(hold)=0 v(bypass)=2.5
++ v(vgf)=1.59 v(vc)=1.59 v(nrd)=1.59 v(njs)=0 v(dly)=2.5 v(hold)=0 v(bypass)=2.5 v(jg)=0 v(jgb)=2.5 v(sgate)=2.5
 .ends bandgap

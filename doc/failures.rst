@@ -330,6 +330,27 @@ Two runs in one folder read a half-written .spiceinit
    ring bench at tt stopped on it in a sign-off run. The deck runner now writes the copy under a
    private name and renames it into place, and leaves an equal copy alone.
 
+A filter capacitor on the bypassed gate line slowed the bias start
+   With the output gates on the filter node and the bypass switch tying that node to vg, the core had
+   to charge 4.5 pF at start-up. Through a 3.6 kOhm bypass the unit current overshot by 160% and rang at
+   about 1 MHz, and through smaller bypasses that the loop tolerated the outputs lagged vg, so they
+   reached 1% of their final value 1.0 to 1.35 µs after the supply ramp at tt and 1.55 µs at slow,
+   against 0.6 and 0.97 µs before. The loop itself kept 54° of phase margin with 6 pF behind 3 kOhm on
+   vg, so the charge was the cause. The capacitor now has a node of its own (vc), precharged by a copy
+   of the core's second stage that loads neither vg nor the outputs, and it joins the output gates only
+   after the bias is up.
+
+Charge left on the filter node stayed for tens of microseconds
+   The filter bleeds charge on vgf only with its own time constant (36 µs now), and 1 mV there is 1%
+   of every output current. Early sequences left 0.2 to 10 mV: a bypass with its well at vdda opened
+   through body effect before the core had settled, the bypass opened while the join switch's gate was
+   still moving and coupling through its channel, and a fast release edge injected its channel charge.
+   A precharge switch with its well on vc forward-biased its source junction once the copy's drain rose
+   to vdda and pulled vc 200 mV up. The switches' wells now sit at the node they connect or at vdda,
+   every edge that reaches vgf is a slow ramp, and the bypass opens last, about 5 µs after the join.
+   After a start from a supply ramp the outputs stay within 0.1% of their final value from 1.3 µs on at
+   tt and 1.6 µs on at slow.
+
 Proportional switch
 -------------------
 

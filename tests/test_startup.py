@@ -15,7 +15,7 @@ SOLUTION = {"vg": 1.4915, "vcas": 1.1, "na": 0.6008, "nb": 0.6008, "xq1.s1": 8.7
 
 def test_output_sources_are_the_bandgap_output_mirror_drains():
     text = (ROOT / "blocks" / "bandgap.sp").read_text()
-    mirrors = re.findall(r"^XMo(\d+) (\S+) vg vdda vdda", text, re.MULTILINE)
+    mirrors = re.findall(r"^XMo(\d+) (\S+) vgf vdda vdda", text, re.MULTILINE)
     cascodes = dict(re.findall(r"^XMo\d+c (\S+) vcas (\S+) vdda", text, re.MULTILINE))
     assert sorted(drain for _, drain in mirrors) == sorted(startup.OUTPUT_SOURCES)
     assert sorted(cascodes) == sorted(startup.OUTPUTS)
