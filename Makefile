@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/chetrim.toml
 
-.PHONY: all setup test loop check-bias signoff plots clean
+.PHONY: all setup test loop check-bias drift-bands signoff plots clean
 
 all: cosim
 
@@ -24,6 +24,16 @@ loop: setup cosim
 check-bias: setup
 	signoff sim $(CONFIG) bias --corner tt,slow,fast -j 3 --out build/check-bias | tee build/check-bias.log
 	test "$$(grep -c 'prop_mean_na_worst=' build/check-bias.log)" -eq 3
+
+# drift at the 2.0 and 3.2 GHz bands of each corner, outside the sign-off
+DRIFT_BANDS := build/drift/bands
+
+drift-bands: setup
+	rm -rf $(DRIFT_BANDS)
+	mkdir -p $(DRIFT_BANDS)
+	signoff sim $(CONFIG) drift_bands --corner tt,slow,fast -j 2 --out $(DRIFT_BANDS) > build/drift/bands.log 2>&1; \
+	  status=$$?; cat build/drift/bands.log; exit $$status
+	$(PYTHON) tools/drift_bands_table.py $(DRIFT_BANDS)/spec/drift_bands build/drift/bands.md
 
 signoff: setup cosim
 	signoff run $(CONFIG)

@@ -85,11 +85,11 @@ def local_line(codes, values, code):
     return v0 + (code - c0) * (v1 - v0) / (c1 - c0)
 
 
-def chain_deck(settings, tc, integral):
+def chain_deck(settings, tc, integral, tm=TM):
     """The shared bias, DAC and ring chain at TC code tc."""
     if "tc" in inspect.signature(ring.chain).parameters:
-        return ring.chain(settings, TM, integral, tc=tc)
-    text = ring.chain(settings, TM, integral)
+        return ring.chain(settings, tm, integral, tc=tc)
+    text = ring.chain(settings, tm, integral)
     lines = " ".join("vddd" if (tc >> i) & 1 else "0" for i in range(5))
     text, count = re.subn(r"^(Xbandgap vdda vddd 0 vddd) \S+ \S+ \S+ \S+ \S+ (i_cdac)", rf"\1 {lines} \2", text, flags=re.M)
     if count != 1:
@@ -102,12 +102,12 @@ def mid_integral():
     return 1024 if "tc" in inspect.signature(ring.chain).parameters else 512
 
 
-def deck(settings, tc, temp, tag, step, stop, hold):
+def deck(settings, tc, temp, tag, step, stop, hold, tm=TM):
     return f"""* ring drift {tag}
 {spice.includes(settings)}
 .option method=trap
 
-{chain_deck(settings, tc, mid_integral())}
+{chain_deck(settings, tc, mid_integral(), tm)}
 {chr(10).join(hold)}
 
 * outbuf input: Nx=4 pair bases and wire
@@ -128,23 +128,29 @@ wrdata {tag}.txt div_d
 
 
 class Runs:
-    """Ring runs and bandgap solutions of one corner, each made once."""
+    """Ring runs and bandgap solutions of one corner at one TM code, each made once.
 
-    def __init__(self, settings):
+    The bandgap solutions stay in the corner's folder, where runs at other TM codes share them.
+    """
+
+    def __init__(self, settings, tm=TM, prefix="", parallel=PARALLEL):
         self.settings = settings
         self.work = settings["dir"]
+        self.tm = tm
+        self.prefix = prefix
+        self.parallel = parallel
         self.freq = {}
 
     def hold(self, tc, temp):
         return startup.bandgap_ic(self.settings, code_folder(self.work, tc), tc=tc, temp=temp)
 
     def frequency(self, tc, temp):
-        tag = f"ring_tc{tc:02d}_{temperature_name(temp)}c"
-        guess = GUESS_HZ_PER_UNIT * ring.units(TM, mid_integral())
+        tag = f"{self.prefix}ring_tc{tc:02d}_{temperature_name(temp)}c"
+        guess = GUESS_HZ_PER_UNIT * ring.units(self.tm, mid_integral())
         step = 1 / (guess * STEPS_PER_CYCLE)
         stop = SETTLE + CYCLES / guess * 1.3
         folder = self.work / tag
-        text = spice.run(deck(self.settings, tc, temp, tag, step, stop, self.hold(tc, temp)), folder, tag)
+        text = spice.run(deck(self.settings, tc, temp, tag, step, stop, self.hold(tc, temp), self.tm), folder, tag)
         if not re.search(rf"TEMP = {temp:.6f}\b", text):
             raise spice.SimulationError(f"{tag}: the log does not show the run at {temp:g} C")
         data = spice.read_wrdata(folder / f"{tag}.txt", ["div_d"])
@@ -158,18 +164,40 @@ class Runs:
         per_cycle = (np.count_nonzero(sel) - 1) / ((t[sel][-1] - t[sel][0]) * f)
         if per_cycle < MIN_STEPS_PER_CYCLE:
             raise spice.SimulationError(f"{tag}: {per_cycle:.0f} time steps per cycle, fewer than {MIN_STEPS_PER_CYCLE}")
-        print(f"drift: TC {tc} at {temp:g} C, {f / 1e9:.4f} GHz", flush=True)
+        print(f"drift: TM {self.tm}, TC {tc} at {temp:g} C, {f / 1e9:.4f} GHz", flush=True)
         return f
 
     def measure(self, points):
         points = [p for p in dict.fromkeys(points) if p not in self.freq]
-        with ThreadPoolExecutor(PARALLEL) as pool:
+        with ThreadPoolExecutor(self.parallel) as pool:
             for point, f in zip(points, pool.map(lambda p: self.frequency(*p), points)):
                 self.freq[point] = f
 
     def ends(self, tc):
         room = self.freq[tc, ROOM]
         return self.freq[tc, COLD] / room - 1, self.freq[tc, HOT] / room - 1
+
+    def drift(self, tc):
+        """Drift over every temperature at code tc, in percent."""
+        self.measure([(tc, temp) for temp in TEMPS])
+        return drift_percent(TEMPS, [self.freq[tc, temp] for temp in TEMPS])
+
+
+def trim(runs):
+    """(best code, codes run): the code with the smallest drift at the ends of the range.
+
+    Each round interpolates the ends over the codes run so far and runs the code it picks, until it
+    picks one already run.
+    """
+    codes = list(FIRST_CODES)
+    runs.measure([(code, temp) for code in codes for temp in SEARCH_TEMPS])
+    for _ in range(SEARCH_ROUNDS):
+        best = best_code({code: runs.ends(code) for code in codes})
+        if best in codes:
+            break
+        codes.append(best)
+        runs.measure([(best, temp) for temp in SEARCH_TEMPS])
+    return min(codes, key=lambda code: max(np.abs(runs.ends(code)))), codes
 
 
 def code_folder(work, tc):
@@ -197,21 +225,11 @@ def main():
 
     # best code from the ends of the range, by interpolation over the codes run
     runs = Runs(settings)
-    codes = list(FIRST_CODES)
-    runs.measure([(code, temp) for code in codes for temp in SEARCH_TEMPS])
-    best = None
-    for _ in range(SEARCH_ROUNDS):
-        best = best_code({code: runs.ends(code) for code in codes})
-        if best in codes:
-            break
-        codes.append(best)
-        runs.measure([(best, temp) for temp in SEARCH_TEMPS])
-    best = min(codes, key=lambda code: max(np.abs(runs.ends(code))))
+    best, codes = trim(runs)
 
     # every temperature at the best code
-    runs.measure([(best, temp) for temp in TEMPS])
+    drift = runs.drift(best)
     freqs = [runs.freq[best, temp] for temp in TEMPS]
-    drift = drift_percent(TEMPS, freqs)
 
     with open(work / "drift.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
