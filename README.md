@@ -153,6 +153,44 @@ estimate rests on the bang-bang gain and is not yet checked on transistors.
 
 ![Ring tuning at tt](plots/ring_tuning_tt.png)
 
+### Drift by band
+
+The drift row is judged at TM 150, which puts the ring in the 3.2 GHz band only at tt. The
+drift_bands bench, which no row uses, runs the same measurement in the 2.0 and 3.2 GHz bands (M = 5
+and 8) of each corner. Each band's TM is found at TC 16 with the ring at integral mid and 27 C. Runs
+at TM 64 and 192 come first, and secant steps between the runs on either side of the band frequency
+go on until the rounded crossing is a TM already run. A write of TC restarts the band search, and the
+27 C frequency moves about 0.7% a TC code, so every TC code is run at its own TM, the one nearest the
+band at 27 C. That TM is found in the same way from a run at the band's TC 16 TM, with the TC 16 curve
+scaled to that run as the first guess. The best code comes from the drift bench's own search (codes
+8 and 24 at -40, 27 and 110 C, then interpolation over the codes run), and every drift is taken over
+the drift bench's six temperatures. TM in the table is that of the band's best code.
+
+| Band | Corner | TM | Best TC | Drift at best TC | Other band's best TC | Drift at that TC |
+|---|---|---|---|---|---|---|
+| 2.0 GHz | tt | 70 | 6 | 0.24% | 11 | 1.99% |
+| 2.0 GHz | slow | 119 | 2 | 1.02% | 14 | 3.90% |
+| 2.0 GHz | fast | 36 | 6 | 0.71% | 11 | 2.48% |
+| 3.2 GHz | tt | 161 | 11 | 0.21% | 6 | 2.05% |
+| 3.2 GHz | slow | 210 | 14 | 0.51% | 2 | 5.17% |
+| 3.2 GHz | fast | 111 | 11 | 0.78% | 6 | 1.99% |
+
+Every figure in the table comes from the schematic, by `signoff sim signoff/chetrim.toml drift_bands
+--corner tt,slow,fast -j 2` as `make drift-bands` runs it, with 55 to 61 ring runs and 1739 to 2065 s
+of ngspice CPU a corner. At its own code the 2.0 GHz band at slow meets the ±2% of the row but not
+the ±1% stretch. Its drift bows there, with both ends below the 27 C frequency at TC 2 (-0.97% at
+-40 C and -1.02% at 110 C), so a code either side only moves the worst from one end to the other.
+
+TC is therefore trimmed at each M in use, and the system holds one code for each M and writes it
+with M. The best code rises from the 2.0 to the 3.2 GHz band at every corner, by 5 codes at tt and
+fast and by 12 at slow, so no fixed step from one trimmed code serves every part. A code trimmed in
+one band leaves 1.99 to 5.17% of drift in the other, beyond the ±2% of the specification in four of
+the six cases and at its edge in the other two. A write of TC and a write of M each restart the
+sequence, so the two writes may come in either order, and the band search that follows the second
+one finds TM at the new code. In preset mode, where no search runs, the TM preset held for each M
+must be one found at that M's code. The 2.4 and 2.8 GHz bands (M = 6 and 7) were not run, and their
+codes are trimmed in the same way.
+
 ## The transistor loop
 
 A whole-loop transient on transistors costs about 60 to 100 s of ngspice CPU a reference cycle (66,
@@ -229,6 +267,7 @@ runs of this release (several at once on 8 cores):
 | prop, with the gear run | 897, 627 and 1463 s |
 | detector, one mismatch sample | 41 s at tt (ten search steps) |
 | drift | 521, 421 and 526 s (previous release) |
+| drift_bands, outside the sign-off | 2017, 2065 and 1739 s (`make drift-bands` of this release) |
 | ring | 1010 s at tt (a run of the previous release by hand) |
 | divider | 500, 1119 and 606 s (divider runs of the previous release; the dividers have not changed since) |
 | outbuf, one mismatch sample | 112 to 172 s with a 5 ns settle (previous release) |
@@ -247,6 +286,12 @@ The logic bench (the RTL in Icarus around the model, through cocotb) and the res
 
     make logic
     make reset
+
+The drift in the 2.0 and 3.2 GHz bands of every corner, which the sign-off does not run, with its
+table written to `build/drift/bands.md` (about 70 minutes here, two corners side by side with one
+ngspice each):
+
+    make drift-bands
 
 The sign-off needs `signoff`, a tool installed on the project's machines, which judges every row of
 the specification from the benches in `signoff/chetrim.toml` (`make signoff` runs it whole). Only a
@@ -268,5 +313,5 @@ logic's Verilator model for ngspice into `build/cosim/`.
 | `chetrim/` | deck assembly, waveform measurements, the netlist walker, the characterisation, the sampled model and plant, the logic's Python mirror and the jitter estimate |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, the Icarus logic tests under `tests/logic/`, the cocotb bench under `tests/cocotb/`, planted faults under `tests/faults/` |
-| `tools/` | plot scripts |
+| `tools/` | plot scripts and the collector of the drift-band table |
 | `doc/` | design review, design failures |
