@@ -23,6 +23,13 @@ FATAL = re.compile(
 )
 
 
+# KLU runs these device-bound decks faster than the default Sparse 1.3 but breaks a noise analysis,
+# so a deck with one keeps Sparse
+KLU = ".options klu"
+NOISE = re.compile(r"^\s*\.?noise\s", re.IGNORECASE | re.MULTILINE)
+SOLVER = re.compile(r"^\s*\.options?\b.*\b(klu|sparse)\b", re.IGNORECASE | re.MULTILINE)
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -74,6 +81,14 @@ def _spiceinit(workdir):
     os.replace(partial, target)
 
 
+def with_solver(deck):
+    """The deck with KLU chosen below its title line, unless it has a noise analysis or names a solver."""
+    if NOISE.search(deck) or SOLVER.search(deck):
+        return deck
+    title, _, rest = deck.partition("\n")
+    return f"{title}\n{KLU}\n{rest}"
+
+
 _cpu = threading.local()
 
 
@@ -90,12 +105,14 @@ def run(deck, workdir, name):
     """Run one deck in batch mode in workdir and return its log text.
 
     The kit's .spiceinit is copied beside the deck because it loads the PSP and
-    r3_cmc OSDI models that the header's libraries need.
+    r3_cmc OSDI models that the header's libraries need. Every deck without a
+    noise analysis runs on KLU.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     _spiceinit(workdir)
     path = workdir / f"{name}.cir"
+    deck = with_solver(deck)
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
     log = workdir / f"{name}.log"
     env = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root()))

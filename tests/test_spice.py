@@ -69,3 +69,34 @@ def test_spiceinit_is_copied_whole_and_kept(tmp_path, monkeypatch):
     (work / ".spiceinit").write_text("osdi")
     spice._spiceinit(work)
     assert (work / ".spiceinit").read_text() == "osdi psp103va.osdi\n"
+
+
+def test_klu_goes_below_the_title():
+    deck = "* ring drift\n.option method=trap\nv1 a 0 1\n.tran 1p 1n\n.end\n"
+    lines = spice.with_solver(deck).splitlines()
+    assert lines[:3] == ["* ring drift", ".options klu", ".option method=trap"]
+
+
+@pytest.mark.parametrize("deck", [
+    "* noise\nv1 a 0 dc 0 ac 1\nr1 a 0 1k\n.noise v(a) v1 dec 10 1k 1meg\n.end\n",
+    "* noise\nv1 a 0 dc 0 ac 1\n.control\n  noise v(a) v1 dec 10 1k 1meg 1\n.endc\n.end\n",
+    "* sparse kept\n.options sparse\nr1 a 0 1k\n.end\n",
+])
+def test_noise_and_named_solvers_are_left_alone(deck):
+    assert spice.with_solver(deck) == deck
+
+
+def test_a_comment_on_noise_does_not_keep_sparse():
+    deck = "* frozen ring\n* input for .noise, which needs one\nr1 a 0 1k\n.end\n"
+    assert spice.KLU in spice.with_solver(deck)
+
+
+def test_run_uses_klu_and_keeps_sparse_for_noise(tmp_path):
+    divider = "* divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet vb = v(b)\nprint vb\n.endc\n.end\n"
+    text = spice.run(divider, tmp_path, "div")
+    assert "Using KLU" in text and "Using SPARSE" not in text
+    assert spice.measures(text)["vb"] == pytest.approx(1.5)
+    noise = ("* divider noise\nv1 a 0 dc 0 ac 1\nr1 a b 1k\nr2 b 0 3k\n.control\n"
+             "noise v(b) v1 dec 5 1k 1meg 1\n.endc\n.end\n")
+    text = spice.run(noise, tmp_path, "div_noise")
+    assert "Using SPARSE" in text and "Using KLU" not in text
