@@ -253,14 +253,9 @@ def gears(settings, hold):
     return gear_figures(centres, level, GEAR_SCHEDULE, min(stop, centres[-1]))
 
 
-def main():
-    settings = spice.corner()
-    hold = startup.bandgap_ic(settings, settings["dir"], tc=TC_MID)
+def steps(settings, hold):
     with ThreadPoolExecutor(PARALLEL) as pool:
-        gear_run = pool.submit(gears, settings, hold)
         runs = dict(zip(PGAINS, pool.map(lambda gain: response(settings, hold, gain), PGAINS)))
-        gear_settle, gear_charge = gear_run.result()
-
     for gain, (charge, half, overshoot, settle, mean) in runs.items():
         print(f"pgain {gain}: charge delay {charge * 1e9:.3f} ns, half step {half * 1e9:.3f} ns, "
               f"overshoot {overshoot * 100:.1f}%, settled in {settle * 1e9:.2f} ns, mean {mean * 1e9:+.2f} nA")
@@ -269,12 +264,28 @@ def main():
     spice.figure("overshoot_pct", measure.worst([r[2] for r in runs.values()]) * 100)
     spice.figure("settle_ns", measure.worst([r[3] for r in runs.values()]) * 1e9)
     spice.figure("mean_na_worst", measure.worst([abs(r[4]) for r in runs.values()]) * 1e9)
-    spice.figure("gear_settle_ns", gear_settle * 1e9)
-    spice.figure("gear_charge_delay_ns", gear_charge * 1e9)
+
+
+def gear_changes(settings, hold):
+    settle, charge = gears(settings, hold)
+    spice.figure("settle_ns", settle * 1e9)
+    spice.figure("charge_delay_ns", charge * 1e9)
+
+
+# the gear run is a bench of its own, so a rerun of the mean row leaves it out
+PARTS = {"steps": steps, "gear": gear_changes}
+
+
+def main(argv):
+    if len(argv) > 1 or (argv and argv[0] not in PARTS):
+        raise PropError(f"usage: prop.py [{' | '.join(PARTS)}], not {' '.join(argv)}")
+    settings = spice.corner()
+    hold = startup.bandgap_ic(settings, settings["dir"], tc=TC_MID)
+    PARTS[argv[0] if argv else "steps"](settings, hold)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.1f} s")
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

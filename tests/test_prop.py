@@ -144,3 +144,9 @@ def test_gear_drive_steps_each_line_once_per_change():
     assert text.count("sg13g2_buf_1") == 8
     line = next(l for l in text.splitlines() if l.startswith("Vpg7_src"))
     assert line == "Vpg7_src pg7_src 0 pwl(0 0 8e-09 0 8.03e-09 1.2 3.8e-08 1.2 3.803e-08 0)"
+
+
+@pytest.mark.parametrize("argv", [["gears"], ["gear", "steps"]])
+def test_unknown_part_is_refused(argv):
+    with pytest.raises(prop.PropError):
+        prop.main(argv)
