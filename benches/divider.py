@@ -375,6 +375,28 @@ def judge_windows(data, plan, vddd, preset=None, tag=""):
     return wrong
 
 
+def top_frequency(passes, low=FMAX_LOW, high=FMAX_HIGH, steps=FMAX_STEPS):
+    """Highest frequency that passes, by bisection from high down to low, or 0 when low fails too.
+
+    The bottom of the range is run only when no midpoint passes, since a midpoint that divides
+    correctly already lies above it.
+    """
+    if passes(high):
+        print("divider: the top of the search range divides correctly, so fmax_ghz is a lower bound")
+        return high
+    bottom = low
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if passes(middle):
+            low = middle
+        else:
+            high = middle
+    if low == bottom and not passes(bottom):
+        print("divider: the bottom of the search range fails")
+        return 0.0
+    return low
+
+
 def average(t, values, start, stop):
     sel = (t >= start) & (t <= stop)
     if np.count_nonzero(sel) < 2:
@@ -465,21 +487,7 @@ def main():
         print(f"divider: {frequency / 1e9:.4f} GHz {'divides correctly' if good else 'fails'}")
         return good
 
-    if passes(FMAX_HIGH):
-        fmax = FMAX_HIGH
-        print("divider: the top of the search range divides correctly, so fmax_ghz is a lower bound")
-    elif not passes(FMAX_LOW):
-        fmax = 0.0
-        print("divider: the bottom of the search range fails")
-    else:
-        low, high = FMAX_LOW, FMAX_HIGH
-        for _ in range(FMAX_STEPS):
-            middle = (low + high) / 2
-            if passes(middle):
-                low = middle
-            else:
-                high = middle
-        fmax = low
+    fmax = top_frequency(passes)
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"divider: ngspice CPU {cpu:.0f} s")

@@ -192,3 +192,31 @@ def test_count_lines_clear_before_the_first_window():
     assert "pwl(0 0 1e-10" not in divider.count_lines(plan, VDDD, clear_first=False)
     with pytest.raises(ValueError):
         divider.count_lines(divider.schedule([(0.5e-9, 3e-9)], 20e-9), VDDD)
+
+
+class Threshold:
+    """A divider that divides correctly up to a frequency, with every frequency asked for recorded."""
+
+    def __init__(self, top):
+        self.top = top
+        self.asked = []
+
+    def __call__(self, frequency):
+        self.asked.append(frequency)
+        return frequency <= self.top
+
+
+def test_top_frequency_of_a_known_threshold():
+    divider_at = Threshold(9.3e9)
+    assert divider.top_frequency(divider_at) == pytest.approx(9.25e9)
+    assert divider_at.asked[:3] == [12e9, 8e9, 10e9]
+    assert divider.FMAX_LOW not in divider_at.asked
+    assert len(divider_at.asked) == 1 + divider.FMAX_STEPS
+
+
+def test_top_frequency_at_the_ends_of_the_range():
+    assert divider.top_frequency(Threshold(20e9)) == divider.FMAX_HIGH
+    low_only = Threshold(4.05e9)
+    assert divider.top_frequency(low_only) == divider.FMAX_LOW
+    assert low_only.asked[-1] == divider.FMAX_LOW
+    assert divider.top_frequency(Threshold(1e9)) == 0.0
