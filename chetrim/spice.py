@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 import threading
 from pathlib import Path
 
@@ -106,13 +107,27 @@ def run(deck, workdir, name):
 
     The kit's .spiceinit is copied beside the deck because it loads the PSP and
     r3_cmc OSDI models that the header's libraries need. Every deck without a
-    noise analysis runs on KLU.
+    noise analysis runs on KLU first.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     _spiceinit(workdir)
+    chosen = with_solver(deck)
+    if chosen == deck:
+        return _batch(deck, workdir, name)
+    try:
+        return _batch(chosen, workdir, name)
+    except SimulationError as exc:
+        # KLU loses some operating points that Sparse 1.3 finds (the output buffer's chain at slow
+        # and 110 C), so a deck that fails on KLU is run again on Sparse before the failure stands
+        failed = workdir / f"{name}.log"
+        failed.replace(workdir / f"{name}_klu.log")
+        print(f"{name}: failed on KLU ({exc}), run again on Sparse 1.3", file=sys.stderr, flush=True)
+        return _batch(deck, workdir, name)
+
+
+def _batch(deck, workdir, name):
     path = workdir / f"{name}.cir"
-    deck = with_solver(deck)
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
     log = workdir / f"{name}.log"
     env = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root()))

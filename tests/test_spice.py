@@ -100,3 +100,47 @@ def test_run_uses_klu_and_keeps_sparse_for_noise(tmp_path):
              "noise v(b) v1 dec 5 1k 1meg 1\n.endc\n.end\n")
     text = spice.run(noise, tmp_path, "div_noise")
     assert "Using SPARSE" in text and "Using KLU" not in text
+
+
+class Batch:
+    """A stand-in for one ngspice run that fails on the solvers it is given."""
+
+    def __init__(self, fails_on):
+        self.fails_on = fails_on
+        self.decks = []
+
+    def __call__(self, deck, workdir, name):
+        self.decks.append(deck)
+        (workdir / f"{name}.log").write_text("log")
+        solver = "klu" if spice.KLU in deck else "sparse"
+        if solver in self.fails_on:
+            raise spice.SimulationError(f"{name}: no operating point on {solver}")
+        return f"ran on {solver}"
+
+
+CHAIN = "* chain\nr1 a 0 1k\n.tran 1p 1n\n.end\n"
+
+
+def test_a_deck_that_fails_on_klu_runs_again_on_sparse(tmp_path, monkeypatch):
+    batch = Batch({"klu"})
+    monkeypatch.setattr(spice, "_batch", batch)
+    assert spice.run(CHAIN, tmp_path, "chain") == "ran on sparse"
+    assert batch.decks == [spice.with_solver(CHAIN), CHAIN]
+    assert (tmp_path / "chain_klu.log").is_file()
+
+
+def test_a_deck_that_fails_on_both_solvers_fails(tmp_path, monkeypatch):
+    batch = Batch({"klu", "sparse"})
+    monkeypatch.setattr(spice, "_batch", batch)
+    with pytest.raises(spice.SimulationError, match="on sparse"):
+        spice.run(CHAIN, tmp_path, "chain")
+    assert len(batch.decks) == 2
+
+
+def test_a_noise_deck_that_fails_is_not_run_again(tmp_path, monkeypatch):
+    batch = Batch({"sparse"})
+    monkeypatch.setattr(spice, "_batch", batch)
+    deck = "* noise\nv1 a 0 dc 0 ac 1\n.noise v(a) v1 dec 10 1k 1meg\n.end\n"
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, tmp_path, "noise")
+    assert batch.decks == [deck]
