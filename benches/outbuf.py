@@ -15,9 +15,13 @@ TARGET_HZ = 3.2e9
 TC_MID = 16
 TC_EXTREMES = (0, 31)
 HZ_PER_UNIT = 13.0e6  # first guess only
-# (TM, integral code) at TC 16 without mismatch, from the runs of the bench, so the nominal run starts
-# with a final run; a mismatch sample moves the ring by up to 20% and starts from a short run
-NOMINAL_CODES = {"tt": (152, 1025), "slow": (205, 1044), "fast": (105, 1019)}
+# (TM, integral code) at TC 0, 16 and 31 without mismatch, from the runs of the bench, so each nominal
+# run starts with a final run; a mismatch sample moves the ring by up to 20% and starts from a short run
+NOMINAL_CODES = {
+    "tt": {0: (183, 1037), 16: (152, 1025), 31: (127, 1043)},
+    "slow": {0: (255, 1275), 16: (205, 1044), 31: (165, 1030)},
+    "fast": {0: (123, 1039), 16: (105, 1019), 31: (90, 1005)},
+}
 OFFSET_UNITS = 10.0  # f rises close to in proportion to the summing-node current above this, at every corner
 FIRST_RANGE = (1 / 1.5, 1.55)  # frequency bounds of the first run, as fractions of the target
 FINAL_RANGE = (1 / 1.02, 1.02)
@@ -178,7 +182,8 @@ def main():
     vdd = settings["vdd"]
 
     # duty, swing and power at mid TC
-    guess = NOMINAL_CODES.get(settings["name"])
+    known = NOMINAL_CODES.get(settings["name"], {})
+    guess = known.get(TC_MID)
     if guess is None or settings["seed"]:
         tm, integral, f, window = bench.pads(TC_MID, OFFSET_UNITS + TARGET_HZ / HZ_PER_UNIT, FINAL_CYCLES, "final",
                                              SAMPLE_SETTLE if settings["seed"] else SETTLE)
@@ -196,7 +201,8 @@ def main():
         print(f"outbuf: mismatch sample {settings['seed']}, swing at TC {TC_EXTREMES} not run")
     else:
         for tc in TC_EXTREMES:
-            _, _, _, extreme = bench.pads(tc, ring.units(tm, integral), SWING_CYCLES, f"swing_tc{tc:02d}", SWING_SETTLE)
+            units = ring.units(*known[tc]) if tc in known else ring.units(tm, integral)
+            _, _, _, extreme = bench.pads(tc, units, SWING_CYCLES, f"swing_tc{tc:02d}", SWING_SETTLE, known=tc in known)
             swings[tc] = smallest_swing(extreme["time"], extreme["pad_d"], extreme["time"][0])
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

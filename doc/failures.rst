@@ -558,3 +558,10 @@ CI ran past its time
    settle 2.5 ns instead of 5 (the duty moves 0.02% from 2.5 ns on, tt sample 1), the detector's search
    takes ten steps (0.1 ps over the span) instead of twelve, and `make check-bias` runs beside the
    sign-off in `.ci/run`.
+
+KLU lost the output buffer's operating point at slow
+   With ``.options klu`` on every deck without a noise analysis, the output buffer bench at slow
+   (110 °C) stopped at its first TC 31 run (TM 205, integral 1044): dynamic and true gmin stepping,
+   source stepping and the transient operating point all failed. The same deck on Sparse 1.3
+   converges in dynamic gmin stepping. A deck that fails on KLU now runs again on Sparse, and the
+   KLU log stays beside it as ``NAME_klu.log``.

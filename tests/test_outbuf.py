@@ -93,6 +93,16 @@ def test_smallest_swing_rejects_short_or_garbled_waveforms():
 
 
 def test_nominal_codes_are_codes():
-    for tm, integral in outbuf.NOMINAL_CODES.values():
-        assert 0 <= tm <= 255
-        assert 0 <= integral <= ring.INTEGRAL_TOP
+    for table in outbuf.NOMINAL_CODES.values():
+        assert outbuf.TC_MID in table
+        for tc, (tm, integral) in table.items():
+            assert tc in (outbuf.TC_MID,) + outbuf.TC_EXTREMES
+            assert 0 <= tm <= 255
+            assert 0 <= integral <= ring.INTEGRAL_TOP
+
+
+def test_nominal_codes_come_back_from_their_current():
+    # a known run sets its codes from the current of the tabulated ones
+    for table in outbuf.NOMINAL_CODES.values():
+        for codes in table.values():
+            assert outbuf.codes_for(ring.units(*codes)) == codes
