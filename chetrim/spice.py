@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 import threading
 from pathlib import Path
 
@@ -21,6 +22,13 @@ FATAL = re.compile(
     r"no such (vector|function)|measure .* failed|Could not open|doAnalyses: )",
     re.IGNORECASE | re.MULTILINE,
 )
+
+
+# KLU runs these device-bound decks faster than the default Sparse 1.3 but breaks a noise analysis,
+# so a deck with one keeps Sparse
+KLU = ".options klu"
+NOISE = re.compile(r"^\s*\.?noise\s", re.IGNORECASE | re.MULTILINE)
+SOLVER = re.compile(r"^\s*\.options?\b.*\b(klu|sparse)\b", re.IGNORECASE | re.MULTILINE)
 
 
 class SimulationError(RuntimeError):
@@ -74,6 +82,14 @@ def _spiceinit(workdir):
     os.replace(partial, target)
 
 
+def with_solver(deck):
+    """The deck with KLU chosen below its title line, unless it has a noise analysis or names a solver."""
+    if NOISE.search(deck) or SOLVER.search(deck):
+        return deck
+    title, _, rest = deck.partition("\n")
+    return f"{title}\n{KLU}\n{rest}"
+
+
 _cpu = threading.local()
 
 
@@ -90,11 +106,27 @@ def run(deck, workdir, name):
     """Run one deck in batch mode in workdir and return its log text.
 
     The kit's .spiceinit is copied beside the deck because it loads the PSP and
-    r3_cmc OSDI models that the header's libraries need.
+    r3_cmc OSDI models that the header's libraries need. Every deck without a
+    noise analysis runs on KLU first.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     _spiceinit(workdir)
+    chosen = with_solver(deck)
+    if chosen == deck:
+        return _batch(deck, workdir, name)
+    try:
+        return _batch(chosen, workdir, name)
+    except SimulationError as exc:
+        # KLU loses some operating points that Sparse 1.3 finds (the output buffer's chain at slow
+        # and 110 C), so a deck that fails on KLU is run again on Sparse before the failure stands
+        failed = workdir / f"{name}.log"
+        failed.replace(workdir / f"{name}_klu.log")
+        print(f"{name}: failed on KLU ({exc}), run again on Sparse 1.3", file=sys.stderr, flush=True)
+        return _batch(deck, workdir, name)
+
+
+def _batch(deck, workdir, name):
     path = workdir / f"{name}.cir"
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
     log = workdir / f"{name}.log"

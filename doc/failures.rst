@@ -593,3 +593,10 @@ A late bias start-up stopped the model bench
    design as drawn, whose bias settles in 0.51, 0.88 and 0.44 us at tt, slow and fast. With the fault
    the bias settles in 3.54, 6.70 and 2.25 us, and the model's cold start is 11.53, 11.58 and 11.49 us
    against the limit of 10 us (`signoff sim` model at each corner on a patched copy).
+
+KLU lost the output buffer's operating point at slow
+   With ``.options klu`` on every deck without a noise analysis, the output buffer bench at slow
+   (110 °C) stopped at its first TC 31 run (TM 205, integral 1044): dynamic and true gmin stepping,
+   source stepping and the transient operating point all failed. The same deck on Sparse 1.3
+   converges in dynamic gmin stepping. A deck that fails on KLU now runs again on Sparse, and the
+   KLU log stays beside it as ``NAME_klu.log``.

@@ -69,3 +69,78 @@ def test_spiceinit_is_copied_whole_and_kept(tmp_path, monkeypatch):
     (work / ".spiceinit").write_text("osdi")
     spice._spiceinit(work)
     assert (work / ".spiceinit").read_text() == "osdi psp103va.osdi\n"
+
+
+def test_klu_goes_below_the_title():
+    deck = "* ring drift\n.option method=trap\nv1 a 0 1\n.tran 1p 1n\n.end\n"
+    lines = spice.with_solver(deck).splitlines()
+    assert lines[:3] == ["* ring drift", ".options klu", ".option method=trap"]
+
+
+@pytest.mark.parametrize("deck", [
+    "* noise\nv1 a 0 dc 0 ac 1\nr1 a 0 1k\n.noise v(a) v1 dec 10 1k 1meg\n.end\n",
+    "* noise\nv1 a 0 dc 0 ac 1\n.control\n  noise v(a) v1 dec 10 1k 1meg 1\n.endc\n.end\n",
+    "* sparse kept\n.options sparse\nr1 a 0 1k\n.end\n",
+])
+def test_noise_and_named_solvers_are_left_alone(deck):
+    assert spice.with_solver(deck) == deck
+
+
+def test_a_comment_on_noise_does_not_keep_sparse():
+    deck = "* frozen ring\n* input for .noise, which needs one\nr1 a 0 1k\n.end\n"
+    assert spice.KLU in spice.with_solver(deck)
+
+
+def test_run_uses_klu_and_keeps_sparse_for_noise(tmp_path):
+    divider = "* divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet vb = v(b)\nprint vb\n.endc\n.end\n"
+    text = spice.run(divider, tmp_path, "div")
+    assert "Using KLU" in text and "Using SPARSE" not in text
+    assert spice.measures(text)["vb"] == pytest.approx(1.5)
+    noise = ("* divider noise\nv1 a 0 dc 0 ac 1\nr1 a b 1k\nr2 b 0 3k\n.control\n"
+             "noise v(b) v1 dec 5 1k 1meg 1\n.endc\n.end\n")
+    text = spice.run(noise, tmp_path, "div_noise")
+    assert "Using SPARSE" in text and "Using KLU" not in text
+
+
+class Batch:
+    """A stand-in for one ngspice run that fails on the solvers it is given."""
+
+    def __init__(self, fails_on):
+        self.fails_on = fails_on
+        self.decks = []
+
+    def __call__(self, deck, workdir, name):
+        self.decks.append(deck)
+        (workdir / f"{name}.log").write_text("log")
+        solver = "klu" if spice.KLU in deck else "sparse"
+        if solver in self.fails_on:
+            raise spice.SimulationError(f"{name}: no operating point on {solver}")
+        return f"ran on {solver}"
+
+
+CHAIN = "* chain\nr1 a 0 1k\n.tran 1p 1n\n.end\n"
+
+
+def test_a_deck_that_fails_on_klu_runs_again_on_sparse(tmp_path, monkeypatch):
+    batch = Batch({"klu"})
+    monkeypatch.setattr(spice, "_batch", batch)
+    assert spice.run(CHAIN, tmp_path, "chain") == "ran on sparse"
+    assert batch.decks == [spice.with_solver(CHAIN), CHAIN]
+    assert (tmp_path / "chain_klu.log").is_file()
+
+
+def test_a_deck_that_fails_on_both_solvers_fails(tmp_path, monkeypatch):
+    batch = Batch({"klu", "sparse"})
+    monkeypatch.setattr(spice, "_batch", batch)
+    with pytest.raises(spice.SimulationError, match="on sparse"):
+        spice.run(CHAIN, tmp_path, "chain")
+    assert len(batch.decks) == 2
+
+
+def test_a_noise_deck_that_fails_is_not_run_again(tmp_path, monkeypatch):
+    batch = Batch({"sparse"})
+    monkeypatch.setattr(spice, "_batch", batch)
+    deck = "* noise\nv1 a 0 dc 0 ac 1\n.noise v(a) v1 dec 10 1k 1meg\n.end\n"
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, tmp_path, "noise")
+    assert batch.decks == [deck]
