@@ -87,7 +87,7 @@ def deck(settings, pgain, hold, max_step, schedule=None):
     return f"""* {title}
 {spice.includes(settings, stdcells=True)}
 .option method=trap
-.option rshunt=1e9
+.option rshunt=1e12
 .option reltol=1e-5
 {chr(10).join(hold)}
 
