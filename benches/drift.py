@@ -11,10 +11,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import ring  # noqa: E402
-from chetrim import measure, spice, startup  # noqa: E402
+from chetrim import measure, ring, spice, startup  # noqa: E402
 
 TM = 150
 TEMPS = (-40.0, -10.0, 27.0, 55.0, 85.0, 110.0)

@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from chetrim import measure, netlist, spice, startup  # noqa: E402
-from benches import ring  # noqa: E402
+from chetrim import ring  # noqa: E402
 
 TARGET_HZ = 3.2e9
 TC_MID = 16

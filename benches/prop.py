@@ -7,15 +7,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import detector as detector_bench  # noqa: E402
-from chetrim import characterise, measure, spice, startup  # noqa: E402
+from chetrim import characterise, detector, measure, spice, startup  # noqa: E402
 
 PGAINS = (3, 8, 24, 160, 255)
 PARALLEL = 2
 TC_MID = 16
-PERIOD = detector_bench.PERIOD
-FIRST_EDGE = detector_bench.FIRST_EDGE
-EDGE = detector_bench.EDGE
+PERIOD = detector.PERIOD
+FIRST_EDGE = detector.FIRST_EDGE
+EDGE = detector.EDGE
 PERIODS = 5
 # fb at half the reference rate, each edge just ahead of a reference edge as in lock, so every
 # decision flips and the fb edges disturb the switch where they would in the loop

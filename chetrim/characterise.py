@@ -1,19 +1,12 @@
 """Block figures at one corner for the sampled loop model."""
 
 import resource
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
-
-from benches import detector as detector_bench  # noqa: E402
-from benches import ring as ring_bench  # noqa: E402
-from chetrim import measure, model, netlist, spice, startup  # noqa: E402
+from chetrim import detector, measure, model, netlist, ring, spice, startup
 
 # runs side by side: the loop and dither benches that characterise first are the last to end in a sign-off run
 PARALLEL = 4
@@ -338,7 +331,7 @@ def outputs_deck(settings, hold):
     return f"""* characterisation bias output levels
 {spice.includes(settings)}
 
-{ring_bench.chain(settings, 128, MID_CODE)}
+{ring.chain(settings, 128, MID_CODE)}
 {chr(10).join(hold)}
 Cload_out_p out_p 0 40f
 Cload_out_n out_n 0 40f
@@ -380,7 +373,7 @@ def ring_deck(settings, tm, integral, tag, hold):
     guess = GUESS_HZ_PER_UNIT * units
     step = 1 / (guess * STEPS_PER_CYCLE)
     stop = RING_SETTLE + RING_CYCLES / guess * 1.5
-    return ring_bench.free_run(settings, f"characterisation ring run {tag}", ring_bench.chain(settings, tm, integral),
+    return ring.free_run(settings, f"characterisation ring run {tag}", ring.chain(settings, tm, integral),
                                hold, step, stop, [f"wrdata {tag}.txt div_d v(sum)"])
 
 
@@ -616,10 +609,10 @@ def bias_start(settings):
 
 
 def prop_deck(settings, start, max_step):
-    stop = detector_bench.FIRST_EDGE + PROP_PERIODS * detector_bench.PERIOD + 1e-9
-    period = detector_bench.PERIOD
+    stop = detector.FIRST_EDGE + PROP_PERIODS * detector.PERIOD + 1e-9
+    period = detector.PERIOD
     return f"""* characterisation proportional step response
-{detector_bench.fixture(settings, -FB_LEAD, 2 * period, start, pgain=TRACKING_PGAIN)}
+{detector.fixture(settings, -FB_LEAD, 2 * period, start, pgain=TRACKING_PGAIN)}
 .option reltol=1e-5
 .tran {max_step:.4g} {stop:.6g} 0 {max_step:.4g}
 
@@ -642,7 +635,7 @@ def prop_response(settings, start):
     cycle, which is what a sampled model needs. The kick of the steering pair and the disturbances at
     the fb edge and the falling reference edge are part of it.
     """
-    detector_bench.run_retried(lambda step: prop_deck(settings, start, step), settings, "prop_step")
+    detector.run_retried(lambda step: prop_deck(settings, start, step), settings, "prop_step")
     data = spice.read_wrdata(settings["dir"] / "prop_step.txt", ["ref", "sink", "diode"])
     t, diode = data["time"], data["diode"]
     edges = measure.crossings(t, data["ref"], settings["vddd"] / 2, "rise")
@@ -657,11 +650,11 @@ def prop_response(settings, start):
         final = window_mean(t, diode, next_settled - 2e-9, next_settled)
         half, overshoot, settle = step_response(t, diode, edge, next_settled, 2e-9,
                                                 PROP_SETTLE_BAND * abs(final - initial), before=settled,
-                                                until=edge + detector_bench.PERIOD / 2 - 0.1e-9)
+                                                until=edge + detector.PERIOD / 2 - 0.1e-9)
         figures.append((charge_delay(t, diode, edge, next_settled, initial, final), half, overshoot, settle))
 
     # whole bb periods after the first two edges
-    last = edges[2] + 2 * ((edges.size - 3) // 2) * detector_bench.PERIOD
+    last = edges[2] + 2 * ((edges.size - 3) // 2) * detector.PERIOD
     mean = window_mean(t, data["sink"], edges[2], last)
     return tuple(max(f[i] for f in figures) for i in range(4)) + (mean,)
 
@@ -681,7 +674,7 @@ def held_start(start, instance="xbandgap"):
 
 
 def detector_flips(settings, start):
-    rising, falling, skew, bad = detector_bench.flip_points(settings, start)
+    rising, falling, skew, bad = detector.flip_points(settings, start)
     if bad:
         print(f"characterise: {bad} flip-point steps gave a first decision off the forced side or unlike bb")
     return (rising + falling) / 2 + skew, rising - falling
@@ -704,7 +697,7 @@ def characterise(settings):
 
     with ThreadPoolExecutor(PARALLEL) as pool:
         tuning = [pool.submit(ring_run, local, hold, tm, MID_CODE) for tm in RING_TM_CODES]
-        detector_start = pool.submit(detector_bench.starting_point, local)
+        detector_start = pool.submit(detector.starting_point, local)
         started = pool.submit(bias_start, local)
 
         runs = [job.result() for job in tuning]

@@ -1,7 +1,7 @@
 """Closed loop on transistors at 3.2 GHz (M = 8), with the logic in d_cosim.
 
 The lock code comes in two stages. Open-loop runs of the bias, DACs and ring
-alone (chain() of benches/ring.py) give TM and the integral code at which the
+alone (chain() of chetrim/ring.py) give TM and the integral code at which the
 ring runs at 3.2 GHz, and the integral step. The whole loop's probe run then
 measures the ring at its preset code before the loop acts, and the start code
 is set from that, because the ring in the whole loop runs apart from the open
@@ -32,7 +32,6 @@ peak of its phase error at the reference edges over the same cycles.
 """
 
 import csv
-import importlib.util
 import math
 from concurrent.futures import ThreadPoolExecutor
 import resource
@@ -41,12 +40,11 @@ from pathlib import Path
 
 import numpy as np
 
-from chetrim import measure, netlist, spice, startup
+from chetrim import measure, netlist, ring, spice, startup
 
 ROOT = spice.ROOT
 COSIM = ROOT / "build/cosim/chetrim_cosim.so"
 TOP = ROOT / "blocks/chetrim_analog.sp"
-RING_BENCH = ROOT / "benches/ring.py"
 
 PERIOD = 10e-9
 EDGE = 40e-12
@@ -123,18 +121,6 @@ class LoopError(RuntimeError):
     pass
 
 
-def ring_bench():
-    """benches/ring.py as a module, for its chain() of bias, DACs and ring and its free-running deck."""
-    if not RING_BENCH.is_file():
-        raise LoopError(f"{RING_BENCH} missing")
-    spec = importlib.util.spec_from_file_location("chetrim_ring_bench", RING_BENCH)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    if not (hasattr(module, "chain") and hasattr(module, "free_run")):
-        raise LoopError(f"{RING_BENCH} has no chain() or free_run()")
-    return module
-
-
 def integral_lines(code):
     """Levels of the integral DAC's lines for an 11-bit code, {line: 0 or 1}."""
     if not 0 <= code <= CODE_MAX:
@@ -197,7 +183,6 @@ def find_codes(settings, corner, fit_span=0):
     integral code. With fit_span, two more runs at the lock code +-fit_span
     give the oscillator's fit for the settling run.
     """
-    ring = ring_bench()
     hold = startup.bandgap_ic(settings, Path(settings["dir"]))
     unit_hz = corner.integral_step_hz * UNIT_LSB
     runs = {}

@@ -1,26 +1,25 @@
-"""Random jitter at 3.2 GHz, estimated from the ring's impulse sensitivity and .noise at its bias points.
+"""Random jitter at 3.2 GHz: the sampled model in tracking, driven by noise shaped to the ring's .noise spectra.
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here
-is an estimate from simulated sensitivities and device noise, not a simulated jitter.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the DCO's noise is an
+estimate from the ring's impulse sensitivity and .noise at its bias points, not a simulated jitter.
 """
 
 import csv
 import math
 import resource
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from chetrim import characterise, measure, model, netlist, spice
-from chetrim.characterise import detector_bench
+from chetrim import characterise, detector, measure, model, netlist, ring, sequencer, spice
 
 TARGET_HZ = 3.2e9
 RATIO = 8
 F_REF = TARGET_HZ / (4 * RATIO)
 BAND = (10e3, 50e6)
 GRID_POINTS = 400
-TRACKING_INTEGRAL_LSB = 0.25  # integral step a cycle in tracking
 NOMINAL_BANDWIDTH = 4e6
 
 # impulse sensitivity: charge kicks at one stage output, one every KICK_SPACING cycles
@@ -46,6 +45,18 @@ SETTLE_FROZEN = 10e-9
 # devices of the ring that carry the tail current; the rest of the ring counts as its stages
 TAIL_DEVICES = ("xms", "xmr", "xmk", "xmn", "xmt1", "xmt2", "xmt3")
 GROUPS = ("ring_stages", "tail_mirror", "dacs", "bias")
+
+# time-domain runs
+RECORD_CYCLES = 1 << 18
+SETTLE_CYCLES = 2048
+LOCK_POINT = 0.5  # of an integral LSB above a whole code
+SEEDS = {"ring_stages": 11, "tail_mirror": 12, "dacs": 13, "bias": 14}
+# noise above half the reference rate is folded in from this many reference harmonics each side
+FOLDS = 32
+TABLE = np.geomspace(100.0, 4e9, 1600)
+SPECTRUM_SEGMENT = 1 << 16
+TRANSFER_SEGMENT = 1 << 12
+PLOT_POINTS = 80
 
 
 class JitterError(RuntimeError):
@@ -118,14 +129,6 @@ def loop_error_transfer(f, sensitivity, prop_ps, integral_ps, prop_delay):
     integral = integral_ps / (1 - delay)
     loop = sensitivity * delay * (proportional + integral) / (1 - delay)
     return np.abs(1 / (1 + loop)), np.abs(loop / (1 + loop))
-
-
-def detector_gain(dither_pp):
-    """Gain in 1/ps of the detector's mean output for a slow phase offset under a sinusoidal dither of
-    the given peak-to-peak (ps): 2 / (pi A) for an amplitude A."""
-    if not np.isfinite(dither_pp) or dither_pp <= 0:
-        raise measure.MeasureError("the dither must be positive and finite")
-    return 4 / (np.pi * dither_pp)
 
 
 def gain_for_bandwidth(target, prop_ps, integral_ps, delay, steps=60):
@@ -261,7 +264,7 @@ def isf_deck(settings, tm, code, hold, period):
 {spice.includes(settings)}
 .option method=trap
 
-{characterise.ring_bench.chain(settings, tm, code)}
+{ring.chain(settings, tm, code)}
 {chr(10).join(hold)}
 
 * outbuf input: Nx=4 pair bases and wire
@@ -328,7 +331,7 @@ def frozen_circuit(settings, tm, code, forced):
     forces = "\n".join(f"Vf_{name} {node} 0 {volts:.6g}\nHs_{name} s_{name} 0 Vf_{name} 1"
                        for name, (node, volts) in forced.items())
     return f"""{spice.includes(settings)}
-{characterise.ring_bench.chain(settings, tm, code)}
+{ring.chain(settings, tm, code)}
 {forces}
 
 * input for .noise, which needs one; it drives nothing
@@ -359,7 +362,7 @@ write {tag}.raw
 .end
 """
     spice.run(deck, settings["dir"], tag)
-    volts = detector_bench.last_point(Path(settings["dir"]) / f"{tag}.raw")
+    volts = detector.last_point(Path(settings["dir"]) / f"{tag}.raw")
     # thermal nodes are left out: they are still far from DC after the run, and Newton fails from them
     return "\n".join(f".nodeset v({name})={value:.6g}" for name, value in sorted(volts.items())
                      if not name.endswith(".t"))
@@ -437,17 +440,260 @@ def log_interp(f, fp, yp):
     return np.exp(np.interp(np.log(f), np.log(fp), np.log(yp)))
 
 
-def dither_pp(corner):
-    """Peak-to-peak tracking dither of the model at M = 8, lock point half an LSB above a code."""
-    from chetrim import model_bench
-    point = model_bench.dither_point(corner, RATIO, 0.5)
-    if not math.isfinite(point["pp_ps"]):
-        raise JitterError("the model does not track at M = 8, so the detector gain is unknown")
-    return point["pp_ps"]
+def free_running(f, parts):
+    """{group: one-sided timing PSD of the free-running ring, s^2/Hz} at offsets f.
+
+    Stage noise at the carrier and its harmonics is taken as white at its level at the carrier and
+    weighted by the ISF's mean square; the excess at low offsets (flicker, and resistor noise that the
+    lift capacitors pass only below a few hundred MHz) is taken as slow and weighted by the ISF's mean.
+    The tail, DAC and bias currents move the ring's frequency as its summing current does.
+    """
+    f = np.asarray(f, float)
+    h = parts["h_points"]
+    white = np.array([log_interp([TARGET_HZ], parts["f_noise"], row)[0] for row in parts["stage_psd"]])
+    slow = np.array([np.maximum(log_interp(f, parts["f_noise"], row) - w, 0.0)
+                     for row, w in zip(parts["stage_psd"], white)])
+    stages = (len(STAGE_NODES) * (np.mean(h ** 2 * white) + np.mean(h[:, None] * np.sqrt(slow), axis=0) ** 2)
+              / (2 * np.pi * f) ** 2)
+    free = {"ring_stages": stages}
+    for group in ("tail_mirror", "dacs", "bias"):
+        current = log_interp(f, parts["f_tail"], parts["tail_psd"][group])
+        free[group] = current * parts["hz_per_amp"] ** 2 / (TARGET_HZ ** 2 * (2 * np.pi * f) ** 2)
+    return free
 
 
-def estimate(settings, corner, dither_pp_ps=None):
-    """Integrated random jitter from 10 kHz to 50 MHz at 3.2 GHz, with the share of each source group."""
+def check_spectrum(f, psd):
+    f = np.asarray(f, float)
+    psd = np.asarray(psd, float)
+    if f.ndim != 1 or f.shape != psd.shape or f.size < 2:
+        raise measure.MeasureError("the spectrum and its offsets differ in shape")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(psd))) or np.any(psd < 0) or np.any(np.diff(f) <= 0):
+        raise measure.MeasureError("the spectrum is garbled, negative or not on ascending offsets")
+    return f, psd
+
+
+def advance_psd(f, table_f, timing, rate=F_REF, folds=FOLDS):
+    """One-sided PSDs (s^2/Hz) of the time that the DCO's own noise moves its edges in each reference
+    cycle, at offsets f up to half the rate: the part from offsets below half the rate, and the part
+    folded in from above it.
+
+    timing is the free-running timing PSD on the offsets table_f, read between them on log scales.
+    """
+    table_f, timing = check_spectrum(table_f, timing)
+    f = np.asarray(f, float)
+    if np.any(f <= 0) or np.any(f > rate / 2):
+        raise measure.MeasureError("offsets must lie above zero and up to half the rate")
+    if table_f[0] > f[0] or table_f[-1] < folds * rate + f[-1]:
+        raise measure.MeasureError("the timing spectrum does not cover the offsets and their folds")
+    shape = 4 * np.sin(np.pi * f / rate) ** 2
+    inside = shape * log_interp(f, table_f, timing)
+    folded = np.zeros_like(f)
+    for k in range(1, folds + 1):
+        folded += log_interp(k * rate - f, table_f, timing) + log_interp(k * rate + f, table_f, timing)
+    return inside, shape * folded
+
+
+def synthesise(psd, cycles, rate, rng):
+    """A real sequence of the given length whose one-sided PSD is psd on the bins of np.fft.rfftfreq(cycles).
+
+    Each bin gets a complex Gaussian of the bin's power; the mean and the Nyquist bin are left empty.
+    """
+    psd = np.asarray(psd, float)
+    if psd.shape != (cycles // 2 + 1,) or not np.all(np.isfinite(psd)) or np.any(psd < 0):
+        raise measure.MeasureError("the PSD does not match the sequence's bins or is garbled")
+    scale = np.sqrt(cycles * rate * psd / 2)
+    spectrum = scale * (rng.standard_normal(psd.size) + 1j * rng.standard_normal(psd.size)) / math.sqrt(2)
+    spectrum[0] = 0
+    if cycles % 2 == 0:
+        spectrum[-1] = 0
+    return np.fft.irfft(spectrum, n=cycles)
+
+
+def drives(free, cycles, rate=F_REF, seeds=SEEDS):
+    """{group: (advance a cycle from below half the rate, advance folded from above)} in seconds, seeded per group.
+
+    free holds each group's timing PSD on TABLE.
+    """
+    bins = np.fft.rfftfreq(cycles, 1 / rate)
+    result = {}
+    for group, seed in seeds.items():
+        if group not in free:
+            raise measure.MeasureError(f"no spectrum for {group}")
+        inside, folded = advance_psd(bins[1:], TABLE, free[group], rate)
+        generator = np.random.default_rng(seed)
+        result[group] = tuple(synthesise(np.concatenate(([0.0], part)), cycles, rate, generator)
+                              for part in (inside, folded))
+    return result
+
+
+def tracking_run(corner, advance_s, settle=0, m=RATIO, lock_point=LOCK_POINT):
+    """The model's plant and logic started in lock in tracking (preset and track modes), the DCO moved
+    earlier by advance_s[n] in cycle n.
+
+    A loss of lock or a lock timeout that the logic flags is counted, and the logic is then put back in
+    tracking with lock set instead of searching again, so that the whole run is the tracking loop's.
+    Returns the phase at the detector (s), the output's time error (s, edges early positive, from the
+    DCO's own cycle count), and from cycle settle on, after the pull-in from the dividers' release, the
+    counts of losses (a loss flagged on consecutive cycles counts once), of cycles flagged, and of
+    losses by the rule that flagged them.
+    """
+    advance_s = np.asarray(advance_s, float)
+    if advance_s.ndim != 1 or not np.all(np.isfinite(advance_s)):
+        raise measure.MeasureError("the noise sequence must be one-dimensional and finite")
+    corner = model.biased(corner)
+    tm, code = model.lock_preset(corner, m)
+    whole = math.floor(code)
+    target = corner.band_hz(tm) + (whole + lock_point - model.INTEGRAL_MID) * corner.integral_step_hz
+    plant = model.Plant(corner, m, f_ref_hz=target / (4 * m))
+    plant.preset(tm, whole)
+    logic = sequencer.Sequencer(dict(m=m - 5, preset_mode=1, track_mode=1, tm_preset=tm, int_preset=whole))
+    outputs = logic.cycle(bb=1, count=0, overflow=0)
+
+    phase = np.empty(advance_s.size)
+    error = np.empty(advance_s.size)
+    counts = dict(losses=0, cycles=0, one_sided=0, rail=0, count_check=0)
+    before = False
+    start_time, start_cycles = plant.time, plant.dco_cycles
+    for n, advance in enumerate(advance_s.tolist()):
+        sample = plant.cycle(**{k: outputs[k] for k in model.LOGIC_OUTPUTS}, advance_s=advance)
+        outputs = logic.cycle(bb=sample["bb"], count=sample["count"], overflow=sample["overflow"])
+        phase[n] = sample["phase_ps"] * 1e-12
+        error[n] = (plant.dco_cycles - start_cycles) / target - (plant.time - start_time)
+        now = logic.acquire_pending or logic.give_up_pending
+        if now and n >= settle:
+            counts["cycles"] += 1
+            if not before:
+                counts["losses"] += 1
+                if logic.run_length >= sequencer.LOSS_RUN:
+                    counts["one_sided"] += 1
+                elif outputs["code"] in (0, sequencer.CODE_MAX):
+                    counts["rail"] += 1
+                else:
+                    counts["count_check"] += 1
+        if now:
+            logic.acquire_pending = logic.give_up_pending = False
+            logic.lock = logic.armed = True
+        before = now
+    return phase, error, counts
+
+
+def spectrum(samples, rate, segment):
+    """One-sided PSD by Welch's method: Hann windows overlapping by half, each segment's straight line removed."""
+    samples = np.asarray(samples, float)
+    if samples.ndim != 1 or samples.size < segment or not np.all(np.isfinite(samples)):
+        raise measure.MeasureError(f"need at least {segment} finite samples")
+    frames = np.lib.stride_tricks.sliding_window_view(samples, segment)[::segment // 2]
+    index = np.arange(segment)
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * index / segment)
+    slope, offset = np.polyfit(index, frames.T, 1)
+    frames = frames - (slope[:, None] * index + offset[:, None])
+    power = np.mean(np.abs(np.fft.rfft(frames * window, axis=1)) ** 2, axis=0) / (rate * np.sum(window ** 2))
+    power[1:-1] *= 2
+    return np.fft.rfftfreq(segment, 1 / rate), power
+
+
+def band_rms(f, psd, band=BAND):
+    """Square root of a one-sided PSD on an even grid summed over the offsets inside band."""
+    f, psd = check_spectrum(f, psd)
+    inside = (f >= band[0]) & (f <= band[1])
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError("the band holds fewer than two offsets")
+    return math.sqrt(float(np.sum(psd[inside])) * (f[1] - f[0]))
+
+
+def transfer_bandwidth(drive, output, rate, segment=TRANSFER_SEGMENT):
+    """(-3 dB offset of the closed loop, offsets, |closed loop|) from a drive and the output's time error.
+
+    drive[n] is the time the DCO's noise moved its edges in cycle n and output[n] the output's time
+    error after it. The error transfer E is the cross spectrum of the drive and the output's change a
+    cycle over the drive's spectrum, and the closed loop is 1 - E.
+    """
+    drive = np.asarray(drive, float)
+    output = np.asarray(output, float)
+    if drive.shape != output.shape or drive.ndim != 1:
+        raise measure.MeasureError("the drive and the output differ in length")
+    if drive.size < segment + 1 or not (np.all(np.isfinite(drive)) and np.all(np.isfinite(output))):
+        raise measure.MeasureError(f"need at least {segment + 1} finite samples of each")
+    change = np.diff(output)
+    drive = drive[1:]
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(segment) / segment)
+    frames = [np.lib.stride_tricks.sliding_window_view(x, segment)[::segment // 2] for x in (drive, change)]
+    x, y = (np.fft.rfft((frame - frame.mean(axis=1, keepdims=True)) * window, axis=1) for frame in frames)
+    error = np.mean(np.conj(x) * y, axis=0)[1:] / np.mean(np.abs(x) ** 2, axis=0)[1:]
+    f = np.fft.rfftfreq(segment, 1 / rate)[1:]
+    closed = np.abs(1 - error)
+    return bandwidth(f, closed), f, closed
+
+
+def log_bins(f, psd, edges):
+    """(centres, mean PSD) over log-spaced bins, bins without an offset left out."""
+    f, psd = check_spectrum(f, psd)
+    centres, means = [], []
+    for low, high in zip(edges[:-1], edges[1:]):
+        inside = (f >= low) & (f < high)
+        if np.any(inside):
+            centres.append(math.sqrt(low * high))
+            means.append(float(np.mean(psd[inside])))
+    return np.array(centres), np.array(means)
+
+
+def time_domain(corner, free):
+    """Time-domain runs of the tracking loop: no noise, each group alone, and every group together.
+
+    free holds each group's free-running timing PSD on TABLE. Returns {run: figures}, where a run is
+    "none", a group or "all", and the closed loop's -3 dB offset from the run with every group.
+    """
+    cycles = SETTLE_CYCLES + RECORD_CYCLES
+    parts = drives(free, cycles)
+    cases = {"none": (np.zeros(cycles), np.zeros(cycles))}
+    cases.update(parts)
+    cases["all"] = tuple(sum(parts[g][i] for g in GROUPS) for i in range(2))
+    runs = {}
+    for name, (inside, folded) in cases.items():
+        drive = inside + folded
+        phase, error, counts = tracking_run(corner, drive, SETTLE_CYCLES)
+        # noise folded from above 50 MHz reaches the detector, but its own share of the output lies outside the band
+        in_band = (error - np.cumsum(folded))[SETTLE_CYCLES:]
+        f, psd = spectrum(in_band, F_REF, SPECTRUM_SEGMENT)
+        recorded = phase[SETTLE_CYCLES:]
+        runs[name] = dict(rms_ps=band_rms(f, psd) * 1e12, f=f, psd=psd, counts=counts,
+                          excursion_ps=float(np.max(np.abs(recorded))) * 1e12,
+                          cycle_ps=float(np.std(drive[SETTLE_CYCLES:])) * 1e12)
+        if name == "all":
+            runs[name]["bandwidth_hz"] = transfer_bandwidth(drive[SETTLE_CYCLES:], error[SETTLE_CYCLES:], F_REF)[0]
+    return runs
+
+
+def linear_at(free, f, corner, target=NOMINAL_BANDWIDTH):
+    """Integrated jitter of the tracking loop linearised with its detector gain set for a -3 dB offset of target."""
+    pgain = sequencer.tracking_pgain(sequencer.FIELDS["track_pgain"][0], RATIO - 5)
+    step = sequencer.FIELDS["track_step"][0] / (1 << sequencer.FRACTION_BITS)
+    prop_ps = (pgain + corner.always_on_codes) * corner.pgain_step_hz / 2 / F_REF / TARGET_HZ * 1e12
+    integral_ps = step * corner.integral_step_hz / F_REF / TARGET_HZ * 1e12
+    delay = corner.prop_delay_ns * 1e-9 * F_REF
+    error, _ = loop_error_transfer(f, gain_for_bandwidth(target, prop_ps, integral_ps, delay), prop_ps, integral_ps,
+                                   delay)
+    return integrated_rms(f, sum(free.values()) * error ** 2)
+
+
+def write_phase_noise(path, runs, free_f, free):
+    """Phase noise in dBc/Hz: the free-running ring, each group alone in the loop, and all together."""
+    edges = np.geomspace(*BAND, PLOT_POINTS + 1)
+    scale = (2 * np.pi * TARGET_HZ) ** 2 / 2
+    columns = {}
+    for name in GROUPS + ("all",):
+        centres, columns[name] = log_bins(runs[name]["f"], runs[name]["psd"], edges)
+    total_free = log_interp(centres, free_f, sum(free.values()))
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["offset_hz", "free_running"] + list(GROUPS) + ["total"])
+        for i, offset in enumerate(centres):
+            row = [total_free[i]] + [columns[g][i] for g in GROUPS] + [columns["all"][i]]
+            writer.writerow([f"{offset:.6g}"] + [f"{10 * math.log10(max(v * scale, 1e-30)):.3f}" for v in row])
+
+
+def estimate(settings, corner):
+    """Random jitter from 10 kHz to 50 MHz at 3.2 GHz from time-domain runs of the tracking loop."""
     local = dict(settings, dir=Path(settings["dir"]) / "jitter")
     local["dir"].mkdir(parents=True, exist_ok=True)
     cells = netlist.read(settings["netlist"])
@@ -467,63 +713,54 @@ def estimate(settings, corner, dither_pp_ps=None):
 
     # device noise at the bias points and at the cycle means
     points, means = bias_points(data, reference, period)
-    h_points = periodic_interp(np.arange(PHASES) / PHASES, phases, h)
     f_noise, stage_psd, dropped_stage = stage_noise(local, tm, code, hold, points)
     f_tail, tail_psd, dropped_tail = tail_noise(local, tm, code, hold, means)
     lsb_amps, _ = characterise.dc_currents(local, cells, means["sum"], tm, nodeset)
-    hz_per_amp = corner.integral_step_hz / lsb_amps
     if dropped_stage or dropped_tail:
         print(f"jitter: {dropped_stage + dropped_tail} device contributions were not finite and are left out")
-
-    # timing PSD of the free-running ring, s^2/Hz, one-sided. Stage noise at the carrier and its
-    # harmonics is taken as white at its level at the carrier and weighted by the ISF's mean square;
-    # the excess at low offsets (flicker, and resistor noise that the lift capacitors pass only
-    # below a few hundred MHz) is taken as slow and weighted by the ISF's mean.
+    parts = dict(f_noise=f_noise, stage_psd=stage_psd, f_tail=f_tail, tail_psd=tail_psd,
+                 h_points=periodic_interp(np.arange(PHASES) / PHASES, phases, h),
+                 hz_per_amp=corner.integral_step_hz / lsb_amps)
+    free = free_running(TABLE, parts)
     f = np.geomspace(*BAND, GRID_POINTS)
-    white = np.array([log_interp([TARGET_HZ], f_noise, row)[0] for row in stage_psd])
-    slow = np.array([np.maximum(log_interp(f, f_noise, row) - w, 0.0) for row, w in zip(stage_psd, white)])
-    stages = (len(STAGE_NODES) * (np.mean(h_points ** 2 * white) + np.mean(h_points[:, None] * np.sqrt(slow), axis=0) ** 2)
-              / (2 * np.pi * f) ** 2)
-    free = {"ring_stages": stages}
-    for group in ("tail_mirror", "dacs", "bias"):
-        free[group] = log_interp(f, f_tail, tail_psd[group]) * hz_per_amp ** 2 / (TARGET_HZ ** 2 * (2 * np.pi * f) ** 2)
+    free_band = {g: log_interp(f, TABLE, free[g]) for g in GROUPS}
 
-    # tracking loop linearised with the detector's gain for the model's dither; the same estimate
-    # with the gain set for the specification's bandwidth of about 4 MHz is printed beside it
-    pgain = model.scaled_pgain(model.PROP_MEAN_PGAIN, RATIO)
-    prop_ps = (pgain + corner.always_on_codes) * corner.pgain_step_hz / 2 / F_REF / TARGET_HZ * 1e12
-    integral_ps = TRACKING_INTEGRAL_LSB * corner.integral_step_hz / F_REF / TARGET_HZ * 1e12
-    delay = corner.prop_delay_ns * 1e-9 * F_REF
-    dither = dither_pp(corner) if dither_pp_ps is None else dither_pp_ps
-    sensitivity = detector_gain(dither)
-    wide = np.geomspace(BAND[0], F_REF / 2, 2000)
-    loop_bw = bandwidth(wide, loop_error_transfer(wide, sensitivity, prop_ps, integral_ps, delay)[1])
-    error, _ = loop_error_transfer(f, sensitivity, prop_ps, integral_ps, delay)
-    locked = {g: free[g] * error ** 2 for g in GROUPS}
-    total = sum(locked.values())
-    narrow, _ = loop_error_transfer(f, gain_for_bandwidth(NOMINAL_BANDWIDTH, prop_ps, integral_ps, delay),
-                                    prop_ps, integral_ps, delay)
+    # the tracking loop in the time domain
+    started = time.process_time()
+    runs = time_domain(corner, free)
+    cpu = time.process_time() - started
+    every = runs["all"]
+    print(f"jitter: time-domain runs of the model's tracking loop at M = {RATIO}, {RECORD_CYCLES} cycles recorded "
+          f"after {SETTLE_CYCLES}, {cpu:.0f} s of CPU")
+    for name in ("none",) + GROUPS + ("all",):
+        run = runs[name]
+        label = {"none": "no noise (dither alone)", "all": "every group together"}.get(name, f"{name} alone")
+        print(f"jitter: {label}: {run['rms_ps']:.2f} ps rms, largest phase {run['excursion_ps']:.1f} ps, "
+              f"DCO advance {run['cycle_ps']:.2f} ps rms a cycle, {run['counts']['losses']} losses of lock "
+              f"({run['counts']['one_sided']} one-sided runs, {run['counts']['rail']} at a rail, "
+              f"{run['counts']['count_check']} by the count) over {run['counts']['cycles']} cycles flagged")
 
-    result = {}
+    result = {"jitter_rms_ps": every["rms_ps"]}
     for group in GROUPS:
-        result[f"jitter_{group}_ps"] = integrated_rms(f, locked[group]) * 1e12
-    result["jitter_rms_ps"] = integrated_rms(f, total) * 1e12
-    result["jitter_rms_at_4mhz_ps"] = integrated_rms(f, sum(free.values()) * narrow ** 2) * 1e12
-    result["jitter_free_running_ps"] = integrated_rms(f, sum(free.values())) * 1e12
-    result["jitter_bandwidth_mhz"] = loop_bw / 1e6
-    result["jitter_dither_pp_ps"] = dither
+        result[f"jitter_{group}_ps"] = runs[group]["rms_ps"]
+        result[f"jitter_{group}_losses"] = runs[group]["counts"]["losses"]
+    result["jitter_dither_ps"] = runs["none"]["rms_ps"]
+    result["jitter_excursion_ps"] = every["excursion_ps"]
+    result["jitter_losses"] = every["counts"]["losses"]
+    result["jitter_losses_one_sided"] = every["counts"]["one_sided"]
+    result["jitter_losses_rail"] = every["counts"]["rail"]
+    result["jitter_losses_count_check"] = every["counts"]["count_check"]
+    result["jitter_loss_cycles"] = every["counts"]["cycles"]
+    result["jitter_bandwidth_mhz"] = every["bandwidth_hz"] / 1e6
+    result["jitter_dco_cycle_ps"] = every["cycle_ps"]
+    result["jitter_rms_at_4mhz_ps"] = linear_at(free_band, f, corner) * 1e12
+    result["jitter_free_running_ps"] = integrated_rms(f, sum(free_band.values())) * 1e12
+    result["jitter_record_cycles"] = RECORD_CYCLES
+    result["jitter_time_domain_cpu_s"] = cpu
     result["jitter_dropped_sources"] = dropped_stage + dropped_tail
 
-    # phase noise by source, dBc/Hz
-    with open(settings["dir"] / "phase_noise.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["offset_hz", "free_running"] + list(GROUPS) + ["total"])
-        scale = (2 * np.pi * TARGET_HZ) ** 2 / 2
-        for i, offset in enumerate(f):
-            row = [sum(free[g][i] for g in GROUPS)] + [locked[g][i] for g in GROUPS] + [total[i]]
-            writer.writerow([f"{offset:.6g}"] + [f"{10 * math.log10(v * scale):.3f}" for v in row])
-
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"jitter: estimate from .noise and the ring's impulse sensitivity, not a simulated jitter; "
-          f"ngspice CPU {cpu.ru_utime + cpu.ru_stime:.0f} s so far")
+    write_phase_noise(settings["dir"] / "phase_noise.csv", runs, TABLE, free)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"jitter: DCO noise from .noise and the ring's impulse sensitivity, an estimate; "
+          f"ngspice CPU {children.ru_utime + children.ru_stime:.0f} s so far")
     return result

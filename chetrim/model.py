@@ -19,6 +19,7 @@ COUNTER_WRAP = 1 << COUNTER_BITS
 TM_MAX = 255
 PGAIN_MAX = 255
 RATIOS = (5, 6, 7, 8)
+LOGIC_OUTPUTS = ("tm", "code", "pgain", "m", "div_rst_n", "cnt_en", "cnt_clr")
 
 # design values from the DAC structure, in 2 uA units
 FLOOR_UNITS = 76
@@ -240,7 +241,11 @@ class Plant:
         mean = corner.prop_mean_hz * steered / (PROP_MEAN_PGAIN + corner.always_on_codes)
         return (1 if bb else -1) * steered * corner.pgain_step_hz / 2 + mean
 
-    def cycle(self, *, tm, code, pgain, m, div_rst_n, cnt_en, cnt_clr):
+    def cycle(self, *, tm, code, pgain, m, div_rst_n, cnt_en, cnt_clr, advance_s=0.0):
+        """One reference cycle; advance_s is the time by which the DCO's own noise moves its edges earlier
+        over the cycle, in seconds of output time."""
+        if isinstance(advance_s, bool) or not isinstance(advance_s, (int, float)) or not math.isfinite(advance_s):
+            raise ValueError(f"advance_s must be a finite number of seconds, not {advance_s!r}")
         tm = _code("tm", tm, 0, TM_MAX)
         code = _code("code", code, 0, INTEGRAL_MAX)
         pgain = _code("pgain", pgain, 0, PGAIN_MAX)
@@ -271,6 +276,7 @@ class Plant:
             events.append((start + corner.integral_delay_ns * 1e-9, "code", code))
         before = self.div4_position()
         self._advance(stop, events)
+        self.dco_cycles += advance_s * self.frequency()
         after = self.div4_position()
 
         # divide-by-M edges
@@ -310,6 +316,20 @@ class Plant:
         return {"bb": self.bb, "count": self.count, "overflow": self.overflow,
                 "phase_ps": phase_ps, "f_hz": self.frequency()}
 
+
+def biased(corner):
+    """The corner with its bias already up, for runs that start from the presets as the transistor loop does."""
+    return replace(corner, bias_start_us=0.0)
+
+
+def lock_preset(corner, m, f_ref_hz=100e6):
+    """TM nearest the target and the integral code, possibly fractional, at which the DCO runs there."""
+    target = 4 * m * f_ref_hz
+    tm = min(range(TM_MAX + 1), key=lambda code: abs(corner.band_hz(code) - target))
+    code = INTEGRAL_MID + (target - corner.band_hz(tm)) / corner.integral_step_hz
+    if not 0 <= code <= INTEGRAL_MAX:
+        raise ValueError(f"no integral code reaches {target / 1e9:.3f} GHz at TM {tm}")
+    return tm, code
 
 
 MID_CODE = 512

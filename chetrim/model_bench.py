@@ -3,13 +3,11 @@
 import copy
 import csv
 import importlib
-import importlib.util
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
-from chetrim import model, spice
+from chetrim import jitter, model, spice
 
-LOGIC_OUTPUTS = ("tm", "code", "pgain", "m", "div_rst_n", "cnt_en", "cnt_clr")
 TRACE_COLUMNS = ("cycle", "time_us", "target_hz", "state", "gear", "tm", "code", "pgain", "div_rst_n", "cnt_en",
                  "cnt_clr", "count", "overflow", "bb", "phase_ps", "f_hz", "lock", "fail")
 
@@ -76,7 +74,7 @@ def _closing_jump(plant, outputs, phase_ps):
     for _ in range(3):
         trial = copy.deepcopy(plant)
         trial.jump_reference(jump)
-        seen = trial.cycle(**{k: outputs[k] for k in LOGIC_OUTPUTS})["phase_ps"]
+        seen = trial.cycle(**{k: outputs[k] for k in model.LOGIC_OUTPUTS})["phase_ps"]
         jump += (seen - phase_ps) * 1e-12
         if not abs(jump) < plant.period / 2:
             raise ValueError(f"a start phase of {phase_ps} ps needs a reference jump of {jump * 1e9:.2f} ns")
@@ -103,7 +101,7 @@ def run(corner, m, registers, cycles, *, logic=None, f_ref_hz=100e6, ref_phase_s
             result.release_cycle = n
             if start_phase_ps is not None:
                 plant.jump_reference(_closing_jump(plant, outputs, start_phase_ps))
-        sample = plant.cycle(**{k: outputs[k] for k in LOGIC_OUTPUTS})
+        sample = plant.cycle(**{k: outputs[k] for k in model.LOGIC_OUTPUTS})
         outputs = sequencer.cycle(bb=sample["bb"], count=sample["count"], overflow=sample["overflow"])
         result.phases.append(sample["phase_ps"])
         if trace:
@@ -129,16 +127,6 @@ def band_below(corner, target_hz):
     """Highest TM whose band lies at or below target_hz, and the next one up."""
     tm = max((code for code in range(model.TM_MAX) if corner.band_hz(code) <= target_hz), default=0)
     return tm, tm + 1
-
-
-def lock_preset(corner, m, f_ref_hz=100e6):
-    """TM nearest the target and the integral code, possibly fractional, at which the DCO runs there."""
-    target = 4 * m * f_ref_hz
-    tm = min(range(model.TM_MAX + 1), key=lambda code: abs(corner.band_hz(code) - target))
-    code = model.INTEGRAL_MID + (target - corner.band_hz(tm)) / corner.integral_step_hz
-    if not 0 <= code <= model.INTEGRAL_MAX:
-        raise ValueError(f"no integral code reaches {target / 1e9:.3f} GHz at TM {tm}")
-    return tm, code
 
 
 def cold_start(corner, logic=None, ms=model.RATIOS):
@@ -173,15 +161,10 @@ def windows(phases, width=WINDOW):
     return [max(phases[i:i + width]) - min(phases[i:i + width]) for i in range(len(phases) - width + 1)]
 
 
-def biased(corner):
-    """The corner with its bias already up, for runs that start from the presets as the transistor loop does."""
-    return replace(corner, bias_start_us=0.0)
-
-
 def dither_point(corner, m, lock_point, logic=None):
     """Steady tracking with the lock point lock_point of an LSB above a whole code."""
-    corner = biased(corner)
-    tm, code = lock_preset(corner, m)
+    corner = model.biased(corner)
+    tm, code = model.lock_preset(corner, m)
     whole = math.floor(code)
     target = corner.band_hz(tm) + (whole + lock_point - model.INTEGRAL_MID) * corner.integral_step_hz
     f_ref = target / (4 * m)
@@ -212,8 +195,8 @@ def worst_window(corner, logic=None, m=DITHER_M):
 
 def four_starts(corner, logic=None, m=DITHER_M):
     """Lock cycles from the presets for start phases of +-200 ps and integral codes +-8 LSB off."""
-    corner = biased(corner)
-    tm, code = lock_preset(corner, m)
+    corner = model.biased(corner)
+    tm, code = model.lock_preset(corner, m)
     starts = []
     for phase in START_PHASES_PS:
         for offset in START_OFFSETS_LSB:
@@ -234,12 +217,6 @@ def write_trace(rows, path):
         writer = csv.DictWriter(handle, fieldnames=TRACE_COLUMNS)
         writer.writeheader()
         writer.writerows(rows)
-
-
-def jitter_module():
-    if importlib.util.find_spec("chetrim.jitter") is None:
-        return None
-    return importlib.import_module("chetrim.jitter")
 
 
 def main(settings, corner, logic=None):
@@ -303,11 +280,8 @@ def main(settings, corner, logic=None):
     figure(f"lock_m{DITHER_M}_worst_offset_lsb", worst["offset_lsb"])
 
     # random jitter, typical corner only
-    jitter = jitter_module()
     if settings["name"] != "tt":
         print(f"random jitter is estimated at tt only, not at {settings['name']}")
-    elif jitter is None:
-        print("chetrim/jitter.py is not there, so random jitter is not estimated")
     else:
         estimate = jitter.estimate(settings, corner)
         figure("jitter_rms_ps", estimate["jitter_rms_ps"])

@@ -149,17 +149,150 @@ def test_kick_shifts_follow_a_drifting_period():
     assert shifts == pytest.approx(known_isf(np.arange(24) / 24), abs=0.02e-12)
 
 
-def test_detector_gain_for_a_dither():
-    assert jitter.detector_gain(10.0) == pytest.approx(2 / (math.pi * 5.0))
-    assert jitter.detector_gain(5.0) == pytest.approx(2 * jitter.detector_gain(10.0))
-    with pytest.raises(measure.MeasureError):
-        jitter.detector_gain(0.0)
-    with pytest.raises(measure.MeasureError):
-        jitter.detector_gain(float("nan"))
-
-
 def test_gain_for_bandwidth_finds_the_target():
     gain = jitter.gain_for_bandwidth(4e6, 3.0, 0.1, 0.1)
     f = np.geomspace(1e4, jitter.F_REF / 2, 2000)
     closed = jitter.loop_error_transfer(f, gain, 3.0, 0.1, 0.1)[1]
     assert jitter.bandwidth(f, closed) == pytest.approx(4e6, rel=0.01)
+
+
+# time-domain estimate
+
+RATE = jitter.F_REF
+
+
+def white_fm(level):
+    """Timing PSD on the table of a DCO whose relative frequency noise is white at level (1/Hz, one-sided)."""
+    return level / (2 * np.pi * jitter.TABLE) ** 2
+
+
+def test_synthesised_white_sequence_has_its_power():
+    cycles = 1 << 16
+    psd = np.full(cycles // 2 + 1, 2e-26)
+    samples = jitter.synthesise(psd, cycles, RATE, np.random.default_rng(3))
+    assert np.var(samples) == pytest.approx(2e-26 * RATE / 2, rel=0.03)
+    f, measured = jitter.spectrum(samples, RATE, 1 << 12)
+    assert np.mean(measured[1:-1]) == pytest.approx(2e-26, rel=0.03)
+
+
+def test_advance_of_white_fm_a_cycle_is_the_random_walk_step():
+    # white frequency noise of one-sided level h moves the edges by h T / 2 in variance over a period T
+    level = 1e-13
+    f = np.fft.rfftfreq(1 << 14, 1 / RATE)[1:]
+    inside, folded = jitter.advance_psd(f, jitter.TABLE, white_fm(level))
+    variance = float(np.sum(inside + folded) * (f[1] - f[0]))
+    assert variance == pytest.approx(level / RATE / 2, rel=0.02)
+    # white frequency noise gives a white advance at low offsets
+    assert inside[0] == pytest.approx(level / RATE ** 2, rel=1e-3)
+    assert np.all(folded > 0)
+
+
+def test_free_running_run_integrates_to_its_spectrum():
+    level = 1e-13
+    cycles = 1 << 18
+    free = {group: white_fm(level) for group in jitter.GROUPS}
+    parts = jitter.drives(free, cycles)
+    inside, folded = parts["bias"]
+    f, psd = jitter.spectrum(np.cumsum(inside), RATE, jitter.SPECTRUM_SEGMENT)
+    # from 100 kHz up, where the record holds enough independent bins for a 5% check
+    band = (1e5, jitter.BAND[1])
+    expected = math.sqrt(level / (4 * np.pi ** 2) * (1 / band[0] - 1 / band[1]))
+    assert jitter.band_rms(f, psd, band) == pytest.approx(expected, rel=0.05)
+    assert abs(np.corrcoef(parts["bias"][0], parts["dacs"][0])[0, 1]) < 0.05
+    assert abs(np.corrcoef(inside, folded)[0, 1]) < 0.05
+
+
+def test_band_rms_of_tones_inside_and_outside_the_band():
+    n = np.arange(1 << 18)
+    inside = 3e-12 * np.sin(2 * np.pi * 1.2e6 / RATE * n)
+    outside = 3e-12 * np.sin(2 * np.pi * 3e3 / RATE * n)
+    f, psd = jitter.spectrum(inside + outside, RATE, jitter.SPECTRUM_SEGMENT)
+    assert jitter.band_rms(f, psd) == pytest.approx(3e-12 / math.sqrt(2), rel=0.02)
+    f, psd = jitter.spectrum(outside, RATE, jitter.SPECTRUM_SEGMENT)
+    assert jitter.band_rms(f, psd) < 0.05e-12
+
+
+def first_order_loop(drive, gain):
+    output = np.zeros_like(drive)
+    for n in range(1, drive.size):
+        output[n] = (1 - gain) * output[n - 1] + drive[n]
+    return output
+
+
+@pytest.mark.parametrize("gain", [0.25, 0.05])
+def test_transfer_bandwidth_of_a_first_order_loop(gain):
+    drive = np.random.default_rng(5).standard_normal(1 << 17) * 1e-12
+    w = math.acos((1 + (1 - gain) ** 2 - 2 * gain ** 2) / (2 * (1 - gain)))
+    found, f, closed = jitter.transfer_bandwidth(drive, first_order_loop(drive, gain), RATE)
+    assert found == pytest.approx(w / (2 * math.pi) * RATE, rel=0.03)
+    assert closed[0] == pytest.approx(1, abs=0.02)
+
+
+def test_transfer_bandwidth_fails_on_short_or_garbled_runs():
+    drive = np.random.default_rng(5).standard_normal(1 << 14)
+    output = first_order_loop(drive, 0.25)
+    with pytest.raises(measure.MeasureError):
+        jitter.transfer_bandwidth(drive, output[:-1], RATE)
+    garbled = output.copy()
+    garbled[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        jitter.transfer_bandwidth(drive, garbled, RATE)
+    with pytest.raises(measure.MeasureError):
+        jitter.transfer_bandwidth(drive[:1000], output[:1000], RATE)
+
+
+def test_spectrum_inputs_that_must_fail():
+    f = np.fft.rfftfreq(1 << 10, 1 / RATE)[1:]
+    with pytest.raises(measure.MeasureError):
+        jitter.advance_psd(f, jitter.TABLE[:-800], white_fm(1e-13)[:-800])
+    garbled = white_fm(1e-13)
+    garbled[50] = np.nan
+    with pytest.raises(measure.MeasureError):
+        jitter.advance_psd(f, jitter.TABLE, garbled)
+    with pytest.raises(measure.MeasureError):
+        jitter.drives({"bias": white_fm(1e-13)}, 1 << 10)
+    with pytest.raises(measure.MeasureError):
+        jitter.synthesise(np.ones(10), 1 << 10, RATE, np.random.default_rng(1))
+    with pytest.raises(measure.MeasureError):
+        jitter.spectrum(np.full(1 << 12, np.nan), RATE, 1 << 10)
+    with pytest.raises(measure.MeasureError):
+        jitter.band_rms(np.linspace(0, 5e7, 100), -np.ones(100))
+
+
+def tracking_corner():
+    return jitter.model.nominal_corner("tt")
+
+
+def test_tracking_without_noise_holds_lock():
+    phase, error, counts = jitter.tracking_run(tracking_corner(), np.zeros(3000), settle=500)
+    assert counts["losses"] == 0 and counts["cycles"] == 0
+    assert np.ptp(phase[500:]) < 10e-12
+    assert np.ptp(error[500:]) < 10e-12
+
+
+def test_tracking_takes_up_a_small_drift_and_flags_a_fast_one():
+    corner = tracking_corner()
+    # 0.2 ps a cycle is 64 kHz at 3.2 GHz, well inside the integral's reach
+    phase, error, counts = jitter.tracking_run(corner, np.full(3000, 0.2e-12), settle=500)
+    assert counts["losses"] == 0 and np.ptp(phase[1500:]) < 10e-12
+    # 20 ps a cycle outruns the proportional step, so the detector stays one-sided
+    drive = np.concatenate((np.zeros(1000), np.full(200, 20e-12), np.zeros(1800)))
+    phase, error, counts = jitter.tracking_run(corner, drive, settle=500)
+    assert counts["one_sided"] >= 1 and counts["cycles"] >= counts["losses"] >= 1
+    # edges moved earlier read as fb early at the detector
+    assert phase[1005] < phase[995] - 50e-12
+    assert error[1005] > error[995] + 50e-12
+
+
+def test_tracking_rejects_a_garbled_drive():
+    with pytest.raises(measure.MeasureError):
+        jitter.tracking_run(tracking_corner(), np.array([0.0, np.nan, 0.0]))
+    with pytest.raises(measure.MeasureError):
+        jitter.tracking_run(tracking_corner(), np.zeros((2, 4)))
+
+
+def test_log_bins_keep_a_flat_spectrum():
+    f = np.linspace(0, 5e7, 5001)
+    centres, means = jitter.log_bins(f, np.full_like(f, 4e-30), np.geomspace(1e4, 5e7, 41))
+    assert means == pytest.approx(np.full(centres.size, 4e-30))
+    assert centres[0] > 1e4 and centres[-1] < 5e7

@@ -17,6 +17,7 @@ from chetrim.model import (
     Plant,
     Rung,
     dither_pp_ps,
+    lock_preset,
     lock_cycles,
     nominal_corner,
     scaled_pgain,
@@ -425,7 +426,7 @@ def test_lock_counts_from_the_release_and_must_hold():
 
 def test_lock_preset_finds_the_code_at_the_target():
     corner = nominal_corner("tt")
-    tm, code = model_bench.lock_preset(corner, 8)
+    tm, code = lock_preset(corner, 8)
     assert corner.band_hz(tm) + (code - INTEGRAL_MID) * corner.integral_step_hz == pytest.approx(3.2e9)
     assert abs(code - INTEGRAL_MID) <= 48 / 2 * 2048 / 48 / 2 + 1
     low, high = model_bench.band_below(corner, 3.2e9)
@@ -479,3 +480,17 @@ def test_preset_codes_act_from_time_zero():
                                           rel=1e-9)
     with pytest.raises(ValueError):
         plant.preset(150, INTEGRAL_MID)
+
+
+def test_dco_advance_moves_the_divided_edge_earlier():
+    corner = replace(nominal_corner("tt"), bias_start_us=0.0)
+    quiet, noisy = Plant(corner, 8), Plant(corner, 8)
+    logic = dict(tm=100, code=INTEGRAL_MID, pgain=0, m=8, div_rst_n=1, cnt_en=0, cnt_clr=0)
+    for plant in (quiet, noisy):
+        plant.cycle(**logic)
+    base = quiet.cycle(**logic)
+    moved = noisy.cycle(**logic, advance_s=12e-12)
+    # the phase is read in output time at 3.2 GHz, and the DCO runs slower at TM 100
+    assert moved["phase_ps"] == pytest.approx(base["phase_ps"] - 12.0 * base["f_hz"] / 3.2e9, abs=1e-6)
+    with pytest.raises(ValueError):
+        noisy.cycle(**logic, advance_s=float("nan"))

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import outbuf  # noqa: E402
-import ring  # noqa: E402
+from chetrim import ring  # noqa: E402
 from chetrim import measure  # noqa: E402
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the phase noise estimate by source from the model bench's phase_noise.csv."""
+"""Plot phase noise by source from one or more of the model bench's phase_noise.csv files, one panel each."""
 
 import argparse
 import csv
@@ -16,6 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_CSV = ROOT / "build/signoff/chetrim.sim.model/spec/model/tt/phase_noise.csv"
 DEFAULT_PNG = ROOT / "plots/phase_noise_tt.png"
 COLUMNS = ("offset_hz", "free_running", "ring_stages", "tail_mirror", "dacs", "bias", "total")
+SOURCES = (("ring_stages", "ring stages alone"), ("tail_mirror", "tail mirror alone"), ("dacs", "DACs alone"),
+           ("bias", "bias alone"))
 
 
 def read(path):
@@ -39,19 +41,20 @@ def read(path):
     return columns
 
 
-def plot(columns, out, title):
-    fig, axis = plt.subplots(figsize=(6.4, 4.2), dpi=100)
-    offsets = columns["offset_hz"]
-    axis.semilogx(offsets, columns["free_running"], color="0.6", ls="--", lw=1, label="free-running ring")
-    for name, label in (("ring_stages", "ring stages"), ("tail_mirror", "tail mirror"), ("dacs", "DACs"),
-                        ("bias", "bias")):
-        axis.semilogx(offsets, columns[name], lw=1, label=label)
-    axis.semilogx(offsets, columns["total"], color="k", lw=1.8, label="total, loop closed")
-    axis.set_xlabel("offset (Hz)")
-    axis.set_ylabel("phase noise (dBc/Hz)")
-    axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=7, frameon=False)
-    axis.set_title(title, fontsize=9)
+def plot(panels, out, title):
+    fig, axes = plt.subplots(1, len(panels), figsize=(5.2 * len(panels), 4.2), dpi=100, sharey=True, squeeze=False)
+    for axis, (label, columns) in zip(axes[0], panels):
+        offsets = columns["offset_hz"]
+        axis.semilogx(offsets, columns["free_running"], color="0.6", ls="--", lw=1, label="free-running ring")
+        for name, text in SOURCES:
+            axis.semilogx(offsets, columns[name], lw=1, label=text)
+        axis.semilogx(offsets, columns["total"], color="k", lw=1.8, label="every source")
+        axis.set_xlabel("offset (Hz)")
+        axis.grid(alpha=0.3, which="both")
+        axis.set_title(label, fontsize=9)
+    axes[0][0].set_ylabel("phase noise (dBc/Hz)")
+    axes[0][0].legend(fontsize=7, frameon=False)
+    fig.suptitle(title, fontsize=9)
     fig.tight_layout()
     out.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out)
@@ -60,16 +63,21 @@ def plot(columns, out, title):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("csv", type=Path, nargs="?", default=DEFAULT_CSV)
-    parser.add_argument("png", type=Path, nargs="?", default=DEFAULT_PNG)
-    parser.add_argument("--title", default="phase noise at 3.2 GHz, tt, estimate from .noise and the ISF, schematic")
+    parser.add_argument("csv", type=Path, nargs="*", default=[DEFAULT_CSV])
+    parser.add_argument("--out", type=Path, default=DEFAULT_PNG)
+    parser.add_argument("--labels", help="comma-separated panel titles, one a file")
+    parser.add_argument("--title", default="3.2 GHz at tt: sampled loop, DCO noise estimated on the schematic")
     args = parser.parse_args(argv)
+    labels = args.labels.split(",") if args.labels else [path.parent.name for path in args.csv]
+    if len(labels) != len(args.csv):
+        print("plot_phase_noise: give one label a file", file=sys.stderr)
+        return 1
     try:
-        plot(read(args.csv), args.png, args.title)
+        plot([(label, read(path)) for label, path in zip(labels, args.csv)], args.out, args.title)
     except (OSError, ValueError) as exc:
         print(f"plot_phase_noise: {exc}", file=sys.stderr)
         return 1
-    print(f"wrote {args.png}")
+    print(f"wrote {args.out}")
     return 0
 
 
