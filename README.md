@@ -127,7 +127,8 @@ the sampled model. Runs named `signoff sim` are `signoff sim signoff/chetrim.tom
 | Cold start, worst over M, closing phase and residual | 6.006 µs | 6.074 µs | 6.006 µs | at most 10 µs | model, `signoff sim` model of this release |
 | Dither in tracking, worst over M = 5 to 8 and the lock point | 7.27 ps | 9.56 ps | 10.44 ps | at most 10 ps | model, `signoff sim` model |
 | Lock from the four starts (±200 ps, ±8 LSB), worst | 32 cycles | 33 cycles | 29 cycles | | model, `signoff sim` model of this release |
-| Random jitter, 10 kHz to 50 MHz at 3.2 GHz | 5.83 ps rms | | | at most 8 ps, stretch 5 ps | estimate, `signoff sim` model of this release |
+| Random jitter, 10 kHz to 50 MHz at 3.2 GHz | 193 ps rms | | | at most 8 ps, stretch 5 ps | model driven by the schematic's estimated noise, `signoff sim` model of this release |
+| Jitter runs: tracking bandwidth, largest phase error, losses of lock | 1.17 MHz, 2.28 ns, 2498 | | | bandwidth about 4 MHz | model driven by the schematic's estimated noise, `signoff sim` model of this release |
 | Detector static phase error, and its 3σ range over 30 samples at tt | -6.06 to 5.82 ps | 3.73 ps | -2.74 ps | within ±15 ps | sign-off run, detector bench, schematic |
 | Logic bench failing checks | 0 of 1433 in 191 cases | | | 0 | `signoff sim` logic (Icarus and cocotb around the model) |
 | Lock in track mode from the presets, worst | 9 cycles | | | | model, `signoff sim` logic |
@@ -140,10 +141,38 @@ measured mean, each acting after its measured delay, and b(t) the bias start-up.
 through the dividers' reset, and the detector has the measured offset and hysteresis. Random jitter
 is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so
 the ring's impulse sensitivity comes from 20 charge kicks in one transient and the device noise from
-.noise at eight bias points over the cycle, referred through the loop linearised at the model's
-tracking dither. That linearisation gives a loop bandwidth of about 23 MHz; with the loop held to
-the 4 MHz of the specification's tracking gear the same sources integrate to 23.9 ps, so the
-estimate rests on the bang-bang gain and is not yet checked on transistors.
+.noise at eight bias points over the cycle. These give the free-running ring's timing noise by source
+group (ring stages, tail mirror, DACs, and the bandgap's unit current). Each group's spectrum shapes
+a seeded Gaussian sequence of the time that the DCO's noise moves its edges in each reference cycle,
+with the noise above 50 MHz folded in, and the sequence drives the model's plant and the logic's
+mirror in tracking at M = 8 for 2^18 reference cycles after 2048 to settle. The detector thus has
+whatever gain the noise leaves it. The output's time error is integrated from 10 kHz to 50 MHz
+(Welch, 2^16-cycle segments), the bandwidth is the -3 dB point of one minus the measured error
+transfer from the noise to the output, and a loss of lock flagged by the logic's rules is counted and
+the loop left in tracking. Each group is run alone and all together, and a run without noise gives
+the loop's own dither, which every other run includes.
+
+| Run at tt, M = 8 | rms, 10 kHz to 50 MHz | Largest phase error | DCO advance a cycle | Losses of lock |
+|---|---|---|---|---|
+| no noise (dither only) | 1.76 ps | 2.8 ps | 0 | 0 |
+| ring stages alone | 3.34 ps (4.07 ps) | 21.6 ps (27.3 ps) | 2.37 ps (2.83 ps) | 0 (0) |
+| tail mirror alone | 2.87 ps (2.87 ps) | 15.6 ps (15.9 ps) | 2.11 ps (2.11 ps) | 0 (0) |
+| DACs alone | 2.42 ps (2.42 ps) | 18.1 ps (17.5 ps) | 2.12 ps (2.12 ps) | 0 (0) |
+| bandgap alone | 142.3 ps (1.73 ps) | 1.90 ns (6.0 ps) | 6.57 ps (3.37 ps) | 1761 (0) |
+| every group | 193.0 ps (7.89 ps) | 2.28 ns (66.7 ps) | 7.52 ps (5.21 ps) | 2498 (0) |
+| tracking bandwidth, every group | 1.17 MHz (7.35 MHz) | | | |
+| linearised loop held to 4 MHz, every group | 25.1 ps (12.4 ps) | | | |
+
+Figures in parentheses come from the same bench with the bandgap's output mirrors on a low-passed
+copy of its mirror gate (right panel of the plot below). With the present bandgap the DCO moves
+7.5 ps rms a cycle on its own, against a tracking proportional step of about 3 ps, so the loop is
+slew-limited. Its detector then runs one way for 32 cycles or more in 2498 stretches (58,734 cycles
+flagged in all), and the bandgap's unit current sets the figure. With the filter no loss is flagged,
+the bandgap, tail mirror and DACs alone stay under the budget's 4 ps each, and the ring stages reach
+4.07 ps, as the kicked transient's impulse sensitivity moves from 0.525 to 0.555 ps/fC rms with the
+new bias start. Together the groups give 7.89 ps against a root sum of squares of 5.8 ps, because
+the combined noise lowers the detector's gain. The runs with the filter were made on a copy of the
+bandgap that this release does not yet hold.
 
 ![Cold start, model at tt](plots/coldstart.png)
 
@@ -223,7 +252,7 @@ runs of this release (several at once on 8 cores):
 
 | Bench | CPU |
 |---|---|
-| model (characterisation, model runs, and the jitter estimate at tt) | 1302, 735 and 604 s |
+| model (characterisation, model runs, and the jitter estimate at tt) | 1073 s at tt (23 s of it the jitter runs' Python), 735 and 604 s at slow and fast |
 | loop, both runs | 2832, 2896 and 3536 s (wall 2236, 2046 and 2908 s) |
 | dither | 2540 s at tt (wall 2268 s) |
 | prop, with the gear run | 897, 627 and 1463 s |
@@ -265,7 +294,7 @@ logic's Verilator model for ngspice into `build/cosim/`.
 | `blocks/` | one SPICE subcircuit a block, and `chetrim_analog.sp`, which wires them |
 | `rtl/` | the logic in SystemVerilog and its d_cosim wrapper |
 | `benches/` | the command benches that signoff runs |
-| `chetrim/` | deck assembly, waveform measurements, the netlist walker, the characterisation, the sampled model and plant, the logic's Python mirror and the jitter estimate |
+| `chetrim/` | deck assembly, waveform measurements, the netlist walker, the characterisation, the detector's fixture and the ring's chain that benches and characterisation share, the sampled model and plant, the logic's Python mirror and the jitter estimate |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, the Icarus logic tests under `tests/logic/`, the cocotb bench under `tests/cocotb/`, planted faults under `tests/faults/` |
 | `tools/` | plot scripts |
