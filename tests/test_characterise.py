@@ -112,7 +112,7 @@ def test_bias_that_never_starts_fails(monkeypatch, tmp_path, unit):
 def test_detector_power_up_outlasts_the_bias_start(monkeypatch, bias_start, power_up):
     started = Future()
     started.set_result(bias_start)
-    monkeypatch.setattr(characterise.detector_bench, "starting_point", lambda settings, length: length)
+    monkeypatch.setattr(characterise.detector, "starting_point", lambda settings, length: length)
     assert characterise.detector_starting_point({}, started) == pytest.approx(power_up)
 
 
