@@ -15,16 +15,17 @@ PARTS = ("model", "loop", "dither")
 
 
 def characterised_corner(settings):
-    """The corner's Corner from the block benches, or the first loop's figures while they are not built."""
+    """(Corner, integral LSB in A or None) from the block benches, or the first loop's figures while they are not built."""
     if importlib.util.find_spec("chetrim.characterise") is None:
         print("chetrim/characterise.py is not there, so the first loop's nominal figures stand in")
         spice.figure("characterised", 0)
-        return model.nominal_corner(settings["name"])
-    corner = importlib.import_module("chetrim.characterise").measure_corner(settings)
+        return model.nominal_corner(settings["name"]), None
+    corner, extra = importlib.import_module("chetrim.characterise").characterise(settings)
     if not isinstance(corner, model.Corner):
-        raise spice.SimulationError("measure_corner did not return a Corner")
+        raise spice.SimulationError("characterise did not return a Corner")
     spice.figure("characterised", 1)
-    return corner
+    # characterise keeps each figure in SI units, whatever its printed name says
+    return corner, extra.get("integral_lsb_na")
 
 
 def cpu_seconds():
@@ -40,14 +41,14 @@ def main(argv):
     part = argv[1]
     try:
         settings = spice.corner()
-        corner = characterised_corner(settings)
+        corner, integral_lsb_a = characterised_corner(settings)
         if part == "model":
             from chetrim import model_bench
             model_bench.main(settings, corner)
         else:
             # the transistor benches load only when asked for
             closed_loop = importlib.import_module("chetrim.closed_loop")
-            getattr(closed_loop, f"{part}_bench")(settings, corner)
+            getattr(closed_loop, f"{part}_bench")(settings, corner, integral_lsb_a)
     except Exception:
         traceback.print_exc()
         return 1

@@ -41,7 +41,7 @@ from pathlib import Path
 
 import numpy as np
 
-from chetrim import measure, netlist, spice, startup
+from chetrim import measure, netlist, sequencer, spice, startup
 
 ROOT = spice.ROOT
 COSIM = ROOT / "build/cosim/chetrim_cosim.so"
@@ -57,6 +57,7 @@ TC_MID = 16
 CODE_MID = 1024
 CODE_MAX = 2047
 UNIT_LSB = 2048 / 48  # integral LSB in one fine TM unit
+TRACK_PGAIN = sequencer.tracking_pgain(sequencer.FIELDS["track_pgain"][0], M_CODE)
 
 DEFAULT_START = (-8, 200e-12)  # integral offset in LSB, phase error in s (fb late)
 
@@ -115,8 +116,18 @@ CORE_PORTS = (
 )
 STATIC_LINES = ["en"] + [f"tc{i}" for i in range(4, -1, -1)]
 INTEGRAL_LINES = [f"l_it{i}" for i in range(7)] + [f"l_ib{i}" for i in range(8)]
-RECORDED = ["ref", "xcore.fb", "xcore.clk4", "bb", "lock", "gear0", "gear1"] + [f"l_pg{i}" for i in range(8)] + INTEGRAL_LINES
+RECORDED = (["ref", "xcore.fb", "xcore.clk4", "bb", "lock", "gear0", "gear1", "div_rst_logic"]
+            + [f"l_pg{i}" for i in range(8)] + INTEGRAL_LINES)
 COLUMNS = ["ref", "fb", "clk4"] + RECORDED[3:]
+
+
+# summing node current, the drain current of the ring's input diode
+SUM_CURRENT = "@n.xcore.xring.xms.nsg13_hv_pmos[ids]"
+START_CYCLE_FROM = 0.5  # part of a reference cycle after its edge from which its current is averaged
+
+# detector output levels below vdda, for the latch's state at the operating point
+LATCH_HIGH_DROP, LATCH_LOW_DROP = 0.05, 0.45
+LATCH_HELD = 0.2  # V between bb_p and bb_n for a resolved latch
 
 
 class LoopError(RuntimeError):
@@ -270,12 +281,13 @@ def strap_levels(tm, code, track=0):
     return levels
 
 
-def preset_outputs(tm, code):
-    """Logic outputs while it holds the presets, {node: 0 or 1}."""
+def preset_outputs(tm, code, track=0):
+    """Logic outputs while it holds the presets, {node: 0 or 1}; with track, the tracking pgain."""
+    pgain = TRACK_PGAIN if track else 0
     out = {f"tmc{i}": int(i < tm >> 4) for i in range(15)}
     out.update({f"tmf{i}": int(i < tm & 15) for i in range(15)})
     out.update(integral_lines(code))
-    out.update({f"l_pg{i}": 0 for i in range(8)})
+    out.update({f"l_pg{i}": (pgain >> i) & 1 for i in range(8)})
     out.update({"cnt_en": 0, "cnt_clr": 0, "en": 1})
     out.update({f"tc{i}": (TC_MID >> i) & 1 for i in range(5)})
     out.update({"m1": (M_CODE >> 1) & 1, "m0": M_CODE & 1})
@@ -336,12 +348,32 @@ def held_top(work, currents, top=TOP):
     return path
 
 
-def operating_point_deck(settings, tm, code, top):
+def latch_nodeset(settings, decision):
+    """.nodeset lines that put the detector's output latch in the state of a decision."""
+    vdd, vddd = settings["vdd"], settings["vddd"]
+    high, low = vdd - LATCH_HIGH_DROP, vdd - LATCH_LOW_DROP
+    plus, minus = (high, low) if decision else (low, high)
+    return (f".nodeset v(xcore.bb_p)={plus:.4g} v(xcore.bb_n)={minus:.4g} "
+            f"v(bb)={vddd if decision else 0:.4g}")
+
+
+def latch_state(voltages):
+    """Decision that the detector's latch holds at an operating point, or None when it is not resolved."""
+    held = voltages["xcore.bb_p"] - voltages["xcore.bb_n"]
+    if abs(held) < LATCH_HELD:
+        return None
+    return int(held > 0)
+
+
+def operating_point_deck(settings, tm, code, top, track=0, decision=None):
     vddd = settings["vddd"]
-    held = "\n".join(f"V{node} {node} 0 {vddd if level else 0}" for node, level in preset_outputs(tm, code).items())
+    held = "\n".join(f"V{node} {node} 0 {vddd if level else 0}"
+                     for node, level in preset_outputs(tm, code, track).items())
+    latch = "" if decision is None else latch_nodeset(settings, decision)
     return f"""* chetrim loop operating point
 {common(settings, Timing(1.0), top)}
 {held}
+{latch}
 
 .control
 set num_threads=1
@@ -352,8 +384,8 @@ print all > op.txt
 """
 
 
-def start_point(settings, tm, code, top=TOP):
-    """Node voltages of the loop at rest with its presets.
+def start_point(settings, tm, code, top=TOP, track=0, decision=None):
+    """Node voltages of the loop at rest with its presets, the detector's latch at decision when given.
 
     The loop's operating point is solved around the bandgap's output
     currents, and the bandgap again at the voltages that the blocks give its
@@ -364,7 +396,8 @@ def start_point(settings, tm, code, top=TOP):
     work = Path(settings["dir"])
     _, currents = startup.bandgap_point(settings, work)
     for _ in range(OP_TRIES):
-        spice.run(operating_point_deck(settings, tm, code, held_top(work, currents, top)), work, "op")
+        spice.run(operating_point_deck(settings, tm, code, held_top(work, currents, top), track, decision),
+                  work, "op")
         loop_op = startup.read_op(work / "op.txt")
         outputs = {name: loop_op[f"xcore.{name}"] for name in startup.OUTPUTS}
         inner, solved = startup.bandgap_point(settings, work, outputs)
@@ -376,6 +409,9 @@ def start_point(settings, tm, code, top=TOP):
         raise LoopError(f"the loop and its bandgap still differ by {100 * moved:.3f}% after {OP_TRIES} solutions")
     voltages = {k: v for k, v in loop_op.items() if "#" not in k}
     voltages.update({f"xcore.xbandgap.{k}": v for k, v in inner.items()})
+    if decision is not None and latch_state(voltages) != decision:
+        raise LoopError(f"the detector's latch is not solved at bb = {decision} (bb_p - bb_n = "
+                        f"{voltages['xcore.bb_p'] - voltages['xcore.bb_n']:+.3f} V)")
     return voltages
 
 
@@ -388,7 +424,7 @@ def loop_deck(settings, tm, code, timing, stop, step, start, saves, control, tag
         start["xcore.xring.stage1_p"] += KICK
     ic_lines = [f".ic v({node})={volts:.9g}" for node, volts in sorted(start.items())]
     digital_in = [f"d_{n}" for n in DIN]
-    presets = preset_outputs(tm, code)
+    presets = preset_outputs(tm, code, track)
     high = [n for n in DOUT if presets.get(n) and n not in STATIC_LINES]
     low = [n for n in DOUT if not presets.get(n) and n not in STATIC_LINES]
     digital_out = [f"d_{n}" for n in DOUT]
@@ -474,8 +510,44 @@ class Probe:
     start_cycle: int  # first reference edge at which a rung acts
     edge_lag: float  # that edge's crossing at the detector after start_cycle periods from the source delay
     fb_edges: np.ndarray
-    f_ring: float  # ring frequency before the loop acts, the always-on code's share taken out
+    fb_falls: np.ndarray
+    fb_high: bool  # divided clock's level from the operating point to its first edge
+    f_ring: float  # ring frequency before the loop acts, the proportional share taken out
     cpu_per_cycle: float  # ngspice CPU a reference cycle at the run's time step
+
+
+def acting_edges(run, ref_edges, vddd, period=PERIOD):
+    """Indices of the reference edges in the run after which the loop acts (LADDER or TRACK)."""
+    t = run["time"]
+    return [k for k, edge in enumerate(ref_edges) if edge + period / 2 < t[-1]
+            and np.interp(edge + period / 2, t, run["div_rst_logic"]) > vddd / 2]
+
+
+def proportional_share(t, bb, pgain_lines, vddd, always_on):
+    """Time average of (pgain + always-on code) signed by the decision, in pgain codes."""
+    up = 2 * (np.asarray(bb) > vddd / 2) - 1
+    pgain = sum((np.asarray(line) > vddd / 2) * (1 << i) for i, line in enumerate(pgain_lines))
+    return measure.window_mean(t, up * (pgain + always_on), t[0], t[-1])
+
+
+def first_decision(found, timing, phase_s, scale=1.0):
+    """Decision of the detector at the run's first reference edge, from the probe's divided edges.
+
+    The detector reads 1 (fb late) when fb is still low phase_s after the
+    reference crossing, and the edges are scaled as the run's code moves them.
+    """
+    sample = timing.ref_delay + found.edge_lag + phase_s
+    rises = found.fb_edges * scale
+    falls = found.fb_falls * scale
+    last_rise = rises[rises <= sample]
+    last_fall = falls[falls <= sample]
+    if not last_rise.size and not last_fall.size:
+        return int(not found.fb_high)
+    if not last_fall.size:
+        return 0
+    if not last_rise.size:
+        return 1
+    return int(last_fall[-1] > last_rise[-1])
 
 
 def probe(settings, corner, tm, code, start, step, saves, track=0):
@@ -494,8 +566,7 @@ def probe(settings, corner, tm, code, start, step, saves, track=0):
     run = read_run(work / "probe.txt")
     t = run["time"]
     ref_edges = measure.crossings(t, run["ref"], vddd / 2, "rise")
-    acting = [k for k, edge in enumerate(ref_edges) if edge + PERIOD / 2 < t[-1]
-              and any(np.interp(edge + PERIOD / 2, t, run[f"l_pg{i}"]) > vddd / 2 for i in range(8))]
+    acting = acting_edges(run, ref_edges, vddd)
     if not acting:
         raise LoopError(f"the logic applied no rung within {PROBE_CYCLES} reference cycles")
     start_cycle = acting[0]
@@ -508,18 +579,21 @@ def probe(settings, corner, tm, code, start, step, saves, track=0):
     clk4 = clk4[(clk4 > PROBE_SETTLE) & (clk4 < window_end)]
     if clk4.size < 8:
         raise LoopError(f"{clk4.size} divide-by-4 edges before the first rung")
-    f_ring = 4 * (clk4.size - 1) / (clk4[-1] - clk4[0])
-    samples = [e + PERIOD / 2 for e in ref_edges if clk4[0] < e + PERIOD / 2 < clk4[-1]]
-    if samples:
-        up = np.mean([np.interp(at, t, run["bb"]) > vddd / 2 for at in samples])
-        f_ring -= (2 * up - 1) * corner.always_on_codes * corner.pgain_step_hz / 2
+    f_measured = 4 * (clk4.size - 1) / (clk4[-1] - clk4[0])
+
+    # the proportional step that the switch adds by the detector's side, pgain and always-on code both
+    window = (t >= clk4[0]) & (t <= clk4[-1])
+    share = proportional_share(t[window], run["bb"][window], [run[f"l_pg{i}"][window] for i in range(8)], vddd,
+                               corner.always_on_codes)
+    f_ring = f_measured - share * corner.pgain_step_hz / 2
 
     fb_edges = measure.crossings(t, run["fb"], vddd / 2, "rise")
+    fb_falls = measure.crossings(t, run["fb"], vddd / 2, "fall")
     print(f"loop: probe shows the first rung at reference edge {start_cycle} and the ring at "
-          f"{f_ring / 1e9:.6f} GHz")
+          f"{f_measured / 1e9:.6f} GHz, {f_ring / 1e9:.6f} GHz without the proportional share of {share:+.2f} codes")
     cpu_per_cycle = (spice.thread_cpu() - before) * PERIOD / stop
-    return Probe(start_cycle, ref_edges[start_cycle] - PROBE_DELAY - start_cycle * PERIOD, fb_edges, f_ring,
-                 cpu_per_cycle)
+    return Probe(start_cycle, ref_edges[start_cycle] - PROBE_DELAY - start_cycle * PERIOD, fb_edges, fb_falls,
+                 bool(run["fb"][0] > vddd / 2), f_ring, cpu_per_cycle)
 
 
 def place_reference(found, fb_edges, phase_s, period=PERIOD):
@@ -537,24 +611,33 @@ def place_reference(found, fb_edges, phase_s, period=PERIOD):
 
 
 def prepare(settings, corner, tm, code, lock_code, slope, choose, step, saves, track=0):
-    """(code, operating point, timing, first acting edge) for a run whose start code follows the probe.
+    """(code, lock code, operating point, timing, first acting edge, CPU a cycle, decision at the first edge).
 
     choose(deck_lock_code) gives the run's start code and phase error from the
     whole loop's lock code. When the code differs from the probe's, the
     divided edges are scaled to the new frequency, since the ring runs from
-    time zero.
+    time zero. Each operating point holds the detector's latch at the
+    decision that it makes at the first reference edge, so that the switch
+    does not change sides there. The probe's first edge comes before the
+    divider's release and reads fb at its held level.
     """
-    start = start_point(settings, tm, code)
+    vddd = settings["vddd"]
+    decision = 1
+    start = start_point(settings, tm, code, track=track, decision=decision)
+    if start["xcore.fb"] > vddd / 2:
+        decision = 0
+        start = start_point(settings, tm, code, track=track, decision=decision)
     found = probe(settings, corner, tm, code, start, step, saves, track)
     deck_lock = code + (TARGET_HZ - found.f_ring) / slope
     print(f"loop: the whole loop runs at 3.2 GHz at code {deck_lock:.2f}, against {lock_code:.2f} in the open loop")
     run_code, phase_s, period = choose(deck_lock)
-    fb_edges = found.fb_edges
-    if run_code != code:
-        start = start_point(settings, tm, run_code)
-        fb_edges = fb_edges * found.f_ring / (found.f_ring + (run_code - code) * slope)
-    timing, ref_start = place_reference(found, fb_edges, phase_s, period)
-    return run_code, deck_lock, start, timing, ref_start, found.cpu_per_cycle
+    scale = found.f_ring / (found.f_ring + (run_code - code) * slope)
+    timing, ref_start = place_reference(found, found.fb_edges * scale, phase_s, period)
+    first = first_decision(found, timing, phase_s, scale)
+    if run_code != code or first != decision:
+        start = start_point(settings, tm, run_code, track=track, decision=first)
+    print(f"loop: the detector's latch is solved at bb = {first}, its decision at the first reference edge")
+    return run_code, deck_lock, start, timing, ref_start, found.cpu_per_cycle, first
 
 
 def within_budget(cpu_per_cycle, cycles):
@@ -736,11 +819,10 @@ def settling_run(settings, corner, open_loop, offset, phase_s):
                         top=probe_top, options=SETTLE_OPTIONS), work, "settle_probe")
     run = spice.read_wrdata(work / "settle_probe.txt", SETTLE_COLUMNS)
     ref_edges = measure.crossings(run["time"], run["ref"], vddd / 2, "rise")
-    acting = [edge for edge in ref_edges if edge + PERIOD / 2 < run["time"][-1]
-              and any(np.interp(edge + PERIOD / 2, run["time"], run[f"l_pg{i}"]) > vddd / 2 for i in range(8))]
+    acting = acting_edges(run, ref_edges, vddd)
     if not acting:
         raise LoopError(f"the logic applied no rung within {PROBE_CYCLES} reference cycles of the settling deck")
-    first = acting[0]
+    first = ref_edges[acting[0]]
 
     # the run, the phase held until half a period before the first acting edge
     top = settling_top(work, fit, vddd, first - PERIOD / 2, edge_zero)
@@ -805,7 +887,7 @@ def model_pass(corner, tm, code, cycles, f_ref_hz, jump_s=0.0, start_at=None, tr
     rows, start = [], None
     for k in range(MODEL_START_LIMIT + cycles):
         outputs = logic.cycle(bb=bb, count=count, overflow=overflow)
-        if start is None and outputs["pgain"] > 0:
+        if start is None and outputs["div_rst_n"]:
             start = k
             if start_at is not None and k != start_at:
                 raise LoopError(f"the model's first rung moved from cycle {start_at} to {k}")
@@ -819,7 +901,7 @@ def model_pass(corner, tm, code, cycles, f_ref_hz, jump_s=0.0, start_at=None, tr
         inputs = {name: outputs[name] for name in ("tm", "code", "pgain", "m", "cnt_en", "cnt_clr")}
         result = plant.cycle(div_rst_n=1, **inputs)
         bb, count, overflow, phase = result["bb"], result["count"], result["overflow"], float(result["phase_ps"])
-    raise LoopError(f"the model's logic applied no rung within {MODEL_START_LIMIT} cycles")
+    raise LoopError(f"the model's loop did not act within {MODEL_START_LIMIT} cycles")
 
 
 def model_run(corner, tm, code, phase_ps, cycles, f_ref_hz=1 / PERIOD, track=0):
@@ -873,7 +955,7 @@ def check_cosim():
         raise LoopError(f"{COSIM} missing; run make cosim")
 
 
-def loop_bench(settings, corner):
+def loop_bench(settings, corner, integral_lsb_a=None):
     """Lock from the model's worst start, held to the end, against the model.
 
     The lock transient is the settling run (fitted oscillator and dividers,
@@ -894,7 +976,7 @@ def loop_bench(settings, corner):
     settling_dir = Path(settings["dir"]) / "settling"
     settling_dir.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(2) as pool:
-        held = pool.submit(in_lock_part, settings, corner, open_loop)
+        held = pool.submit(in_lock_part, settings, corner, open_loop, integral_lsb_a)
         drops, failed = settling_part(dict(settings, dir=settling_dir), corner, open_loop)
         in_lock_drops = held.result()
     if drops is not None:
@@ -959,7 +1041,7 @@ def settling_part(settings, corner, open_loop):
     return drops, failed
 
 
-def in_lock_part(settings, corner, open_loop):
+def in_lock_part(settings, corner, open_loop, integral_lsb_a=None):
     """Drops in ten reference cycles of the whole transistor loop started in lock; prints its figures."""
     transistor_start = spice.thread_cpu()
     work = Path(settings["dir"])
@@ -970,17 +1052,26 @@ def in_lock_part(settings, corner, open_loop):
     saves = [f"v({n})" for n in RECORDED] + ["i(vdda)", "i(vddd)"]
     step = 1 / (TARGET_HZ * STEPS_PER_RING_CYCLE)
     phase_s = corner.detector_offset_ps * 1e-12
-    code, deck_lock, start, timing, ref_start, cpu_per_cycle = prepare(
+    code, deck_lock, start, timing, ref_start, cpu_per_cycle, _ = prepare(
         settings, corner, tm, int(round(open_loop.lock_code)), open_loop.lock_code, open_loop.slope,
         lambda lock: (int(round(lock)), phase_s, PERIOD), step, saves, track=1)
     print(f"loop: transistor run in lock at TM {tm}, code {code}, phase {phase_s * 1e12:+.1f} ps")
     spice.figure("lock_code", deck_lock, "{:.2f}")
     within_budget(cpu_per_cycle, IN_LOCK_CYCLES)
-    control = [wrdata_line("in_lock", ["i(vdda)", "i(vddd)"])] + netlist.vce_control(terminals)
-    saves = saves + [f"v({n})" for n in netlist.saved_nodes(terminals)]
+    control = [wrdata_line("in_lock", ["i(vdda)", "i(vddd)", SUM_CURRENT])] + netlist.vce_control(terminals)
+    saves = saves + [f"v({n})" for n in netlist.saved_nodes(terminals)] + [SUM_CURRENT]
     held, run, ref_edges = closed_run(settings, tm, code, timing, ref_start, IN_LOCK_CYCLES, step, start, saves,
-                                      control, "in_lock", ["i_vdda", "i_vddd"], track=1)
-    write_csv(work / "in_lock.csv", held)
+                                      control, "in_lock", ["i_vdda", "i_vddd", "i_sum"], track=1)
+    expected = model_run(model_corner(corner, tm, deck_lock), tm, code, held[0]["phase_error_ps"], IN_LOCK_CYCLES,
+                         track=1)
+    write_csv(work / "in_lock.csv", with_currents(held, run, ref_edges))
+    write_csv(work / "in_lock_model.csv", expected)
+    settled_start(held, run, ref_edges, PERIOD, integral_lsb_a, vddd, "transistor run")
+    reached = lock_point_reached(held, corner)
+    spice.figure("lock_code_reached", reached, "{:.2f}")
+    spice.figure("model_lock_code_reached", lock_point_reached(expected, corner), "{:.2f}")
+    print(f"loop: the transistor run sat at code {reached:.2f} over its ten cycles, where the model is set to lock "
+          f"at {deck_lock:.2f}")
     t = run["time"]
     power = measure.average_power(t, [(settings["vdd"], run["i_vdda"]), (vddd, run["i_vddd"])],
                                   t[-1] - IN_LOCK_CYCLES * PERIOD)
@@ -1004,13 +1095,79 @@ def in_lock_part(settings, corner, open_loop):
     return in_lock_drops
 
 
+def cycle_currents(run, ref_edges, period=PERIOD):
+    """Mean summing-node current in each reference cycle from START_CYCLE_FROM of it to its end, A."""
+    return [measure.window_mean(run["time"], np.abs(run["i_sum"]), edge + START_CYCLE_FROM * period, edge + period)
+            for edge in ref_edges]
+
+
+def with_currents(rows, run, ref_edges, period=PERIOD):
+    """The cycle table with each cycle's summing-node current in nA."""
+    return [dict(row, sum_current_na=current * 1e9) for row, current in zip(rows, cycle_currents(run, ref_edges, period))]
+
+
+def settled_start(rows, run, ref_edges, period, integral_lsb_a, vddd, name):
+    """Prints whether the first cycle's summing-node current matches the last cycles' at its bb and code.
+
+    A start that still settles from the operating point shows as a
+    difference beyond half an integral LSB, so it is printed as not settled.
+    """
+    currents = cycle_currents(run, ref_edges, period)
+    tail = len(rows) // 2
+    bb, codes = [r["bb"] for r in rows], [r["integral_code"] for r in rows]
+    difference, matching = measure.start_difference(currents, bb, codes, tail)
+    first = measure.crossings(run["time"], run["ref"], vddd / 2, "rise")[0]
+    held = int(np.interp(first, run["time"], run["bb"]) > vddd / 2)
+    decided = int(np.interp(first + period / 2, run["time"], run["bb"]) > vddd / 2)
+    spice.figure("first_edge_bb_kept", int(held == decided), "{:d}")
+    print(f"loop: {name}: the detector held bb = {held} from the operating point and decided {decided} at the "
+          f"first reference edge")
+    spice.figure("start_current_na", currents[0] * 1e9)
+    if integral_lsb_a is None:
+        spice.figure("start_settled", 0, "{:d}")
+        print(f"loop: {name}: no integral LSB in amps was characterised, so the start is not shown settled")
+        return
+    limit = integral_lsb_a / 2
+    spice.figure("start_limit_na", limit * 1e9)
+    if difference is None:
+        spice.figure("start_settled", 0, "{:d}")
+        print(f"loop: {name}: none of the last {tail} cycles holds bb = {bb[0]} and code {codes[0]} as the first "
+              f"does, so the start is not shown settled")
+        return
+    settled = abs(difference) <= limit
+    spice.figure("start_current_diff_na", difference * 1e9)
+    spice.figure("start_compared_cycles", len(matching), "{:d}")
+    spice.figure("start_settled", int(settled), "{:d}")
+    print(f"loop: {name}: the summing-node current of the first cycle lies {difference * 1e9:+.1f} nA from the "
+          f"mean of cycles {', '.join(str(k) for k in matching)} at bb = {bb[0]} and code {codes[0]}, "
+          f"{'within' if settled else 'beyond'} half an integral LSB ({limit * 1e9:.1f} nA): the start is "
+          f"{'settled' if settled else 'NOT settled'}")
+
+
+def lock_point_reached(rows, corner):
+    """Integral code at which the loop's mean frequency would hold the phase, from the rows' codes and drift.
+
+    Each row's code and proportional step act until the next row, so the
+    last row gives only the phase at the end.
+    """
+    if len(rows) < 2:
+        raise LoopError("a lock point needs two cycles or more")
+    acting = rows[:-1]
+    code = np.mean([r["integral_code"] for r in acting])
+    share = np.mean([(2 * r["bb"] - 1) * (r["pgain"] + corner.always_on_codes) for r in acting])
+    drift_s = (rows[-1]["phase_error_ps"] - rows[0]["phase_error_ps"]) * 1e-12 / len(acting)
+    # fb moving later means a slow ring
+    slow_hz = drift_s / PERIOD * TARGET_HZ
+    return float(code + (share * corner.pgain_step_hz / 2 + slow_hz) / corner.integral_step_hz)
+
+
 def pad_tie_pp_ps(run, ref_edges, first, period):
     """Peak-to-peak TIE in ps of the pads' rising edges over the reference cycles from `first` on."""
     edges = measure.crossings(run["time"], run["pad_p"] - run["pad_n"], 0.0, "rise")
     return measure.window_tie_pp(edges, ref_edges[first], ref_edges[-1] + period, period / (4 * M)) * 1e12
 
 
-def dither_bench(settings, corner):
+def dither_bench(settings, corner, integral_lsb_a=None):
     """Tracking on transistors at the model's worst lock point, TIE at the pads over a 16-cycle window."""
     check_cosim()
     cpu_start = cpu_seconds()
@@ -1024,7 +1181,7 @@ def dither_bench(settings, corner):
 
     open_loop = find_codes(settings, corner)
     tm, open_lock, slope = open_loop.tm, open_loop.lock_code, open_loop.slope
-    saves = [f"v({n})" for n in RECORDED] + ["v(pad_p)", "v(pad_n)"]
+    saves = [f"v({n})" for n in RECORDED] + ["v(pad_p)", "v(pad_n)", SUM_CURRENT]
     step = 1 / (TARGET_HZ * DITHER_STEPS_PER_RING_CYCLE)
     phase_s = corner.detector_offset_ps * 1e-12
 
@@ -1033,7 +1190,7 @@ def dither_bench(settings, corner):
         f_target = TARGET_HZ + (whole + point - deck_lock) * slope
         return whole, phase_s, 4 * M / f_target
 
-    code, deck_lock, start, timing, ref_start, cpu_per_cycle = prepare(
+    code, deck_lock, start, timing, ref_start, cpu_per_cycle, _ = prepare(
         settings, corner, tm, math.floor(open_lock), open_lock, slope, choose, step, saves, track=1)
     f_ref = 1 / timing.period
     print(f"loop: start in tracking at TM {tm}, code {code}, reference {f_ref / 1e6:.6f} MHz "
@@ -1047,13 +1204,20 @@ def dither_bench(settings, corner):
     spice.figure("lock_code", deck_lock, "{:.2f}")
     within_budget(cpu_per_cycle, cycles)
 
-    control = [wrdata_line("dither", ["v(pad_p)", "v(pad_n)"])]
+    control = [wrdata_line("dither", ["v(pad_p)", "v(pad_n)", SUM_CURRENT])]
     rows, run, ref_edges = closed_run(settings, tm, code, timing, ref_start, cycles, step, start, saves, control,
-                                      "dither", ["pad_p", "pad_n"], track=1)
-    write_csv(work / "dither.csv", rows)
+                                      "dither", ["pad_p", "pad_n", "i_sum"], track=1)
+    write_csv(work / "dither.csv", with_currents(rows, run, ref_edges, timing.period))
     write_csv(work / "dither_model.csv", expected)
     if any(r["gear"] != 3 for r in rows):
         raise LoopError("the circuit left tracking during the dither run")
+    settled_start(rows, run, ref_edges, timing.period, integral_lsb_a, settings["vddd"], "dither run")
+    reached = lock_point_reached(rows[first:cycles], corner) - code
+    model_reached = lock_point_reached(expected[first:cycles], corner) - code
+    spice.figure("lock_point_reached_lsb", reached, "{:.3f}")
+    spice.figure("model_lock_point_reached_lsb", model_reached, "{:.3f}")
+    print(f"loop: over the window the circuit sat {reached:.3f} LSB above code {code} and the model "
+          f"{model_reached:.3f}, for a lock point set at {point:.3f}")
 
     model_window = [r["phase_error_ps"] for r in expected[first:cycles]]
     spice.figure("lock_point_lsb", point, "{:.3f}")

@@ -255,3 +255,42 @@ def window_tie_pp(edges, start, stop, period):
         raise MeasureError("an edge is missing or doubled inside the window")
     values = tie(inside, period)
     return float(values.max() - values.min())
+
+
+def window_mean(t, v, start, stop):
+    """Time average of v from start to stop, the ends interpolated."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.size != v.size or t.size < 2:
+        raise MeasureError("a window mean needs equal time and value arrays of two samples or more")
+    if not start < stop or start < t[0] or stop > t[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run or is empty")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a value in the window is not finite")
+    return float(np.trapezoid(values, times) / (stop - start))
+
+
+def start_difference(currents, bb, codes, tail):
+    """(first cycle's current less the mean of the matching cycles, their indices).
+
+    The matching cycles are those of the last `tail` cycles, the first one
+    excluded, that hold the first cycle's detector decision and integral
+    code. With none, the difference is None.
+    """
+    currents = np.asarray(currents, float)
+    if not currents.size == len(bb) == len(codes) or currents.size < 2:
+        raise MeasureError("currents, decisions and codes must be equal in number, two or more")
+    if not np.all(np.isfinite(currents)):
+        raise MeasureError("a current is not finite")
+    if any(int(b) not in (0, 1) for b in bb):
+        raise MeasureError("detector decisions must be 0 or 1")
+    if not 1 <= tail < currents.size:
+        raise MeasureError(f"a tail of {tail} cycles does not fit a run of {currents.size}")
+    matching = [k for k in range(currents.size - tail, currents.size)
+                if int(bb[k]) == int(bb[0]) and codes[k] == codes[0]]
+    if not matching:
+        return None, []
+    return float(currents[0] - np.mean(currents[matching])), matching

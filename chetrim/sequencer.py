@@ -232,7 +232,7 @@ class Sequencer:
             self.tm = r["tm_preset"]
             self.acc = (r["int_preset"] << FRACTION_BITS) | HALF_STEP
             # in track mode the first closing goes straight into tracking
-            self.direct = bool(r["preset_mode"] and r["track_mode"])
+            self.direct = self._direct_start()
             if r["preset_mode"]:
                 self._enter_close(r["tm_preset"], r["int_preset"])
             else:
@@ -419,11 +419,18 @@ class Sequencer:
         self.captured = bb
         return self.outputs()
 
+    def _direct_start(self):
+        return bool(self.registers["preset_mode"] and self.registers["track_mode"])
+
     def _pgain(self):
+        tracked = tracking_pgain(self.registers["track_pgain"], self._m_code())
         if self.state == TRACK:
-            return tracking_pgain(self.registers["track_pgain"], self._m_code())
+            return tracked
         if self.state == LADDER:
             return self._rung(self.gear, "pgain")
+        # a closing straight into tracking holds the tracking pgain from the start
+        if (self.state == START and self._direct_start()) or (self.state == CLOSE and self.direct):
+            return tracked
         return 0
 
     def outputs(self):
@@ -431,15 +438,17 @@ class Sequencer:
         state = self.state
         if self.fresh:
             tm, code, en = r["tm_preset"], r["int_preset"], bool(r["preset_mode"])
+            pgain = tracking_pgain(r["track_pgain"], self._m_code()) if self._direct_start() else 0
         else:
             tm, code, en = self.tm, self.acc >> FRACTION_BITS, self.en
+            pgain = self.pgain
         running = state in (LADDER, TRACK)
         counting = state in (SEARCH, FINAL) or state == TRACK
         phase = self.check_phase if state == TRACK else self.phase
         return {
             "tm": tm,
             "code": code,
-            "pgain": self.pgain,
+            "pgain": pgain,
             "m": 5 + self._m_code(),
             "tc": r["tc"],
             "en": int(en),

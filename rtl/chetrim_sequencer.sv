@@ -194,6 +194,8 @@ module chetrim_sequencer (
   logic [14:0] acc_raised;
   logic [10:0] timeout;
   logic        tracking;
+  logic        direct_start;
+  logic [7:0]  pgain_q;
 
   function automatic logic [7:0] gear_pgain(input logic [1:0] index, input logic [7:0] p0,
                                             input logic [7:0] p1, input logic [7:0] p2,
@@ -279,7 +281,8 @@ module chetrim_sequencer (
   assign acc_up         = acc_raised[14] ? ACC_MAX : acc_raised[13:0];
   assign acc_down       = (acc < 14'(step)) ? 14'd0 : acc - 14'(step);
 
-  assign tracking = state == TRACK;
+  assign tracking     = state == TRACK;
+  assign direct_start = preset_mode && track_mode;
   assign step     = tracking ? track_step : rung_step;
   assign reversal = have_previous && decision != previous;
 
@@ -335,7 +338,7 @@ module chetrim_sequencer (
         acc_n = {int_preset, 3'b100};
         timer_n = '0;
         state_n = preset_mode ? CLOSE : BIAS;
-        direct_n = preset_mode && track_mode;
+        direct_n = direct_start;
       end
 
       BIAS: begin
@@ -582,7 +585,11 @@ module chetrim_sequencer (
     end
 
     // registered outputs of the next state
+    // A closing straight into tracking holds the tracking pgain from the
+    // start, so that no proportional line switches when tracking begins.
     case (state_n)
+      START:   pgain_n = direct_start ? track_pgain_m : '0;
+      CLOSE:   pgain_n = direct_n ? track_pgain_m : '0;
       LADDER:  pgain_n = gear_pgain(gear_n, rung0_pgain, rung1_pgain, rung2_pgain, track_pgain_m);
       TRACK:   pgain_n = track_pgain_m;
       default: pgain_n = '0;
@@ -645,7 +652,7 @@ module chetrim_sequencer (
       loss_count     <= '0;
       retries_used   <= '0;
       tm_found       <= '0;
-      pgain          <= '0;
+      pgain_q        <= '0;
       div_rst_n      <= 1'b0;
       cnt_en         <= 1'b0;
       cnt_clr        <= 1'b0;
@@ -693,7 +700,7 @@ module chetrim_sequencer (
       loss_count     <= loss_count_n;
       retries_used   <= retries_used_n;
       tm_found       <= tm_found_n;
-      pgain          <= pgain_n;
+      pgain_q        <= pgain_n;
       div_rst_n      <= div_rst_n_n;
       cnt_en         <= cnt_en_n;
       cnt_clr        <= cnt_clr_n;
@@ -703,6 +710,7 @@ module chetrim_sequencer (
   // the presets show on the outputs until the first edge after reset
   assign en        = fresh ? preset_mode : en_q;
   assign code      = fresh ? int_preset : acc[13:3];
+  assign pgain     = (fresh && direct_start) ? track_pgain_m : pgain_q;
   assign tm_next   = tm_n;
   assign code_next = acc_n[13:3];
 

@@ -1,12 +1,15 @@
 import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from chetrim import closed_loop, spice  # noqa: E402
+from chetrim.model import nominal_corner  # noqa: E402
 
 
 @pytest.fixture
@@ -140,3 +143,82 @@ def test_settling_top_replaces_ring_and_dividers(monkeypatch, tmp_path):
     with pytest.raises(closed_loop.LoopError):
         closed_loop.settling_top(tmp_path, fit, 1.2, 40e-9, 1e-9)
 
+
+
+def test_track_mode_presets_hold_the_tracking_pgain():
+    lines = closed_loop.preset_outputs(156, 1000, track=1)
+    pgain = sum(lines[f"l_pg{i}"] << i for i in range(8))
+    assert pgain == closed_loop.TRACK_PGAIN == 4
+    assert all(closed_loop.preset_outputs(156, 1000)[f"l_pg{i}"] == 0 for i in range(8))
+
+
+def test_track_mode_deck_drives_the_pgain_lines_high_from_the_operating_point(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "includes", lambda *args, **kwargs: "* includes")
+    settings = {"vdd": 2.5, "vddd": 1.2, "dir": tmp_path}
+    start = {"xcore.xring.stage1_p": 1.0}
+    deck = closed_loop.loop_deck(settings, 156, 1000, closed_loop.Timing(0.5e-9), 20e-9, 6.25e-12, start, [], [],
+                                 "test", track=1)
+    assert "l_pg2" in bridge_lines(deck, "Adac_high")
+    assert "l_pg0" in bridge_lines(deck, "Adac_low")
+
+
+@pytest.mark.parametrize("decision, plus, minus, bb", [(1, "2.45", "2.05", "1.2"), (0, "2.05", "2.45", "0")])
+def test_latch_nodeset_follows_the_decision(decision, plus, minus, bb):
+    line = closed_loop.latch_nodeset({"vdd": 2.5, "vddd": 1.2}, decision)
+    assert f"v(xcore.bb_p)={plus}" in line and f"v(xcore.bb_n)={minus}" in line and f"v(bb)={bb}" in line
+
+
+def test_latch_state_reads_the_side_and_refuses_a_balanced_latch():
+    assert closed_loop.latch_state({"xcore.bb_p": 2.45, "xcore.bb_n": 2.05}) == 1
+    assert closed_loop.latch_state({"xcore.bb_p": 2.05, "xcore.bb_n": 2.45}) == 0
+    assert closed_loop.latch_state({"xcore.bb_p": 2.25, "xcore.bb_n": 2.2}) is None
+
+
+def probe_of(rises, falls, fb_high=False):
+    return closed_loop.Probe(3, 0.1e-9, np.array(rises), np.array(falls), fb_high, 3.2e9, 1.0)
+
+
+def test_first_decision_reads_fb_at_the_first_edge():
+    timing = closed_loop.Timing(5e-9)
+    # sample at 5 + 0.1 + 0.5 ns
+    assert closed_loop.first_decision(probe_of([3e-9], [4e-9]), timing, 0.5e-9) == 1
+    assert closed_loop.first_decision(probe_of([5.4e-9], [4e-9]), timing, 0.5e-9) == 0
+    assert closed_loop.first_decision(probe_of([5.7e-9], [8e-9]), timing, 0.5e-9) == 1
+    assert closed_loop.first_decision(probe_of([9e-9], [9.5e-9], fb_high=True), timing, 0.5e-9) == 0
+    # scaled edges: 5.4 ns moves past the sample
+    assert closed_loop.first_decision(probe_of([5.4e-9], [4e-9]), timing, 0.5e-9, scale=1.1) == 1
+
+
+def test_proportional_share_is_signed_by_the_decision():
+    t = np.linspace(0, 10e-9, 1001)
+    bb = np.where(t < 7.5e-9, 1.2, 0.0)
+    lines = [np.zeros_like(t), np.zeros_like(t), np.full_like(t, 1.2)] + [np.zeros_like(t)] * 5
+    share = closed_loop.proportional_share(t, bb, lines, 1.2, 1.5)
+    assert share == pytest.approx(5.5 * 0.75 - 5.5 * 0.25, abs=0.02)
+
+
+def test_acting_edges_follow_the_divider_release_line():
+    t = np.linspace(0, 40e-9, 4001)
+    run = {"time": t, "div_rst_logic": np.where(t > 22e-9, 1.2, 0.0)}
+    assert closed_loop.acting_edges(run, np.array([1e-9, 11e-9, 21e-9, 31e-9]), 1.2) == [2, 3]
+
+
+def lock_rows(codes, bb, pgain, phases):
+    return [{"integral_code": c, "bb": b, "pgain": pgain, "phase_error_ps": p}
+            for c, b, p in zip(codes, bb, phases)]
+
+
+def test_lock_point_takes_the_proportional_share_and_the_drift():
+    corner = model_corner_of(integral=0.3e6, pgain=0.36e6, always_on=1.0)
+    rows = lock_rows([1000] * 5, [1, 1, 1, 1, 0], 4, [0.0] * 5)
+    # four cycles up at (4 + 1) codes of 0.18 MHz each, 0.9 MHz over 0.3 MHz per LSB
+    assert closed_loop.lock_point_reached(rows, corner) == pytest.approx(1003.0)
+    rows = lock_rows([1000] * 5, [1, 0, 1, 0, 1], 4, [0.0, 1.0, 2.0, 3.0, 4.0])
+    # fb 1 ps later each cycle is a ring 0.32 MHz slow
+    assert closed_loop.lock_point_reached(rows, corner) == pytest.approx(1000 + 0.32 / 0.3)
+    with pytest.raises(closed_loop.LoopError):
+        closed_loop.lock_point_reached(rows[:1], corner)
+
+
+def model_corner_of(integral, pgain, always_on):
+    return replace(nominal_corner("tt"), integral_step_hz=integral, pgain_step_hz=pgain, always_on_codes=always_on)

@@ -249,3 +249,58 @@ def test_window_tie_pp_catches_a_missing_edge():
         measure.window_tie_pp(edges, -period / 2, 99.5 * period, period)
     with pytest.raises(measure.MeasureError):
         measure.window_tie_pp(edges, 0.0, 0.0, period)
+
+
+def test_window_mean_of_a_ramp_and_a_step():
+    t = np.linspace(0, 10e-9, 101)
+    assert measure.window_mean(t, t * 1e9, 2e-9, 6e-9) == pytest.approx(4.0)
+    step = np.where(t < 4.95e-9, 0.0, 2.0)
+    # a 0.1 ns ramp from 4.9 ns, then 2 from 5 ns to the end
+    assert measure.window_mean(t, step, 3.95e-9, 7.95e-9) == pytest.approx((0.1 + 2 * 2.95) / 4)
+
+
+@pytest.mark.parametrize("start, stop", [(6e-9, 2e-9), (-1e-9, 2e-9), (2e-9, 11e-9)])
+def test_window_mean_refuses_a_window_off_the_run(start, stop):
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(t, t, start, stop)
+
+
+def test_window_mean_refuses_a_garbled_value():
+    t = np.linspace(0, 10e-9, 101)
+    values = np.ones_like(t)
+    values[50] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(t, values, 1e-9, 9e-9)
+
+
+def test_start_difference_matches_bb_and_code():
+    currents = [210e-9, 150e-9, 200e-9, 100e-9, 204e-9, 196e-9]
+    bb = [1, 0, 1, 1, 1, 1]
+    codes = [1000, 1000, 1000, 1000, 1001, 1000]
+    difference, matching = measure.start_difference(currents, bb, codes, 4)
+    # of the last four cycles, 4 holds another code
+    assert matching == [2, 3, 5]
+    assert difference == pytest.approx(210e-9 - (200e-9 + 100e-9 + 196e-9) / 3)
+
+
+def test_start_difference_keeps_its_sign():
+    late = measure.start_difference([100e-9, 140e-9, 140e-9], [0, 0, 0], [5, 5, 5], 2)[0]
+    early = measure.start_difference([180e-9, 140e-9, 140e-9], [0, 0, 0], [5, 5, 5], 2)[0]
+    assert late == pytest.approx(-40e-9) and early == pytest.approx(40e-9)
+
+
+def test_start_difference_without_a_matching_cycle_is_none():
+    assert measure.start_difference([1e-7, 2e-7, 3e-7], [1, 0, 0], [5, 5, 5], 2) == (None, [])
+
+
+@pytest.mark.parametrize("currents, bb, codes, tail", [
+    ([1e-7, 2e-7], [1, 0, 1], [5, 5], 1),
+    ([1e-7, float("nan")], [1, 1], [5, 5], 1),
+    ([1e-7, 2e-7], [1, 2], [5, 5], 1),
+    ([1e-7, 2e-7], [1, 1], [5, 5], 2),
+    ([1e-7], [1], [5], 1),
+])
+def test_start_difference_refuses_garbled_input(currents, bb, codes, tail):
+    with pytest.raises(measure.MeasureError):
+        measure.start_difference(currents, bb, codes, tail)

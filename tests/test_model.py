@@ -443,18 +443,26 @@ def load_pll():
 def test_pll_falls_back_to_nominal_figures_and_says_so(monkeypatch, capsys):
     pll = load_pll()
     monkeypatch.setattr(pll.importlib.util, "find_spec", lambda name: None)
-    corner = pll.characterised_corner({"name": "slow"})
-    assert corner == nominal_corner("slow")
+    corner, integral_lsb_a = pll.characterised_corner({"name": "slow"})
+    assert corner == nominal_corner("slow") and integral_lsb_a is None
     assert "characterised = 0" in capsys.readouterr().out
 
 
 def test_pll_rejects_a_characterisation_that_is_not_a_corner(monkeypatch):
     pll = load_pll()
-    fake = types.SimpleNamespace(measure_corner=lambda settings: {"name": "tt"})
+    fake = types.SimpleNamespace(characterise=lambda settings: ({"name": "tt"}, {"integral_lsb_na": 46e-9}))
     monkeypatch.setattr(pll.importlib.util, "find_spec", lambda name: object())
     monkeypatch.setattr(pll.importlib, "import_module", lambda name: fake)
     with pytest.raises(pll.spice.SimulationError):
         pll.characterised_corner({"name": "tt"})
+
+
+def test_pll_passes_the_characterised_integral_lsb(monkeypatch):
+    pll = load_pll()
+    fake = types.SimpleNamespace(characterise=lambda settings: (nominal_corner("tt"), {"integral_lsb_na": 46e-9}))
+    monkeypatch.setattr(pll.importlib.util, "find_spec", lambda name: object())
+    monkeypatch.setattr(pll.importlib, "import_module", lambda name: fake)
+    assert pll.characterised_corner({"name": "tt"}) == (nominal_corner("tt"), 46e-9)
 
 
 @pytest.mark.parametrize("argv", [["pll.py"], ["pll.py", "jitter"], ["pll.py", "model", "tt"]])

@@ -171,6 +171,39 @@ def test_track_mode_closes_straight_into_tracking():
     assert sequencer.armed
 
 
+def test_track_mode_holds_the_tracking_pgain_from_reset():
+    for m_code, pgain in ((3, 4), (0, 3)):
+        sequencer = track_sequencer(m=m_code)
+        outs = [sequencer.outputs()] + [sequencer.cycle(bb=n % 2, count=512, overflow=0) for n in range(6)]
+        assert [out["state"] for out in outs[:4]] == [START, CLOSE, CLOSE, TRACK]
+        assert [out["pgain"] for out in outs] == [pgain] * len(outs)
+
+
+def test_preset_mode_alone_closes_with_pgain_off():
+    sequencer = Sequencer({"preset_mode": 1, "tm_preset": 153, "int_preset": 998})
+    outs = [sequencer.outputs()] + [sequencer.cycle(bb=1, count=512, overflow=0) for _ in range(3)]
+    assert [out["state"] for out in outs] == [START, CLOSE, CLOSE, LADDER]
+    assert [out["pgain"] for out in outs] == [0, 0, 0, 160]
+
+
+def test_track_mode_restart_holds_the_tracking_pgain():
+    sequencer = track_sequencer()
+    for n in range(20):
+        sequencer.cycle(bb=n % 2, count=512, overflow=0)
+    sequencer.write("tm_preset", 150)
+    outs = [sequencer.cycle(bb=n % 2, count=512, overflow=0) for n in range(4)]
+    assert [out["state"] for out in outs] == [START, CLOSE, CLOSE, TRACK]
+    assert [out["pgain"] for out in outs] == [4] * 4
+
+
+def test_track_mode_loss_closes_with_pgain_off():
+    sequencer = track_sequencer()
+    outs = [sequencer.cycle(bb=1, count=512, overflow=0) for _ in range(40)]
+    closing = [out["pgain"] for out in outs[36:38]]
+    assert [out["state"] for out in outs[36:39]] == [CLOSE, CLOSE, LADDER]
+    assert closing == [0, 0] and outs[38]["pgain"] == 160
+
+
 def test_track_mode_locks_after_the_window():
     sequencer = track_sequencer()
     locks = [sequencer.cycle(bb=n % 2, count=512, overflow=0)["lock"] for n in range(16)]

@@ -288,6 +288,8 @@ async def track_start(dut, case, corner_name, m, lead_ps):
         return
 
     await loop.reset()
+    tracked = tracking_pgain(FIELDS["track_pgain"][0], m - 5)
+    pgains = [int(dut.pgain.value)]
     released = None
     armed = []
     for cycle in range(64):
@@ -297,10 +299,13 @@ async def track_start(dut, case, corner_name, m, lead_ps):
         if released is not None:
             armed.append(int(dut.sequencer.armed.value))
         record = await loop.step()
+        if released is None or cycle == released:
+            pgains.append(record["pgain"])
         if cycle == released:
+            case.check("pgain steady from reset to tracking", pgains == [tracked] * len(pgains), pgains)
             case.check("start phase", abs(record["phase_ps"] - phase_ps) < 1, f"{record['phase_ps']:.1f} ps")
             case.check("tracking from the release", record["state"] == TRACK and record["gear"] == TRACK_GEAR
-                       and record["pgain"] == tracking_pgain(FIELDS["track_pgain"][0], m - 5),
+                       and record["pgain"] == tracked,
                        f"state {record['state']}, gear {record['gear']}, pgain {record['pgain']}")
             case.check("preset codes at the release", (record["tm"], record["code"]) == (tm, code),
                        f"TM {record['tm']}, code {record['code']}")

@@ -104,6 +104,12 @@ module tb_filter;
 
   bit ok;
   int cycles;
+  bit watch_pgain = 1'b0;
+  int pgain_changes;
+
+  always @(pgain)
+    if (watch_pgain)
+      pgain_changes++;
 
   initial begin
     // reset and release in preset mode
@@ -340,8 +346,27 @@ module tb_filter;
     check("rung 0 read back", reg_rdata, 32'h10_3_00_a0);
     write(4'h7, 32'h18_1_00_a0);
 
-    // track mode: straight into tracking, lock by the usual rule
+    // track mode: the tracking pgain from reset, with no change at the closing
     strap_track = 1'b1;
+    rst_n = 1'b0;
+    #0.5;
+    check("tracking pgain in reset in track mode", pgain, 4);
+    pgain_changes = 0;
+    watch_pgain = 1'b1;
+    repeat (2) @(posedge clk);
+    #1 rst_n = 1'b1;
+    cycles = 0;
+    while (state !== TRACK && cycles < 8) begin
+      step(1'b0);
+      cycles++;
+    end
+    step(1'b1);
+    watch_pgain = 1'b0;
+    check("tracking reached in track mode", state, TRACK);
+    check("pgain steady from reset to tracking", pgain_changes, 0);
+    check("tracking pgain after the closing", pgain, 4);
+
+    // track mode: straight into tracking, lock by the usual rule
     restart(11'd1024);
     check("track mode skips the ladder", state, TRACK);
     check("tracking gear from the release", gear, 3);
