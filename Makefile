@@ -36,6 +36,7 @@ plots:
 	$(PYTHON) tools/plot_drift.py $(RUNS)/drift plots/drift.png
 	$(PYTHON) tools/plot_coldstart.py $(RUNS)/model/tt/coldstart.csv --out plots/coldstart.png
 	$(PYTHON) tools/plot_phase_noise.py $(RUNS)/model/tt/phase_noise.csv plots/phase_noise_tt.png
+	$(PYTHON) tools/plot_lock.py --runs $(RUNS)/loop
 
 clean:
 	rm -rf build

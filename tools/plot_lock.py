@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot phase error and integral code against reference cycles from the loop bench's CSV files."""
+"""Lock transient of one corner from a loop bench run folder: the settling run and the transistor run."""
 
 import argparse
 import csv
@@ -12,10 +12,17 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build/signoff/chetrim"
+RUNS = ROOT / "build/signoff/chetrim/spec/loop"
 PLOTS = ROOT / "plots"
 CORNERS = ("tt", "slow", "fast")
-COLUMNS = ("cycle", "phase_error_ps", "integral_code")
+COLUMNS = ("cycle", "phase_error_ps", "integral_code", "gear")
+TRACKING_GEAR = 3
+
+# (file in the run folder, its model beside it, panel title)
+PARTS = (
+    ("settling/settle.csv", "settling/model.csv", "settling run from the worst start"),
+    ("in_lock.csv", "in_lock_model.csv", "transistor loop started in lock"),
+)
 
 
 def read(path):
@@ -41,60 +48,62 @@ def first_lock(data):
     return None
 
 
-def plot(data, out, title=None, lock_cycle=None, model=None):
-    fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5.0, 3.6), dpi=100)
-    top.plot(data["cycle"], data["phase_error_ps"], marker=".", lw=0.8, label="loop")
-    bottom.step(data["cycle"], data["integral_code"], where="post", lw=0.8, label="loop")
+def draw(axes, data, model, title):
+    phase, code, gear = axes
+    phase.plot(data["cycle"], data["phase_error_ps"], marker=".", lw=0.8, label="circuit")
+    code.step(data["cycle"], data["integral_code"], where="post", lw=0.8)
+    gear.step(data["cycle"], data["gear"], where="post", lw=0.8)
     if model is not None:
-        top.plot(model["cycle"], model["phase_error_ps"], lw=0.8, ls="--", color="tab:orange", label="model")
-        bottom.step(model["cycle"], model["integral_code"], where="post", lw=0.8, ls="--", color="tab:orange",
-                    label="model")
-        top.legend(fontsize=7, frameon=False)
-    top.axhline(0.0, color="0.6", lw=0.6)
-    top.set_ylabel("phase error (ps)")
-    bottom.set_ylabel("integral code")
-    bottom.set_xlabel("reference cycle")
-    if lock_cycle is not None:
-        for axis in (top, bottom):
-            axis.axvline(lock_cycle, color="tab:green", ls=":", lw=0.8)
-    if title:
-        top.set_title(title, fontsize=9)
+        style = {"lw": 0.8, "ls": "--", "color": "tab:orange"}
+        phase.plot(model["cycle"], model["phase_error_ps"], label="model", **style)
+        code.step(model["cycle"], model["integral_code"], where="post", **style)
+        gear.step(model["cycle"], model["gear"], where="post", **style)
+        phase.legend(fontsize=7, frameon=False)
+    phase.axhline(0.0, color="0.6", lw=0.6)
+    lock = first_lock(data)
+    if lock is not None:
+        for axis in axes:
+            axis.axvline(lock, color="tab:green", ls=":", lw=0.8)
+    gear.set_yticks(range(TRACKING_GEAR + 1), ["0", "1", "2", "track"])
+    gear.set_xlabel("reference cycle")
+    phase.set_title(title, fontsize=9)
+
+
+def plot(folder, out, corner):
+    fig, axes = plt.subplots(3, 2, sharex="col", figsize=(8.0, 5.4), dpi=100,
+                             gridspec_kw={"width_ratios": (3, 1), "height_ratios": (3, 2, 1)})
+    for column, (name, model_name, title) in enumerate(PARTS):
+        model_path = folder / model_name
+        model = read(model_path) if model_path.is_file() else None
+        draw(axes[:, column], read(folder / name), model, title)
+    axes[0, 0].set_ylabel("phase error (ps)")
+    axes[1, 0].set_ylabel("integral code")
+    axes[2, 0].set_ylabel("gear")
+    fig.suptitle(f"lock at 3.2 GHz, {corner}", fontsize=10)
     fig.tight_layout()
+    out.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out)
     plt.close(fig)
-
-
-def corner_plot(runs, corner):
-    folder = runs / "spec" / "loop" / corner
-    data = read(folder / "lock.csv")
-    model_csv = folder / "model.csv"
-    model = read(model_csv) if model_csv.is_file() else None
-    out = PLOTS / f"lock_{corner}.png"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    plot(data, out, f"lock from the presets, {corner}", first_lock(data), model)
     return out
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("csv", type=Path, nargs="?", help="one CSV to plot, in place of the corners' runs")
-    parser.add_argument("png", type=Path, nargs="?", help="default beside the CSV")
+    parser.add_argument("folder", type=Path, nargs="?",
+                        help="one corner's loop bench run folder, in place of the sign-off runs")
+    parser.add_argument("--out", type=Path, help="PNG for a given folder (default plots/lock_<folder name>.png)")
     parser.add_argument("--corner", action="append", choices=CORNERS,
                         help="corner to plot from the sign-off runs (default every corner)")
     parser.add_argument("--runs", type=Path, default=RUNS,
-                        help=f"signoff's output folder (default {RUNS.relative_to(ROOT)})")
-    parser.add_argument("--model", type=Path, help="the model's CSV to draw beside a single CSV")
-    parser.add_argument("--title")
+                        help=f"the loop bench's folder of a sign-off run (default {RUNS.relative_to(ROOT)})")
     args = parser.parse_args(argv)
     try:
-        if args.csv:
-            data = read(args.csv)
-            out = args.png or args.csv.with_suffix(".png")
-            out.parent.mkdir(parents=True, exist_ok=True)
-            plot(data, out, args.title, first_lock(data), read(args.model) if args.model else None)
-            written = [out]
+        if args.folder:
+            out = args.out or PLOTS / f"lock_{args.folder.name}.png"
+            written = [plot(args.folder, out, args.folder.name)]
         else:
-            written = [corner_plot(args.runs, corner) for corner in args.corner or CORNERS]
+            written = [plot(args.runs / corner, PLOTS / f"lock_{corner}.png", corner)
+                       for corner in args.corner or CORNERS]
     except (OSError, ValueError) as exc:
         print(f"plot_lock: {exc}", file=sys.stderr)
         return 1

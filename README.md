@@ -74,7 +74,10 @@ preset and any start command clears lock and restarts the sequence.
 
 In preset mode the sequence goes from START to CLOSE with the TM and integral presets. With track
 mode as well, CLOSE goes straight to TRACK with the loss-of-lock rules armed, and lock is flagged by
-the usual rule; a loss or a timeout then closes again through the ladder. Track mode alone does nothing.
+the usual rule; a loss or a timeout then closes again through the ladder. In that mode the pgain lines
+show the tracking pgain (the TRACK register's value scaled by M) from reset through START and CLOSE, so
+no proportional line switches when tracking begins. Every other closing holds pgain at 0 until its first
+rung. Track mode alone does nothing.
 
 ### Registers
 
