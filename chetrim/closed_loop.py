@@ -128,6 +128,10 @@ START_CYCLE_FROM = 0.5  # part of a reference cycle after its edge from which it
 # detector output levels below vdda, for the latch's state at the operating point
 LATCH_HIGH_DROP, LATCH_LOW_DROP = 0.05, 0.45
 LATCH_HELD = 0.2  # V between bb_p and bb_n for a resolved latch
+# The operating point falls back on gmin stepping, which drops a nodeset, and the slave's standing data
+# current then puts the latch on the master's side. A current across the outputs of four times that
+# standing current, in the operating point only, tips the latch; it moves them by about 40 mV.
+LATCH_FORCE = 10e-6
 
 
 class LoopError(RuntimeError):
@@ -348,13 +352,14 @@ def held_top(work, currents, top=TOP):
     return path
 
 
-def latch_nodeset(settings, decision):
-    """.nodeset lines that put the detector's output latch in the state of a decision."""
+def latch_lines(settings, decision):
+    """Operating point lines that put the detector's output latch in the state of a decision."""
     vdd, vddd = settings["vdd"], settings["vddd"]
     high, low = vdd - LATCH_HIGH_DROP, vdd - LATCH_LOW_DROP
     plus, minus = (high, low) if decision else (low, high)
-    return (f".nodeset v(xcore.bb_p)={plus:.4g} v(xcore.bb_n)={minus:.4g} "
-            f"v(bb)={vddd if decision else 0:.4g}")
+    lowered, raised = ("xcore.bb_n", "xcore.bb_p") if decision else ("xcore.bb_p", "xcore.bb_n")
+    return (f".nodeset v(xcore.bb_p)={plus:.4g} v(xcore.bb_n)={minus:.4g} v(bb)={vddd if decision else 0:.4g}\n"
+            f"Ilatch {lowered} {raised} {LATCH_FORCE:.3g}")
 
 
 def latch_state(voltages):
@@ -369,7 +374,7 @@ def operating_point_deck(settings, tm, code, top, track=0, decision=None):
     vddd = settings["vddd"]
     held = "\n".join(f"V{node} {node} 0 {vddd if level else 0}"
                      for node, level in preset_outputs(tm, code, track).items())
-    latch = "" if decision is None else latch_nodeset(settings, decision)
+    latch = "" if decision is None else latch_lines(settings, decision)
     return f"""* chetrim loop operating point
 {common(settings, Timing(1.0), top)}
 {held}

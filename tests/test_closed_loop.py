@@ -162,10 +162,15 @@ def test_track_mode_deck_drives_the_pgain_lines_high_from_the_operating_point(mo
     assert "l_pg0" in bridge_lines(deck, "Adac_low")
 
 
-@pytest.mark.parametrize("decision, plus, minus, bb", [(1, "2.45", "2.05", "1.2"), (0, "2.05", "2.45", "0")])
-def test_latch_nodeset_follows_the_decision(decision, plus, minus, bb):
-    line = closed_loop.latch_nodeset({"vdd": 2.5, "vddd": 1.2}, decision)
-    assert f"v(xcore.bb_p)={plus}" in line and f"v(xcore.bb_n)={minus}" in line and f"v(bb)={bb}" in line
+@pytest.mark.parametrize("decision, plus, minus, bb, force", [
+    (1, "2.45", "2.05", "1.2", "Ilatch xcore.bb_n xcore.bb_p 1e-05"),
+    (0, "2.05", "2.45", "0", "Ilatch xcore.bb_p xcore.bb_n 1e-05"),
+])
+def test_latch_lines_follow_the_decision(decision, plus, minus, bb, force):
+    nodeset, current = closed_loop.latch_lines({"vdd": 2.5, "vddd": 1.2}, decision).splitlines()
+    assert f"v(xcore.bb_p)={plus}" in nodeset and f"v(xcore.bb_n)={minus}" in nodeset and f"v(bb)={bb}" in nodeset
+    # the source draws its current from the first node, which falls
+    assert current == force
 
 
 def test_latch_state_reads_the_side_and_refuses_a_balanced_latch():
