@@ -558,3 +558,11 @@ CI ran past its time
    settle 2.5 ns instead of 5 (the duty moves 0.02% from 2.5 ns on, tt sample 1), the detector's search
    takes ten steps (0.1 ps over the span) instead of twelve, and `make check-bias` runs beside the
    sign-off in `.ci/run`.
+
+The in-lock operating point kept the detector's latch on the master's side
+   The whole loop's operating point is solved with gmin stepping, which drops a nodeset, so the
+   nodeset of bb_p, bb_n and bb left the slave latch where the standing current of its data pair
+   puts it: on the side of the master, which follows the held divided clock (bb = 1). The first
+   `signoff sim` loop run at tt asked for bb = 0 and stopped at the check of the solved state
+   (bb_p - bb_n = +0.429 V). A current of 10 uA across the outputs, in the operating point deck only,
+   tips the latch (-0.478 V in a copy of that deck) and is gone in the transient.
