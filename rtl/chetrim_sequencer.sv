@@ -283,8 +283,8 @@ module chetrim_sequencer (
 
   assign tracking     = state == TRACK;
   assign direct_start = preset_mode && track_mode;
-  assign step     = tracking ? track_step : rung_step;
-  assign reversal = have_previous && decision != previous;
+  assign step         = tracking ? track_step : rung_step;
+  assign reversal     = have_previous && decision != previous;
 
   always_comb begin
     state_n          = state;
