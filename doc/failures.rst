@@ -566,3 +566,16 @@ The in-lock operating point kept the detector's latch on the master's side
    `signoff sim` loop run at tt asked for bb = 0 and stopped at the check of the solved state
    (bb_p - bb_n = +0.429 V). A current of 10 uA across the outputs, in the operating point deck only,
    tips the latch (-0.478 V in a copy of that deck) and is gone in the transient.
+
+The in-lock runs still start away from the loop's lock point
+   With every proportional line held from the operating point, the summing-node current of the runs
+   started in lock is settled from the first cycle: in the `signoff sim` loop and dither runs at tt,
+   the first cycle lies 0.5 to 3.7 nA from every later cycle at the same detector state once the code
+   difference is taken out at the characterised 47.55 nA a code. The check at equal code still finds
+   no match, because both runs leave their start. The detector's decision in the whole loop changes
+   sides near -7.5 ps of measured phase error (the settling run dithers near -11 ps), against the
+   0.75 ps of the detector's own bench, and the probe's lock code (1162.03, measured at code 1032 and
+   carried 130 codes by the open loop's slope) lies 2.2 to 2.4 codes below the code at which the
+   loop sits (1164.46 in the loop run, 1162 + 2.16 in the dither run). Each run therefore slews for
+   six cycles with bb = 1 before it dithers, which is the drop that row lock_held counts. A start at
+   the loop's own decision point and a second probe at the run's code would remove both.
