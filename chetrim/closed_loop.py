@@ -1119,10 +1119,16 @@ def settled_start(rows, run, ref_edges, period, integral_lsb_a, vddd, name):
         return
     limit = integral_lsb_a / 2
     spice.figure("start_limit_na", limit * 1e9)
+    corrected, same_side = measure.start_difference_corrected(currents, bb, codes, tail, integral_lsb_a)
+    if corrected is not None:
+        spice.figure("start_corrected_diff_na", corrected * 1e9)
+        print(f"loop: {name}: with each code's distance taken out at {integral_lsb_a * 1e9:.2f} nA a code, the first "
+              f"cycle lies {corrected * 1e9:+.1f} nA from the mean of cycles {', '.join(str(k) for k in same_side)} "
+              f"at bb = {bb[0]}")
     if difference is None:
         spice.figure("start_settled", 0, "{:d}")
         print(f"loop: {name}: none of the last {tail} cycles holds bb = {bb[0]} and code {codes[0]} as the first "
-              f"does, so the start is not shown settled")
+              f"does, so the start is not shown settled at an equal code")
         return
     settled = abs(difference) <= limit
     spice.figure("start_current_diff_na", difference * 1e9)

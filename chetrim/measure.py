@@ -294,3 +294,21 @@ def start_difference(currents, bb, codes, tail):
     if not matching:
         return None, []
     return float(currents[0] - np.mean(currents[matching])), matching
+
+
+def start_difference_corrected(currents, bb, codes, tail, lsb_a):
+    """(first cycle's current less the code-corrected mean of the last cycles at its decision, their indices).
+
+    Each matching cycle's current is moved by its integral code's distance
+    from the first cycle's at lsb_a a code. With no cycle at the first
+    decision, the difference is None.
+    """
+    if not lsb_a > 0:
+        raise MeasureError("the integral LSB must be a positive current")
+    start_difference(currents, bb, codes, tail)
+    currents = np.asarray(currents, float)
+    matching = [k for k in range(currents.size - tail, currents.size) if int(bb[k]) == int(bb[0])]
+    if not matching:
+        return None, []
+    corrected = [currents[k] - (codes[k] - codes[0]) * lsb_a for k in matching]
+    return float(currents[0] - np.mean(corrected)), matching

@@ -277,3 +277,107 @@ plan was fixed for each, and the last column names what covers it now.
      - minor
      - The buffer has its own VBE/R reference, which TC does not move.
      - Row output_swing at every corner with TC 0, 16 and 31: worst 319.2 mV at slow with TC 0.
+
+Review of the corners, and of the plan for their repairs
+--------------------------------------------------------
+
+Findings 34 to 38 come from a reading of the release that closed the logic, the model and the corners:
+its block netlists, the loop and dither benches, the pending list and the phase-noise estimate, with
+short decks of single blocks and of the ring, bias and DAC deck. Findings 39 to 43 come from a reading
+of the plan for the repairs against the logic and benches. The plan was fixed for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - The transistor run started in lock and the dither run solved their operating point with every
+       proportional line at 0, and the logic applied the tracking pgain at the first acting edge, so
+       each run opened with a gear change from 0 to 4 and was measured inside its settling.
+     - serious
+     - In preset and track mode the logic shows the tracking pgain from reset, and the runs hold every
+       proportional line from the operating point; the detector's latch is solved in its state at the
+       first edge.
+     - ``tests/logic/tb_filter.sv`` and the cocotb ``track_start`` cases (pgain constant from reset
+       to tracking). Loop and dither benches print ``start_current_diff_na`` and ``start_settled``.
+       @@F34@@
+   * - 35
+     - Row random_jitter was met at 5.83 ps only through a linearised detector at the model's
+       noiseless dither, which put the tracking loop at 23 MHz. With the noise that the estimate
+       itself finds, the loop is slew-limited: the DCO's own time error from one reference cycle to
+       the next (about 7 ps) exceeds the tracking step (about 3 ps).
+     - serious
+     - Jitter estimated in the time domain (``chetrim/jitter.py``): the model's tracking loop driven
+       for 2^18 reference cycles by seeded noise shaped to each source group's spectrum. The
+       bandgap's output mirrors sit on a low-passed copy of its mirror gate, with a start-up bypass.
+     - Row random_jitter from the time-domain run, with its largest excursion, losses of lock,
+       bandwidth, the linear figure at 4 MHz and each group's share printed (model bench at tt).
+       @@F35@@
+   * - 36
+     - Every pgain cell hangs on one reference gate line (17 pF on 4.3 kΩ, 74 ns), so a gear change
+       couples charge that settles with that time constant. This is the common cause of rows
+       prop_gear_settling, model_peak_error, model_settling and lock at slow.
+     - serious
+     - A low-impedance reference for the switch's cells, or cells that couple no charge into it.
+       Taken up after the datasheet, since those rows have three recorded attempts.
+     - Pending: row prop_gear_settling (gear bench) and the rows it holds open. @@F36@@
+   * - 37
+     - ``.ci/run`` took 111 minutes on 8 cores against 75 allowed. Transient time is device
+       evaluation, the default solver was Sparse 1.3, and the prop fault reran the 150 ns gear run at
+       every corner.
+     - serious
+     - KLU for every deck without a noise analysis, with Sparse as a fallback; the gear run is a
+       bench of its own; the companion fault is aimed at the bias bench's static mean (row
+       bias_prop_mean); the divider and output buffer skip runs whose result is already known.
+     - The README's CI-time table. @@F37@@
+   * - 38
+     - The drift bench runs at TM 150, the 3.2 GHz band only at tt, and the best TC code moves by up to
+       eight steps with the band.
+     - minor
+     - Drift at the bands of 2.0 and 3.2 GHz at every corner, as ``make drift-bands``; TC is trimmed
+       for each M in use.
+     - The README's drift table by band and corner (``drift_bands`` bench, schematic).
+   * - 39
+     - Solving the in-lock operating point at the tracking pgain alone adds a second gear change,
+       because the reset and the START and CLOSE states drive pgain 0.
+     - serious
+     - The logic shows the tracking pgain from reset through START and CLOSE in preset and track
+       mode.
+     - As for finding 34.
+   * - 40
+     - With the lines at tracking from the start, a probe that removes only the always-on code
+       leaves about ±2.3 integral LSB of the tracking step in the lock code.
+     - serious
+     - The probe removes (pgain + always-on code) × step/2, averaged with the sign of bb, and the
+       runs print the lock point reached beside the model's.
+     - Loop and dither benches (``lock_code`` and the printed lock points). @@F40@@
+   * - 41
+     - A settled-start check of the tail gate averaged over four cycles within a quarter of the
+       tracking swing passes an unsettled run and can fail a settled one.
+     - serious
+     - The summing-node current in the first cycle is compared with the last cycles at the same bb
+       state and integral code, within half an integral LSB.
+     - ``chetrim/measure.py`` with its tests; ``start_current_diff_na`` in the loop and dither
+       benches. @@F41@@
+   * - 42
+     - A low-pass on a block's own reference line holds the charge of every gear change and code step
+       for microseconds.
+     - serious
+     - The filter is inside the bandgap, on a copy of its mirror gate that feeds only its output
+       mirrors, outside the amplifier's loop and loaded by no switching cell; the bypass is timed from
+       enable inside the bandgap.
+     - Bias bench at every corner (row bias_prop_mean and the bench's own checks), bias start-up run
+       in the characterisation (0.56, 0.88 and 0.44 µs at tt, slow and fast), cold start (row
+       cold_start).
+   * - 43
+     - A fault is caught only on a row that passes without it, and a rerun of the model bench costs
+       about 2,600 s of CPU.
+     - serious
+     - The model-row fault bandgap_weak_kick is aimed at row cold_start, which passes at every corner.
+     - Fault bandgap_weak_kick: cold start 11.53, 11.58 and 11.49 µs with the fault (`signoff sim`
+       model on a patched copy). @@F43@@

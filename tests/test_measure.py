@@ -304,3 +304,22 @@ def test_start_difference_without_a_matching_cycle_is_none():
 def test_start_difference_refuses_garbled_input(currents, bb, codes, tail):
     with pytest.raises(measure.MeasureError):
         measure.start_difference(currents, bb, codes, tail)
+
+
+def test_corrected_start_difference_takes_out_the_code_distance():
+    lsb = 47.5e-9
+    currents = [1e-3, 1e-3 + 2 * lsb + 3e-9, 1e-3 - 40e-9, 1e-3 + 2 * lsb + 3e-9]
+    bb, codes = [1, 1, 0, 1], [1162, 1164, 1163, 1164]
+    difference, matching = measure.start_difference_corrected(currents, bb, codes, 3, lsb)
+    assert matching == [1, 3]
+    assert difference == pytest.approx(-3e-9, abs=1e-12)
+    # the sign of the code correction matters: a swapped one gives about 2 LSB
+    assert abs(difference) < lsb / 4
+
+
+def test_corrected_start_difference_without_a_matching_side_or_with_bad_input():
+    assert measure.start_difference_corrected([1.0, 2.0, 3.0], [1, 0, 0], [5, 5, 5], 2, 1e-8) == (None, [])
+    with pytest.raises(measure.MeasureError):
+        measure.start_difference_corrected([1.0, 2.0], [1, 1], [5, 5], 1, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.start_difference_corrected([1.0, float("nan")], [1, 1], [5, 5], 1, 1e-8)
