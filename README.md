@@ -130,8 +130,8 @@ the sampled model. Runs named `signoff sim` are `signoff sim signoff/chetrim.tom
 | Cold start, worst over M, closing phase and residual | 6.006 µs | 6.074 µs | 6.006 µs | at most 10 µs | model, `signoff sim` model of this release |
 | Dither in tracking, worst over M = 5 to 8 and the lock point | 7.27 ps | 9.56 ps | 10.44 ps | at most 10 ps | model, `signoff sim` model |
 | Lock from the four starts (±200 ps, ±8 LSB), worst | 32 cycles | 33 cycles | 29 cycles | | model, `signoff sim` model of this release |
-| Random jitter, 10 kHz to 50 MHz at 3.2 GHz | 193 ps rms | | | at most 8 ps, stretch 5 ps | model driven by the schematic's estimated noise, `signoff sim` model of this release |
-| Jitter runs: tracking bandwidth, largest phase error, losses of lock | 1.17 MHz, 2.28 ns, 2498 | | | bandwidth about 4 MHz | model driven by the schematic's estimated noise, `signoff sim` model of this release |
+| Random jitter, 10 kHz to 50 MHz at 3.2 GHz | 6.42 ps rms | | | at most 8 ps, stretch 5 ps | model driven by the schematic's estimated noise, sign-off run of this release |
+| Jitter runs: tracking bandwidth, largest phase error, losses of lock | 8.13 MHz, 56.9 ps, 0 | | | bandwidth about 4 MHz | model driven by the schematic's estimated noise, sign-off run of this release |
 | Detector static phase error, and its 3σ range over 30 samples at tt | -6.06 to 5.82 ps | 3.73 ps | -2.74 ps | within ±15 ps | sign-off run, detector bench, schematic |
 | Logic bench failing checks | 0 of 1433 in 191 cases | | | 0 | `signoff sim` logic (Icarus and cocotb around the model) |
 | Lock in track mode from the presets, worst | 9 cycles | | | | model, `signoff sim` logic |
@@ -157,25 +157,26 @@ the loop's own dither, which every other run includes.
 
 | Run at tt, M = 8 | rms, 10 kHz to 50 MHz | Largest phase error | DCO advance a cycle | Losses of lock |
 |---|---|---|---|---|
-| no noise (dither only) | 1.76 ps | 2.8 ps | 0 | 0 |
-| ring stages alone | 3.34 ps (4.07 ps) | 21.6 ps (27.3 ps) | 2.37 ps (2.83 ps) | 0 (0) |
-| tail mirror alone | 2.87 ps (2.87 ps) | 15.6 ps (15.9 ps) | 2.11 ps (2.11 ps) | 0 (0) |
-| DACs alone | 2.42 ps (2.42 ps) | 18.1 ps (17.5 ps) | 2.12 ps (2.12 ps) | 0 (0) |
-| bandgap alone | 142.3 ps (1.73 ps) | 1.90 ns (6.0 ps) | 6.57 ps (3.37 ps) | 1761 (0) |
-| every group | 193.0 ps (7.89 ps) | 2.28 ns (66.7 ps) | 7.52 ps (5.21 ps) | 2498 (0) |
-| tracking bandwidth, every group | 1.17 MHz (7.35 MHz) | | | |
-| linearised loop held to 4 MHz, every group | 25.1 ps (12.4 ps) | | | |
+| no noise (dither only) | 1.77 ps (1.76 ps) | 2.8 ps (2.8 ps) | 0 | 0 (0) |
+| ring stages alone | 2.97 ps (3.34 ps) | 18.9 ps (21.6 ps) | 2.11 ps (2.37 ps) | 0 (0) |
+| tail mirror alone | 2.88 ps (2.87 ps) | 14.3 ps (15.6 ps) | 2.11 ps (2.11 ps) | 0 (0) |
+| DACs alone | 2.42 ps (2.42 ps) | 17.7 ps (18.1 ps) | 2.12 ps (2.12 ps) | 0 (0) |
+| bandgap alone | 1.73 ps (142.3 ps) | 6.0 ps (1.90 ns) | 2.87 ps (6.57 ps) | 0 (1761) |
+| every group | 6.42 ps (193.0 ps) | 56.9 ps (2.28 ns) | 4.55 ps (7.52 ps) | 0 (2498) |
+| tracking bandwidth, every group | 8.13 MHz (1.17 MHz) | | | |
+| linearised loop held to 4 MHz, every group | 11.65 ps (25.1 ps) | | | |
 
-Figures in parentheses come from the same bench with the bandgap's output mirrors on a low-passed
-copy of its mirror gate (right panel of the plot below). With the present bandgap the DCO moves
-7.5 ps rms a cycle on its own, against a tracking proportional step of about 3 ps, so the loop is
-slew-limited. Its detector then runs one way for 32 cycles or more in 2498 stretches (58,734 cycles
-flagged in all), and the bandgap's unit current sets the figure. With the filter no loss is flagged,
-the bandgap, tail mirror and DACs alone stay under the budget's 4 ps each, and the ring stages reach
-4.07 ps, as the kicked transient's impulse sensitivity moves from 0.525 to 0.555 ps/fC rms with the
-new bias start. Together the groups give 7.89 ps against a root sum of squares of 5.8 ps, because
-the combined noise lowers the detector's gain. The runs with the filter were made on a copy of the
-bandgap that this release does not yet hold.
+The first figures come from the model bench of the sign-off run of this release at tt, with the
+bandgap's output mirrors on a low-passed copy of its mirror gate. The figures in parentheses come
+from the same bench with the bandgap of the previous release, whose output mirrors hang on the
+mirror gate itself (left panel of the plot below). There the DCO moves 7.5 ps rms a cycle on its
+own, against a tracking proportional step of about 3 ps, so the loop is slew-limited. Its detector
+runs one way for 32 cycles or more in 2498 stretches (58,734 cycles flagged in all), and the
+bandgap's unit current sets the figure. With the filter no loss is flagged and every group alone
+stays under the budget's 4 ps. Together the groups give 6.42 ps against a root sum of squares of
+about 5.1 ps, because the combined noise lowers the detector's gain. The bandwidth that the same run
+measures, 8.13 MHz, lies above the specification's tracking bandwidth of about 4 MHz, and the
+linear estimate of a loop held to 4 MHz gives 11.65 ps (pending row tracking_bandwidth).
 
 ![Cold start, model at tt](plots/coldstart.png)
 
