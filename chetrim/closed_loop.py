@@ -239,24 +239,7 @@ def find_codes(settings, corner, fit_span=0):
         with ThreadPoolExecutor(2) as pool:
             fitted = list(pool.map(lambda code: open_loop_run(settings, ring, hold, tm, code), sides))
         runs.update({(tm, code): run for code, run in zip(sides, fitted)})
-        slope = wide_slope({code: run.f_hz for (at, code), run in runs.items() if at == tm}, slope)
-        print(f"loop: {slope / 1e6:.4f} MHz per LSB fitted over the open-loop runs within {fit_span} LSB")
     return OpenLoop(tm, lock_code, slope, {code: run for (at, code), run in runs.items() if at == tm})
-
-
-def wide_slope(freqs, secant):
-    """Integral step from a straight line through every run, or the secant's when they span too little.
-
-    The secant's last step can be a single code, whose step carries that
-    code's DNL, and the probe carries the slope over a hundred codes or more.
-    """
-    codes = sorted(freqs)
-    if len(codes) < 2 or codes[-1] - codes[0] < WIDE_SPAN:
-        return secant
-    slope = float(np.polyfit(codes, [freqs[code] for code in codes], 1)[0])
-    if slope <= 0:
-        raise LoopError("the ring does not speed up with the integral code")
-    return slope
 
 
 def worst_start(corner):
@@ -685,7 +668,6 @@ RING = ROOT / "blocks/ring.sp"
 CORE_KEPT_OUT = ("stage", "lift", "cmfb", "buf", "div_", "out_")
 CORE_NEEDED = ("xms", "xmr", "xmk", "xmn", "xmt1", "xmt2", "xmt3")
 FIT_SPAN = 48  # LSB each side of the open loop's lock code
-WIDE_SPAN = 32  # least span of the runs that set the probe's slope
 FIT_REACH = 160  # runs within this many LSB of the lock code enter the fit
 SETTLE_STEP = 20e-12
 SETTLE_OPTIONS = ".option method=gear reltol=1e-4"  # trap stalls on a near-tie in the detector in tracking
@@ -1193,7 +1175,7 @@ def dither_bench(settings, corner, integral_lsb_a=None):
     print(f"loop: the model's worst 16-cycle window at M = {M} is {window['window_pp_ps']:.2f} ps p-p, "
           f"with the lock point {point:.3f} LSB above a code")
 
-    open_loop = find_codes(settings, corner, FIT_SPAN)
+    open_loop = find_codes(settings, corner)
     tm, open_lock, slope = open_loop.tm, open_loop.lock_code, open_loop.slope
     saves = [f"v({n})" for n in RECORDED] + ["v(pad_p)", "v(pad_n)", SUM_CURRENT]
     step = 1 / (TARGET_HZ * DITHER_STEPS_PER_RING_CYCLE)

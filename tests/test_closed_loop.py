@@ -227,13 +227,3 @@ def test_lock_point_takes_the_proportional_share_and_the_drift():
 
 def model_corner_of(integral, pgain, always_on):
     return replace(nominal_corner("tt"), integral_step_hz=integral, pgain_step_hz=pgain, always_on_codes=always_on)
-
-
-def test_wide_slope_fits_every_run_and_not_a_one_code_step():
-    # 0.33 MHz a code, with a DNL of +0.03 MHz on the step from 1032 to 1033
-    freqs = {code: 3.18e9 + 0.33e6 * (code - 984) for code in (984, 1024, 1032, 1080)}
-    freqs[1033] = freqs[1032] + 0.36e6
-    assert closed_loop.wide_slope(freqs, 0.36e6) == pytest.approx(0.33e6, rel=0.01)
-    assert closed_loop.wide_slope({1032: 3.2e9, 1033: 3.20036e9}, 0.36e6) == 0.36e6
-    with pytest.raises(closed_loop.LoopError):
-        closed_loop.wide_slope({984: 3.2e9, 1080: 3.1e9}, 0.33e6)
