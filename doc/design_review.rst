@@ -305,7 +305,11 @@ of the plan for the repairs against the logic and benches. The plan was fixed fo
        first edge.
      - ``tests/logic/tb_filter.sv`` and the cocotb ``track_start`` cases (pgain constant from reset
        to tracking). Loop and dither benches print ``start_current_diff_na`` and ``start_settled``.
-       @@F34@@
+       In the sign-off run of this release the start at tt is settled with the code distance taken out
+       (-3.6 nA in the transistor run, -7.4 nA in the dither run, against 23.8 nA); no late cycle
+       held the first cycle's code. Rows lock_held, correction_sign and dither still miss at tt because
+       the runs start 14 codes from the loop's lock point (finding 40), and the bench stopped at slow
+       and fast (``signoff/pending``).
    * - 35
      - Row random_jitter was met at 5.83 ps only through a linearised detector at the model's
        noiseless dither, which put the tracking loop at 23 MHz. With the noise that the estimate
@@ -317,7 +321,9 @@ of the plan for the repairs against the logic and benches. The plan was fixed fo
        bandgap's output mirrors sit on a low-passed copy of its mirror gate, with a start-up bypass.
      - Row random_jitter from the time-domain run, with its largest excursion, losses of lock,
        bandwidth, the linear figure at 4 MHz and each group's share printed (model bench at tt).
-       @@F35@@
+       Sign-off run of this release: 6.42 ps at tt with the filter (193 ps without it in a `signoff
+       sim` run), largest phase error 56.9 ps, no loss of lock, bandwidth 8.13 MHz (pending row
+       tracking_bandwidth), 11.65 ps for a loop held to 4 MHz.
    * - 36
      - Every pgain cell hangs on one reference gate line (17 pF on 4.3 kΩ, 74 ns), so a gear change
        couples charge that settles with that time constant. This is the common cause of rows
@@ -325,7 +331,7 @@ of the plan for the repairs against the logic and benches. The plan was fixed fo
      - serious
      - A low-impedance reference for the switch's cells, or cells that couple no charge into it.
        Taken up after the datasheet, since those rows have three recorded attempts.
-     - Pending: row prop_gear_settling (gear bench) and the rows it holds open. @@F36@@
+     - Pending: row prop_gear_settling (gear bench) and the rows it holds open. 27.43, 27.69 and 27.37 ns at tt, slow and fast in the sign-off run of this release.
    * - 37
      - ``.ci/run`` took 111 minutes on 8 cores against 75 allowed. Transient time is device
        evaluation, the default solver was Sparse 1.3, and the prop fault reran the 150 ns gear run at
@@ -355,7 +361,8 @@ of the plan for the repairs against the logic and benches. The plan was fixed fo
      - serious
      - The probe removes (pgain + always-on code) × step/2, averaged with the sign of bb, and the
        runs print the lock point reached beside the model's.
-     - Loop and dither benches (``lock_code`` and the printed lock points). @@F40@@
+     - Loop and dither benches (``lock_code`` and the printed lock points). In the sign-off run the open loop's secant ended on a one-code step, and its slope (0.357 MHz a
+       code against 0.33 from runs 48 codes apart) put both runs 14 codes low (doc/failures.rst).
    * - 41
      - A settled-start check of the tail gate averaged over four cycles within a quarter of the
        tracking swing passes an unsettled run and can fail a settled one.
@@ -363,7 +370,7 @@ of the plan for the repairs against the logic and benches. The plan was fixed fo
      - The summing-node current in the first cycle is compared with the last cycles at the same bb
        state and integral code, within half an integral LSB.
      - ``chetrim/measure.py`` with its tests; ``start_current_diff_na`` in the loop and dither
-       benches. @@F41@@
+       benches. In the sign-off run no late cycle held the first cycle's code at tt; see finding 34.
    * - 42
      - A low-pass on a block's own reference line holds the charge of every gear change and code step
        for microseconds.

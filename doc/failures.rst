@@ -621,3 +621,19 @@ The in-lock runs still start away from the loop's lock point
    loop sits (1164.46 in the loop run, 1162 + 2.16 in the dither run). Each run therefore slews for
    six cycles with bb = 1 before it dithers, which is the drop that row lock_held counts. A start at
    the loop's own decision point and a second probe at the run's code would remove both.
+
+The probe carried a one-code slope over 118 codes
+   In the sign-off run at tt the open loop's secant on the integral code ended on a step from code 1032
+   to 1033, whose 0.357 MHz carries that code's DNL (0.324 MHz a code in the run before, 0.33 MHz from
+   the runs 48 codes either side). The probe carries the slope from the open loop's lock code to the
+   whole loop's, 118 codes, so the transistor run and the dither run started at code 1150 where the
+   loop sits at 1164: the dither window read 100.2 ps and nine of nine corrections went against the
+   decision. The fix is a line through every open-loop run within 48 codes, which both benches then
+   make. It was written and taken back before the release, since no sign-off run has made it yet.
+
+The in-lock runs stopped at slow and fast
+   In the sign-off run the transistor run started in lock ended at 20.86 ns at slow with a time step
+   too small in the ring's clamp npn13G2 (trap, on KLU and again on Sparse 1.3), where the same bench
+   had run through before the bandgap's output filter and KLU. At fast the operating point with 10 uA
+   across the detector's outputs left the latch at +0.006 V, unresolved, and the bench stopped at its
+   check. Neither is mended yet: every loop row at slow and fast is listed as not measured.

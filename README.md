@@ -115,19 +115,19 @@ the sampled model. Runs named `signoff sim` are `signoff sim signoff/chetrim.tom
 | Integral DAC, neighbouring codes alternating every 10 ns, worst mean error | 0.057 LSB | 0.061 LSB | 0.105 LSB | at most 0.25 LSB (project row) | `signoff sim` dac, schematic |
 | Integral DAC, carry step settled within 0.25 LSB | 1.42 ns | 3.16 ns | 1.17 ns | at most 2 ns (project row) | `signoff sim` dac, schematic |
 | Proportional step, always-on share | 0.373 MHz a code, 1.12 codes | 0.309, 1.27 | 0.452, 1.08 | | characterisation of the schematic in the model bench (`signoff sim` model of this release) |
-| Proportional switch charge-equivalent delay, worst over pgain | 0.54 ns | 0.63 ns | 0.47 ns | at most 1.5 ns (project row) | `signoff sim` prop, schematic |
-| Proportional switch mean with bb toggling, worst over pgain | 23.5 nA | 21.9 nA | 25.7 nA | at most 27 nA (project row) | `signoff sim` prop, schematic |
-| Proportional switch static mean, worst over pgain | 9.1 nA | 24.2 nA | 7.5 nA | at most 27 nA (bias bench's own check) | `make check-bias` of this release, schematic |
-| Proportional switch, a gear change (0 to 160, 24, 8, 4) settled within 7% | 27.4 ns | 27.5 ns | 27.3 ns | at most 10 ns (project row) | `signoff sim` prop, schematic |
+| Proportional switch charge-equivalent delay, worst over pgain | 0.56 ns | 0.69 ns | 0.44 ns | at most 1.5 ns (project row) | sign-off run, prop bench, schematic |
+| Proportional switch mean with bb toggling, worst over pgain | 19.8 nA | 18.1 nA | 22.6 nA | at most 27 nA (project row) | sign-off run, prop bench, schematic |
+| Proportional switch static mean, worst over pgain | 9.1 nA | 24.2 nA | 7.5 nA | at most 27 nA (project row bias_prop_mean) | sign-off run, bias bench, schematic |
+| Proportional switch, a gear change (0 to 160, 24, 8, 4) settled within 7% | 27.4 ns | 27.7 ns | 27.4 ns | at most 10 ns (project row) | sign-off run, gear bench, schematic |
 | Detector offset and hysteresis (flip points) | 0.76 and 0.63 ps | 4.63 and 1.76 ps | -2.13 and 1.27 ps | offset within ±15 ps | characterisation of the schematic in the model bench (`signoff sim` model of this release) |
-| Drift at fixed codes, best TC code | 0.18% (TC 10) | 0.95% (TC 4) | 0.82% (TC 12) | within ±2%, stretch ±1% | `signoff sim` drift, schematic |
+| Drift at fixed codes, best TC code | 0.10% (TC 11) | 0.88% (TC 5) | 0.73% (TC 13) | within ±2%, stretch ±1% | sign-off run, drift bench, schematic |
 | Unit current slope at TC 0, 16 and 31 | -402, +278, +790 ppm/K | -492, +144, +627 | -208, +511, +1048 | about -400 to +800 ppm/K | `signoff sim` drift, schematic |
 | Output swing into 100 Ω differential, worst of TC 0, 16 and 31 | 380.6 mV | 324.7 mV | 436.4 mV | at least 300 mV | `signoff sim` outbuf, schematic |
 | Output duty at 3.2 GHz, and its 3σ range over 20 mismatch samples | 50.0%, 48.61 to 51.57% | 50.0%, 48.35 to 51.85% | 49.99%, 48.80 to 51.37% | 47 to 53% | `signoff sim` outbuf, schematic |
 | Output buffer power, ring power | 11.5 and 15.0 mW | 9.9 and 14.4 mW | 13.5 and 16.0 mW | | `signoff sim` outbuf, schematic |
 | Band-search count errors | 0 | 0 | 0 | 0 (project row) | `signoff sim` divider, schematic |
 | First divided edge after the divider's release, and its spread over one ÷4 period | 3.44 and 1.09 ns | 3.51 and 1.09 ns | 3.39 and 1.09 ns | | `signoff sim` divider, schematic |
-| Cold start, worst over M, closing phase and residual | 6.006 µs | 6.074 µs | 6.006 µs | at most 10 µs | model, `signoff sim` model of this release |
+| Cold start, worst over M, closing phase and residual | 6.027 µs | 6.051 µs | 6.021 µs | at most 10 µs | model, sign-off run of this release |
 | Dither in tracking, worst over M = 5 to 8 and the lock point | 7.27 ps | 9.56 ps | 10.44 ps | at most 10 ps | model, `signoff sim` model |
 | Lock from the four starts (±200 ps, ±8 LSB), worst | 32 cycles | 33 cycles | 29 cycles | | model, `signoff sim` model of this release |
 | Random jitter, 10 kHz to 50 MHz at 3.2 GHz | 6.42 ps rms | | | at most 8 ps, stretch 5 ps | model driven by the schematic's estimated noise, sign-off run of this release |
@@ -255,55 +255,65 @@ from time zero as in the circuit.
 
 | Figure | tt | slow | fast | Specification | Run |
 |---|---|---|---|---|---|
-| Band, open-loop lock code, settling-run and whole-loop lock code | TM 152; 1032.5, 1160.8, 1162.2 | TM 206; 1015.0, 1160.8, 1152.2 | TM 105; 1024.0, 1137.7, 1141.0 | | loop bench |
-| Cycles to lock from the worst start | 30 (model 27) | 45 (model 32) | 30 (model 30) | at most 40 | settling run |
-| Lock drops after the first lock | 1 | 1 | 1 | 0 | settling run (none) and transistor run (one each) |
-| Peak phase error, circuit and model | -50.7 and 73.0 ps (30.5%) | 50.6 and -15.9 ps (219%) | -47.0 and -57.8 ps (18.8%) | within 20% | settling run against the model |
-| Settling time, circuit and model | 25 and 14 cycles (78.6%) | 35 and 15 (133%) | 23 and 15 (53.3%) | within 20% | settling run against the model |
-| Cycles with a wrong divided count, of ten | 0 | 0 | 0 | 0 (project row) | transistor run, schematic |
-| Cycle pairs whose phase moved against the decision, of nine | 4 | 9 | 3 | 0 (project row) | transistor run, schematic |
-| Phase in the ten cycles | 3.0 to 14.9 ps | 18.2 to 45.9 ps | -12.6 to 5.9 ps | | transistor run, schematic |
-| Highest npn13G2 VCE | 1.351 V | 1.276 V | 1.43 V | at most 1.6 V | transistor run, schematic |
-| Power from both supplies | 36.37 mW | 32.51 mW | 41.71 mW | at most 40 mW at tt | transistor run, schematic |
-| TIE at the pads over 16 cycles in tracking at the model's worst lock point | 26.08 ps (model 6.0 ps) | | | at most 10 ps | dither bench, transistors, started in lock |
+| Band, open-loop lock code, settling-run and whole-loop lock code | TM 152; 1032.4, 1160.6, 1150.0 | TM 206; 1015.3, 1161.1, 1151.8 | TM 105; 1024.0, 1137.0, 1140.8 | | loop bench |
+| Cycles to lock from the worst start | 35 (model 27) | 36 (model 32) | 31 (model 28) | at most 40 | settling run |
+| Lock drops after the first lock | 2 | | | 0 | settling run (1) and transistor run (1) |
+| Peak phase error against the model | 29.4% | 239.6% | 33.8% | within 20% | settling run against the model |
+| Settling time against the model | 78.6% | 68.4% | 81.8% | within 20% | settling run against the model |
+| Cycles with a wrong divided count, of ten | 0 | | | 0 (project row) | transistor run, schematic |
+| Cycle pairs whose phase moved against the decision, of nine | 9 | | | 0 (project row) | transistor run, schematic |
+| Highest npn13G2 VCE | 1.351 V | | | at most 1.6 V | transistor run, schematic |
+| Power from both supplies | 36.4 mW | | | at most 40 mW at tt | transistor run, schematic |
+| TIE at the pads over 16 cycles in tracking at the model's worst lock point | 100.2 ps (model 5.50 ps) | | | at most 10 ps | dither bench, transistors, started in lock |
 
-These figures come from `signoff sim` runs of the loop and dither benches of this release on the
-schematic. The pgain cells are switched at the sources of their sinks, as in the previous release;
-steered cells were tried and taken back, since with them the settling run did not lock within its 50
-cycles at tt and slow in a sign-off run (doc/failures.rst). Every gear change still disturbs the sum
-current for over 28 ns (row prop_gear_settling): a change to pgain 160 pulls the cells' shared
-reference gate down 15 mV and moves the cascode bias by 100 mV. The model, which takes each change as
-immediate, therefore agrees with the circuit only at fast, and lock at slow takes 45 cycles. The
-rows that miss stand in `signoff/pending`.
+These figures come from the sign-off run of this release on the schematic. At slow and fast the
+settling runs printed their figures, but the bench then stopped in its transistor run started in
+lock, so the sign-off voids every loop figure there (the figures above at slow and fast are those
+printed before the stop). At slow that run ends at 20.86 ns with a time step too small in one of the
+ring's clamp transistors, and at fast its operating point leaves the detector's latch unresolved.
+Both are listed in `signoff/pending` and in doc/failures.rst.
+
+In track mode the logic shows the tracking pgain from reset, so the runs started in lock hold every
+proportional line from the operating point, and the detector's latch is solved in its state at the
+first reference edge. Each run prints the summing-node current of its first cycle against the last
+cycles at the same decision and code, within half an integral LSB (``start_settled``), and against
+the last cycles at its decision with each code's distance taken out (``start_corrected_diff_na``).
+In the sign-off run at tt no late cycle held the first cycle's code, and the code-corrected
+difference, taken from the run's cycle table, is -3.6 nA in the transistor run and -7.4 nA in the dither run against a limit of 23.8 nA, so the start is settled.
+The runs still start away from the loop's lock point. The probe carries the lock code from the open
+loop to the whole loop by the open loop's slope, and in this run the secant ended on a one-code step
+whose DNL raised the slope to 0.357 MHz a code, so both runs started at code 1150 and slewed towards
+1164, where the loop sits. The dither window then reads 100.2 ps against the model's 5.50 ps. The same
+bench had given 5.79 ps against 5.99 ps in a `signoff sim` run before the bandgap filter and KLU,
+when its secant ended on an eight-code step.
+
+The pgain cells are switched at the sources of their sinks. Every gear change disturbs the sum
+current for over 27 ns (row prop_gear_settling, gear bench), because every cell hangs on one
+reference gate line, so the model, which takes each change as immediate, does not agree with the
+settling run within 20% at any corner.
 
 ## CI times
 
-The sign-off run of the previous release did not finish within the CI machine's 7200 s: its spec
-check alone took 6049 s there, and 5875 s on a clean clone here (8 cores), where the loop benches,
-last in the specification's order, ended 2768 to 3263 s after they started. This release cuts the
-time without changing what is measured: the loop bench makes its settling run and its transistor run
-side by side and the open loop's two fit runs together, the characterisation runs four decks at a
-time, the output buffer's mismatch samples settle 2.5 ns instead of 5 ns, the detector's search takes
-ten steps (0.1 ps resolution) instead of twelve, and `.ci/run` runs `make check-bias` beside the
-sign-off. A whole `.ci/run` of this release's code on a clean clone with an empty HOME took 6336 s
-(106 minutes) here on 8 cores and ended SIGNOFF OPEN with exit 0: 5492 s in the spec check and 828 s
-in the fault runs, which run the prop bench at three corners. That is still over the 75 minutes that
-CI is held to, and within some 860 s of the CI machine's 7200 s.
-The ngspice CPU of the benches that record it, by corner (tt, slow, fast), from the `signoff sim`
-runs of this release (several at once on 8 cores):
+The spec check of this release queues the loop and dither benches first, runs every deck without a
+noise analysis on KLU (a deck that fails on KLU runs again on Sparse 1.3, which .noise needs anyway),
+runs the proportional switch's gear run as a bench of its own, judges the bias bench in the sign-off
+(row bias_prop_mean) in place of a separate `make check-bias`, and aims the planted companion fault at
+that bench. A whole `.ci/run` of this release's code on a clean clone with an empty HOME took
+@@WALL@@ here on 8 cores and ended @@VERDICT@@: 3755 s in the spec check (24 of 39 items passed)
+and @@FAULTS@@ in the fault runs. @@OVER@@ Two `signoff sim` runs of the loop and dither benches ran
+beside its last 25 minutes. The ngspice CPU that the benches print, in that run (tt, slow, fast):
 
 | Bench | CPU |
 |---|---|
-| model (characterisation, model runs, and the jitter estimate at tt) | 1073 s at tt (23 s of it the jitter runs' Python), 735 and 604 s at slow and fast |
-| loop, both runs | 2832, 2896 and 3536 s (wall 2236, 2046 and 2908 s) |
-| dither | 2540 s at tt (wall 2268 s) |
-| prop, with the gear run | 897, 627 and 1463 s |
-| detector, one mismatch sample | 41 s at tt (ten search steps) |
-| drift | 521, 421 and 526 s (previous release) |
+| loop, both runs | 2196 s at tt; the bench stopped at slow and fast (`signoff/pending`) |
+| dither | 2068 s at tt |
+| model (characterisation, model runs, and the jitter runs at tt) | 1037, 614 and 516 s (24 s of Python for the jitter runs at tt) |
+| drift | 458, 509 and 418 s |
 | drift_bands, outside the sign-off | 2017, 2065 and 1739 s (`make drift-bands` of this release) |
-| ring | 1010 s at tt (a run of the previous release by hand) |
-| divider | 500, 1119 and 606 s (divider runs of the previous release; the dividers have not changed since) |
-| outbuf, one mismatch sample | 112 to 172 s with a 5 ns settle (previous release) |
+
+The other benches print no CPU figure. In `signoff sim` runs of this release at tt they took: ring
+859 s, divider 451 s (1082 s at slow), prop 480 s and gear 222 s, dac 253 s, detector 114 s and 41 s
+a mismatch sample, outbuf 110 s and about 53 s a mismatch sample, bias 54 s, logic 19 s.
 
 ## Use
 
