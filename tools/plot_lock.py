@@ -75,6 +75,12 @@ def plot(folder, out, corner):
     for column, (name, model_name, title) in enumerate(PARTS):
         model_path = folder / model_name
         model = read(model_path) if model_path.is_file() else None
+        # a run that stopped leaves its panel empty and says so, as a settling run alone still shows the lock
+        if column and not (folder / name).is_file():
+            axes[0, column].set_title(title, fontsize=9)
+            axes[0, column].text(0.5, 0.5, "run stopped,\nno cycles", ha="center", va="center",
+                                 transform=axes[0, column].transAxes, fontsize=8)
+            continue
         draw(axes[:, column], read(folder / name), model, title)
     axes[0, 0].set_ylabel("phase error (ps)")
     axes[1, 0].set_ylabel("integral code")

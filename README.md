@@ -287,6 +287,15 @@ whose DNL raised the slope to 0.357 MHz a code, so both runs started at code 115
 bench had given 5.79 ps against 5.99 ps in a `signoff sim` run before the bandgap filter and KLU,
 when its secant ended on an eight-code step.
 
+The lock transients below come from the loop bench folders of the same sign-off run (`make plots`).
+At slow and fast the transistor run stopped, so its panel is empty.
+
+![Lock at tt](plots/lock_tt.png)
+
+![Lock at slow](plots/lock_slow.png)
+
+![Lock at fast](plots/lock_fast.png)
+
 The pgain cells are switched at the sources of their sinks. Every gear change disturbs the sum
 current for over 27 ns (row prop_gear_settling, gear bench), because every cell hangs on one
 reference gate line, so the model, which takes each change as immediate, does not agree with the
