@@ -338,8 +338,8 @@ of the plan for the repairs against the logic and benches. The plan was fixed fo
        every corner.
      - serious
      - KLU for every deck without a noise analysis, with Sparse as a fallback; the gear run is a
-       bench of its own; the companion fault is aimed at the bias bench's static mean (row
-       bias_prop_mean); the divider and output buffer skip runs whose result is already known.
+       bench of its own, so the companion fault's rerun of the prop bench leaves it out; the bias
+       bench is judged in the sign-off (row bias_prop_mean); the divider and output buffer skip runs whose result is already known.
      - The README's CI-time table. @@F37@@
    * - 38
      - The drift bench runs at TM 150, the 3.2 GHz band only at tt, and the best TC code moves by up to

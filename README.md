@@ -306,8 +306,8 @@ settling run within 20% at any corner.
 The spec check of this release queues the loop and dither benches first, runs every deck without a
 noise analysis on KLU (a deck that fails on KLU runs again on Sparse 1.3, which .noise needs anyway),
 runs the proportional switch's gear run as a bench of its own, judges the bias bench in the sign-off
-(row bias_prop_mean) in place of a separate `make check-bias`, and aims the planted companion fault at
-that bench. A whole `.ci/run` of this release's code on a clean clone with an empty HOME took
+(row bias_prop_mean) in place of a separate `make check-bias`, and leaves the gear run out of the
+planted companion fault's rerun of the prop bench. A whole `.ci/run` of this release's code on a clean clone with an empty HOME took
 @@WALL@@ here on 8 cores and ended @@VERDICT@@: 3755 s in the spec check (24 of 39 items passed)
 and @@FAULTS@@ in the fault runs. @@OVER@@ Two `signoff sim` runs of the loop and dither benches ran
 beside its last 25 minutes. The ngspice CPU that the benches print, in that run (tt, slow, fast):
