@@ -308,9 +308,13 @@ noise analysis on KLU (a deck that fails on KLU runs again on Sparse 1.3, which 
 runs the proportional switch's gear run as a bench of its own, judges the bias bench in the sign-off
 (row bias_prop_mean) in place of a separate `make check-bias`, and leaves the gear run out of the
 planted companion fault's rerun of the prop bench. A whole `.ci/run` of this release's code on a clean clone with an empty HOME took
-@@WALL@@ here on 8 cores and ended @@VERDICT@@: 3755 s in the spec check (24 of 39 items passed)
-and @@FAULTS@@ in the fault runs. @@OVER@@ Two `signoff sim` runs of the loop and dither benches ran
-beside its last 25 minutes. The ngspice CPU that the benches print, in that run (tt, slow, fast):
+4520 s (75.3 minutes) here on 8 cores, just over the 75 minutes that CI is held to: 3755 s in the
+spec check (24 of 39 items passed) and 746 s in the fault runs. It ended SIGNOFF FAIL, because the
+loop bench's stops at slow and fast were not yet listed in `signoff/pending` and the companion fault,
+then aimed at the bias bench, stopped that bench instead of failing its row. Both are mended in the
+commits after it (pending rows, and the fault aimed back at the prop bench's row prop_mean, which adds
+the prop bench's three corners to the fault runs), and no whole `.ci/run` has run on them. Two `signoff sim` runs of the loop and dither benches ran
+beside its last 25 minutes until they were stopped. The ngspice CPU that the benches print, in that run (tt, slow, fast):
 
 | Bench | CPU |
 |---|---|
