@@ -637,3 +637,10 @@ The in-lock runs stopped at slow and fast
    had run through before the bandgap's output filter and KLU. At fast the operating point with 10 uA
    across the detector's outputs left the latch at +0.006 V, unresolved, and the bench stopped at its
    check. Neither is mended yet: every loop row at slow and fast is listed as not measured.
+
+The companion fault was not caught on the bias bench
+   Aimed at row bias_prop_mean, the planted fault prop_companion_full made the bias bench stop on its
+   own 27 nA check (6697 nA at tt) instead of printing a failing figure, and a stopped bench is no
+   catch, so the sign-off run of this release failed its fault check. The fault is aimed back at row
+   prop_mean of the prop bench, which prints the figure and fails it (6842 nA at tt, `signoff sim`
+   prop on a patched copy of the final code).
