@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/chetrim.toml
 
-.PHONY: all setup test loop check-bias drift-bands signoff plots clean
+.PHONY: all setup test loop dither-fine check-bias drift-bands signoff plots clean
 
 all: cosim
 
@@ -20,6 +20,10 @@ test: setup cosim filter
 
 loop: setup cosim
 	signoff sim $(CONFIG) loop --corner tt
+
+# the loop bench's window in lock at tt, run again at 200 steps a ring cycle, outside the sign-off
+dither-fine: setup cosim
+	signoff sim $(CONFIG) dither_fine --corner tt --out build/dither-fine | tee build/dither-fine.log
 
 check-bias: setup
 	signoff sim $(CONFIG) bias --corner tt,slow,fast -j 3 --out build/check-bias | tee build/check-bias.log

@@ -21,7 +21,6 @@ STATIC = 15e-9
 HALF_PERIOD = 10e-9
 HALF_PERIODS = 6
 SETTLE_BAND_LSB = 0.25
-COARSE_BAND_UNITS = 0.25
 MAX_STEP = 50e-12
 TAIL = 1e-9
 WARM = 3e-6
@@ -36,7 +35,6 @@ PAIRS = ((127, 128), (255, 256), (495, 496), (511, 512), (767, 768), (1023, 1024
          (1535, 1536), (1791, 1792))
 # static codes beside the pairs: both ends, the lower binary carries and a spread
 SPREAD = (0, 31, 32, 63, 64, 333, 700, 1500, 1900, INTEGRAL_TOP)
-COARSE_STEPS = (15, 16, 17, 16, 15, 127, 128, 127)
 
 INTEGRAL_LINES = [f"it{k}" for k in range(7)] + [f"ib{k}" for k in range(8)]
 COARSE_LINES = [f"tmc{k}" for k in range(15)] + [f"tmf{k}" for k in range(15)]
@@ -225,16 +223,9 @@ class Plan:
         # the first period is skipped, then whole periods only
         self.probes.append(("alternate", low, high, rows[2], rows[-1], first, high_row))
 
-    def coarse(self, tm):
-        before = self.steps[-1][2] if self.steps else None
-        row = self.add(INTEGRAL_HOLD, tm)
-        self.probes.append(("coarse_static", tm, row))
-        if before is not None and before != tm:
-            self.probes.append(("coarse_settle", before, tm, row))
-
 
 def plans():
-    """Two plans run side by side: the pairs split between them, the spread and the coarse steps in the second."""
+    """Two plans run side by side: the pairs split between them, and the spread in the second."""
     first, second = Plan(), Plan()
     for low, high in PAIRS[:5]:
         first.pair(low, high)
@@ -242,8 +233,6 @@ def plans():
         second.pair(low, high)
     for code in SPREAD:
         second.static(code)
-    for tm in COARSE_STEPS:
-        second.coarse(tm)
     return [first, second]
 
 
@@ -259,43 +248,27 @@ def static_currents(plan, data):
 
 
 def analyse(plan, data, lsb):
-    """Alternation errors, and settling times of one-code steps of both dacs, of one run."""
+    """Alternation errors, and settling times of one-code steps, of one run."""
     rows = schedule(plan.steps)
-    t, integral, coarse = data["time"], data["integral"], data["coarse"]
+    t, integral = data["time"], data["integral"]
 
-    def tail_mean(wave, row):
+    def tail_mean(row):
         start, stop = rows[row][:2]
-        return window_mean(t, wave, (start + stop) / 2, stop)
+        return window_mean(t, integral, (start + stop) / 2, stop)
 
-    errors, settles, coarse_settles = [], [], []
+    errors, settles = [], []
     for probe in plan.probes:
         kind = probe[0]
         if kind == "alternate":
             _, low, high, first, last, low_row, high_row = probe
             mean = window_mean(t, integral, rows[first][0], rows[last][1])
-            errors.append((low, high, mean - (tail_mean(integral, low_row) + tail_mean(integral, high_row)) / 2))
-        elif kind in ("settle", "coarse_settle") and abs(probe[2] - probe[1]) == 1:
+            errors.append((low, high, mean - (tail_mean(low_row) + tail_mean(high_row)) / 2))
+        elif kind == "settle" and abs(probe[2] - probe[1]) == 1:
             _, before, after, row = probe
             start, stop = rows[row][:2]
-            if kind == "settle":
-                band = SETTLE_BAND_LSB * lsb
-                settles.append((before, after, settle_time(t, integral, start + EDGE / 2, stop, tail_mean(integral, row), band)))
-            else:
-                band = COARSE_BAND_UNITS * coarse_step(plan, rows, t, coarse)
-                coarse_settles.append((before, after, settle_time(t, coarse, start + EDGE / 2, stop, tail_mean(coarse, row), band)))
-    return errors, settles, coarse_settles
-
-
-def coarse_step(plan, rows, t, coarse):
-    """One fine TM unit, from the static current at TM 16 and 17."""
-    means = {}
-    for probe in plan.probes:
-        if probe[0] == "coarse_static":
-            start, stop = rows[probe[2]][:2]
-            means[probe[1]] = window_mean(t, coarse, (start + stop) / 2, stop)
-    if 16 not in means or 17 not in means:
-        raise measure.MeasureError("TM 16 and 17 are needed for the fine step")
-    return means[17] - means[16]
+            settles.append((before, after, settle_time(t, integral, start + EDGE / 2, stop, tail_mean(row),
+                                                       SETTLE_BAND_LSB * lsb)))
+    return errors, settles
 
 
 def bias_state(settings, work, hold):
@@ -329,8 +302,8 @@ def main():
     work = settings["dir"]
     start = bias_state(settings, work, startup.bandgap_ic(settings, work))
     runs = plans()
-    names = ["integral", "coarse", "sum", "nk_integral", "ns_integral", "nk_coarse", "ns_coarse"]
-    probes = ["i(vintegral)", "i(vcoarse)", "v(sum)", "v(xintegral.nkt0)", "v(xintegral.nst0)", "v(xcoarse.nkc0)",
+    names = ["integral", "sum", "nk_integral", "ns_integral", "nk_coarse", "ns_coarse"]
+    probes = ["i(vintegral)", "v(sum)", "v(xintegral.nkt0)", "v(xintegral.nst0)", "v(xcoarse.nkc0)",
               "v(xcoarse.nsc0)"]
 
     def run(job):
@@ -342,7 +315,7 @@ def main():
     with ThreadPoolExecutor(PARALLEL) as pool:
         waves = list(pool.map(run, enumerate(runs)))
 
-    static, errors, settles, coarse_settles, headroom, sums = {}, [], [], [], [], []
+    static, errors, settles, headroom, sums = {}, [], [], [], []
     for plan, data in zip(runs, waves):
         for code, values in static_currents(plan, data).items():
             static.setdefault(code, []).extend(values)
@@ -356,16 +329,13 @@ def main():
     currents = {code: float(np.mean(values)) for code, values in static.items()}
     lsb, dnl, inl = linearity(currents)
     for plan, data in zip(runs, waves):
-        run_errors, run_settles, run_coarse = analyse(plan, data, lsb)
+        run_errors, run_settles = analyse(plan, data, lsb)
         errors += run_errors
         settles += run_settles
-        coarse_settles += run_coarse
     for low, high, error in errors:
         print(f"dac: {low}/{high} alternating, {error / lsb:+.3f} LSB from the mean of the static codes")
     for before, after, seconds in settles:
         print(f"dac: {before} to {after} settles in {seconds * 1e9:.3f} ns")
-    for before, after, seconds in coarse_settles:
-        print(f"dac: TM {before} to {after} settles in {seconds * 1e9:.3f} ns")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"dac: summing node {min(sums):.3f} to {max(sums):.3f} V; ngspice CPU {usage.ru_utime + usage.ru_stime:.0f} s")
 
@@ -375,7 +345,6 @@ def main():
     spice.figure("alt_error_lsb", measure.worst([abs(error) / lsb for _, _, error in errors]))
     spice.figure("memory_lsb", memory / lsb)
     spice.figure("settle_ns", measure.worst([seconds for _, _, seconds in settles]) * 1e9)
-    spice.figure("coarse_settle_ns", measure.worst([seconds for _, _, seconds in coarse_settles]) * 1e9)
     spice.figure("cascode_vds_v", measure.worst(headroom, min))
     return 0
 

@@ -1,5 +1,6 @@
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -7,8 +8,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from chetrim import measure, netlist, spice  # noqa: E402
-from chetrim.detector import (FIRST_EDGE, PERIOD, fixture, flip_points, run_retried, search,  # noqa: E402
-                              starting_point)
+from chetrim.detector import (FIRST_EDGE, PERIOD, fixture, flip_search, joined_flips, run_retried,  # noqa: E402
+                              starting_point, transition_time)
 
 CLOCK_SIGNALS = ["ref", "fb", "bb_d", "bb", "i_pd_a", "i_pd_d"]
 
@@ -61,6 +62,19 @@ def clock_figures(data, settings):
     return measure.worst(clk_to_q), measure.worst(cmos_delay), power, high, low
 
 
+def pin_edges(data, vddd):
+    """20 to 80% times of the rising ref and fb edges at the detector's pins, after the first reference edge."""
+    after = FIRST_EDGE + PERIOD / 4
+    return (transition_time(data["time"], data["ref"], vddd, "rise", after)[0],
+            transition_time(data["time"], data["fb"], vddd, "rise", after)[0])
+
+
+def flip_figures(rising, falling):
+    """Offset as the pin skew midway between the flip points, and the hysteresis between them."""
+    rising_at, falling_at, skew, disagree = joined_flips(rising, falling)
+    return (rising_at + falling_at) / 2 + skew, rising_at - falling_at, disagree
+
+
 def main():
     settings = spice.corner()
     work = settings["dir"]
@@ -72,43 +86,50 @@ def main():
 
     start = starting_point(settings)
 
-    # clock to output, power and VCE
-    text = run_retried(lambda step: clock_deck(settings, step, vce_lines, start), settings, "clock")
-    vce = spice.measures(text).get("vce_max")
-    if vce is None:
-        raise spice.SimulationError("no vce_max in the clock run")
-    data = spice.read_wrdata(work / "clock.txt", CLOCK_SIGNALS)
-    clk_to_q, cmos_delay, power, high, low = clock_figures(data, settings)
-    print(f"detector: bb_p - bb_n swings from {low:.3f} V to {high:.3f} V")
+    # the clock run and the two flip searches need nothing of each other, so they run side by side
+    nominal = not settings["seed"]
+    with ThreadPoolExecutor(3) as pool:
+        clock_run = pool.submit(run_retried, lambda step: clock_deck(settings, step, vce_lines, start), settings,
+                                "clock") if nominal else None
+        flips = [pool.submit(flip_search, settings, start, direction) for direction in ("rising", "falling")]
 
-    # static phase error
-    switch, skew, disagree = search(settings, start)
-    offset = switch + skew
-    print(f"detector: output switches at fb {switch * 1e12:.3f} ps after ref at the sources, "
-          f"buffer skew {skew * 1e12:.3f} ps")
-    if disagree:
-        print(f"detector: {disagree} search steps near the switching point gave unlike decisions "
-              "on the two edges or on bb")
+        # clock to output, power, VCE and the pin edges, on the nominal run only
+        clock = None
+        if clock_run is None:
+            print(f"detector: mismatch sample {settings['seed']}, clock to output not run")
+        else:
+            text = clock_run.result()
+            vce = spice.measures(text).get("vce_max")
+            if vce is None:
+                raise spice.SimulationError("no vce_max in the clock run")
+            data = spice.read_wrdata(work / "clock.txt", CLOCK_SIGNALS)
+            clk_to_q, cmos_delay, power, high, low = clock_figures(data, settings)
+            ref_edge, fb_edge = pin_edges(data, settings["vddd"])
+            clock = clk_to_q, cmos_delay, power, vce, ref_edge, fb_edge
+            print(f"detector: bb_p - bb_n swings from {low:.3f} V to {high:.3f} V")
 
-    # flip points from each side, on the nominal run only, since mismatch samples would double the time
-    hysteresis = None
-    if not settings["seed"]:
-        rising, falling, flip_skew, flip_bad = flip_points(settings, start)
-        hysteresis = rising - falling
-        print(f"detector: flips at fb {(rising + flip_skew) * 1e12:.3f} ps rising and "
-              f"{(falling + flip_skew) * 1e12:.3f} ps falling")
-        if flip_bad:
-            print(f"detector: {flip_bad} flip-point steps gave a first decision off the forced side or unlike bb")
+        # flip points from each side; the offset lies midway between them
+        rising, falling = (future.result() for future in flips)
+        offset, hysteresis, disagree = flip_figures(rising, falling)
+        skew = (rising[1] + falling[1]) / 2
+        print(f"detector: flips at fb {(rising[0] + skew) * 1e12:.3f} ps rising and "
+              f"{(falling[0] + skew) * 1e12:.3f} ps falling at the pins, fb path "
+              f"{skew * 1e12:+.3f} ps from the sources' shift")
+        if disagree:
+            print(f"detector: {disagree} search steps gave unlike decisions on bb_p - bb_n and on bb")
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"detector: ngspice CPU {cpu:.0f} s")
     spice.figure("offset_ps", offset * 1e12)
-    spice.figure("clk_to_q_ps", clk_to_q * 1e12)
-    spice.figure("cmos_delay_ns", cmos_delay * 1e9)
-    spice.figure("pd_power_mw", power * 1e3)
-    spice.figure("vce_max_v", vce)
-    if hysteresis is not None:
-        spice.figure("hysteresis_ps", hysteresis * 1e12)
+    spice.figure("hysteresis_ps", hysteresis * 1e12)
+    if clock is not None:
+        clk_to_q, cmos_delay, power, vce, ref_edge, fb_edge = clock
+        spice.figure("clk_to_q_ps", clk_to_q * 1e12)
+        spice.figure("cmos_delay_ns", cmos_delay * 1e9)
+        spice.figure("pd_power_mw", power * 1e3)
+        spice.figure("vce_max_v", vce)
+        spice.figure("ref_edge_ps", ref_edge * 1e12)
+        spice.figure("fb_edge_ps", fb_edge * 1e12)
     return 0
 
 

@@ -2,6 +2,7 @@
 
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +22,9 @@ COUNT_CLOCK = 1.75e9  # clk4 at the top of the ring at the fast corner, 7 GHz
 RELEASE_CLOCK = 0.8e9  # clk4 at 3.2 GHz
 CLOCK_EDGE = 30e-12
 FMAX_LOW, FMAX_HIGH, FMAX_STEPS = 4e9, 12e9, 6
+# The fmax search starts where each corner's fmax was found, and a corner not listed starts at tt's.
+# A divider that has changed then costs more runs, never another figure.
+FMAX_START = {"tt": 12e9, "slow": 8.875e9}
 RELEASE = 0.5e-9
 RELEASE_STEPS = 8  # release instants across one clk4 period
 RELEASE_SPACING = 7.5e-9  # reset held for 1 ns before each release, the first fb edge within 5.5 ns
@@ -375,26 +379,52 @@ def judge_windows(data, plan, vddd, preset=None, tag=""):
     return wrong
 
 
-def top_frequency(passes, low=FMAX_LOW, high=FMAX_HIGH, steps=FMAX_STEPS):
-    """Highest frequency that passes, by bisection from high down to low, or 0 when low fails too.
+def top_frequency(passes, start=None, low=FMAX_LOW, high=FMAX_HIGH, steps=FMAX_STEPS):
+    """Highest frequency on a grid of (high - low) / 2**steps that passes, or 0 when low fails too.
 
-    The bottom of the range is run only when no midpoint passes, since a midpoint that divides
-    correctly already lies above it.
+    Without a start the whole range is bisected from high down. From a start the search strides out,
+    doubling each stride until the answer changes, and then halves the bracket, which takes two runs
+    when start is the answer. Since passing is monotonic in frequency, both end on the same grid point.
     """
-    if passes(high):
+    size = 1 << steps
+    spacing = (high - low) / size
+    known = {}
+
+    def test(index):
+        if index not in known:
+            known[index] = passes(low + index * spacing)
+        return known[index]
+
+    if start is None:
+        good, bad = 0, size
+        if test(size):
+            good = size
+    else:
+        first = min(max(round((start - low) / spacing), 0), size)
+        stride = 1
+        if test(first):
+            good = first
+            while good < size and test(min(good + stride, size)):
+                good, stride = min(good + stride, size), 2 * stride
+            bad = min(good + stride, size)
+        else:
+            bad = first
+            while bad > 0 and not test(max(bad - stride, 0)):
+                bad, stride = max(bad - stride, 0), 2 * stride
+            good = max(bad - stride, 0)
+    if good == size:
         print("divider: the top of the search range divides correctly, so fmax_ghz is a lower bound")
         return high
-    bottom = low
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if passes(middle):
-            low = middle
+    while bad - good > 1:
+        middle = (good + bad) // 2
+        if test(middle):
+            good = middle
         else:
-            high = middle
-    if low == bottom and not passes(bottom):
+            bad = middle
+    if good == 0 and not test(0):
         print("divider: the bottom of the search range fails")
         return 0.0
-    return low
+    return low + good * spacing
 
 
 def average(t, values, start, stop):
@@ -418,64 +448,30 @@ def main():
 
     hold = "\n".join(startup.bandgap_ic(settings, work))
 
-    # every ratio at 3.2 GHz, with count windows at 800 MHz
-    ratio_errors = 0
-    count_errors = 0
-    vce = []
-    for m_code in range(4):
+    # every run is independent of the others, so all start at once and the fmax search runs beside them
+    def ratio_run(m_code):
         m = 5 + m_code
         tag = f"ratio_m{m}"
         stop = stop_time(RATIO_FREQUENCY, m)
         plan = schedule(RATIO_WINDOWS[m], stop)
         text = spice.run(deck(settings, RATIO_FREQUENCY, m_code, RATIO_SWING, stop, tag,
                               [RELEASE], plan, vce_lines=vce_lines, hold=hold), work, tag)
-        found = spice.measures(text)
-        if "vce_max" not in found:
-            raise spice.SimulationError(f"{tag}: no vce_max in the log")
-        vce.append(found["vce_max"])
-        data = spice.read_wrdata(work / f"{tag}.txt", SIGNALS)
-        good, _ = divided_correctly(data, RATIO_FREQUENCY, m, vddd)
-        print(f"divider: M {m} at 3.2 GHz {'divides correctly' if good else 'WRONG RATIO'}")
-        ratio_errors += 0 if good else 1
-        count_errors += judge_windows(data, plan, vddd, tag=tag)
-        if m == 8:
-            # power and clk4 duty over the last PERIODS * 32 input cycles, counter gated off
-            t = data["time"]
-            window = t[-1] - PERIODS * 4 * m / RATIO_FREQUENCY
-            if plan[-1]["cleared"] > window:
-                raise spice.SimulationError("a count window overlaps the power window")
-
-            def power(*pairs):
-                return measure.average_power(t, [(v, data[n]) for v, n in pairs], window)
-
-            div_power = power((vdd, "i_div"))
-            conv_power = power((vdd, "i_c2c_a"), (vddd, "i_c2c_d"), (vddd, "i_tspc"))
-            sel = t > window
-            duty = measure.duty_cycle(t[sel], data["clk4"][sel] - vddd / 2, skip=0)
+        return tag, plan, text
 
     # count windows at 1.75 GHz of clk4, the first from a preset count past 2047
-    tag = "count_1g75"
-    stop = COUNT_WINDOWS[-1][0] + COUNT_WINDOWS[-1][1] + READ_DELAY + CLEAR_WIDTH + 1.5e-9
-    plan = schedule(COUNT_WINDOWS, stop)
-    spice.run(counter_deck(settings, COUNT_CLOCK, 3, stop, tag, [RELEASE], plan, PRESET), work, tag)
-    data = spice.read_wrdata(work / f"{tag}.txt", COUNTER_SIGNALS)
-    count_errors += judge_windows(data, plan, vddd, preset=PRESET, tag=tag)
-    t = data["time"]
-    window = plan[POWER_WINDOW]
-    on_from = window["start"] + 0.5e-9
-    off_from = window["end"] + 0.5e-9
-    if off_from + POWER_CYCLES_OFF / COUNT_CLOCK > window["read"]:
-        raise spice.SimulationError("the gated power window runs past the read")
-    counting = average(t, -vddd * data["i_tspc"], on_from, on_from + POWER_CYCLES_ON / COUNT_CLOCK)
-    gated = average(t, -vddd * data["i_tspc"], off_from, off_from + POWER_CYCLES_OFF / COUNT_CLOCK)
+    def count_run():
+        tag = "count_1g75"
+        stop = COUNT_WINDOWS[-1][0] + COUNT_WINDOWS[-1][1] + READ_DELAY + CLEAR_WIDTH + 1.5e-9
+        plan = schedule(COUNT_WINDOWS, stop)
+        spice.run(counter_deck(settings, COUNT_CLOCK, 3, stop, tag, [RELEASE], plan, PRESET), work, tag)
+        return tag, plan
 
     # first divided edge after releases of the reset across one clk4 period at 3.2 GHz
-    tag = "release_m8"
-    changes, stop = release_changes()
-    spice.run(counter_deck(settings, RELEASE_CLOCK, 3, stop, tag, changes), work, tag)
-    data = spice.read_wrdata(work / f"{tag}.txt", COUNTER_SIGNALS)
-    delays = first_edges(data["time"], data["rst_n"], data["fb"], vddd, RELEASE_SPACING - 1e-9)
-    print(f"divider: first divided edge {', '.join(f'{d * 1e9:.3f}' for d in delays)} ns after the releases")
+    def release_run():
+        tag = "release_m8"
+        changes, stop = release_changes()
+        spice.run(counter_deck(settings, RELEASE_CLOCK, 3, stop, tag, changes), work, tag)
+        return tag
 
     # highest input frequency at M = 8, by bisection
     def passes(frequency):
@@ -487,7 +483,60 @@ def main():
         print(f"divider: {frequency / 1e9:.4f} GHz {'divides correctly' if good else 'fails'}")
         return good
 
-    fmax = top_frequency(passes)
+    with ThreadPoolExecutor(7) as pool:
+        fmax_search = pool.submit(top_frequency, passes, FMAX_START.get(settings["name"], FMAX_START["tt"]))
+        ratios = [pool.submit(ratio_run, m_code) for m_code in range(4)]
+        counted = pool.submit(count_run)
+        released = pool.submit(release_run)
+
+        ratio_errors = 0
+        count_errors = 0
+        vce = []
+        for m_code, future in enumerate(ratios):
+            m = 5 + m_code
+            tag, plan, text = future.result()
+            found = spice.measures(text)
+            if "vce_max" not in found:
+                raise spice.SimulationError(f"{tag}: no vce_max in the log")
+            vce.append(found["vce_max"])
+            data = spice.read_wrdata(work / f"{tag}.txt", SIGNALS)
+            good, _ = divided_correctly(data, RATIO_FREQUENCY, m, vddd)
+            print(f"divider: M {m} at 3.2 GHz {'divides correctly' if good else 'WRONG RATIO'}")
+            ratio_errors += 0 if good else 1
+            count_errors += judge_windows(data, plan, vddd, tag=tag)
+            if m == 8:
+                # power and clk4 duty over the last PERIODS * 32 input cycles, counter gated off
+                t = data["time"]
+                window = t[-1] - PERIODS * 4 * m / RATIO_FREQUENCY
+                if plan[-1]["cleared"] > window:
+                    raise spice.SimulationError("a count window overlaps the power window")
+
+                def power(*pairs):
+                    return measure.average_power(t, [(v, data[n]) for v, n in pairs], window)
+
+                div_power = power((vdd, "i_div"))
+                conv_power = power((vdd, "i_c2c_a"), (vddd, "i_c2c_d"), (vddd, "i_tspc"))
+                sel = t > window
+                duty = measure.duty_cycle(t[sel], data["clk4"][sel] - vddd / 2, skip=0)
+
+        tag, plan = counted.result()
+        data = spice.read_wrdata(work / f"{tag}.txt", COUNTER_SIGNALS)
+        count_errors += judge_windows(data, plan, vddd, preset=PRESET, tag=tag)
+        t = data["time"]
+        window = plan[POWER_WINDOW]
+        on_from = window["start"] + 0.5e-9
+        off_from = window["end"] + 0.5e-9
+        if off_from + POWER_CYCLES_OFF / COUNT_CLOCK > window["read"]:
+            raise spice.SimulationError("the gated power window runs past the read")
+        counting = average(t, -vddd * data["i_tspc"], on_from, on_from + POWER_CYCLES_ON / COUNT_CLOCK)
+        gated = average(t, -vddd * data["i_tspc"], off_from, off_from + POWER_CYCLES_OFF / COUNT_CLOCK)
+
+        tag = released.result()
+        data = spice.read_wrdata(work / f"{tag}.txt", COUNTER_SIGNALS)
+        delays = first_edges(data["time"], data["rst_n"], data["fb"], vddd, RELEASE_SPACING - 1e-9)
+        print(f"divider: first divided edge {', '.join(f'{d * 1e9:.3f}' for d in delays)} ns after the releases")
+
+        fmax = fmax_search.result()
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"divider: ngspice CPU {cpu:.0f} s")

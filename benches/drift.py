@@ -26,7 +26,14 @@ SETTLE = 5e-9
 CYCLES = 12
 STEPS_PER_CYCLE = 55
 MIN_STEPS_PER_CYCLE = 50
-GUESS_HZ_PER_UNIT = 13e6 * 1.5  # sets the time step only, with room for the fast corner when cold
+WINDOW_HZ_PER_UNIT = 15e6  # sets the run's length only
+# At tt the time step comes from the highest f/units at TM 150 over TC 0 to 31 and -40 to 110 C,
+# about 14.9 MHz (TC 31 at 110 C, extrapolated from TC 8 and 24), rounded up. The same cut at slow
+# (12.2 MHz) moved drift_pct by 0.014 points, because the frequency error of the coarser step differs
+# by up to 0.05% between temperatures, so slow keeps the common 19.5 MHz. So do fast, where the gain
+# is 18.7 MHz, and every other TM code, whose gain is higher at the low codes.
+HZ_PER_UNIT = {"tt": 15.3e6}
+OTHER_HZ_PER_UNIT = 13e6 * 1.5
 PARALLEL = 2
 
 
@@ -144,9 +151,10 @@ class Runs:
 
     def frequency(self, tc, temp):
         tag = f"{self.prefix}ring_tc{tc:02d}_{temperature_name(temp)}c"
-        guess = GUESS_HZ_PER_UNIT * ring.units(self.tm, mid_integral())
-        step = 1 / (guess * STEPS_PER_CYCLE)
-        stop = SETTLE + CYCLES / guess * 1.3
+        units = ring.units(self.tm, mid_integral())
+        gain = HZ_PER_UNIT.get(self.settings["name"], OTHER_HZ_PER_UNIT) if self.tm == TM else OTHER_HZ_PER_UNIT
+        step = 1 / (gain * units * STEPS_PER_CYCLE)
+        stop = SETTLE + CYCLES / (WINDOW_HZ_PER_UNIT * units)
         folder = self.work / tag
         text = spice.run(deck(self.settings, tc, temp, tag, step, stop, self.hold(tc, temp), self.tm), folder, tag)
         if not re.search(rf"TEMP = {temp:.6f}\b", text):

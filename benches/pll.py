@@ -1,26 +1,30 @@
-"""The model, loop and dither benches, each from the block figures measured at its corner."""
+"""The model and loop benches, and the loop's run in lock at a finer step, each from the block figures measured at its corner."""
 
 import importlib
 import importlib.util
 import resource
 import sys
 import traceback
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from chetrim import model, spice  # noqa: E402
 
-PARTS = ("model", "loop", "dither")
+PARTS = ("model", "loop", "dither_fine")
 
 
-def characterised_corner(settings):
-    """(Corner, integral LSB in A or None) from the block benches, or the first loop's figures while they are not built."""
+def characterised_corner(settings, tuned=None):
+    """(Corner, integral LSB in A or None) from the block benches, or the first loop's figures while they are not built.
+
+    tuned goes to characterise, which calls it once the tuning curve is known.
+    """
     if importlib.util.find_spec("chetrim.characterise") is None:
         print("chetrim/characterise.py is not there, so the first loop's nominal figures stand in")
         spice.figure("characterised", 0)
         return model.nominal_corner(settings["name"]), None
-    corner, extra = importlib.import_module("chetrim.characterise").characterise(settings)
+    corner, extra = importlib.import_module("chetrim.characterise").characterise(settings, tuned)
     if not isinstance(corner, model.Corner):
         raise spice.SimulationError("characterise did not return a Corner")
     spice.figure("characterised", 1)
@@ -39,20 +43,26 @@ def main(argv):
         print(f"usage: pll.py {'|'.join(PARTS)}", file=sys.stderr)
         return 2
     part = argv[1]
+    sys.stdout = spice.WholeLines(sys.stdout)
     try:
         settings = spice.corner()
-        corner, integral_lsb_a = characterised_corner(settings)
         if part == "model":
             from chetrim import model_bench
-            model_bench.main(settings, corner)
+            model_bench.main(settings, lambda tuned: characterised_corner(settings, tuned)[0])
         else:
-            # the transistor benches load only when asked for
+            # the transistor benches load only when asked for, and start their open-loop search
+            # while the blocks are characterised; their runs in series set the length of a sign-off,
+            # so they run ahead of every other bench's
             closed_loop = importlib.import_module("chetrim.closed_loop")
-            getattr(closed_loop, f"{part}_bench")(settings, corner, integral_lsb_a)
+            spice.set_urgent()
+            with ThreadPoolExecutor(1) as pool:
+                characterised = pool.submit(characterised_corner, settings)
+                getattr(closed_loop, f"{part}_bench")(settings, characterised)
     except Exception:
         traceback.print_exc()
         return 1
     spice.figure("cpu_s", cpu_seconds())
+    sys.stdout.flush()
     return 0
 
 

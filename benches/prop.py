@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from chetrim import characterise, detector, measure, spice, startup  # noqa: E402
 
 PGAINS = (3, 8, 24, 160, 255)
-PARALLEL = 2
+PARALLEL = len(PGAINS)  # every deck at once; the machine-wide slots hold the load to the cores
 TC_MID = 16
 PERIOD = detector.PERIOD
 FIRST_EDGE = detector.FIRST_EDGE

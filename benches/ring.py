@@ -12,15 +12,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from chetrim import measure, netlist, spice, startup  # noqa: E402
 from chetrim.ring import (INTEGRAL_STEPS, INTEGRAL_TOP, MIN_SWING, RING_PORTS, chain, free_run,  # noqa: E402
-                          units)
+                          highest_gain, units)
 
-TM_CODES = (0, 1, 15, 16, 32, 64, 127, 128, 192, 254, 255)
-INTEGRAL_CODES = (0, 1024, 2047)
 OVERLAP_PAIRS = ((0, 1), (15, 16), (127, 128), (254, 255))
+MID = INTEGRAL_STEPS // 2
+# Each overlap pair needs the lower band's top and the upper band's bottom and top. TM 0 and TM 255
+# add the band ends, and their mid-scale runs give f_tm0 and f_tm255.
+CODES = ((0, 0), (0, MID), (0, INTEGRAL_TOP), (1, 0), (1, INTEGRAL_TOP), (15, INTEGRAL_TOP), (16, 0),
+         (16, INTEGRAL_TOP), (127, INTEGRAL_TOP), (128, 0), (128, INTEGRAL_TOP), (254, INTEGRAL_TOP), (255, 0),
+         (255, MID), (255, INTEGRAL_TOP))
 SETTLE = 5e-9  # the ring starts within 2 ns at tt
 CYCLES = 12  # measured after SETTLE
 STEPS_PER_CYCLE = 55
-GUESS_HZ_PER_UNIT = 13e6 * 1.3  # sets the time step only, with room for the fast corner
+WINDOW_HZ_PER_UNIT = 13e6  # sets the run's length only, CYCLES periods at the typical gain
 PARALLEL = 2
 
 
@@ -35,9 +39,8 @@ def simulate(settings, terminals, hold, tm, integral):
     """One static-code run: (frequency or None, highest VCE, mean sum voltage, lowest tail voltage)."""
     work = settings["dir"]
     tag = f"tm{tm:03d}_int{integral:04d}"
-    guess = GUESS_HZ_PER_UNIT * units(tm, integral)
-    step = 1 / (guess * STEPS_PER_CYCLE)
-    stop = SETTLE + CYCLES / guess * 1.3
+    step = 1 / (highest_gain(settings["name"]) * units(tm, integral) * STEPS_PER_CYCLE)
+    stop = SETTLE + CYCLES / (WINDOW_HZ_PER_UNIT * units(tm, integral))
     text = spice.run(deck(settings, tm, integral, tag, step, stop, netlist.vce_control(terminals), hold), work, tag)
     vce = spice.measures(text).get("vce_max")
     if vce is None:
@@ -69,7 +72,7 @@ def main():
     terminals = netlist.npn_terminals(cells, "ring", "xring", RING_PORTS)
     hold = startup.bandgap_ic(settings, work)
 
-    codes = [(tm, integral) for tm in TM_CODES for integral in INTEGRAL_CODES]
+    codes = list(CODES)
     with ThreadPoolExecutor(PARALLEL) as pool:
         results = list(pool.map(lambda c: simulate(settings, terminals, hold, *c), codes))
 
@@ -111,8 +114,8 @@ def main():
 
     spice.figure("fmin_ghz", freq[0, 0] / 1e9)
     spice.figure("fmax_ghz", freq[255, INTEGRAL_TOP] / 1e9)
-    spice.figure("f_tm0_ghz", freq[0, INTEGRAL_STEPS // 2] / 1e9)
-    spice.figure("f_tm255_ghz", freq[255, INTEGRAL_STEPS // 2] / 1e9)
+    spice.figure("f_tm0_ghz", freq[0, MID] / 1e9)
+    spice.figure("f_tm255_ghz", freq[255, MID] / 1e9)
     spice.figure("overlap_pct", measure.worst(overlap, min))
     spice.figure("k_mhz_per_unit", slope / 1e6)
     spice.figure("k_offset_ghz", intercept / 1e9)

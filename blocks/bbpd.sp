@@ -10,9 +10,22 @@ XRB2 vddd vth gnd rhigh w=1u l=17.6u ; 25 kohm, threshold at 0.75 vddd
 XRB3 vth gnd gnd rhigh w=1u l=52.9u ; 75 kohm, threshold at 0.75 vddd
 XCvth vth gnd cap_cmim w=16u l=16u ; shared by both input stages, so kicks are common to ref and fb
 
+* local input buffers
+* Each input passes two inverters of the same sizes before its input pair, so the pairs, which switch
+* at 0.75 vddd, see edges that this block sets. The first inverter switches near vddd/2, where the
+* skew between ref and fb is judged, whatever the edges that drive the pins.
+XMRa1 ref_b ref gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 um, light load on the reference line
+XMRa2 ref_b ref vddd vddd sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u ; 2.4 times the nmos puts the trip point near vddd/2
+XMRb1 ref_i ref_b gnd gnd sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; twice the first, drives 8 um of pair gate
+XMRb2 ref_i ref_b vddd vddd sg13_lv_pmos w=4.8u l=0.13u ng=4 as=1.272p ad=0.912p ps=9.32u pd=6.32u ; 2.4 times the nmos, sets the rising edge into the pair
+XMFa1 fb_b fb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XMRa1, light load on the divider output
+XMFa2 fb_b fb vddd vddd sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u ; as XMRa2
+XMFb1 fb_i fb_b gnd gnd sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; as XMRb1
+XMFb2 fb_i fb_b vddd vddd sg13_lv_pmos w=4.8u l=0.13u ng=4 as=1.272p ad=0.912p ps=9.32u pd=6.32u ; as XMRb2
+
 * ref input stage
-XMRp1 ref_en ref ref_s gnd sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u ; wide pair, 0.35 V tail headroom with ref low
-XMRp2 ref_ep vth ref_s gnd sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u ; wide pair, 0.35 V tail headroom with ref low
+XMRp1 ref_en ref_i ref_s gnd sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u ; wide pair, 0.35 V tail headroom with ref_i low
+XMRp2 ref_ep vth ref_s gnd sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u ; wide pair, 0.35 V tail headroom with ref_i low
 XMRt ref_s iref gnd gnd sg13_hv_nmos w=40u l=1u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u ; 100 uA tail
 XMRc1 ref_n vcas ref_en gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u ; cascode keeps the lv pair drain near 1 V
 XMRc2 ref_p vcas ref_ep gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u ; cascode keeps the lv pair drain near 1 V
@@ -24,8 +37,8 @@ XCRd1 ref_p gnd cap_cmim w=1.35u l=1.35u ; 2.9 fF delays the clock by the master
 XCRd2 ref_n gnd cap_cmim w=1.35u l=1.35u ; 2.9 fF delays the clock by the master setup time
 
 * fb input stage
-XMFp1 fb_en fb fb_s gnd sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u ; wide pair, 0.35 V tail headroom with fb low
-XMFp2 fb_ep vth fb_s gnd sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u ; wide pair, 0.35 V tail headroom with fb low
+XMFp1 fb_en fb_i fb_s gnd sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u ; wide pair, 0.35 V tail headroom with fb_i low
+XMFp2 fb_ep vth fb_s gnd sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u ; wide pair, 0.35 V tail headroom with fb_i low
 XMFt fb_s iref gnd gnd sg13_hv_nmos w=40u l=1u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u ; 100 uA tail
 XMFc1 fb_n vcas fb_en gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u ; cascode keeps the lv pair drain near 1 V
 XMFc2 fb_p vcas fb_ep gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u ; cascode keeps the lv pair drain near 1 V
@@ -96,6 +109,10 @@ XMD3 bb bb_i gnd gnd sg13_lv_nmos w=1.48u l=0.13u ng=2 as=0.503p ad=0.281p ps=4.
 XMD4 bb bb_i vddd vddd sg13_lv_pmos w=2.24u l=0.13u ng=2 as=0.762p ad=0.426p ps=5.84u pd=3u ; drives a standard-cell input and its wire
 
 * wire loads
+Cw_ref_b ref_b gnd 1f ; wire load estimate
+Cw_ref_i ref_i gnd 2f ; wire load estimate
+Cw_fb_b fb_b gnd 1f ; wire load estimate
+Cw_fb_i fb_i gnd 2f ; wire load estimate
 Cw_ref_p ref_p gnd 3f ; wire load estimate
 Cw_ref_n ref_n gnd 3f ; wire load estimate
 Cw_fb_p fb_p gnd 3f ; wire load estimate

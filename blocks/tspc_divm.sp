@@ -100,8 +100,14 @@ XM81 q4 qb4 vddd vddd sg13_lv_pmos w=1.7u l=0.13u ng=1 as=0.578p ad=0.578p ps=4.
 XM82 q4 qb4 gnd gnd sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
 
 * output
-XM83 fb qb4 vddd vddd sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u ; drives a kit inverter input and routing
-XM84 fb qb4 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* fb is buffered from q4 by a copy of the kit's buf_2, the reference's buffer in front of the
+* detector, so both detector inputs rise with the same edge at every corner. Driven straight from
+* qb4 through its three-high pull-down, fb rose in 69 ps against the reference's 40 ps, and the
+* detector's input stages turned the difference into 6.6 ps of offset at tt.
+XM83 fbb q4 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as the buf_2 input stage
+XM84 fbb q4 gnd gnd sg13_lv_nmos w=0.64u l=0.13u ng=1 as=0.218p ad=0.218p ps=1.96u pd=1.96u ; as the buf_2 input stage
+XM85 fb fbb vddd vddd sg13_lv_pmos w=2.24u l=0.13u ng=2 as=0.762p ad=0.426p ps=5.84u pd=3u ; as the buf_2 output stage
+XM86 fb fbb gnd gnd sg13_lv_nmos w=1.48u l=0.13u ng=2 as=0.503p ad=0.281p ps=4.32u pd=2.24u ; as the buf_2 output stage
 
 * count gate: cnt_en latched while clk4 is low, so gclk only ever carries whole clk4 pulses
 XG1 clk4b clk4 vddd vddd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; drives the latch's pass and keeper gates
@@ -148,23 +154,21 @@ XC0_15 cnt0 cs0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 XC0_16 cs0 cnt0 vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XC0_17 cs0 cnt0 gnd gnd sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XC0_18 cs0 clrb vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC0_19 cqb0 cnt0 vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; drives the bit's own data input and the next bit's clock
+XC0_19 cqb0 cnt0 vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; drives the bit's own data input and one phase of the next bit's clock
 XC0_20 cqb0 cnt0 gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * bit 1, sized for 875 MHz
-XC1_1 ckb1 cqb0 vddd vddd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; bit 0 at about two thirds of its widths
-XC1_2 ckb1 cqb0 gnd gnd sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XC1_3 ckd1 ckb1 vddd vddd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XC1_4 ckd1 ckb1 gnd gnd sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XC1_5 cqb1 ckb1 cm1 gnd sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XC1_6 cqb1 ckd1 cm1 vddd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* From here on each bit is clocked by the previous bit's output and its inverse, which are already the two
+* phases with one inverter of skew, as the local pair of bit 0 has, so no bit needs clock inverters of its own.
+XC1_5 cqb1 cnt0 cm1 gnd sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XC1_6 cqb1 cqb0 cm1 vddd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XC1_7 cmx1 cm1 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XC1_8 cmx1 cm1 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC1_9 cm1 cmx1 vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XC1_10 cm1 cmx1 gnd gnd sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XC1_11 cm1 clr gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC1_12 cmx1 ckd1 cs1 gnd sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XC1_13 cmx1 ckb1 cs1 vddd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XC1_12 cmx1 cqb0 cs1 gnd sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XC1_13 cmx1 cnt0 cs1 vddd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XC1_14 cnt1 cs1 vddd vddd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XC1_15 cnt1 cs1 gnd gnd sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XC1_16 cs1 cnt1 vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -174,19 +178,15 @@ XC1_19 cqb1 cnt1 vddd vddd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p 
 XC1_20 cqb1 cnt1 gnd gnd sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * bit 2, minimum sizes from here on, 440 MHz or less
-XC2_1 ckb2 cqb1 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum
-XC2_2 ckb2 cqb1 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC2_3 ckd2 ckb2 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC2_4 ckd2 ckb2 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC2_5 cqb2 ckb2 cm2 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC2_6 cqb2 ckd2 cm2 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC2_5 cqb2 cnt1 cm2 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC2_6 cqb2 cqb1 cm2 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC2_7 cmx2 cm2 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XC2_8 cmx2 cm2 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC2_9 cm2 cmx2 vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XC2_10 cm2 cmx2 gnd gnd sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XC2_11 cm2 clr gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC2_12 cmx2 ckd2 cs2 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC2_13 cmx2 ckb2 cs2 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC2_12 cmx2 cqb1 cs2 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC2_13 cmx2 cnt1 cs2 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC2_14 cnt2 cs2 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XC2_15 cnt2 cs2 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC2_16 cs2 cnt2 vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -196,19 +196,15 @@ XC2_19 cqb2 cnt2 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 XC2_20 cqb2 cnt2 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * bit 3
-XC3_1 ckb3 cqb2 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC3_2 ckb3 cqb2 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC3_3 ckd3 ckb3 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC3_4 ckd3 ckb3 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC3_5 cqb3 ckb3 cm3 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC3_6 cqb3 ckd3 cm3 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC3_5 cqb3 cnt2 cm3 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC3_6 cqb3 cqb2 cm3 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC3_7 cmx3 cm3 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XC3_8 cmx3 cm3 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC3_9 cm3 cmx3 vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XC3_10 cm3 cmx3 gnd gnd sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XC3_11 cm3 clr gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC3_12 cmx3 ckd3 cs3 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC3_13 cmx3 ckb3 cs3 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC3_12 cmx3 cqb2 cs3 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC3_13 cmx3 cnt2 cs3 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC3_14 cnt3 cs3 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XC3_15 cnt3 cs3 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC3_16 cs3 cnt3 vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -218,19 +214,15 @@ XC3_19 cqb3 cnt3 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 XC3_20 cqb3 cnt3 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * bit 4
-XC4_1 ckb4 cqb3 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC4_2 ckb4 cqb3 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC4_3 ckd4 ckb4 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC4_4 ckd4 ckb4 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC4_5 cqb4 ckb4 cm4 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC4_6 cqb4 ckd4 cm4 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC4_5 cqb4 cnt3 cm4 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC4_6 cqb4 cqb3 cm4 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC4_7 cmx4 cm4 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XC4_8 cmx4 cm4 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC4_9 cm4 cmx4 vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XC4_10 cm4 cmx4 gnd gnd sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XC4_11 cm4 clr gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC4_12 cmx4 ckd4 cs4 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC4_13 cmx4 ckb4 cs4 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC4_12 cmx4 cqb3 cs4 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC4_13 cmx4 cnt3 cs4 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC4_14 cnt4 cs4 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XC4_15 cnt4 cs4 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC4_16 cs4 cnt4 vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -240,19 +232,15 @@ XC4_19 cqb4 cnt4 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 XC4_20 cqb4 cnt4 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * bit 5
-XC5_1 ckb5 cqb4 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC5_2 ckb5 cqb4 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC5_3 ckd5 ckb5 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC5_4 ckd5 ckb5 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC5_5 cqb5 ckb5 cm5 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC5_6 cqb5 ckd5 cm5 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC5_5 cqb5 cnt4 cm5 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC5_6 cqb5 cqb4 cm5 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC5_7 cmx5 cm5 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XC5_8 cmx5 cm5 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC5_9 cm5 cmx5 vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XC5_10 cm5 cmx5 gnd gnd sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XC5_11 cm5 clr gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC5_12 cmx5 ckd5 cs5 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC5_13 cmx5 ckb5 cs5 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC5_12 cmx5 cqb4 cs5 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC5_13 cmx5 cnt4 cs5 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC5_14 cnt5 cs5 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XC5_15 cnt5 cs5 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC5_16 cs5 cnt5 vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -262,19 +250,15 @@ XC5_19 cqb5 cnt5 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 XC5_20 cqb5 cnt5 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * bit 6
-XC6_1 ckb6 cqb5 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC6_2 ckb6 cqb5 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC6_3 ckd6 ckb6 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC6_4 ckd6 ckb6 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC6_5 cqb6 ckb6 cm6 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC6_6 cqb6 ckd6 cm6 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC6_5 cqb6 cnt5 cm6 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC6_6 cqb6 cqb5 cm6 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC6_7 cmx6 cm6 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XC6_8 cmx6 cm6 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC6_9 cm6 cmx6 vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XC6_10 cm6 cmx6 gnd gnd sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XC6_11 cm6 clr gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC6_12 cmx6 ckd6 cs6 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC6_13 cmx6 ckb6 cs6 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC6_12 cmx6 cqb5 cs6 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC6_13 cmx6 cnt5 cs6 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC6_14 cnt6 cs6 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XC6_15 cnt6 cs6 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC6_16 cs6 cnt6 vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -284,19 +268,15 @@ XC6_19 cqb6 cnt6 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 XC6_20 cqb6 cnt6 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * bit 7
-XC7_1 ckb7 cqb6 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC7_2 ckb7 cqb6 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC7_3 ckd7 ckb7 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC7_4 ckd7 ckb7 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC7_5 cqb7 ckb7 cm7 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC7_6 cqb7 ckd7 cm7 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC7_5 cqb7 cnt6 cm7 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC7_6 cqb7 cqb6 cm7 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC7_7 cmx7 cm7 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XC7_8 cmx7 cm7 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC7_9 cm7 cmx7 vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XC7_10 cm7 cmx7 gnd gnd sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XC7_11 cm7 clr gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC7_12 cmx7 ckd7 cs7 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC7_13 cmx7 ckb7 cs7 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC7_12 cmx7 cqb6 cs7 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC7_13 cmx7 cnt6 cs7 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC7_14 cnt7 cs7 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XC7_15 cnt7 cs7 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC7_16 cs7 cnt7 vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -306,19 +286,15 @@ XC7_19 cqb7 cnt7 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 XC7_20 cqb7 cnt7 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * bit 8
-XC8_1 ckb8 cqb7 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC8_2 ckb8 cqb7 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC8_3 ckd8 ckb8 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC8_4 ckd8 ckb8 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC8_5 cqb8 ckb8 cm8 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC8_6 cqb8 ckd8 cm8 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC8_5 cqb8 cnt7 cm8 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC8_6 cqb8 cqb7 cm8 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC8_7 cmx8 cm8 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XC8_8 cmx8 cm8 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC8_9 cm8 cmx8 vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XC8_10 cm8 cmx8 gnd gnd sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XC8_11 cm8 clr gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC8_12 cmx8 ckd8 cs8 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC8_13 cmx8 ckb8 cs8 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC8_12 cmx8 cqb7 cs8 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC8_13 cmx8 cnt7 cs8 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC8_14 cnt8 cs8 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XC8_15 cnt8 cs8 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC8_16 cs8 cnt8 vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -328,19 +304,15 @@ XC8_19 cqb8 cnt8 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 XC8_20 cqb8 cnt8 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * bit 9
-XC9_1 ckb9 cqb8 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC9_2 ckb9 cqb8 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC9_3 ckd9 ckb9 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC9_4 ckd9 ckb9 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC9_5 cqb9 ckb9 cm9 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC9_6 cqb9 ckd9 cm9 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC9_5 cqb9 cnt8 cm9 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC9_6 cqb9 cqb8 cm9 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC9_7 cmx9 cm9 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XC9_8 cmx9 cm9 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC9_9 cm9 cmx9 vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XC9_10 cm9 cmx9 gnd gnd sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XC9_11 cm9 clr gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC9_12 cmx9 ckd9 cs9 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC9_13 cmx9 ckb9 cs9 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC9_12 cmx9 cqb8 cs9 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC9_13 cmx9 cnt8 cs9 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC9_14 cnt9 cs9 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XC9_15 cnt9 cs9 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC9_16 cs9 cnt9 vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -350,19 +322,15 @@ XC9_19 cqb9 cnt9 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 XC9_20 cqb9 cnt9 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * bit 10
-XC10_1 ckb10 cqb9 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC10_2 ckb10 cqb9 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC10_3 ckd10 ckb10 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC10_4 ckd10 ckb10 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC10_5 cqb10 ckb10 cm10 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC10_6 cqb10 ckd10 cm10 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC10_5 cqb10 cnt9 cm10 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC10_6 cqb10 cqb9 cm10 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC10_7 cmx10 cm10 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XC10_8 cmx10 cm10 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC10_9 cm10 cmx10 vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XC10_10 cm10 cmx10 gnd gnd sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XC10_11 cm10 clr gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC10_12 cmx10 ckd10 cs10 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC10_13 cmx10 ckb10 cs10 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC10_12 cmx10 cqb9 cs10 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC10_13 cmx10 cnt9 cs10 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC10_14 cnt10 cs10 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XC10_15 cnt10 cs10 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC10_16 cs10 cnt10 vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -372,19 +340,15 @@ XC10_19 cqb10 cnt10 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p
 XC10_20 cqb10 cnt10 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * sticky overflow, set when bit 10 carries out
-XC11_1 ckb11 cqb10 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC11_2 ckb11 cqb10 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC11_3 ckd11 ckb11 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC11_4 ckd11 ckb11 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC11_5 vddd ckb11 cm11 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; data tied high, so the first carry out of bit 10 sets it
-XC11_6 vddd ckd11 cm11 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC11_5 vddd cnt10 cm11 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; data tied high, so the first carry out of bit 10 sets it
+XC11_6 vddd cqb10 cm11 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC11_7 cmx11 cm11 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XC11_8 cmx11 cm11 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC11_9 cm11 cmx11 vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XC11_10 cm11 cmx11 gnd gnd sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XC11_11 cm11 clr gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC11_12 cmx11 ckd11 cs11 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC11_13 cmx11 ckb11 cs11 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC11_12 cmx11 cqb10 cs11 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC11_13 cmx11 cnt10 cs11 vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC11_14 ovf cs11 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XC11_15 ovf cs11 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC11_16 cs11 ovf vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -399,6 +363,7 @@ Cw_q1b q1b gnd 1f ; wire load estimate
 Cw_q2 q2 gnd 1f ; wire load estimate
 Cw_q3 q3 gnd 1f ; wire load estimate
 Cw_q4 q4 gnd 1f ; wire load estimate
+Cw_fbb fbb gnd 0.5f ; wire load estimate
 Cw_g1 g1 gnd 1f ; wire load estimate
 Cw_g2 g2 gnd 1f ; wire load estimate
 Cw_gclk gclk gnd 2f ; wire load estimate
@@ -435,19 +400,19 @@ Cw_ovf ovf gnd 5f ; wire load estimate, route to the logic
 .nodeset v(pg2b)=1.2 v(ptap2)=1.2 v(q1)=0 v(q1b)=1.2 v(q2)=0 v(q3)=0 v(q4)=0 v(qb1)=1.2
 .nodeset v(qb2)=1.2 v(qb3)=1.2 v(qb4)=1.2 v(r1)=0.937 v(r2)=0.143 v(r3)=0.143 v(r4)=0.143 v(tap2)=1.2
 .nodeset v(tap3)=1.2 v(x1)=0 v(x2)=1.188 v(x3)=1.188 v(x4)=1.188 v(y1)=1.191 v(y2)=0 v(y3)=0
-.nodeset v(y4)=0
+.nodeset v(y4)=0 v(fbb)=1.2
 
 * counter cleared and gated off
 .nodeset v(clk4b)=0 v(enb)=1.2 v(enl)=1.2 v(enq)=0 v(gclkb)=1.2 v(gclk)=0 v(clrb)=1.2 v(clr)=0
 .nodeset v(cqb0)=1.2 v(cs0)=1.2 v(ckb0)=1.2 v(ckd0)=0 v(cmx0)=0 v(cm0)=1.2 v(cqb1)=1.2 v(cs1)=1.2
-.nodeset v(ckb1)=0 v(ckd1)=1.2 v(cmx1)=1.2 v(cm1)=0 v(cqb2)=1.2 v(cs2)=1.2 v(ckb2)=0 v(ckd2)=1.2
-.nodeset v(cmx2)=1.2 v(cm2)=0 v(cqb3)=1.2 v(cs3)=1.2 v(ckb3)=0 v(ckd3)=1.2 v(cmx3)=1.2 v(cm3)=0
-.nodeset v(cqb4)=1.2 v(cs4)=1.2 v(ckb4)=0 v(ckd4)=1.2 v(cmx4)=1.2 v(cm4)=0 v(cqb5)=1.2 v(cs5)=1.2
-.nodeset v(ckb5)=0 v(ckd5)=1.2 v(cmx5)=1.2 v(cm5)=0 v(cqb6)=1.2 v(cs6)=1.2 v(ckb6)=0 v(ckd6)=1.2
-.nodeset v(cmx6)=1.2 v(cm6)=0 v(cqb7)=1.2 v(cs7)=1.2 v(ckb7)=0 v(ckd7)=1.2 v(cmx7)=1.2 v(cm7)=0
-.nodeset v(cqb8)=1.2 v(cs8)=1.2 v(ckb8)=0 v(ckd8)=1.2 v(cmx8)=1.2 v(cm8)=0 v(cqb9)=1.2 v(cs9)=1.2
-.nodeset v(ckb9)=0 v(ckd9)=1.2 v(cmx9)=1.2 v(cm9)=0 v(cqb10)=1.2 v(cs10)=1.2 v(ckb10)=0 v(ckd10)=1.2
-.nodeset v(cmx10)=1.2 v(cm10)=0 v(cs11)=1.2 v(ckb11)=0 v(ckd11)=1.2 v(cmx11)=1.2 v(cm11)=0
+.nodeset v(cmx1)=1.2 v(cm1)=0 v(cqb2)=1.2 v(cs2)=1.2
+.nodeset v(cmx2)=1.2 v(cm2)=0 v(cqb3)=1.2 v(cs3)=1.2 v(cmx3)=1.2 v(cm3)=0
+.nodeset v(cqb4)=1.2 v(cs4)=1.2 v(cmx4)=1.2 v(cm4)=0 v(cqb5)=1.2 v(cs5)=1.2
+.nodeset v(cmx5)=1.2 v(cm5)=0 v(cqb6)=1.2 v(cs6)=1.2
+.nodeset v(cmx6)=1.2 v(cm6)=0 v(cqb7)=1.2 v(cs7)=1.2 v(cmx7)=1.2 v(cm7)=0
+.nodeset v(cqb8)=1.2 v(cs8)=1.2 v(cmx8)=1.2 v(cm8)=0 v(cqb9)=1.2 v(cs9)=1.2
+.nodeset v(cmx9)=1.2 v(cm9)=0 v(cqb10)=1.2 v(cs10)=1.2
+.nodeset v(cmx10)=1.2 v(cm10)=0 v(cs11)=1.2 v(cmx11)=1.2 v(cm11)=0
 .nodeset v(cnt0)=0 v(cnt1)=0 v(cnt2)=0 v(cnt3)=0 v(cnt4)=0 v(cnt5)=0 v(cnt6)=0 v(cnt7)=0
 .nodeset v(cnt8)=0 v(cnt9)=0 v(cnt10)=0 v(ovf)=0
 

@@ -330,54 +330,13 @@ def driven_lines(sequence, levels_of, vddd):
     return nets, "\n".join(lines)
 
 
-def outputs_deck(settings, hold):
-    return f"""* characterisation bias output levels
-{spice.includes(settings)}
-
-{ring.chain(settings, 128, MID_CODE)}
-{chr(10).join(hold)}
-Cload_out_p out_p 0 40f
-Cload_out_n out_n 0 40f
-
-.control
-set num_threads=1
-tran 1p 2p
-{chr(10).join(f'let level = v({name})[0]{chr(10)}echo "output {name} $&level"' for name in startup.OUTPUTS)}
-.endc
-.end
-"""
-
-
-def chain_hold(settings):
-    """.ic lines for the bandgap solved with its outputs at the levels that the chain gives them.
-
-    A hold solved with every output at the default level is a few mV off at the output cascodes and
-    leaves the bias drifting for tens of ns after its release, so the levels are read first from the
-    chain started at that hold.
-    """
-    first = startup.bandgap_ic(settings, settings["dir"], tc=TC_MID)
-    text = spice.run(outputs_deck(settings, first), settings["dir"], "bias_outputs")
-    levels = {}
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] == ["output"] and len(words) == 3:
-            try:
-                levels[words[1]] = round(float(words[2]), 4)
-            except ValueError as exc:
-                raise spice.SimulationError(f"bias_outputs: no value in '{line}'") from exc
-    if set(levels) != set(startup.OUTPUTS) or not all(0 < v < settings["vdd"] for v in levels.values()):
-        raise spice.SimulationError(f"bias_outputs: output levels {levels}")
-    inner, _ = startup.bandgap_point(settings, settings["dir"], outputs=levels, tc=TC_MID)
-    return [f".ic v(xbandgap.{node})={volts:.8g}" for node, volts in sorted(inner.items())]
-
-
 def ring_deck(settings, tm, integral, tag, hold):
     units = model.FLOOR_UNITS + 16 * (tm >> 4) + (tm & 15) + model.INTEGRAL_FULL_SCALE_UNITS * integral / INTEGRAL_CODES
     guess = GUESS_HZ_PER_UNIT * units
     step = 1 / (guess * STEPS_PER_CYCLE)
     stop = RING_SETTLE + RING_CYCLES / guess * 1.5
     return ring.free_run(settings, f"characterisation ring run {tag}", ring.chain(settings, tm, integral),
-                               hold, step, stop, [f"wrdata {tag}.txt div_d v(sum)"])
+                         hold, step, stop, [f"wrdata {tag}.txt div_d v(sum)"])
 
 
 def period_drift(t, wave, skip=2):
@@ -444,9 +403,12 @@ def dc_deck(settings, cells, sum_volts, tm, start):
         for state, (plus, minus) in (("up", (BB_HIGH_DROP, BB_LOW_DROP)), ("down", (BB_LOW_DROP, BB_HIGH_DROP))):
             steps.append(f"alter Vbb_p dc={vdd - plus:g}\nalter Vbb_n dc={vdd - minus:g}")
             point(f"prop_{pgain}_{state}")
+    # Plain Newton fails on npn13G2 at 100 and 110 °C and spends its 1000 iterations on every point
+    # before gmin stepping, so there each point starts in gmin stepping.
+    newton = " noopiter" if settings["temp"] >= 100 else ""
     return f"""* characterisation dac currents
 {spice.includes(settings)}
-.option itl1=1000
+.option itl1=1000{newton}
 {start}
 
 {bias_lines(settings)}
@@ -692,8 +654,9 @@ def detector_starting_point(settings, started):
     return detector.starting_point(settings, max(detector.POWER_UP, 2 * started.result()))
 
 
-def detector_flips(settings, start):
-    rising, falling, skew, bad = detector.flip_points(settings, start)
+def detector_flips(searches):
+    """(offset, hysteresis) from the rising and falling searches of detector.flip_points."""
+    rising, falling, skew, bad = detector.joined_flips(*searches)
     if bad:
         print(f"characterise: {bad} flip-point steps gave a first decision off the forced side or unlike bb")
     return (rising + falling) / 2 + skew, rising - falling
@@ -701,13 +664,20 @@ def detector_flips(settings, start):
 
 # the corner
 
-def characterise(settings):
-    """(model.Corner, extra figures) at the corner signoff started; prints every figure as it comes."""
+def characterise(settings, tuned=None):
+    """(model.Corner, extra figures) at the corner signoff started; prints every figure as it comes.
+
+    tuned, when given, is called with the bandgap hold, TM_CODES, f(TM) there and the integral step as
+    soon as they are known, ahead of the slower figures, so that a caller can start runs that need
+    only those.
+    """
     local = dict(settings, dir=Path(settings["dir"]) / "characterise")
     local["dir"].mkdir(parents=True, exist_ok=True)
     cells = netlist.read(settings["netlist"])
     integral_levels(cells, MID_CODE)
-    hold = chain_hold(local)
+    # the ring runs leave out the loop's loads on the ring (dividers, output buffer, pads): at tt they
+    # moved the frequency by 0.02%, and the divide-by-4 stalled the run at TM 0 on either solver
+    hold = ring.chain_hold(local)
     extra = {}
 
     def figure(name, value, scale=1.0):
@@ -739,7 +709,7 @@ def characterise(settings):
         currents = pool.submit(dac_currents, local, cells, sum_volts, tm_lock, hold)
 
         start = held_start(detector_start.result())
-        flips = pool.submit(detector_flips, local, start)
+        flips = [pool.submit(detector.flip_search, local, start, direction) for direction in ("rising", "falling")]
         prop = pool.submit(prop_response, local, start)
         integral_run = pool.submit(integral_latency, local, cells, tm_lock, hold)
 
@@ -748,6 +718,8 @@ def characterise(settings):
         figure("coarse_unit_na", unit_amps, 1e9)
         integral_step = tuning_slope(fit, tm_lock) * lsb_amps / unit_amps
         figure("integral_step_mhz", integral_step, 1e-6)
+        if tuned is not None:
+            tuned(hold, TM_CODES, tuple(freqs), integral_step)
         hz_per_amp = integral_step / lsb_amps
         per_code_amps, always_on = switch_figures(switch)
         figure("pgain_step_mhz", per_code_amps * hz_per_amp, 1e-6)
@@ -761,7 +733,7 @@ def characterise(settings):
         if error > FIT_LIMIT:
             raise CharacteriseError(f"the ring at TM {check_code} lies {100 * error:.2f}% off the fitted f(TM)")
 
-        offset, hysteresis = flips.result()
+        offset, hysteresis = detector_flips([job.result() for job in flips])
         figure("detector_offset_ps", offset, 1e12)
         figure("detector_hysteresis_ps", hysteresis, 1e12)
         charge, delay, overshoot, settle, mean_amps = prop.result()

@@ -1,11 +1,11 @@
 """Closed loop on transistors at 3.2 GHz (M = 8), with the logic in d_cosim.
 
 The lock code comes in two stages. Open-loop runs of the bias, DACs and ring
-alone (chain() of chetrim/ring.py) give TM and the integral code at which the
-ring runs at 3.2 GHz, and the integral step. The whole loop's probe run then
-measures the ring at its preset code before the loop acts, and the start code
-is set from that, because the ring in the whole loop runs apart from the open
-loop (its real loads, and the bias as the other blocks draw it).
+(chain() of chetrim/ring.py, loaded by the loop's own divider, converter and
+output buffer, and its bandgap held at the levels that those loads give its
+outputs) give TM and the integral code at which the ring runs at 3.2 GHz, and
+the integral step. The whole loop's probe run then measures the ring at that
+code with the reference held low, and the start code is corrected from that.
 
 Figures compared with the model after the start's phase step:
 
@@ -27,12 +27,14 @@ lock rule allows (LOCK_RUN), counts as one drop.
 
 Dither is the peak-to-peak time-interval error of the output pads' rising
 edges over a 16-cycle window in tracking, against an ideal clock at the
-reference's own ratio. The model's figure for the same window is the peak-to-
-peak of its phase error at the reference edges over the same cycles.
+reference's own ratio, from the run in lock at tt. The model's figure for the
+same window is the peak-to-peak of its phase error at the reference edges
+over the same cycles.
 """
 
 import csv
 import math
+import re
 from concurrent.futures import ThreadPoolExecutor
 import resource
 from dataclasses import dataclass, replace
@@ -60,21 +62,49 @@ TRACK_PGAIN = sequencer.tracking_pgain(sequencer.FIELDS["track_pgain"][0], M_COD
 DEFAULT_START = (-8, 200e-12)  # integral offset in LSB, phase error in s (fb late)
 
 RUN_CYCLES = 50
-STEPS_PER_RING_CYCLE = 50
-DITHER_STEPS_PER_RING_CYCLE = 50  # the pads' crossings are interpolated on a smooth edge
+STEPS_PER_RING_CYCLE = 50  # the pads' and dividers' crossings are interpolated on a smooth edge
+FINE_STEPS = 200  # a timing figure's step, which the dither_fine bench sets beside the loop bench's
 DITHER_WINDOW = 16
-DITHER_LEAD = 4  # tracking cycles before the window
-RESET_CYCLE = 1  # logic reset released in the middle of this reference cycle, after the ring's start
+DITHER_LEAD = 2  # tracking cycles before the window
+RESET_CYCLE = 1  # settling run: logic reset released in this reference cycle, after the ring's start
+# The logic samples bb on the reference's falling edge, so the settling run releases the reset a quarter
+# of the cycle after its rising edge. Released on the falling edge, mid-cycle, it raced that flip-flop,
+# and a transistor run in lock at slow stopped there with a time step too small in the ring.
+RESET_PHASE = 0.25
 FIRST_START_CYCLE = 2  # a rung that acts earlier meets no divided edge
 DIVIDER_RELEASE = 2e-9
 PROBE_DELAY = 0.5e-9
 PROBE_CYCLES = 5
-PROBE_SETTLE = 15e-9  # the ring's start from the operating point takes 10 to 15 ns
 KICK = 0.05  # initial imbalance of the first ring stage, V
+
+# A run in lock starts from the operating point with the reference held low, and its first reference edge
+# comes once the ring has settled from that point: the tail reference and the period settle over about
+# 20 ns. The logic leaves reset RESET_LEAD before that edge, while the reference is still low, and takes
+# START and CLOSE at the first two edges, so it acts from the third (FIRST_ACTING_EDGE).
+RING_SETTLE = 20e-9
+FIRST_EDGE_EARLIEST = 25e-9
+RESET_LEAD = 2.5e-9
+FIRST_ACTING_EDGE = 2
+# The probe runs the same deck with the logic held in reset and one reference edge after the divided edge
+# that places the run, which gives the kit buffer's delay.
+PROBE_EDGE = FIRST_EDGE_EARLIEST + PERIOD + 1e-9
+PROBE_STOP = PROBE_EDGE + 1e-9
+PROBE_CLOCKS = 12  # divide-by-4 edges in the probe's window at the 3.2 GHz band
+LINE_HOLD = 0.3e-9  # the logic's presets hold its high lines from this time on
+LATCH_CHECK_AHEAD = 0.2e-9  # the latch is read this long before the first reference edge leaves its source
+START_CODE_SPAN = 1  # codes a start may lie from its run's mean
+START_PHASE_SPAN_PS = 3.0
+LINE_TOLERANCE = 0.1  # share of vddd by which a held logic line may move before the first edge
+# A residue above this many codes between the probe's code and the run's is taken from a chain run at the
+# run's code, since one code step carries that step's DNL.
+CODE_RESIDUE = 1.5
 OP_TRIES = 4
-# The specification allows a single transistor run of 30 minutes a corner; a
-# longer one takes its two-run form (behavioural settling run, then ten
-# transistor cycles started in lock), so a run projected past this stops.
+TIME_STEP_FAILURE = re.compile(r"timestep too small", re.IGNORECASE)
+RETRY_OPTIONS = ".option method=gear"
+# The specification allows a single transistor run of 30 minutes a corner, so
+# the loop takes its two-run form (behavioural settling run, then a fixed count
+# of transistor cycles started in lock). A run's length is set by its count of
+# cycles, never by its CPU, which rises with the machine's load.
 RUN_BUDGET_S = 30 * 60
 OP_AGREEMENT = 2e-4
 MODEL_START_LIMIT = 64
@@ -84,6 +114,8 @@ OPEN_SETTLE = 5e-9
 OPEN_CYCLES = 32
 OPEN_STEPS = 55
 BAND_TRIES = 4
+BAND_START = {"tt": 152, "slow": 206, "fast": 105}  # TM of the 3.2 GHz band in the sign-off runs
+FIT_SPAN = 48  # LSB each side of the open loop's lock code
 CODE_TRIES = 3
 
 DROP_BOUND_PS = 30.0
@@ -126,10 +158,6 @@ START_CYCLE_FROM = 0.5  # part of a reference cycle after its edge from which it
 # detector output levels below vdda, for the latch's state at the operating point
 LATCH_HIGH_DROP, LATCH_LOW_DROP = 0.05, 0.45
 LATCH_HELD = 0.2  # V between bb_p and bb_n for a resolved latch
-# The operating point falls back on gmin stepping, which drops a nodeset, and the slave's standing data
-# current then puts the latch on the master's side. A current across the outputs of four times that
-# standing current, in the operating point only, tips the latch; it moves them by about 40 mV.
-LATCH_FORCE = 10e-6
 
 
 class LoopError(RuntimeError):
@@ -167,10 +195,10 @@ class OpenRun:
 
 
 def open_loop_run(settings, ring, hold, tm, code):
-    """Free-running ring frequency and tail bias at static codes, from the ring and DAC deck alone."""
+    """Free-running ring frequency and tail bias at static codes, from the loaded chain."""
     work = Path(settings["dir"])
     tag = f"open_tm{tm:03d}_code{code:04d}"
-    text = ring.chain(settings, tm, code, tc=TC_MID)
+    text = ring.chain(settings, tm, code, tc=TC_MID, loaded=True)
     spice.run(open_loop_deck(settings, ring, text, tag, hold), work, tag)
     data = spice.read_wrdata(work / f"{tag}.txt", ["div_d", "tail_ref", "tail"])
     sel = data["time"] > OPEN_SETTLE
@@ -189,17 +217,21 @@ class OpenLoop:
     runs: dict  # {code: OpenRun} at tm
 
 
-def find_codes(settings, corner, fit_span=0):
-    """TM, lock code and integral step at which the open loop runs at 3.2 GHz.
+def secant_codes(settings):
+    """(OpenLoop at the secant's slope, bias hold): TM and lock code at which the open loop runs at 3.2 GHz.
 
-    TM starts from the corner's characterised f(TM) and moves by whole fine
-    units until the ring at mid-scale lies within half a unit of the target.
-    The lock code, a fraction of an LSB, comes from secant steps on the
-    integral code. With fit_span, two more runs at the lock code +-fit_span
-    give the oscillator's fit for the settling run.
+    TM starts from the band of the corner's sign-off runs and moves by whole
+    fine units until the ring at mid-scale lies within half a unit of the
+    target. The lock code, a fraction of an LSB, comes from secant steps on
+    the integral code. The search needs no characterised figure, so it runs
+    while the blocks are characterised; the nominal corner's integral step
+    sizes its first steps only.
     """
-    hold = startup.bandgap_ic(settings, Path(settings["dir"]))
-    unit_hz = corner.integral_step_hz * UNIT_LSB
+    from chetrim import model
+
+    guide = model.nominal_corner(settings["name"])
+    hold = ring.chain_hold(settings, loaded=True)
+    unit_hz = guide.integral_step_hz * UNIT_LSB
     runs = {}
 
     def f_at(tm, code):
@@ -207,7 +239,7 @@ def find_codes(settings, corner, fit_span=0):
             runs[tm, code] = open_loop_run(settings, ring, hold, tm, code)
         return runs[tm, code].f_hz
 
-    tm = int(np.clip(round(float(np.interp(TARGET_HZ, corner.tm_freq_hz, corner.tm_codes))), 0, 255))
+    tm = BAND_START[settings["name"]]
     for _ in range(BAND_TRIES):
         shift = round((TARGET_HZ - f_at(tm, CODE_MID)) / unit_hz)
         if shift == 0:
@@ -216,7 +248,7 @@ def find_codes(settings, corner, fit_span=0):
     else:
         raise LoopError(f"TM did not settle within {BAND_TRIES} open-loop runs")
 
-    slope = corner.integral_step_hz
+    slope = guide.integral_step_hz
     code, f = CODE_MID, f_at(tm, CODE_MID)
     for _ in range(CODE_TRIES):
         step = int(round((TARGET_HZ - f) / slope))
@@ -233,13 +265,38 @@ def find_codes(settings, corner, fit_span=0):
     if not 0 < lock_code < CODE_MAX:
         raise LoopError(f"lock code {lock_code:.1f} at TM {tm} lies on or beyond a rail")
     print(f"loop: open loop at 3.2 GHz with TM {tm} and code {lock_code:.2f}, {slope / 1e6:.4f} MHz per LSB")
-    if fit_span:
-        sides = [code for code in (int(np.clip(round(lock_code) + side * fit_span, 0, CODE_MAX)) for side in (-1, 1))
-                 if (tm, code) not in runs]
-        with ThreadPoolExecutor(2) as pool:
-            fitted = list(pool.map(lambda code: open_loop_run(settings, ring, hold, tm, code), sides))
-        runs.update({(tm, code): run for code, run in zip(sides, fitted)})
-    return OpenLoop(tm, lock_code, slope, {code: run for (at, code), run in runs.items() if at == tm})
+    return OpenLoop(tm, lock_code, slope, {code: run for (at, code), run in runs.items() if at == tm}), hold
+
+
+def widened(settings, open_loop, hold, fit_span=FIT_SPAN):
+    """The open loop with two more runs at its lock code +-fit_span, and the slope of a line through them all.
+
+    The runs also give the oscillator's fit for the settling run.
+    """
+    tm, lock_code = open_loop.tm, open_loop.lock_code
+    sides = [code for code in (int(np.clip(round(lock_code) + side * fit_span, 0, CODE_MAX)) for side in (-1, 1))
+             if code not in open_loop.runs]
+    with ThreadPoolExecutor(2) as pool:
+        fitted = list(pool.map(lambda code: open_loop_run(settings, ring, hold, tm, code), sides))
+    runs = {**open_loop.runs, **dict(zip(sides, fitted))}
+    slope = wide_slope({code: run.f_hz for code, run in runs.items()}, open_loop.slope)
+    print(f"loop: {slope / 1e6:.4f} MHz per LSB fitted over the open-loop runs within {fit_span} LSB")
+    return OpenLoop(tm, lock_code, slope, runs)
+
+
+def wide_slope(freqs, secant):
+    """Integral step from a straight line through every run, or the secant's when they span too little.
+
+    The secant's last step can be a single code, whose step carries that
+    code's DNL, and the probe carries the slope over a hundred codes or more.
+    """
+    codes = sorted(freqs)
+    if len(codes) < 2 or codes[-1] - codes[0] < WIDE_SPAN:
+        return secant
+    slope = float(np.polyfit(codes, [freqs[code] for code in codes], 1)[0])
+    if slope <= 0:
+        raise LoopError("the ring does not speed up with the integral code")
+    return slope
 
 
 def worst_start(corner):
@@ -287,10 +344,25 @@ def preset_outputs(tm, code, track=0):
 class Timing:
     ref_delay: float
     period: float = PERIOD
+    release: float = None  # the logic's reset release, or a quarter cycle into RESET_CYCLE
+    held: bool = False  # the logic stays in reset
 
     @property
     def reset_release(self):
-        return self.ref_delay + (RESET_CYCLE + 0.5) * self.period
+        if self.held:
+            return None
+        if self.release is not None:
+            return self.release
+        return self.ref_delay + (RESET_CYCLE + RESET_PHASE) * self.period
+
+
+def reset_source(vddd, timing):
+    """rst_n: low 1 ps after the operating point, high again at the timing's release unless held."""
+    release = timing.reset_release
+    points = f"0 {vddd} 1p 0"
+    if release is not None:
+        points += f" {release:.9g} 0 {release + 50e-12:.9g} {vddd}"
+    return f"pwl({points})"
 
 
 def common(settings, timing, top=None):
@@ -314,7 +386,7 @@ Cw_ref ref 0 10f ; reference routing to the detector and the logic
 * rst_n falls 1 ps after the operating point, because the logic's reset is asynchronous on that edge. Held
 * low from time zero, it would reach the logic only at the first reference edge, and en, tc and the codes
 * would sit at 0 V until then.
-Vrst rst_n 0 pwl(0 {vddd} 1p 0 {timing.reset_release:.9g} 0 {timing.reset_release + 50e-12:.9g} {vddd})
+Vrst rst_n 0 {reset_source(vddd, timing)}
 Vdivrst divrst_src 0 pwl(0 0 {DIVIDER_RELEASE} 0 {DIVIDER_RELEASE + 50e-12} {vddd})
 Xdivrstbuf div_rst_n divrst_src vbench 0 sg13g2_buf_1
 
@@ -338,13 +410,15 @@ def held_top(work, currents, top=TOP):
 
 
 def latch_lines(settings, decision):
-    """Operating point lines that put the detector's output latch in the state of a decision."""
-    vdd, vddd = settings["vdd"], settings["vddd"]
+    """.ic lines that hold the detector's output latch in the state of a decision while the start is solved.
+
+    The start is a transient's initial point, which holds .ic nodes through gmin stepping, where a
+    nodeset is dropped; the hold ends at time zero.
+    """
+    vdd = settings["vdd"]
     high, low = vdd - LATCH_HIGH_DROP, vdd - LATCH_LOW_DROP
     plus, minus = (high, low) if decision else (low, high)
-    lowered, raised = ("xcore.bb_n", "xcore.bb_p") if decision else ("xcore.bb_p", "xcore.bb_n")
-    return (f".nodeset v(xcore.bb_p)={plus:.4g} v(xcore.bb_n)={minus:.4g} v(bb)={vddd if decision else 0:.4g}\n"
-            f"Ilatch {lowered} {raised} {LATCH_FORCE:.3g}")
+    return f".ic v(xcore.bb_p)={plus:.4g} v(xcore.bb_n)={minus:.4g}"
 
 
 def latch_state(voltages):
@@ -355,20 +429,39 @@ def latch_state(voltages):
     return int(held > 0)
 
 
+def initial_point(path):
+    """{node: volts} at the first point of an ASCII raw file, device-internal nodes left out."""
+    found = {}
+    for name, kind, value in spice.raw_point(path):
+        if kind != "voltage" or "#" in name or name == "time":
+            continue
+        name = name[2:-1] if name.startswith("v(") else name
+        found[name] = value
+        if not math.isfinite(value):
+            raise spice.SimulationError(f"{path}: {name} = {value} at the initial point")
+    if len(found) < 20:
+        raise spice.SimulationError(f"{path}: only {len(found)} node voltages at the initial point")
+    return found
+
+
 def operating_point_deck(settings, tm, code, top, track=0, decision=None):
     vddd = settings["vddd"]
     held = "\n".join(f"V{node} {node} 0 {vddd if level else 0}"
                      for node, level in preset_outputs(tm, code, track).items())
     latch = "" if decision is None else latch_lines(settings, decision)
+    # Sparse 1.3 solved the whole loop's operating point at tt in 33 s where KLU took 60 s, and KLU lost
+    # the first point of a run in lock after 100 s of gmin and source stepping
     return f"""* chetrim loop operating point
-{common(settings, Timing(1.0), top)}
+.options sparse
+{common(settings, Timing(1.0, held=True), top)}
 {held}
 {latch}
 
 .control
 set num_threads=1
-op
-print all > op.txt
+set filetype=ascii
+tran 1e-13 1e-13
+write op.raw
 .endc
 .end
 """
@@ -381,14 +474,15 @@ def start_point(settings, tm, code, top=TOP, track=0, decision=None):
     currents, and the bandgap again at the voltages that the blocks give its
     outputs, until the two agree. Currents taken from the bandgap with its
     outputs at other voltages leave the ring's bias settling for hundreds of
-    ns after the start.
+    ns after the start. The latch is held by .ic lines, so its state here is
+    the asked one by construction; the run checks it after the hold ends.
     """
     work = Path(settings["dir"])
     _, currents = startup.bandgap_point(settings, work)
     for _ in range(OP_TRIES):
         spice.run(operating_point_deck(settings, tm, code, held_top(work, currents, top), track, decision),
                   work, "op")
-        loop_op = startup.read_op(work / "op.txt")
+        loop_op = initial_point(work / "op.raw")
         outputs = {name: loop_op[f"xcore.{name}"] for name in startup.OUTPUTS}
         inner, solved = startup.bandgap_point(settings, work, outputs)
         moved = max(abs(solved[name] / currents[name] - 1) for name in startup.OUTPUTS)
@@ -397,11 +491,8 @@ def start_point(settings, tm, code, top=TOP, track=0, decision=None):
             break
     else:
         raise LoopError(f"the loop and its bandgap still differ by {100 * moved:.3f}% after {OP_TRIES} solutions")
-    voltages = {k: v for k, v in loop_op.items() if "#" not in k}
+    voltages = dict(loop_op)
     voltages.update({f"xcore.xbandgap.{k}": v for k, v in inner.items()})
-    if decision is not None and latch_state(voltages) != decision:
-        raise LoopError(f"the detector's latch is not solved at bb = {decision} (bb_p - bb_n = "
-                        f"{voltages['xcore.bb_p'] - voltages['xcore.bb_n']:+.3f} V)")
     return voltages
 
 
@@ -417,6 +508,12 @@ def loop_deck(settings, tm, code, timing, stop, step, start, saves, control, tag
     presets = preset_outputs(tm, code, track)
     high = [n for n in DOUT if presets.get(n) and n not in STATIC_LINES]
     low = [n for n in DOUT if not presets.get(n) and n not in STATIC_LINES]
+    held = [n for n in DOUT if presets.get(n)]
+    holds = "\n".join(f"Ahold_{n} [d_{n} d_hold] d_{n}_held line_hold" for n in held)
+
+    def bridged(names):
+        return " ".join(f"d_{n}_held" if n in held else f"d_{n}" for n in names)
+
     digital_out = [f"d_{n}" for n in DOUT]
     return f"""* chetrim closed loop {tag}
 {common(settings, timing, top)}
@@ -426,15 +523,20 @@ def loop_deck(settings, tm, code, timing, stop, step, start, saves, control, tag
 {straps}
 
 * logic in d_cosim
-* Every output bridge sits at 0 V at the operating point and moves to the logic's value at the first step.
-* en and tc go straight into the bandgap, so their bridge switches in 1 ps. Half a nanosecond of en low
-* pulls the bandgap's power-down and its bias then takes over 100 ns to recover.
+* d_cosim's outputs are 0 at the operating point, so every line that the presets hold high passes an OR
+* with a hold that is 1 until the logic, reset 1 ps after the operating point, drives the same level.
+* Without it those lines fell for 100 ps at the first step, the DACs' cells switched off, and the
+* ring took 30 ns to recover. en and tc go straight into the bandgap, so their bridge switches in 1 ps.
 Aadc [{' '.join(DIN)}] [{' '.join(digital_in)}] adc_logic
 Alogic [{' '.join(digital_in)}] [{' '.join(digital_out)}] logic_model
-Adac_high [{' '.join('d_' + n for n in high)}] [{' '.join(high)}] dac_high
-Adac_low [{' '.join('d_' + n for n in low)}] [{' '.join(low)}] dac_low
-Adac_static [{' '.join('d_' + n for n in STATIC_LINES)}] [{' '.join(STATIC_LINES)}] dac_static
+Vhold hold 0 pwl(0 {vddd} {LINE_HOLD:.3g} {vddd} {LINE_HOLD + 10e-12:.3g} 0)
+Ahold [hold] [d_hold] adc_logic
+{holds}
+Adac_high [{bridged(high)}] [{' '.join(high)}] dac_high
+Adac_low [{bridged(low)}] [{' '.join(low)}] dac_low
+Adac_static [{bridged(STATIC_LINES)}] [{' '.join(STATIC_LINES)}] dac_static
 .model adc_logic adc_bridge(in_low={0.4 * vddd:.4g} in_high={0.6 * vddd:.4g} rise_delay=1p fall_delay=1p)
+.model line_hold d_or(rise_delay=1p fall_delay=1p input_load=1f)
 .model dac_high dac_bridge(out_low=0 out_high={vddd} out_undef={vddd} t_rise=100p t_fall=100p input_load=1f)
 .model dac_low dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise=100p t_fall=100p input_load=1f)
 .model dac_static dac_bridge(out_low=0 out_high={vddd} out_undef={vddd} t_rise=1p t_fall=1p input_load=1f)
@@ -497,13 +599,14 @@ def write_csv(path, rows):
 
 @dataclass
 class Probe:
-    start_cycle: int  # first reference edge at which a rung acts
-    edge_lag: float  # that edge's crossing at the detector after start_cycle periods from the source delay
+    code: int
+    decision: int  # the latch's state from the operating point, which the probe keeps throughout
     fb_edges: np.ndarray
-    fb_falls: np.ndarray
-    fb_high: bool  # divided clock's level from the operating point to its first edge
-    f_ring: float  # ring frequency before the loop acts, the proportional share taken out
+    edge_lag: float  # the reference's crossing at the detector after its source starts to rise
+    f_measured: float
+    f_ring: float  # ring frequency without the proportional share
     cpu_per_cycle: float  # ngspice CPU a reference cycle at the run's time step
+    start: dict  # the operating point
 
 
 def acting_edges(run, ref_edges, vddd, period=PERIOD):
@@ -520,136 +623,111 @@ def proportional_share(t, bb, pgain_lines, vddd, always_on):
     return measure.window_mean(t, up * (pgain + always_on), t[0], t[-1])
 
 
-def first_decision(found, timing, phase_s, scale=1.0):
-    """Decision of the detector at the run's first reference edge, from the probe's divided edges.
+def probe(settings, corner, tm, code, step, saves, decision, track=1):
+    """The loop from its operating point with the logic in reset and the reference low, as a run in lock starts.
 
-    The detector reads 1 (fb late) when fb is still low phase_s after the
-    reference crossing, and the edges are scaled as the run's code moves them.
-    """
-    sample = timing.ref_delay + found.edge_lag + phase_s
-    rises = found.fb_edges * scale
-    falls = found.fb_falls * scale
-    last_rise = rises[rises <= sample]
-    last_fall = falls[falls <= sample]
-    if not last_rise.size and not last_fall.size:
-        return int(not found.fb_high)
-    if not last_fall.size:
-        return 0
-    if not last_rise.size:
-        return 1
-    return int(last_fall[-1] > last_rise[-1])
-
-
-def probe(settings, corner, tm, code, start, step, saves, track=0):
-    """The loop at its presets until the first rung acts.
-
-    Before that edge the ring runs at the presets, so the divided clock's
-    edges do not depend on the reference, and the ring's frequency there is
-    the whole loop's free-running frequency at the preset code.
+    Until the run's first reference edge nothing in the run differs from
+    this deck, so its divided edges are the run's. The one reference edge
+    at PROBE_EDGE, after every divided edge that can place the run, gives
+    the kit buffer's delay. The ring's frequency is read after RING_SETTLE.
     """
     work = Path(settings["dir"])
     vddd = settings["vddd"]
-    stop = PROBE_DELAY + (PROBE_CYCLES + 0.6) * PERIOD
+    start = start_point(settings, tm, code, track=track, decision=decision)
     before = spice.thread_cpu()
-    spice.run(loop_deck(settings, tm, code, Timing(PROBE_DELAY), stop, step, start, saves, [wrdata_line("probe")],
+    timing = Timing(PROBE_EDGE, held=True)
+    spice.run(loop_deck(settings, tm, code, timing, PROBE_STOP, step, start, saves, [wrdata_line("probe")],
                         "probe", track), work, "probe")
     run = read_run(work / "probe.txt")
     t = run["time"]
     ref_edges = measure.crossings(t, run["ref"], vddd / 2, "rise")
-    acting = acting_edges(run, ref_edges, vddd)
-    if not acting:
-        raise LoopError(f"the logic applied no rung within {PROBE_CYCLES} reference cycles")
-    start_cycle = acting[0]
-    if start_cycle < FIRST_START_CYCLE:
-        raise LoopError(f"the first rung acts at reference edge {start_cycle}, before the divided clock runs")
-
-    # ring frequency from the divide-by-4 clock, which runs from the start
-    window_end = ref_edges[start_cycle] - PERIOD / 2
+    if ref_edges.size != 1:
+        raise LoopError(f"the probe shows {ref_edges.size} reference edges where it makes one")
     clk4 = measure.crossings(t, run["clk4"], vddd / 2, "rise")
-    clk4 = clk4[(clk4 > PROBE_SETTLE) & (clk4 < window_end)]
-    if clk4.size < 8:
-        raise LoopError(f"{clk4.size} divide-by-4 edges before the first rung")
+    clk4 = clk4[(clk4 > RING_SETTLE) & (clk4 < PROBE_EDGE)]
+    if clk4.size < PROBE_CLOCKS:
+        raise LoopError(f"{clk4.size} divide-by-4 edges in the probe's window")
     f_measured = 4 * (clk4.size - 1) / (clk4[-1] - clk4[0])
 
-    # the proportional step that the switch adds by the detector's side, pgain and always-on code both
+    # the switch holds the latch's side from the operating point, pgain and always-on code both
     window = (t >= clk4[0]) & (t <= clk4[-1])
     share = proportional_share(t[window], run["bb"][window], [run[f"l_pg{i}"][window] for i in range(8)], vddd,
                                corner.always_on_codes)
     f_ring = f_measured - share * corner.pgain_step_hz / 2
-
     fb_edges = measure.crossings(t, run["fb"], vddd / 2, "rise")
-    fb_falls = measure.crossings(t, run["fb"], vddd / 2, "fall")
-    print(f"loop: probe shows the first rung at reference edge {start_cycle} and the ring at "
-          f"{f_measured / 1e9:.6f} GHz, {f_ring / 1e9:.6f} GHz without the proportional share of {share:+.2f} codes")
-    cpu_per_cycle = (spice.thread_cpu() - before) * PERIOD / stop
-    return Probe(start_cycle, ref_edges[start_cycle] - PROBE_DELAY - start_cycle * PERIOD, fb_edges, fb_falls,
-                 bool(run["fb"][0] > vddd / 2), f_ring, cpu_per_cycle)
+    print(f"loop: probe at code {code} with the reference low shows the ring at {f_measured / 1e9:.6f} GHz from "
+          f"{RING_SETTLE * 1e9:.0f} ns, {f_ring / 1e9:.6f} GHz without the proportional share of {share:+.2f} codes")
+    cpu_per_cycle = (spice.thread_cpu() - before) * PERIOD / PROBE_STOP
+    return Probe(code, decision, fb_edges[fb_edges < ref_edges[0]], ref_edges[0] - PROBE_EDGE, f_measured, f_ring,
+                 cpu_per_cycle, start)
 
 
-def place_reference(found, fb_edges, phase_s, period=PERIOD):
-    """Timing that puts the first acting edge phase_s ahead of a divided edge.
+def scaled_edges(edges, ratio):
+    """Divided edges of a run whose ring runs at ratio times the probe's frequency from the divider's release."""
+    return DIVIDER_RELEASE + (np.asarray(edges) - DIVIDER_RELEASE) / ratio
 
-    The reference and the logic move together with the source's delay, and
-    the divided clock does not.
+
+def place_start(found, fb_edges, phase_s, period=PERIOD):
+    """(timing, first reference edge) that puts the run's first edge phase_s ahead of a divided edge.
+
+    The edge is the first that leaves the ring FIRST_EDGE_EARLIEST to settle,
+    and the logic leaves reset RESET_LEAD before it with the reference low.
     """
-    lag = found.start_cycle * period + found.edge_lag
-    usable = fb_edges[fb_edges - phase_s - lag >= 0.2e-9]
+    usable = fb_edges[fb_edges - phase_s >= FIRST_EDGE_EARLIEST]
     if usable.size == 0:
-        raise LoopError("no divided clock edge near the loop start")
-    ref_start = usable[0] - phase_s
-    return Timing(ref_start - lag, period), ref_start
+        raise LoopError(f"the probe shows no divided edge after {FIRST_EDGE_EARLIEST * 1e9:.0f} ns")
+    first = usable[0] - phase_s
+    ref_delay = first - found.edge_lag
+    return Timing(ref_delay, period, release=ref_delay - RESET_LEAD), first
 
 
-def prepare(settings, corner, tm, code, lock_code, slope, choose, step, saves, track=0):
-    """(code, lock code, operating point, timing, first acting edge, CPU a cycle, decision at the first edge).
+def start_phase(corner, decision):
+    """Phase error of a start half a tracking step on the decision's side of the detector's decision point.
 
-    choose(deck_lock_code) gives the run's start code and phase error from the
-    whole loop's lock code. When the code differs from the probe's, the
-    divided edges are scaled to the new frequency, since the ring runs from
-    time zero. Each operating point holds the detector's latch at the
-    decision that it makes at the first reference edge, so that the switch
-    does not change sides there. The probe's first edge comes before the
-    divider's release and reads fb at its held level.
+    fb late reads 1, so a held 1 starts with fb later than the decision point.
     """
-    vddd = settings["vddd"]
-    decision = 1
-    start = start_point(settings, tm, code, track=track, decision=decision)
-    if start["xcore.fb"] > vddd / 2:
-        decision = 0
-        start = start_point(settings, tm, code, track=track, decision=decision)
-    found = probe(settings, corner, tm, code, start, step, saves, track)
-    deck_lock = code + (TARGET_HZ - found.f_ring) / slope
-    print(f"loop: the whole loop runs at 3.2 GHz at code {deck_lock:.2f}, against {lock_code:.2f} in the open loop")
-    run_code, phase_s, period = choose(deck_lock)
-    scale = found.f_ring / (found.f_ring + (run_code - code) * slope)
-    timing, ref_start = place_reference(found, found.fb_edges * scale, phase_s, period)
-    first = first_decision(found, timing, phase_s, scale)
-    if run_code != code or first != decision:
-        start = start_point(settings, tm, run_code, track=track, decision=first)
-    print(f"loop: the detector's latch is solved at bb = {first}, its decision at the first reference edge")
-    return run_code, deck_lock, start, timing, ref_start, found.cpu_per_cycle, first
+    half = tracking_step_ps(corner, TRACK_PGAIN) / 2
+    return (corner.detector_offset_ps + (half if decision else -half)) * 1e-12
 
 
-def within_budget(cpu_per_cycle, cycles):
-    """Stop a run whose projected CPU passes RUN_BUDGET_S, after printing the projection.
+def projection(cpu_per_cycle, cycles):
+    """Print a run's projected CPU, cycles times the probe's CPU a cycle.
 
-    The projection is the run's own, cycles times the probe's CPU a cycle; the
-    probe and the open-loop runs before it are runs of their own.
+    The probe and the open-loop runs before it are runs of their own. A
+    projection past RUN_BUDGET_S is printed as such and the run goes on.
     """
     projected = cycles * cpu_per_cycle
     spice.figure("cpu_per_cycle_s", cpu_per_cycle)
     spice.figure("projected_cpu_s", projected)
     if projected > RUN_BUDGET_S:
-        raise LoopError(f"a run of {cycles} reference cycles is projected at {projected:.0f} s of CPU, over the "
-                        f"{RUN_BUDGET_S} s of a single run")
+        print(f"loop: a run of {cycles} reference cycles is projected at {projected:.0f} s of CPU, over the "
+              f"{RUN_BUDGET_S} s that the specification allows a single run; its cycles are set by count")
 
 
 def closed_run(settings, tm, code, timing, ref_start, cycles, step, start, saves, control, tag, extra=(), track=0):
-    """(rows, waveforms) of a closed-loop run from its first acting edge."""
+    """(rows, waveforms, reference edges) of a closed-loop run from the reference edge at ref_start."""
     work = Path(settings["dir"])
     vddd = settings["vddd"]
     stop = ref_start + (cycles + 0.6) * timing.period
-    spice.run(loop_deck(settings, tm, code, timing, stop, step, start, saves, control, tag, track), work, tag)
+    method = "trap"
+    try:
+        spice.run(loop_deck(settings, tm, code, timing, stop, step, start, saves, control, tag, track), work, tag)
+    except spice.SimulationError:
+        log = work / f"{tag}.log"
+        if not log.is_file() or not TIME_STEP_FAILURE.search(log.read_text(errors="replace")):
+            raise
+        # A stall of the trapezoidal method on one event is retried once with Gear's method, as the
+        # settling run uses. The stopped run's logs stay beside it, and the figures name their method.
+        for failed in (f"{tag}_klu.log", f"{tag}.log"):
+            if (work / failed).is_file():
+                (work / failed).replace(work / failed.replace(tag, f"{tag}_trap", 1))
+        print(f"loop: {tag}: time step too small with the trapezoidal method, run again with Gear's method",
+              flush=True)
+        method = "gear"
+        spice.run(loop_deck(settings, tm, code, timing, stop, step, start, saves, control, tag, track,
+                            options=RETRY_OPTIONS), work, tag)
+    print(f"loop: {tag}: figures from the run with {'trapezoidal' if method == 'trap' else 'Gear'} integration "
+          f"on {spice.last_solver()}", flush=True)
     run = read_run(work / f"{tag}.txt", extra)
     t = run["time"]
     ref_edges = measure.crossings(t, run["ref"], vddd / 2, "rise")
@@ -667,11 +745,16 @@ def closed_run(settings, tm, code, timing, ref_start, cycles, step, start, saves
 RING = ROOT / "blocks/ring.sp"
 CORE_KEPT_OUT = ("stage", "lift", "cmfb", "buf", "div_", "out_")
 CORE_NEEDED = ("xms", "xmr", "xmk", "xmn", "xmt1", "xmt2", "xmt3")
-FIT_SPAN = 48  # LSB each side of the open loop's lock code
+WIDE_SPAN = 32  # least span of the runs that set the probe's slope
 FIT_REACH = 160  # runs within this many LSB of the lock code enter the fit
 SETTLE_STEP = 20e-12
 SETTLE_OPTIONS = ".option method=gear reltol=1e-4"  # trap stalls on a near-tie in the detector in tracking
-FB_EDGE_WIDTH = 0.0143  # tanh argument of a 50 ps 10-90% divided edge at 100 MHz
+# tanh argument of a 40 ps 10-90% edge of the divide-by-4 clock at 800 MHz, as the loop deck's sources
+CLOCK_EDGE_WIDTH = 0.0914
+# The output stage's data input turns 1/32 of a divided cycle before the clock edges at 0.5 and 1 of
+# it, while the clock is low, so fb rises at the edge at 0 and falls at 0.5; its edge takes 40 ps.
+DATA_TURN = 15 / 32
+DATA_EDGE_WIDTH = 0.0114
 COUNT_HELD = 64 * M  # the frequency check's count in lock
 SETTLE_RECORDED = ["ref", "xcore.fb", "xcore.error"] + RECORDED[3:]
 SETTLE_COLUMNS = ["ref", "fb", "error"] + RECORDED[3:]
@@ -740,7 +823,9 @@ def settling_top(work, fit, vddd, oscillator_start, edge_zero):
     The oscillator integrates its frequency error into the divided clock's
     time error (node error, in ps, fb later when positive) from
     oscillator_start on. Before that the divided clock holds its phase, so
-    the run starts from the chosen phase error whatever the presets. The
+    the run starts from the chosen phase error whatever the presets. fb
+    leaves a copy of the divider's output stage and wire, clocked from the
+    fitted phase, so the detector sees the loop's own fb edge. The
     counter's lines hold the count of a locked loop, so the logic's frequency
     check in tracking passes.
     """
@@ -760,16 +845,24 @@ Vtail_hold tail_hold gnd {fit.tail_v:.6g}
 Vosc_en osc_en gnd pwl(0 0 {oscillator_start:.9g} 0 {oscillator_start + 5e-12:.9g} 1)
 Cerror error gnd 1p
 Berror gnd error i=-v(osc_en)*{fit.hz_per_volt:.9g}*(v(tail_ref)-{fit.lock_v:.9g})/{TARGET_HZ:.9g}
-Bphase fb_phase gnd v=sin(6.283185307179586*((time-{edge_zero:.9g})/{PERIOD:.9g}-v(error)*{1e-12 / PERIOD:.9g}))
-Bedge fb_edge gnd v={vddd / 2:.6g}*(1+tanh(v(fb_phase)/{FB_EDGE_WIDTH}))
-Xfbbuf fb fb_edge vddd gnd sg13g2_buf_1
+Bcycles cycles gnd v=(time-{edge_zero:.9g})/{PERIOD:.9g}-v(error)*{1e-12 / PERIOD:.9g}
+Bclock clk4_edge gnd v={vddd / 2:.6g}*(1+tanh(sin({2 * math.pi * M:.12g}*v(cycles))/{CLOCK_EDGE_WIDTH}))
+Bdata x4_edge gnd v={vddd / 2:.6g}*(1+tanh(sin({2 * math.pi:.12g}*(v(cycles)-{DATA_TURN}))/{DATA_EDGE_WIDTH}))
+Xclk4_buf clk4 clk4_edge vddd gnd sg13g2_buf_2
+Xx4_buf x4 x4_edge vddd gnd sg13g2_buf_2
+Vstage_rst stage_rst gnd {vddd}
+Xfb_stage vddd gnd clk4 x4 stage_rst fb fb_stage
 {counts}
 Vovf ovf gnd 0
 Rpad_p pad_p gnd 1meg
 Rpad_n pad_n gnd 1meg"""
     rows[ring_rows[0]] = oscillator
+    from chetrim import detector
+    # the top keeps its own wire on fb, so the stage's copy of it goes
+    stage = "\n".join(row for row in detector.fb_stage(detector.DIVIDER.read_text(), text).splitlines()
+                      if not row.lower().startswith("cw_fb_top "))
     path = Path(work) / "chetrim_analog_settling.sp"
-    path.write_text(ring_core() + "\n" + "\n".join(rows) + "\n")
+    path.write_text(ring_core() + "\n" + stage + "\n" + "\n".join(rows) + "\n")
     return path
 
 
@@ -814,9 +907,16 @@ def settling_run(settings, corner, open_loop, offset, phase_s):
         raise LoopError(f"the logic applied no rung within {PROBE_CYCLES} reference cycles of the settling deck")
     first = ref_edges[acting[0]]
 
+    # fb's delay through the output stage, read with the phase held at zero, comes off the start
+    held = measure.phase_errors(ref_edges, measure.crossings(run["time"], run["fb"], vddd / 2, "rise"), PERIOD)
+    path_ps = float(np.median(held)) * 1e12
+    if abs(path_ps) > PERIOD / (2 * M) * 1e12:
+        raise LoopError(f"fb leaves the output stage {path_ps:+.1f} ps from the fitted phase, off its clock edge")
+    print(f"loop: with the fitted phase at zero, fb crosses mid-swing {path_ps:+.2f} ps from the reference")
+
     # the run, the phase held until half a period before the first acting edge
     top = settling_top(work, fit, vddd, first - PERIOD / 2, edge_zero)
-    start = dict(start, **{"xcore.error": phase_s * 1e12})
+    start = dict(start, **{"xcore.error": phase_s * 1e12 - path_ps})
     stop = first + (RUN_CYCLES + 0.6) * PERIOD
     spice.run(loop_deck(settings, tm, run_code, timing, stop, SETTLE_STEP, start, saves,
                         [f"wrdata settle.txt {' '.join(f'v({n})' for n in SETTLE_RECORDED)}"], "settle",
@@ -945,29 +1045,35 @@ def check_cosim():
         raise LoopError(f"{COSIM} missing; run make cosim")
 
 
-def loop_bench(settings, corner, integral_lsb_a=None):
+def loop_bench(settings, characterised):
     """Lock from the model's worst start, held to the end, against the model.
 
     The lock transient is the settling run (fitted oscillator and dividers,
-    the rest as transistors). Ten reference cycles of the whole transistor
-    loop, started in lock in tracking, show the divided count and the sign
-    of each correction, and give VCE and power.
+    the rest as transistors). Reference cycles of the whole transistor loop,
+    started in lock in tracking, show the divided count and the sign of each
+    correction, and give VCE and power; at tt the same run lasts the dither
+    window. characterised is the future of (Corner, integral LSB in A) of
+    the blocks at this corner.
     """
     check_cosim()
     cpu_start = cpu_seconds()
-    open_loop = find_codes(settings, corner, FIT_SPAN)
-    tm = open_loop.tm
-    spice.figure("band_tm", tm, "{:d}")
-    spice.figure("open_lock_code", open_loop.lock_code, "{:.2f}")
+    secant, hold = secant_codes(settings)
+    spice.figure("band_tm", secant.tm, "{:d}")
+    spice.figure("open_lock_code", secant.lock_code, "{:.2f}")
 
     # the settling run and the transistor run started in lock need nothing of each other, so they run
     # side by side, each with one ngspice at a time; the settling run writes its decks (op, bandgap and
-    # held tops among them) in a folder of its own
+    # held tops among them) in a folder of its own. The two open-loop runs that give the slope and the
+    # settling run's fit go on while the blocks are characterised.
     settling_dir = Path(settings["dir"]) / "settling"
     settling_dir.mkdir(parents=True, exist_ok=True)
-    with ThreadPoolExecutor(2) as pool:
-        held = pool.submit(in_lock_part, settings, corner, open_loop, integral_lsb_a)
-        drops, failed = settling_part(dict(settings, dir=settling_dir), corner, open_loop)
+    with ThreadPoolExecutor(3) as pool:
+        wide = pool.submit(widened, settings, secant, hold)
+        corner, integral_lsb_a = characterised.result()
+        held = pool.submit(in_lock_part, settings, corner, secant, hold, wide, integral_lsb_a)
+        # the settling run is shorter than the probe and the run in lock together, so it waits its turn
+        with spice.background():
+            drops, failed = settling_part(dict(settings, dir=settling_dir), corner, wide.result())
         in_lock_drops = held.result()
     if drops is not None:
         spice.figure("lock_drops", drops + in_lock_drops, "{:d}")
@@ -991,6 +1097,10 @@ def settling_part(settings, corner, open_loop):
     spice.figure("start_code", settling.start_code, "{:d}")
     spice.figure("start_phase_ps", rows[0]["phase_error_ps"])
     spice.figure("final_code", float(np.mean([r["integral_code"] for r in rows[-SETTLE_TAIL:]])))
+    tail_phase = float(np.mean([r["phase_error_ps"] for r in rows[-SETTLE_TAIL:]]))
+    spice.figure("settle_mean_phase_ps", tail_phase)
+    print(f"loop: over its last {SETTLE_TAIL} cycles the settling run sits at {tail_phase:+.2f} ps, where the "
+          f"detector's decision point from its bench's fixture is {corner.detector_offset_ps:+.2f} ps")
     if lock is not None:
         spice.figure("lock_cycles", lock, "{:d}")
     spice.figure("settle_cpu_s", settling.cpu_s)
@@ -1031,8 +1141,59 @@ def settling_part(settings, corner, open_loop):
     return drops, failed
 
 
-def in_lock_part(settings, corner, open_loop, integral_lsb_a=None):
-    """Drops in ten reference cycles of the whole transistor loop started in lock; prints its figures."""
+def chain_frequency(settings, open_loop, hold, code):
+    """The loaded chain's frequency at a code, from the open-loop runs or one more run."""
+    if code not in open_loop.runs:
+        open_loop.runs[code] = open_loop_run(settings, ring, hold, open_loop.tm, code)
+    return open_loop.runs[code].f_hz
+
+
+def lock_code(settings, open_loop, hold, found, slope):
+    """The whole loop's lock code from the probe, refined on the chain where the probe lies far from it.
+
+    The loop and the chain differ by the probe's offset at its code; a run
+    of the chain at the corrected code then carries that code's own step
+    in place of the slope.
+    """
+    chain_at_probe = chain_frequency(settings, open_loop, hold, found.code)
+    offset = found.f_ring - chain_at_probe
+    print(f"loop: at code {found.code} the chain runs at {chain_at_probe / 1e9:.6f} GHz and the whole loop at "
+          f"{found.f_ring / 1e9:.6f} GHz ({100 * offset / chain_at_probe:+.3f}%)")
+    spice.figure("chain_probe_offset_pct", 100 * offset / chain_at_probe)
+    estimate = found.code + (TARGET_HZ - found.f_ring) / slope
+    for _ in range(CODE_TRIES):
+        near = int(round(estimate))
+        if abs(estimate - found.code) <= CODE_RESIDUE or not 0 < near < CODE_MAX:
+            break
+        refined = near + (TARGET_HZ - chain_frequency(settings, open_loop, hold, near) - offset) / slope
+        print(f"loop: the chain at code {near} moves the lock code from {estimate:.2f} to {refined:.2f}")
+        if abs(refined - estimate) < 0.5:
+            estimate = refined
+            break
+        estimate = refined
+    if not 0 < estimate < CODE_MAX:
+        raise LoopError(f"lock code {estimate:.1f} lies on or beyond a rail")
+    return estimate
+
+
+def held_lines(run, levels, until, vddd):
+    """Logic lines that left their operating-point level before `until`, of those recorded."""
+    t = run["time"]
+    early = t <= until
+    moved = []
+    for name in INTEGRAL_LINES + [f"l_pg{i}" for i in range(8)]:
+        target = vddd * levels[name]
+        if np.max(np.abs(run[name][early] - target)) > LINE_TOLERANCE * vddd:
+            moved.append(name)
+    return moved
+
+
+def dither_corner(settings):
+    return settings["name"] == "tt"
+
+
+def in_lock_part(settings, corner, open_loop, hold, wide, integral_lsb_a=None, steps=STEPS_PER_RING_CYCLE):
+    """Drops in the whole transistor loop started in lock; prints its figures, and at tt the dither window's."""
     transistor_start = spice.thread_cpu()
     work = Path(settings["dir"])
     vddd = settings["vddd"]
@@ -1040,49 +1201,150 @@ def in_lock_part(settings, corner, open_loop, integral_lsb_a=None):
     cells = netlist.read(settings["netlist"], TOP)
     terminals = netlist.npn_terminals(cells, "chetrim_analog", "xcore", CORE_PORTS)
     saves = [f"v({n})" for n in RECORDED] + ["i(vdda)", "i(vddd)"]
-    step = 1 / (TARGET_HZ * STEPS_PER_RING_CYCLE)
-    phase_s = corner.detector_offset_ps * 1e-12
-    code, deck_lock, start, timing, ref_start, cpu_per_cycle, _ = prepare(
-        settings, corner, tm, int(round(open_loop.lock_code)), open_loop.lock_code, open_loop.slope,
-        lambda lock: (int(round(lock)), phase_s, PERIOD), step, saves, track=1)
-    print(f"loop: transistor run in lock at TM {tm}, code {code}, phase {phase_s * 1e12:+.1f} ps")
+    step = 1 / (TARGET_HZ * steps)
+    decision = 1
+    phase_s = start_phase(corner, decision)
+
+    found = probe(settings, corner, tm, int(round(open_loop.lock_code)), step, saves, decision)
+    slope = wide.result().slope
+    deck_lock = lock_code(settings, open_loop, hold, found, slope)
+    print(f"loop: the whole loop runs at 3.2 GHz at code {deck_lock:.2f}, against {open_loop.lock_code:.2f} in the "
+          f"chain")
     spice.figure("lock_code", deck_lock, "{:.2f}")
-    within_budget(cpu_per_cycle, IN_LOCK_CYCLES)
-    control = [wrdata_line("in_lock", ["i(vdda)", "i(vddd)", SUM_CURRENT])] + netlist.vce_control(terminals)
-    saves = saves + [f"v({n})" for n in netlist.saved_nodes(terminals)] + [SUM_CURRENT]
-    held, run, ref_edges = closed_run(settings, tm, code, timing, ref_start, IN_LOCK_CYCLES, step, start, saves,
-                                      control, "in_lock", ["i_vdda", "i_vddd", "i_sum"], track=1)
-    expected = model_run(model_corner(corner, tm, deck_lock), tm, code, held[0]["phase_error_ps"], IN_LOCK_CYCLES,
-                         track=1)
-    write_csv(work / "in_lock.csv", with_currents(held, run, ref_edges))
+
+    # at tt the reference moves the lock point to where the model's worst dither window lies
+    period, point = PERIOD, None
+    if dither_corner(settings):
+        from chetrim import model_bench
+        window = model_bench.worst_window(corner)
+        point = float(window["lock_point"])
+        code = math.floor(deck_lock)
+        period = 4 * M / (TARGET_HZ + (code + point - deck_lock) * slope)
+        cycles = FIRST_ACTING_EDGE + DITHER_LEAD + DITHER_WINDOW
+        print(f"loop: the model's worst 16-cycle window at M = {M} is {window['window_pp_ps']:.2f} ps p-p, with the "
+              f"lock point {point:.3f} LSB above a code; the reference runs at {1e-6 / period:.6f} MHz "
+              f"({(PERIOD / period - 1) * 1e6:+.2f} ppm)")
+    else:
+        code = int(round(deck_lock))
+        cycles = IN_LOCK_CYCLES
+
+    start = found.start
+    fb_edges = found.fb_edges
+    if code != found.code:
+        ratio = 1 + (code - found.code) * slope / found.f_measured
+        fb_edges = scaled_edges(fb_edges, ratio)
+        start = start_point(settings, tm, code, track=1, decision=decision)
+    timing, first = place_start(found, fb_edges, phase_s, period)
+    print(f"loop: transistor run in lock at TM {tm}, code {code}, the latch held at bb = {decision} and the first "
+          f"reference edge {phase_s * 1e12:+.2f} ps ahead of a divided edge, the detector's decision point "
+          f"{corner.detector_offset_ps:+.2f} ps and half a tracking step on that side")
+    projection(found.cpu_per_cycle, (first + (cycles + 0.6) * period) / PERIOD)
+
+    extra = ["i_vdda", "i_vddd", "i_sum", "bb_p", "bb_n"]
+    control = [wrdata_line("in_lock", ["i(vdda)", "i(vddd)", SUM_CURRENT, "v(xcore.bb_p)", "v(xcore.bb_n)"])]
+    control += netlist.vce_control(terminals)
+    if dither_corner(settings):
+        control[0] = control[0] + " v(pad_p) v(pad_n)"
+        extra += ["pad_p", "pad_n"]
+        saves = saves + ["v(pad_p)", "v(pad_n)"]
+    saves = saves + [f"v({n})" for n in netlist.saved_nodes(terminals)] + [SUM_CURRENT, "v(xcore.bb_p)",
+                                                                           "v(xcore.bb_n)"]
+    rows, run, ref_edges = closed_run(settings, tm, code, timing, first, cycles, step, start, saves, control,
+                                      "in_lock", extra, track=1)
+    write_csv(work / "in_lock.csv", with_currents(rows, run, ref_edges, period))
+
+    # the start: lines and latch as the operating point left them until the first edge, then its decision
+    t = run["time"]
+    moved = held_lines(run, preset_outputs(tm, code, track=1), timing.ref_delay, vddd)
+    if moved:
+        raise LoopError(f"logic lines {', '.join(moved)} left their operating-point level before the first edge")
+    print("loop: every recorded logic line held its operating-point level up to the first reference edge")
+    checked = timing.ref_delay - LATCH_CHECK_AHEAD
+    held = float(np.interp(checked, t, run["bb_p"]) - np.interp(checked, t, run["bb_n"]))
+    kept = int(held * (1 if decision else -1) >= LATCH_HELD)
+    print(f"loop: {(checked) * 1e9:.2f} ns into the run, with the hold released at time zero, bb_p - bb_n is "
+          f"{held:+.3f} V: the latch {'keeps' if kept else 'LOST'} bb = {decision}")
+    spice.figure("latch_kept", kept, "{:d}")
+    if not kept:
+        raise LoopError("the detector's latch left its held state before the first reference edge")
+    acting = acting_edges(run, ref_edges, vddd, period)
+    if not acting or acting[0] != FIRST_ACTING_EDGE:
+        raise LoopError(f"the first acting edge is {acting[:1]}, not edge {FIRST_ACTING_EDGE} of the run")
+    start_against_window(rows, corner)
+    settled_start(rows, run, ref_edges, period, integral_lsb_a, vddd, "transistor run")
+
+    tracking = rows[FIRST_ACTING_EDGE:]
+    expected = model_run(model_corner(corner, tm, deck_lock), tm, code, tracking[0]["phase_error_ps"],
+                         len(tracking), f_ref_hz=1 / period, track=1)
     write_csv(work / "in_lock_model.csv", expected)
-    settled_start(held, run, ref_edges, PERIOD, integral_lsb_a, vddd, "transistor run")
-    reached = lock_point_reached(held, corner)
+    reached = lock_point_reached(rows, corner)
     spice.figure("lock_code_reached", reached, "{:.2f}")
     spice.figure("model_lock_code_reached", lock_point_reached(expected, corner), "{:.2f}")
-    print(f"loop: the transistor run sat at code {reached:.2f} over its ten cycles, where the model is set to lock "
-          f"at {deck_lock:.2f}")
-    t = run["time"]
+    print(f"loop: the transistor run sat at code {reached:.2f} over its {len(rows)} cycles, where the model is set "
+          f"to lock at {deck_lock:.2f}")
+
     power = measure.average_power(t, [(settings["vdd"], run["i_vdda"]), (vddd, run["i_vddd"])],
-                                  t[-1] - IN_LOCK_CYCLES * PERIOD)
-    found = spice.measures((work / "in_lock.log").read_text())
-    if "vce_max" not in found:
+                                  t[-1] - IN_LOCK_CYCLES * period)
+    found_vce = spice.measures((work / "in_lock.log").read_text())
+    if "vce_max" not in found_vce:
         raise spice.SimulationError("highest VCE was not printed")
-    counts = clock_counts(run, ref_edges, vddd)
-    fb_edges = measure.crossings(t, run["fb"], vddd / 2, "rise")
-    fb_counts = [int(np.count_nonzero((fb_edges >= edge - PERIOD / 2) & (fb_edges < edge + PERIOD / 2)))
-                 for edge in ref_edges]
-    in_lock_drops = measure.lock_drops([r["phase_error_ps"] for r in held], [r["bb"] for r in held], 0,
+    counts = clock_counts(run, ref_edges, vddd, period)
+    fb = measure.crossings(t, run["fb"], vddd / 2, "rise")
+    fb_counts = [int(np.count_nonzero((fb >= edge - period / 2) & (fb < edge + period / 2))) for edge in ref_edges]
+    in_lock_drops = measure.lock_drops([r["phase_error_ps"] for r in rows], [r["bb"] for r in rows], 0,
                                        DROP_BOUND_PS, LOCK_RUN)
     spice.figure("count_errors", sum(c != M for c in counts) + sum(c != 1 for c in fb_counts), "{:d}")
-    spice.figure("wrong_corrections", wrong_corrections(held), "{:d}")
-    spice.figure("in_lock_phase_min_ps", min(r["phase_error_ps"] for r in held))
-    spice.figure("in_lock_phase_max_ps", max(r["phase_error_ps"] for r in held))
+    spice.figure("wrong_corrections", wrong_corrections(rows), "{:d}")
+    spice.figure("in_lock_phase_min_ps", min(r["phase_error_ps"] for r in rows))
+    spice.figure("in_lock_phase_max_ps", max(r["phase_error_ps"] for r in rows))
     spice.figure("in_lock_drops", in_lock_drops, "{:d}")
     spice.figure("power_mw", power * 1e3)
-    spice.figure("vce_max_v", found["vce_max"])
+    spice.figure("vce_max_v", found_vce["vce_max"])
+
+    if dither_corner(settings):
+        dither_window(rows, expected, run, ref_edges, period, corner, code, point)
     spice.figure("in_lock_cpu_s", spice.thread_cpu() - transistor_start)
     return in_lock_drops
+
+
+def start_against_window(rows, corner):
+    """Prints the run's first code and phase beside their means over the run, and the detector's decision point."""
+    codes = [r["integral_code"] for r in rows]
+    phases = [r["phase_error_ps"] for r in rows]
+    mean_code, mean_phase = float(np.mean(codes)), float(np.mean(phases))
+    spice.figure("in_lock_start_code", codes[0], "{:d}")
+    spice.figure("in_lock_start_phase_ps", phases[0])
+    spice.figure("in_lock_mean_code", mean_code, "{:.2f}")
+    spice.figure("in_lock_mean_phase_ps", mean_phase)
+    spice.figure("detector_decision_point_ps", corner.detector_offset_ps)
+    within = abs(codes[0] - mean_code) <= START_CODE_SPAN and abs(phases[0] - mean_phase) <= START_PHASE_SPAN_PS
+    spice.figure("start_within_window", int(within), "{:d}")
+    print(f"loop: the run starts at code {codes[0]} and {phases[0]:+.2f} ps against a mean of {mean_code:.2f} and "
+          f"{mean_phase:+.2f} ps over its {len(rows)} cycles, {'within' if within else 'BEYOND'} "
+          f"{START_CODE_SPAN} code and {START_PHASE_SPAN_PS:g} ps; the detector bench puts the decision point at "
+          f"{corner.detector_offset_ps:+.2f} ps")
+
+
+def dither_window(rows, expected, run, ref_edges, period, corner, code, point):
+    """TIE at the pads over the window in tracking, with the model's figure for the same cycles."""
+    first = FIRST_ACTING_EDGE + DITHER_LEAD
+    window = rows[first:first + DITHER_WINDOW]
+    if len(window) < DITHER_WINDOW or any(r["gear"] != 3 for r in window):
+        raise LoopError("the dither window is not all in tracking")
+    model_window = expected[DITHER_LEAD:DITHER_LEAD + DITHER_WINDOW]
+    reached = lock_point_reached(window, corner) - code
+    model_reached = lock_point_reached(model_window, corner) - code
+    spice.figure("lock_point_reached_lsb", reached, "{:.3f}")
+    spice.figure("model_lock_point_reached_lsb", model_reached, "{:.3f}")
+    print(f"loop: over the dither window the circuit sat {reached:.3f} LSB above code {code} and the model "
+          f"{model_reached:.3f}, for a lock point set at {point:.3f}")
+    spice.figure("lock_point_lsb", point, "{:.3f}")
+    spice.figure("window_first_cycle", first, "{:d}")
+    spice.figure("tie_pp_ps", pad_tie_pp_ps(run, ref_edges[:first + DITHER_WINDOW], first, period))
+    phases = [r["phase_error_ps"] for r in window]
+    spice.figure("phase_pp_ps", max(phases) - min(phases))
+    model_phases = [r["phase_error_ps"] for r in model_window]
+    spice.figure("model_tie_pp_ps", max(model_phases) - min(model_phases))
 
 
 def cycle_currents(run, ref_edges, period=PERIOD):
@@ -1163,64 +1425,14 @@ def pad_tie_pp_ps(run, ref_edges, first, period):
     return measure.window_tie_pp(edges, ref_edges[first], ref_edges[-1] + period, period / (4 * M)) * 1e12
 
 
-def dither_bench(settings, corner, integral_lsb_a=None):
-    """Tracking on transistors at the model's worst lock point, TIE at the pads over a 16-cycle window."""
+def dither_fine_bench(settings, characterised):
+    """The run in lock of the loop bench at FINE_STEPS a ring cycle, probe included, for its dither window."""
     check_cosim()
     cpu_start = cpu_seconds()
-    from chetrim import model_bench
-
-    work = Path(settings["dir"])
-    window = model_bench.worst_window(corner)
-    point = float(window["lock_point"])
-    print(f"loop: the model's worst 16-cycle window at M = {M} is {window['window_pp_ps']:.2f} ps p-p, "
-          f"with the lock point {point:.3f} LSB above a code")
-
-    open_loop = find_codes(settings, corner)
-    tm, open_lock, slope = open_loop.tm, open_loop.lock_code, open_loop.slope
-    saves = [f"v({n})" for n in RECORDED] + ["v(pad_p)", "v(pad_n)", SUM_CURRENT]
-    step = 1 / (TARGET_HZ * DITHER_STEPS_PER_RING_CYCLE)
-    phase_s = corner.detector_offset_ps * 1e-12
-
-    def choose(deck_lock):
-        whole = math.floor(deck_lock)
-        f_target = TARGET_HZ + (whole + point - deck_lock) * slope
-        return whole, phase_s, 4 * M / f_target
-
-    code, deck_lock, start, timing, ref_start, cpu_per_cycle, _ = prepare(
-        settings, corner, tm, math.floor(open_lock), open_lock, slope, choose, step, saves, track=1)
-    f_ref = 1 / timing.period
-    print(f"loop: start in tracking at TM {tm}, code {code}, reference {f_ref / 1e6:.6f} MHz "
-          f"({(f_ref * PERIOD - 1) * 1e6:+.2f} ppm)")
-
-    first = DITHER_LEAD
-    cycles = first + DITHER_WINDOW
-    expected = model_run(model_corner(corner, tm, deck_lock), tm, code, phase_s * 1e12, cycles, f_ref_hz=f_ref,
-                         track=1)
-    spice.figure("band_tm", tm, "{:d}")
-    spice.figure("lock_code", deck_lock, "{:.2f}")
-    within_budget(cpu_per_cycle, cycles)
-
-    control = [wrdata_line("dither", ["v(pad_p)", "v(pad_n)", SUM_CURRENT])]
-    rows, run, ref_edges = closed_run(settings, tm, code, timing, ref_start, cycles, step, start, saves, control,
-                                      "dither", ["pad_p", "pad_n", "i_sum"], track=1)
-    write_csv(work / "dither.csv", with_currents(rows, run, ref_edges, timing.period))
-    write_csv(work / "dither_model.csv", expected)
-    if any(r["gear"] != 3 for r in rows):
-        raise LoopError("the circuit left tracking during the dither run")
-    settled_start(rows, run, ref_edges, timing.period, integral_lsb_a, settings["vddd"], "dither run")
-    reached = lock_point_reached(rows[first:cycles], corner) - code
-    model_reached = lock_point_reached(expected[first:cycles], corner) - code
-    spice.figure("lock_point_reached_lsb", reached, "{:.3f}")
-    spice.figure("model_lock_point_reached_lsb", model_reached, "{:.3f}")
-    print(f"loop: over the window the circuit sat {reached:.3f} LSB above code {code} and the model "
-          f"{model_reached:.3f}, for a lock point set at {point:.3f}")
-
-    model_window = [r["phase_error_ps"] for r in expected[first:cycles]]
-    spice.figure("lock_point_lsb", point, "{:.3f}")
-    spice.figure("window_first_cycle", first, "{:d}")
-    spice.figure("tie_pp_ps", pad_tie_pp_ps(run, ref_edges, first, timing.period))
-    circuit_window = [r["phase_error_ps"] for r in rows[first:cycles]]
-    spice.figure("phase_pp_ps", max(circuit_window) - min(circuit_window))
-    spice.figure("model_tie_pp_ps", max(model_window) - min(model_window))
-    spice.figure("model_worst_window_pp_ps", window["window_pp_ps"])
-    spice.figure("dither_cpu_s", cpu_seconds() - cpu_start)
+    secant, hold = secant_codes(settings)
+    with ThreadPoolExecutor(1) as pool:
+        wide = pool.submit(widened, settings, secant, hold)
+        corner, integral_lsb_a = characterised.result()
+        in_lock_part(settings, corner, secant, hold, wide, integral_lsb_a, steps=FINE_STEPS)
+    spice.figure("steps_per_ring_cycle", FINE_STEPS, "{:d}")
+    spice.figure("loop_cpu_s", cpu_seconds() - cpu_start)

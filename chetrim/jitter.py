@@ -6,9 +6,10 @@ estimate from the ring's impulse sensitivity and .noise at its bias points, not 
 
 import csv
 import math
+import multiprocessing
 import resource
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -51,6 +52,8 @@ RECORD_CYCLES = 1 << 18
 SETTLE_CYCLES = 2048
 LOCK_POINT = 0.5  # of an integral LSB above a whole code
 SEEDS = {"ring_stages": 11, "tail_mirror": 12, "dacs": 13, "bias": 14}
+# the six runs go in two rounds
+TIME_DOMAIN_WORKERS = 3
 # noise above half the reference rate is folded in from this many reference harmonics each side
 FOLDS = 32
 TABLE = np.geomspace(100.0, 4e9, 1600)
@@ -232,10 +235,11 @@ def grouped_noise(vectors):
 
 # decks
 
-def lock_codes(corner):
-    tm = int(np.searchsorted(np.interp(np.arange(256), corner.tm_codes, corner.tm_freq_hz), TARGET_HZ)) - 1
+def lock_codes(tm_codes, tm_freq_hz, integral_step_hz):
+    """TM and integral code of 3.2 GHz on the tuning curve."""
+    tm = int(np.searchsorted(np.interp(np.arange(256), tm_codes, tm_freq_hz), TARGET_HZ)) - 1
     tm = max(tm, 0)
-    code = model.INTEGRAL_MID + round((TARGET_HZ - corner.band_hz(tm)) / corner.integral_step_hz)
+    code = model.INTEGRAL_MID + round((TARGET_HZ - float(np.interp(tm, tm_codes, tm_freq_hz))) / integral_step_hz)
     if not 0 <= code <= model.INTEGRAL_MAX:
         raise JitterError(f"3.2 GHz needs integral code {code} at TM {tm}")
     return tm, code
@@ -293,7 +297,9 @@ def isf(settings, tm, code, hold):
     0.4% over 50 ns at tt), so the shifts come from a fit that follows that drift.
     """
     period = 1 / TARGET_HZ
-    spice.run(isf_deck(settings, tm, code, hold, period), settings["dir"], "isf")
+    # the kicked run is the longest link of the model bench at tt, so it takes the next free slot
+    with spice.urgent():
+        spice.run(isf_deck(settings, tm, code, hold, period), settings["dir"], "isf")
     data = spice.read_wrdata(settings["dir"] / "isf.txt", SAVED)
     t = data["time"]
     edges = measure.crossings(t, data["div_d"], 0.0, "rise")
@@ -389,21 +395,21 @@ def node(name):
     return "sum" if name == "sum" else f"xring.{name}"
 
 
-def stage_noise(settings, tm, code, hold, points):
-    """Ring-stage PSD per phase of the short-circuit current at the kicked node, and the count dropped.
+def stage_point(settings, tm, code, hold, point, index):
+    """Noise at the kicked node at one bias point, as grouped_noise gives it.
 
     Each bias point takes its own settling run and session, because Newton fails on moves between
     bias points and an operating point after a noise analysis fails too.
     """
-    def one(index):
-        tag = f"phase{index}"
-        forced = {n: (node(n), points[index][n]) for n in STAGE_NODES}
-        nodeset = settled_nodeset(settings, tm, code, hold, forced, f"settle_{tag}")
-        spice.run(noise_deck(settings, tm, code, nodeset, forced, [KICK_NODE], tag), settings["dir"], f"noise_{tag}")
-        return grouped_noise(read_raw(Path(settings["dir"]) / f"noise_{tag}_{KICK_NODE}.raw"))
+    tag = f"phase{index}"
+    forced = {n: (node(n), point[n]) for n in STAGE_NODES}
+    nodeset = settled_nodeset(settings, tm, code, hold, forced, f"settle_{tag}")
+    spice.run(noise_deck(settings, tm, code, nodeset, forced, [KICK_NODE], tag), settings["dir"], f"noise_{tag}")
+    return grouped_noise(read_raw(Path(settings["dir"]) / f"noise_{tag}_{KICK_NODE}.raw"))
 
-    with ThreadPoolExecutor(characterise.PARALLEL) as pool:
-        results = list(pool.map(one, range(len(points))))
+
+def stage_noise(results):
+    """Ring-stage PSD per phase of the short-circuit current at the kicked node, and the count dropped."""
     freq = results[0][0]
     return freq, np.array([psd["ring_stages"] for _, psd, _ in results]), sum(lost for _, _, lost in results)
 
@@ -637,31 +643,43 @@ def log_bins(f, psd, edges):
     return np.array(centres), np.array(means)
 
 
-def time_domain(corner, free):
+def time_domain_run(corner, inside, folded, transfer=False):
+    """(figures, CPU seconds) of one time-domain run, the closed loop's -3 dB offset with transfer."""
+    started = time.thread_time()
+    drive = inside + folded
+    phase, error, counts = tracking_run(corner, drive, SETTLE_CYCLES)
+    # noise folded from above 50 MHz reaches the detector, but its own share of the output lies outside the band
+    in_band = (error - np.cumsum(folded))[SETTLE_CYCLES:]
+    f, psd = spectrum(in_band, F_REF, SPECTRUM_SEGMENT)
+    recorded = phase[SETTLE_CYCLES:]
+    run = dict(rms_ps=band_rms(f, psd) * 1e12, f=f, psd=psd, counts=counts,
+               excursion_ps=float(np.max(np.abs(recorded))) * 1e12,
+               cycle_ps=float(np.std(drive[SETTLE_CYCLES:])) * 1e12)
+    if transfer:
+        run["bandwidth_hz"] = transfer_bandwidth(drive[SETTLE_CYCLES:], error[SETTLE_CYCLES:], F_REF)[0]
+    return run, time.thread_time() - started
+
+
+def time_domain(corner, free, workers=1):
     """Time-domain runs of the tracking loop: no noise, each group alone, and every group together.
 
-    free holds each group's free-running timing PSD on TABLE. Returns {run: figures}, where a run is
-    "none", a group or "all", and the closed loop's -3 dB offset from the run with every group.
+    free holds each group's free-running timing PSD on TABLE. Returns ({run: figures}, CPU seconds of
+    the runs), where a run is "none", a group or "all", and the closed loop's -3 dB offset from the run
+    with every group. More than one worker runs them side by side in processes of their own.
     """
     cycles = SETTLE_CYCLES + RECORD_CYCLES
     parts = drives(free, cycles)
     cases = {"none": (np.zeros(cycles), np.zeros(cycles))}
     cases.update(parts)
     cases["all"] = tuple(sum(parts[g][i] for g in GROUPS) for i in range(2))
-    runs = {}
-    for name, (inside, folded) in cases.items():
-        drive = inside + folded
-        phase, error, counts = tracking_run(corner, drive, SETTLE_CYCLES)
-        # noise folded from above 50 MHz reaches the detector, but its own share of the output lies outside the band
-        in_band = (error - np.cumsum(folded))[SETTLE_CYCLES:]
-        f, psd = spectrum(in_band, F_REF, SPECTRUM_SEGMENT)
-        recorded = phase[SETTLE_CYCLES:]
-        runs[name] = dict(rms_ps=band_rms(f, psd) * 1e12, f=f, psd=psd, counts=counts,
-                          excursion_ps=float(np.max(np.abs(recorded))) * 1e12,
-                          cycle_ps=float(np.std(drive[SETTLE_CYCLES:])) * 1e12)
-        if name == "all":
-            runs[name]["bandwidth_hz"] = transfer_bandwidth(drive[SETTLE_CYCLES:], error[SETTLE_CYCLES:], F_REF)[0]
-    return runs
+    arguments = [(corner, inside, folded, name == "all") for name, (inside, folded) in cases.items()]
+    if workers > 1:
+        # spawn, because the bench's other threads may hold locks at a fork
+        with ProcessPoolExecutor(workers, mp_context=multiprocessing.get_context("spawn")) as pool:
+            done = list(pool.map(time_domain_run, *zip(*arguments)))
+    else:
+        done = [time_domain_run(*case) for case in arguments]
+    return dict(zip(cases, (run for run, _ in done))), sum(cpu for _, cpu in done)
 
 
 def linear_at(free, f, corner, target=NOMINAL_BANDWIDTH):
@@ -692,14 +710,23 @@ def write_phase_noise(path, runs, free_f, free):
             writer.writerow([f"{offset:.6g}"] + [f"{10 * math.log10(max(v * scale, 1e-30)):.3f}" for v in row])
 
 
-def estimate(settings, corner):
-    """Random jitter from 10 kHz to 50 MHz at 3.2 GHz from time-domain runs of the tracking loop."""
+def estimate(settings, corner, hold=None, tuning=None):
+    """Random jitter from 10 kHz to 50 MHz at 3.2 GHz from time-domain runs of the tracking loop.
+
+    corner can be a future of the corner. The characterisation's bandgap hold and its tuning (TM codes,
+    f(TM) there and the integral step) let the kicked run start before the corner is complete; without
+    them the hold is solved here and the lock codes are taken from the corner.
+    """
     local = dict(settings, dir=Path(settings["dir"]) / "jitter")
     local["dir"].mkdir(parents=True, exist_ok=True)
     cells = netlist.read(settings["netlist"])
-    tm, code = lock_codes(corner)
+    if tuning is None:
+        corner = corner.result() if isinstance(corner, Future) else corner
+        tuning = corner.tm_codes, corner.tm_freq_hz, corner.integral_step_hz
+    tm, code = lock_codes(*tuning)
     # the bandgap held at the levels that the chain gives its outputs, as in the characterisation that chose the codes
-    hold = characterise.chain_hold(local)
+    if hold is None:
+        hold = ring.chain_hold(local)
     nodeset = characterise.nodeset_lines(hold)
 
     # impulse sensitivity
@@ -713,9 +740,17 @@ def estimate(settings, corner):
 
     # device noise at the bias points and at the cycle means
     points, means = bias_points(data, reference, period)
-    f_noise, stage_psd, dropped_stage = stage_noise(local, tm, code, hold, points)
-    f_tail, tail_psd, dropped_tail = tail_noise(local, tm, code, hold, means)
-    lsb_amps, _ = characterise.dc_currents(local, cells, means["sum"], tm, nodeset)
+    with ThreadPoolExecutor(characterise.PARALLEL) as pool:
+        tail = pool.submit(tail_noise, local, tm, code, hold, means)
+        stages = [pool.submit(stage_point, local, tm, code, hold, point, index) for index, point in enumerate(points)]
+        currents = pool.submit(characterise.dc_currents, local, cells, means["sum"], tm, nodeset)
+        f_noise, stage_psd, dropped_stage = stage_noise([job.result() for job in stages])
+        f_tail, tail_psd, dropped_tail = tail.result()
+        lsb_amps, _ = currents.result()
+
+    corner = corner.result() if isinstance(corner, Future) else corner
+    if lock_codes(corner.tm_codes, corner.tm_freq_hz, corner.integral_step_hz) != (tm, code):
+        raise JitterError(f"the corner's lock codes differ from TM {tm}, integral {code} of the kicked run")
     if dropped_stage or dropped_tail:
         print(f"jitter: {dropped_stage + dropped_tail} device contributions were not finite and are left out")
     parts = dict(f_noise=f_noise, stage_psd=stage_psd, f_tail=f_tail, tail_psd=tail_psd,
@@ -726,9 +761,7 @@ def estimate(settings, corner):
     free_band = {g: log_interp(f, TABLE, free[g]) for g in GROUPS}
 
     # the tracking loop in the time domain
-    started = time.process_time()
-    runs = time_domain(corner, free)
-    cpu = time.process_time() - started
+    runs, cpu = time_domain(corner, free, TIME_DOMAIN_WORKERS)
     every = runs["all"]
     print(f"jitter: time-domain runs of the model's tracking loop at M = {RATIO}, {RECORD_CYCLES} cycles recorded "
           f"after {SETTLE_CYCLES}, {cpu:.0f} s of CPU")

@@ -4,6 +4,8 @@ import copy
 import csv
 import importlib
 import math
+import sys
+from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 from chetrim import jitter, model, spice
@@ -219,8 +221,58 @@ def write_trace(rows, path):
         writer.writerows(rows)
 
 
-def main(settings, corner, logic=None):
-    """Print the model's figures at one corner; the worst cold start's trace goes to the run folder."""
+def kept_estimate(settings, corner, hold=None, tuning=None):
+    """(jitter figures, lines the estimate printed), the lines kept back to follow the model's figures.
+
+    A failed estimate prints its lines at once.
+    """
+    lines = []
+    try:
+        with sys.stdout.kept(lines):
+            return jitter.estimate(settings, corner, hold, tuning), lines
+    except Exception:
+        sys.stdout.write("".join(lines))
+        raise
+
+
+def main(settings, characterised, logic=None):
+    """Print the model's figures at one corner; the worst cold start's trace goes to the run folder.
+
+    characterised(tuned) returns the corner. At tt the jitter estimate runs on its own thread beside
+    the model's runs, its kicked ring run started from tuned while the characterisation goes on.
+    """
+    typical = settings["name"] == "tt"
+    with ThreadPoolExecutor(1) as pool:
+        ready = Future()
+        started = []
+
+        def tuned(hold, tm_codes, tm_freq_hz, integral_step_hz):
+            started.append(pool.submit(kept_estimate, settings, ready, hold, (tm_codes, tm_freq_hz, integral_step_hz)))
+
+        try:
+            corner = characterised(tuned if typical else None)
+        except BaseException as exc:
+            ready.set_exception(exc)
+            raise
+        ready.set_result(corner)
+        if typical and not started:
+            started.append(pool.submit(kept_estimate, settings, corner))
+        model_figures(settings, corner, logic)
+
+        # random jitter, typical corner only
+        if not typical:
+            print(f"random jitter is estimated at tt only, not at {settings['name']}")
+            return
+        estimate, lines = started[0].result()
+        sys.stdout.write("".join(lines))
+        spice.figure("jitter_rms_ps", estimate["jitter_rms_ps"])
+        for name, value in estimate.items():
+            if name != "jitter_rms_ps" and isinstance(value, (int, float)):
+                spice.figure(name if name.startswith("jitter_") else f"jitter_{name}", value)
+
+
+def model_figures(settings, corner, logic=None):
+    """The cold start, dither and lock-from-preset figures of the model at one corner."""
     logic = logic or logic_class()
     figure = spice.figure
 
@@ -278,13 +330,3 @@ def main(settings, corner, logic=None):
     figure(f"lock_m{DITHER_M}_worst_cycles", START_CYCLES if worst["cycles"] is None else worst["cycles"])
     figure(f"lock_m{DITHER_M}_worst_phase_ps", worst["phase_ps"])
     figure(f"lock_m{DITHER_M}_worst_offset_lsb", worst["offset_lsb"])
-
-    # random jitter, typical corner only
-    if settings["name"] != "tt":
-        print(f"random jitter is estimated at tt only, not at {settings['name']}")
-    else:
-        estimate = jitter.estimate(settings, corner)
-        figure("jitter_rms_ps", estimate["jitter_rms_ps"])
-        for name, value in estimate.items():
-            if name != "jitter_rms_ps" and isinstance(value, (int, float)):
-                figure(name if name.startswith("jitter_") else f"jitter_{name}", value)

@@ -7,7 +7,8 @@ class NetlistError(ValueError):
     pass
 
 
-def _logical_lines(text):
+def logical_lines(text):
+    """Lines of a netlist with continuations joined and comments dropped."""
     lines = []
     for raw in text.splitlines():
         line = raw.split(";", 1)[0].strip()
@@ -27,7 +28,7 @@ def subcircuits(*texts):
     found = {}
     current = None
     for text in texts:
-        for line in _logical_lines(text):
+        for line in logical_lines(text):
             words = line.lower().split()
             if words[0] == ".subckt":
                 if current is not None:

@@ -32,7 +32,7 @@ for every finding below, and the last column names the run or test that covers i
      - serious
      - Swing held at a fraction of VBE, every npn13G2 below 1.6 V.
      - Row ring_vce: 1.412, 1.313 and 1.454 V at tt, slow and fast (ring bench, schematic). Row
-       loop_vce: 1.378 V at tt (loop bench); slow and fast pending.
+       loop_vce: 1.351, 1.276 and 1.430 V at tt, slow and fast (loop bench, sign-off run of 05cddc0).
    * - 3
      - f per code moves by -20% to +28% over corners and an extracted ring runs at 0.45 to 0.8 of its
        schematic, so a 1.6 to 4.0 GHz tt range misses 2.0 to 3.2 GHz at both ends.
@@ -80,7 +80,8 @@ for every finding below, and the last column names the run or test that covers i
      - A dither run of 192,000 steps inside the loop bench takes 34 minutes in series.
      - minor
      - Dither is a bench of its own, started in lock.
-     - Pending: the dither bench is not built. The loop bench's CPU time is recorded in the README.
+     - The dither window is the last 16 cycles of the loop bench's run in lock at tt, a run of 23
+       reference cycles (2871 s of CPU in the sign-off run of 05cddc0), recorded in the README.
    * - 9
      - A tracking step fixed in hertz gives 11.1 ps p-p at 2.0 GHz.
      - minor
@@ -253,9 +254,9 @@ plan was fixed for each, and the last column names what covers it now.
      - serious
      - The dither bench places its lock point at the model's worst window and is compared with the
        model's figure for it.
-     - Model bench ``dither_window_*`` figures. The dither bench starts the transistor loop in lock in
-       tracking (preset and track modes) at that lock point: 26.08 ps (`signoff sim` dither of this
-       release) against the model's 6.0 ps for the same window, so row dither is pending.
+     - Model bench ``dither_window_*`` figures. The loop bench's run in lock at tt is set at that lock
+       point and lasts the window: 7.33 ps of TIE at the pads against the model's 6.34 ps, row dither
+       met (sign-off run of 05cddc0, schematic).
    * - 27
      - The model left out the always-on pgain code.
      - minor
@@ -305,11 +306,15 @@ of the plan for the repairs against the logic and benches. The plan was fixed fo
        first edge.
      - ``tests/logic/tb_filter.sv`` and the cocotb ``track_start`` cases (pgain constant from reset
        to tracking). Loop and dither benches print ``start_current_diff_na`` and ``start_settled``.
-       In the sign-off run of this release the start at tt is settled with the code distance taken out
-       (-3.6 nA in the transistor run, -7.4 nA in the dither run, against 23.8 nA); no late cycle
-       held the first cycle's code. Rows lock_held, correction_sign and dither still miss at tt because
-       the runs start 14 codes from the loop's lock point (finding 40), and the bench stopped at slow
-       and fast (``signoff/pending``).
+       Not shown: in the `signoff sim` loop runs every start lies within half an LSB with the code
+       distance taken out (-4.3, -6.1 and -2.1 nA at tt, slow and fast, and -8.3 nA in the dither run
+       at tt, against about 22 to 27 nA), but no late cycle held the first cycle's code, so every run
+       prints ``start_settled = 0``, and in the sign-off run of ca27831 the latch flipped at the first
+       edge at tt, fast and in the dither run (pending row settled_start). The bench runs to its
+       end at every corner, since the logic's reset leaves the reference's falling edge and the
+       detector's latch is forced only while unresolved (doc/failures.rst). Rows lock_held,
+       correction_sign and dither still miss because the runs start 2.5 to 7 codes below the code at
+       which the loop sits (finding 40, ``signoff/pending``).
    * - 35
      - Row random_jitter was met at 5.83 ps only through a linearised detector at the model's
        noiseless dither, which put the tracking loop at 23 MHz. With the noise that the estimate
@@ -331,7 +336,7 @@ of the plan for the repairs against the logic and benches. The plan was fixed fo
      - serious
      - A low-impedance reference for the switch's cells, or cells that couple no charge into it.
        Taken up after the datasheet, since those rows have three recorded attempts.
-     - Pending: row prop_gear_settling (gear bench) and the rows it holds open. 27.43, 27.69 and 27.37 ns at tt, slow and fast in the sign-off run of this release.
+     - Pending: row prop_gear_settling (gear bench) and the rows it holds open. 27.43, 27.69 and 27.37 ns at tt, slow and fast in the sign-off run of b7623be, whose switch is that of this release.
    * - 37
      - ``.ci/run`` took 111 minutes on 8 cores against 75 allowed. Transient time is device
        evaluation, the default solver was Sparse 1.3, and the prop fault reran the 150 ns gear run at
@@ -339,9 +344,14 @@ of the plan for the repairs against the logic and benches. The plan was fixed fo
      - serious
      - KLU for every deck without a noise analysis, with Sparse as a fallback; the gear run is a
        bench of its own, so the companion fault's rerun of the prop bench leaves it out; the bias
-       bench is judged in the sign-off (row bias_prop_mean); the divider and output buffer skip runs whose result is already known.
-     - The README's CI-time table: 4520 s (75.3 minutes) for the whole ``.ci/run`` of this
-       release, just over the 75 minutes allowed.
+       bench is judged in the sign-off (row bias_prop_mean), and the companion fault is aimed at it;
+       the divider and output buffer skip runs whose result is already known; mismatch samples of the
+       detector and output buffer run less; the ring's time step follows each corner; the loop and
+       dither benches search the open loop while the blocks are characterised.
+     - Not met: a whole ``.ci/run`` of 616de9e took 6592 s (110 minutes, spec check 5590 s,
+       faults 945 s, 47,373 s of ngspice CPU), within CI's 120 minutes but over 75, after the coarse
+       DAC's six-transistor cells, the counter without per-bit clock inverters, outbuf decks without
+       the DACs and the block benches' runs side by side (README, CI times; pending row ci_time).
    * - 38
      - The drift bench runs at TM 150, the 3.2 GHz band only at tt, and the best TC code moves by up to
        eight steps with the band.
@@ -362,8 +372,11 @@ of the plan for the repairs against the logic and benches. The plan was fixed fo
      - serious
      - The probe removes (pgain + always-on code) × step/2, averaged with the sign of bb, and the
        runs print the lock point reached beside the model's.
-     - Loop and dither benches (``lock_code`` and the printed lock points). In the sign-off run the open loop's secant ended on a one-code step, and its slope (0.357 MHz a
-       code against 0.33 from runs 48 codes apart) put both runs 14 codes low (doc/failures.rst).
+     - Loop and dither benches (``lock_code`` and the printed lock points). The open loop's secant had
+       ended on a one-code step whose slope (0.357 MHz a code) put both runs 14 codes low; the slope
+       now comes from a line through every open-loop run within 48 codes (0.3278 MHz a code at tt).
+       The runs still start 3.5, 7 and 2.5 codes below where the loop sits at tt, slow and fast, about
+       one code of it at tt from the ring still settling in the probe's window (``signoff/pending``).
    * - 41
      - A settled-start check of the tail gate averaged over four cycles within a quarter of the
        tracking swing passes an unsettled run and can fail a settled one.
@@ -388,4 +401,107 @@ of the plan for the repairs against the logic and benches. The plan was fixed fo
      - serious
      - The model-row fault bandgap_weak_kick is aimed at row cold_start, which passes at every corner.
      - Fault bandgap_weak_kick: cold start 11.53, 11.58 and 11.49 µs with the fault (`signoff sim`
-       model on a patched copy); caught in the sign-off run of this release.
+       model on a patched copy); caught in the sign-off run of b7623be.
+
+Review of the corners' repairs, and of the plan for lock at every corner
+------------------------------------------------------------------------
+
+Findings 44 to 47 come from a reading of the release that repaired the corners, with its whole
+``.ci/run`` repeated on a clean clone. Findings 48 to 52 come from a reading of the plan for lock at
+every corner against the landed benches and blocks. The plan was fixed for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 44
+     - The detector's input stages switch at 0.75·vddd, and in the loop the reference and fb reach
+       them with different edges, so the loop locks with a skew that the detector bench, driving
+       both inputs with equal 30 ps edges, does not show.
+     - serious
+     - The detector bench drives fb through a copy of the divider's output stage with the top's
+       wire, clocked through a kit buffer, and the reference through the loop deck's kit buffer and
+       wire from its 40 ps source. Both inputs pass identical local buffers inside bbpd, and fb leaves
+       the divider through a copy of the kit's buf_2, the reference's own buffer, so both pins see
+       the same edge (40.9 and 39.9 ps at tt). The model takes its offset and hysteresis from the same
+       fixture in its characterisation.
+     - Rows static_phase_error and static_phase_error_mismatch at tt, slow and fast (detector bench);
+       0.64, 4.54 and -2.10 ps at tt, slow and fast, and -8.01 to 10.28 ps at 3σ over the 30 samples at tt,
+       schematic, sign-off run of 05cddc0. The settling runs' mean tracking phase (+0.59, +3.84 and -2.52 ps) and the runs in
+       lock's window means (+1.11, +9.15 and -2.36 ps) sit beside them in the loop bench.
+   * - 45
+     - Random jitter is estimated at the loop's own bandwidth of about 8 MHz, twice the
+       specification's tracking bandwidth, and the DCO's time error from one reference cycle to the
+       next exceeds the tracking step.
+     - serious
+     - Lower the ring stages', tail mirror's and DACs' noise, then set the tracking gains for about
+       4 MHz. Not built: it follows the datasheet.
+     - ``signoff/pending`` (tracking_bandwidth, jitter_estimate_spread): 6.42 ps at 8.13 MHz, 11.65 ps
+       by the linear estimate at 4 MHz and 14.6 ps by the second method with the tracking pgain
+       halved.
+   * - 46
+     - The in-lock runs start away from the loop's lock point and stop at slow and fast, because the
+       whole loop's ring runs 1.2 to 1.4% slower than the open-loop chain at the same codes.
+     - serious
+     - The open-loop chain holds its bandgap where the whole loop holds it and carries the loop's
+       loads (dividers, output buffer, pads, the detector's bias diode), so the probe, one reference
+       edge after 20 ns of ring, lands within a few codes and a chain run corrects the rest. The run
+       starts half a tracking step on the held side of the detector's decision point, the latch is
+       held by ``.ic`` at the transient's initial point and read in the run before the first
+       reference edge, and the logic leaves reset 2.5 ns before the first edge with the reference low.
+     - Loop bench at tt, slow and fast: the chain runs within 0.1% of the whole loop (-0.102, -0.092 and -0.094%);
+       the runs in lock at tt and fast start within a code and 3 ps of their window's mean with a
+       settled start, and the run at slow starts 1.2 codes and 4.3 ps from it, 3 codes below where the
+       loop sits (sign-off run of 05cddc0; pending rows settled_start and lock_held). Every run went to its end.
+   * - 47
+     - The whole ``.ci/run`` took 99.4 minutes with 41,094 s of CPU against 75 minutes.
+     - serious
+     - The dither window comes from the loop bench's run in lock at tt; the dither bench and its
+       preparation are gone, the probe runs one reference edge, and the detector bench runs its two
+       flip searches and no separate search.
+     - README, CI times: not met. The sign-off run of 05cddc0 took 7507 s (125 minutes) with 53,050 s of CPU; the settling runs with
+       the divider's output stage grew by about 7,000 s (pending row ci_time).
+   * - 48
+     - Benched with the loop's edges, the detector's mean moves to the loop's decision point and the
+       3σ range leaves ±15 ps.
+     - serious
+     - As finding 44. Local buffers alone left -5.56 ps at tt and -16.4 ps at 3σ; the divider's
+       buf_2 copy brought the edges together (doc/failures.rst).
+     - Row static_phase_error_mismatch at tt, slow and fast: met, -8.01 to 10.28 ps at tt (sign-off run of 05cddc0).
+   * - 49
+     - A second whole-deck probe would push the loop bench past its time.
+     - serious
+     - The second correction comes from a run of the chain at the corrected code, not from a second
+       probe.
+     - Loop bench: ``lock_code`` prints the chain and the whole loop side by side at the probe's code
+       and each correction; one correction from a chain run at each corner (codes 1039, 1033 and
+       1017), sign-off run of 05cddc0.
+   * - 50
+     - A check of the latch's held values cannot fail, and a start exactly at the decision point is a
+       tie.
+     - serious
+     - The latch is read in the transient 0.2 ns before the first reference edge leaves its source
+       (``latch_kept``), and the start lies half a tracking step on the held side.
+     - Loop bench at each corner (``latch_kept``, ``start_phase_ps``); the latch kept bb = 1 at every corner (+0.426, +0.426 and +0.441 V) and decided 1
+       at the first edge, sign-off run of 05cddc0.
+   * - 51
+     - The settling run makes fb from a fitted edge through a kit buffer, so its tracking phase
+       cannot confirm the detector bench.
+     - serious
+     - The settling run's fb leaves a copy of the divider's output stage, clocked by a divide-by-4
+       clock from the fitted phase through a kit buffer; the stage's delay, read with the phase held,
+       comes off the start phase.
+     - Loop bench: ``settle_mean_phase_ps`` beside the detector's decision point; +0.59, +3.84 and -2.52 ps against +0.64, +4.54 and -2.10 ps, sign-off run of 05cddc0.
+   * - 52
+     - The mended bench feeds the model's hysteresis, and row dither_every_m at slow had 0.44 ps of
+       margin.
+     - serious
+     - The model bench runs with the mended fixture's offset and hysteresis at every corner in the
+       sign-off run.
+     - Row dither_every_m (model bench): 8.72, 9.55 and 8.77 ps at tt, slow and fast, met (sign-off run of 05cddc0); pending row dither_margin.
+

@@ -307,6 +307,25 @@ Trapezoidal integration rang on the ammeter
    The DAC bench's current read back rang for tens of ns after each edge under trap. Its decks use
    gear.
 
+Skewed inverters instead of the NAND latch settled carries late
+   Each switch gate was driven by one inverter, from the line inverter or the pass gate, with a
+   strong pull-up and a weak pull-down, so that the gates cross near 1 V (8 MOS a cell instead of 12,
+   760 instead of 820 MOS in a dac deck). With pull-downs of 0.15 µm the dac bench at tt gave 0.21 LSB
+   at the thermometer carries against at most 0.017 LSB, and carries settled in 2.12 ns against
+   1.42 ns, as the current after a thermometer step decayed with about 0.4 ns instead of 0.2 ns.
+   Pull-ups of 1.75 µm and pull-downs of 0.45 µm in the thermometer cells, with pull-ups of 1.2 and
+   0.6 µm in the binary cells, brought the error to 0.046 LSB, but carries still settled in 1.45 to
+   1.64 ns, longer with more thermometer cells on. Near 1.5 ns the tail lies at the edge of the
+   quarter-LSB band, and it moved by up to 0.4 ns, in either direction, with the driver widths. At
+   slow the same drive gave 0.21 LSB (0.061 with the latch) and 2.81 ns (3.16 ns), at fast 0.089 LSB
+   and 1.17 ns (0.10 LSB and 1.17 ns). The NAND latch stays.
+
+A NAND latch without its cross-coupled PMOS settled late too
+   Removing only XM*f and XM*n (10 MOS a cell) gave 0.17 LSB at 255/256 and 1.9 to 2.0 ns of
+   settling in a copy of the bench's first deck. NAND latches in the thermometer cells with skewed
+   inverters in the binary cells settled in 2.2 ns, and a single PMOS as pass gate gave errors of
+   9 to 21 LSB.
+
 Bias chain
 ----------
 
@@ -432,6 +451,13 @@ The integral DAC's operating points were not solved at slow
    at its own solution by .ic lines. The nodes between the output mirrors and their cascodes stay
    free, because holding them fixes each output at its lone-solution level, 0.1% off into a diode
    load. The bench solves at tt, slow and fast (316 s of CPU at slow).
+
+The DAC points of the characterisation took ten times as long at slow
+   The dac_dc deck took 256.8 s at slow against 23 to 24 s at tt and fast. At 110 °C plain Newton
+   fails on npn13G2 at every point, and with itl1=1000 each of the ten points ran its 1000
+   iterations before dynamic gmin stepping found the point. At 100 °C and above the deck now sets
+   noopiter, so each point starts in gmin stepping. The same deck at slow gave the same ten rows to
+   every printed digit in 88.7 s.
 
 .noise aborted with "ac input not found"
    The noise decks need a source with an AC value. A dedicated source that drives nothing serves.
@@ -611,8 +637,8 @@ The in-lock operating point kept the detector's latch on the master's side
 
 The in-lock runs still start away from the loop's lock point
    With every proportional line held from the operating point, the summing-node current of the runs
-   started in lock is settled from the first cycle: in the `signoff sim` loop and dither runs at tt,
-   the first cycle lies 0.5 to 3.7 nA from every later cycle at the same detector state once the code
+   started in lock is close to its later level from the first cycle: in the `signoff sim` loop and
+   dither runs at tt, the first cycle lies 0.5 to 3.7 nA from every later cycle at the same detector state once the code
    difference is taken out at the characterised 47.55 nA a code. The check at equal code still finds
    no match, because both runs leave their start. The detector's decision in the whole loop changes
    sides near -7.5 ps of measured phase error (the settling run dithers near -11 ps), against the
@@ -629,14 +655,28 @@ The probe carried a one-code slope over 118 codes
    whole loop's, 118 codes, so the transistor run and the dither run started at code 1150 where the
    loop sits at 1164: the dither window read 100.2 ps and nine of nine corrections went against the
    decision. The fix is a line through every open-loop run within 48 codes, which both benches then
-   make. It was written and taken back before the release, since no sign-off run has made it yet.
+   make. It was taken back before one release, since no sign-off run had made it, and is back in
+   the code since: at tt the fitted slope is 0.3278 MHz a code (`signoff sim` loop at tt).
 
 The in-lock runs stopped at slow and fast
    In the sign-off run the transistor run started in lock ended at 20.86 ns at slow with a time step
    too small in the ring's clamp npn13G2 (trap, on KLU and again on Sparse 1.3), where the same bench
    had run through before the bandgap's output filter and KLU. At fast the operating point with 10 uA
    across the detector's outputs left the latch at +0.006 V, unresolved, and the bench stopped at its
-   check. Neither is mended yet: every loop row at slow and fast is listed as not measured.
+   check. Both are mended in the notes that follow (reset release, latch held through the initial
+   point).
+
+The detector's latch was solved metastable at fast
+   A constant 10 uA across the detector's outputs moves the slave latch's metastable solution by a few
+   millivolts but leaves it in place, and newton found it at fast (+0.006 V with bb = 0 asked). Copies
+   of the in-lock operating point at fast, 18 of them over TM 100 to 135, codes 800 to 1250 and both
+   decisions, found it three times (+0.006 V and -0.011 V). The force is now a source of 100 uA
+   while the outputs are held by less than 0.12 V toward the asked side, falling as a tanh of 20 mV
+   width above that. 100 uA on the two 4 kohm loads leaves the asked state as the latch's only
+   solution, and that state carries under 1e-16 A of force, so the transient starts at rest without
+   the source. The same 18 copies all solve at -0.405 V (bb = 0) or +0.444 V (bb = 1), where the
+   constant 10 uA had held the outputs 70 mV further apart. The `signoff sim` loop run at fast solved
+   both decisions at those levels and ran to its figures.
 
 The companion fault was not caught on the bias bench
    Aimed at row bias_prop_mean, the planted fault prop_companion_full made the bias bench stop on its
@@ -644,3 +684,147 @@ The companion fault was not caught on the bias bench
    catch, so the sign-off run of this release failed its fault check. The fault is aimed back at row
    prop_mean of the prop bench, which prints the figure and fails it (6842 nA at tt, `signoff sim`
    prop on a patched copy of the final code).
+   The bias bench now prints a mean beyond half a pgain code as row bias_prop_mean's figure and goes
+   on, so the fault is aimed at that row again, on a 54 s bench: 6697 nA at tt on a patched copy
+   (`signoff sim` bias), 9.1 nA without it.
+
+The dither run stopped on its CPU projection
+   The in-lock runs stopped when the probe's CPU a cycle, times the run's cycles, passed the 30
+   minutes that the specification allows a single run. With the machine loaded beside it the probe
+   took 101 s a cycle at tt where it had taken 66 s, and the 20-cycle dither run stopped before it
+   began (`signoff sim` dither at tt). CPU a cycle rises with the machine's load, so a bench that
+   stops on it can pass alone and stop in the sign-off. The runs keep their fixed counts of cycles,
+   and the projection is printed and no longer stops them.
+
+The in-lock run at slow stopped on the reference's falling edge
+   Both stops of the transistor run in lock at slow (20.85 ns with the steered switch, 20.86 ns in the
+   sign-off run of this release) fell exactly where the deck released the logic's reset, in the middle
+   of reference cycle 1, which is also the start of the reference's falling edge (source delay plus
+   15 ns). The logic samples bb on that edge, so the bench released an asynchronous reset on an
+   active clock edge, and the probe and settling decks carry the same coincidence. A copy of the
+   sign-off deck with the secant slope's timing (source delay 5.8587211 ns, stopped at 24 ns) and the
+   `signoff sim` loop run of the code before this change both went through it on KLU, so the stop depends on how the
+   events fall within the last femtosecond and was not reproduced. The reset is now released a quarter
+   cycle after the rising edge, away from both edges and every other source corner. A transistor run
+   that still ends with a time step too small is run once more with Gear's method, its stopped logs
+   kept as ``NAME_trap.log``, and each run prints the method and solver of its figures. In the
+   `signoff sim` loop run at slow the run in lock went through its ten cycles with the trapezoidal
+   method on KLU (no wrong count, 8 corrections against the decision, 1.276 V highest VCE, 32.53 mW),
+   the same figures as the run of the code before, whose reset still fell on the edge.
+
+The loop and dither benches ran past the sign-off's time-out
+   With the loop bench running to its end at every corner, a whole `.ci/run` on 8 cores ran about
+   ten benches side by side, and the loop benches' transistor runs in lock, about 20 whole-loop
+   reference cycles in series after the characterisation and the open-loop search, were still going
+   when the 90-minute time-out of the loop and dither benches stopped them (the run at tt 86 of its
+   146 ns in). The time-out is now 115 minutes, and the whole run's CPU must fall by about a third
+   for CI to end within 75 minutes (README, CI times).
+
+The settling run stopped at the default relative tolerance
+   The settling run (Gear's method, reltol 1e-4, 20 ps steps over 546 ns) takes about 1000 s of CPU a
+   corner. A copy of its deck from the `signoff sim` loop run at tt, with the default reltol of 1e-3,
+   stopped at 110.7 ns with a time step too small on the npn xring.xqr of the ring's bias, after the VBIC
+   model's temperature function was handed a NaN. The tighter tolerance stays, and the run's CPU is
+   not cut there.
+
+The impulse sensitivity split over two runs
+   To shorten the model bench at tt, the 20 kicks were shared between two kicked runs made side by
+   side (918 s of CPU against 793 s, in half the time). Each run puts its kicks 6 to 66 ring cycles
+   after its held start, where the single run reaches 130, so the kicks meet more of the bias
+   chain's settling. In the `signoff sim` model run at tt the shift per charge moved by up to
+   0.5 ps/fC at the two steepest phases (0.53 and 0.98 of the cycle) against the single run of the
+   same code in the sign-off run of e41598f, and the jitter came to 6.54 ps with one loss of lock
+   flagged in the run with every group (6.42 ps and none in the sign-off run of b7623be). The single
+   run stays.
+
+The model bench at tt ran past its time-out behind the loop benches
+   With the machine-wide ngspice slots, the loop and dither benches' runs take every free slot first.
+   In the sign-off run of ca27831 their four characterisations and open-loop searches held all eight
+   slots for about the first 15 minutes, so the model bench at tt, started beside them, characterised
+   late, and its jitter runs (the kicked run of 13 minutes and then the eight settled bias points) were
+   still going when its 60-minute time-out stopped it. Its row random_jitter had no figure. The model
+   bench now has the loop benches' 115 minutes.
+
+A finer characterisation step moved the jitter estimate
+   The characterisation's ring runs were put on each corner's own gain for their time step, which cut
+   about a fifth of their CPU and moved their frequencies by 0.044% at most. At tt the integral step
+   then came out 0.3233 against 0.3234 MHz, so the jitter estimate kicked the ring one integral LSB
+   higher. Its 20 kicks fell at other phases of the cycle, the impulse sensitivity's rms rose from 0.48
+   to 0.54 ps/fC, and random_jitter read 8.98 ps against its limit of 8 (`signoff sim` model at tt of
+   ca27831). The step with room for the fast corner is back, and the estimate's spread is listed in
+   signoff/pending (jitter_estimate_spread).
+
+The whole loop ran 1.2 to 1.4% slower than the open-loop chain
+   The open-loop chain took its bandgap from an operating point of its own, while the whole loop
+   holds it where the loop's loads put its outputs, and the chain had none of the dividers, output
+   buffer and pads. At tt the whole loop ran at 3.15453 GHz at code 1032 where the chain gave 3.1999
+   GHz. With the bandgap held where the loop holds it the chain gives 3.16034 GHz, and with the
+   loop's own loads on the ring and the bias as well 3.16090 GHz (`signoff sim` loop at tt, chain
+   runs at TM 152). The loop bench's open-loop runs now carry both, so the probe starts within a few
+   codes of the lock and corrects by a code or two.
+
+The loaded ring run stalled at TM 0
+   With the loop's loads in the characterisation's ring runs as well, the run at TM 0 ended with a
+   time step too small in the divide-by-4's npn13G2 xdiv4.xq27 at 4.6 ns on KLU, in the ring's bias
+   npn xring.xqr at 3.1 ns on Sparse 1.3, and at 1.9 ns with Gear's method (copies of the deck,
+   `signoff sim` loop at tt). The loads moved the chain's frequency by 0.02% at the 3.2 GHz band, so
+   the characterisation's ring runs keep the bandgap hold and leave the loads out, and only the loop
+   bench's open-loop runs near the lock code carry them.
+
+Preset logic lines glitched at time zero
+   The transistor run in lock starts from an operating point solved with the logic's outputs at their
+   preset levels, but d_cosim's outputs are 0 at the operating point, so every line that the presets
+   hold high fell for 100 ps at the first step, the DACs' cells switched off and the ring took 30 ns to
+   recover. Each such line now passes an OR with a hold that is 1 until 0.3 ns, after the logic (reset
+   1 ps after the operating point) drives the same level, and the run checks that every recorded line
+   keeps its operating-point level until the first reference edge.
+
+A nodeset did not hold the detector's latch
+   The whole loop's operating point falls back on gmin stepping, which drops a nodeset, so the latch
+   settled where the standing current of its data pair put it. The operating point is now the initial
+   point of a transient of 0.1 ps with the latch's nodes under ``.ic``, which that solution keeps, and
+   the latch is read in the transient 0.2 ns before the first reference edge leaves its source, after
+   the hold has gone, so that a latch that does not keep its state stops the run.
+
+Local input buffers alone left the detector 5.6 ps off
+   With the loop's edges at its pins (the reference through its kit buf_2 in 40 ps, fb from the
+   divider's output inverter in 69 ps, 20 to 80%), the detector with identical two-inverter buffers in
+   front of both input stages still balanced with fb 5.56 ps ahead at tt, and its 30 mismatch samples
+   reached -16.4 ps at 3 sigma against the limit of 15 (`signoff sim` detector at tt). Any buffer
+   turns an edge-rate difference into delay: in a test deck of inverter chains at tt, ss and ff, a ramp
+   of 69 ps came out 11 to 13 ps later than one of 40 ps for every sizing tried, with the first
+   inverter's trip point within 25 mV of mid-swing. The divider's output now ends in a copy of the kit's
+   buf_2, so fb leaves it with the reference's edge (40.9 ps against 39.9 ps), and the nominal offset
+   at tt is 0.64 ps.
+
+
+The detector's flip searches missed the flip at slow and fast
+   With fb through the divider's buf_2 copy, the fb path in the fixture (clock buffer, output stage,
+   buffer) is about 190 ps long against the reference's one kit buffer, and the clock source led by
+   the 180 ps measured at tt at every corner. At slow fb then reached the pins 92 ps late, beyond the
+   60 ps by which the forced decision leads, so the forced decision landed on the wrong side in the
+   nominal run and in all 30 samples. At fast it reached them 46 ps early, near the end of the ±50 ps
+   search, and two samples found no flip within it (`signoff sim` detector at tt, slow and fast).
+   Each search now measures the two edges at the pins in a short run at its own corner first and
+   leads the clock by that delay, so a source shift of zero puts the edges together at every corner.
+   At slow the nominal offset is then 4.54 ps, at fast -2.10 ps.
+
+The probe stopped on its count of divide-by-4 edges
+   Cut to one reference edge at 36 ns, the probe reads the ring from 20 ns to that edge, where 13
+   divide-by-4 edges fall at 3.2 GHz, but it still asked for the 16 of the longer probe before, so the
+   run in lock at tt stopped after its probe (`signoff sim` loop at tt). The probe now asks for 12.
+
+The settling run's fb rose one clock edge early
+   The first copy of the divider's output stage in the settling run turned its data input at 0.34 of
+   a divided cycle, so the data was already low at the clock edge 1/8 of a cycle before the intended
+   one, and fb crossed 1063 ps ahead of the reference with the phase held at zero (`signoff sim` loop
+   at tt). The data now turns 1/32 of a cycle before the edges at 0.5 and 1, while the clock is low,
+   with a 40 ps edge; fb then lags the fitted phase by 186, 260 and 136 ps at tt, slow and fast, and
+   the run stops if the lag passes half a divide-by-4 period.
+
+The settling run at tt locked in 43 cycles
+   With fb from the divider's output stage the settling run at tt locked in 43 cycles, over the 40 of
+   row lock (35 with fb from a kit buffer in the run before), while slow and fast took 35 and 33 and
+   the model 26 from the same start (sign-off run of 05cddc0). Its tracking phase now sits within
+   0.7 ps of the detector's decision point. The cause of the longer lock is not yet found, and the row
+   is listed in signoff/pending.

@@ -44,12 +44,12 @@ def test_enable_and_trim_lines_take_the_fast_bridge(deck):
     assert "t_rise=1p" in model
 
 
-def test_budget_stops_a_long_run(capsys):
-    closed_loop.within_budget(20.0, 50)
-    closed_loop.within_budget(36.0, 50)
-    with pytest.raises(closed_loop.LoopError, match="single run"):
-        closed_loop.within_budget(36.1, 50)
-    assert "projected_cpu_s" in capsys.readouterr().out
+def test_projection_prints_and_never_stops_a_run(capsys):
+    closed_loop.projection(20.0, 50)
+    assert "over the" not in capsys.readouterr().out
+    closed_loop.projection(36.1, 50)
+    out = capsys.readouterr().out
+    assert "projected_cpu_s" in out and "set by count" in out
 
 
 def test_clock_counts_find_a_missing_edge():
@@ -136,6 +136,10 @@ def test_settling_top_replaces_ring_and_dividers(monkeypatch, tmp_path):
         assert gone not in text
     assert "Xring vdda gnd sum i_ring tail_ref tail_hold ring_core" in text
     counted = sum(1 << i for i in range(11) if f"Vcnt{i} cnt{i} gnd 1.2" in text)
+    assert "Xfb_stage vddd gnd clk4 x4 stage_rst fb fb_stage" in text
+    stage = text[text.index(".subckt fb_stage"):text.index(".ends fb_stage")]
+    assert "XM84" in stage and "Cw_fb fb gnd" in stage and "Cw_fb_top" not in stage
+    assert text.count("Cw_fb ") == 2  # the divider's own wire in the stage and the top's
     assert counted == 64 * closed_loop.M
     top = tmp_path / "top.sp"
     top.write_text(closed_loop.TOP.read_text().replace("Xdivm ", "Xdivider "))
@@ -162,15 +166,76 @@ def test_track_mode_deck_drives_the_pgain_lines_high_from_the_operating_point(mo
     assert "l_pg0" in bridge_lines(deck, "Adac_low")
 
 
-@pytest.mark.parametrize("decision, plus, minus, bb, force", [
-    (1, "2.45", "2.05", "1.2", "Ilatch xcore.bb_n xcore.bb_p 1e-05"),
-    (0, "2.05", "2.45", "0", "Ilatch xcore.bb_p xcore.bb_n 1e-05"),
-])
-def test_latch_lines_follow_the_decision(decision, plus, minus, bb, force):
-    nodeset, current = closed_loop.latch_lines({"vdd": 2.5, "vddd": 1.2}, decision).splitlines()
-    assert f"v(xcore.bb_p)={plus}" in nodeset and f"v(xcore.bb_n)={minus}" in nodeset and f"v(bb)={bb}" in nodeset
-    # the source draws its current from the first node, which falls
-    assert current == force
+@pytest.mark.parametrize("decision, plus, minus", [(1, "2.45", "2.05"), (0, "2.05", "2.45")])
+def test_latch_is_held_by_initial_conditions(decision, plus, minus):
+    line = closed_loop.latch_lines({"vdd": 2.5, "vddd": 1.2}, decision)
+    assert line.startswith(".ic ") and "nodeset" not in line and "Blatch" not in line
+    assert f"v(xcore.bb_p)={plus}" in line and f"v(xcore.bb_n)={minus}" in line
+
+
+def test_operating_point_is_a_transient_initial_point_with_the_latch_held(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "includes", lambda *args, **kwargs: "* includes")
+    deck = closed_loop.operating_point_deck({"vdd": 2.5, "vddd": 1.2, "dir": tmp_path}, 156, 1000, "top.sp",
+                                            track=1, decision=0)
+    assert "\nop\n" not in deck and "tran 1e-13 1e-13" in deck and "write op.raw" in deck
+    assert ".ic v(xcore.bb_p)=2.05 v(xcore.bb_n)=2.45" in deck
+    # the reference stays low and the logic in reset through the solution
+    assert "Vrst rst_n 0 pwl(0 1.2 1p 0)" in deck
+
+
+def raw_file(path, rows, names=("time", "v(a)", "v(xcore.b)", "i(vdda)"), kinds=None):
+    kinds = kinds or ["time", "voltage", "voltage", "current"]
+    lines = ["Title: test", "Plotname: Transient Analysis", f"No. Variables: {len(names)}", "No. Points: 2",
+             "Variables:"]
+    lines += [f"\t{k}\t{name}\t{kind}" for k, (name, kind) in enumerate(zip(names, kinds))]
+    lines.append("Values:")
+    for index, row in enumerate(rows):
+        lines.append(f" {index}\t{row[0]:.6e}")
+        lines += [f"\t{value:.6e}" for value in row[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_initial_point_reads_the_first_point_only(tmp_path):
+    path = tmp_path / "op.raw"
+    raw_file(path, [(0.0, 1.5, 0.25, 1e-3), (1e-13, 9.0, 9.0, 9.0)])
+    with pytest.raises(spice.SimulationError, match="only 2 node voltages"):
+        closed_loop.initial_point(path)
+    names = ["time"] + [f"v(n{k})" for k in range(24)]
+    raw_file(path, [[0.0] + [0.1 * k for k in range(24)], [1e-13] + [5.0] * 24], names,
+             ["time"] + ["voltage"] * 24)
+    point = closed_loop.initial_point(path)
+    assert point["n3"] == pytest.approx(0.3) and point["n23"] == pytest.approx(2.3) and "time" not in point
+
+
+def test_initial_point_refuses_a_garbled_or_missing_file(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        closed_loop.initial_point(tmp_path / "none.raw")
+    (tmp_path / "bad.raw").write_text("Title: x\nValues:\n")
+    with pytest.raises(spice.SimulationError):
+        closed_loop.initial_point(tmp_path / "bad.raw")
+
+
+def test_high_lines_are_held_from_the_operating_point(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "includes", lambda *args, **kwargs: "* includes")
+    settings = {"vdd": 2.5, "vddd": 1.2, "dir": tmp_path}
+    deck = closed_loop.loop_deck(settings, 156, 1000, closed_loop.Timing(0.5e-9), 20e-9, 6.25e-12,
+                                 {"xcore.xring.stage1_p": 1.0}, [], [], "test", track=1)
+    presets = closed_loop.preset_outputs(156, 1000, track=1)
+    high = bridge_inputs(deck, "Adac_high")
+    low = bridge_inputs(deck, "Adac_low")
+    static = bridge_inputs(deck, "Adac_static")
+    assert all(name.endswith("_held") for name in high)
+    assert not any(name.endswith("_held") for name in low)
+    assert static == [f"d_{n}_held" if presets[n] else f"d_{n}" for n in closed_loop.STATIC_LINES]
+    for name in high + [n for n in static if n.endswith("_held")]:
+        assert f"Ahold_{name[2:-5]} [{name[:-5]} d_hold] {name} line_hold" in deck
+    hold = next(row for row in deck.splitlines() if row.startswith("Vhold "))
+    assert hold.startswith("Vhold hold 0 pwl(0 1.2 3e-10 1.2")
+
+
+def bridge_inputs(deck, name):
+    line = next(row for row in deck.splitlines() if row.startswith(name + " "))
+    return re.findall(r"\[([^\]]*)\]", line)[0].split()
 
 
 def test_latch_state_reads_the_side_and_refuses_a_balanced_latch():
@@ -179,19 +244,64 @@ def test_latch_state_reads_the_side_and_refuses_a_balanced_latch():
     assert closed_loop.latch_state({"xcore.bb_p": 2.25, "xcore.bb_n": 2.2}) is None
 
 
-def probe_of(rises, falls, fb_high=False):
-    return closed_loop.Probe(3, 0.1e-9, np.array(rises), np.array(falls), fb_high, 3.2e9, 1.0)
+def probe_of(edges, lag=50e-12, code=1100, f=3.2e9):
+    return closed_loop.Probe(code, 1, np.array(edges), lag, f, f, 1.0, {})
 
 
-def test_first_decision_reads_fb_at_the_first_edge():
-    timing = closed_loop.Timing(5e-9)
-    # sample at 5 + 0.1 + 0.5 ns
-    assert closed_loop.first_decision(probe_of([3e-9], [4e-9]), timing, 0.5e-9) == 1
-    assert closed_loop.first_decision(probe_of([5.4e-9], [4e-9]), timing, 0.5e-9) == 0
-    assert closed_loop.first_decision(probe_of([5.7e-9], [8e-9]), timing, 0.5e-9) == 1
-    assert closed_loop.first_decision(probe_of([9e-9], [9.5e-9], fb_high=True), timing, 0.5e-9) == 0
-    # scaled edges: 5.4 ns moves past the sample
-    assert closed_loop.first_decision(probe_of([5.4e-9], [4e-9]), timing, 0.5e-9, scale=1.1) == 1
+def test_start_is_placed_on_the_first_divided_edge_after_the_ring_settles():
+    found = probe_of([7.1e-9, 17.1e-9, 27.1e-9, 35.5e-9])
+    timing, first = closed_loop.place_start(found, found.fb_edges, 2e-12)
+    assert first == pytest.approx(27.1e-9 - 2e-12)
+    assert timing.ref_delay == pytest.approx(first - 50e-12)
+    assert timing.reset_release == pytest.approx(timing.ref_delay - closed_loop.RESET_LEAD)
+    # fb early (negative phase) moves the reference after the edge
+    timing, first = closed_loop.place_start(found, found.fb_edges, -3e-12)
+    assert first == pytest.approx(27.103e-9)
+    with pytest.raises(closed_loop.LoopError, match="no divided edge"):
+        closed_loop.place_start(found, np.array([7.1e-9, 17.1e-9]), 0.0)
+
+
+def test_scaled_edges_follow_the_divider_from_its_release():
+    release = closed_loop.DIVIDER_RELEASE
+    edges = closed_loop.scaled_edges([release + 10e-9, release + 30e-9], 1.001)
+    assert edges == pytest.approx([release + 10e-9 / 1.001, release + 30e-9 / 1.001], abs=1e-18)
+    # a faster ring brings the edges earlier
+    assert closed_loop.scaled_edges([30e-9], 1.01)[0] < 30e-9 < closed_loop.scaled_edges([30e-9], 0.99)[0]
+
+
+def test_start_phase_is_half_a_tracking_step_on_the_held_side():
+    corner = replace(nominal_corner("tt"), detector_offset_ps=-4.0)
+    half = closed_loop.tracking_step_ps(corner, closed_loop.TRACK_PGAIN) / 2
+    assert 0.5 < half < 3
+    assert closed_loop.start_phase(corner, 1) == pytest.approx((-4.0 + half) * 1e-12)
+    assert closed_loop.start_phase(corner, 0) == pytest.approx((-4.0 - half) * 1e-12)
+
+
+def test_probe_holds_the_logic_in_reset_with_one_late_reference_edge(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "includes", lambda *args, **kwargs: "* includes")
+    timing = closed_loop.Timing(closed_loop.PROBE_EDGE, held=True)
+    assert timing.reset_release is None
+    deck = closed_loop.loop_deck({"vdd": 2.5, "vddd": 1.2, "dir": tmp_path}, 156, 1000, timing,
+                                 closed_loop.PROBE_STOP, 6.25e-12, {"xcore.xring.stage1_p": 1.0}, [], [], "probe")
+    assert "Vrst rst_n 0 pwl(0 1.2 1p 0)" in deck
+    source = next(row for row in deck.splitlines() if row.startswith("Vrefsrc "))
+    assert f"pulse(0 1.2 {closed_loop.PROBE_EDGE:.9g} " in source
+    assert closed_loop.PROBE_STOP < closed_loop.PROBE_EDGE + closed_loop.PERIOD / 2
+
+
+def test_lines_that_move_before_the_first_edge_are_named():
+    t = np.linspace(0, 30e-9, 301)
+    levels = closed_loop.preset_outputs(156, 1000, track=1)
+    run = {"time": t}
+    for name in closed_loop.INTEGRAL_LINES + [f"l_pg{i}" for i in range(8)]:
+        run[name] = np.full_like(t, 1.2 * levels[name])
+    assert closed_loop.held_lines(run, levels, 25e-9, 1.2) == []
+    high = next(name for name in closed_loop.INTEGRAL_LINES if levels[name])
+    run[high] = np.where(t < 0.1e-9, 0.0, 1.2)
+    low = next(name for name in closed_loop.INTEGRAL_LINES if not levels[name])
+    run[low] = np.where(t > 26e-9, 1.2, 0.0)
+    assert closed_loop.held_lines(run, levels, 25e-9, 1.2) == [high]
+    assert set(closed_loop.held_lines(run, levels, 27e-9, 1.2)) == {high, low}
 
 
 def test_proportional_share_is_signed_by_the_decision():
@@ -227,3 +337,71 @@ def test_lock_point_takes_the_proportional_share_and_the_drift():
 
 def model_corner_of(integral, pgain, always_on):
     return replace(nominal_corner("tt"), integral_step_hz=integral, pgain_step_hz=pgain, always_on_codes=always_on)
+
+
+def test_wide_slope_fits_every_run_and_not_a_one_code_step():
+    # 0.33 MHz a code, with a DNL of +0.03 MHz on the step from 1032 to 1033
+    freqs = {code: 3.18e9 + 0.33e6 * (code - 984) for code in (984, 1024, 1032, 1080)}
+    freqs[1033] = freqs[1032] + 0.36e6
+    assert closed_loop.wide_slope(freqs, 0.36e6) == pytest.approx(0.33e6, rel=0.01)
+    assert closed_loop.wide_slope({1032: 3.2e9, 1033: 3.20036e9}, 0.36e6) == 0.36e6
+    with pytest.raises(closed_loop.LoopError):
+        closed_loop.wide_slope({984: 3.2e9, 1080: 3.1e9}, 0.33e6)
+
+
+def test_widened_adds_the_two_side_runs_and_fits_them_all(monkeypatch):
+    def run(settings, ring, hold, tm, code):
+        return closed_loop.OpenRun(3.2e9 + 0.33e6 * (code - 1032), 0.63, 0.4)
+
+    monkeypatch.setattr(closed_loop, "open_loop_run", run)
+    runs = {code: run(None, None, None, 152, code) for code in (1024, 1032)}
+    runs[1033] = closed_loop.OpenRun(runs[1032].f_hz + 0.36e6, 0.63, 0.4)
+    secant = closed_loop.OpenLoop(152, 1032.4, 0.36e6, runs)
+    wide = closed_loop.widened({}, secant, [], 48)
+    assert sorted(wide.runs) == [984, 1024, 1032, 1033, 1080]
+    assert wide.slope == pytest.approx(0.33e6, rel=0.01)
+    assert (wide.tm, wide.lock_code) == (152, 1032.4)
+
+
+def test_reset_release_keeps_off_both_reference_edges():
+    timing = closed_loop.Timing(5.8590722e-09)
+    into_cycle = (timing.reset_release - timing.ref_delay) % timing.period
+    for edge in (0.0, timing.period / 2):
+        assert abs(into_cycle - edge) > 1e-9
+    # a run in lock leaves reset with the reference still low, clear of its first edge
+    timing = closed_loop.Timing(27e-9, release=27e-9 - closed_loop.RESET_LEAD)
+    assert timing.reset_release < timing.ref_delay - 1e-9
+
+
+def test_time_step_failure_is_retried_with_gear(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "includes", lambda *args, **kwargs: "* includes")
+    settings = {"vdd": 2.5, "vddd": 1.2, "dir": tmp_path}
+    decks = []
+
+    def run(deck, workdir, name):
+        decks.append(deck)
+        if len(decks) == 1:
+            (Path(workdir) / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 2.08e-08\n")
+            raise spice.SimulationError("doAnalyses:")
+        raise RuntimeError("stop after the retry")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(RuntimeError, match="after the retry"):
+        closed_loop.closed_run(settings, 156, 1000, closed_loop.Timing(0.5e-9), 20e-9, 2, 6.25e-12,
+                               {"xcore.xring.stage1_p": 1.0}, [], [], "test")
+    assert ".option method=gear" not in decks[0] and ".option method=gear" in decks[1]
+    assert (tmp_path / "test_trap.log").is_file()
+
+
+def test_other_failures_are_not_retried(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "includes", lambda *args, **kwargs: "* includes")
+    settings = {"vdd": 2.5, "vddd": 1.2, "dir": tmp_path}
+
+    def run(deck, workdir, name):
+        (Path(workdir) / f"{name}.log").write_text("Error: no such vector\n")
+        raise spice.SimulationError("Error:")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SimulationError):
+        closed_loop.closed_run(settings, 156, 1000, closed_loop.Timing(0.5e-9), 20e-9, 2, 6.25e-12,
+                               {"xcore.xring.stage1_p": 1.0}, [], [], "test")

@@ -206,6 +206,19 @@ class Threshold:
         return frequency <= self.top
 
 
+def bisection(passes, low=divider.FMAX_LOW, high=divider.FMAX_HIGH, steps=divider.FMAX_STEPS):
+    if passes(high):
+        return high
+    bottom = low
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if passes(middle):
+            low = middle
+        else:
+            high = middle
+    return 0.0 if low == bottom and not passes(bottom) else low
+
+
 def test_top_frequency_of_a_known_threshold():
     divider_at = Threshold(9.3e9)
     assert divider.top_frequency(divider_at) == pytest.approx(9.25e9)
@@ -214,9 +227,25 @@ def test_top_frequency_of_a_known_threshold():
     assert len(divider_at.asked) == 1 + divider.FMAX_STEPS
 
 
-def test_top_frequency_at_the_ends_of_the_range():
-    assert divider.top_frequency(Threshold(20e9)) == divider.FMAX_HIGH
+def test_top_frequency_from_its_answer_takes_two_runs():
+    divider_at = Threshold(9.3e9)
+    assert divider.top_frequency(divider_at, 9.25e9) == pytest.approx(9.25e9)
+    assert divider_at.asked == [9.25e9, 9.375e9]
+
+
+@pytest.mark.parametrize("start", [None, 4e9, 6.3e9, 9.25e9, 9.4e9, 12e9, 20e9])
+def test_top_frequency_matches_a_bisection(start):
+    for top in np.linspace(3e9, 13e9, 81):
+        searched, bisected = Threshold(top), Threshold(top)
+        assert divider.top_frequency(searched, start) == bisection(bisected)
+        if start is None:
+            assert searched.asked == bisected.asked
+
+
+@pytest.mark.parametrize("start", [None, 9e9])
+def test_top_frequency_at_the_ends_of_the_range(start):
+    assert divider.top_frequency(Threshold(20e9), start) == divider.FMAX_HIGH
     low_only = Threshold(4.05e9)
-    assert divider.top_frequency(low_only) == divider.FMAX_LOW
-    assert low_only.asked[-1] == divider.FMAX_LOW
-    assert divider.top_frequency(Threshold(1e9)) == 0.0
+    assert divider.top_frequency(low_only, start) == divider.FMAX_LOW
+    assert divider.FMAX_LOW in low_only.asked
+    assert divider.top_frequency(Threshold(1e9), start) == 0.0

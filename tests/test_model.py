@@ -451,7 +451,7 @@ def test_pll_falls_back_to_nominal_figures_and_says_so(monkeypatch, capsys):
 
 def test_pll_rejects_a_characterisation_that_is_not_a_corner(monkeypatch):
     pll = load_pll()
-    fake = types.SimpleNamespace(characterise=lambda settings: ({"name": "tt"}, {"integral_lsb_na": 46e-9}))
+    fake = types.SimpleNamespace(characterise=lambda settings, tuned=None: ({"name": "tt"}, {"integral_lsb_na": 46e-9}))
     monkeypatch.setattr(pll.importlib.util, "find_spec", lambda name: object())
     monkeypatch.setattr(pll.importlib, "import_module", lambda name: fake)
     with pytest.raises(pll.spice.SimulationError):
@@ -460,10 +460,47 @@ def test_pll_rejects_a_characterisation_that_is_not_a_corner(monkeypatch):
 
 def test_pll_passes_the_characterised_integral_lsb(monkeypatch):
     pll = load_pll()
-    fake = types.SimpleNamespace(characterise=lambda settings: (nominal_corner("tt"), {"integral_lsb_na": 46e-9}))
+    found = (nominal_corner("tt"), {"integral_lsb_na": 46e-9})
+    fake = types.SimpleNamespace(characterise=lambda settings, tuned=None: found)
     monkeypatch.setattr(pll.importlib.util, "find_spec", lambda name: object())
     monkeypatch.setattr(pll.importlib, "import_module", lambda name: fake)
     assert pll.characterised_corner({"name": "tt"}) == (nominal_corner("tt"), 46e-9)
+
+
+def test_jitter_starts_from_the_tuning_and_prints_after_the_model(monkeypatch, capsys):
+    import io
+    import sys
+
+    from chetrim import spice
+
+    out = io.StringIO()
+    monkeypatch.setattr(sys, "stdout", spice.WholeLines(out))
+    calls = []
+
+    def estimate(settings, corner, hold, tuning):
+        calls.append((hold, tuning))
+        print("jitter: kicked")
+        assert corner.result() == "corner"
+        return {"jitter_rms_ps": 6.0, "jitter_losses": 0}
+
+    def characterised(tuned):
+        tuned(["hold"], (0, 255), (1e9, 5e9), 3e5)
+        return "corner"
+
+    monkeypatch.setattr(model_bench.jitter, "estimate", estimate)
+    monkeypatch.setattr(model_bench, "model_figures", lambda settings, corner, logic: print("coldstart_us = 6"))
+    model_bench.main({"name": "tt"}, characterised)
+    assert calls == [(["hold"], ((0, 255), (1e9, 5e9), 3e5))]
+    assert out.getvalue().splitlines() == ["coldstart_us = 6", "jitter: kicked", "jitter_rms_ps = 6",
+                                           "jitter_losses = 0"]
+
+
+def test_jitter_is_left_out_away_from_tt(monkeypatch):
+    monkeypatch.setattr(model_bench.jitter, "estimate", lambda *args: pytest.fail("estimate at slow"))
+    monkeypatch.setattr(model_bench, "model_figures", lambda settings, corner, logic: None)
+    seen = []
+    model_bench.main({"name": "slow"}, lambda tuned: seen.append(tuned) or "corner")
+    assert seen == [None]
 
 
 @pytest.mark.parametrize("argv", [["pll.py"], ["pll.py", "jitter"], ["pll.py", "model", "tt"]])

@@ -7,7 +7,6 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import outbuf  # noqa: E402
-from chetrim import ring  # noqa: E402
 from chetrim import measure  # noqa: E402
 
 
@@ -19,26 +18,32 @@ def growing_sine(freq, amplitudes, step=1e-12):
     return t, np.asarray(amplitudes)[index] * np.sin(2 * np.pi * freq * t)
 
 
-def test_codes_for_returns_the_codes_of_a_known_current():
-    assert outbuf.codes_for(ring.units(155, 1039)) == (155, 1039)
-    assert outbuf.codes_for(ring.units(131, 1024)) == (131, 1024)
+def test_bulk_leaves_the_trim_positive_up_to_a_sample_15_percent_fast():
+    for units in (150.0, 252.0, 361.0):
+        copies = outbuf.bulk_copies(units)
+        assert outbuf.trim_amps(units, copies) > 0
+        assert outbuf.trim_amps(0.86 * units, copies) > 0
 
 
-def test_codes_for_keeps_the_integral_code_near_mid_scale():
-    tm, integral = outbuf.codes_for(ring.FLOOR_UNITS + 100.0)
-    assert abs(integral - ring.INTEGRAL_STEPS // 2) <= ring.INTEGRAL_STEPS // 2 * 0.05
-    assert ring.units(tm, integral) == pytest.approx(ring.FLOOR_UNITS + 100.0, abs=0.02)
-
-
-def test_codes_for_clips_at_both_ends():
-    assert outbuf.codes_for(1e4) == (255, ring.INTEGRAL_TOP)
-    assert outbuf.codes_for(0.0) == (0, 0)
+def test_trim_brings_the_bulk_up_to_units():
+    assert outbuf.trim_amps(252.5, 40) == pytest.approx(52.5 * outbuf.UNIT_AMPS)
+    assert outbuf.trim_amps(200.0, 40) == pytest.approx(0.0, abs=1e-15)
 
 
 def test_next_units_scales_one_run_in_proportion_above_the_offset():
     offset = outbuf.OFFSET_UNITS
     assert outbuf.next_units([(offset + 200.0, 2.56e9)], 3.2e9) == pytest.approx(offset + 250.0)
     assert outbuf.next_units([(offset + 300.0, 3.84e9)], 3.2e9) == pytest.approx(offset + 250.0)
+
+
+def test_next_units_moves_one_run_by_the_gain():
+    assert outbuf.next_units([(250.0, 3.064e9)], 3.2e9, gain=13.6e6) == pytest.approx(260.0)
+    assert outbuf.next_units([(250.0, 3.327e9)], 3.2e9, gain=12.7e6) == pytest.approx(240.0)
+
+
+def test_next_units_secant_ignores_the_gain():
+    runs = [(200.0, 2.46e9), (260.0, 3.228e9)]
+    assert outbuf.next_units(runs, 3.2e9, gain=1e6) == pytest.approx(outbuf.next_units(runs, 3.2e9))
 
 
 def test_next_units_secant_in_both_orders():
@@ -92,17 +97,7 @@ def test_smallest_swing_rejects_short_or_garbled_waveforms():
         outbuf.smallest_swing(t, v, 0.0)
 
 
-def test_nominal_codes_are_codes():
-    for table in outbuf.NOMINAL_CODES.values():
-        assert outbuf.TC_MID in table
-        for tc, (tm, integral) in table.items():
-            assert tc in (outbuf.TC_MID,) + outbuf.TC_EXTREMES
-            assert 0 <= tm <= 255
-            assert 0 <= integral <= ring.INTEGRAL_TOP
-
-
-def test_nominal_codes_come_back_from_their_current():
-    # a known run sets its codes from the current of the tabulated ones
-    for table in outbuf.NOMINAL_CODES.values():
-        for codes in table.values():
-            assert outbuf.codes_for(ring.units(*codes)) == codes
+def test_nominal_units_cover_every_tc_run():
+    for table in outbuf.NOMINAL_UNITS.values():
+        assert set(table) == {outbuf.TC_MID, *outbuf.TC_EXTREMES}
+        assert all(100 < units < 500 for units in table.values())

@@ -1,3 +1,7 @@
+import fcntl
+import os
+import threading
+
 import numpy as np
 import pytest
 
@@ -144,3 +148,146 @@ def test_a_noise_deck_that_fails_is_not_run_again(tmp_path, monkeypatch):
     with pytest.raises(spice.SimulationError):
         spice.run(deck, tmp_path, "noise")
     assert batch.decks == [deck]
+
+
+def test_whole_lines_keep_each_thread_line_apart():
+    import io
+    import threading
+
+    out = io.StringIO()
+    stream = spice.WholeLines(out)
+    start = threading.Barrier(4)
+
+    def talk(name):
+        start.wait()
+        for k in range(300):
+            stream.write(f"{name}_{k} = ")
+            stream.write(f"{k}")
+            stream.write("\n")
+
+    threads = [threading.Thread(target=talk, args=(f"figure{t}",)) for t in range(4)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    stream.write("tail without end")
+    stream.flush()
+    lines = out.getvalue().split("\n")
+    assert lines[-1] == "tail without end"
+    assert len(lines[:-1]) == 1200
+    for line in lines[:-1]:
+        name, value = line.split(" = ")
+        assert name.endswith(f"_{value}")
+
+
+NICENESS = "* niceness\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nshell sh level.sh\n.endc\n.end\n"
+
+
+def niceness_of_run(tmp_path, name):
+    work = tmp_path / name
+    work.mkdir()
+    (work / "level.sh").write_text("nice > level.txt\n")
+    spice.run(NICENESS, work, name)
+    return int((work / "level.txt").read_text())
+
+
+def test_runs_go_in_the_background_unless_the_process_is_urgent(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "_process_urgent", False)
+    monkeypatch.setattr(spice, "SLOT_DIR", tmp_path / "slots")
+    own = os.nice(0)
+    assert niceness_of_run(tmp_path, "plain") == min(own + spice.BACKGROUND_NICE, 19)
+    spice.set_urgent()
+    assert niceness_of_run(tmp_path, "urgent") == own
+    with spice.background():
+        assert niceness_of_run(tmp_path, "given_way") == min(own + spice.BACKGROUND_NICE, 19)
+    assert niceness_of_run(tmp_path, "urgent_again") == own
+    spice.set_urgent(False)
+    assert niceness_of_run(tmp_path, "plain_again") == min(own + spice.BACKGROUND_NICE, 19)
+
+
+def test_a_thread_can_make_its_runs_urgent(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "_process_urgent", False)
+    monkeypatch.setattr(spice, "SLOT_DIR", tmp_path / "slots")
+    own = os.nice(0)
+    with spice.urgent():
+        assert spice.urgent_now()
+        assert niceness_of_run(tmp_path, "kicked") == own
+        with spice.background():
+            assert not spice.urgent_now()
+    assert not spice.urgent_now()
+    assert niceness_of_run(tmp_path, "after") == min(own + spice.BACKGROUND_NICE, 19)
+
+
+def test_slots_hold_one_run_a_slot(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "SLOT_DIR", tmp_path)
+    monkeypatch.setattr(spice, "slot_count", lambda: 3)
+    with spice.ngspice_slot(True) as first, spice.ngspice_slot(False) as second:
+        assert {first, second} == {0, 1}
+        with spice.ngspice_slot(True) as third:
+            assert third == 2
+    with spice.ngspice_slot(False) as again:
+        assert again == 0
+
+
+def test_a_free_slot_goes_to_the_waiting_urgent_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "SLOT_DIR", tmp_path)
+    monkeypatch.setattr(spice, "slot_count", lambda: 1)
+    order = []
+    urgent_waits = threading.Event()
+
+    def take(urgent):
+        with spice.ngspice_slot(urgent):
+            order.append("urgent" if urgent else "background")
+
+    with spice.ngspice_slot(False):
+        background = threading.Thread(target=take, args=(False,))
+        urgent = threading.Thread(target=take, args=(True,))
+        urgent.start()
+        for _ in range(100):
+            if spice.urgent_run_waiting():
+                urgent_waits.set()
+                break
+            threading.Event().wait(spice.SLOT_POLL_S / 4)
+        background.start()
+        threading.Event().wait(3 * spice.SLOT_POLL_S)
+    urgent.join(10)
+    background.join(10)
+    assert urgent_waits.is_set()
+    assert order == ["urgent", "background"]
+    assert not spice.urgent_run_waiting()
+
+
+def test_whole_lines_keep_a_thread_lines_back():
+    import io
+    import threading
+
+    out = io.StringIO()
+    stream = spice.WholeLines(out)
+    kept = []
+
+    def talk():
+        with stream.kept(kept):
+            stream.write("late = 1\n")
+            stream.write("partial")
+            stream.flush()
+        stream.write("after = 2\n")
+
+    thread = threading.Thread(target=talk)
+    thread.start()
+    thread.join()
+    stream.write("first = 0\n")
+    assert kept == ["late = 1\n", "partial"]
+    assert out.getvalue() == "after = 2\nfirst = 0\n"
+
+
+def test_raw_point_reads_the_first_or_the_last_point(tmp_path):
+    path = tmp_path / "run.raw"
+    path.write_text("Title: t\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n"
+                    "Values:\n0\t0.0\n\t0.25\n1\t1e-9\n\t1.5\n")
+    assert spice.raw_point(path) == [("time", "time", 0.0), ("v(a)", "voltage", 0.25)]
+    assert spice.raw_point(path, last=True)[1] == ("v(a)", "voltage", 1.5)
+    path.write_text("Title: t\nNo. Variables: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nValues:\n0\t0.0\n")
+    with pytest.raises(spice.SimulationError):
+        spice.raw_point(path)
+    with pytest.raises(spice.SimulationError):
+        spice.raw_point(tmp_path / "none.raw")

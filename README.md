@@ -102,14 +102,14 @@ written.
 ## Results
 
 Each figure names the run that made it and comes from the schematic (nothing is drawn yet) or from
-the sampled model. Runs named `signoff sim` are `signoff sim signoff/chetrim.toml BENCH --corner X`.
+the sampled model. Rows not changed by the last release keep the run that made them. Runs named `signoff sim` are `signoff sim signoff/chetrim.toml BENCH --corner X`.
 
 | Figure | tt | slow | fast | Specification | Source |
 |---|---|---|---|---|---|
-| Ring, lowest band bottom and highest band top | 0.995 and 5.082 GHz | 0.849 and 4.051 GHz | 1.212 and 6.354 GHz | at most 2.0, at least 3.2 and at most 7.0 GHz | `signoff sim` ring, schematic |
-| Worst band overlap, highest npn13G2 VCE | 97.89%, 1.381 V | 98.00%, 1.234 V | 97.92%, 1.457 V | at least 30%, at most 1.6 V | `signoff sim` ring, schematic |
-| Free-running f(TM) at integral mid, TM 0 and 255 | 1.274 and 4.618 GHz | 1.081 and 3.720 GHz | 1.557 and 5.774 GHz | | characterisation of the schematic in the model bench (`signoff sim` model of this release) |
-| Ring gain at the summing node | 13.11 MHz per unit | 10.35 | 16.53 | | characterisation of the schematic in the model bench (`signoff sim` model of this release) |
+| Ring, lowest band bottom and highest band top | 0.995 and 5.080 GHz | 0.849 and 4.050 GHz | 1.212 and 6.353 GHz | at most 2.0, at least 3.2 and at most 7.0 GHz | `signoff sim` ring of this release (per-corner time step), schematic |
+| Worst band overlap, highest npn13G2 VCE | 97.90%, 1.380 V | 97.97%, 1.233 V | 97.93%, 1.456 V | at least 30%, at most 1.6 V | `signoff sim` ring of this release (per-corner time step), schematic |
+| Free-running f(TM) at integral mid, TM 0 and 255 | 1.273 and 4.616 GHz | 1.080 and 3.720 GHz | 1.557 and 5.773 GHz | | characterisation's ring runs of this release at each corner, schematic |
+| Ring gain at the summing node | 13.11 MHz per unit | 10.35 | 16.53 | | characterisation's ring runs of this release at each corner, schematic |
 | Integral DAC step, 11-bit LSB | 0.323 MHz (47.6 nA) | 0.269 MHz (43.3 nA) | 0.389 MHz (53.8 nA) | | characterisation of the schematic in the model bench (`signoff sim` model of this release) |
 | Integral DAC worst DNL and INL | -0.116 and 0.119 LSB | -0.141 and -0.181 | -0.114 and 0.101 | | `signoff sim` dac, schematic |
 | Integral DAC, neighbouring codes alternating every 10 ns, worst mean error | 0.057 LSB | 0.061 LSB | 0.105 LSB | at most 0.25 LSB (project row) | `signoff sim` dac, schematic |
@@ -119,20 +119,20 @@ the sampled model. Runs named `signoff sim` are `signoff sim signoff/chetrim.tom
 | Proportional switch mean with bb toggling, worst over pgain | 19.8 nA | 18.1 nA | 22.6 nA | at most 27 nA (project row) | sign-off run, prop bench, schematic |
 | Proportional switch static mean, worst over pgain | 9.1 nA | 24.2 nA | 7.5 nA | at most 27 nA (project row bias_prop_mean) | sign-off run, bias bench, schematic |
 | Proportional switch, a gear change (0 to 160, 24, 8, 4) settled within 7% | 27.4 ns | 27.7 ns | 27.4 ns | at most 10 ns (project row) | sign-off run, gear bench, schematic |
-| Detector offset and hysteresis (flip points) | 0.76 and 0.63 ps | 4.63 and 1.76 ps | -2.13 and 1.27 ps | offset within ±15 ps | characterisation of the schematic in the model bench (`signoff sim` model of this release) |
-| Drift at fixed codes, best TC code | 0.10% (TC 11) | 0.88% (TC 5) | 0.73% (TC 13) | within ±2%, stretch ±1% | sign-off run, drift bench, schematic |
+| Detector offset and hysteresis (flip points, the loop's edges at the pins) | 0.64 and 1.07 ps | 4.54 and 1.76 ps | -2.10 and 0.68 ps | offset within ±15 ps | characterisation in the model and loop benches, schematic, sign-off run of 05cddc0 |
+| Drift at fixed codes, best TC code | 0.11% (TC 11) | 0.88% (TC 5) | 0.73% (TC 13) | within ±2%, stretch ±1% | `signoff sim` drift of this release at tt, sign-off run at slow and fast, schematic |
 | Unit current slope at TC 0, 16 and 31 | -402, +278, +790 ppm/K | -492, +144, +627 | -208, +511, +1048 | about -400 to +800 ppm/K | `signoff sim` drift, schematic |
-| Output swing into 100 Ω differential, worst of TC 0, 16 and 31 | 380.6 mV | 324.7 mV | 436.4 mV | at least 300 mV | `signoff sim` outbuf, schematic |
-| Output duty at 3.2 GHz, and its 3σ range over 20 mismatch samples | 50.0%, 48.61 to 51.57% | 50.0%, 48.35 to 51.85% | 49.99%, 48.80 to 51.37% | 47 to 53% | `signoff sim` outbuf, schematic |
-| Output buffer power, ring power | 11.5 and 15.0 mW | 9.9 and 14.4 mW | 13.5 and 16.0 mW | | `signoff sim` outbuf, schematic |
+| Output swing into 100 Ω differential, worst of TC 0, 16 and 31 | 380.5 mV | 324.7 mV | 436.5 mV | at least 300 mV | `signoff sim` outbuf, schematic |
+| Output duty at 3.2 GHz, and its 3σ range over 20 mismatch samples | 50.0%, 48.07 to 52.13% | 50.0%, 47.52 to 52.60% | 50.0%, 48.48 to 51.76% | 47 to 53% | `signoff sim` outbuf, schematic |
+| Output buffer power, ring power | 11.5 and 15.0 mW | 9.9 and 14.4 mW | 13.5 and 15.9 mW | | `signoff sim` outbuf, schematic |
 | Band-search count errors | 0 | 0 | 0 | 0 (project row) | `signoff sim` divider, schematic |
 | First divided edge after the divider's release, and its spread over one ÷4 period | 3.44 and 1.09 ns | 3.51 and 1.09 ns | 3.39 and 1.09 ns | | `signoff sim` divider, schematic |
-| Cold start, worst over M, closing phase and residual | 6.027 µs | 6.051 µs | 6.021 µs | at most 10 µs | model, sign-off run of this release |
-| Dither in tracking, worst over M = 5 to 8 and the lock point | 7.27 ps | 9.56 ps | 10.44 ps | at most 10 ps | model, `signoff sim` model |
-| Lock from the four starts (±200 ps, ±8 LSB), worst | 32 cycles | 33 cycles | 29 cycles | | model, `signoff sim` model of this release |
-| Random jitter, 10 kHz to 50 MHz at 3.2 GHz | 6.42 ps rms | | | at most 8 ps, stretch 5 ps | model driven by the schematic's estimated noise, sign-off run of this release |
-| Jitter runs: tracking bandwidth, largest phase error, losses of lock | 8.13 MHz, 56.9 ps, 0 | | | bandwidth about 4 MHz | model driven by the schematic's estimated noise, sign-off run of this release |
-| Detector static phase error, and its 3σ range over 30 samples at tt | -6.06 to 5.82 ps | 3.73 ps | -2.74 ps | within ±15 ps | sign-off run, detector bench, schematic |
+| Cold start, worst over M, closing phase and residual | 6.026 µs | 6.055 µs | 6.015 µs | at most 10 µs | model, sign-off run of 05cddc0 |
+| Dither in tracking, worst over M = 5 to 8 and the lock point | 8.72 ps | 9.55 ps | 8.77 ps | at most 10 ps | model, sign-off run of 05cddc0 |
+| Lock from the four starts (±200 ps, ±8 LSB), worst over M | 32 cycles | 33 cycles | 34 cycles | | model, sign-off run of 05cddc0 |
+| Random jitter, 10 kHz to 50 MHz at 3.2 GHz | 7.51 ps rms, one loss of lock flagged | | | at most 8 ps, stretch 5 ps | model driven by the schematic's estimated noise, sign-off run of 05cddc0 (6.42 ps in the run of b7623be; pending row jitter_estimate_spread); the group table below is from b7623be |
+| Jitter runs: tracking bandwidth, largest phase error, losses of lock | 7.62 MHz, 72.1 ps, 1 | | | bandwidth about 4 MHz | model driven by the schematic's estimated noise, sign-off run of 05cddc0 |
+| Detector static phase error with the loop's edges, and its 3σ range over 30 samples at tt | 0.64 ps, -8.01 to 10.28 ps (σ 3.05 ps) | 4.54 ps | -2.10 ps | within ±15 ps | detector bench, schematic, sign-off run of 05cddc0 |
 | Logic bench failing checks | 0 of 1433 in 191 cases | | | 0 | `signoff sim` logic (Icarus and cocotb around the model) |
 | Lock in track mode from the presets, worst | 9 cycles | | | | model, `signoff sim` logic |
 | Logic outputs unknown after reset | 0 | | | 0 | `signoff sim` reset (Icarus) |
@@ -166,7 +166,7 @@ the loop's own dither, which every other run includes.
 | tracking bandwidth, every group | 8.13 MHz (1.17 MHz) | | | |
 | linearised loop held to 4 MHz, every group | 11.65 ps (25.1 ps) | | | |
 
-The first figures come from the model bench of the sign-off run of this release at tt, with the
+The first figures come from the model bench of the sign-off run of b7623be at tt, with the
 bandgap's output mirrors on a low-passed copy of its mirror gate. The figures in parentheses come
 from the same bench with the bandgap of the previous release, whose output mirrors hang on the
 mirror gate itself (left panel of the plot below). There the DCO moves 7.5 ps rms a cycle on its
@@ -177,6 +177,12 @@ stays under the budget's 4 ps. Together the groups give 6.42 ps against a root s
 about 5.1 ps, because the combined noise lowers the detector's gain. The bandwidth that the same run
 measures, 8.13 MHz, lies above the specification's tracking bandwidth of about 4 MHz, and the
 linear estimate of a loop held to 4 MHz gives 11.65 ps (pending row tracking_bandwidth).
+
+The estimate moves with the integral code at which the ring is kicked. With the code one LSB above
+(a characterisation on a finer ring time step, `signoff sim` model at tt of ca27831) the 20 kicks fell
+at other phases, one of them read +0.62 ps/fC between neighbours of +0.16 and +0.22, the ISF's rms rose
+from 0.48 to 0.54 ps/fC, the ring stages' share from 3.0 to 4.8 ps, and the figure came to 8.98 ps
+with three losses of lock flagged (pending row jitter_estimate_spread).
 
 ![Cold start, model at tt](plots/coldstart.png)
 
@@ -226,25 +232,47 @@ codes are trimmed in the same way.
 
 ## The transistor loop
 
-A whole-loop transient on transistors costs about 60 to 100 s of ngspice CPU a reference cycle (66,
-73 and 100 s at tt, slow and fast by the probes of the `signoff sim` runs of this release), so a run from the start to lock would pass the 30 minutes that the
-specification allows a corner. The loop bench (`python3 benches/pll.py loop`, `chetrim/closed_loop.py`)
-therefore makes the specification's two runs at each corner, at 3.2 GHz (M = 8), with the logic in
-d_cosim from its Verilator model.
+A whole-loop transient on transistors costs about 70 to 100 s of ngspice CPU a reference cycle, so a
+run from the start to lock would pass the 30 minutes that the specification allows a corner. The loop
+bench (`python3 benches/pll.py loop`, `chetrim/closed_loop.py`) therefore makes the specification's
+two runs at each corner, at 3.2 GHz (M = 8), with the logic in d_cosim from its Verilator model.
 
 The settling run keeps the bandgap, both DACs, the proportional switch, the detector, the kit buffers
 and the logic as in the whole loop, and the ring's summing input, tail reference and tail mirrors as
 transistors. The ring and the dividers are replaced by an oscillator whose frequency follows the
-tail mirror's gate, f = 3.2 GHz + K·(V_tail_ref − V_lock), fitted to open-loop runs of the bias, DACs
-and ring at that corner (four runs, the fit within 55 kHz of each), and an ideal divide-by-32 whose
-edge goes through a kit buffer to the detector. It starts from the model's worst of the four starts
-(±200 ps, ±8 LSB) at that corner, in preset mode with the gear ladder. Its own lock code comes from the
-tail gate at its operating point, and it lands within 1.5 LSB of the whole loop's at tt and 3.4 at fast
-(1160.8 against 1162.2 at tt) but 8.7 LSB above it at slow (table below), since both carry the bias
-as the other blocks draw it. The second run is ten reference
-cycles of the whole transistor loop, started in lock in tracking (preset and track modes) at the
-lock code that a probe of the whole loop finds; it gives the divided count in each cycle, the sign of
-each correction, the highest VCE and the power. The two runs need nothing of each other, so the
+tail mirror's gate, fitted to open-loop runs of the bias, DACs and ring at that corner, and fb leaves
+a copy of the divider's own output stage and buffer, clocked from the fitted phase through a kit
+buffer, so the detector sees the loop's fb edge. The stage's delay is read from the same deck with the
+phase held and comes off the start phase. The run starts from the model's worst of the four starts
+(±200 ps, ±8 LSB) at that corner, in preset mode with the gear ladder, and prints its mean phase over
+its last eight cycles beside the detector's decision point.
+
+The second run is whole reference cycles of the transistor loop, started in lock in tracking (preset
+and track modes). Its lock point is found in three steps:
+
+1. The open-loop chain (bias, DACs, switch, ring) runs where the whole loop runs: its bandgap is held
+   at the point that the loop's own loads put it, and the ring carries the loop's divide-by-4,
+   CML-to-CMOS converter, output buffer with its pads, and the detector's bias diode. The band and the
+   open-loop lock code come from these runs, and the slope from a line through every run within 48
+   codes.
+2. A probe of the whole deck at the open-loop lock code runs from the operating point with the logic
+   in reset and the reference low, reads the ring from 20 ns on, and ends one reference edge later,
+   which gives the reference buffer's delay. The chain's and the loop's frequency at that code are
+   printed side by side.
+3. The lock code is the probe's code corrected by the slope. Where that correction exceeds 1.5 codes,
+   one more chain run at the corrected code replaces the slope with that code's own step.
+
+The run starts at that code, half a tracking step on the held side of the detector's decision point
+(the characterisation's flip-point searches on the detector's fixture). The detector's latch is held
+by `.ic` at the transient's initial point and read 0.2 ns before the first reference edge leaves its
+source, after the hold has gone. The logic leaves reset 2.5 ns before the first edge, with the
+reference low and clear of every source edge. Each run prints its start code and phase against the
+mean code and phase over its window, and the strict settled-start check (same code, same detector
+state, summing-node current within half an integral LSB of a later cycle). At tt the reference moves
+the lock point to where the model's worst 16-cycle dither window lies, and the run lasts the 16
+cycles of that window after two of tracking, so row dither reads the TIE at the pads over those
+cycles (`tie_pp_ps`), and rows lock_held and correction_sign come from the same run. At slow and fast
+the run lasts ten cycles. The settling run and the run in lock need nothing of each other, so the
 bench makes them side by side, each with one ngspice at a time.
 
 Peak phase error is the largest phase error after the first zero crossing; settling time is the
@@ -255,40 +283,38 @@ from time zero as in the circuit.
 
 | Figure | tt | slow | fast | Specification | Run |
 |---|---|---|---|---|---|
-| Band, open-loop lock code, settling-run and whole-loop lock code | TM 152; 1032.4, 1160.6, 1150.0 | TM 206; 1015.3, 1161.1, 1151.8 | TM 105; 1024.0, 1137.0, 1140.8 | | loop bench |
-| Cycles to lock from the worst start | 35 (model 27) | 36 (model 32) | 31 (model 28) | at most 40 | settling run |
-| Lock drops after the first lock | 2 | | | 0 | settling run (1) and transistor run (1) |
-| Peak phase error against the model | 29.4% | 239.6% | 33.8% | within 20% | settling run against the model |
-| Settling time against the model | 78.6% | 68.4% | 81.8% | within 20% | settling run against the model |
-| Cycles with a wrong divided count, of ten | 0 | | | 0 (project row) | transistor run, schematic |
-| Cycle pairs whose phase moved against the decision, of nine | 9 | | | 0 (project row) | transistor run, schematic |
-| Highest npn13G2 VCE | 1.351 V | | | at most 1.6 V | transistor run, schematic |
-| Power from both supplies | 36.4 mW | | | at most 40 mW at tt | transistor run, schematic |
-| TIE at the pads over 16 cycles in tracking at the model's worst lock point | 100.2 ps (model 5.50 ps) | | | at most 10 ps | dither bench, transistors, started in lock |
+| Band; open-loop chain, settling-deck and whole-loop lock code | TM 155; 1029.29, 1038.45, 1039.33 | TM 209; 1022.17, 1035.43, 1033.23 | TM 108; 1009.55, 1016.01, 1017.42 | | loop bench |
+| Whole loop against the chain at the probe's code | -0.102% | -0.092% | -0.094% | | probe and chain runs |
+| Run in lock: start code and phase, against the window's mean | 1039, +0.77 ps; 1039.90, +1.11 ps | 1033, +4.84 ps; 1034.20, +9.15 ps | 1017, -1.83 ps; 1017.50, -2.36 ps | within 1 code and 3 ps | transistor run, schematic |
+| Settled start: first cycle against a later one at the same code and decision | -10.6 nA, settled | no later cycle at code 1033 | -3.4 nA, settled | within half an integral LSB (23.8, 21.6 and 26.9 nA) | transistor run, schematic |
+| Detector's decision point, mean phase of the settling run over its last 8 cycles | +0.64, +0.59 ps | +4.54, +3.84 ps | -2.10, -2.52 ps | | detector fixture and settling run |
+| Code at which the transistor run sat, and the model's | 1040.12 (1038.80) | 1036.15 (1033.22) | 1017.47 (1017.37) | | transistor run, schematic |
+| Cycles to lock from the worst start | 43 (model 26) | 35 (model 33) | 33 (model 23) | at most 40 | settling run |
+| Lock drops after the first lock, settling run and run in lock | 0 (0 and 0) | 1 (0 and 1) | 0 (0 and 0) | 0 | settling run and transistor run |
+| Peak phase error against the model | 9.9% | 62.6% | 38.2% | within 20% | settling run against the model |
+| Settling time against the model | 136.4% | 45.5% | 150% | within 20% | settling run against the model |
+| Cycles with a wrong divided count | 0 of 20 | 0 of 10 | 0 of 10 | 0 (project row) | transistor run, schematic |
+| Cycle pairs whose phase moved against the decision | 5 | 2 | 0 | 0 (project row) | transistor run, schematic |
+| Highest npn13G2 VCE | 1.351 V | 1.276 V | 1.430 V | at most 1.6 V | transistor run, schematic |
+| Power from both supplies | 36.42 mW | 32.55 mW | 41.77 mW | at most 40 mW at tt | transistor run, schematic |
+| TIE at the pads over 16 cycles in tracking at the model's worst lock point | 7.33 ps (model 6.34 ps) | | | at most 10 ps | transistor run at tt, 50 steps a ring cycle |
 
-These figures come from the sign-off run of this release on the schematic. At slow and fast the
-settling runs printed their figures, but the bench then stopped in its transistor run started in
-lock, so the sign-off voids every loop figure there (the figures above at slow and fast are those
-printed before the stop). At slow that run ends at 20.86 ns with a time step too small in one of the
-ring's clamp transistors, and at fast its operating point leaves the detector's latch unresolved.
-Both are listed in `signoff/pending` and in doc/failures.rst.
+Every figure in the table comes from the loop bench of the sign-off run of 05cddc0 on a clean clone, on the
+schematic. The chain now runs within 0.1% of the whole loop at every corner, where it had run 1.2 to
+1.4% fast, so the probe's correction to the lock code is 7.9 to 11.1 codes and one chain run refines
+it. At tt and fast the run in lock starts within a code and 3 ps of its window's mean and shows a
+settled start, and at tt the 16-cycle dither window reads 7.33 ps of TIE at the pads, within the
+10 ps of row dither. At slow the lock code came out 3 codes below where the loop sat (1033.23 against
+1036.15), the run slewed up with bb held and took one drop, and no later cycle held its start code
+(pending rows lock_held and settled_start). The settling run's mean phase lies within 0.7 ps of the
+detector's decision point at every corner, since its fb now leaves the divider's own output stage.
+Its lock at tt took 43 cycles against 35 in the last release with fb from a kit buffer, and the
+model, started at the same measured phase, locks in 26 (pending row lock). At tt the run in lock
+moved the phase against the decision in 5 cycle pairs while it dithered between -1.6 and +5.1 ps,
+with no drop and no wrong count.
 
-In track mode the logic shows the tracking pgain from reset, so the runs started in lock hold every
-proportional line from the operating point, and the detector's latch is solved in its state at the
-first reference edge. Each run prints the summing-node current of its first cycle against the last
-cycles at the same decision and code, within half an integral LSB (``start_settled``), and against
-the last cycles at its decision with each code's distance taken out (``start_corrected_diff_na``).
-In the sign-off run at tt no late cycle held the first cycle's code, and the code-corrected
-difference, taken from the run's cycle table, is -3.6 nA in the transistor run and -7.4 nA in the dither run against a limit of 23.8 nA, so the start is settled.
-The runs still start away from the loop's lock point. The probe carries the lock code from the open
-loop to the whole loop by the open loop's slope, and in this run the secant ended on a one-code step
-whose DNL raised the slope to 0.357 MHz a code, so both runs started at code 1150 and slewed towards
-1164, where the loop sits. The dither window then reads 100.2 ps against the model's 5.50 ps. The same
-bench had given 5.79 ps against 5.99 ps in a `signoff sim` run before the bandgap filter and KLU,
-when its secant ended on an eight-code step.
-
-The lock transients below come from the loop bench folders of the same sign-off run (`make plots`).
-At slow and fast the transistor run stopped, so its panel is empty.
+The lock transients below come from the loop bench folders of that run (`make plots`), with the
+transistor run started in lock in the right-hand panels of each.
 
 ![Lock at tt](plots/lock_tt.png)
 
@@ -301,32 +327,178 @@ current for over 27 ns (row prop_gear_settling, gear bench), because every cell 
 reference gate line, so the model, which takes each change as immediate, does not agree with the
 settling run within 20% at any corner.
 
+The `dither_fine` bench (`make dither-fine`, outside the sign-off) runs the same window at tt at 200
+steps a ring cycle, where the loop bench takes 50. At about four times the run's 2871 s of CPU it has
+not been run yet, so the two figures are not compared (pending row dither_fine).
+
 ## CI times
 
-The spec check of this release queues the loop and dither benches first, runs every deck without a
-noise analysis on KLU (a deck that fails on KLU runs again on Sparse 1.3, which .noise needs anyway),
-runs the proportional switch's gear run as a bench of its own, judges the bias bench in the sign-off
-(row bias_prop_mean) in place of a separate `make check-bias`, and leaves the gear run out of the
-planted companion fault's rerun of the prop bench. A whole `.ci/run` of this release's code on a clean clone with an empty HOME took
-4520 s (75.3 minutes) here on 8 cores, just over the 75 minutes that CI is held to: 3755 s in the
-spec check (24 of 39 items passed) and 746 s in the fault runs. It ended SIGNOFF FAIL, because the
-loop bench's stops at slow and fast were not yet listed in `signoff/pending` and the companion fault,
-then aimed at the bias bench, stopped that bench instead of failing its row. Both are mended in the
-commits after it (pending rows, and the fault aimed back at the prop bench's row prop_mean, which adds
-the prop bench's three corners to the fault runs), and no whole `.ci/run` has run on them. Two `signoff sim` runs of the loop and dither benches ran
-beside its last 25 minutes until they were stopped. The ngspice CPU that the benches print, in that run (tt, slow, fast):
+Every ngspice run takes one of a machine-wide set of slots, one a core (`chetrim/spice.py`, slots
+under the system's temporary folder). The sign-off starts a bench for every core and most benches run
+several decks side by side, so without the slots some 30 ngspice runs shared 8 cores at the start of
+a sign-off. The loop bench's runs are chains of whole-loop reference cycles in series, so they
+take a free slot first and run at normal priority, while every other run (the loop bench's
+settling run among them) waits as long as one of theirs waits and runs at nice 10. A bench that
+starts beside their characterisations can wait a quarter of an hour for its first slot, so the ring,
+drift and detector benches have 60 minutes and the model bench 115. Every deck without a noise
+analysis runs on KLU, except the whole loop's operating point: Sparse 1.3 solved it at tt in 33 s
+where KLU took 60 s, and KLU lost the first point of a run in lock after 100 s of gmin and source
+stepping. A deck that fails on KLU runs again on Sparse 1.3.
 
-| Bench | CPU |
-|---|---|
-| loop, both runs | 2196 s at tt; the bench stopped at slow and fast (`signoff/pending`) |
-| dither | 2068 s at tt |
-| model (characterisation, model runs, and the jitter runs at tt) | 1037, 614 and 516 s (24 s of Python for the jitter runs at tt) |
-| drift | 458, 509 and 418 s |
-| drift_bands, outside the sign-off | 2017, 2065 and 1739 s (`make drift-bands` of this release) |
+CI within 75 minutes is not met. A `.ci/run` of 05cddc0 on a clean clone with an empty HOME took
+7507 s (125 minutes), past CI's 120, with 53,050 s of ngspice CPU: the spec check took 6288 s and the
+fault runs 1182 s, with 3 of 3 faults caught. It ended SIGNOFF FAIL, because its pending file still
+held rows dither and dither_every_m, which that run met, and lacked rows lock and lock_typical, which
+it missed at tt. The pending file now matches that run's results, and no whole run was made after that
+change. The run's CPU compares with 47,373 s in the run of 616de9e (6592 s). The dither bench and its own characterisation, open-loop
+runs and probe are gone (4224 s), since the loop bench's run in lock at tt lasts the dither window,
+and the probe reads one reference edge after 20 ns of ring. The loop bench grew instead: its settling
+runs, whose fb now leaves a copy of the divider's output stage clocked at 800 MHz, took 3416, 3306 and
+3566 s at tt, slow and fast (about 1000 s before), and the runs in lock 2871 s at tt (20 cycles),
+1971 s at slow and 2707 s at fast (10 cycles). The longest bench's serial path is the loop bench at
+tt: characterisation and open-loop chain runs, the probe (3.7 reference cycles at 98.9 s of CPU a
+cycle, about 370 s), then the run in lock of 23 reference cycles from its operating point (the run in
+lock took 2871 s with its operating points, 48 minutes), with the settling run beside it. CPU by bench and corner (`python3 tools/cpu_table.py
+build/signoff/chetrim`; the loop and model benches include their characterisations):
 
-The other benches print no CPU figure. In `signoff sim` runs of this release at tt they took: ring
-859 s, divider 451 s (1082 s at slow), prop 480 s and gear 222 s, dac 253 s, detector 114 s and 41 s
-a mismatch sample, outbuf 110 s and about 53 s a mismatch sample, bias 54 s, logic 19 s.
+| Phase | Bench | tt | slow | fast | Total |
+|---|---|---|---|---|---|
+| spec | loop | 7552 | 6815 | 8230 | 22597 |
+| spec | divider | 1182 | 2596 | 1264 | 5042 |
+| spec | prop | 1527 | 920 | 2213 | 4660 |
+| faults | bandgap_weak_kick |  |  |  | 4054 (4054 without a corner) |
+| spec | model | 1710 | 826 | 887 | 3422 |
+| spec | drift | 817 | 1129 | 923 | 2870 |
+| spec | ring | 723 | 662 | 1039 | 2424 |
+| spec | gear | 731 | 477 | 1075 | 2282 |
+| spec | outbuf | 584 (20 samples) | 811 (20 samples) | 606 (20 samples) | 2001 |
+| spec | detector | 1301 (30 samples) | 83 | 89 | 1473 |
+| spec | dac | 501 | 432 | 415 | 1348 |
+| faults | prop_companion_full |  |  |  | 483 (483 without a corner) |
+| spec | bias | 72 | 255 | 66 | 394 |
+| | all | | | | 53050 |
+
+The integral DAC keeps its twelve-transistor drive: drives of eight and ten transistors settled carries
+later at tt (doc/failures.rst). The bias bench's integral points at slow start in gmin stepping, where
+plain Newton failed on every point (434 s to 219 s, the same figures).
+
+The transient's cost is device evaluation, and the DACs', switch's and dividers' MOS are most of every
+whole-loop deck: a reference cycle of the whole loop takes about 100 to 150 s of CPU, so each corner's run
+in lock with its probe and operating points is about 1900 to 2700 s in series. Above the spec check,
+the bandgap fault reruns the model bench at every corner, and its run at tt is the longest. A run
+within 75 minutes needs about a third less CPU again, which is not built.
+
+The model bench at tt is as long as the jitter estimate's chain, whose kicked run takes 9 to 13
+minutes alone. That run starts as soon as the characterisation has the tuning curve and the integral
+step, from the characterisation's own bandgap hold, so it goes on beside the rest of the
+characterisation and the model's cold start, dither and preset runs. The jitter figures are printed
+after the model's. The eight bias points, the tail noise and the DAC currents then run side by side,
+four at a time, and the six time-domain runs go in two rounds of three processes. The
+characterisation's two flip-point searches also run side by side. With two ngspice runs at a time,
+a `signoff sim` model run at tt took 1500 s, against 1772 s with the chain in series, and printed
+every figure the same apart from the CPU times. Its kicked run waited 160 s for one of the two slots
+behind the characterisation's own runs.
+
+Every ngspice run adds its name and CPU time to `cpu.txt` in its run folder. The ring, outbuf and
+detector benches were costed from those files in `signoff sim` runs, each run twice, with the code
+of this release and with the code before its last change (ring time step, outbuf sample start,
+detector sample without its clock run). The machine was shared with other runs, and a deck run twice
+here read up to 13% apart (32% for the ring at fast, whose decks are unchanged, while a sign-off
+ran beside it), so the time points are given as well.
+
+| Bench, at tt, slow and fast | Before | This release | Runs |
+|---|---|---|---|
+| ring, 33 runs | 1758, 1901 and 2093 s, 59,035 time points at each corner | 1556, 1637 and 2764 s, 48,253, 40,261 and 59,035 time points | `signoff sim` ring --corner tt,slow,fast |
+| outbuf, a mismatch sample (mean of samples 1 to 3) | 118, 136 and 184 s, 3810 time points | 90, 99 and 97 s, 1883 time points | `signoff sim` outbuf --corner tt,slow,fast --samples 3 |
+| detector, a mismatch sample (samples 1 and 2 at tt) | 122 and 109 s | 87 and 80 s | `signoff sim` detector --corner tt --samples 2 |
+| divider, at tt and slow | 1144 and 2460 s, 51,973 and 99,255 time points | 1081 and 1257 s, 51,973 and 59,643 time points | `signoff sim` divider --corner tt, then slow |
+| bias, at tt | 108 s, 58 runs | 82 s, 6 runs | `signoff sim` bias --corner tt |
+| dac, at tt | 402 s, 25,177 time points in its two runs | 358 s, 22,701 time points | `signoff sim` dac --corner tt |
+
+The divider's fmax search starts at the fmax that its corner has shown (12 GHz at tt, the top of the
+range, and 8.875 GHz at slow), and a corner not listed starts at tt's. It strides out from there,
+doubling each stride until the answer changes, and then halves the bracket. Because passing is
+monotonic in frequency, it ends on the same 125 MHz grid point as the bisection of 4 to 12 GHz. At
+slow it makes two runs where the bisection made seven, and at tt its one run at 12 GHz is as before.
+Every divider figure is as before at both corners. The bias bench no longer measures the unit
+current's slope over temperature, because the drift bench measures the same slopes (quoted above). This
+leaves out 52 operating points of the bandgap alone, and the other bias figures are as before. Its
+integral DAC deck, unchanged, read 42.3 s in one run and 65.6 s in the other. The dac bench no
+longer steps the coarse DAC, whose settling the model bench characterises, and its integral DAC
+figures are as before.
+
+The ring's time step follows each corner's own gain, which leaves every run at least 55 steps a cycle,
+and its run lasts as long as before. Its deck at TM 128 and integral 1024 took 55.4 against 66.5 s at
+tt and 39.7 against 58.5 s at slow when the two versions ran side by side. Its frequencies fell by
+0.05% or less, the worst overlap moved by 0.03 points and the highest VCE by 1 mV. An outbuf sample
+makes one short run at its corner's TC 16 codes and one final run. The short run reads 4 cycles at a
+step set for 1.1 times the target and takes 795 time points (988 before this cut, 1329 in the Before
+column). The final run reads 6 cycles at 75 steps a cycle and takes 1088 time points (2481 before).
+Side by side with the deck before this cut, the final run of sample 1 at tt took 4325 against 7968
+Newton iterations and 40.8 against 77.6 s of CPU, and that of sample 2 at fast 4996 against 9687
+iterations and 56.1 against 97.5 s. The short run of sample 1 at tt took 3415 against 4021 iterations
+but read 47.7 against 39.3 s, because its netlist parsing alone ran 70% slower on the loaded machine.
+The final codes moved by 1 to 6 integral steps, every final run landed within 0.4% of 3.2 GHz at its
+first try, and the duty of every sample moved by 0.015 points or less. A detector sample leaves out the
+clock run of 14 to 19 s, and its search takes nine steps over +-25 ps in place of ten over +-50 ps,
+75.9 against 90.7 s of CPU for sample 2 side by side. The nominal run's two flip-point searches take
+the same nine steps. The switching delay of every run is as before, and the offset moved by 0.041 ps or
+less through the mean buffer skew, which is averaged over fewer steps. A deck that failed on KLU and
+ran again on Sparse 1.3 is counted twice (the ring's TM 16 and integral 2047 at slow in both runs, one
+outbuf sample at slow and one at fast before, and the first power-up of detector sample 1 in this
+release).
+
+The outbuf decks hold the bandgap, the ring and the output buffer as transistors, 141 MOS against 762
+with both DACs and the proportional switch. Those three blocks only set the current in the ring's
+summing node, which every run tunes to 3.2 GHz. In their place the bandgap's coarse output feeds an
+hv NMOS mirror whose copies carry 85% of the run's first current, and an ideal source carries the
+rest and takes the search. A capacitor of 580 fF stands for the DACs' 0.55 pF and the switch's 31 fF
+on the summing node (AC analysis at the tt codes of TC 16). At pgain 0 the switch would leave 26 nA
+there. With the same mismatch draws for the ring and the output buffer, decks with the DACs in place
+of the mirror read a duty of 51.490% at 3.1925 GHz against 51.497% at 3.1982 GHz (tt sample 2) and
+51.840% at 3.1650 GHz against 51.849% at 3.2051 GHz (slow sample 2). The draws of a sample now come
+after fewer devices, so every sample is a new draw, and the duty's 3σ range moved from 48.03 to
+51.61, 47.77 to 51.96 and 48.25 to 51.36% to the figures in the results. A sample's first estimate
+moves the current by its corner's gain near 3.2 GHz (13.6, 12.7 and 14.4 MHz a unit), and every
+sample's final run landed within 0.3% of 3.2 GHz at its first try. Every nominal swing and power is as before
+within 0.1 mV and 0.01 mW, and the highest VCE is the same.
+
+| outbuf, `signoff sim` at tt, slow and fast | With the DACs | Without |
+|---|---|---|
+| Nominal run, three final runs and their operating points | 211, 238 and 266 s | 59, 91 and 93 s |
+| Mismatch sample, mean of 20 | 80.5, 94.1 and 101.9 s | 20.2, 32.5 and 29.6 s |
+| The bench | 6245 s | 1890 s |
+
+The first column is the last sign-off run. Side by side at tt, the nominal run's final deck took
+113.8 s with the DACs and 23.2 to 27.3 s without, and its TC 0 and 31 decks 72.2 and 69.9 s against
+13.3 to 17.9 s. A sample's operating points of the bandgap over temperature are now a large share of
+its CPU at slow (14.1 of 32.5 s).
+
+The ring bench runs 15 code pairs: both ends of the range, the three runs of each overlap pair, and
+TM 0 and 255 at mid-scale. Its judged figures come from the same decks as with the 33 pairs before,
+and every row of `ring_tuning.csv` that both runs made is the same. The ring gain k_mhz_per_unit is
+now a line through those 15 runs (13.37, 10.50 and 16.85 MHz a unit against 13.27, 10.45 and 16.74).
+The characterisation's ring runs keep the step with room for the fast corner. With each corner's own
+gain for the step their frequencies fell by 0.044% at most (TM 0 at slow) and the lock code stayed at
+155, 209 and 108, but the integral step at tt came out 0.3233 against 0.3234 MHz, the jitter
+estimate's integral code moved by one LSB, and random_jitter read 8.98 ps against 6.42 to 6.54 ps
+(`signoff sim` model at tt), so that cut was taken back. At 100 °C and above the characterisation's DAC points start
+in gmin stepping, where plain Newton fails, and the deck at slow gives the same ten rows. The drift
+bench takes its time step at tt from the highest gain at TM 150 over every TC code and temperature.
+There drift_pct moved from 0.1023 to 0.1069%, with the same codes run. At slow the same cut moved it
+by 0.014 points, so slow and fast keep their decks.
+
+| Runs, at tt, slow and fast | Before | This release | Runs |
+|---|---|---|---|
+| ring bench | 1556, 1637 and 2764 s (33 pairs) | 770, 660 and 1339 s (15 pairs) | `signoff sim` ring --corner tt,slow,fast |
+| characterisation, five ring runs (taken back, see above) | 573, 619 and 688 s | 455, 418 and 586 s | model bench of the e41598f run, and the same runs with each corner's step |
+| characterisation, DAC points (dac_dc) | 256.8 s at slow | 88.7 s at slow | the deck of the e41598f run, and the same deck with noopiter |
+| drift, ring runs | 1043 s at tt | 712 s at tt | drift bench of the e41598f run, and `signoff sim` drift --corner tt |
+
+A characterisation ring run at slow (TM 255 at integral mid) still fails on KLU and runs again on
+Sparse 1.3, at a cost of 33 to 44 s. Its first Newton step meets a singular matrix at an npn13G2
+collector, and the model's thermal node turns to NaN in KLU's gmin stepping. The same deck started
+in gmin stepping (noopiter) fails on KLU in the same way.
 
 ## Use
 
@@ -348,6 +520,11 @@ table written to `build/drift/bands.md` (about 70 minutes here, two corners side
 ngspice each):
 
     make drift-bands
+
+The loop bench's dither window at tt at 200 steps a ring cycle, which the sign-off does not run
+(not run yet, about four times the loop bench's 2871 s of CPU for its run in lock):
+
+    make dither-fine
 
 The sign-off needs `signoff`, a tool installed on the project's machines, which judges every row of
 the specification from the benches in `signoff/chetrim.toml` (`make signoff` runs it whole). Only a
