@@ -755,6 +755,7 @@ CLOCK_EDGE_WIDTH = 0.0914
 # it, while the clock is low, so fb rises at the edge at 0 and falls at 0.5; its edge takes 40 ps.
 DATA_TURN = 15 / 32
 DATA_EDGE_WIDTH = 0.0114
+FB_EDGE_STEP = 2e-12
 COUNT_HELD = 64 * M  # the frequency check's count in lock
 SETTLE_RECORDED = ["ref", "xcore.fb", "xcore.error"] + RECORDED[3:]
 SETTLE_COLUMNS = ["ref", "fb", "error"] + RECORDED[3:]
@@ -817,17 +818,96 @@ def ring_core():
     return f".subckt ring_core vdda gnd sum iref tail_ref tail_hold\n{body}\n.ends ring_core\n"
 
 
-def settling_top(work, fit, vddd, oscillator_start, edge_zero):
+def divided_sources(vddd):
+    """The divide-by-4 clock and the stage's data input, clocked from the divided phase v(cycles)."""
+    return f"""Bclock clk4_edge 0 v={vddd / 2:.6g}*(1+tanh(sin({2 * math.pi * M:.12g}*v(cycles))/{CLOCK_EDGE_WIDTH}))
+Bdata x4_edge 0 v={vddd / 2:.6g}*(1+tanh(sin({2 * math.pi:.12g}*(v(cycles)-{DATA_TURN}))/{DATA_EDGE_WIDTH}))
+Xclk4_buf clk4 clk4_edge vddd 0 sg13g2_buf_2
+Xx4_buf x4 x4_edge vddd 0 sg13g2_buf_2
+Vstage_rst stage_rst 0 {vddd}
+Xfb_stage vddd 0 clk4 x4 stage_rst fb fb_stage"""
+
+
+@dataclass
+class FbEdge:
+    delay_s: float  # fb's rising mid-swing crossing after the divided phase's zero
+    rise_s: float  # 20 to 80%
+    fall_s: float
+    skew_s: float  # fb's mid-swing crossing after the reference's
+
+    @property
+    def width(self):
+        """tanh argument of a sine-clocked edge with this 20 to 80% time."""
+        return math.pi * self.rise_s / (math.atanh(0.6) * PERIOD)
+
+
+def fb_edge(settings, work):
+    """fb's edge at the detector's input behind a copy of the divider's output stage and wire."""
+    from chetrim import detector
+    vddd = settings["vddd"]
+    work = Path(work)
+    top_text = TOP.read_text()
+    stage = detector.fb_stage(detector.DIVIDER.read_text(), top_text)
+    inputs = detector.input_rows(settings["netlist"].read_text())
+    fixture = work / "fb_edge_cells.sp"
+    fixture.write_text(f"{stage}\n{inputs}\n")
+    edge_zero = PERIOD / 2
+    timing = Timing(edge_zero - EDGE / 2)
+    reference = "\n".join(detector.reference_rows(common(settings, timing)))
+    stop = edge_zero + PERIOD + 0.8e-9
+    deck = f"""* chetrim fb edge behind the divider's output stage
+{spice.includes(settings, stdcells=True, extra=[fixture])}
+.option method=trap
+
+Vddd vddd 0 {vddd}
+Vbench vbench 0 {vddd}
+Vrefsrc refsrc 0 pulse(0 {vddd} {timing.ref_delay:.9g} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.9g} {PERIOD:.9g})
+{reference}
+Bcycles cycles 0 v=(time-{edge_zero:.9g})/{PERIOD:.9g}
+{divided_sources(vddd)}
+Xinputs vddd 0 ref fb bbpd_inputs
+
+.tran {FB_EDGE_STEP:.3g} {stop:.9g} 0 {FB_EDGE_STEP:.3g}
+
+.control
+set num_threads=1
+run
+wrdata fb_edge.txt v(ref) v(fb)
+.endc
+.end
+"""
+    spice.run(deck, work, "fb_edge")
+    run = spice.read_wrdata(work / "fb_edge.txt", ["ref", "fb"])
+    t = run["time"]
+
+    def last(level, wave="fb", edge="rise"):
+        found = measure.crossings(t, run[wave], level * vddd, edge)
+        if not found.size:
+            raise LoopError(f"no {edge} of {wave} through {level:.0%} of vddd in the fb edge run")
+        return float(found[-1])
+
+    ref_mid, fb_mid = last(0.5, "ref"), last(0.5)
+    delay = fb_mid - (edge_zero + PERIOD)
+    if abs(delay) > PERIOD / (2 * M):
+        raise LoopError(f"fb crosses mid-swing {delay * 1e12:+.1f} ps from its clock's phase, off its clock edge")
+    found = FbEdge(delay, last(0.8) - last(0.2), last(0.2, edge="fall") - last(0.8, edge="fall"), fb_mid - ref_mid)
+    print(f"loop: behind the output stage fb rises {found.delay_s * 1e12:+.2f} ps after its divided phase and "
+          f"{found.skew_s * 1e12:+.2f} ps after the reference at mid-swing, in {found.rise_s * 1e12:.1f} ps "
+          f"from 20 to 80% (falls in {found.fall_s * 1e12:.1f} ps)")
+    return found
+
+
+def settling_top(work, fit, edge, vddd, oscillator_start, edge_zero):
     """The analog top with the ring and the dividers replaced by a fitted oscillator and an ideal divide-by-32.
 
     The oscillator integrates its frequency error into the divided clock's
     time error (node error, in ps, fb later when positive) from
     oscillator_start on. Before that the divided clock holds its phase, so
-    the run starts from the chosen phase error whatever the presets. fb
-    leaves a copy of the divider's output stage and wire, clocked from the
-    fitted phase, so the detector sees the loop's own fb edge. The
-    counter's lines hold the count of a locked loop, so the logic's frequency
-    check in tracking passes.
+    the run starts from the chosen phase error whatever the presets. fb is
+    a source fitted to the edge that the divider's output stage gives at the
+    detector (fb_edge), its delay and its 20 to 80% time, and falls half a
+    divided cycle after it rises. The counter's lines hold the count of a
+    locked loop, so the logic's frequency check in tracking passes.
     """
     text = TOP.read_text()
     dropped = ("xdiv4 ", "xc2c ", "xdivm ", "xoutbuf ", "cw_divp ", "cw_divn ", "cw_outp ", "cw_outn ")
@@ -838,6 +918,7 @@ def settling_top(work, fit, vddd, oscillator_start, edge_zero):
     counts = "\n".join(f"Vcnt{i} cnt{i} gnd {vddd if COUNT_HELD >> i & 1 else 0}" for i in range(11))
     loads = "\n".join(f"XMload_{name} {name} {name} gnd gnd sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p "
                       f"ps=1.58u pd=1.58u" for name in ("i_div", "i_c2c", "i_ob"))
+    shift = edge.delay_s / PERIOD
     oscillator = f"""* fitted oscillator and divide-by-{4 * M}
 Xring vdda gnd sum i_ring tail_ref tail_hold ring_core
 Vtail_hold tail_hold gnd {fit.tail_v:.6g}
@@ -846,23 +927,14 @@ Vosc_en osc_en gnd pwl(0 0 {oscillator_start:.9g} 0 {oscillator_start + 5e-12:.9
 Cerror error gnd 1p
 Berror gnd error i=-v(osc_en)*{fit.hz_per_volt:.9g}*(v(tail_ref)-{fit.lock_v:.9g})/{TARGET_HZ:.9g}
 Bcycles cycles gnd v=(time-{edge_zero:.9g})/{PERIOD:.9g}-v(error)*{1e-12 / PERIOD:.9g}
-Bclock clk4_edge gnd v={vddd / 2:.6g}*(1+tanh(sin({2 * math.pi * M:.12g}*v(cycles))/{CLOCK_EDGE_WIDTH}))
-Bdata x4_edge gnd v={vddd / 2:.6g}*(1+tanh(sin({2 * math.pi:.12g}*(v(cycles)-{DATA_TURN}))/{DATA_EDGE_WIDTH}))
-Xclk4_buf clk4 clk4_edge vddd gnd sg13g2_buf_2
-Xx4_buf x4 x4_edge vddd gnd sg13g2_buf_2
-Vstage_rst stage_rst gnd {vddd}
-Xfb_stage vddd gnd clk4 x4 stage_rst fb fb_stage
+Bfb fb gnd v={vddd / 2:.6g}*(1+tanh(sin({2 * math.pi:.12g}*(v(cycles)-{shift:.9g}))/{edge.width:.6g}))
 {counts}
 Vovf ovf gnd 0
 Rpad_p pad_p gnd 1meg
 Rpad_n pad_n gnd 1meg"""
     rows[ring_rows[0]] = oscillator
-    from chetrim import detector
-    # the top keeps its own wire on fb, so the stage's copy of it goes
-    stage = "\n".join(row for row in detector.fb_stage(detector.DIVIDER.read_text(), text).splitlines()
-                      if not row.lower().startswith("cw_fb_top "))
     path = Path(work) / "chetrim_analog_settling.sp"
-    path.write_text(ring_core() + "\n" + stage + "\n" + "\n".join(rows) + "\n")
+    path.write_text(ring_core() + "\n" + "\n".join(rows) + "\n")
     return path
 
 
@@ -880,13 +952,14 @@ def settling_run(settings, corner, open_loop, offset, phase_s):
     work = Path(settings["dir"])
     vddd = settings["vddd"]
     fit = oscillator_fit(open_loop)
+    edge = fb_edge(settings, work)
     tm = open_loop.tm
     timing = Timing(PROBE_DELAY)
     edge_zero = timing.ref_delay + EDGE / 2
     saves = [f"v({n})" for n in SETTLE_RECORDED] + ["v(xcore.tail_ref)"]
 
     # the deck's own lock code, from the tail gate at the operating point
-    probe_top = settling_top(work, fit, vddd, 1.0, edge_zero)
+    probe_top = settling_top(work, fit, edge, vddd, 1.0, edge_zero)
     code = int(round(open_loop.lock_code)) + offset
     tail_ref = start_point(settings, tm, code, probe_top)["xcore.tail_ref"]
     lock_code = code + (fit.lock_v - tail_ref) / fit.volt_per_lsb
@@ -907,15 +980,16 @@ def settling_run(settings, corner, open_loop, offset, phase_s):
         raise LoopError(f"the logic applied no rung within {PROBE_CYCLES} reference cycles of the settling deck")
     first = ref_edges[acting[0]]
 
-    # fb's delay through the output stage, read with the phase held at zero, comes off the start
+    # fb's delay, read with the phase held at zero, comes off the start
     held = measure.phase_errors(ref_edges, measure.crossings(run["time"], run["fb"], vddd / 2, "rise"), PERIOD)
     path_ps = float(np.median(held)) * 1e12
     if abs(path_ps) > PERIOD / (2 * M) * 1e12:
-        raise LoopError(f"fb leaves the output stage {path_ps:+.1f} ps from the fitted phase, off its clock edge")
-    print(f"loop: with the fitted phase at zero, fb crosses mid-swing {path_ps:+.2f} ps from the reference")
+        raise LoopError(f"fb crosses mid-swing {path_ps:+.1f} ps from the fitted phase, off its clock edge")
+    print(f"loop: with the fitted phase at zero, fb crosses mid-swing {path_ps:+.2f} ps from the reference "
+          f"({edge.skew_s * 1e12:+.2f} ps behind the output stage)")
 
     # the run, the phase held until half a period before the first acting edge
-    top = settling_top(work, fit, vddd, first - PERIOD / 2, edge_zero)
+    top = settling_top(work, fit, edge, vddd, first - PERIOD / 2, edge_zero)
     start = dict(start, **{"xcore.error": phase_s * 1e12 - path_ps})
     stop = first + (RUN_CYCLES + 0.6) * PERIOD
     spice.run(loop_deck(settings, tm, run_code, timing, stop, SETTLE_STEP, start, saves,

@@ -123,6 +123,22 @@ def fb_stage(divider_text, top_text):
     return f".subckt fb_stage {' '.join(STAGE_PORTS)}\n" + "\n".join(rows) + "\n.ends fb_stage"
 
 
+INPUT_NODES = ("vddd", "gnd", "ref", "ref_b", "ref_i", "fb", "fb_b", "fb_i")
+INPUT_NEEDED = ("xmra1", "xmra2", "xmrb1", "xmrb2", "xmfa1", "xmfa2", "xmfb1", "xmfb2")
+
+
+def input_rows(netlist_text):
+    """A subcircuit of the detector's local input buffers, the load that ref and fb see, rows copied."""
+    kept = [words for words in subckt_rows(netlist_text, "bbpd") if set(element_nodes(words)) <= set(INPUT_NODES)]
+    names = [words[0].lower() for words in kept]
+    missing = [name for name in INPUT_NEEDED if name not in names]
+    if missing or any(not name.startswith(("xm", "cw_")) for name in names):
+        raise FixtureError(f"the detector's input buffers are {', '.join(names)}, where {', '.join(INPUT_NEEDED)} "
+                           f"and their wires are copied")
+    return (".subckt bbpd_inputs vddd gnd ref fb\n" + "\n".join(" ".join(words) for words in kept)
+            + "\n.ends bbpd_inputs")
+
+
 def reference_rows(deck):
     """The loop deck's reference buffer and wire, as it writes them."""
     rows = [line.split(";")[0].strip() for line in deck.splitlines()]

@@ -493,9 +493,12 @@ every corner against the landed benches and blocks. The plan was fixed for each.
      - The settling run makes fb from a fitted edge through a kit buffer, so its tracking phase
        cannot confirm the detector bench.
      - serious
-     - The settling run's fb leaves a copy of the divider's output stage, clocked by a divide-by-4
-       clock from the fitted phase through a kit buffer; the stage's delay, read with the phase held,
-       comes off the start phase.
+     - The settling run's fb is a source fitted at each corner to the edge that a copy of the
+       divider's output stage gives at the detector's input buffers, clocked from the divided phase
+       through a kit buffer: its delay and its 20 to 80% time. A copy of the stage inside the
+       settling run, clocked at 800 MHz for 50 cycles, tripled its CPU (doc/failures.rst). fb's
+       delay, read with the phase held, comes off the start phase. The transistor runs in lock, whose
+       fb leaves the divider itself, give the window-mean phase that confirms the detector bench.
      - Loop bench: ``settle_mean_phase_ps`` beside the detector's decision point; +0.59, +3.84 and -2.52 ps against +0.64, +4.54 and -2.10 ps, sign-off run of 05cddc0.
    * - 52
      - The mended bench feeds the model's hysteresis, and row dither_every_m at slow had 0.44 ps of

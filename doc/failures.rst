@@ -828,3 +828,34 @@ The settling run at tt locked in 43 cycles
    the model 26 from the same start (sign-off run of 05cddc0). Its tracking phase now sits within
    0.7 ps of the detector's decision point. The cause of the longer lock is not yet found, and the row
    is listed in signoff/pending.
+
+The divider's output stage tripled the settling run's CPU
+   With fb from a copy of the divider's output stage, clocked from the fitted phase at 800 MHz, the
+   settling runs took 3416, 3306 and 3566 s of CPU at tt, slow and fast against about 1000 s before
+   (sign-off run of 05cddc0), because the clock's edges set the time step through all 50 reference
+   cycles. The stage now runs alone, for 1.6 reference cycles at the corner, with the detector's two
+   input buffers and the top's wire as its load and the reference through its kit buffer beside it,
+   and the settling run's fb is a source fitted to that edge: its mid-swing delay after the divided
+   phase and its 20 to 80% time (186 ps after the reference in 40 ps at tt, 260 ps in 55 ps at slow).
+   With the phase held at zero the settling deck then puts fb 185.85 ps after the reference at tt,
+   against 185.75 ps behind the stage. The settling runs took 1093 and 1071 s at tt and slow
+   (`signoff sim` loop at tt and at slow), and they locked in 29 and 35 cycles. They now sit
+   +4.04 and +10.26 ps over their last eight cycles, 3.4 and 5.7 ps later than the detector's decision
+   point, where the stage itself gave 0.59 and 3.84 ps: an ideal source leaves out the kick that the
+   detector's input buffer returns into the stage's output, and this offset is printed beside the
+   detector's figure in every run.
+
+The ring slows for 50 ns after the operating point
+   The whole loop's probe reads the ring from 20 to 36 ns, and at slow its frequency still fell by
+   0.7 MHz from the first half of that window to the second (3.2084 GHz over the first 10 ns, 3.1994
+   and 3.1976 GHz later), so the probe put the lock 3 codes below where the run in lock sat at its end.
+   A free-running chain at tt run to 80 ns showed the same fall with a time constant near 12 ns, to
+   3.19747 GHz, against 3.19991 GHz read over 5 to 17 ns, while the tail gate, summing node,
+   common-mode feedback, lift and bias nodes held within 0.2 mV from 16 ns on and the stage
+   transistors' thermal nodes fell from 2.23 to 1.93 K. Self-heating is not the cause: a chain started
+   with every npn13G2 thermal node at its value extrapolated for oscillation fell alike (3.19845,
+   3.19812 and 3.19798 GHz over 20 to 44 ns), and the resistors carry no thermal rise. The ring without
+   the loop's loads falls alike (3.19735, 3.19711 and 3.19700 GHz over 20 to 44 ns at TM 155), so the
+   cause lies in the ring itself, and it is not found. Over the probe's window the divide-by-4 periods scatter by 0.5 MHz from span to span, so the
+   settled frequency cannot be extrapolated from it either; starting the run in lock 60 ns after the
+   operating point would leave about one code at slow and cost about 600 s of CPU a corner.

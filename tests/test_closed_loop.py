@@ -130,22 +130,42 @@ def test_settling_top_replaces_ring_and_dividers(monkeypatch, tmp_path):
     ring.write_text(RING_TEXT)
     monkeypatch.setattr(closed_loop, "RING", ring)
     fit = closed_loop.OscillatorFit(0.7, 30e9, 1e-5, 0.9, 3)
-    path = closed_loop.settling_top(tmp_path, fit, 1.2, 40e-9, 1e-9)
+    edge = closed_loop.FbEdge(120e-12, 60e-12, 50e-12, 8e-12)
+    path = closed_loop.settling_top(tmp_path, fit, edge, 1.2, 40e-9, 1e-9)
     text = path.read_text()
-    for gone in ("Xdiv4 ", "Xc2c ", "Xdivm ", "Xoutbuf ", " ring\n"):
+    for gone in ("Xdiv4 ", "Xc2c ", "Xdivm ", "Xoutbuf ", " ring\n", "fb_stage"):
         assert gone not in text
     assert "Xring vdda gnd sum i_ring tail_ref tail_hold ring_core" in text
     counted = sum(1 << i for i in range(11) if f"Vcnt{i} cnt{i} gnd 1.2" in text)
-    assert "Xfb_stage vddd gnd clk4 x4 stage_rst fb fb_stage" in text
-    stage = text[text.index(".subckt fb_stage"):text.index(".ends fb_stage")]
-    assert "XM84" in stage and "Cw_fb fb gnd" in stage and "Cw_fb_top" not in stage
-    assert text.count("Cw_fb ") == 2  # the divider's own wire in the stage and the top's
     assert counted == 64 * closed_loop.M
+    fb = next(row for row in text.splitlines() if row.startswith("Bfb fb gnd"))
+    assert "v(cycles)-0.012)" in fb and f"/{edge.width:.6g}" in fb
+    assert text.count("Cw_fb ") == 1  # the top's wire
     top = tmp_path / "top.sp"
     top.write_text(closed_loop.TOP.read_text().replace("Xdivm ", "Xdivider "))
     monkeypatch.setattr(closed_loop, "TOP", top)
     with pytest.raises(closed_loop.LoopError):
-        closed_loop.settling_top(tmp_path, fit, 1.2, 40e-9, 1e-9)
+        closed_loop.settling_top(tmp_path, fit, edge, 1.2, 40e-9, 1e-9)
+
+
+def test_fitted_fb_edge_width_gives_its_rise_time():
+    edge = closed_loop.FbEdge(0.0, 93e-12, 80e-12, 0.0)
+    x = np.linspace(-0.02, 0.02, 40001)
+    v = 0.5 * (1 + np.tanh(np.sin(2 * np.pi * x) / edge.width))
+    t = x * closed_loop.PERIOD
+    rise = np.interp(0.8, v, t) - np.interp(0.2, v, t)
+    assert abs(rise - 93e-12) < 0.5e-12
+
+
+def test_detector_input_rows_are_the_two_buffers():
+    from chetrim import detector
+    text = (closed_loop.ROOT / "blocks/bbpd.sp").read_text()
+    rows = detector.input_rows(text)
+    assert rows.startswith(".subckt bbpd_inputs vddd gnd ref fb")
+    names = [row.split()[0].lower() for row in rows.splitlines()[1:-1]]
+    assert set(detector.INPUT_NEEDED) <= set(names) and "cw_fb_b" in names
+    with pytest.raises(detector.FixtureError):
+        detector.input_rows(text.replace("XMFb2 fb_i", "XMFb2 fb_x"))
 
 
 

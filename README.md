@@ -240,10 +240,12 @@ two runs at each corner, at 3.2 GHz (M = 8), with the logic in d_cosim from its 
 The settling run keeps the bandgap, both DACs, the proportional switch, the detector, the kit buffers
 and the logic as in the whole loop, and the ring's summing input, tail reference and tail mirrors as
 transistors. The ring and the dividers are replaced by an oscillator whose frequency follows the
-tail mirror's gate, fitted to open-loop runs of the bias, DACs and ring at that corner, and fb leaves
-a copy of the divider's own output stage and buffer, clocked from the fitted phase through a kit
-buffer, so the detector sees the loop's fb edge. The stage's delay is read from the same deck with the
-phase held and comes off the start phase. The run starts from the model's worst of the four starts
+tail mirror's gate, fitted to open-loop runs of the bias, DACs and ring at that corner. fb is a source
+fitted to the edge of the divider's own output stage and buffer at that corner: a run of 1.6
+reference cycles clocks a copy of the stage from the divided phase through a kit buffer, with the
+detector's two input buffers and the top's wire as its load and the reference through its kit buffer
+beside it, and gives fb's delay after the divided phase and its 20 to 80% time. fb's delay, read from
+the settling deck with the phase held, comes off the start phase. The run starts from the model's worst of the four starts
 (±200 ps, ±8 LSB) at that corner, in preset mode with the gear ladder, and prints its mean phase over
 its last eight cycles beside the detector's decision point.
 
