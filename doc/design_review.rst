@@ -32,7 +32,7 @@ for every finding below, and the last column names the run or test that covers i
      - serious
      - Swing held at a fraction of VBE, every npn13G2 below 1.6 V.
      - Row ring_vce: 1.412, 1.313 and 1.454 V at tt, slow and fast (ring bench, schematic). Row
-       loop_vce: 1.351, 1.276 and 1.430 V at tt, slow and fast (loop bench, sign-off run of 05cddc0).
+       loop_vce: 1.351, 1.276 and 1.430 V at tt, slow and fast (loop bench, sign-off run of 001ed30).
    * - 3
      - f per code moves by -20% to +28% over corners and an extracted ring runs at 0.45 to 0.8 of its
        schematic, so a 1.6 to 4.0 GHz tt range misses 2.0 to 3.2 GHz at both ends.
@@ -81,7 +81,7 @@ for every finding below, and the last column names the run or test that covers i
      - minor
      - Dither is a bench of its own, started in lock.
      - The dither window is the last 16 cycles of the loop bench's run in lock at tt, a run of 23
-       reference cycles (2871 s of CPU in the sign-off run of 05cddc0), recorded in the README.
+       reference cycles (2871 s of CPU in the sign-off run of 001ed30), recorded in the README.
    * - 9
      - A tracking step fixed in hertz gives 11.1 ps p-p at 2.0 GHz.
      - minor
@@ -256,7 +256,7 @@ plan was fixed for each, and the last column names what covers it now.
        model's figure for it.
      - Model bench ``dither_window_*`` figures. The loop bench's run in lock at tt is set at that lock
        point and lasts the window: 7.33 ps of TIE at the pads against the model's 6.34 ps, row dither
-       met (sign-off run of 05cddc0, schematic).
+       met (sign-off run of 001ed30, schematic).
    * - 27
      - The model left out the always-on pgain code.
      - minor
@@ -432,8 +432,9 @@ every corner against the landed benches and blocks. The plan was fixed for each.
        fixture in its characterisation.
      - Rows static_phase_error and static_phase_error_mismatch at tt, slow and fast (detector bench);
        0.64, 4.54 and -2.10 ps at tt, slow and fast, and -8.01 to 10.28 ps at 3σ over the 30 samples at tt,
-       schematic, sign-off run of 05cddc0. The settling runs' mean tracking phase (+0.59, +3.84 and -2.52 ps) and the runs in
-       lock's window means (+1.11, +9.15 and -2.36 ps) sit beside them in the loop bench.
+       schematic, sign-off run of 001ed30. The runs in lock's window means (+1.11, +9.15 and -2.36 ps)
+       and the settling runs' mean tracking phase with their fitted fb (+4.04, +10.26 and +0.82 ps)
+       sit beside them in the loop bench.
    * - 45
      - Random jitter is estimated at the loop's own bandwidth of about 8 MHz, twice the
        specification's tracking bandwidth, and the DCO's time error from one reference cycle to the
@@ -457,22 +458,25 @@ every corner against the landed benches and blocks. The plan was fixed for each.
      - Loop bench at tt, slow and fast: the chain runs within 0.1% of the whole loop (-0.102, -0.092 and -0.094%);
        the runs in lock at tt and fast start within a code and 3 ps of their window's mean with a
        settled start, and the run at slow starts 1.2 codes and 4.3 ps from it, 3 codes below where the
-       loop sits (sign-off run of 05cddc0; pending rows settled_start and lock_held). Every run went to its end.
+       loop sits, because the ring slows by about 0.03% over its first 50 ns while the probe reads
+       it from 20 to 36 ns (sign-off run of 001ed30; doc/failures.rst; pending rows settled_start
+       and lock_held). Every run went to its end.
    * - 47
      - The whole ``.ci/run`` took 99.4 minutes with 41,094 s of CPU against 75 minutes.
      - serious
      - The dither window comes from the loop bench's run in lock at tt; the dither bench and its
        preparation are gone, the probe runs one reference edge, and the detector bench runs its two
        flip searches and no separate search.
-     - README, CI times: not met. The sign-off run of 05cddc0 took 7507 s (125 minutes) with 53,050 s of CPU; the settling runs with
-       the divider's output stage grew by about 7,000 s (pending row ci_time).
+     - README, CI times: not met. The sign-off run of 001ed30 took 7018 s (117 minutes) with 48,892 s
+       of CPU, against 7507 s and 53,050 s for 05cddc0, after the settling runs' fb became a fitted
+       source (pending row ci_time).
    * - 48
      - Benched with the loop's edges, the detector's mean moves to the loop's decision point and the
        3σ range leaves ±15 ps.
      - serious
      - As finding 44. Local buffers alone left -5.56 ps at tt and -16.4 ps at 3σ; the divider's
        buf_2 copy brought the edges together (doc/failures.rst).
-     - Row static_phase_error_mismatch at tt, slow and fast: met, -8.01 to 10.28 ps at tt (sign-off run of 05cddc0).
+     - Row static_phase_error_mismatch at tt, slow and fast: met, -8.01 to 10.28 ps at tt (sign-off run of 001ed30).
    * - 49
      - A second whole-deck probe would push the loop bench past its time.
      - serious
@@ -480,7 +484,7 @@ every corner against the landed benches and blocks. The plan was fixed for each.
        probe.
      - Loop bench: ``lock_code`` prints the chain and the whole loop side by side at the probe's code
        and each correction; one correction from a chain run at each corner (codes 1039, 1033 and
-       1017), sign-off run of 05cddc0.
+       1017), sign-off run of 001ed30.
    * - 50
      - A check of the latch's held values cannot fail, and a start exactly at the decision point is a
        tie.
@@ -488,7 +492,7 @@ every corner against the landed benches and blocks. The plan was fixed for each.
      - The latch is read in the transient 0.2 ns before the first reference edge leaves its source
        (``latch_kept``), and the start lies half a tracking step on the held side.
      - Loop bench at each corner (``latch_kept``, ``start_phase_ps``); the latch kept bb = 1 at every corner (+0.426, +0.426 and +0.441 V) and decided 1
-       at the first edge, sign-off run of 05cddc0.
+       at the first edge, sign-off run of 001ed30.
    * - 51
      - The settling run makes fb from a fitted edge through a kit buffer, so its tracking phase
        cannot confirm the detector bench.
@@ -499,12 +503,15 @@ every corner against the landed benches and blocks. The plan was fixed for each.
        settling run, clocked at 800 MHz for 50 cycles, tripled its CPU (doc/failures.rst). fb's
        delay, read with the phase held, comes off the start phase. The transistor runs in lock, whose
        fb leaves the divider itself, give the window-mean phase that confirms the detector bench.
-     - Loop bench: ``settle_mean_phase_ps`` beside the detector's decision point; +0.59, +3.84 and -2.52 ps against +0.64, +4.54 and -2.10 ps, sign-off run of 05cddc0.
+     - Loop bench: ``settle_mean_phase_ps`` beside the detector's decision point, +4.04, +10.26 and
+       +0.82 ps against +0.64, +4.54 and -2.10 ps, 2.9 to 5.7 ps later since the source takes no kick
+       from the detector's input; the runs in lock sit at +1.11, +9.15 (slewing) and -2.36 ps,
+       sign-off run of 001ed30.
    * - 52
      - The mended bench feeds the model's hysteresis, and row dither_every_m at slow had 0.44 ps of
        margin.
      - serious
      - The model bench runs with the mended fixture's offset and hysteresis at every corner in the
        sign-off run.
-     - Row dither_every_m (model bench): 8.72, 9.55 and 8.77 ps at tt, slow and fast, met (sign-off run of 05cddc0); pending row dither_margin.
+     - Row dither_every_m (model bench): 8.72, 9.55 and 8.77 ps at tt, slow and fast, met (sign-off run of 001ed30); pending row dither_margin.
 

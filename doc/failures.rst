@@ -826,8 +826,9 @@ The settling run at tt locked in 43 cycles
    With fb from the divider's output stage the settling run at tt locked in 43 cycles, over the 40 of
    row lock (35 with fb from a kit buffer in the run before), while slow and fast took 35 and 33 and
    the model 26 from the same start (sign-off run of 05cddc0). Its tracking phase now sits within
-   0.7 ps of the detector's decision point. The cause of the longer lock is not yet found, and the row
-   is listed in signoff/pending.
+   0.7 ps of the detector's decision point. With fb from a source fitted to the same stage's edge the
+   settling runs lock in 29, 35 and 32 cycles (sign-off run of 001ed30), so row lock is met; which part
+   of the stage's own edge in the settling run lengthened the lock at tt is not found.
 
 The divider's output stage tripled the settling run's CPU
    With fb from a copy of the divider's output stage, clocked from the fitted phase at 800 MHz, the

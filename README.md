@@ -119,7 +119,7 @@ the sampled model. Rows not changed by the last release keep the run that made t
 | Proportional switch mean with bb toggling, worst over pgain | 19.8 nA | 18.1 nA | 22.6 nA | at most 27 nA (project row) | sign-off run, prop bench, schematic |
 | Proportional switch static mean, worst over pgain | 9.1 nA | 24.2 nA | 7.5 nA | at most 27 nA (project row bias_prop_mean) | sign-off run, bias bench, schematic |
 | Proportional switch, a gear change (0 to 160, 24, 8, 4) settled within 7% | 27.4 ns | 27.7 ns | 27.4 ns | at most 10 ns (project row) | sign-off run, gear bench, schematic |
-| Detector offset and hysteresis (flip points, the loop's edges at the pins) | 0.64 and 1.07 ps | 4.54 and 1.76 ps | -2.10 and 0.68 ps | offset within ±15 ps | characterisation in the model and loop benches, schematic, sign-off run of 05cddc0 |
+| Detector offset and hysteresis (flip points, the loop's edges at the pins) | 0.64 and 1.07 ps | 4.54 and 1.76 ps | -2.10 and 0.68 ps | offset within ±15 ps | characterisation in the model and loop benches, schematic, sign-off run of 001ed30 |
 | Drift at fixed codes, best TC code | 0.11% (TC 11) | 0.88% (TC 5) | 0.73% (TC 13) | within ±2%, stretch ±1% | `signoff sim` drift of this release at tt, sign-off run at slow and fast, schematic |
 | Unit current slope at TC 0, 16 and 31 | -402, +278, +790 ppm/K | -492, +144, +627 | -208, +511, +1048 | about -400 to +800 ppm/K | `signoff sim` drift, schematic |
 | Output swing into 100 Ω differential, worst of TC 0, 16 and 31 | 380.5 mV | 324.7 mV | 436.5 mV | at least 300 mV | `signoff sim` outbuf, schematic |
@@ -127,12 +127,12 @@ the sampled model. Rows not changed by the last release keep the run that made t
 | Output buffer power, ring power | 11.5 and 15.0 mW | 9.9 and 14.4 mW | 13.5 and 15.9 mW | | `signoff sim` outbuf, schematic |
 | Band-search count errors | 0 | 0 | 0 | 0 (project row) | `signoff sim` divider, schematic |
 | First divided edge after the divider's release, and its spread over one ÷4 period | 3.44 and 1.09 ns | 3.51 and 1.09 ns | 3.39 and 1.09 ns | | `signoff sim` divider, schematic |
-| Cold start, worst over M, closing phase and residual | 6.026 µs | 6.055 µs | 6.015 µs | at most 10 µs | model, sign-off run of 05cddc0 |
-| Dither in tracking, worst over M = 5 to 8 and the lock point | 8.72 ps | 9.55 ps | 8.77 ps | at most 10 ps | model, sign-off run of 05cddc0 |
-| Lock from the four starts (±200 ps, ±8 LSB), worst over M | 32 cycles | 33 cycles | 34 cycles | | model, sign-off run of 05cddc0 |
-| Random jitter, 10 kHz to 50 MHz at 3.2 GHz | 7.51 ps rms, one loss of lock flagged | | | at most 8 ps, stretch 5 ps | model driven by the schematic's estimated noise, sign-off run of 05cddc0 (6.42 ps in the run of b7623be; pending row jitter_estimate_spread); the group table below is from b7623be |
-| Jitter runs: tracking bandwidth, largest phase error, losses of lock | 7.62 MHz, 72.1 ps, 1 | | | bandwidth about 4 MHz | model driven by the schematic's estimated noise, sign-off run of 05cddc0 |
-| Detector static phase error with the loop's edges, and its 3σ range over 30 samples at tt | 0.64 ps, -8.01 to 10.28 ps (σ 3.05 ps) | 4.54 ps | -2.10 ps | within ±15 ps | detector bench, schematic, sign-off run of 05cddc0 |
+| Cold start, worst over M, closing phase and residual | 6.026 µs | 6.055 µs | 6.015 µs | at most 10 µs | model, sign-off run of 001ed30 |
+| Dither in tracking, worst over M = 5 to 8 and the lock point | 8.72 ps | 9.55 ps | 8.77 ps | at most 10 ps | model, sign-off run of 001ed30 |
+| Lock from the four starts (±200 ps, ±8 LSB), worst over M | 32 cycles | 33 cycles | 34 cycles | | model, sign-off run of 001ed30 |
+| Random jitter, 10 kHz to 50 MHz at 3.2 GHz | 7.51 ps rms, one loss of lock flagged | | | at most 8 ps, stretch 5 ps | model driven by the schematic's estimated noise, sign-off run of 001ed30 (6.42 ps in the run of b7623be; pending row jitter_estimate_spread); the group table below is from b7623be |
+| Jitter runs: tracking bandwidth, largest phase error, losses of lock | 7.62 MHz, 72.1 ps, 1 | | | bandwidth about 4 MHz | model driven by the schematic's estimated noise, sign-off run of 001ed30 |
+| Detector static phase error with the loop's edges, and its 3σ range over 30 samples at tt | 0.64 ps, -8.01 to 10.28 ps (σ 3.05 ps) | 4.54 ps | -2.10 ps | within ±15 ps | detector bench, schematic, sign-off run of 001ed30 |
 | Logic bench failing checks | 0 of 1433 in 191 cases | | | 0 | `signoff sim` logic (Icarus and cocotb around the model) |
 | Lock in track mode from the presets, worst | 9 cycles | | | | model, `signoff sim` logic |
 | Logic outputs unknown after reset | 0 | | | 0 | `signoff sim` reset (Icarus) |
@@ -285,35 +285,40 @@ from time zero as in the circuit.
 
 | Figure | tt | slow | fast | Specification | Run |
 |---|---|---|---|---|---|
-| Band; open-loop chain, settling-deck and whole-loop lock code | TM 155; 1029.29, 1038.45, 1039.33 | TM 209; 1022.17, 1035.43, 1033.23 | TM 108; 1009.55, 1016.01, 1017.42 | | loop bench |
+| Band; open-loop chain, settling-deck and whole-loop lock code | TM 155; 1029.29, 1037.71, 1039.33 | TM 209; 1022.17, 1035.43, 1033.23 | TM 108; 1009.55, 1016.01, 1017.42 | | loop bench |
 | Whole loop against the chain at the probe's code | -0.102% | -0.092% | -0.094% | | probe and chain runs |
 | Run in lock: start code and phase, against the window's mean | 1039, +0.77 ps; 1039.90, +1.11 ps | 1033, +4.84 ps; 1034.20, +9.15 ps | 1017, -1.83 ps; 1017.50, -2.36 ps | within 1 code and 3 ps | transistor run, schematic |
 | Settled start: first cycle against a later one at the same code and decision | -10.6 nA, settled | no later cycle at code 1033 | -3.4 nA, settled | within half an integral LSB (23.8, 21.6 and 26.9 nA) | transistor run, schematic |
-| Detector's decision point, mean phase of the settling run over its last 8 cycles | +0.64, +0.59 ps | +4.54, +3.84 ps | -2.10, -2.52 ps | | detector fixture and settling run |
+| Detector's decision point, mean phase of the settling run over its last 8 cycles | +0.64, +4.04 ps | +4.54, +10.26 ps | -2.10, +0.82 ps | | detector fixture and settling run |
 | Code at which the transistor run sat, and the model's | 1040.12 (1038.80) | 1036.15 (1033.22) | 1017.47 (1017.37) | | transistor run, schematic |
-| Cycles to lock from the worst start | 43 (model 26) | 35 (model 33) | 33 (model 23) | at most 40 | settling run |
+| Cycles to lock from the worst start | 29 (model 36) | 35 (model 33) | 32 (model 23) | at most 40 | settling run |
 | Lock drops after the first lock, settling run and run in lock | 0 (0 and 0) | 1 (0 and 1) | 0 (0 and 0) | 0 | settling run and transistor run |
-| Peak phase error against the model | 9.9% | 62.6% | 38.2% | within 20% | settling run against the model |
-| Settling time against the model | 136.4% | 45.5% | 150% | within 20% | settling run against the model |
+| Peak phase error against the model | 4.3% | 6.8% | 36.0% | within 20% | settling run against the model |
+| Settling time against the model | 4.5% | 13.6% | 170% | within 20% | settling run against the model |
 | Cycles with a wrong divided count | 0 of 20 | 0 of 10 | 0 of 10 | 0 (project row) | transistor run, schematic |
 | Cycle pairs whose phase moved against the decision | 5 | 2 | 0 | 0 (project row) | transistor run, schematic |
 | Highest npn13G2 VCE | 1.351 V | 1.276 V | 1.430 V | at most 1.6 V | transistor run, schematic |
 | Power from both supplies | 36.42 mW | 32.55 mW | 41.77 mW | at most 40 mW at tt | transistor run, schematic |
 | TIE at the pads over 16 cycles in tracking at the model's worst lock point | 7.33 ps (model 6.34 ps) | | | at most 10 ps | transistor run at tt, 50 steps a ring cycle |
 
-Every figure in the table comes from the loop bench of the sign-off run of 05cddc0 on a clean clone, on the
-schematic. The chain now runs within 0.1% of the whole loop at every corner, where it had run 1.2 to
-1.4% fast, so the probe's correction to the lock code is 7.9 to 11.1 codes and one chain run refines
-it. At tt and fast the run in lock starts within a code and 3 ps of its window's mean and shows a
-settled start, and at tt the 16-cycle dither window reads 7.33 ps of TIE at the pads, within the
-10 ps of row dither. At slow the lock code came out 3 codes below where the loop sat (1033.23 against
-1036.15), the run slewed up with bb held and took one drop, and no later cycle held its start code
-(pending rows lock_held and settled_start). The settling run's mean phase lies within 0.7 ps of the
-detector's decision point at every corner, since its fb now leaves the divider's own output stage.
-Its lock at tt took 43 cycles against 35 in the last release with fb from a kit buffer, and the
-model, started at the same measured phase, locks in 26 (pending row lock). At tt the run in lock
-moved the phase against the decision in 5 cycle pairs while it dithered between -1.6 and +5.1 ps,
-with no drop and no wrong count.
+Every figure in the table comes from the loop bench of the sign-off run of 001ed30 on a clean clone, on the
+schematic. The chain runs within 0.1% of the whole loop at every corner, so the probe's correction to
+the lock code is 7.9 to 11.1 codes and one chain run refines it. At tt and fast the run in lock
+starts within a code and 3 ps of its window's mean and shows a settled start, and at tt the 16-cycle
+dither window reads 7.33 ps of TIE at the pads, within the 10 ps of row dither. At slow the lock code
+came out 3 codes below where the loop sat (1033.23 against 1036.15), the run slewed up with bb held
+and took one drop, and no later cycle held its start code (pending rows lock_held and
+settled_start). The ring slows by about 0.03% over its first 50 ns from the operating point, in the
+bare chain as in the loop, and the probe reads it from 20 to 36 ns (doc/failures.rst).
+
+The settling runs' fb is a source fitted to the divider's output stage, so they now lock in 29, 35
+and 32 cycles and agree with the model within 20% at tt and slow, not at fast (pending rows
+model_peak_error and model_settling). They sit 3.4, 5.7 and 2.9 ps later than the detector's decision
+point over their last eight cycles, because the ideal source takes no kick back from the detector's
+input buffer; the transistor runs in lock, whose fb leaves the divider itself, sit at +1.11, +9.15
+(slewing) and -2.36 ps against +0.64, +4.54 and -2.10 ps. At tt the run in lock moved the phase
+against the decision in 5 cycle pairs while it dithered between -1.6 and +5.1 ps, with no drop and no
+wrong count.
 
 The lock transients below come from the loop bench folders of that run (`make plots`), with the
 transistor run started in lock in the right-hand panels of each.
@@ -347,38 +352,42 @@ analysis runs on KLU, except the whole loop's operating point: Sparse 1.3 solved
 where KLU took 60 s, and KLU lost the first point of a run in lock after 100 s of gmin and source
 stepping. A deck that fails on KLU runs again on Sparse 1.3.
 
-CI within 75 minutes is not met. A `.ci/run` of 05cddc0 on a clean clone with an empty HOME took
-7507 s (125 minutes), past CI's 120, with 53,050 s of ngspice CPU: the spec check took 6288 s and the
-fault runs 1182 s, with 3 of 3 faults caught. It ended SIGNOFF FAIL, because its pending file still
-held rows dither and dither_every_m, which that run met, and lacked rows lock and lock_typical, which
-it missed at tt. The pending file now matches that run's results, and no whole run was made after that
-change. The run's CPU compares with 47,373 s in the run of 616de9e (6592 s). The dither bench and its own characterisation, open-loop
-runs and probe are gone (4224 s), since the loop bench's run in lock at tt lasts the dither window,
-and the probe reads one reference edge after 20 ns of ring. The loop bench grew instead: its settling
-runs, whose fb now leaves a copy of the divider's output stage clocked at 800 MHz, took 3416, 3306 and
-3566 s at tt, slow and fast (about 1000 s before), and the runs in lock 2871 s at tt (20 cycles),
-1971 s at slow and 2707 s at fast (10 cycles). The longest bench's serial path is the loop bench at
-tt: characterisation and open-loop chain runs, the probe (3.7 reference cycles at 98.9 s of CPU a
-cycle, about 370 s), then the run in lock of 23 reference cycles from its operating point (the run in
-lock took 2871 s with its operating points, 48 minutes), with the settling run beside it. CPU by bench and corner (`python3 tools/cpu_table.py
-build/signoff/chetrim`; the loop and model benches include their characterisations):
+CI within 75 minutes is not met. A `.ci/run` of 001ed30 on a clean clone with an empty HOME took
+7018 s (117 minutes), within CI's 120 but 42 minutes over its 75, with 48,892 s of ngspice CPU: the
+spec check took 5934 s and the fault runs 1030 s, with 3 of 3 faults caught, and it ended SIGNOFF
+OPEN with 29 of 39 specification items met. The run of 05cddc0 took 7507 s with 53,050 s of CPU.
+The settling runs' fb is now a source fitted to the divider's output stage at its corner, which
+brought them from 3416, 3306 and 3566 s to 1272, 1214 and 1232 s at tt, slow and fast. Read in
+`signoff sim` runs of the loop bench alone, the same runs took 1093, 1071 and 1094 s and the bench
+4881 and 4127 s at tt and slow, against 5777 and 4972 s in the sign-off run, so eight benches at
+once on eight cores cost some 15% more CPU for the same decks. The longest bench's serial path is the
+loop bench at tt: characterisation and open-loop chain runs, the probe (3.7 reference cycles, 367 s
+in the `signoff sim` run), then the run in lock of 23 reference cycles from its operating point
+(2998 s with its operating points), with the settling run beside it. The loop benches ended 76
+minutes into the run, and the prop bench, whose rows follow the locked rows, started behind them and
+ended the spec check. CPU by bench and corner (`python3 tools/cpu_table.py build/signoff/chetrim`;
+the loop and model benches include their characterisations):
 
 | Phase | Bench | tt | slow | fast | Total |
 |---|---|---|---|---|---|
-| spec | loop | 7552 | 6815 | 8230 | 22597 |
-| spec | divider | 1182 | 2596 | 1264 | 5042 |
-| spec | prop | 1527 | 920 | 2213 | 4660 |
-| faults | bandgap_weak_kick |  |  |  | 4054 (4054 without a corner) |
-| spec | model | 1710 | 826 | 887 | 3422 |
-| spec | drift | 817 | 1129 | 923 | 2870 |
-| spec | ring | 723 | 662 | 1039 | 2424 |
-| spec | gear | 731 | 477 | 1075 | 2282 |
-| spec | outbuf | 584 (20 samples) | 811 (20 samples) | 606 (20 samples) | 2001 |
-| spec | detector | 1301 (30 samples) | 83 | 89 | 1473 |
-| spec | dac | 501 | 432 | 415 | 1348 |
-| faults | prop_companion_full |  |  |  | 483 (483 without a corner) |
-| spec | bias | 72 | 255 | 66 | 394 |
-| | all | | | | 53050 |
+| spec | loop | 5766 | 4957 | 6266 | 16989 |
+| spec | divider | 1213 | 2606 | 1344 | 5163 |
+| spec | prop | 1638 | 1045 | 2412 | 5095 |
+| spec | model | 1931 | 900 | 997 | 3828 |
+| faults | bandgap_weak_kick |  |  |  | 3637 (3637 without a corner) |
+| spec | drift | 806 | 1137 | 940 | 2884 |
+| spec | ring | 779 | 716 | 1133 | 2629 |
+| spec | gear | 777 | 494 | 1205 | 2476 |
+| spec | outbuf | 606 (20 samples) | 883 (20 samples) | 741 (20 samples) | 2230 |
+| spec | detector | 1405 (30 samples) | 84 | 90 | 1579 |
+| spec | dac | 493 | 515 | 500 | 1508 |
+| spec | bias | 79 | 312 | 68 | 458 |
+| faults | prop_companion_full |  |  |  | 416 (416 without a corner) |
+| | all | | | | 48892 |
+
+At 48,892 s of CPU no packing on 8 cores comes under 102 minutes, so a run within 75 minutes needs
+about 30% less CPU again, and the loop bench at tt alone is about 60 minutes of serial path; neither
+is built (pending row ci_time).
 
 The integral DAC keeps its twelve-transistor drive: drives of eight and ten transistors settled carries
 later at tt (doc/failures.rst). The bias bench's integral points at slow start in gmin stepping, where
