@@ -795,17 +795,9 @@ def oscillator_fit(open_loop):
 
 def ring_core():
     """The ring's summing input, tail reference and tail mirrors, the tails' drains on one held node."""
-    text = RING.read_text()
-    rows = text[text.lower().index(".subckt ring "):text.lower().index(".ends")].splitlines()[1:]
     kept = []
-    for row in rows:
-        device = row.split(";")[0].split()
-        if not device or row.startswith("*"):
-            continue
-        if row.startswith("+"):
-            raise LoopError(f"{RING} has a continued line, which the settling run's copy cannot follow")
-        nodes = device[1:3] if device[0][0] in "CcRr" else [t for t in device[1:] if "=" not in t][:-1]
-        if any(node.startswith(CORE_KEPT_OUT) for node in nodes):
+    for device in netlist.subckt_rows(RING.read_text(), "ring"):
+        if any(node.startswith(CORE_KEPT_OUT) for node in netlist.element_nodes(device)):
             continue
         name = device[0].lower()
         if name.startswith("xmt"):

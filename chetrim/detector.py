@@ -86,38 +86,16 @@ def bias_loads():
 
 # rows copied from the blocks and the loop deck
 
-def element_nodes(words):
-    """Nodes of one netlist row split into words, comment dropped."""
-    kind = words[0][0].lower()
-    if kind in "crvi":
-        return [w.lower() for w in words[1:3]]
-    if kind == "x":
-        return [w.lower() for w in words[1:] if "=" not in w][:-1]
-    raise FixtureError(f"no rule for the nodes of '{' '.join(words)}'")
-
-
-def subckt_rows(text, name):
-    """Element rows of one subcircuit, split into words."""
-    lines = netlist.logical_lines(text)
-    lowered = [line.lower().split() for line in lines]
-    try:
-        first = next(i for i, words in enumerate(lowered) if words[:2] == [".subckt", name])
-        last = next(i for i in range(first, len(lines)) if lowered[i][0] == ".ends")
-    except StopIteration as exc:
-        raise FixtureError(f"no subcircuit {name} in the text") from exc
-    return [line.split() for line in lines[first + 1:last] if not line.startswith(".")]
-
-
 def fb_stage(divider_text, top_text):
     """A subcircuit of the divider's output stage and its wire, rows copied from the two netlists."""
-    kept = [words for words in subckt_rows(divider_text, "tspc_divm")
-            if set(element_nodes(words)) <= set(STAGE_NODES)]
+    kept = [words for words in netlist.subckt_rows(divider_text, "tspc_divm")
+            if set(netlist.element_nodes(words)) <= set(STAGE_NODES)]
     names = [words[0].lower() for words in kept]
     missing = [name for name in STAGE_NEEDED if name not in names]
     if missing:
         raise FixtureError(f"the divider lacks {', '.join(missing)}, which the fb stage copies")
-    wire = [words for words in subckt_rows(top_text, "chetrim_analog") if words[0].lower() == "cw_fb"]
-    if len(wire) != 1 or element_nodes(wire[0]) != ["fb", "gnd"]:
+    wire = [words for words in netlist.subckt_rows(top_text, "chetrim_analog") if words[0].lower() == "cw_fb"]
+    if len(wire) != 1 or netlist.element_nodes(wire[0]) != ["fb", "gnd"]:
         raise FixtureError("the analog top has no single wire load Cw_fb from fb to gnd")
     rows = [" ".join(words) for words in kept] + [" ".join(["Cw_fb_top"] + wire[0][1:])]
     return f".subckt fb_stage {' '.join(STAGE_PORTS)}\n" + "\n".join(rows) + "\n.ends fb_stage"
@@ -129,7 +107,8 @@ INPUT_NEEDED = ("xmra1", "xmra2", "xmrb1", "xmrb2", "xmfa1", "xmfa2", "xmfb1", "
 
 def input_rows(netlist_text):
     """A subcircuit of the detector's local input buffers, the load that ref and fb see, rows copied."""
-    kept = [words for words in subckt_rows(netlist_text, "bbpd") if set(element_nodes(words)) <= set(INPUT_NODES)]
+    kept = [words for words in netlist.subckt_rows(netlist_text, "bbpd")
+            if set(netlist.element_nodes(words)) <= set(INPUT_NODES)]
     names = [words[0].lower() for words in kept]
     missing = [name for name in INPUT_NEEDED if name not in names]
     if missing or any(not name.startswith(("xm", "cw_")) for name in names):
@@ -146,16 +125,16 @@ def reference_rows(deck):
     wire = [row for row in rows if row.lower().startswith("cw_ref ")]
     if len(buffer) != 1 or len(wire) != 1:
         raise FixtureError("the loop deck has no single reference buffer Xrefbuf and wire Cw_ref")
-    nodes = element_nodes(buffer[0].split())
-    if nodes[:2] != ["ref", "refsrc"] or element_nodes(wire[0].split())[0] != "ref":
+    nodes = netlist.element_nodes(buffer[0].split())
+    if nodes[:2] != ["ref", "refsrc"] or netlist.element_nodes(wire[0].split())[0] != "ref":
         raise FixtureError(f"the loop deck's reference buffer is not driven from refsrc: {buffer[0]}")
     return buffer + wire
 
 
 def follower_rows(prop_text):
     """The proportional switch's followers on bb_p and bb_n, its only load on the detector."""
-    kept = [words for words in subckt_rows(prop_text, "prop_switch")
-            if {"bb_p", "bb_n"} & set(element_nodes(words))]
+    kept = [words for words in netlist.subckt_rows(prop_text, "prop_switch")
+            if {"bb_p", "bb_n"} & set(netlist.element_nodes(words))]
     names = sorted(words[0].lower() for words in kept)
     if names != ["xmln", "xmlp"]:
         raise FixtureError(f"the proportional switch loads bb_p and bb_n with {names}, not XMlp and XMln")
@@ -360,7 +339,7 @@ def deck_nodes(deck):
             inside = False
         elif body and not inside and body[0].lower() in "xcrvib":
             words = body.split()
-            nodes.update(element_nodes(words) if body[0].lower() != "b" else words[1:3])
+            nodes.update(netlist.element_nodes(words) if body[0].lower() != "b" else words[1:3])
             if words[0][0].lower() == "x":
                 prefixes.add(words[0].lower() + ".")
     return nodes, prefixes

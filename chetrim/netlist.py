@@ -1,4 +1,4 @@
-"""Subcircuit reading, for finding every npn13G2 terminal in a hierarchy."""
+"""Subcircuit reading: element rows to copy into fixtures, and every npn13G2 terminal in a hierarchy."""
 
 from pathlib import Path
 
@@ -21,6 +21,28 @@ def logical_lines(text):
         else:
             lines.append(line)
     return lines
+
+
+def element_nodes(words):
+    """Nodes of one netlist row split into words, comment dropped."""
+    kind = words[0][0].lower()
+    if kind in "crvi":
+        return [w.lower() for w in words[1:3]]
+    if kind == "x":
+        return [w.lower() for w in words[1:] if "=" not in w][:-1]
+    raise NetlistError(f"no rule for the nodes of '{' '.join(words)}'")
+
+
+def subckt_rows(text, name):
+    """Element rows of one subcircuit, split into words."""
+    lines = logical_lines(text)
+    lowered = [line.lower().split() for line in lines]
+    try:
+        first = next(i for i, words in enumerate(lowered) if words[:2] == [".subckt", name])
+        last = next(i for i in range(first, len(lines)) if lowered[i][0] == ".ends")
+    except StopIteration as exc:
+        raise NetlistError(f"no subcircuit {name} in the text") from exc
+    return [line.split() for line in lines[first + 1:last] if not line.startswith(".")]
 
 
 def subcircuits(*texts):
