@@ -1259,7 +1259,11 @@ def dither_corner(settings):
 
 
 def in_lock_part(settings, corner, open_loop, hold, wide, integral_lsb_a=None, steps=STEPS_PER_RING_CYCLE):
-    """Drops in the whole transistor loop started in lock; prints its figures, and at tt the dither window's."""
+    """Drops in the whole transistor loop started in lock; prints its figures, and at tt the dither window's.
+
+    steps sets the run's time step in steps a ring cycle; the probe keeps the loop bench's own, so a run at
+    a finer step starts from the same code and phase as the loop bench's.
+    """
     transistor_start = spice.thread_cpu()
     work = Path(settings["dir"])
     vddd = settings["vddd"]
@@ -1271,7 +1275,8 @@ def in_lock_part(settings, corner, open_loop, hold, wide, integral_lsb_a=None, s
     decision = 1
     phase_s = start_phase(corner, decision)
 
-    found = probe(settings, corner, tm, int(round(open_loop.lock_code)), step, saves, decision)
+    found = probe(settings, corner, tm, int(round(open_loop.lock_code)), 1 / (TARGET_HZ * STEPS_PER_RING_CYCLE),
+                  saves, decision)
     slope = wide.result().slope
     deck_lock = lock_code(settings, open_loop, hold, found, slope)
     print(f"loop: the whole loop runs at 3.2 GHz at code {deck_lock:.2f}, against {open_loop.lock_code:.2f} in the "
@@ -1492,7 +1497,7 @@ def pad_tie_pp_ps(run, ref_edges, first, period):
 
 
 def dither_fine_bench(settings, characterised):
-    """The run in lock of the loop bench at FINE_STEPS a ring cycle, probe included, for its dither window."""
+    """The run in lock of the loop bench at FINE_STEPS a ring cycle, from the loop bench's probe, for its dither window."""
     check_cosim()
     cpu_start = cpu_seconds()
     secant, hold = secant_codes(settings)
