@@ -5,7 +5,7 @@ import importlib.util
 import resource
 import sys
 import traceback
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -15,16 +15,17 @@ from chetrim import model, spice  # noqa: E402
 PARTS = ("model", "loop", "dither_fine")
 
 
-def characterised_corner(settings, tuned=None):
+def characterised_corner(settings, tuned=None, band=None):
     """(Corner, integral LSB in A or None) from the block benches, or the first loop's figures while they are not built.
 
-    tuned goes to characterise, which calls it once the tuning curve is known.
+    tuned goes to characterise, which calls it once the tuning curve is known; band is the future of the
+    open-loop chain's band for a loop held in that band.
     """
     if importlib.util.find_spec("chetrim.characterise") is None:
         print("chetrim/characterise.py is not there, so the first loop's nominal figures stand in")
         spice.figure("characterised", 0)
         return model.nominal_corner(settings["name"]), None
-    corner, extra = importlib.import_module("chetrim.characterise").characterise(settings, tuned)
+    corner, extra = importlib.import_module("chetrim.characterise").characterise(settings, tuned, band)
     if not isinstance(corner, model.Corner):
         raise spice.SimulationError("characterise did not return a Corner")
     spice.figure("characterised", 1)
@@ -55,9 +56,10 @@ def main(argv):
             # so they run ahead of every other bench's
             closed_loop = importlib.import_module("chetrim.closed_loop")
             spice.set_urgent()
+            band = Future()
             with ThreadPoolExecutor(1) as pool:
-                characterised = pool.submit(characterised_corner, settings)
-                getattr(closed_loop, f"{part}_bench")(settings, characterised)
+                characterised = pool.submit(characterised_corner, settings, None, band)
+                getattr(closed_loop, f"{part}_bench")(settings, characterised, band)
     except Exception:
         traceback.print_exc()
         return 1

@@ -2,6 +2,7 @@
 
 import resource
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -68,6 +69,15 @@ FINAL_WINDOW = 200e-9
 
 class CharacteriseError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class InBand:
+    """The band at 3.2 GHz as an open-loop chain measured it, for a loop that runs only in that band."""
+    tm: int
+    mid_hz: float  # ring frequency at TM tm with the integral code at mid-scale
+    integral_step_hz: float
+    sum_volts: float  # summing node at the lock code
 
 
 # measurements
@@ -664,12 +674,26 @@ def detector_flips(searches):
 
 # the corner
 
-def characterise(settings, tuned=None):
+def in_band_curve(band, lsb_amps, unit_amps):
+    """(TM codes, f(TM)) of a loop held in one band: the chain's band, a TM unit worth its integral steps."""
+    unit_hz = band.integral_step_hz * unit_amps / lsb_amps
+    codes = sorted({0, band.tm, model.TM_MAX})
+    freqs = [band.mid_hz + (code - band.tm) * unit_hz for code in codes]
+    if min(freqs) <= 0:
+        raise CharacteriseError(f"the chain's band at TM {band.tm} carried to TM 0 gives no frequency")
+    return tuple(codes), tuple(freqs)
+
+
+def characterise(settings, tuned=None, band=None):
     """(model.Corner, extra figures) at the corner signoff started; prints every figure as it comes.
 
     tuned, when given, is called with the bandgap hold, TM_CODES, f(TM) there and the integral step as
     soon as they are known, ahead of the slower figures, so that a caller can start runs that need
     only those.
+
+    band, when given, is a future of the InBand that an open-loop chain measured. A loop that stays in
+    that band takes its band, integral step and summing-node level from it, so the ring runs across
+    TM are left out and f(TM) is the chain's band carried by the TM unit's share of integral steps.
     """
     local = dict(settings, dir=Path(settings["dir"]) / "characterise")
     local["dir"].mkdir(parents=True, exist_ok=True)
@@ -685,27 +709,32 @@ def characterise(settings, tuned=None):
         spice.figure(f"char_{name}", value * scale)
 
     with ThreadPoolExecutor(PARALLEL) as pool:
-        tuning = [pool.submit(ring_run, local, hold, tm, MID_CODE) for tm in RING_TM_CODES]
+        tuning = [] if band else [pool.submit(ring_run, local, hold, tm, MID_CODE) for tm in RING_TM_CODES]
         started = pool.submit(bias_start, local)
         detector_start = pool.submit(detector_starting_point, local, started)
 
-        runs = [job.result() for job in tuning]
-        for tm, (f, volts, drift) in zip(RING_TM_CODES, runs):
-            print(f"characterise: TM {tm} at {f / 1e9:.4f} GHz, sum {volts:.3f} V, "
-                  f"period {100 * drift:+.3f}% from the first half of the window to the second")
-        figure("ring_drift_pct", max(abs(drift) for _, _, drift in runs), 100)
-        fit = tuning_fit(RING_TM_CODES, [f for f, _, _ in runs])
-        freqs = [float(f) for f in tuning_at(fit, TM_CODES)]
-        figure("k_mhz_per_unit", (freqs[-1] - freqs[0]) / 255, 1e-6)
-        figure("f_tm0_ghz", freqs[0], 1e-9)
-        figure("f_tm255_ghz", freqs[-1], 1e-9)
-
-        tm_lock = crossing_code(TM_CODES, freqs, TARGET_HZ)
-        sum_volts = float(np.interp(tm_lock, RING_TM_CODES, [v for _, v, _ in runs]))
+        if band:
+            chain = band.result()
+            tm_lock, sum_volts, check = chain.tm, chain.sum_volts, None
+            print(f"characterise: the chain's band is TM {tm_lock} at {chain.mid_hz / 1e9:.5f} GHz at mid-scale, "
+                  f"sum {sum_volts:.3f} V at the lock code")
+        else:
+            runs = [job.result() for job in tuning]
+            for tm, (f, volts, drift) in zip(RING_TM_CODES, runs):
+                print(f"characterise: TM {tm} at {f / 1e9:.4f} GHz, sum {volts:.3f} V, "
+                      f"period {100 * drift:+.3f}% from the first half of the window to the second")
+            figure("ring_drift_pct", max(abs(drift) for _, _, drift in runs), 100)
+            fit = tuning_fit(RING_TM_CODES, [f for f, _, _ in runs])
+            freqs = [float(f) for f in tuning_at(fit, TM_CODES)]
+            figure("k_mhz_per_unit", (freqs[-1] - freqs[0]) / 255, 1e-6)
+            figure("f_tm0_ghz", freqs[0], 1e-9)
+            figure("f_tm255_ghz", freqs[-1], 1e-9)
+            tm_lock = crossing_code(TM_CODES, freqs, TARGET_HZ)
+            sum_volts = float(np.interp(tm_lock, RING_TM_CODES, [v for _, v, _ in runs]))
+            # a check at one of the fitted codes would be empty
+            check_code = tm_lock if tm_lock not in RING_TM_CODES else min(tm_lock + 8, 254)
+            check = pool.submit(ring_run, local, hold, check_code, MID_CODE)
         figure("tm_lock", tm_lock)
-        # a check at one of the fitted codes would be empty
-        check_code = tm_lock if tm_lock not in RING_TM_CODES else min(tm_lock + 8, 254)
-        check = pool.submit(ring_run, local, hold, check_code, MID_CODE)
         currents = pool.submit(dac_currents, local, cells, sum_volts, tm_lock, hold)
 
         start = held_start(detector_start.result())
@@ -716,10 +745,16 @@ def characterise(settings, tuned=None):
         lsb_amps, unit_amps, switch = currents.result()
         figure("integral_lsb_na", lsb_amps, 1e9)
         figure("coarse_unit_na", unit_amps, 1e9)
-        integral_step = tuning_slope(fit, tm_lock) * lsb_amps / unit_amps
+        if band:
+            integral_step = chain.integral_step_hz
+            codes, freqs = in_band_curve(chain, lsb_amps, unit_amps)
+            figure("k_mhz_per_unit", (freqs[-1] - freqs[0]) / model.TM_MAX, 1e-6)
+        else:
+            codes = TM_CODES
+            integral_step = tuning_slope(fit, tm_lock) * lsb_amps / unit_amps
         figure("integral_step_mhz", integral_step, 1e-6)
         if tuned is not None:
-            tuned(hold, TM_CODES, tuple(freqs), integral_step)
+            tuned(hold, codes, tuple(freqs), integral_step)
         hz_per_amp = integral_step / lsb_amps
         per_code_amps, always_on = switch_figures(switch)
         figure("pgain_step_mhz", per_code_amps * hz_per_amp, 1e-6)
@@ -727,11 +762,12 @@ def characterise(settings, tuned=None):
         figure("always_on_codes", always_on)
         settling = pool.submit(coarse_settling, local, cells, unit_amps, hold)
 
-        f_check, _, _ = check.result()
-        error = abs(f_check / float(tuning_at(fit, check_code)) - 1)
-        figure("tm_fit_err_pct", error, 100)
-        if error > FIT_LIMIT:
-            raise CharacteriseError(f"the ring at TM {check_code} lies {100 * error:.2f}% off the fitted f(TM)")
+        if check is not None:
+            f_check, _, _ = check.result()
+            error = abs(f_check / float(tuning_at(fit, check_code)) - 1)
+            figure("tm_fit_err_pct", error, 100)
+            if error > FIT_LIMIT:
+                raise CharacteriseError(f"the ring at TM {check_code} lies {100 * error:.2f}% off the fitted f(TM)")
 
         offset, hysteresis = detector_flips([job.result() for job in flips])
         figure("detector_offset_ps", offset, 1e12)
@@ -752,7 +788,7 @@ def characterise(settings, tuned=None):
     extra["sum_volts"] = sum_volts
     corner = model.Corner(
         name=settings["name"],
-        tm_codes=TM_CODES,
+        tm_codes=codes,
         tm_freq_hz=tuple(freqs),
         integral_step_hz=integral_step,
         pgain_step_hz=per_code_amps * hz_per_amp,

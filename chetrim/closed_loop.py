@@ -78,17 +78,15 @@ PROBE_CYCLES = 5
 KICK = 0.05  # initial imbalance of the first ring stage, V
 
 # A run in lock starts from the operating point with the reference held low, and its first reference edge
-# comes once the ring has settled from that point: the tail reference and the period settle over about
-# 20 ns. The logic leaves reset RESET_LEAD before that edge, while the reference is still low, and takes
+# comes once the ring has settled from that point, FIRST_EDGE_LEAD after RING_SETTLE. The tail reference
+# settles in about 20 ns, but the period goes on lengthening with a time constant near 12 ns at tt and
+# 17 ns at slow, where a start at 25 ns sat 3 integral codes from the loop's lock point, so slow waits
+# longer. The logic leaves reset RESET_LEAD before that edge, while the reference is still low, and takes
 # START and CLOSE at the first two edges, so it acts from the third (FIRST_ACTING_EDGE).
-RING_SETTLE = 20e-9
-FIRST_EDGE_EARLIEST = 25e-9
+RING_SETTLE = {"tt": 20e-9, "slow": 55e-9, "fast": 20e-9}
+FIRST_EDGE_LEAD = 5e-9
 RESET_LEAD = 2.5e-9
 FIRST_ACTING_EDGE = 2
-# The probe runs the same deck with the logic held in reset and one reference edge after the divided edge
-# that places the run, which gives the kit buffer's delay.
-PROBE_EDGE = FIRST_EDGE_EARLIEST + PERIOD + 1e-9
-PROBE_STOP = PROBE_EDGE + 1e-9
 PROBE_CLOCKS = 12  # divide-by-4 edges in the probe's window at the 3.2 GHz band
 LINE_HOLD = 0.3e-9  # the logic's presets hold its high lines from this time on
 LATCH_CHECK_AHEAD = 0.2e-9  # the latch is read this long before the first reference edge leaves its source
@@ -114,7 +112,9 @@ OPEN_SETTLE = 5e-9
 OPEN_CYCLES = 32
 OPEN_STEPS = 55
 BAND_TRIES = 4
-BAND_START = {"tt": 152, "slow": 206, "fast": 105}  # TM of the 3.2 GHz band in the sign-off runs
+# TM and integral code of the chain at 3.2 GHz in the sign-off runs, where the search starts; a corner not
+# listed starts at tt's, and a ring that has moved costs more runs, never another figure
+SEARCH_START = {"tt": (155, 1029), "slow": (209, 1022), "fast": (108, 1010)}
 FIT_SPAN = 48  # LSB each side of the open loop's lock code
 CODE_TRIES = 3
 
@@ -184,7 +184,7 @@ def open_loop_deck(settings, ring, chain_text, tag, hold):
     step = 1 / (TARGET_HZ * OPEN_STEPS)
     stop = OPEN_SETTLE + OPEN_CYCLES / TARGET_HZ * 1.2
     return ring.free_run(settings, f"chetrim open loop {tag}", chain_text, hold, step, stop,
-                         [f"wrdata {tag}.txt div_d v(xring.tail_ref) v(xring.tail1)"])
+                         [f"wrdata {tag}.txt div_d v(xring.tail_ref) v(xring.tail1) v(sum)"])
 
 
 @dataclass
@@ -192,6 +192,7 @@ class OpenRun:
     f_hz: float
     tail_ref_v: float  # the tails' mirror gate, mean over the window
     tail_v: float  # a stage's tail node, mean over the window
+    sum_v: float  # summing node, mean over the window
 
 
 def open_loop_run(settings, ring, hold, tm, code):
@@ -200,13 +201,14 @@ def open_loop_run(settings, ring, hold, tm, code):
     tag = f"open_tm{tm:03d}_code{code:04d}"
     text = ring.chain(settings, tm, code, tc=TC_MID, loaded=True)
     spice.run(open_loop_deck(settings, ring, text, tag, hold), work, tag)
-    data = spice.read_wrdata(work / f"{tag}.txt", ["div_d", "tail_ref", "tail"])
+    data = spice.read_wrdata(work / f"{tag}.txt", ["div_d", "tail_ref", "tail", "sum"])
     sel = data["time"] > OPEN_SETTLE
     if np.count_nonzero(sel) < 2:
         raise spice.SimulationError(f"{tag}: run ended before the measurement window")
     f = measure.frequency(data["time"][sel], data["div_d"][sel], 0.0, minimum_edges=OPEN_CYCLES // 2)
     print(f"loop: open loop at TM {tm} code {code}: {f / 1e9:.5f} GHz")
-    return OpenRun(f, float(np.mean(data["tail_ref"][sel])), float(np.mean(data["tail"][sel])))
+    return OpenRun(f, float(np.mean(data["tail_ref"][sel])), float(np.mean(data["tail"][sel])),
+                   float(np.mean(data["sum"][sel])))
 
 
 @dataclass
@@ -220,10 +222,10 @@ class OpenLoop:
 def secant_codes(settings):
     """(OpenLoop at the secant's slope, bias hold): TM and lock code at which the open loop runs at 3.2 GHz.
 
-    TM starts from the band of the corner's sign-off runs and moves by whole
-    fine units until the ring at mid-scale lies within half a unit of the
-    target. The lock code, a fraction of an LSB, comes from secant steps on
-    the integral code. The search needs no characterised figure, so it runs
+    TM and the integral code start where the corner's sign-off runs found
+    them, and TM moves by whole fine units until the ring at the starting
+    code lies within half a unit of the target. The lock code, a fraction of
+    an LSB, comes from secant steps on the integral code. The search needs no characterised figure, so it runs
     while the blocks are characterised; the nominal corner's integral step
     sizes its first steps only.
     """
@@ -239,9 +241,9 @@ def secant_codes(settings):
             runs[tm, code] = open_loop_run(settings, ring, hold, tm, code)
         return runs[tm, code].f_hz
 
-    tm = BAND_START[settings["name"]]
+    tm, start_code = SEARCH_START.get(settings["name"], SEARCH_START["tt"])
     for _ in range(BAND_TRIES):
-        shift = round((TARGET_HZ - f_at(tm, CODE_MID)) / unit_hz)
+        shift = round((TARGET_HZ - f_at(tm, start_code)) / unit_hz)
         if shift == 0:
             break
         tm = int(np.clip(tm + shift, 0, 255))
@@ -249,7 +251,7 @@ def secant_codes(settings):
         raise LoopError(f"TM did not settle within {BAND_TRIES} open-loop runs")
 
     slope = guide.integral_step_hz
-    code, f = CODE_MID, f_at(tm, CODE_MID)
+    code, f = start_code, f_at(tm, start_code)
     for _ in range(CODE_TRIES):
         step = int(round((TARGET_HZ - f) / slope))
         if step == 0:
@@ -282,6 +284,25 @@ def widened(settings, open_loop, hold, fit_span=FIT_SPAN):
     slope = wide_slope({code: run.f_hz for code, run in runs.items()}, open_loop.slope)
     print(f"loop: {slope / 1e6:.4f} MHz per LSB fitted over the open-loop runs within {fit_span} LSB")
     return OpenLoop(tm, lock_code, slope, runs)
+
+
+def in_band(open_loop):
+    """The chain's band for the loop's characterisation: its TM, mid-scale frequency, step and summing node."""
+    from chetrim.characterise import InBand
+    codes = sorted(open_loop.runs)
+    sum_volts = float(np.interp(open_loop.lock_code, codes, [open_loop.runs[code].sum_v for code in codes]))
+    mid_hz = TARGET_HZ - (open_loop.lock_code - CODE_MID) * open_loop.slope
+    return InBand(open_loop.tm, mid_hz, open_loop.slope, sum_volts)
+
+
+def publish_band(band, wide):
+    """Hands the chain's band to the characterisation waiting on band once the wide runs end."""
+    def done(job):
+        if job.exception() is not None:
+            band.set_exception(job.exception())
+        else:
+            band.set_result(in_band(job.result()))
+    wide.add_done_callback(done)
 
 
 def wide_slope(freqs, secant):
@@ -607,6 +628,7 @@ class Probe:
     f_ring: float  # ring frequency without the proportional share
     cpu_per_cycle: float  # ngspice CPU a reference cycle at the run's time step
     start: dict  # the operating point
+    earliest: float  # the run's first reference edge comes no earlier than this
 
 
 def acting_edges(run, ref_edges, vddd, period=PERIOD):
@@ -623,20 +645,37 @@ def proportional_share(t, bb, pgain_lines, vddd, always_on):
     return measure.window_mean(t, up * (pgain + always_on), t[0], t[-1])
 
 
+def ring_settle(settings):
+    return RING_SETTLE.get(settings["name"], max(RING_SETTLE.values()))
+
+
+def probe_edge(settle):
+    """The probe's one reference edge, after every divided edge that can place a run settled for settle.
+
+    The probe runs the run's deck with the logic held in reset, and that edge gives the kit buffer's
+    delay. The probe stops 1 ns after it.
+    """
+    return settle + FIRST_EDGE_LEAD + PERIOD + 1e-9
+
+
 def probe(settings, corner, tm, code, step, saves, decision, track=1):
     """The loop from its operating point with the logic in reset and the reference low, as a run in lock starts.
 
     Until the run's first reference edge nothing in the run differs from
     this deck, so its divided edges are the run's. The one reference edge
-    at PROBE_EDGE, after every divided edge that can place the run, gives
-    the kit buffer's delay. The ring's frequency is read after RING_SETTLE.
+    at probe_edge, after every divided edge that can place the run, gives
+    the kit buffer's delay. The ring's frequency is read after the
+    corner's RING_SETTLE.
     """
     work = Path(settings["dir"])
     vddd = settings["vddd"]
     start = start_point(settings, tm, code, track=track, decision=decision)
     before = spice.thread_cpu()
-    timing = Timing(PROBE_EDGE, held=True)
-    spice.run(loop_deck(settings, tm, code, timing, PROBE_STOP, step, start, saves, [wrdata_line("probe")],
+    settle = ring_settle(settings)
+    edge = probe_edge(settle)
+    stop = edge + 1e-9
+    timing = Timing(edge, held=True)
+    spice.run(loop_deck(settings, tm, code, timing, stop, step, start, saves, [wrdata_line("probe")],
                         "probe", track), work, "probe")
     run = read_run(work / "probe.txt")
     t = run["time"]
@@ -644,7 +683,7 @@ def probe(settings, corner, tm, code, step, saves, decision, track=1):
     if ref_edges.size != 1:
         raise LoopError(f"the probe shows {ref_edges.size} reference edges where it makes one")
     clk4 = measure.crossings(t, run["clk4"], vddd / 2, "rise")
-    clk4 = clk4[(clk4 > RING_SETTLE) & (clk4 < PROBE_EDGE)]
+    clk4 = clk4[(clk4 > settle) & (clk4 < edge)]
     if clk4.size < PROBE_CLOCKS:
         raise LoopError(f"{clk4.size} divide-by-4 edges in the probe's window")
     f_measured = 4 * (clk4.size - 1) / (clk4[-1] - clk4[0])
@@ -656,10 +695,10 @@ def probe(settings, corner, tm, code, step, saves, decision, track=1):
     f_ring = f_measured - share * corner.pgain_step_hz / 2
     fb_edges = measure.crossings(t, run["fb"], vddd / 2, "rise")
     print(f"loop: probe at code {code} with the reference low shows the ring at {f_measured / 1e9:.6f} GHz from "
-          f"{RING_SETTLE * 1e9:.0f} ns, {f_ring / 1e9:.6f} GHz without the proportional share of {share:+.2f} codes")
-    cpu_per_cycle = (spice.thread_cpu() - before) * PERIOD / PROBE_STOP
-    return Probe(code, decision, fb_edges[fb_edges < ref_edges[0]], ref_edges[0] - PROBE_EDGE, f_measured, f_ring,
-                 cpu_per_cycle, start)
+          f"{settle * 1e9:.0f} ns, {f_ring / 1e9:.6f} GHz without the proportional share of {share:+.2f} codes")
+    cpu_per_cycle = (spice.thread_cpu() - before) * PERIOD / stop
+    return Probe(code, decision, fb_edges[fb_edges < ref_edges[0]], ref_edges[0] - edge, f_measured, f_ring,
+                 cpu_per_cycle, start, settle + FIRST_EDGE_LEAD)
 
 
 def scaled_edges(edges, ratio):
@@ -670,12 +709,12 @@ def scaled_edges(edges, ratio):
 def place_start(found, fb_edges, phase_s, period=PERIOD):
     """(timing, first reference edge) that puts the run's first edge phase_s ahead of a divided edge.
 
-    The edge is the first that leaves the ring FIRST_EDGE_EARLIEST to settle,
+    The edge is the first that leaves the ring the probe's earliest to settle,
     and the logic leaves reset RESET_LEAD before it with the reference low.
     """
-    usable = fb_edges[fb_edges - phase_s >= FIRST_EDGE_EARLIEST]
+    usable = fb_edges[fb_edges - phase_s >= found.earliest]
     if usable.size == 0:
-        raise LoopError(f"the probe shows no divided edge after {FIRST_EDGE_EARLIEST * 1e9:.0f} ns")
+        raise LoopError(f"the probe shows no divided edge after {found.earliest * 1e9:.0f} ns")
     first = usable[0] - phase_s
     ref_delay = first - found.edge_lag
     return Timing(ref_delay, period, release=ref_delay - RESET_LEAD), first
@@ -747,7 +786,7 @@ CORE_KEPT_OUT = ("stage", "lift", "cmfb", "buf", "div_", "out_")
 CORE_NEEDED = ("xms", "xmr", "xmk", "xmn", "xmt1", "xmt2", "xmt3")
 WIDE_SPAN = 32  # least span of the runs that set the probe's slope
 FIT_REACH = 160  # runs within this many LSB of the lock code enter the fit
-SETTLE_STEP = 20e-12
+SETTLE_STEP = 40e-12
 SETTLE_OPTIONS = ".option method=gear reltol=1e-4"  # trap stalls on a near-tie in the detector in tracking
 # tanh argument of a 40 ps 10-90% edge of the divide-by-4 clock at 800 MHz, as the loop deck's sources
 CLOCK_EDGE_WIDTH = 0.0914
@@ -1111,7 +1150,7 @@ def check_cosim():
         raise LoopError(f"{COSIM} missing; run make cosim")
 
 
-def loop_bench(settings, characterised):
+def loop_bench(settings, characterised, band):
     """Lock from the model's worst start, held to the end, against the model.
 
     The lock transient is the settling run (fitted oscillator and dividers,
@@ -1119,7 +1158,8 @@ def loop_bench(settings, characterised):
     started in lock in tracking, show the divided count and the sign of each
     correction, and give VCE and power; at tt the same run lasts the dither
     window. characterised is the future of (Corner, integral LSB in A) of
-    the blocks at this corner.
+    the blocks at this corner, whose characterisation waits on the future
+    band for the chain's band.
     """
     check_cosim()
     cpu_start = cpu_seconds()
@@ -1135,6 +1175,7 @@ def loop_bench(settings, characterised):
     settling_dir.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(3) as pool:
         wide = pool.submit(widened, settings, secant, hold)
+        publish_band(band, wide)
         corner, integral_lsb_a = characterised.result()
         held = pool.submit(in_lock_part, settings, corner, secant, hold, wide, integral_lsb_a)
         # the settling run is shorter than the probe and the run in lock together, so it waits its turn
@@ -1496,13 +1537,14 @@ def pad_tie_pp_ps(run, ref_edges, first, period):
     return measure.window_tie_pp(edges, ref_edges[first], ref_edges[-1] + period, period / (4 * M)) * 1e12
 
 
-def dither_fine_bench(settings, characterised):
+def dither_fine_bench(settings, characterised, band):
     """The run in lock of the loop bench at FINE_STEPS a ring cycle, from the loop bench's probe, for its dither window."""
     check_cosim()
     cpu_start = cpu_seconds()
     secant, hold = secant_codes(settings)
     with ThreadPoolExecutor(1) as pool:
         wide = pool.submit(widened, settings, secant, hold)
+        publish_band(band, wide)
         corner, integral_lsb_a = characterised.result()
         in_lock_part(settings, corner, secant, hold, wide, integral_lsb_a, steps=FINE_STEPS)
     spice.figure("steps_per_ring_cycle", FINE_STEPS, "{:d}")

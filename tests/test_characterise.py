@@ -267,3 +267,19 @@ def test_held_start_holds_only_the_bandgap():
     assert lines == [".ic v(xbandgap.amp)=0.92", ".nodeset v(sum)=1.4", ".nodeset v(xbbpd.vcas)=1.9"]
     with pytest.raises(spice.SimulationError):
         characterise.held_start(".nodeset v(sum)=1.4")
+
+
+def test_in_band_curve_carries_the_band_by_its_unit():
+    band = characterise.InBand(tm=155, mid_hz=3.198e9, integral_step_hz=0.32e6, sum_volts=1.33)
+    codes, freqs = characterise.in_band_curve(band, 47.5e-9, 1960e-9)
+    assert codes == (0, 155, 255)
+    unit = 0.32e6 * 1960 / 47.5
+    assert freqs[1] == pytest.approx(3.198e9)
+    assert freqs[0] == pytest.approx(3.198e9 - 155 * unit)
+    assert freqs[2] == pytest.approx(3.198e9 + 100 * unit)
+
+
+def test_in_band_curve_refuses_a_band_carried_below_zero():
+    band = characterise.InBand(tm=200, mid_hz=1.0e9, integral_step_hz=0.32e6, sum_volts=1.33)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.in_band_curve(band, 47.5e-9, 1960e-9)

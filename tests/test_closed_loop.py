@@ -73,7 +73,7 @@ def test_wrong_corrections_follow_the_decision():
 
 
 def open_loop_of(points, lock_code=1000.0):
-    runs = {code: closed_loop.OpenRun(f, v, 0.9 + code * 1e-6) for code, f, v in points}
+    runs = {code: closed_loop.OpenRun(f, v, 0.9 + code * 1e-6, 1.33) for code, f, v in points}
     return closed_loop.OpenLoop(150, lock_code, 0.3e6, runs)
 
 
@@ -264,8 +264,8 @@ def test_latch_state_reads_the_side_and_refuses_a_balanced_latch():
     assert closed_loop.latch_state({"xcore.bb_p": 2.25, "xcore.bb_n": 2.2}) is None
 
 
-def probe_of(edges, lag=50e-12, code=1100, f=3.2e9):
-    return closed_loop.Probe(code, 1, np.array(edges), lag, f, f, 1.0, {})
+def probe_of(edges, lag=50e-12, code=1100, f=3.2e9, earliest=25e-9):
+    return closed_loop.Probe(code, 1, np.array(edges), lag, f, f, 1.0, {}, earliest)
 
 
 def test_start_is_placed_on_the_first_divided_edge_after_the_ring_settles():
@@ -299,14 +299,22 @@ def test_start_phase_is_half_a_tracking_step_on_the_held_side():
 
 def test_probe_holds_the_logic_in_reset_with_one_late_reference_edge(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "includes", lambda *args, **kwargs: "* includes")
-    timing = closed_loop.Timing(closed_loop.PROBE_EDGE, held=True)
+    edge = closed_loop.probe_edge(closed_loop.ring_settle({"name": "tt"}))
+    timing = closed_loop.Timing(edge, held=True)
     assert timing.reset_release is None
     deck = closed_loop.loop_deck({"vdd": 2.5, "vddd": 1.2, "dir": tmp_path}, 156, 1000, timing,
-                                 closed_loop.PROBE_STOP, 6.25e-12, {"xcore.xring.stage1_p": 1.0}, [], [], "probe")
+                                 edge + 1e-9, 6.25e-12, {"xcore.xring.stage1_p": 1.0}, [], [], "probe")
     assert "Vrst rst_n 0 pwl(0 1.2 1p 0)" in deck
     source = next(row for row in deck.splitlines() if row.startswith("Vrefsrc "))
-    assert f"pulse(0 1.2 {closed_loop.PROBE_EDGE:.9g} " in source
-    assert closed_loop.PROBE_STOP < closed_loop.PROBE_EDGE + closed_loop.PERIOD / 2
+    assert f"pulse(0 1.2 {edge:.9g} " in source
+
+
+def test_slow_waits_longest_for_the_ring_to_settle():
+    settle = {name: closed_loop.ring_settle({"name": name}) for name in ("tt", "slow", "fast", "other")}
+    assert settle["slow"] > settle["tt"] and settle["slow"] > settle["fast"]
+    assert settle["other"] == settle["slow"]
+    # every divided edge that can place a run comes before the probe's reference edge
+    assert closed_loop.probe_edge(settle["slow"]) >= settle["slow"] + closed_loop.FIRST_EDGE_LEAD + closed_loop.PERIOD
 
 
 def test_lines_that_move_before_the_first_edge_are_named():
@@ -371,11 +379,11 @@ def test_wide_slope_fits_every_run_and_not_a_one_code_step():
 
 def test_widened_adds_the_two_side_runs_and_fits_them_all(monkeypatch):
     def run(settings, ring, hold, tm, code):
-        return closed_loop.OpenRun(3.2e9 + 0.33e6 * (code - 1032), 0.63, 0.4)
+        return closed_loop.OpenRun(3.2e9 + 0.33e6 * (code - 1032), 0.63, 0.4, 1.33)
 
     monkeypatch.setattr(closed_loop, "open_loop_run", run)
     runs = {code: run(None, None, None, 152, code) for code in (1024, 1032)}
-    runs[1033] = closed_loop.OpenRun(runs[1032].f_hz + 0.36e6, 0.63, 0.4)
+    runs[1033] = closed_loop.OpenRun(runs[1032].f_hz + 0.36e6, 0.63, 0.4, 1.33)
     secant = closed_loop.OpenLoop(152, 1032.4, 0.36e6, runs)
     wide = closed_loop.widened({}, secant, [], 48)
     assert sorted(wide.runs) == [984, 1024, 1032, 1033, 1080]
@@ -425,3 +433,21 @@ def test_other_failures_are_not_retried(monkeypatch, tmp_path):
     with pytest.raises(spice.SimulationError):
         closed_loop.closed_run(settings, 156, 1000, closed_loop.Timing(0.5e-9), 20e-9, 2, 6.25e-12,
                                {"xcore.xring.stage1_p": 1.0}, [], [], "test")
+
+
+def test_in_band_takes_the_band_from_the_chain():
+    runs = {1000: closed_loop.OpenRun(3.19e9, 0.63, 0.4, 1.30), 1040: closed_loop.OpenRun(3.203e9, 0.63, 0.4, 1.34)}
+    band = closed_loop.in_band(closed_loop.OpenLoop(155, 1030.0, 0.325e6, runs))
+    assert band.tm == 155
+    assert band.mid_hz == pytest.approx(closed_loop.TARGET_HZ - 6 * 0.325e6)
+    assert band.integral_step_hz == 0.325e6
+    assert band.sum_volts == pytest.approx(1.33)
+
+
+def test_publish_band_passes_a_failed_chain_on():
+    from concurrent.futures import Future
+    wide, band = Future(), Future()
+    closed_loop.publish_band(band, wide)
+    wide.set_exception(closed_loop.LoopError("chain"))
+    with pytest.raises(closed_loop.LoopError):
+        band.result(timeout=1)

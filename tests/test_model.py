@@ -451,7 +451,7 @@ def test_pll_falls_back_to_nominal_figures_and_says_so(monkeypatch, capsys):
 
 def test_pll_rejects_a_characterisation_that_is_not_a_corner(monkeypatch):
     pll = load_pll()
-    fake = types.SimpleNamespace(characterise=lambda settings, tuned=None: ({"name": "tt"}, {"integral_lsb_na": 46e-9}))
+    fake = types.SimpleNamespace(characterise=lambda settings, tuned=None, band=None: ({"name": "tt"}, {"integral_lsb_na": 46e-9}))
     monkeypatch.setattr(pll.importlib.util, "find_spec", lambda name: object())
     monkeypatch.setattr(pll.importlib, "import_module", lambda name: fake)
     with pytest.raises(pll.spice.SimulationError):
@@ -461,7 +461,7 @@ def test_pll_rejects_a_characterisation_that_is_not_a_corner(monkeypatch):
 def test_pll_passes_the_characterised_integral_lsb(monkeypatch):
     pll = load_pll()
     found = (nominal_corner("tt"), {"integral_lsb_na": 46e-9})
-    fake = types.SimpleNamespace(characterise=lambda settings, tuned=None: found)
+    fake = types.SimpleNamespace(characterise=lambda settings, tuned=None, band=None: found)
     monkeypatch.setattr(pll.importlib.util, "find_spec", lambda name: object())
     monkeypatch.setattr(pll.importlib, "import_module", lambda name: fake)
     assert pll.characterised_corner({"name": "tt"}) == (nominal_corner("tt"), 46e-9)
