@@ -23,17 +23,21 @@ BAND = (10e3, 50e6)
 GRID_POINTS = 400
 NOMINAL_BANDWIDTH = 4e6
 
-# impulse sensitivity: charge kicks at one stage output, one every KICK_SPACING cycles
+# impulse sensitivity: a start run of the whole chain, then the charge kicks at one stage output in
+# groups side by side from its last point, one kick every KICK_SPACING cycles of a group
 KICK_NODE = "stage1_p"
 KICKS = 20
+KICK_GROUPS = 4
 KICK_SEED = 1
 KICK_SPACING = 6
 KICK_SETTLE = 2
-DRIFT_DEGREE = 4  # the bias chain is still settling during the run, see isf()
+DRIFT_DEGREE = 4  # the ring is still settling during the run, see isf()
 KICK_CHARGE = 0.5e-15  # about 3% of a stage node's swing charge, inside the linear range
 KICK_WIDTH = 4e-12
 SETTLE = 5e-9
+START_CYCLES = 5
 STEPS_PER_CYCLE = 200
+CHAIN_LOADS = ("vring ", "xring ", "cload_")
 
 # bias points over one cycle for .noise
 PHASES = 8
@@ -52,8 +56,7 @@ RECORD_CYCLES = 1 << 18
 SETTLE_CYCLES = 2048
 LOCK_POINT = 0.5  # of an integral LSB above a whole code
 SEEDS = {"ring_stages": 11, "tail_mirror": 12, "dacs": 13, "bias": 14}
-# the six runs go in two rounds
-TIME_DOMAIN_WORKERS = 3
+TIME_DOMAIN_WORKERS = 6
 # noise above half the reference rate is folded in from this many reference harmonics each side
 FOLDS = 32
 TABLE = np.geomspace(100.0, 4e9, 1600)
@@ -245,80 +248,236 @@ def lock_codes(tm_codes, tm_freq_hz, integral_step_hz):
     return tm, code
 
 
-def kick_times(period):
+def kick_order():
     # kick phases in a seeded random order, so that a slow drift of the period shifts them without
     # bunching them
-    order = np.random.default_rng(KICK_SEED).permutation(KICKS)
-    return [SETTLE + (k + 1) * KICK_SPACING * period + (order[k] / KICKS) * period for k in range(KICKS)]
+    return np.random.default_rng(KICK_SEED).permutation(KICKS)
 
 
 def kick_signs():
     return np.array([1 if k % 2 == 0 else -1 for k in range(KICKS)])
 
 
-def isf_deck(settings, tm, code, hold, period):
-    level = KICK_CHARGE / KICK_WIDTH
-    pulses = " ".join(f"{t:.6e} 0 {t + 1e-13:.6e} {sign * level:.4e} "
-                      f"{t + KICK_WIDTH:.6e} {sign * level:.4e} {t + KICK_WIDTH + 1e-13:.6e} 0"
-                      for t, sign in zip(kick_times(period), kick_signs()))
+def group_kicks(group, period):
+    """(kick indices, kick times from the group's start) of one kick group."""
+    size = KICKS // KICK_GROUPS
+    order = kick_order()
+    indices = np.arange(group * size, (group + 1) * size)
+    times = [(i + 1) * KICK_SPACING * period + (order[k] / KICKS) * period for i, k in enumerate(indices)]
+    return indices, np.array(times)
+
+
+def group_stop(period):
+    return (KICKS // KICK_GROUPS + 1.5) * KICK_SPACING * period
+
+
+def sensed_chain(text):
+    """The chain with 1 ohm sense resistors in the DACs' and switch's summing output and the ring's bias input.
+
+    Resistors, because the initial point failed on KLU with zero-volt sources in both places. They drop
+    0.5 mV and 10 uV at tt.
+    """
+    taps = {"xcoarse": ("sum", "sum_dac"), "xintegral": ("sum", "sum_dac"), "xprop": ("sum", "sum_dac"),
+            "xbandgap": ("i_ring", "i_ring_bias")}
+    lines, found = [], set()
+    for line in text.splitlines():
+        words = line.split()
+        name = words[0].lower() if words else ""
+        if name in taps:
+            net, tap = taps[name]
+            if words.count(net) != 1:
+                raise JitterError(f"{words[0]} of the chain has {words.count(net)} connections to {net}")
+            words[words.index(net)] = tap
+            line = " ".join(words)
+            found.add(name)
+        lines.append(line)
+    if found != set(taps):
+        raise JitterError(f"the chain lacks {', '.join(sorted(set(taps) - found))}")
+    lines += ["Rsense_dac sum sum_dac 1", "Rsense_ring i_ring_bias i_ring 1"]
+    return "\n".join(lines)
+
+
+def ring_lines(text):
+    """The ring, its supply and its loads from the chain's text."""
+    lines = [line for line in text.splitlines() if line.lower().startswith(CHAIN_LOADS)]
+    if sum(line.lower().startswith("xring ") for line in lines) != 1:
+        raise JitterError("the chain holds no single ring instance")
+    return "\n".join(lines)
+
+
+def start_deck(settings, tm, code, hold, period):
     step = period / STEPS_PER_CYCLE
-    stop = SETTLE + (KICKS + 1.5) * KICK_SPACING * period
+    stop = SETTLE + START_CYCLES * period
     saved = " ".join(f"v(xring.{n})" for n in STAGE_NODES) + " v(sum) " + " ".join(f"v(xring.{n})" for n in TAIL_NODES)
-    return f"""* ring impulse sensitivity
+    return f"""* ring impulse sensitivity, start
 {spice.includes(settings)}
 .option method=trap
 
-{ring.chain(settings, tm, code)}
+{sensed_chain(ring.chain(settings, tm, code))}
 {chr(10).join(hold)}
 
 * outbuf input: Nx=4 pair bases and wire
 Cload_out_p out_p 0 40f
 Cload_out_n out_n 0 40f
 
-* charge kicks into one stage output
-Ikick 0 xring.{KICK_NODE} pwl(0 0 {pulses})
-
-.tran {step:.4g} {stop:.6g} 0 {step:.4g}
+.tran {step:.4g} {stop:.6g} {SETTLE - period:.6g} {step:.4g}
 
 .control
 set num_threads=1
 run
 let div_d = v(div_p) - v(div_n)
-wrdata isf.txt div_d {saved}
+let i_dac = v(sum) - v(sum_dac)
+let i_bias = v(i_ring_bias) - v(i_ring)
+wrdata isf_start.txt div_d {saved} i_dac i_bias
+write isf_start.raw
 .endc
 .end
 """
 
 
-def isf(settings, tm, code, hold):
-    """(phases, shifts per coulomb, period, waveforms, reference edges) from one kicked transient.
+def group_deck(settings, tm, code, state, sink, bias, group, period):
+    """One kick group: the ring alone from the start run's last point, its bias and DACs as the currents
+    they gave it there."""
+    level = KICK_CHARGE / KICK_WIDTH
+    indices, times = group_kicks(group, period)
+    signs = kick_signs()[indices]
+    pulses = " ".join(f"{t:.6e} 0 {t + 1e-13:.6e} {sign * level:.4e} "
+                      f"{t + KICK_WIDTH:.6e} {sign * level:.4e} {t + KICK_WIDTH + 1e-13:.6e} 0"
+                      for t, sign in zip(times, signs))
+    step = period / STEPS_PER_CYCLE
+    held = "\n".join(f".ic v({name})={volts:.9g}" for name, volts in sorted(state.items()))
+    return f"""* ring impulse sensitivity, kick group {group}
+{spice.includes(settings)}
+.option method=trap
 
-    The bias chain is still settling from its held start through the run (the period grows by about
-    0.4% over 50 ns at tt), so the shifts come from a fit that follows that drift.
+{ring_lines(ring.chain(settings, tm, code))}
+Isum sum 0 dc {sink:.9g}
+Iring 0 i_ring dc {bias:.9g}
+
+* outbuf input: Nx=4 pair bases and wire
+Cload_out_p out_p 0 40f
+Cload_out_n out_n 0 40f
+
+{held}
+
+* charge kicks into one stage output
+Ikick 0 xring.{KICK_NODE} pwl(0 0 {pulses})
+
+.tran {step:.4g} {group_stop(period):.6g} 0 {step:.4g}
+
+.control
+set num_threads=1
+run
+let div_d = v(div_p) - v(div_n)
+wrdata isf_group{group}.txt div_d v(xring.stage1_p) v(xring.stage1_n)
+.endc
+.end
+"""
+
+
+def last_state(path, keep):
+    """{node: volts} at the last point of a binary raw file, for the nodes that keep accepts.
+
+    Device-internal nodes (named with #) are left out, since the initial point solves them from the
+    nodes held around them.
     """
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimulationError(f"no raw file {path}")
+    head, marker, body = path.read_bytes().partition(b"Binary:\n")
+    if not marker:
+        raise spice.SimulationError(f"{path} is not a binary raw file")
+    lines = head.decode(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+    except (StopIteration, ValueError) as exc:
+        raise spice.SimulationError(f"{path} has no variable list") from exc
+    if any(line.startswith("Flags:") and "complex" in line for line in lines):
+        raise spice.SimulationError(f"{path} holds complex data")
+    values = np.frombuffer(body[:len(body) // (8 * count) * 8 * count], "<f8")
+    if values.size < count:
+        raise spice.SimulationError(f"{path} holds no whole point")
+    last = values[-count:]
+    state = {}
+    for line, value in zip(lines[first:first + count], last):
+        words = line.split()
+        if len(words) < 3 or words[2] != "voltage" or "#" in words[1]:
+            continue
+        name = words[1].lower()
+        name = name[2:-1] if name.startswith("v(") else name
+        if keep(name):
+            state[name] = float(value)
+    return state
+
+
+def ring_node(name):
+    return name.startswith("xring.") or name in ("sum", "i_ring", "div_p", "div_n", "out_p", "out_n")
+
+
+def isf_start(settings, tm, code, hold):
+    """(waveforms, stage reference edges, period, ring state, sink and bias currents) of the start run."""
     period = 1 / TARGET_HZ
-    # the kicked run is the longest link of the model bench at tt, so it takes the next free slot
-    with spice.urgent():
-        spice.run(isf_deck(settings, tm, code, hold, period), settings["dir"], "isf")
-    data = spice.read_wrdata(settings["dir"] / "isf.txt", SAVED)
+    spice.run(start_deck(settings, tm, code, hold, period), settings["dir"], "isf_start")
+    data = spice.read_wrdata(settings["dir"] / "isf_start.txt", SAVED + ("i_dac", "i_bias"))
     t = data["time"]
-    edges = measure.crossings(t, data["div_d"], 0.0, "rise")
-    kicks = np.array(kick_times(period)) + KICK_WIDTH / 2
-    free = edges[(edges > SETTLE) & (edges < kicks[0])]
+    free = measure.crossings(t, data["div_d"], 0.0, "rise")
+    free = free[free > SETTLE]
     if free.size < 4:
-        raise JitterError("too few free-running edges before the first kick")
+        raise JitterError("too few free-running edges in the start run")
     measured = float(np.polyfit(np.arange(free.size), free, 1)[0])
     if abs(measured * TARGET_HZ - 1) > 0.01:
         raise JitterError(f"the ring runs at {1e-9 / measured:.4f} GHz, not 3.2 GHz")
-    used = edges[edges > SETTLE]
-    shifts = kick_shifts(used, kicks, measured)
     stage = data[KICK_NODE] - data[KICK_NODE.replace("_p", "_n")]
     reference = measure.crossings(t, stage, 0.0, "rise")
-    phases = kick_phases(reference, kicks, measured)
+    # the currents' means over the last whole cycle, where the kick groups start
+    window = t >= t[-1] - measured
+    sink = float(np.mean(data["i_dac"][window]))
+    bias = float(np.mean(data["i_bias"][window]))
+    if not sink > 0 or not bias > 0:
+        raise JitterError(f"the start run gives the ring {sink * 1e6:.1f} uA at sum and {bias * 1e6:.2f} uA of bias")
+    state = last_state(settings["dir"] / "isf_start.raw", ring_node)
+    return data, reference, measured, state, sink, bias
+
+
+def kick_group(settings, tm, code, start, group):
+    """(kick indices, phases, shifts in s) of one kick group."""
+    _, _, period, state, sink, bias = start
+    tag = f"isf_group{group}"
+    with spice.urgent():
+        spice.run(group_deck(settings, tm, code, state, sink, bias, group, period), settings["dir"], tag)
+    data = spice.read_wrdata(settings["dir"] / f"{tag}.txt", ["div_d", "stage1_p", "stage1_n"])
+    t = data["time"]
+    indices, times = group_kicks(group, period)
+    kicks = times + KICK_WIDTH / 2
+    edges = measure.crossings(t, data["div_d"], 0.0, "rise")
+    # the first period after the release is left out of the fit
+    edges = edges[edges > period]
+    free = edges[edges < kicks[0]]
+    if free.size < 4:
+        raise JitterError(f"too few free-running edges before the first kick of group {group}")
+    measured = float(np.polyfit(np.arange(free.size), free, 1)[0])
+    shifts = kick_shifts(edges, kicks, measured)
+    reference = measure.crossings(t, data["stage1_p"] - data["stage1_n"], 0.0, "rise")
+    return indices, kick_phases(reference, kicks, measured), shifts
+
+
+def isf(groups):
+    """(phases, shifts per coulomb) of every kick from the kick groups' results.
+
+    The start run holds the bias, DACs and switch, so that the ring reaches the groups as it runs in
+    the chain. A group carries the ring alone: it sees the rest of the chain only through its summing
+    and bias inputs, which are held at the currents they carried at the start run's end. The ring is
+    still settling from its held start (the period grows by about 0.4% over 50 ns at tt), so each
+    group's shifts come from a fit that follows that drift.
+    """
+    phases, shifts = np.zeros(KICKS), np.zeros(KICKS)
+    for indices, group_phases, group_shifts in groups:
+        phases[indices], shifts[indices] = group_phases, group_shifts
     gaps = np.diff(np.concatenate((np.sort(phases), [np.min(phases) + 1])))
     if np.max(gaps) > 3.0 / KICKS:
         raise JitterError(f"the kicks leave {np.max(gaps):.2f} of the cycle unsampled")
-    return phases, shifts / (kick_signs() * KICK_CHARGE), measured, data, reference
+    return phases, shifts / (kick_signs() * KICK_CHARGE)
 
 
 def bias_points(data, reference, period):
@@ -729,24 +888,26 @@ def estimate(settings, corner, hold=None, tuning=None):
         hold = ring.chain_hold(local)
     nodeset = characterise.nodeset_lines(hold)
 
-    # impulse sensitivity
-    phases, h, period, data, reference = isf(local, tm, code, hold)
+    # start run, then the kick groups beside the device noise at the bias points and cycle means
+    with spice.urgent():
+        start = isf_start(local, tm, code, hold)
+    data, reference, period = start[:3]
+    points, means = bias_points(data, reference, period)
+    with ThreadPoolExecutor(KICK_GROUPS + characterise.PARALLEL) as pool:
+        groups = [pool.submit(kick_group, local, tm, code, start, group) for group in range(KICK_GROUPS)]
+        tail = pool.submit(tail_noise, local, tm, code, hold, means)
+        stages = [pool.submit(stage_point, local, tm, code, hold, point, index) for index, point in enumerate(points)]
+        currents = pool.submit(characterise.dc_currents, local, cells, means["sum"], tm, nodeset)
+        phases, h = isf([job.result() for job in groups])
+        f_noise, stage_psd, dropped_stage = stage_noise([job.result() for job in stages])
+        f_tail, tail_psd, dropped_tail = tail.result()
+        lsb_amps, _ = currents.result()
     h_rms = float(np.sqrt(np.mean(h ** 2)))
     h_dc = float(np.mean(h))
     print("jitter: shift per charge at " + ", ".join(f"{p:.2f} {v * 1e-3:+.3f}" for p, v in sorted(zip(phases, h)))
           + " (cycle, ps/fC)")
     spice.figure("jitter_isf_rms_ps_per_fc", h_rms * 1e-3)
     spice.figure("jitter_isf_dc_ps_per_fc", h_dc * 1e-3)
-
-    # device noise at the bias points and at the cycle means
-    points, means = bias_points(data, reference, period)
-    with ThreadPoolExecutor(characterise.PARALLEL) as pool:
-        tail = pool.submit(tail_noise, local, tm, code, hold, means)
-        stages = [pool.submit(stage_point, local, tm, code, hold, point, index) for index, point in enumerate(points)]
-        currents = pool.submit(characterise.dc_currents, local, cells, means["sum"], tm, nodeset)
-        f_noise, stage_psd, dropped_stage = stage_noise([job.result() for job in stages])
-        f_tail, tail_psd, dropped_tail = tail.result()
-        lsb_amps, _ = currents.result()
 
     corner = corner.result() if isinstance(corner, Future) else corner
     if lock_codes(corner.tm_codes, corner.tm_freq_hz, corner.integral_step_hz) != (tm, code):

@@ -296,3 +296,51 @@ def test_log_bins_keep_a_flat_spectrum():
     centres, means = jitter.log_bins(f, np.full_like(f, 4e-30), np.geomspace(1e4, 5e7, 41))
     assert means == pytest.approx(np.full(centres.size, 4e-30))
     assert centres[0] > 1e4 and centres[-1] < 5e7
+
+
+def test_kick_groups_take_every_kick_once_and_leave_room_for_the_fit():
+    period = 1 / jitter.TARGET_HZ
+    taken = []
+    for group in range(jitter.KICK_GROUPS):
+        indices, times = jitter.group_kicks(group, period)
+        taken += list(indices)
+        assert times[0] > 4 * period
+        assert np.all(np.diff(times) > (jitter.KICK_SETTLE + 3) * period)
+        assert times[-1] + (jitter.KICK_SETTLE + 3) * period < jitter.group_stop(period)
+    assert sorted(taken) == list(range(jitter.KICKS))
+
+
+CHAIN = """Vring vdda_ring 0 2.5
+Xbandgap vdda vddd 0 vddd 0 0 0 0 vddd i_cdac i_idac i_prop i_ring i_div i_c2c i_pd i_ob bandgap
+Xcoarse vdda vddd 0 i_cdac sum vddd 0 coarse_dac
+Xintegral vdda vddd 0 i_idac sum vddd 0 integral_dac
+Xprop vdda 0 i_prop sum bb_p bb_n 0 prop_switch
+Xring vdda_ring 0 sum i_ring div_p div_n out_p out_n ring
+Cload_div_p div_p 0 28f"""
+
+
+def test_sensed_chain_taps_the_summing_and_bias_inputs():
+    sensed = jitter.sensed_chain(CHAIN).splitlines()
+    assert sum(" sum_dac " in line + " " for line in sensed if line.startswith("X")) == 3
+    assert any(" i_ring_bias " in line for line in sensed if line.startswith("Xbandgap"))
+    assert "Xring vdda_ring 0 sum i_ring div_p div_n out_p out_n ring" in sensed
+    with pytest.raises(jitter.JitterError):
+        jitter.sensed_chain(CHAIN.replace("Xprop", "* Xprop"))
+
+
+def test_ring_lines_keep_the_ring_its_supply_and_loads():
+    assert jitter.ring_lines(CHAIN).splitlines() == [CHAIN.splitlines()[0], CHAIN.splitlines()[5],
+                                                     CHAIN.splitlines()[6]]
+
+
+def test_last_state_of_a_binary_raw(tmp_path):
+    names = [("time", "time"), ("xring.stage1_p", "voltage"), ("n.xring.xm1.nsg#di", "voltage"),
+             ("vdda", "voltage"), ("i(vring)", "current")]
+    head = ["Title: t", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+            "No. Points: 2", "Variables:"] + [f"\t{i}\t{n}\t{k}" for i, (n, k) in enumerate(names)] + ["Binary:"]
+    values = np.array([[0.0, 1.0, 1.1, 2.5, -1e-3], [1e-12, 1.2, 1.3, 2.5, -2e-3]])
+    path = tmp_path / "s.raw"
+    path.write_bytes(("\n".join(head) + "\n").encode() + values.astype("<f8").tobytes())
+    assert jitter.last_state(path, jitter.ring_node) == {"xring.stage1_p": 1.2}
+    with pytest.raises(Exception):
+        jitter.last_state(tmp_path / "none.raw", jitter.ring_node)
