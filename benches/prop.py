@@ -29,7 +29,8 @@ STEPS_PER_CYCLE = 60
 # the ladder's gears from the start of the proportional path to tracking at M = 8, each held 30 ns
 GEAR_SCHEDULE = ((0.0, 0), (8e-9, 160), (38e-9, 24), (68e-9, 8), (98e-9, 4))
 GEAR_HOLD = 30e-9
-UNUSED_BIAS = ("i_idac", "i_div", "i_c2c", "i_ob")
+# the bandgap outputs that feed this fixture, each a cascode the fixture's kicks do not move
+BIAS = ("i_cdac", "i_prop", "i_ring", "i_pd")
 SIGNALS = ["ref", "sink", "sum", "div_d"]
 
 
@@ -41,8 +42,8 @@ def bits(code, count):
     return [(code >> i) & 1 for i in range(count)]
 
 
-def tie(node, high):
-    return f"X{node} {node} vddd 0 sg13g2_{'tiehi' if high else 'tielo'}"
+def level(node, high, vddd):
+    return f"V{node} {node} 0 {vddd if high else 0:g}"
 
 
 def pulse(vddd, delay, period):
@@ -63,12 +64,12 @@ def gear_drive(vddd, schedule):
     return "\n".join(lines)
 
 
-def deck(settings, pgain, hold, max_step, schedule=None):
+def deck(settings, pgain, bias, max_step, schedule=None):
     """Step response at a fixed pgain, or with schedule, the pgain changes with bb held."""
     vdd, vddd = settings["vdd"], settings["vddd"]
     if schedule is None:
         stop = FIRST_EDGE + PERIODS * PERIOD + 1e-9
-        pg_drive = "\n".join(tie(f"pg{i}", b) for i, b in enumerate(bits(pgain, 8)))
+        pg_drive = "\n".join(level(f"pg{i}", b, vddd) for i, b in enumerate(bits(pgain, 8)))
         fb_wave = pulse(vddd, FIRST_EDGE - FB_LEAD, 2 * PERIOD)
         tag = f"prop_{pgain}"
         title = f"proportional switch step response, pgain {pgain}"
@@ -78,24 +79,19 @@ def deck(settings, pgain, hold, max_step, schedule=None):
         fb_wave = "0"
         tag = "prop_gears"
         title = "proportional switch gear changes, bb held"
-    ties = "\n".join([tie("en", True)] + [tie(f"tc{i}", b) for i, b in enumerate(bits(TC_MID, 5))] + [pg_drive])
-    loads = "\n".join(f"XM{name} {name} {name} 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
-                      for name in UNUSED_BIAS)
-    tc = " ".join(f"tc{i}" for i in range(5))
+    sources = "\n".join(f"I{name} vdda {name} {bias[name]:.7g}" for name in BIAS)
     pg = " ".join(f"pg{i}" for i in range(8))
     return f"""* {title}
 {spice.includes(settings, stdcells=True)}
 .option method=trap
 .option rshunt=1e12
 .option reltol=1e-5
-{chr(10).join(hold)}
 
-* supplies and bias at mid TC code
+* supplies, the bandgap's currents at mid TC code and the pgain lines
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
-{ties}
-Xbandgap vdda vddd 0 en {tc} i_cdac i_idac i_prop i_ring i_div i_c2c i_pd i_ob bandgap
-{loads}
+{sources}
+{pg_drive}
 
 * ref and fb through identical kit buffers
 Vref_src ref_src 0 {pulse(vddd, FIRST_EDGE, PERIOD)}
@@ -201,9 +197,9 @@ def whole_period_mean(t, sink, ref_edges):
     return (area[1] - area[0]) / (stop - start)
 
 
-def response(settings, hold, pgain):
+def response(settings, bias, pgain):
     max_step = 1 / (RING_HZ * STEPS_PER_CYCLE)
-    spice.run(deck(settings, pgain, hold, max_step), settings["dir"], f"prop_{pgain}")
+    spice.run(deck(settings, pgain, bias, max_step), settings["dir"], f"prop_{pgain}")
     data = spice.read_wrdata(settings["dir"] / f"prop_{pgain}.txt", SIGNALS)
     t = data["time"]
     ref_edges = measure.crossings(t, data["ref"], settings["vddd"] / 2, "rise")
@@ -211,8 +207,7 @@ def response(settings, hold, pgain):
         raise PropError(f"pgain {pgain}: only {ref_edges.size} reference edges")
     if measure.peak_to_peak(t, data["div_d"], FIRST_EDGE) < 0.2:
         raise PropError(f"pgain {pgain}: the ring does not oscillate")
-    # The step is read in the switch's own current, since the bias still drifts sum by tens of uV
-    # a ns after the start, against a tracking step of about 0.1 mV at sum.
+    # The step is read in the switch's own current, since a tracking step moves sum by only about 0.1 mV.
     ring_edges = measure.crossings(t, data["div_d"], 0.0, "rise")
     centres, level = ring_mean(t, data["sink"], ring_edges[ring_edges > FIRST_EDGE / 2])
     figures = step_figures(centres, level, ref_edges)
@@ -239,10 +234,10 @@ def gear_figures(t, level, schedule, stop):
     return max(settles), max(charges)
 
 
-def gears(settings, hold):
+def gears(settings, bias):
     max_step = 1 / (RING_HZ * STEPS_PER_CYCLE)
     stop = GEAR_SCHEDULE[-1][0] + GEAR_HOLD
-    spice.run(deck(settings, 0, hold, max_step, GEAR_SCHEDULE), settings["dir"], "prop_gears")
+    spice.run(deck(settings, 0, bias, max_step, GEAR_SCHEDULE), settings["dir"], "prop_gears")
     data = spice.read_wrdata(settings["dir"] / "prop_gears.txt", SIGNALS)
     t = data["time"]
     if measure.peak_to_peak(t, data["div_d"], FIRST_EDGE) < 0.2:
@@ -252,9 +247,9 @@ def gears(settings, hold):
     return gear_figures(centres, level, GEAR_SCHEDULE, min(stop, centres[-1]))
 
 
-def steps(settings, hold):
+def steps(settings, bias):
     with ThreadPoolExecutor(PARALLEL) as pool:
-        runs = dict(zip(PGAINS, pool.map(lambda gain: response(settings, hold, gain), PGAINS)))
+        runs = dict(zip(PGAINS, pool.map(lambda gain: response(settings, bias, gain), PGAINS)))
     for gain, (charge, half, overshoot, settle, mean) in runs.items():
         print(f"pgain {gain}: charge delay {charge * 1e9:.3f} ns, half step {half * 1e9:.3f} ns, "
               f"overshoot {overshoot * 100:.1f}%, settled in {settle * 1e9:.2f} ns, mean {mean * 1e9:+.2f} nA")
@@ -265,8 +260,8 @@ def steps(settings, hold):
     spice.figure("mean_na_worst", measure.worst([abs(r[4]) for r in runs.values()]) * 1e9)
 
 
-def gear_changes(settings, hold):
-    settle, charge = gears(settings, hold)
+def gear_changes(settings, bias):
+    settle, charge = gears(settings, bias)
     spice.figure("settle_ns", settle * 1e9)
     spice.figure("charge_delay_ns", charge * 1e9)
 
@@ -279,8 +274,11 @@ def main(argv):
     if len(argv) > 1 or (argv and argv[0] not in PARTS):
         raise PropError(f"usage: prop.py [{' | '.join(PARTS)}], not {' '.join(argv)}")
     settings = spice.corner()
-    hold = startup.bandgap_ic(settings, settings["dir"], tc=TC_MID)
-    PARTS[argv[0] if argv else "steps"](settings, hold)
+    # The fixture takes the bandgap's currents from its lone solution. The bandgap in the deck cost a
+    # third of every time point, and after the release of its hold it drifted sum by 20 to 60 uV a ns
+    # for tens of ns, which the switch's mean read as current.
+    _, bias = startup.bandgap_point(settings, settings["dir"], tc=TC_MID)
+    PARTS[argv[0] if argv else "steps"](settings, bias)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.1f} s")

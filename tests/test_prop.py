@@ -146,6 +146,29 @@ def test_gear_drive_steps_each_line_once_per_change():
     assert line == "Vpg7_src pg7_src 0 pwl(0 0 8e-09 0 8.03e-09 1.2 3.8e-08 1.2 3.803e-08 0)"
 
 
+@pytest.fixture
+def settings(monkeypatch):
+    monkeypatch.setattr(prop.spice, "includes", lambda *args, **kwargs: "")
+    return {"vdd": 2.5, "vddd": 1.2}
+
+
+def test_step_deck_takes_the_bandgap_currents_and_static_pgain_lines(settings):
+    bias = {name: 10e-6 + index * 1e-9 for index, name in enumerate(prop.BIAS)}
+    text = prop.deck(settings, 24, bias, 5e-12)
+    assert not any(line.startswith(("Xbandgap", ".ic")) for line in text.splitlines())
+    assert "sg13g2_tie" not in text
+    assert "Ii_prop vdda i_prop 1.0001e-05" in text
+    lines = [line for line in text.splitlines() if line.startswith("Vpg")]
+    assert lines == [f"Vpg{i} pg{i} 0 {1.2 if (24 >> i) & 1 else 0:g}" for i in range(8)]
+
+
+def test_gear_deck_drives_the_pgain_lines_through_buffers(settings):
+    bias = dict.fromkeys(prop.BIAS, 10e-6)
+    text = prop.deck(settings, 0, bias, 5e-12, prop.GEAR_SCHEDULE)
+    assert text.count("sg13g2_buf_1") == 8
+    assert not any(line.startswith("Vpg") and " pwl(" not in line for line in text.splitlines())
+
+
 @pytest.mark.parametrize("argv", [["gears"], ["gear", "steps"]])
 def test_unknown_part_is_refused(argv):
     with pytest.raises(prop.PropError):
