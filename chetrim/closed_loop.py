@@ -96,6 +96,9 @@ LINE_TOLERANCE = 0.1  # share of vddd by which a held logic line may move before
 # A residue above this many codes between the probe's code and the run's is taken from a chain run at the
 # run's code, since one code step carries that step's DNL.
 CODE_RESIDUE = 1.5
+# the whole loop against the chain at the probe's code in the sign-off runs, %; the chain run at the code
+# this predicts goes beside the probe, and a loop that has moved costs one more chain run, never a figure
+LOOP_AGAINST_CHAIN = {"tt": -0.102, "slow": -0.121, "fast": -0.094}
 OP_TRIES = 4
 TIME_STEP_FAILURE = re.compile(r"timestep too small", re.IGNORECASE)
 RETRY_OPTIONS = ".option method=gear"
@@ -658,14 +661,15 @@ def probe_edge(settle):
     return settle + FIRST_EDGE_LEAD + PERIOD + 1e-9
 
 
-def probe(settings, corner, tm, code, step, saves, decision, track=1):
+def probe(settings, characterised, tm, code, step, saves, decision, track=1):
     """The loop from its operating point with the logic in reset and the reference low, as a run in lock starts.
 
     Until the run's first reference edge nothing in the run differs from
     this deck, so its divided edges are the run's. The one reference edge
     at probe_edge, after every divided edge that can place the run, gives
     the kit buffer's delay. The ring's frequency is read after the
-    corner's RING_SETTLE.
+    corner's RING_SETTLE. characterised, the future of the corner's
+    figures, is read only once the deck has run.
     """
     work = Path(settings["dir"])
     vddd = settings["vddd"]
@@ -689,6 +693,7 @@ def probe(settings, corner, tm, code, step, saves, decision, track=1):
     f_measured = 4 * (clk4.size - 1) / (clk4[-1] - clk4[0])
 
     # the switch holds the latch's side from the operating point, pgain and always-on code both
+    corner = characterised.result()[0]
     window = (t >= clk4[0]) & (t <= clk4[-1])
     share = proportional_share(t[window], run["bb"][window], [run[f"l_pg{i}"][window] for i in range(8)], vddd,
                                corner.always_on_codes)
@@ -1176,8 +1181,8 @@ def loop_bench(settings, characterised, band):
     with ThreadPoolExecutor(3) as pool:
         wide = pool.submit(widened, settings, secant, hold)
         publish_band(band, wide)
-        corner, integral_lsb_a = characterised.result()
-        held = pool.submit(in_lock_part, settings, corner, secant, hold, wide, integral_lsb_a)
+        held = pool.submit(in_lock_part, settings, characterised, secant, hold, wide)
+        corner, _ = characterised.result()
         # the settling run is shorter than the probe and the run in lock together, so it waits its turn
         with spice.background():
             drops, failed = settling_part(dict(settings, dir=settling_dir), corner, wide.result())
@@ -1299,11 +1304,20 @@ def dither_corner(settings):
     return settings["name"] == "tt"
 
 
-def in_lock_part(settings, corner, open_loop, hold, wide, integral_lsb_a=None, steps=STEPS_PER_RING_CYCLE):
+def predicted_run(settings, open_loop, hold, wide):
+    """(code, OpenRun) of the chain at the code where the sign-off runs put the whole loop against it."""
+    offset = LOOP_AGAINST_CHAIN.get(settings["name"], 0.0) / 100
+    code = int(round(open_loop.lock_code - offset * TARGET_HZ / wide.result().slope))
+    return code, open_loop_run(settings, ring, hold, open_loop.tm, code)
+
+
+def in_lock_part(settings, characterised, open_loop, hold, wide, steps=STEPS_PER_RING_CYCLE):
     """Drops in the whole transistor loop started in lock; prints its figures, and at tt the dither window's.
 
-    steps sets the run's time step in steps a ring cycle; the probe keeps the loop bench's own, so a run at
-    a finer step starts from the same code and phase as the loop bench's.
+    The probe needs no characterised figure to run, so it starts as soon as the chain has its lock code,
+    beside the chain's wide runs and the characterisation (the future characterised). steps sets the
+    run's time step in steps a ring cycle; the probe keeps the loop bench's own, so a run at a finer step
+    starts from the same code and phase as the loop bench's.
     """
     transistor_start = spice.thread_cpu()
     work = Path(settings["dir"])
@@ -1314,10 +1328,15 @@ def in_lock_part(settings, corner, open_loop, hold, wide, integral_lsb_a=None, s
     saves = [f"v({n})" for n in RECORDED] + ["i(vdda)", "i(vddd)"]
     step = 1 / (TARGET_HZ * steps)
     decision = 1
-    phase_s = start_phase(corner, decision)
 
-    found = probe(settings, corner, tm, int(round(open_loop.lock_code)), 1 / (TARGET_HZ * STEPS_PER_RING_CYCLE),
-                  saves, decision)
+    with ThreadPoolExecutor(1) as pool:
+        predicted = pool.submit(predicted_run, settings, open_loop, hold, wide)
+        found = probe(settings, characterised, tm, int(round(open_loop.lock_code)),
+                      1 / (TARGET_HZ * STEPS_PER_RING_CYCLE), saves, decision)
+        code, run = predicted.result()
+        open_loop.runs.setdefault(code, run)
+    corner, integral_lsb_a = characterised.result()
+    phase_s = start_phase(corner, decision)
     slope = wide.result().slope
     deck_lock = lock_code(settings, open_loop, hold, found, slope)
     print(f"loop: the whole loop runs at 3.2 GHz at code {deck_lock:.2f}, against {open_loop.lock_code:.2f} in the "
@@ -1545,7 +1564,6 @@ def dither_fine_bench(settings, characterised, band):
     with ThreadPoolExecutor(1) as pool:
         wide = pool.submit(widened, settings, secant, hold)
         publish_band(band, wide)
-        corner, integral_lsb_a = characterised.result()
-        in_lock_part(settings, corner, secant, hold, wide, integral_lsb_a, steps=FINE_STEPS)
+        in_lock_part(settings, characterised, secant, hold, wide, steps=FINE_STEPS)
     spice.figure("steps_per_ring_cycle", FINE_STEPS, "{:d}")
     spice.figure("loop_cpu_s", cpu_seconds() - cpu_start)

@@ -847,16 +847,26 @@ The divider's output stage tripled the settling run's CPU
    detector's figure in every run.
 
 The ring slows for 50 ns after the operating point
-   The whole loop's probe reads the ring from 20 to 36 ns, and at slow its frequency still fell by
-   0.7 MHz from the first half of that window to the second (3.2084 GHz over the first 10 ns, 3.1994
-   and 3.1976 GHz later), so the probe put the lock 3 codes below where the run in lock sat at its end.
-   A free-running chain at tt run to 80 ns showed the same fall with a time constant near 12 ns, to
-   3.19747 GHz, against 3.19991 GHz read over 5 to 17 ns, while the tail gate, summing node,
-   common-mode feedback, lift and bias nodes held within 0.2 mV from 16 ns on and the stage
-   transistors' thermal nodes fell from 2.23 to 1.93 K. Self-heating is not the cause: a chain started
-   with every npn13G2 thermal node at its value extrapolated for oscillation fell alike (3.19845,
-   3.19812 and 3.19798 GHz over 20 to 44 ns), and the resistors carry no thermal rise. The ring without
-   the loop's loads falls alike (3.19735, 3.19711 and 3.19700 GHz over 20 to 44 ns at TM 155), so the
-   cause lies in the ring itself, and it is not found. Over the probe's window the divide-by-4 periods scatter by 0.5 MHz from span to span, so the
-   settled frequency cannot be extrapolated from it either; starting the run in lock 60 ns after the
-   operating point would leave about one code at slow and cost about 600 s of CPU a corner.
+   The whole loop's probe read the ring from 20 to 36 ns, and at slow its frequency still fell by
+   0.7 MHz from the first half of that window to the second, so the probe put the lock 3 codes below
+   where the run in lock sat at its end. A free-running chain at tt run to 80 ns showed the same fall
+   with a time constant near 12 ns, in the bare chain as in the loaded one. Self-heating is not the
+   cause: a chain started with every npn13G2 thermal node at its value extrapolated for oscillation
+   fell alike, and the resistors carry no thermal rise. The node that moves with it is the ring's own
+   10 uA bias input i_ring, the diode XMI with the gates of the buffer tails (XMBD, XMBO) and of the VBE
+   reference's collector mirror on it. The ring's start lifts it by 1.5 mV within 4 ns, and it then
+   falls 2.9 mV from 4 to 39 ns with a time constant near 10 ns (chain at tt, TM 155, code 1029), while
+   the bandgap's other outputs, the tail gate and the summing node hold; the lift bias (bias_u) and the
+   VBE reference (vbe_col) follow it by a few tenths of a mV. At slow the run in lock now waits
+   55 ns for the ring (20 ns at tt and fast), and the probe reads the ring from 55 to 71 ns, which
+   costs about 700 s of CPU at slow.
+
+The prop bench's mean read the bandgap's release
+   The prop and gear decks held the bandgap at its lone solution by ``.ic`` and let it go at the
+   transient's start. The summing node then drifted by 16 to 27 uV/ns over the window of the switch's
+   mean (21 to 41 ns), and the mean with bb toggling read 19.8, 18.1 and 22.9 nA at tt, slow and fast,
+   nearly alike at every pgain, against a static mean of 9.1 nA at tt on the bias bench. The decks now
+   take the bandgap's four used outputs as current sources at that same solution and the static lines
+   from sources, so the summing node holds within 0.5 uV/ns at pgain 3 to 24. The mean reads 8.8, 8.5
+   and 9.6 nA, the charge-equivalent delay rises by up to 0.05 ns at its first step, the gear change
+   still settles in 27.3 to 27.8 ns, and the two benches take 3,848 s of CPU against 7,571 s.

@@ -451,3 +451,16 @@ def test_publish_band_passes_a_failed_chain_on():
     wide.set_exception(closed_loop.LoopError("chain"))
     with pytest.raises(closed_loop.LoopError):
         band.result(timeout=1)
+
+
+def test_predicted_run_takes_the_code_where_the_loop_ran_against_the_chain(monkeypatch):
+    from concurrent.futures import Future
+    made = []
+    monkeypatch.setattr(closed_loop, "open_loop_run", lambda settings, ring, hold, tm, code: made.append((tm, code))
+                        or closed_loop.OpenRun(3.2e9, 0.63, 0.4, 1.33))
+    wide = Future()
+    wide.set_result(closed_loop.OpenLoop(155, 1029.29, 0.3229e6, {}))
+    secant = closed_loop.OpenLoop(155, 1029.29, 0.3187e6, {})
+    code, _ = closed_loop.predicted_run({"name": "tt"}, secant, [], wide)
+    # the loop ran 0.102% slow against the chain at tt, about ten codes
+    assert code == 1039 and made == [(155, 1039)]
