@@ -19,6 +19,9 @@ TEMPS = (-40.0, -10.0, 27.0, 55.0, 85.0, 110.0)
 ROOM, COLD, HOT = 27.0, TEMPS[0], TEMPS[-1]
 SEARCH_TEMPS = (COLD, ROOM, HOT)
 FIRST_CODES = (8, 24)
+# The search at tt, slow and fast starts from the corner's best code and the nearest other code that
+# the search from (8, 24) ran, whose interpolation picks the best code again in the first round.
+CORNER_FIRST_CODES = {"tt": (8, 11), "slow": (4, 5), "fast": (8, 13)}
 SEARCH_ROUNDS = 3
 REPORT_CODES = (0, 16, 31)
 TC_MAX = 31
@@ -189,13 +192,13 @@ class Runs:
         return drift_percent(TEMPS, [self.freq[tc, temp] for temp in TEMPS])
 
 
-def trim(runs):
+def trim(runs, first=FIRST_CODES):
     """(best code, codes run): the code with the smallest drift at the ends of the range.
 
     Each round interpolates the ends over the codes run so far and runs the code it picks, until it
     picks one already run.
     """
-    codes = list(FIRST_CODES)
+    codes = list(first)
     runs.measure([(code, temp) for code in codes for temp in SEARCH_TEMPS])
     for _ in range(SEARCH_ROUNDS):
         best = best_code({code: runs.ends(code) for code in codes})
@@ -231,7 +234,7 @@ def main():
 
     # best code from the ends of the range, by interpolation over the codes run
     runs = Runs(settings)
-    best, codes = trim(runs)
+    best, codes = trim(runs, CORNER_FIRST_CODES.get(settings["name"], FIRST_CODES))
 
     # every temperature at the best code
     drift = runs.drift(best)

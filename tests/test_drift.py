@@ -98,3 +98,32 @@ def test_temperature_path_steps_from_room():
     assert path[-1] == -40.0 and len(path) == 7
     assert max(abs(np.diff([27.0] + path))) <= startup.TEMP_STEP
     assert startup.temperature_path(27.0, 110.0)[-1] == 110.0
+
+
+class FakeRuns:
+    def __init__(self, null):
+        self.null = null
+        self.points = []
+
+    def measure(self, points):
+        self.points += [p for p in points if p not in self.points]
+
+    def ends(self, tc):
+        return -0.004 * (tc - self.null), 0.005 * (tc - self.null)
+
+
+def test_trim_stops_when_the_first_codes_pick_one_of_their_own():
+    runs = FakeRuns(null=10.2)
+    assert drift.trim(runs, (8, 10)) == (10, [8, 10])
+    assert len(runs.points) == 2 * len(drift.SEARCH_TEMPS)
+
+
+def test_trim_from_the_default_codes_runs_the_code_it_picks():
+    runs = FakeRuns(null=10.2)
+    assert drift.trim(runs) == (10, [8, 24, 10])
+    assert len(runs.points) == 3 * len(drift.SEARCH_TEMPS)
+
+
+def test_corner_first_codes_are_pairs_in_range():
+    for codes in drift.CORNER_FIRST_CODES.values():
+        assert len(set(codes)) == 2 and all(0 <= code <= drift.TC_MAX for code in codes)
