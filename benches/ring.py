@@ -21,10 +21,14 @@ MID = INTEGRAL_STEPS // 2
 CODES = ((0, 0), (0, MID), (0, INTEGRAL_TOP), (1, 0), (1, INTEGRAL_TOP), (15, INTEGRAL_TOP), (16, 0),
          (16, INTEGRAL_TOP), (127, INTEGRAL_TOP), (128, 0), (128, INTEGRAL_TOP), (254, INTEGRAL_TOP), (255, 0),
          (255, MID), (255, INTEGRAL_TOP))
-SETTLE = 5e-9  # the ring starts within 2 ns at tt
-CYCLES = 12  # measured after SETTLE
-STEPS_PER_CYCLE = 55
-WINDOW_HZ_PER_UNIT = 13e6  # sets the run's length only, CYCLES periods at the typical gain
+# The ring first runs in a faster start-up mode, which TM 0 at slow leaves at about 3.1 ns; the
+# frequency skips two more edges. The window is set in cycles at the corner's highest gain, so no
+# corner runs longer than its frequency needs.
+SETTLE = 3e-9
+CYCLES = 8
+STEPS_PER_CYCLE = 51
+MIN_STEPS_PER_CYCLE = 50
+MAX_PERIOD_SPREAD = 0.02
 PARALLEL = 2
 
 
@@ -39,8 +43,9 @@ def simulate(settings, terminals, hold, tm, integral):
     """One static-code run: (frequency or None, highest VCE, mean sum voltage, lowest tail voltage)."""
     work = settings["dir"]
     tag = f"tm{tm:03d}_int{integral:04d}"
-    step = 1 / (highest_gain(settings["name"]) * units(tm, integral) * STEPS_PER_CYCLE)
-    stop = SETTLE + CYCLES / (WINDOW_HZ_PER_UNIT * units(tm, integral))
+    gain = highest_gain(settings["name"]) * units(tm, integral)
+    step = 1 / (gain * STEPS_PER_CYCLE)
+    stop = SETTLE + CYCLES / gain
     text = spice.run(deck(settings, tm, integral, tag, step, stop, netlist.vce_control(terminals), hold), work, tag)
     vce = spice.measures(text).get("vce_max")
     if vce is None:
@@ -58,10 +63,14 @@ def simulate(settings, terminals, hold, tm, integral):
         f = measure.frequency(t[sel], data["div_d"][sel], 0.0)
     except measure.MeasureError:
         return None, vce, sum_v, tail_v
+    periods = np.diff(measure.crossings(t[sel], data["div_d"][sel], 0.0)[2:])
+    spread = np.ptp(periods) * f
+    if spread > MAX_PERIOD_SPREAD:
+        raise spice.SimulationError(f"{tag}: periods in the window spread by {100 * spread:.1f}%, still starting up")
     window = t[sel][-1] - t[sel][0]
     per_cycle = (np.count_nonzero(sel) - 1) / (window * f)
-    if per_cycle < 50:
-        raise spice.SimulationError(f"{tag}: {per_cycle:.0f} time steps per cycle, fewer than 50")
+    if per_cycle < MIN_STEPS_PER_CYCLE:
+        raise spice.SimulationError(f"{tag}: {per_cycle:.0f} time steps per cycle, fewer than {MIN_STEPS_PER_CYCLE}")
     return f, vce, sum_v, tail_v
 
 
