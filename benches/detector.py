@@ -8,10 +8,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from chetrim import measure, netlist, spice  # noqa: E402
-from chetrim.detector import (FIRST_EDGE, PERIOD, fixture, flip_search, joined_flips, run_retried,  # noqa: E402
-                              starting_point, transition_time)
+from chetrim.detector import (FIRST_EDGE, PERIOD, POWER_UP, clock_lead, copied_parts, fixture,  # noqa: E402
+                              flip_search, joined_flips, run_retried, starting_point, transition_time)
 
 CLOCK_SIGNALS = ["ref", "fb", "bb_d", "bb", "i_pd_a", "i_pd_d"]
+# Each power-up lasts at least twice the bias start-up (0.51, 0.88 and 0.44 us at tt, slow and fast). From
+# 1 us on, the detector's bias current at tt stays within 0.07% of its value at 2 us (nominal and samples).
+POWER_UPS = {"tt": 1.2e-6, "fast": 1.2e-6}
 
 
 def clock_deck(settings, max_step, vce_lines, start):
@@ -84,14 +87,17 @@ def main():
         cells, "bbpd", "xbbpd", ["vdda_pd", "vddd_pd", "0", "i_pd", "ref", "fb", "bb_p", "bb_n", "bb"])
     vce_lines = netlist.vce_control(terminals)
 
-    start = starting_point(settings)
+    start = starting_point(settings, POWER_UPS.get(settings["name"], POWER_UP))
 
     # the clock run and the two flip searches need nothing of each other, so they run side by side
     nominal = not settings["seed"]
     with ThreadPoolExecutor(3) as pool:
         clock_run = pool.submit(run_retried, lambda step: clock_deck(settings, step, vce_lines, start), settings,
                                 "clock") if nominal else None
-        flips = [pool.submit(flip_search, settings, start, direction) for direction in ("rising", "falling")]
+
+        # the two searches' lead decks are the same deck, so one run serves both
+        lead = clock_lead(settings, start, copied_parts(settings), "flip")
+        flips = [pool.submit(flip_search, settings, start, direction, lead=lead) for direction in ("rising", "falling")]
 
         # clock to output, power, VCE and the pin edges, on the nominal run only
         clock = None

@@ -518,12 +518,16 @@ def forced_hold(settings, start, parts, pre, tag, lead=CLOCK_LEAD):
     return "\n".join([hold_lines(volts)] + held)
 
 
-def search(settings, start, pre, tag="search", span=SEARCH_SPAN, steps=SEARCH_STEPS):
+def search(settings, start, pre, tag="search", span=SEARCH_SPAN, steps=SEARCH_STEPS, lead=None):
     """Switching delay at the sources, pin skew less the source shift, and the count of steps whose
-    bb_p - bb_n and bb disagreed, for a decision that follows one forced by an fb edge pre."""
+    bb_p - bb_n and bb disagreed, for a decision that follows one forced by an fb edge pre.
+
+    Without a lead the search measures the clock source's lead at its corner first.
+    """
     work = settings["dir"]
     parts = copied_parts(settings)
-    lead = clock_lead(settings, start, parts, tag)
+    if lead is None:
+        lead = clock_lead(settings, start, parts, tag)
     hold = forced_hold(settings, start, parts, pre, tag, lead)
     low, high = -span, span
     rows = []
@@ -578,11 +582,11 @@ def flip_points(settings, start, span=SEARCH_SPAN, steps=SEARCH_STEPS):
                         flip_search(settings, start, "falling", span, steps))
 
 
-def flip_search(settings, start, direction, span=SEARCH_SPAN, steps=SEARCH_STEPS):
+def flip_search(settings, start, direction, span=SEARCH_SPAN, steps=SEARCH_STEPS, lead=None):
     """One of the two searches of flip_points, direction "rising" or "falling"."""
     if direction not in ("rising", "falling"):
         raise ValueError(f"unknown direction {direction!r}")
-    return search(settings, start, -FORCED if direction == "rising" else FORCED, direction, span, steps)
+    return search(settings, start, -FORCED if direction == "rising" else FORCED, direction, span, steps, lead)
 
 
 def joined_flips(rising, falling):
