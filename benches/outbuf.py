@@ -45,6 +45,11 @@ FINAL_RANGE = (1 / 1.02, 1.02)
 SETTLE = 5e-9  # the period still drifts 0.1% at 5 ns from the operating point
 # a mismatch sample judges duty only: from 2.5 ns on the duty moves 0.02% and the period 0.6% (tt sample 1)
 SAMPLE_SETTLE = 2.5e-9
+# A sample's search run only sets its final current, so it reads the frequency from 1.5 ns, 0.5 ns after the
+# last sample's ring settles into its fundamental. The ring then still runs 0.23 to 0.41% faster than from
+# 2.5 ns (seeds 1 to 20 at every corner), and the reading is scaled back by the corner's mean.
+SEARCH_SETTLE = 1.5e-9
+EARLY_DRIFT = {"tt": 1.0028, "slow": 1.0034, "fast": 1.0034}
 FINAL_RUNS = 3
 SEARCH_CYCLES = 4  # only sets the final current, and every sample's final run landed within 0.3%
 SEARCH_STEPS_PER_CYCLE = 55
@@ -196,17 +201,21 @@ class Bench:
         return f, window
 
     def pads(self, tc, units, cycles, tag, settle=SETTLE, known=False, first_range=FIRST_RANGE,
-             steps_per_cycle=FINAL_STEPS_PER_CYCLE):
+             steps_per_cycle=FINAL_STEPS_PER_CYCLE, search_settle=None):
         """(units, f, waveforms) of a final run within FINAL_TOLERANCE of the target.
 
         One short run at units scales the current in proportion, then final runs follow the secant.
         With a known current the short run is left out. The bulk is set once from the first units.
+        A short run that settles for less than the final runs has its frequency scaled by EARLY_DRIFT.
         """
         copies = bulk_copies(units)
         tried = []
         if not known:
+            early = search_settle is not None and search_settle < settle
             f, _ = self.run(units, copies, tc, first_range, SEARCH_CYCLES, SEARCH_STEPS_PER_CYCLE,
-                            f"tc{tc:02d}_search", settle)
+                            f"tc{tc:02d}_search", search_settle if early else settle)
+            if early:
+                f /= EARLY_DRIFT.get(self.settings["name"], 1.0)
             tried.append((units, f))
             units = next_units(tried, gain=self.gain)
         for attempt in range(FINAL_RUNS):
@@ -232,7 +241,7 @@ def main():
         units, f, window = bench.pads(TC_MID, OFFSET_UNITS + TARGET_HZ / HZ_PER_UNIT, FINAL_CYCLES, "final", settle)
     elif settings["seed"]:
         units, f, window = bench.pads(TC_MID, guess, SAMPLE_CYCLES, "final", settle, first_range=SAMPLE_RANGE,
-                                      steps_per_cycle=SAMPLE_STEPS_PER_CYCLE)
+                                      steps_per_cycle=SAMPLE_STEPS_PER_CYCLE, search_settle=SEARCH_SETTLE)
     else:
         units, f, window = bench.pads(TC_MID, guess, FINAL_CYCLES, "final", known=True)
     t = window["time"]
