@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from chetrim import measure, spice, startup  # noqa: E402
+from chetrim import measure, netlist, spice, startup  # noqa: E402
 
 TC_MID = 16
 TM_HOLD = 153
@@ -29,6 +29,8 @@ WARM_DRIFT_LSB = 0.02
 PARALLEL = 2
 UNUSED_BIAS = ("i_prop", "i_ring", "i_div", "i_c2c", "i_pd", "i_ob")
 RING_INPUT = ("XMS", "XMR", "XMK", "XMN")
+COARSE_CELL = re.compile(r"^xm([cf])(\d+)[a-z]$")
+COARSE_HELD = "coarse_dac_held"
 
 # neighbouring codes around the lock region and across every thermometer carry
 PAIRS = ((127, 128), (255, 256), (495, 496), (511, 512), (767, 768), (1023, 1024), (1279, 1280),
@@ -98,8 +100,60 @@ def ring_input(path):
     return re.sub(r"\bgnd\b", "0", text)
 
 
+def cell_word(word, bank, index):
+    return re.sub(rf"^(xm|ns|nk|lb|tm){bank}{index}([a-z]?)$", rf"\g<1>{bank}#\2", word.lower())
+
+
+def with_count(words, count):
+    found = [k for k, word in enumerate(words) if word.lower().startswith("m=")]
+    if not found:
+        return words + [f"m={count}"]
+    merged = list(words)
+    merged[found[0]] = f"m={int(words[found[0]][2:]) * count}"
+    return merged
+
+
+def coarse_held(netlist_text, tm=TM_HOLD):
+    """The coarse dac at one TM code with the cells of each bank and level merged, or None.
+
+    The cells of a bank that share a level see the same nodes and a line held at the same voltage, so
+    one cell of m times the devices carries their currents and charges. A netlist whose cells differ
+    beyond their names, as a drawn one with its own parasitics would, gets None.
+    """
+    lines = netlist.logical_lines(netlist_text)
+    lowered = [line.lower().split() for line in lines]
+    try:
+        first = next(i for i, words in enumerate(lowered) if words[:2] == [".subckt", "coarse_dac"])
+        last = next(i for i in range(first, len(lines)) if lowered[i][0] == ".ends")
+    except StopIteration as exc:
+        raise spice.SimulationError("the netlist has no coarse_dac") from exc
+    levels = coarse_levels(tm)
+    kept, cells = [], {}
+    for line in lines[first + 1:last]:
+        words = line.split()
+        found = COARSE_CELL.match(words[0].lower())
+        if not found:
+            kept.append(words)
+            continue
+        bank, index = found.group(1), int(found.group(2))
+        group = cells.setdefault((bank, levels[f"tm{bank}{index}"]), {})
+        group.setdefault(index, []).append(words)
+    for (bank, _), group in cells.items():
+        shapes = {index: sorted(" ".join(cell_word(w, bank, index) for w in words) for words in rows)
+                  for index, rows in group.items()}
+        lead = min(group)
+        if any(shape != shapes[lead] for shape in shapes.values()):
+            return None
+        kept += [with_count(words, len(group)) for words in group[lead]]
+    header = lines[first].split()
+    return "\n".join([" ".join([header[0], COARSE_HELD] + header[2:])] + [" ".join(words) for words in kept]
+                     + [f".ends {COARSE_HELD}"])
+
+
 def deck(settings, rows, tag, start, probes, max_step=MAX_STEP):
     vdd, vddd = settings["vdd"], settings["vddd"]
+    if any(tm != TM_HOLD for _, _, _, tm in rows):
+        raise ValueError(f"the dac decks hold TM at {TM_HOLD}")
     trim = " ".join("vddd" if (TC_MID >> k) & 1 else "0" for k in range(5))
     loads = "\n".join(
         f"XM{name} {name} {name} 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=1.58u pd=1.58u" for name in UNUSED_BIAS
@@ -108,13 +162,16 @@ def deck(settings, rows, tag, start, probes, max_step=MAX_STEP):
         f"V{name} {name}_src 0 {pwl(rows, line_levels, name, vddd)}\n"
         f"XR{name} {name}_src {name}_in 0 rppd w=1u l=3.9u\n"
         f"Xbuf_{name} {name} {name}_in vddd 0 sg13g2_buf_1"
-        for name in INTEGRAL_LINES + COARSE_LINES
+        for name in INTEGRAL_LINES
     )
+    held = "\n".join(f"V{name} {name} 0 {level * vddd:g}" for name, level in coarse_levels(TM_HOLD).items())
+    merged = coarse_held(settings["netlist"].read_text())
     stop = rows[-1][1]
     return f"""* dac bench {tag}
 {spice.includes(settings, stdcells=True)}
 * gear, because trap leaves the ammeter currents ringing from step to step for tens of nanoseconds
 .option method=gear
+{merged or ""}
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
@@ -124,11 +181,14 @@ Xbandgap vdda vddd 0 vddd {trim} i_cdac i_idac i_prop i_ring i_div i_c2c i_pd i_
 {loads}
 {chr(10).join(start)}
 
-* code lines from the logic's kit buffers
+* integral code lines from the logic's kit buffers
 {sources}
 
+* TM lines at their levels, since no step changes TM and a kit buffer at rest only ties its line to a rail
+{held}
+
 * both dacs into the ring's summing-node input, each through its own ammeter
-Xcoarse vdda vddd 0 i_cdac coarse_out {' '.join(COARSE_LINES)} coarse_dac
+Xcoarse vdda vddd 0 i_cdac coarse_out {' '.join(COARSE_LINES)} {COARSE_HELD if merged else 'coarse_dac'}
 Xintegral vdda vddd 0 i_idac integral_out {' '.join(INTEGRAL_LINES)} integral_dac
 Vcoarse sum coarse_out 0
 Vintegral sum integral_out 0

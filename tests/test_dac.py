@@ -138,3 +138,22 @@ def test_ring_input_copies_the_devices(tmp_path):
     block.write_text("XMS sum sum vdda vdda p\n")
     with pytest.raises(spice.SimulationError):
         dac.ring_input(block)
+
+
+def test_coarse_held_merges_cells_of_one_level():
+    merged = dac.coarse_held((spice.ROOT / "blocks/coarse_dac.sp").read_text(), 153)
+    rows = [line.split() for line in merged.splitlines()]
+    assert rows[0][:2] == [".subckt", dac.COARSE_HELD]
+    cells = {words[0] for words in rows if dac.COARSE_CELL.match(words[0].lower())}
+    assert {name[:-1] for name in cells} == {"XMc0", "XMc9", "XMf0", "XMf9"}
+    sinks = {words[0]: words for words in rows if words[0] in ("XMc0s", "XMc9s", "XMf0a", "XMf9a")}
+    assert "m=144" in sinks["XMc0s"] and "m=96" in sinks["XMc9s"]
+    assert "m=9" in sinks["XMf0a"] and "m=6" in sinks["XMf9a"]
+    assert any(words[0] == "XMfs" for words in rows)
+
+
+def test_coarse_held_leaves_unlike_cells_alone():
+    text = (spice.ROOT / "blocks/coarse_dac.sp").read_text()
+    drawn = text.replace("XMc3a sum tmc3 nkc3 gnd sg13_hv_nmos w=32u", "XMc3a sum tmc3 nkc3 gnd sg13_hv_nmos w=31u")
+    assert drawn != text
+    assert dac.coarse_held(drawn, 153) is None
