@@ -101,3 +101,9 @@ def test_nominal_units_cover_every_tc_run():
     for table in outbuf.NOMINAL_UNITS.values():
         assert set(table) == {outbuf.TC_MID, *outbuf.TC_EXTREMES}
         assert all(100 < units < 500 for units in table.values())
+
+
+def test_early_drift_for_every_sampled_corner():
+    assert set(outbuf.EARLY_DRIFT) == set(outbuf.NOMINAL_UNITS)
+    assert all(1.0 < drift < 1.01 for drift in outbuf.EARLY_DRIFT.values())
+    assert outbuf.SEARCH_SETTLE < outbuf.SAMPLE_SETTLE
