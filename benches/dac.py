@@ -114,11 +114,12 @@ def with_count(words, count):
 
 
 def coarse_held(netlist_text, tm=TM_HOLD):
-    """The coarse dac at one TM code with the cells of each bank and level merged, or None.
+    """(subcircuit, {line: cells}) of the coarse dac at one TM code with the cells of each bank and level
+    merged into the first, or None.
 
-    The cells of a bank that share a level see the same nodes and a line held at the same voltage, so
-    one cell of m times the devices carries their currents and charges. A netlist whose cells differ
-    beyond their names, as a drawn one with its own parasitics would, gets None.
+    The cells of a bank that share a level see the same nodes and lines driven alike, so one cell of m times
+    the devices carries their currents and charges. A netlist whose cells differ beyond their names, as a
+    drawn one with its own parasitics would, gets None.
     """
     lines = netlist.logical_lines(netlist_text)
     lowered = [line.lower().split() for line in lines]
@@ -128,7 +129,7 @@ def coarse_held(netlist_text, tm=TM_HOLD):
     except StopIteration as exc:
         raise spice.SimulationError("the netlist has no coarse_dac") from exc
     levels = coarse_levels(tm)
-    kept, cells = [], {}
+    kept, cells, counts = [], {}, {}
     for line in lines[first + 1:last]:
         words = line.split()
         found = COARSE_CELL.match(words[0].lower())
@@ -145,9 +146,34 @@ def coarse_held(netlist_text, tm=TM_HOLD):
         if any(shape != shapes[lead] for shape in shapes.values()):
             return None
         kept += [with_count(words, len(group)) for words in group[lead]]
+        counts[f"tm{bank}{lead}"] = len(group)
     header = lines[first].split()
-    return "\n".join([" ".join([header[0], COARSE_HELD] + header[2:])] + [" ".join(words) for words in kept]
-                     + [f".ends {COARSE_HELD}"])
+    text = "\n".join([" ".join([header[0], COARSE_HELD] + header[2:])] + [" ".join(words) for words in kept]
+                      + [f".ends {COARSE_HELD}"])
+    return text, counts
+
+
+def line_buffer(name, count):
+    """A kit buffer of count in parallel driving one line, its rows copied with m times the devices."""
+    text = (spice.pdk_root() / spice.KIT / spice.STDCELL_SPICE).read_text()
+    lines = netlist.logical_lines(text)
+    header = next(line.split() for line in lines if line.lower().split()[:2] == [".subckt", "sg13g2_buf_1"])
+    ports = dict(zip(header[2:], [name, f"{name}_in", "vddd", "0"]))
+    rows = []
+    for words in netlist.subckt_rows(text, "sg13g2_buf_1"):
+        nodes = len(netlist.element_nodes(words))
+        renamed = [ports.get(word, f"{name}_{word}") for word in words[1:1 + nodes]]
+        rows.append(" ".join(with_count([f"Xbuf_{name}_{words[0][1:]}"] + renamed + words[1 + nodes:], count)))
+    return "\n".join(rows)
+
+
+def line_drive(name, source, count=None):
+    """A code line from its source through the logic's input resistor and kit buffer, count of them merged."""
+    if count is None:
+        return f"V{name} {name}_src 0 {source}\nXR{name} {name}_src {name}_in 0 rppd w=1u l=3.9u\n" \
+               f"Xbuf_{name} {name} {name}_in vddd 0 sg13g2_buf_1"
+    return f"V{name} {name}_src 0 {source}\nXR{name} {name}_src {name}_in 0 rppd w=1u l=3.9u m={count}\n" \
+           + line_buffer(name, count)
 
 
 def deck(settings, rows, tag, start, probes, max_step=MAX_STEP):
@@ -158,14 +184,14 @@ def deck(settings, rows, tag, start, probes, max_step=MAX_STEP):
     loads = "\n".join(
         f"XM{name} {name} {name} 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=1.58u pd=1.58u" for name in UNUSED_BIAS
     )
-    sources = "\n".join(
-        f"V{name} {name}_src 0 {pwl(rows, line_levels, name, vddd)}\n"
-        f"XR{name} {name}_src {name}_in 0 rppd w=1u l=3.9u\n"
-        f"Xbuf_{name} {name} {name}_in vddd 0 sg13g2_buf_1"
-        for name in INTEGRAL_LINES
-    )
-    held = "\n".join(f"V{name} {name} 0 {level * vddd:g}" for name, level in coarse_levels(TM_HOLD).items())
-    merged = coarse_held(settings["netlist"].read_text())
+    merged, counts = coarse_held(settings["netlist"].read_text()) or (None, {})
+    drives = [line_drive(name, pwl(rows, line_levels, name, vddd)) for name in INTEGRAL_LINES]
+    for name in COARSE_LINES:
+        if merged and name not in counts:
+            drives.append(f"V{name} {name} 0 {coarse_levels(TM_HOLD)[name] * vddd:g} ; its cell merged into another")
+        else:
+            drives.append(line_drive(name, pwl(rows, line_levels, name, vddd), counts.get(name)))
+    sources = "\n".join(drives)
     stop = rows[-1][1]
     return f"""* dac bench {tag}
 {spice.includes(settings, stdcells=True)}
@@ -181,11 +207,8 @@ Xbandgap vdda vddd 0 vddd {trim} i_cdac i_idac i_prop i_ring i_div i_c2c i_pd i_
 {loads}
 {chr(10).join(start)}
 
-* integral code lines from the logic's kit buffers
+* code lines from the logic's kit buffers
 {sources}
-
-* TM lines at their levels, since no step changes TM and a kit buffer at rest only ties its line to a rail
-{held}
 
 * both dacs into the ring's summing-node input, each through its own ammeter
 Xcoarse vdda vddd 0 i_cdac coarse_out {' '.join(COARSE_LINES)} {COARSE_HELD if merged else 'coarse_dac'}

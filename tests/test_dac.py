@@ -141,7 +141,8 @@ def test_ring_input_copies_the_devices(tmp_path):
 
 
 def test_coarse_held_merges_cells_of_one_level():
-    merged = dac.coarse_held((spice.ROOT / "blocks/coarse_dac.sp").read_text(), 153)
+    merged, counts = dac.coarse_held((spice.ROOT / "blocks/coarse_dac.sp").read_text(), 153)
+    assert counts == {"tmc0": 9, "tmc9": 6, "tmf0": 9, "tmf9": 6}
     rows = [line.split() for line in merged.splitlines()]
     assert rows[0][:2] == [".subckt", dac.COARSE_HELD]
     cells = {words[0] for words in rows if dac.COARSE_CELL.match(words[0].lower())}
@@ -157,3 +158,13 @@ def test_coarse_held_leaves_unlike_cells_alone():
     drawn = text.replace("XMc3a sum tmc3 nkc3 gnd sg13_hv_nmos w=32u", "XMc3a sum tmc3 nkc3 gnd sg13_hv_nmos w=31u")
     assert drawn != text
     assert dac.coarse_held(drawn, 153) is None
+
+
+def test_line_drive_of_merged_cells_scales_the_buffer():
+    text = dac.line_drive("tmc0", "pwl(0 1.2)", 9)
+    rows = [line.split() for line in text.splitlines()]
+    assert rows[0] == ["Vtmc0", "tmc0_src", "0", "pwl(0", "1.2)"]
+    assert "m=9" in rows[1]
+    assert len(rows) == 6 and all("m=9" in words for words in rows[2:])
+    assert {words[1] for words in rows[2:]} == {"tmc0", "tmc0_net1"}
+    assert dac.line_drive("it0", "0").endswith("Xbuf_it0 it0 it0_in vddd 0 sg13g2_buf_1")
