@@ -1,4 +1,4 @@
-"""Divider chain bench: cml_div4, cml2cmos and tspc_divm with its counter, biased by the bandgap."""
+"""Divider chain bench: cml_div4, cml2cmos and tspc_divm with its counter, biased by the bandgap's outputs."""
 
 import resource
 import sys
@@ -24,13 +24,13 @@ CLOCK_EDGE = 30e-12
 FMAX_LOW, FMAX_HIGH, FMAX_STEPS = 4e9, 12e9, 6
 # The fmax search starts where each corner's fmax was found, and a corner not listed starts at tt's.
 # A divider that has changed then costs more runs, never another figure.
-FMAX_START = {"tt": 12e9, "slow": 8.875e9}
+FMAX_START = {"tt": 12e9, "slow": 9.875e9}
 RELEASE = 0.5e-9
 RELEASE_STEPS = 8  # release instants across one clk4 period
 RELEASE_SPACING = 7.5e-9  # reset held for 1 ns before each release, the first fb edge within 5.5 ns
 PERIODS = 3  # fb periods checked in every run
 TC_MID = 16
-MAX_STEP = 5e-12  # larger steps have ended runs with a timestep too small
+STEPS_PER_CYCLE = 50  # of the input
 BITS = 11
 FULL_SCALE = 1 << BITS
 READ_DELAY = 3e-9  # the logic reads a reference cycle or more after cnt_en falls
@@ -38,7 +38,10 @@ CLEAR_WIDTH = 0.5e-9
 FIRST_CLEAR = 0.1e-9
 LEVEL_MARGIN = 0.1  # a read bit must lie within this fraction of vddd from a rail
 PRESET = 2040
-UNUSED_BIAS = ["i_cdac", "i_idac", "i_prop", "i_ring", "i_pd", "i_ob"]
+# the bandgap's copies that bias the chain, each a mirror on vgf under a cascode on vcas
+BIAS_OUTPUTS = ("i_div", "i_c2c")
+BIAS_GATES = ("vgf", "vcas")
+BIAS_PORTS = ("vdda", "gnd") + BIAS_GATES + BIAS_OUTPUTS
 COUNT_OUTPUTS = [f"cnt{k}" for k in range(BITS)] + ["ovf"]
 SIGNALS = ["in_d", "q_d", "clk4", "fb", "rst_n", "cnt_en", "cnt_clr",
            "i_div", "i_c2c_a", "i_c2c_d", "i_tspc"] + COUNT_OUTPUTS
@@ -57,8 +60,35 @@ POWER_WINDOW = 1  # counting and gated power from this count window
 POWER_CYCLES_ON, POWER_CYCLES_OFF = 8, 3
 
 
+class FixtureError(netlist.NetlistError):
+    pass
+
+
 def tie(node, high):
     return f"X{node} {node} vddd 0 sg13g2_{'tiehi' if high else 'tielo'}"
+
+
+def bias_stage(netlist_text):
+    """A subcircuit of the bandgap's output devices for the chain, rows copied from the netlist.
+
+    The devices on the chain's bias lines and the nodes between their mirrors and cascodes are kept;
+    every other row of the bandgap only sets vgf and vcas.
+    """
+    rows = netlist.subckt_rows(netlist_text, "bandgap")
+    outputs = set(BIAS_OUTPUTS)
+    inner = {node for words in rows if outputs & set(netlist.element_nodes(words))
+             for node in netlist.element_nodes(words)} - set(BIAS_PORTS)
+    stage = outputs | inner
+    kept = [words for words in rows if stage & set(netlist.element_nodes(words))]
+    for words in kept:
+        stray = set(netlist.element_nodes(words)) - set(BIAS_PORTS) - inner
+        if stray:
+            raise FixtureError(f"the bandgap's {words[0]} joins the chain's bias to {', '.join(sorted(stray))}")
+    for output in BIAS_OUTPUTS:
+        if not any(output in netlist.element_nodes(words) for words in kept):
+            raise FixtureError(f"no bandgap device drives {output}")
+    return (f".subckt bias_stage {' '.join(BIAS_PORTS)}\n" + "\n".join(" ".join(words) for words in kept)
+            + "\n.ends bias_stage")
 
 
 def source(side, frequency, swing):
@@ -141,20 +171,21 @@ def preset_lines(count, vddd):
     return "\n".join(lines)
 
 
-def deck(settings, frequency, m_code, swing, stop, tag, reset_changes, plan=(), preset=None,
-         vce_lines=(), hold=""):
+def deck(settings, frequency, m_code, swing, stop, tag, reset_changes, bias, plan=(), preset=None,
+         vce_lines=()):
+    """The chain at one input frequency; bias is (stage subcircuit, vgf, vcas).
+
+    Without count windows the counter never counts and its outputs hold, so their loads are left out.
+    """
     vdd, vddd = settings["vdd"], settings["vddd"]
-    step = min(1 / frequency / 50, MAX_STEP)
-    bias = " ".join(f"tc{i}" for i in range(5))
-    outputs = "i_cdac i_idac i_prop i_ring i_div i_c2c i_pd i_ob"
-    loads = "\n".join(
-        f"XM{name} {name} {name} 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
-        for name in UNUSED_BIAS
-    )
-    ties = "\n".join([tie("en", True)] + [tie(f"tc{i}", (TC_MID >> i) & 1) for i in range(5)]
-                     + [tie("m0", m_code & 1), tie("m1", m_code & 2)])
+    step = 1 / frequency / STEPS_PER_CYCLE
+    stage, vgf, vcas = bias
+    # The mode lines stay tie cells, because fmax depends on their driver: at slow the chain divides
+    # by 9 at 10 GHz with m0 and m1 from tie cells and by 8 with both from ideal sources.
+    ties = "\n".join([tie("m0", m_code & 1), tie("m1", m_code & 2)])
     count_ports = " ".join(COUNT_OUTPUTS)
-    count_loads = "\n".join(f"Xload_{name} load_{name} {name} vddd 0 sg13g2_inv_1" for name in COUNT_OUTPUTS)
+    count_loads = "\n".join(f"Xload_{name} load_{name} {name} vddd 0 sg13g2_inv_1"
+                            for name in COUNT_OUTPUTS) if plan else ""
     preset_text = preset_lines(preset, vddd) if preset is not None else ""
     saved = " ".join(f"v({name})" for name in COUNT_OUTPUTS)
     return f"""* divider chain {tag}
@@ -169,13 +200,11 @@ Vc2c_a vdda_c2c 0 {vdd}
 Vc2c_d vddd_c2c 0 {vddd}
 Vtspc vddd_tspc 0 {vddd}
 
-* bias at mid TC code; the outputs for other blocks feed copies of their input diodes
-{ties}
-Xbandgap vdda vddd 0 en {bias} {outputs} bandgap
-{loads}
-
-* bandgap held at its own solution while the initial point is found (chetrim/startup.py)
-{hold}
+* bias from the bandgap's own output devices, their gates at its solution at mid TC code
+{stage}
+Vvgf vgf 0 {vgf:.8g}
+Vvcas vcas 0 {vcas:.8g}
+Xbias vdda 0 vgf vcas i_div i_c2c bias_stage
 
 * ring buffer stand-in
 Vsrc_p src_p 0 {source('p', frequency, swing)}
@@ -190,7 +219,8 @@ Xdiv4 vdda_div 0 i_div in_p in_n q_p q_n cml_div4
 Xc2c vdda_c2c vddd_c2c 0 i_c2c q_p q_n clk4 cml2cmos
 Xdivm vddd_tspc 0 clk4 m0 m1 rst_n cnt_en cnt_clr fb {count_ports} tspc_divm
 
-* divider reset and count lines from the logic; the detector and the logic's inputs as loads
+* divider mode, reset and count lines from the logic; the detector and the logic's inputs as loads
+{ties}
 Vrst rst_src 0 {pwl(reset_changes, vddd)}
 Xrstbuf rst_n rst_src vddd 0 sg13g2_buf_1
 {count_lines(plan, vddd, preset is None)}
@@ -272,9 +302,9 @@ def release_changes(clock=RELEASE_CLOCK):
     return changes[:-1], changes[-1]
 
 
-def stop_time(frequency, m, release=RELEASE):
+def stop_time(frequency, m, periods=PERIODS, release=RELEASE):
     # the first fb edge comes four clk4 cycles after the release
-    return release + (4 + (PERIODS + 1) * m) * 4 / frequency + 1e-9
+    return release + (4 + periods * m) * 4 / frequency + 1e-9
 
 
 def divided_correctly(data, frequency, m, vddd, release=RELEASE):
@@ -446,16 +476,18 @@ def main():
         terminals += netlist.npn_terminals(cells, model, path, nodes)
     vce_lines = netlist.vce_control(terminals)
 
-    hold = "\n".join(startup.bandgap_ic(settings, work))
+    inner, _ = startup.bandgap_point(settings, work, tc=TC_MID)
+    bias = (bias_stage(settings["netlist"].read_text()),) + tuple(inner[gate] for gate in BIAS_GATES)
 
     # every run is independent of the others, so all start at once and the fmax search runs beside them
     def ratio_run(m_code):
         m = 5 + m_code
         tag = f"ratio_m{m}"
-        stop = stop_time(RATIO_FREQUENCY, m)
+        # one fb period more than the check reads, since the count windows and the power window fill it
+        stop = stop_time(RATIO_FREQUENCY, m, PERIODS + 1)
         plan = schedule(RATIO_WINDOWS[m], stop)
         text = spice.run(deck(settings, RATIO_FREQUENCY, m_code, RATIO_SWING, stop, tag,
-                              [RELEASE], plan, vce_lines=vce_lines, hold=hold), work, tag)
+                              [RELEASE], bias, plan, vce_lines=vce_lines), work, tag)
         return tag, plan, text
 
     # count windows at 1.75 GHz of clk4, the first from a preset count past 2047
@@ -477,7 +509,7 @@ def main():
     def passes(frequency):
         tag = f"fmax_{frequency / 1e9:.4f}ghz"
         stop = stop_time(frequency, 8)
-        spice.run(deck(settings, frequency, 3, FMAX_SWING, stop, tag, [RELEASE], hold=hold), work, tag)
+        spice.run(deck(settings, frequency, 3, FMAX_SWING, stop, tag, [RELEASE], bias), work, tag)
         data = spice.read_wrdata(work / f"{tag}.txt", SIGNALS)
         good, _ = divided_correctly(data, frequency, 8, vddd)
         print(f"divider: {frequency / 1e9:.4f} GHz {'divides correctly' if good else 'fails'}")

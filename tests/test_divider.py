@@ -249,3 +249,46 @@ def test_top_frequency_at_the_ends_of_the_range(start):
     assert divider.top_frequency(low_only, start) == divider.FMAX_LOW
     assert divider.FMAX_LOW in low_only.asked
     assert divider.top_frequency(Threshold(1e9), start) == 0.0
+
+
+BANDGAP = """\
+.subckt bandgap vdda vddd gnd en tc0 tc1 tc2 tc3 tc4 i_cdac i_idac i_prop i_ring i_div i_c2c i_pd i_ob
+.nodeset v(vg)=1.59
+XM1 n1 vg vdda vdda sg13_hv_pmos w=20u l=2u ng=2
+XMb4 vcas vcas vdda vdda sg13_hv_pmos w=2u l=2u
+XRf vg vgf gnd rhigh w=0.5u l=735u
+XMo1 no1 vgf vdda vdda sg13_hv_pmos w=20u l=2u ng=2 ; unit mirror
+XMo1c i_cdac vcas no1 vdda sg13_hv_pmos w=10u l=0.5u
+XMo5 no5 vgf vdda vdda sg13_hv_pmos w=20u l=2u ng=2
+XMo5c i_div vcas no5 vdda sg13_hv_pmos w=10u
++ l=0.5u
+XMo6 no6 vgf vdda vdda sg13_hv_pmos w=20u l=2u ng=2
+XMo6c i_c2c vcas no6 vdda sg13_hv_pmos w=10u l=0.5u
+Cw_vgf vgf gnd 30f
+{extra}
+.ends
+"""
+
+
+def test_bias_stage_copies_only_the_chain_outputs():
+    text = divider.bias_stage(BANDGAP.format(extra="Cw_div i_div gnd 4f"))
+    lines = text.splitlines()
+    assert lines[0] == ".subckt bias_stage vdda gnd vgf vcas i_div i_c2c"
+    assert [line.split()[0] for line in lines[1:-1]] == ["XMo5", "XMo5c", "XMo6", "XMo6c", "Cw_div"]
+    assert "XMo5c i_div vcas no5 vdda sg13_hv_pmos w=10u l=0.5u" in lines
+    assert lines[-1] == ".ends bias_stage"
+
+
+def test_bias_stage_rejects_a_row_to_another_net():
+    with pytest.raises(divider.FixtureError):
+        divider.bias_stage(BANDGAP.format(extra="Cc_div i_div i_cdac 1f"))
+    with pytest.raises(divider.FixtureError):
+        divider.bias_stage(BANDGAP.replace("XMo6c i_c2c", "XMo6c i_pd").format(extra=""))
+
+
+def test_stop_time_holds_the_periods_checked():
+    for frequency in (3.2e9, 9.875e9, 12e9):
+        clk4 = 4 / frequency
+        stop = divider.stop_time(frequency, 8)
+        assert stop == pytest.approx(divider.RELEASE + (4 + divider.PERIODS * 8) * clk4 + 1e-9)
+        assert divider.stop_time(frequency, 8, divider.PERIODS + 1) == pytest.approx(stop + 8 * clk4)
