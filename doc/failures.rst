@@ -870,3 +870,15 @@ The prop bench's mean read the bandgap's release
    from sources, so the summing node holds within 0.5 uV/ns at pgain 3 to 24. The mean reads 8.8, 8.5
    and 9.6 nA, the charge-equivalent delay rises by up to 0.05 ns at its first step, the gear change
    still settles in 27.3 to 27.8 ns, and the two benches take 3,848 s of CPU against 7,571 s.
+
+The impulse sensitivity from one settled start
+   The split over two runs above kicked the ring while its bias chain still settled. The kicks now
+   follow a run of the whole chain from its held start (SETTLE and five cycles, 100 s of CPU at tt),
+   and go in four groups of five, each a transient of the ring alone from that run's last point with
+   the DACs and bias replaced by the currents they gave it there (about 19 s each). A group of the
+   whole chain from the same point agreed within 0.005 to 0.015 ps/fC at four of its five kicks and by
+   0.063 ps/fC at the steepest phase, for 217 s against 19 s. The kicks fall at other phases than in
+   the single run, and the estimate moved from 7.51 to 7.85 ps with two losses of lock flagged
+   (`signoff sim` model at tt), since 20 kicks leave the ISF noisy between phases (pending row
+   jitter_estimate_spread). The ISF's runs take 177 s of CPU against 728 s, and the noise runs start
+   beside the groups, so the model bench at tt no longer waits 12 minutes for one run.

@@ -143,8 +143,10 @@ f(TM), S_i the integral step, P the proportional step of ±(pgain + a)·S_p/2 pl
 measured mean, each acting after its measured delay, and b(t) the bias start-up. The ÷4 runs free
 through the dividers' reset, and the detector has the measured offset and hysteresis. Random jitter
 is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so
-the ring's impulse sensitivity comes from 20 charge kicks in one transient and the device noise from
-.noise at eight bias points over the cycle. These give the free-running ring's timing noise by source
+the ring's impulse sensitivity comes from 20 charge kicks and the device noise from .noise at eight
+bias points over the cycle. A run of the whole chain settles the ring from its held start, and the
+kicks go in four groups of five side by side, each a transient of the ring alone from that run's last
+point, with the DACs and the bias as the currents they gave it there. These give the free-running ring's timing noise by source
 group (ring stages, tail mirror, DACs, and the bandgap's unit current). Each group's spectrum shapes
 a seeded Gaussian sequence of the time that the DCO's noise moves its edges in each reference cycle,
 with the noise above 50 MHz folded in, and the sequence drives the model's plant and the logic's
@@ -254,16 +256,23 @@ and track modes). Its lock point is found in three steps:
 
 1. The open-loop chain (bias, DACs, switch, ring) runs where the whole loop runs: its bandgap is held
    at the point that the loop's own loads put it, and the ring carries the loop's divide-by-4,
-   CML-to-CMOS converter, output buffer with its pads, and the detector's bias diode. The band and the
-   open-loop lock code come from these runs, and the slope from a line through every run within 48
-   codes.
+   CML-to-CMOS converter, output buffer with its pads, and the detector's bias diode. The search starts
+   at the band and code where the last sign-off run found the chain at 3.2 GHz, so one run gives the
+   open-loop lock code, and the slope comes from a line through it and two runs 48 codes either side.
+   The loop bench's characterisation takes its band, integral step and summing-node level from these
+   runs, since the loop stays in that band; its f(TM) is that band carried to the other codes by the
+   integral steps in a TM unit, and the model bench keeps its own ring runs across TM.
 2. A probe of the whole deck at the open-loop lock code runs from the operating point with the logic
-   in reset and the reference low, reads the ring from 20 ns on, and ends one reference edge later,
-   which gives the reference buffer's delay. The chain's and the loop's frequency at that code are
-   printed side by side.
+   in reset and the reference low, reads the ring once it has settled (from 20 ns at tt and fast,
+   55 ns at slow), and ends one reference edge later, which gives the reference buffer's delay. It
+   starts as soon as the chain has its lock code, beside the wide runs and the characterisation. The
+   chain's and the loop's frequency at that code are printed side by side.
 3. The lock code is the probe's code corrected by the slope. Where that correction exceeds 1.5 codes,
-   one more chain run at the corrected code replaces the slope with that code's own step.
+   a chain run at the corrected code replaces the slope with that code's own step. The chain run at
+   the code that the last sign-off run's offset between loop and chain predicts goes beside the probe.
 
+The ring's bias input i_ring settles with a time constant near 10 ns after the ring starts, and the
+period with it (doc/failures.rst), so the first reference edge comes 5 ns after that settling time.
 The run starts at that code, half a tracking step on the held side of the detector's decision point
 (the characterisation's flip-point searches on the detector's fixture). The detector's latch is held
 by `.ic` at the transient's initial point and read 0.2 ns before the first reference edge leaves its
