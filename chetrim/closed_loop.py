@@ -1316,8 +1316,9 @@ def in_lock_part(settings, characterised, open_loop, hold, wide, steps=STEPS_PER
 
     The probe needs no characterised figure to run, so it starts as soon as the chain has its lock code,
     beside the chain's wide runs and the characterisation (the future characterised). steps sets the
-    run's time step in steps a ring cycle; the probe keeps the loop bench's own, so a run at a finer step
-    starts from the same code and phase as the loop bench's.
+    time step of the probe and the run in steps a ring cycle. The probe takes the run's own step, because
+    the step moves the ring: at 200 steps a cycle it runs about 0.1% faster than at 50, about ten
+    integral codes at tt.
     """
     transistor_start = spice.thread_cpu()
     work = Path(settings["dir"])
@@ -1331,8 +1332,7 @@ def in_lock_part(settings, characterised, open_loop, hold, wide, steps=STEPS_PER
 
     with ThreadPoolExecutor(1) as pool:
         predicted = pool.submit(predicted_run, settings, open_loop, hold, wide)
-        found = probe(settings, characterised, tm, int(round(open_loop.lock_code)),
-                      1 / (TARGET_HZ * STEPS_PER_RING_CYCLE), saves, decision)
+        found = probe(settings, characterised, tm, int(round(open_loop.lock_code)), step, saves, decision)
         code, run = predicted.result()
         open_loop.runs.setdefault(code, run)
     corner, integral_lsb_a = characterised.result()
@@ -1557,7 +1557,7 @@ def pad_tie_pp_ps(run, ref_edges, first, period):
 
 
 def dither_fine_bench(settings, characterised, band):
-    """The run in lock of the loop bench at FINE_STEPS a ring cycle, from the loop bench's probe, for its dither window."""
+    """The run in lock of the loop bench at FINE_STEPS a ring cycle, probe included, for its dither window."""
     check_cosim()
     cpu_start = cpu_seconds()
     secant, hold = secant_codes(settings)

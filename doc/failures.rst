@@ -857,9 +857,13 @@ The ring slows for 50 ns after the operating point
    reference's collector mirror on it. The ring's start lifts it by 1.5 mV within 4 ns, and it then
    falls 2.9 mV from 4 to 39 ns with a time constant near 10 ns (chain at tt, TM 155, code 1029), while
    the bandgap's other outputs, the tail gate and the summing node hold; the lift bias (bias_u) and the
-   VBE reference (vbe_col) follow it by a few tenths of a mV. At slow the run in lock now waits
-   55 ns for the ring (20 ns at tt and fast), and the probe reads the ring from 55 to 71 ns, which
-   costs about 700 s of CPU at slow.
+   VBE reference (vbe_col) follow it by a few tenths of a mV. A likely source is the bandgap's hold:
+   with the node between each output mirror and its cascode held at the lone solution, taken with the
+   outputs at 0.6 V, the cascode alone sets the output current at the initial point, and the divider
+   bench found its bias 0.7% high at the start for a load at 0.42 V, settling over about 30 ns. A hold
+   of the bandgap's core alone is not yet tried in the chain and the loop. At slow the run in lock now
+   waits 55 ns for the ring (20 ns at tt and fast), and the probe reads the ring from 55 to 71 ns,
+   which costs about 700 s of CPU at slow.
 
 The prop bench's mean read the bandgap's release
    The prop and gear decks held the bandgap at its lone solution by ``.ic`` and let it go at the
@@ -882,3 +886,14 @@ The impulse sensitivity from one settled start
    (`signoff sim` model at tt), since 20 kicks leave the ISF noisy between phases (pending row
    jitter_estimate_spread). The ISF's runs take 177 s of CPU against 728 s, and the noise runs start
    beside the groups, so the model bench at tt no longer waits 12 minutes for one run.
+
+The dither window at 200 steps started from the 50-step probe slewed
+   The dither_fine bench ran its probe at the loop bench's 50 steps a ring cycle, so that its run at
+   200 steps would start from the same code and phase (code 1039 and +2.13 ps at tt). At 200 steps the
+   ring runs about 0.1% faster: the run's phase fell from -23.9 ps at its first cycle to -89.2 ps, its
+   code from 1039 to a mean of 1035.8, and its lock point read 1029.78, 9.5 codes below the 50-step
+   loop's 1039.33, so its 37.89 ps of TIE over the window is a slew, not dither (6074 s of CPU for
+   the run, `make dither-fine` of 3c19dc3). The trapezoidal rule lags an oscillator by about
+   (2*pi/N)^2/12 of its frequency at N steps a cycle, 0.13% at 50 and 0.01% at 200, which matches.
+   Every lock code of the loop bench is found at the step of the run that uses it, so the loop bench
+   is consistent at 50 steps; the dither_fine bench takes its probe at 200 steps again.
