@@ -894,6 +894,6 @@ The dither window at 200 steps started from the 50-step probe slewed
    code from 1039 to a mean of 1035.8, and its lock point read 1029.78, 9.5 codes below the 50-step
    loop's 1039.33, so its 37.89 ps of TIE over the window is a slew, not dither (6074 s of CPU for
    the run, `make dither-fine` of 3c19dc3). The trapezoidal rule lags an oscillator by about
-   (2*pi/N)^2/12 of its frequency at N steps a cycle, 0.13% at 50 and 0.01% at 200, which matches.
+   (2*pi/N)^2/12 of its frequency at N steps a cycle, 0.13% at 50 and 0.01% at 200, close to the 0.1%.
    Every lock code of the loop bench is found at the step of the run that uses it, so the loop bench
    is consistent at 50 steps; the dither_fine bench takes its probe at 200 steps again.
