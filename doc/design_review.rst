@@ -31,8 +31,9 @@ for every finding below, and the last column names the run or test that covers i
        above the npn13G2 card's 1.6 V.
      - serious
      - Swing held at a fraction of VBE, every npn13G2 below 1.6 V.
-     - Row ring_vce: 1.412, 1.313 and 1.454 V at tt, slow and fast (ring bench, schematic). Row
-       loop_vce: 1.351, 1.276 and 1.430 V at tt, slow and fast (loop bench, sign-off run of 001ed30).
+     - Row ring_vce: 1.380, 1.233 and 1.457 V at tt, slow and fast (ring bench, schematic). Row
+       loop_vce: 1.351, 1.276 and 1.430 V at tt, slow and fast (loop bench). Both from the sign-off run
+       of 636604c.
    * - 3
      - f per code moves by -20% to +28% over corners and an extracted ring runs at 0.45 to 0.8 of its
        schematic, so a 1.6 to 4.0 GHz tt range misses 2.0 to 3.2 GHz at both ends.
@@ -81,7 +82,7 @@ for every finding below, and the last column names the run or test that covers i
      - minor
      - Dither is a bench of its own, started in lock.
      - The dither window is the last 16 cycles of the loop bench's run in lock at tt, a run of 23
-       reference cycles (2871 s of CPU in the sign-off run of 001ed30), recorded in the README.
+       reference cycles (2828 s of CPU with its probe in the sign-off run of 636604c), recorded in the README.
    * - 9
      - A tracking step fixed in hertz gives 11.1 ps p-p at 2.0 GHz.
      - minor
@@ -255,8 +256,8 @@ plan was fixed for each, and the last column names what covers it now.
      - The dither bench places its lock point at the model's worst window and is compared with the
        model's figure for it.
      - Model bench ``dither_window_*`` figures. The loop bench's run in lock at tt is set at that lock
-       point and lasts the window: 7.33 ps of TIE at the pads against the model's 6.34 ps, row dither
-       met (sign-off run of 001ed30, schematic).
+       point and lasts the window: 7.36 ps of TIE at the pads against the model's 6.33 ps, row dither
+       met (sign-off run of 636604c, schematic).
    * - 27
      - The model left out the always-on pgain code.
      - minor
@@ -431,10 +432,11 @@ every corner against the landed benches and blocks. The plan was fixed for each.
        the same edge (40.9 and 39.9 ps at tt). The model takes its offset and hysteresis from the same
        fixture in its characterisation.
      - Rows static_phase_error and static_phase_error_mismatch at tt, slow and fast (detector bench);
-       0.64, 4.54 and -2.10 ps at tt, slow and fast, and -8.01 to 10.28 ps at 3σ over the 30 samples at tt,
-       schematic, sign-off run of 001ed30. The runs in lock's window means (+1.11, +9.15 and -2.36 ps)
-       and the settling runs' mean tracking phase with their fitted fb (+4.04, +10.26 and +0.82 ps)
-       sit beside them in the loop bench.
+       0.64, 4.54 and -2.10 ps at tt, slow and fast, and -8.03 to 10.31 ps at 3σ over the 30 samples at tt,
+       schematic, sign-off run of 636604c. The runs in lock's window means (+1.18, +3.72 and -2.36 ps)
+       and the settling runs' mean tracking phase with their fitted fb (+4.23, +9.91 and +0.42 ps)
+       sit beside them in the loop bench. With 30 samples at slow (`signoff sim`) the 3σ bound reaches
+       19.21 ps, outside the corner the row samples (pending row detector_mismatch_slow).
    * - 45
      - Random jitter is estimated at the loop's own bandwidth of about 8 MHz, twice the
        specification's tracking bandwidth, and the DCO's time error from one reference cycle to the
@@ -442,57 +444,57 @@ every corner against the landed benches and blocks. The plan was fixed for each.
      - serious
      - Lower the ring stages', tail mirror's and DACs' noise, then set the tracking gains for about
        4 MHz. Not built: it follows the datasheet.
-     - ``signoff/pending`` (tracking_bandwidth, jitter_estimate_spread): 6.42 ps at 8.13 MHz, 11.65 ps
-       by the linear estimate at 4 MHz and 14.6 ps by the second method with the tracking pgain
-       halved.
+     - ``signoff/pending`` (tracking_bandwidth, jitter_estimate_spread): 7.85 ps at 7.10 MHz and
+       12.35 ps by the linear estimate at 4 MHz (sign-off run of 636604c); 6.42 ps at 8.13 MHz and 14.6 ps by the second
+       method with the tracking pgain halved in the run of b7623be.
    * - 46
      - The in-lock runs start away from the loop's lock point and stop at slow and fast, because the
        whole loop's ring runs 1.2 to 1.4% slower than the open-loop chain at the same codes.
      - serious
      - The open-loop chain holds its bandgap where the whole loop holds it and carries the loop's
        loads (dividers, output buffer, pads, the detector's bias diode), so the probe, one reference
-       edge after 20 ns of ring, lands within a few codes and a chain run corrects the rest. The run
+       edge after the ring has settled (20 ns at tt and fast, 55 ns at slow), lands within a few
+       codes and a chain run corrects the rest. The run
        starts half a tracking step on the held side of the detector's decision point, the latch is
        held by ``.ic`` at the transient's initial point and read in the run before the first
        reference edge, and the logic leaves reset 2.5 ns before the first edge with the reference low.
-     - Loop bench at tt, slow and fast: the chain runs within 0.1% of the whole loop (-0.102, -0.092 and -0.094%);
-       the runs in lock at tt and fast start within a code and 3 ps of their window's mean with a
-       settled start, and the run at slow starts 1.2 codes and 4.3 ps from it, 3 codes below where the
-       loop sits, because the ring slows by about 0.03% over its first 50 ns while the probe reads
-       it from 20 to 36 ns (sign-off run of 001ed30; doc/failures.rst; pending rows settled_start
-       and lock_held). Every run went to its end.
+     - Loop bench at tt, slow and fast: the chain runs within 0.13% of the whole loop (-0.102, -0.121 and
+       -0.093%); every run in lock starts within a code and 3 ps of its window's mean with a settled
+       start (1039 and +0.77 ps against 1039.90 and +1.18 ps, 1037 and +4.70 ps against 1037.00 and
+       +3.72 ps, 1017 and -1.84 ps against 1017.50 and -2.36 ps), after the ring's bias input settles,
+       for which slow waits 55 ns (sign-off run of 636604c; doc/failures.rst; pending row lock_held). Every run went to
+       its end.
    * - 47
      - The whole ``.ci/run`` took 99.4 minutes with 41,094 s of CPU against 75 minutes.
      - serious
      - The dither window comes from the loop bench's run in lock at tt; the dither bench and its
        preparation are gone, the probe runs one reference edge, and the detector bench runs its two
        flip searches and no separate search.
-     - README, CI times: not met. The sign-off run of 001ed30 took 7018 s (117 minutes) with 48,892 s
-       of CPU, against 7507 s and 53,050 s for 05cddc0, after the settling runs' fb became a fitted
-       source (pending row ci_time).
+     - README, CI times: not met. The sign-off run of 636604c took 4789 s (80 minutes) with 33,869 s of CPU, against
+       7018 s and 48,892 s for 001ed30, after cuts in every bench (pending row ci_time).
    * - 48
      - Benched with the loop's edges, the detector's mean moves to the loop's decision point and the
        3σ range leaves ±15 ps.
      - serious
      - As finding 44. Local buffers alone left -5.56 ps at tt and -16.4 ps at 3σ; the divider's
        buf_2 copy brought the edges together (doc/failures.rst).
-     - Row static_phase_error_mismatch at tt, slow and fast: met, -8.01 to 10.28 ps at tt (sign-off run of 001ed30).
+     - Row static_phase_error_mismatch at tt, slow and fast: met, -8.03 to 10.31 ps at tt (sign-off run of 636604c).
    * - 49
      - A second whole-deck probe would push the loop bench past its time.
      - serious
      - The second correction comes from a run of the chain at the corrected code, not from a second
        probe.
      - Loop bench: ``lock_code`` prints the chain and the whole loop side by side at the probe's code
-       and each correction; one correction from a chain run at each corner (codes 1039, 1033 and
-       1017), sign-off run of 001ed30.
+       and each correction; one correction from a chain run at each corner (codes 1039, 1036 and
+       1017), the run that the previous run's offset predicted and that went beside the probe, sign-off run of 636604c.
    * - 50
      - A check of the latch's held values cannot fail, and a start exactly at the decision point is a
        tie.
      - serious
      - The latch is read in the transient 0.2 ns before the first reference edge leaves its source
        (``latch_kept``), and the start lies half a tracking step on the held side.
-     - Loop bench at each corner (``latch_kept``, ``start_phase_ps``); the latch kept bb = 1 at every corner (+0.426, +0.426 and +0.441 V) and decided 1
-       at the first edge, sign-off run of 001ed30.
+     - Loop bench at each corner (``latch_kept``, ``start_phase_ps``); the latch kept bb = 1 at every corner and decided 1
+       at the first edge, sign-off run of 636604c.
    * - 51
      - The settling run makes fb from a fitted edge through a kit buffer, so its tracking phase
        cannot confirm the detector bench.
@@ -503,15 +505,14 @@ every corner against the landed benches and blocks. The plan was fixed for each.
        settling run, clocked at 800 MHz for 50 cycles, tripled its CPU (doc/failures.rst). fb's
        delay, read with the phase held, comes off the start phase. The transistor runs in lock, whose
        fb leaves the divider itself, give the window-mean phase that confirms the detector bench.
-     - Loop bench: ``settle_mean_phase_ps`` beside the detector's decision point, +4.04, +10.26 and
-       +0.82 ps against +0.64, +4.54 and -2.10 ps, 2.9 to 5.7 ps later since the source takes no kick
-       from the detector's input; the runs in lock sit at +1.11, +9.15 (slewing) and -2.36 ps,
-       sign-off run of 001ed30.
+     - Loop bench: ``settle_mean_phase_ps`` beside the detector's decision point, +4.23, +9.91 and
+       +0.42 ps against +0.64, +4.54 and -2.10 ps, 2.5 to 5.4 ps later since the source takes no kick
+       from the detector's input; the runs in lock sit at +1.18, +3.72 and -2.36 ps, sign-off run of 636604c.
    * - 52
      - The mended bench feeds the model's hysteresis, and row dither_every_m at slow had 0.44 ps of
        margin.
      - serious
      - The model bench runs with the mended fixture's offset and hysteresis at every corner in the
        sign-off run.
-     - Row dither_every_m (model bench): 8.72, 9.55 and 8.77 ps at tt, slow and fast, met (sign-off run of 001ed30); pending row dither_margin.
+     - Row dither_every_m (model bench): 8.72, 9.55 and 8.77 ps at tt, slow and fast, met (sign-off run of 636604c); pending row dither_margin.
 

@@ -873,7 +873,8 @@ The prop bench's mean read the bandgap's release
    take the bandgap's four used outputs as current sources at that same solution and the static lines
    from sources, so the summing node holds within 0.5 uV/ns at pgain 3 to 24. The mean reads 8.8, 8.5
    and 9.6 nA, the charge-equivalent delay rises by up to 0.05 ns at its first step, the gear change
-   still settles in 27.3 to 27.8 ns, and the two benches take 3,848 s of CPU against 7,571 s.
+   still settles in 27.3 to 27.8 ns, and the two benches took 3,916 s of CPU against 7,571 s (sign-off
+   runs of 636604c and 001ed30).
 
 The impulse sensitivity from one settled start
    The split over two runs above kicked the ring while its bias chain still settled. The kicks now
@@ -883,9 +884,10 @@ The impulse sensitivity from one settled start
    whole chain from the same point agreed within 0.005 to 0.015 ps/fC at four of its five kicks and by
    0.063 ps/fC at the steepest phase, for 217 s against 19 s. The kicks fall at other phases than in
    the single run, and the estimate moved from 7.51 to 7.85 ps with two losses of lock flagged
-   (`signoff sim` model at tt), since 20 kicks leave the ISF noisy between phases (pending row
-   jitter_estimate_spread). The ISF's runs take 177 s of CPU against 728 s, and the noise runs start
-   beside the groups, so the model bench at tt no longer waits 12 minutes for one run.
+   (`signoff sim` model at tt and the sign-off run of 636604c), since 20 kicks leave the ISF noisy
+   between phases (pending row jitter_estimate_spread). The ISF's runs took 200 s of CPU against 728 s
+   in the sign-off run, and the noise runs start beside the groups, so the model bench at tt no longer
+   waits 12 minutes for one run.
 
 The dither window at 200 steps started from the 50-step probe slewed
    The dither_fine bench ran its probe at the loop bench's 50 steps a ring cycle, so that its run at

@@ -106,33 +106,33 @@ the sampled model. Rows not changed by the last release keep the run that made t
 
 | Figure | tt | slow | fast | Specification | Source |
 |---|---|---|---|---|---|
-| Ring, lowest band bottom and highest band top | 0.995 and 5.080 GHz | 0.849 and 4.050 GHz | 1.212 and 6.353 GHz | at most 2.0, at least 3.2 and at most 7.0 GHz | `signoff sim` ring of this release (per-corner time step), schematic |
-| Worst band overlap, highest npn13G2 VCE | 97.90%, 1.380 V | 97.97%, 1.233 V | 97.93%, 1.456 V | at least 30%, at most 1.6 V | `signoff sim` ring of this release (per-corner time step), schematic |
-| Free-running f(TM) at integral mid, TM 0 and 255 | 1.273 and 4.616 GHz | 1.080 and 3.720 GHz | 1.557 and 5.773 GHz | | characterisation's ring runs of this release at each corner, schematic |
-| Ring gain at the summing node | 13.11 MHz per unit | 10.35 | 16.53 | | characterisation's ring runs of this release at each corner, schematic |
-| Integral DAC step, 11-bit LSB | 0.323 MHz (47.6 nA) | 0.269 MHz (43.3 nA) | 0.389 MHz (53.8 nA) | | characterisation of the schematic in the model bench (`signoff sim` model of this release) |
-| Integral DAC worst DNL and INL | -0.116 and 0.119 LSB | -0.141 and -0.181 | -0.114 and 0.101 | | `signoff sim` dac, schematic |
-| Integral DAC, neighbouring codes alternating every 10 ns, worst mean error | 0.057 LSB | 0.061 LSB | 0.105 LSB | at most 0.25 LSB (project row) | `signoff sim` dac, schematic |
-| Integral DAC, carry step settled within 0.25 LSB | 1.42 ns | 3.16 ns | 1.17 ns | at most 2 ns (project row) | `signoff sim` dac, schematic |
-| Proportional step, always-on share | 0.373 MHz a code, 1.12 codes | 0.309, 1.27 | 0.452, 1.08 | | characterisation of the schematic in the model bench (`signoff sim` model of this release) |
-| Proportional switch charge-equivalent delay, worst over pgain | 0.56 ns | 0.69 ns | 0.44 ns | at most 1.5 ns (project row) | sign-off run, prop bench, schematic |
-| Proportional switch mean with bb toggling, worst over pgain | 19.8 nA | 18.1 nA | 22.6 nA | at most 27 nA (project row) | sign-off run, prop bench, schematic |
-| Proportional switch static mean, worst over pgain | 9.1 nA | 24.2 nA | 7.5 nA | at most 27 nA (project row bias_prop_mean) | sign-off run, bias bench, schematic |
-| Proportional switch, a gear change (0 to 160, 24, 8, 4) settled within 7% | 27.4 ns | 27.7 ns | 27.4 ns | at most 10 ns (project row) | sign-off run, gear bench, schematic |
-| Detector offset and hysteresis (flip points, the loop's edges at the pins) | 0.64 and 1.07 ps | 4.54 and 1.76 ps | -2.10 and 0.68 ps | offset within ±15 ps | characterisation in the model and loop benches, schematic, sign-off run of 001ed30 |
-| Drift at fixed codes, best TC code | 0.11% (TC 11) | 0.88% (TC 5) | 0.73% (TC 13) | within ±2%, stretch ±1% | `signoff sim` drift of this release at tt, sign-off run at slow and fast, schematic |
-| Unit current slope at TC 0, 16 and 31 | -402, +278, +790 ppm/K | -492, +144, +627 | -208, +511, +1048 | about -400 to +800 ppm/K | `signoff sim` drift, schematic |
-| Output swing into 100 Ω differential, worst of TC 0, 16 and 31 | 380.5 mV | 324.7 mV | 436.5 mV | at least 300 mV | `signoff sim` outbuf, schematic |
-| Output duty at 3.2 GHz, and its 3σ range over 20 mismatch samples | 50.0%, 48.07 to 52.13% | 50.0%, 47.52 to 52.60% | 50.0%, 48.48 to 51.76% | 47 to 53% | `signoff sim` outbuf, schematic |
-| Output buffer power, ring power | 11.5 and 15.0 mW | 9.9 and 14.4 mW | 13.5 and 15.9 mW | | `signoff sim` outbuf, schematic |
-| Band-search count errors | 0 | 0 | 0 | 0 (project row) | `signoff sim` divider, schematic |
-| First divided edge after the divider's release, and its spread over one ÷4 period | 3.44 and 1.09 ns | 3.51 and 1.09 ns | 3.39 and 1.09 ns | | `signoff sim` divider, schematic |
-| Cold start, worst over M, closing phase and residual | 6.026 µs | 6.055 µs | 6.015 µs | at most 10 µs | model, sign-off run of 001ed30 |
-| Dither in tracking, worst over M = 5 to 8 and the lock point | 8.72 ps | 9.55 ps | 8.77 ps | at most 10 ps | model, sign-off run of 001ed30 |
-| Lock from the four starts (±200 ps, ±8 LSB), worst over M | 32 cycles | 33 cycles | 34 cycles | | model, sign-off run of 001ed30 |
-| Random jitter, 10 kHz to 50 MHz at 3.2 GHz | 7.51 ps rms, one loss of lock flagged | | | at most 8 ps, stretch 5 ps | model driven by the schematic's estimated noise, sign-off run of 001ed30 (6.42 ps in the run of b7623be; pending row jitter_estimate_spread); the group table below is from b7623be |
-| Jitter runs: tracking bandwidth, largest phase error, losses of lock | 7.62 MHz, 72.1 ps, 1 | | | bandwidth about 4 MHz | model driven by the schematic's estimated noise, sign-off run of 001ed30 |
-| Detector static phase error with the loop's edges, and its 3σ range over 30 samples at tt | 0.64 ps, -8.01 to 10.28 ps (σ 3.05 ps) | 4.54 ps | -2.10 ps | within ±15 ps | detector bench, schematic, sign-off run of 001ed30 |
+| Ring, lowest band bottom and highest band top | 0.997 and 5.093 GHz | 0.850 and 4.065 GHz | 1.216 and 6.360 GHz | at most 2.0, at least 3.2 and at most 7.0 GHz | ring bench, sign-off run of 636604c, schematic |
+| Worst band overlap, highest npn13G2 VCE | 97.90%, 1.380 V | 97.94%, 1.233 V | 97.97%, 1.457 V | at least 30%, at most 1.6 V | ring bench, sign-off run of 636604c, schematic |
+| Free-running f(TM) at integral mid, TM 0 and 255 | 1.274 and 4.618 GHz | 1.081 and 3.720 GHz | 1.557 and 5.774 GHz | | model bench's characterisation, sign-off run of 636604c, schematic |
+| Ring gain at the summing node | 13.11 MHz per unit | 10.35 | 16.53 | | model bench's characterisation, sign-off run of 636604c, schematic |
+| Integral DAC step, 11-bit LSB | 0.323 MHz (47.6 nA) | 0.269 MHz (43.3 nA) | 0.389 MHz (53.8 nA) | | model bench's characterisation, sign-off run of 636604c, schematic |
+| Integral DAC worst DNL and INL | -0.116 and 0.119 LSB | -0.141 and -0.181 | -0.114 and 0.101 | | dac bench, sign-off run of 636604c, schematic |
+| Integral DAC, neighbouring codes alternating every 10 ns, worst mean error | 0.057 LSB | 0.061 LSB | 0.104 LSB | at most 0.25 LSB (project row) | dac bench, sign-off run of 636604c, schematic |
+| Integral DAC, carry step settled within 0.25 LSB | 1.47 ns | 3.16 ns | 1.17 ns | at most 2 ns (project row) | dac bench, sign-off run of 636604c, schematic |
+| Proportional step, always-on share | 0.373 MHz a code, 1.12 codes | 0.309, 1.27 | 0.452, 1.08 | | model bench's characterisation, sign-off run of 636604c, schematic |
+| Proportional switch charge-equivalent delay, worst over pgain | 0.70 ns | 0.86 ns | 0.55 ns | at most 1.5 ns (project row) | prop bench, sign-off run of 636604c, schematic |
+| Proportional switch mean with bb toggling, worst over pgain | 8.8 nA | 8.5 nA | 9.6 nA | at most 27 nA (project row) | prop bench, sign-off run of 636604c, schematic |
+| Proportional switch static mean, worst over pgain | 9.1 nA | 24.2 nA | 7.5 nA | at most 27 nA (project row bias_prop_mean) | bias bench, sign-off run of 636604c, schematic |
+| Proportional switch, a gear change (0 to 160, 24, 8, 4) settled within 7% | 27.5 ns | 27.8 ns | 27.3 ns | at most 10 ns (project row) | gear bench, sign-off run of 636604c, schematic |
+| Detector offset and hysteresis (flip points, the loop's edges at the pins) | 0.64 and 1.07 ps | 4.54 and 1.76 ps | -2.10 and 0.68 ps | offset within ±15 ps | characterisation in the model and loop benches, schematic, sign-off run of 636604c |
+| Drift at fixed codes, best TC code | 0.11% (TC 11) | 0.88% (TC 5) | 0.73% (TC 13) | within ±2%, stretch ±1% | drift bench, sign-off run of 636604c, schematic |
+| Unit current slope at TC 0, 16 and 31 | -402, +278, +790 ppm/K | -492, +143, +626 | -208, +511, +1047 | about -400 to +800 ppm/K | drift bench, sign-off run of 636604c, schematic |
+| Output swing into 100 Ω differential, worst of TC 0, 16 and 31 | 380.5 mV | 324.7 mV | 436.5 mV | at least 300 mV | outbuf bench, sign-off run of 636604c, schematic |
+| Output duty at 3.2 GHz, and its 3σ range over 20 mismatch samples | 50.0%, 48.06 to 52.14% | 50.0%, 47.52 to 52.60% | 50.0%, 48.48 to 51.76% | 47 to 53% | outbuf bench, sign-off run of 636604c, schematic |
+| Output buffer power, ring power | 11.5 and 15.0 mW | 9.9 and 14.4 mW | 13.6 and 15.9 mW | | outbuf bench, sign-off run of 636604c, schematic |
+| Band-search count errors | 0 | 0 | 0 | 0 (project row) | divider bench, sign-off run of 636604c, schematic |
+| First divided edge after the divider's release, and its spread over one ÷4 period | 3.49 and 1.09 ns | 3.58 and 1.09 ns | 3.43 and 1.09 ns | | divider bench, sign-off run of 636604c, schematic |
+| Cold start, worst over M, closing phase and residual | 6.026 µs | 6.055 µs | 6.015 µs | at most 10 µs | model, sign-off run of 636604c |
+| Dither in tracking, worst over M = 5 to 8 and the lock point | 8.72 ps | 9.55 ps | 8.77 ps | at most 10 ps | model, sign-off run of 636604c |
+| Lock from the four starts (±200 ps, ±8 LSB), worst over M | 32 cycles | 33 cycles | 34 cycles | | model, sign-off run of 636604c |
+| Random jitter, 10 kHz to 50 MHz at 3.2 GHz | 7.85 ps rms, two losses of lock flagged | | | at most 8 ps, stretch 5 ps | model driven by the schematic's estimated noise, sign-off run of 636604c (7.51 ps in that of 001ed30 with the single kicked run, 6.42 ps in that of b7623be; pending row jitter_estimate_spread); the group table below is from b7623be |
+| Jitter runs: tracking bandwidth, largest phase error, losses of lock | 7.10 MHz, 79.8 ps, 2 | | | bandwidth about 4 MHz | model driven by the schematic's estimated noise, sign-off run of 636604c |
+| Detector static phase error with the loop's edges, and its 3σ range over 30 samples at tt | 0.64 ps, -8.03 to 10.31 ps (σ 3.06 ps) | 4.54 ps | -2.10 ps | within ±15 ps | detector bench, schematic, sign-off run of 636604c |
 | Logic bench failing checks | 0 of 1433 in 191 cases | | | 0 | `signoff sim` logic (Icarus and cocotb around the model) |
 | Lock in track mode from the presets, worst | 9 cycles | | | | model, `signoff sim` logic |
 | Logic outputs unknown after reset | 0 | | | 0 | `signoff sim` reset (Icarus) |
@@ -294,40 +294,40 @@ from time zero as in the circuit.
 
 | Figure | tt | slow | fast | Specification | Run |
 |---|---|---|---|---|---|
-| Band; open-loop chain, settling-deck and whole-loop lock code | TM 155; 1029.29, 1037.71, 1039.33 | TM 209; 1022.17, 1035.43, 1033.23 | TM 108; 1009.55, 1016.01, 1017.42 | | loop bench |
-| Whole loop against the chain at the probe's code | -0.102% | -0.092% | -0.094% | | probe and chain runs |
-| Run in lock: start code and phase, against the window's mean | 1039, +0.77 ps; 1039.90, +1.11 ps | 1033, +4.84 ps; 1034.20, +9.15 ps | 1017, -1.83 ps; 1017.50, -2.36 ps | within 1 code and 3 ps | transistor run, schematic |
-| Settled start: first cycle against a later one at the same code and decision | -10.6 nA, settled | no later cycle at code 1033 | -3.4 nA, settled | within half an integral LSB (23.8, 21.6 and 26.9 nA) | transistor run, schematic |
-| Detector's decision point, mean phase of the settling run over its last 8 cycles | +0.64, +4.04 ps | +4.54, +10.26 ps | -2.10, +0.82 ps | | detector fixture and settling run |
-| Code at which the transistor run sat, and the model's | 1040.12 (1038.80) | 1036.15 (1033.22) | 1017.47 (1017.37) | | transistor run, schematic |
-| Cycles to lock from the worst start | 29 (model 36) | 35 (model 33) | 32 (model 23) | at most 40 | settling run |
+| Band; open-loop chain, settling-deck and whole-loop lock code | TM 155; 1029.30, 1037.71, 1039.32 | TM 209; 1022.18, 1035.39, 1036.73 | TM 108; 1009.63, 1015.96, 1017.40 | | loop bench |
+| Whole loop against the chain at the probe's code | -0.102% | -0.121% | -0.093% | | probe and chain runs |
+| Run in lock: start code and phase, against the window's mean | 1039, +0.77 ps; 1039.90, +1.18 ps | 1037, +4.70 ps; 1037.00, +3.72 ps | 1017, -1.84 ps; 1017.50, -2.36 ps | within 1 code and 3 ps | transistor run, schematic |
+| Settled start: first cycle against a later one at the same code and decision | -10.6 nA, settled | -3.9 nA, settled | -3.4 nA, settled | within half an integral LSB (23.8, 21.6 and 26.9 nA) | transistor run, schematic |
+| Detector's decision point, mean phase of the settling run over its last 8 cycles | +0.64, +4.23 ps | +4.54, +9.91 ps | -2.10, +0.42 ps | | detector fixture and settling run |
+| Code at which the transistor run sat, and the model's | 1040.13 (1038.80) | 1036.18 (1036.70) | 1017.46 (1017.36) | | transistor run, schematic |
+| Cycles to lock from the worst start | 29 (model 32) | 35 (model 33) | 31 (model 25) | at most 40 | settling run |
 | Lock drops after the first lock, settling run and run in lock | 0 (0 and 0) | 1 (0 and 1) | 0 (0 and 0) | 0 | settling run and transistor run |
-| Peak phase error against the model | 4.3% | 6.8% | 36.0% | within 20% | settling run against the model |
-| Settling time against the model | 4.5% | 13.6% | 170% | within 20% | settling run against the model |
+| Peak phase error against the model | 4.8% | 6.5% | 35.7% | within 20% | settling run against the model |
+| Settling time against the model | 4.5% | 19.0% | 91.7% | within 20% | settling run against the model |
 | Cycles with a wrong divided count | 0 of 20 | 0 of 10 | 0 of 10 | 0 (project row) | transistor run, schematic |
-| Cycle pairs whose phase moved against the decision | 5 | 2 | 0 | 0 (project row) | transistor run, schematic |
+| Cycle pairs whose phase moved against the decision | 5 | 3 | 0 | 0 (project row) | transistor run, schematic |
 | Highest npn13G2 VCE | 1.351 V | 1.276 V | 1.430 V | at most 1.6 V | transistor run, schematic |
 | Power from both supplies | 36.42 mW | 32.55 mW | 41.77 mW | at most 40 mW at tt | transistor run, schematic |
-| TIE at the pads over 16 cycles in tracking at the model's worst lock point | 7.33 ps (model 6.34 ps) | | | at most 10 ps | transistor run at tt, 50 steps a ring cycle |
+| TIE at the pads over 16 cycles in tracking at the model's worst lock point | 7.36 ps (model 6.33 ps) | | | at most 10 ps | transistor run at tt, 50 steps a ring cycle |
 
-Every figure in the table comes from the loop bench of the sign-off run of 001ed30 on a clean clone, on the
-schematic. The chain runs within 0.1% of the whole loop at every corner, so the probe's correction to
-the lock code is 7.9 to 11.1 codes and one chain run refines it. At tt and fast the run in lock
-starts within a code and 3 ps of its window's mean and shows a settled start, and at tt the 16-cycle
-dither window reads 7.33 ps of TIE at the pads, within the 10 ps of row dither. At slow the lock code
-came out 3 codes below where the loop sat (1033.23 against 1036.15), the run slewed up with bb held
-and took one drop, and no later cycle held its start code (pending rows lock_held and
-settled_start). The ring slows by about 0.03% over its first 50 ns from the operating point, in the
-bare chain as in the loop, and the probe reads it from 20 to 36 ns (doc/failures.rst).
+Every figure in the table comes from the loop bench of the sign-off run of 636604c on a clean clone, on the
+schematic. The chain runs within 0.13% of the whole loop at every corner, so the probe's correction to
+the lock code is 7.8 to 14.6 codes, and the chain run at the code that the previous run's offset
+predicted gave the last step at each corner (codes 1039, 1036 and 1017). At every corner the run in
+lock starts within a code and 3 ps of its window's mean and shows a settled start, and at tt the
+16-cycle dither window reads 7.36 ps of TIE at the pads, within the 10 ps of row dither. At slow,
+where the run now waits 55 ns for the ring, it started at code 1037 where the loop sat at 1036.18,
+and one detector run of more than three cycles counts as a drop while its phase stayed between +0.45
+and +7.44 ps (pending row lock_held).
 
-The settling runs' fb is a source fitted to the divider's output stage, so they now lock in 29, 35
-and 32 cycles and agree with the model within 20% at tt and slow, not at fast (pending rows
-model_peak_error and model_settling). They sit 3.4, 5.7 and 2.9 ps later than the detector's decision
-point over their last eight cycles, because the ideal source takes no kick back from the detector's
-input buffer; the transistor runs in lock, whose fb leaves the divider itself, sit at +1.11, +9.15
-(slewing) and -2.36 ps against +0.64, +4.54 and -2.10 ps. At tt the run in lock moved the phase
-against the decision in 5 cycle pairs while it dithered between -1.6 and +5.1 ps, with no drop and no
-wrong count.
+The settling runs lock in 29, 35 and 31 cycles and agree with the model within 20% at tt and slow,
+not at fast (pending rows model_peak_error and model_settling). The loop bench's model now takes its
+band and steps from the chain, and its lock from the worst start reads 32, 33 and 25 cycles (36, 33
+and 23 in the run of 001ed30). The settling runs sit 3.6, 5.4 and 2.5 ps later than the detector's decision point over
+their last eight cycles, because the ideal source takes no kick back from the detector's input
+buffer; the transistor runs in lock, whose fb leaves the divider itself, sit at +1.18, +3.72 and -2.36
+ps against +0.64, +4.54 and -2.10 ps. At tt the run in lock moved the phase against the decision in 5
+cycle pairs while it dithered between -1.6 and +5.2 ps, with no drop and no wrong count.
 
 The lock transients below come from the loop bench folders of that run (`make plots`), with the
 transistor run started in lock in the right-hand panels of each.
@@ -344,8 +344,11 @@ reference gate line, so the model, which takes each change as immediate, does no
 settling run within 20% at any corner.
 
 The `dither_fine` bench (`make dither-fine`, outside the sign-off) runs the same window at tt at 200
-steps a ring cycle, where the loop bench takes 50. At about four times the run's 2871 s of CPU it has
-not been run yet, so the two figures are not compared (pending row dither_fine).
+steps a ring cycle, where the loop bench takes 50. Run once with its probe at 50 steps (3c19dc3), it
+started at the loop bench's code 1039, but at 200 steps the ring runs about 0.1% faster, so the run
+slewed to a lock point of 1029.78 and its 37.89 ps of TIE is no dither figure (doc/failures.rst). It
+now takes its probe at 200 steps as well, about 8,700 s of CPU in all, and has not been run so
+(pending row dither_fine).
 
 ## CI times
 
@@ -361,72 +364,91 @@ analysis runs on KLU, except the whole loop's operating point: Sparse 1.3 solved
 where KLU took 60 s, and KLU lost the first point of a run in lock after 100 s of gmin and source
 stepping. A deck that fails on KLU runs again on Sparse 1.3.
 
-CI within 75 minutes is not met. A `.ci/run` of 001ed30 on a clean clone with an empty HOME took
-7018 s (117 minutes), within CI's 120 but 42 minutes over its 75, with 48,892 s of ngspice CPU: the
-spec check took 5934 s and the fault runs 1030 s, with 3 of 3 faults caught, and it ended SIGNOFF
-OPEN with 29 of 39 specification items met. The run of 05cddc0 took 7507 s with 53,050 s of CPU.
-The settling runs' fb is now a source fitted to the divider's output stage at its corner, which
-brought them from 3416, 3306 and 3566 s to 1272, 1214 and 1232 s at tt, slow and fast. Read in
-`signoff sim` runs of the loop bench alone, the same runs took 1093, 1071 and 1094 s and the bench
-4881 and 4127 s at tt and slow, against 5777 and 4972 s in the sign-off run, so eight benches at
-once on eight cores cost some 15% more CPU for the same decks. The longest bench's serial path is the
-loop bench at tt: characterisation and open-loop chain runs, the probe (3.7 reference cycles, 367 s
-in the `signoff sim` run), then the run in lock of 23 reference cycles from its operating point
-(2998 s with its operating points), with the settling run beside it. The loop benches ended 76
-minutes into the run, and the prop bench, whose rows follow the locked rows, started behind them and
-ended the spec check. CPU by bench and corner (`python3 tools/cpu_table.py build/signoff/chetrim`;
-the loop and model benches include their characterisations):
+CI within 75 minutes is not met, by 5 minutes. A `.ci/run` of 636604c on a clean clone with an empty
+HOME took 4789 s (80 minutes), within CI's 120, with 33,869 s of ngspice CPU: the spec check took
+4129 s and the fault runs 626 s, with 3 of 3 faults caught, and it ended SIGNOFF OPEN with 29 of 39
+specification items met. The run of 001ed30 took 7018 s (117 minutes) with 48,892 s of CPU. The
+longest bench's serial path is the loop bench at tt: the chain's run at its starting code, then the
+probe (3.7 reference cycles) beside the chain's wide runs and the characterisation, a chain run at the
+predicted code beside the probe, and the run in lock of 23 reference cycles (2828 s of CPU with its
+probe and operating points). Its run in lock started 18 minutes into the run and the loop benches
+ended at 50 minutes. The project's own rows come after the locked ones, so the gear, prop, dac and
+bias benches started at 56 minutes and ended the spec check at 69, and the bandgap fault's model
+benches took the last 10 minutes. CPU by bench and corner (`python3 tools/cpu_table.py
+build/signoff/chetrim`; the loop and model benches include their characterisations):
 
-| Phase | Bench | tt | slow | fast | Total |
-|---|---|---|---|---|---|
-| spec | loop | 5766 | 4957 | 6266 | 16989 |
-| spec | divider | 1213 | 2606 | 1344 | 5163 |
-| spec | prop | 1638 | 1045 | 2412 | 5095 |
-| spec | model | 1931 | 900 | 997 | 3828 |
-| faults | bandgap_weak_kick |  |  |  | 3637 (3637 without a corner) |
-| spec | drift | 806 | 1137 | 940 | 2884 |
-| spec | ring | 779 | 716 | 1133 | 2629 |
-| spec | gear | 777 | 494 | 1205 | 2476 |
-| spec | outbuf | 606 (20 samples) | 883 (20 samples) | 741 (20 samples) | 2230 |
-| spec | detector | 1405 (30 samples) | 84 | 90 | 1579 |
-| spec | dac | 493 | 515 | 500 | 1508 |
-| spec | bias | 79 | 312 | 68 | 458 |
-| faults | prop_companion_full |  |  |  | 416 (416 without a corner) |
-| | all | | | | 48892 |
+| Phase | Bench | tt | slow | fast | Total | Run of 001ed30 |
+|---|---|---|---|---|---|---|
+| spec | loop | 4429 | 4289 | 4333 | 13052 | 16989 |
+| spec | model | 1333 | 814 | 939 | 3086 | 3828 |
+| faults | bandgap_weak_kick |  |  |  | 3044 | 3637 |
+| spec | divider | 805 | 917 | 896 | 2618 | 5163 |
+| spec | prop | 787 | 493 | 1196 | 2476 | 5095 |
+| spec | drift | 589 | 706 | 699 | 1994 | 2884 |
+| spec | outbuf | 447 (20 samples) | 714 (20 samples) | 594 (20 samples) | 1755 | 2230 |
+| spec | ring | 461 | 449 | 668 | 1578 | 2629 |
+| spec | gear | 460 | 299 | 682 | 1440 | 2476 |
+| spec | detector | 1134 (30 samples) | 80 | 71 | 1284 | 1579 |
+| spec | dac | 245 | 282 | 282 | 808 | 1508 |
+| spec | bias | 71 | 249 | 64 | 384 | 458 |
+| faults | prop_companion_full |  |  |  | 350 | 416 |
+| | all | | | | 33869 | 48892 |
 
-At 48,892 s of CPU no packing on 8 cores comes under 102 minutes, so a run within 75 minutes needs
-about 30% less CPU again, and the loop bench at tt alone is about 60 minutes of serial path; neither
-is built (pending row ci_time).
+At 33,869 s of CPU no packing on 8 cores comes under 71 minutes, and the spec check alone holds
+30,475 s, so a run within 75 minutes needs its queue to start the project's benches beside the
+loop's, or about another 10% off the CPU (pending row ci_time).
+
+### Cuts in this release
+
+Every row, corner and sample is run as before. Each cut below names the figure it moved, from the two
+sign-off runs.
+
+- Loop bench: the chain's search starts at the band and code where the last sign-off run found it
+  (4 chain runs a corner where there were 7 to 9), the characterisation takes its band, integral step
+  and summing node from the chain in place of five ring runs across TM, the settling run takes
+  40 ps steps in place of 20 (929, 986 and 1003 s against 1105, 994 and 1048 s), and the probe starts
+  beside the wide runs and the characterisation. At slow the probe and the run in lock wait 55 ns for
+  the ring, which cost about 700 s there and gave the settled start.
+- Model bench: the impulse sensitivity from one settled start and four kick groups of the ring alone
+  (200 s of CPU against 728 s), and the noise runs beside the groups. Random jitter moved from 7.51 to
+  7.85 ps through the kicks' phases (doc/failures.rst).
+- Divider bench: the bandgap's two output copies at its solution in place of the whole bandgap, fmax
+  runs as long as their check reads, 50 steps an input cycle, and slow's fmax search from 9.875 GHz.
+  Every row's figure is as before; the divider's power fell by 0.27%.
+- Prop and gear benches: the bandgap's four used outputs as current sources at its solution, and the
+  static lines from sources. The mean with bb toggling fell from 19.8 to 8.8 nA at tt, since the
+  bandgap's release no longer drifts the summing node (doc/failures.rst).
+- Drift bench: the TC search starts at each corner's best code and its nearest (9 ring runs a corner
+  where there were 12 to 15); every figure is as before.
+- Ring bench: a 3 ns settle and eight cycles at the corner's highest gain, 51 steps a cycle, and a
+  check that the periods in the window agree within 2%. Its frequencies rose by 0.1 to 0.35%.
+- Outbuf bench: a mismatch sample's search run reads from 1.5 ns, scaled by each corner's measured
+  early drift; the final runs are as before.
+- Detector bench: one clock-lead run serves both flip searches, and the power-up takes 1.2 µs at tt
+  and fast (2 µs at slow), at least twice the bias start-up.
+- DAC bench: TM stays at 153 in every deck, so the coarse DAC's cells of one level are merged with
+  their lines; every figure is as before.
+
+The paragraphs below describe cuts of earlier releases; where they differ from the list above, the
+list stands.
+
+### Earlier cuts
 
 The integral DAC keeps its twelve-transistor drive: drives of eight and ten transistors settled carries
 later at tt (doc/failures.rst). The bias bench's integral points at slow start in gmin stepping, where
 plain Newton failed on every point (434 s to 219 s, the same figures).
 
 The transient's cost is device evaluation, and the DACs', switch's and dividers' MOS are most of every
-whole-loop deck: a reference cycle of the whole loop takes about 100 to 150 s of CPU, so each corner's run
-in lock with its probe and operating points is about 1900 to 2700 s in series. Above the spec check,
-the bandgap fault reruns the model bench at every corner, and its run at tt is the longest. A run
-within 75 minutes needs about a third less CPU again, which is not built.
-
-The model bench at tt is as long as the jitter estimate's chain, whose kicked run takes 9 to 13
-minutes alone. That run starts as soon as the characterisation has the tuning curve and the integral
-step, from the characterisation's own bandgap hold, so it goes on beside the rest of the
-characterisation and the model's cold start, dither and preset runs. The jitter figures are printed
-after the model's. The eight bias points, the tail noise and the DAC currents then run side by side,
-four at a time, and the six time-domain runs go in two rounds of three processes. The
-characterisation's two flip-point searches also run side by side. With two ngspice runs at a time,
-a `signoff sim` model run at tt took 1500 s, against 1772 s with the chain in series, and printed
-every figure the same apart from the CPU times. Its kicked run waited 160 s for one of the two slots
-behind the characterisation's own runs.
+whole-loop deck: a reference cycle of the whole loop takes about 100 to 150 s of CPU.
 
 Every ngspice run adds its name and CPU time to `cpu.txt` in its run folder. The ring, outbuf and
 detector benches were costed from those files in `signoff sim` runs, each run twice, with the code
-of this release and with the code before its last change (ring time step, outbuf sample start,
+of that release and with the code before its last change (ring time step, outbuf sample start,
 detector sample without its clock run). The machine was shared with other runs, and a deck run twice
 here read up to 13% apart (32% for the ring at fast, whose decks are unchanged, while a sign-off
 ran beside it), so the time points are given as well.
 
-| Bench, at tt, slow and fast | Before | This release | Runs |
+| Bench, at tt, slow and fast | Before | After | Runs |
 |---|---|---|---|
 | ring, 33 runs | 1758, 1901 and 2093 s, 59,035 time points at each corner | 1556, 1637 and 2764 s, 48,253, 40,261 and 59,035 time points | `signoff sim` ring --corner tt,slow,fast |
 | outbuf, a mismatch sample (mean of samples 1 to 3) | 118, 136 and 184 s, 3810 time points | 90, 99 and 97 s, 1883 time points | `signoff sim` outbuf --corner tt,slow,fast --samples 3 |
@@ -508,7 +530,7 @@ bench takes its time step at tt from the highest gain at TM 150 over every TC co
 There drift_pct moved from 0.1023 to 0.1069%, with the same codes run. At slow the same cut moved it
 by 0.014 points, so slow and fast keep their decks.
 
-| Runs, at tt, slow and fast | Before | This release | Runs |
+| Runs, at tt, slow and fast | Before | After | Runs |
 |---|---|---|---|
 | ring bench | 1556, 1637 and 2764 s (33 pairs) | 770, 660 and 1339 s (15 pairs) | `signoff sim` ring --corner tt,slow,fast |
 | characterisation, five ring runs (taken back, see above) | 573, 619 and 688 s | 455, 418 and 586 s | model bench of the e41598f run, and the same runs with each corner's step |
@@ -541,8 +563,8 @@ ngspice each):
 
     make drift-bands
 
-The loop bench's dither window at tt at 200 steps a ring cycle, which the sign-off does not run
-(not run yet, about four times the loop bench's 2871 s of CPU for its run in lock):
+The loop bench's dither window at tt at 200 steps a ring cycle, probe included, which the sign-off
+does not run (about 8,700 s of CPU in series, not yet run with its probe at 200 steps):
 
     make dither-fine
 
