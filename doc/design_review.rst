@@ -486,7 +486,8 @@ every corner against the landed benches and blocks. The plan was fixed for each.
        probe.
      - Loop bench: ``lock_code`` prints the chain and the whole loop side by side at the probe's code
        and each correction; one correction from a chain run at each corner (codes 1039, 1036 and
-       1017), the run that the previous run's offset predicted and that went beside the probe, sign-off run of 636604c.
+       1017), at tt and fast the run that the previous run's offset predicted beside the probe, at slow
+       one more after the predicted code fell one off, sign-off run of 636604c.
    * - 50
      - A check of the latch's held values cannot fail, and a start exactly at the decision point is a
        tie.

@@ -312,8 +312,9 @@ from time zero as in the circuit.
 
 Every figure in the table comes from the loop bench of the sign-off run of 636604c on a clean clone, on the
 schematic. The chain runs within 0.13% of the whole loop at every corner, so the probe's correction to
-the lock code is 7.8 to 14.6 codes, and the chain run at the code that the previous run's offset
-predicted gave the last step at each corner (codes 1039, 1036 and 1017). At every corner the run in
+the lock code is 7.8 to 14.6 codes. The chain run at the code that the previous run's offset
+predicted gave the last step at tt and fast (codes 1039 and 1017); at slow it fell one code off
+(1037), and one more chain run at 1036 gave it. At every corner the run in
 lock starts within a code and 3 ps of its window's mean and shows a settled start, and at tt the
 16-cycle dither window reads 7.36 ps of TIE at the pads, within the 10 ps of row dither. At slow,
 where the run now waits 55 ns for the ring, it started at code 1037 where the loop sat at 1036.18,
@@ -371,8 +372,8 @@ specification items met. The run of 001ed30 took 7018 s (117 minutes) with 48,89
 longest bench's serial path is the loop bench at tt: the chain's run at its starting code, then the
 probe (3.7 reference cycles) beside the chain's wide runs and the characterisation, a chain run at the
 predicted code beside the probe, and the run in lock of 23 reference cycles (2828 s of CPU with its
-probe and operating points). Its run in lock started 18 minutes into the run and the loop benches
-ended at 50 minutes. The project's own rows come after the locked ones, so the gear, prop, dac and
+probe and operating points). Its run in lock started 18 minutes into the spec check and the loop
+benches ended at 50 minutes. The project's own rows come after the locked ones, so the gear, prop, dac and
 bias benches started at 56 minutes and ended the spec check at 69, and the bandgap fault's model
 benches took the last 10 minutes. CPU by bench and corner (`python3 tools/cpu_table.py
 build/signoff/chetrim`; the loop and model benches include their characterisations):
@@ -404,9 +405,9 @@ Every row, corner and sample is run as before. Each cut below names the figure i
 sign-off runs.
 
 - Loop bench: the chain's search starts at the band and code where the last sign-off run found it
-  (4 chain runs a corner where there were 7 to 9), the characterisation takes its band, integral step
+  (4 chain runs at tt and fast and 5 at slow, where there were 7 to 9), the characterisation takes its band, integral step
   and summing node from the chain in place of five ring runs across TM, the settling run takes
-  40 ps steps in place of 20 (929, 986 and 1003 s against 1105, 994 and 1048 s), and the probe starts
+  40 ps steps in place of 20 (797, 796 and 854 s of CPU against 1105, 994 and 1048 s), and the probe starts
   beside the wide runs and the characterisation. At slow the probe and the run in lock wait 55 ns for
   the ring, which cost about 700 s there and gave the settled start.
 - Model bench: the impulse sensitivity from one settled start and four kick groups of the ring alone
