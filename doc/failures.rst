@@ -863,7 +863,8 @@ The ring slows for 50 ns after the operating point
    bench found its bias 0.7% high at the start for a load at 0.42 V, settling over about 30 ns. A hold
    of the bandgap's core alone is not yet tried in the chain and the loop. At slow the run in lock now
    waits 55 ns for the ring (20 ns at tt and fast), and the probe reads the ring from 55 to 71 ns,
-   which costs about 700 s of CPU at slow.
+   which cost 528 s of CPU at slow in the sign-off run of 636604c, where the run started at code 1037
+   and +4.70 ps against its window's mean of 1037.00 and +3.72 ps, settled.
 
 The prop bench's mean read the bandgap's release
    The prop and gear decks held the bandgap at its lone solution by ``.ic`` and let it go at the

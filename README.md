@@ -409,7 +409,7 @@ sign-off runs.
   and summing node from the chain in place of five ring runs across TM, the settling run takes
   40 ps steps in place of 20 (797, 796 and 854 s of CPU against 1105, 994 and 1048 s), and the probe starts
   beside the wide runs and the characterisation. At slow the probe and the run in lock wait 55 ns for
-  the ring, which cost about 700 s there and gave the settled start.
+  the ring, which cost about 530 s there (probe and run in lock) and gave the settled start.
 - Model bench: the impulse sensitivity from one settled start and four kick groups of the ring alone
   (200 s of CPU against 728 s), and the noise runs beside the groups. Random jitter moved from 7.51 to
   7.85 ps through the kicks' phases (doc/failures.rst).
