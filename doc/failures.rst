@@ -854,14 +854,13 @@ The ring slows for 50 ns after the operating point
    cause: a chain started with every npn13G2 thermal node at its value extrapolated for oscillation
    fell alike, and the resistors carry no thermal rise. The node that moves with it is the ring's own
    10 uA bias input i_ring, the diode XMI with the gates of the buffer tails (XMBD, XMBO) and of the VBE
-   reference's collector mirror on it. The ring's start lifts it by 1.5 mV within 4 ns, and it then
-   falls 2.9 mV from 4 to 39 ns with a time constant near 10 ns (chain at tt, TM 155, code 1029), while
-   the bandgap's other outputs, the tail gate and the summing node hold; the lift bias (bias_u) and the
-   VBE reference (vbe_col) follow it by a few tenths of a mV. A likely source is the bandgap's hold:
-   with the node between each output mirror and its cascode held at the lone solution, taken with the
-   outputs at 0.6 V, the cascode alone sets the output current at the initial point, and the divider
-   bench found its bias 0.7% high at the start for a load at 0.42 V, settling over about 30 ns. A hold
-   of the bandgap's core alone is not yet tried in the chain and the loop. At slow the run in lock now
+   reference's collector mirror on it. When the ring starts, the two buffer tails' mean level rises by
+   55 mV (0.644 to 0.700 V), and their gate-drain capacitance lifts i_ring by 3 mV within 4 ns. It then
+   falls back towards its operating point (0.50125 V) with a time constant near 10 ns, 0.50432,
+   0.50262, 0.50186 and 0.50142 V over 4 to 39 ns, while the bandgap's current into it holds at
+   10.057 uA within 0.01% (chain at tt, TM 155, code 1029, with a 1 ohm sense in that output), so the
+   bandgap's hold is not the cause. The lift bias (bias_u) and the VBE reference (vbe_col) follow it by
+   a few tenths of a mV, and the tail gate and the summing node hold. At slow the run in lock now
    waits 55 ns for the ring (20 ns at tt and fast), and the probe reads the ring from 55 to 71 ns,
    which cost 528 s of CPU at slow in the sign-off run of 636604c, where the run started at code 1037
    and +4.70 ps against its window's mean of 1037.00 and +3.72 ps, settled.
