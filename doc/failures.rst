@@ -863,7 +863,11 @@ The ring slows for 50 ns after the operating point
    a few tenths of a mV, and the tail gate and the summing node hold. At slow the run in lock now
    waits 55 ns for the ring (20 ns at tt and fast), and the probe reads the ring from 55 to 71 ns,
    which cost 528 s of CPU at slow in the sign-off run of 636604c, where the run started at code 1037
-   and +4.70 ps against its window's mean of 1037.00 and +3.72 ps, settled.
+   and +4.70 ps against its window's mean of 1037.00 and +3.72 ps, settled. The same chain started
+   with the two buffer tails held by ``.ic`` at their mean in oscillation (0.7005 and 0.6994 V) moved
+   i_ring by 0.2 mV in all and ran at 3.19740 to 3.19748 GHz from 18 to 42 ns, against 3.19821 to
+   3.19754 GHz without the hold, so a start with the tails at their oscillating level would let
+   every corner start at 20 ns. It is not yet in the benches.
 
 The prop bench's mean read the bandgap's release
    The prop and gear decks held the bandgap at its lone solution by ``.ic`` and let it go at the
