@@ -153,27 +153,16 @@ def coarse_held(netlist_text, tm=TM_HOLD):
     return text, counts
 
 
-def line_buffer(name, count):
-    """A kit buffer of count in parallel driving one line, its rows copied with m times the devices."""
-    text = (spice.pdk_root() / spice.KIT / spice.STDCELL_SPICE).read_text()
-    lines = netlist.logical_lines(text)
-    header = next(line.split() for line in lines if line.lower().split()[:2] == [".subckt", "sg13g2_buf_1"])
-    ports = dict(zip(header[2:], [name, f"{name}_in", "vddd", "0"]))
-    rows = []
-    for words in netlist.subckt_rows(text, "sg13g2_buf_1"):
-        nodes = len(netlist.element_nodes(words))
-        renamed = [ports.get(word, f"{name}_{word}") for word in words[1:1 + nodes]]
-        rows.append(" ".join(with_count([f"Xbuf_{name}_{words[0][1:]}"] + renamed + words[1 + nodes:], count)))
-    return "\n".join(rows)
-
-
 def line_drive(name, source, count=None):
-    """A code line from its source through the logic's input resistor and kit buffer, count of them merged."""
+    """A code line from its source through the logic's input resistor and kit buffer, count of them merged.
+
+    The merged lines drive count cells, so count kit buffers in parallel drive them.
+    """
+    drive = f"V{name} {name}_src 0 {source}\n"
     if count is None:
-        return f"V{name} {name}_src 0 {source}\nXR{name} {name}_src {name}_in 0 rppd w=1u l=3.9u\n" \
-               f"Xbuf_{name} {name} {name}_in vddd 0 sg13g2_buf_1"
-    return f"V{name} {name}_src 0 {source}\nXR{name} {name}_src {name}_in 0 rppd w=1u l=3.9u m={count}\n" \
-           + line_buffer(name, count)
+        return drive + f"XR{name} {name}_src {name}_in 0 rppd w=1u l=3.9u\nXbuf_{name} {name} {name}_in vddd 0 sg13g2_buf_1"
+    buffers = "\n".join(f"Xbuf_{name}_{k} {name} {name}_in vddd 0 sg13g2_buf_1" for k in range(count))
+    return drive + f"XR{name} {name}_src {name}_in 0 rppd w=1u l=3.9u m={count}\n" + buffers
 
 
 def deck(settings, rows, tag, start, probes, max_step=MAX_STEP):

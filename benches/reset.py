@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -48,6 +49,8 @@ def main():
         print("the testbench printed no count of unknown outputs", file=sys.stderr)
         return 1
     print(f"unknown_outputs = {int(found[0])}")
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in used):.1f}")
     return 0
 
 

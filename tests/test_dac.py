@@ -165,6 +165,5 @@ def test_line_drive_of_merged_cells_scales_the_buffer():
     rows = [line.split() for line in text.splitlines()]
     assert rows[0] == ["Vtmc0", "tmc0_src", "0", "pwl(0", "1.2)"]
     assert "m=9" in rows[1]
-    assert len(rows) == 6 and all("m=9" in words for words in rows[2:])
-    assert {words[1] for words in rows[2:]} == {"tmc0", "tmc0_net1"}
+    assert len(rows) == 11 and all(words[1:] == ["tmc0", "tmc0_in", "vddd", "0", "sg13g2_buf_1"] for words in rows[2:])
     assert dac.line_drive("it0", "0").endswith("Xbuf_it0 it0 it0_in vddd 0 sg13g2_buf_1")
