@@ -858,7 +858,8 @@ The ring slows for 50 ns after the operating point
    55 mV (0.644 to 0.700 V), and their gate-drain capacitance lifts i_ring by 3 mV within 4 ns. It then
    falls back towards its operating point (0.50125 V) with a time constant near 10 ns, 0.50432,
    0.50262, 0.50186 and 0.50142 V over 4 to 39 ns, while the bandgap's current into it holds at
-   10.057 uA within 0.01% (chain at tt, TM 155, code 1029, with a 1 ohm sense in that output), so the
+   10.057 uA within 0.01% (a copy of the chain's deck at tt, TM 155, code 1029, schematic, with a 1 ohm
+   sense in that output), so the
    bandgap's hold is not the cause. The lift bias (bias_u) and the VBE reference (vbe_col) follow it by
    a few tenths of a mV, and the tail gate and the summing node hold. At slow the run in lock now
    waits 55 ns for the ring (20 ns at tt and fast), and the probe reads the ring from 55 to 71 ns,
@@ -876,7 +877,7 @@ The prop bench's mean read the bandgap's release
    nearly alike at every pgain, against a static mean of 9.1 nA at tt on the bias bench. The decks now
    take the bandgap's four used outputs as current sources at that same solution and the static lines
    from sources, so the summing node holds within 0.5 uV/ns at pgain 3 to 24. The mean reads 8.8, 8.5
-   and 9.6 nA, the charge-equivalent delay rises by up to 0.05 ns at its first step, the gear change
+   and 9.6 nA (prop bench, sign-off run of 636604c, schematic), the charge-equivalent delay rises by up to 0.05 ns at its first step, the gear change
    still settles in 27.3 to 27.8 ns, and the two benches took 3,916 s of CPU against 7,571 s (sign-off
    runs of 636604c and 001ed30).
 
@@ -899,7 +900,19 @@ The dither window at 200 steps started from the 50-step probe slewed
    ring runs about 0.1% faster: the run's phase fell from -23.9 ps at its first cycle to -89.2 ps, its
    code from 1039 to a mean of 1035.8, and its lock point read 1029.78, 9.5 codes below the 50-step
    loop's 1039.33, so its 37.89 ps of TIE over the window is a slew, not dither (6074 s of CPU for
-   the run, `make dither-fine` of 3c19dc3). The trapezoidal rule lags an oscillator by about
+   the run, `make dither-fine` of 3c19dc3, schematic). The trapezoidal rule lags an oscillator by about
    (2*pi/N)^2/12 of its frequency at N steps a cycle, 0.13% at 50 and 0.01% at 200, close to the 0.1%.
    Every lock code of the loop bench is found at the step of the run that uses it, so the loop bench
    is consistent at 50 steps; the dither_fine bench takes its probe at 200 steps again.
+
+The divider bench's bias started 0.7% high
+   The divider deck held the bandgap by ``.ic`` at its lone solution, taken with every output at
+   0.6 V, while the divide-by-4's bias input sits near 0.42 V. With the node between each output mirror
+   and its cascode held, the cascode alone set the current at the initial point, 2.0319 against
+   2.0177 mA in the divider at tt, and the bias node then settled over about 30 ns, so the divider's
+   power read 0.27% high at every corner. The deck now carries only the bandgap's two output copies
+   for the chain, their gates held by sources at the bandgap's solution, and the power reads 5.213,
+   4.418 and 6.324 mW (divider bench, sign-off run of 636604c, schematic). The mode lines m0 and m1
+   stay kit tie cells: from ideal sources the chain divided by 8 at 10 GHz at slow where tie cells
+   give 9, so fmax there depends on their driver (pending row divider_mode_lines).
+

@@ -345,7 +345,7 @@ reference gate line, so the model, which takes each change as immediate, does no
 settling run within 20% at any corner.
 
 The `dither_fine` bench (`make dither-fine`, outside the sign-off) runs the same window at tt at 200
-steps a ring cycle, where the loop bench takes 50. Run once with its probe at 50 steps (3c19dc3), it
+steps a ring cycle, where the loop bench takes 50. Run once on the schematic with its probe at 50 steps (3c19dc3), it
 started at the loop bench's code 1039, but at 200 steps the ring runs about 0.1% faster, so the run
 slewed to a lock point of 1029.78 and its 37.89 ps of TIE is no dither figure (doc/failures.rst). It
 now takes its probe at 200 steps as well, about 8,700 s of CPU in all, and has not been run so
@@ -401,8 +401,9 @@ loop's, or about another 10% off the CPU (pending row ci_time).
 
 ### Cuts in this release
 
-Every row, corner and sample is run as before. Each cut below names the figure it moved, from the two
-sign-off runs.
+Every row, corner and sample is run as before. Each cut below names the figure it moved, from the
+sign-off runs of 636604c and 001ed30, on the schematic (random jitter from the model driven by the
+schematic's estimated noise).
 
 - Loop bench: the chain's search starts at the band and code where the last sign-off run found it
   (4 chain runs at tt and fast and 5 at slow, where there were 7 to 9), the characterisation takes its band, integral step
@@ -422,7 +423,8 @@ sign-off runs.
 - Drift bench: the TC search starts at each corner's best code and its nearest (9 ring runs a corner
   where there were 12 to 15); every figure is as before.
 - Ring bench: a 3 ns settle and eight cycles at the corner's highest gain, 51 steps a cycle, and a
-  check that the periods in the window agree within 2%. Its frequencies rose by 0.1 to 0.35%.
+  check that the periods in the window agree within 2%. Its frequencies rose by 0.1 to 0.35%, since
+  the window now sits earlier in the ring's start drift.
 - Outbuf bench: a mismatch sample's search run reads from 1.5 ns, scaled by each corner's measured
   early drift; the final runs are as before.
 - Detector bench: one clock-lead run serves both flip searches, and the power-up takes 1.2 µs at tt
