@@ -291,7 +291,7 @@ def widened(settings, open_loop, hold, fit_span=FIT_SPAN):
 
 def in_band(open_loop):
     """The chain's band for the loop's characterisation: its TM, mid-scale frequency, step and summing node."""
-    from chetrim.characterise import InBand
+    from chetrim.characterise import InBand  # characterise imports detector, which imports this module
     codes = sorted(open_loop.runs)
     sum_volts = float(np.interp(open_loop.lock_code, codes, [open_loop.runs[code].sum_v for code in codes]))
     mid_hz = TARGET_HZ - (open_loop.lock_code - CODE_MID) * open_loop.slope
