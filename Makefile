@@ -1,11 +1,19 @@
 PYTHON ?= python3
 CONFIG := signoff/chetrim.toml
 
-.PHONY: all setup test loop dither-fine check-bias drift-bands signoff plots clean
+.PHONY: all setup test loop dither-fine check-bias drift-bands layout signoff plots clean
 
 all: cosim
 
 -include mk/logic.mk
+
+# the drawn ring and proportional switch, from their scripts and the kit's PCells
+LAYOUT_CELLS := ring prop_switch
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py layout/kit.py
+	klayout -zz -r $< -rd out=$@
 
 # the Python packages that the tests and benches import, installed once a clone
 setup: build/setup.done
