@@ -10,10 +10,16 @@ all: cosim
 # the drawn ring and proportional switch, from their scripts and the kit's PCells
 LAYOUT_CELLS := ring prop_switch
 
-layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds) $(LAYOUT_CELLS:%=build/layout/%.sp)
 
 build/layout/%.gds: layout/%.py layout/kit.py
 	klayout -zz -r $< -rd out=$@
+
+# The LVS compares the drawing with its schematic less the wire-load estimates, which the
+# schematic keeps for the benches that still simulate it.
+build/layout/%.sp: blocks/%.sp
+	mkdir -p $(@D)
+	grep -v '; wire load estimate$$' $< > $@
 
 # the Python packages that the tests and benches import, installed once a clone
 setup: build/setup.done
