@@ -155,7 +155,7 @@ COLUMNS = ["ref", "fb", "clk4"] + RECORDED[3:]
 
 
 # summing node current, the drain current of the ring's input diode
-SUM_CURRENT = "@n.xcore.xring.xms.nsg13_hv_pmos[ids]"
+SUM_CURRENT = "i_sum_ring"
 START_CYCLE_FROM = 0.5  # part of a reference cycle after its edge from which its current is averaged
 
 # detector output levels below vdda, for the latch's state at the operating point
@@ -1372,14 +1372,14 @@ def in_lock_part(settings, characterised, open_loop, hold, wide, steps=STEPS_PER
     projection(found.cpu_per_cycle, (first + (cycles + 0.6) * period) / PERIOD)
 
     extra = ["i_vdda", "i_vddd", "i_sum", "bb_p", "bb_n"]
-    control = [wrdata_line("in_lock", ["i(vdda)", "i(vddd)", SUM_CURRENT, "v(xcore.bb_p)", "v(xcore.bb_n)"])]
-    control += netlist.vce_control(terminals)
+    diode = [f"@n.xcore.xring.{name}.nsg13_hv_pmos[ids]" for name in netlist.diode_devices(cells, "ring", "sum", "vdda")]
+    recorded = wrdata_line("in_lock", ["i(vdda)", "i(vddd)", SUM_CURRENT, "v(xcore.bb_p)", "v(xcore.bb_n)"])
     if dither_corner(settings):
-        control[0] = control[0] + " v(pad_p) v(pad_n)"
+        recorded += " v(pad_p) v(pad_n)"
         extra += ["pad_p", "pad_n"]
         saves = saves + ["v(pad_p)", "v(pad_n)"]
-    saves = saves + [f"v({n})" for n in netlist.saved_nodes(terminals)] + [SUM_CURRENT, "v(xcore.bb_p)",
-                                                                           "v(xcore.bb_n)"]
+    control = [f"let {SUM_CURRENT} = {' + '.join(diode)}", recorded] + netlist.vce_control(terminals)
+    saves = saves + [f"v({n})" for n in netlist.saved_nodes(terminals)] + diode + ["v(xcore.bb_p)", "v(xcore.bb_n)"]
     rows, run, ref_edges = closed_run(settings, tm, code, timing, first, cycles, step, start, saves, control,
                                       "in_lock", extra, track=1)
     write_csv(work / "in_lock.csv", with_currents(rows, run, ref_edges, period))

@@ -109,6 +109,21 @@ def npn_terminals(subckts, model, path, nodes, device="npn13g2"):
     return found
 
 
+def diode_devices(subckts, cell, node, supply):
+    """Instances of a cell whose drain and gate are node and whose source is supply.
+
+    A drawn diode comes back from the extraction as one device a finger, so there can be many.
+    """
+    cell = cell.lower()
+    if cell not in subckts:
+        raise NetlistError(f"no subcircuit {cell}")
+    node, supply = node.lower(), supply.lower()
+    found = [name for name, nodes, _ in subckts[cell][1] if nodes[:3] == [node, node, supply]]
+    if not found:
+        raise NetlistError(f"{cell} has no diode from {node} to {supply}")
+    return found
+
+
 def vce_control(terminals, prefix="vce"):
     """ngspice control lines that print the highest VCE among the terminals."""
     if not terminals:

@@ -52,3 +52,24 @@ def test_vce_control_lines():
     assert lines[-1] == "print vce_max"
     with pytest.raises(netlist.NetlistError):
         netlist.vce_control([])
+
+
+EXTRACTED = """
+.subckt ring vdda gnd sum iref
+X0 sum sum vdda vdda sg13_hv_pmos w=10u l=1u pre_layout=0
+X1 ref_top sum vdda vdda sg13_hv_pmos w=10u l=1u pre_layout=0
+X2 sum sum vdda vdda sg13_hv_pmos w=10u l=1u pre_layout=0
+Cw0 sum gnd 1e-15
+.ends ring
+"""
+
+
+def test_diode_found_finger_by_finger():
+    subckts = netlist.subcircuits(EXTRACTED)
+    assert netlist.diode_devices(subckts, "ring", "sum", "vdda") == ["x0", "x2"]
+
+
+def test_missing_diode_fails():
+    subckts = netlist.subcircuits(EXTRACTED)
+    with pytest.raises(netlist.NetlistError):
+        netlist.diode_devices(subckts, "ring", "iref", "gnd")
