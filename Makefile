@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/chetrim.toml
 
-.PHONY: all setup test loop dither-fine check-bias drift-bands layout signoff plots clean
+.PHONY: all setup test loop dither-fine check-bias drift-bands layout layout-plots signoff plots clean
 
 all: cosim
 
@@ -14,6 +14,10 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.gds) $(LAYOUT_CELLS:%=build/layout/%.sp)
 
 build/layout/%.gds: layout/%.py layout/kit.py
 	klayout -zz -r $< -rd out=$@
+
+# views of the drawn blocks, committed under plots/
+layout-plots: $(LAYOUT_CELLS:%=build/layout/%.gds)
+	for cell in $(LAYOUT_CELLS); do klayout -zz -r layout/plot.py -rd gds=build/layout/$$cell.gds -rd png=plots/layout_$$cell.png || exit 1; done
 
 # The LVS compares the drawing with its schematic less the wire-load estimates, which the
 # schematic keeps for the benches that still simulate it.
