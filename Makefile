@@ -10,10 +10,18 @@ all: cosim
 # the drawn ring and proportional switch, from their scripts and the kit's PCells
 LAYOUT_CELLS := ring prop_switch
 
-layout: $(LAYOUT_CELLS:%=build/layout/%.gds) $(LAYOUT_CELLS:%=build/layout/%.sp)
+layout: $(LAYOUT_CELLS:%=build/layout/%.spice)
+
+# the drawings and the schematics that the sign-off reads stay after the extraction
+.SECONDARY: $(LAYOUT_CELLS:%=build/layout/%.gds) $(LAYOUT_CELLS:%=build/layout/%.sp)
 
 build/layout/%.gds: layout/%.py layout/kit.py
 	klayout -zz -r $< -rd out=$@
+
+# the extraction that the drawn block's benches simulate, its parallel fingers merged
+build/layout/%.spice: build/layout/%.gds build/layout/%.sp tools/reduce_netlist.py
+	signoff extract signoff/chetrim_dco.toml -D reduced= --out build/layout/extract $*
+	$(PYTHON) tools/reduce_netlist.py build/extracted/$*.spice $@
 
 # views of the drawn blocks, committed under plots/
 layout-plots: $(LAYOUT_CELLS:%=build/layout/%.gds)
@@ -63,8 +71,12 @@ signoff: setup cosim
 # plots from the last sign-off run's folders
 RUNS := build/signoff/chetrim/spec
 
+# RING_SCHEMATIC: a ring bench's CSV on another netlist, drawn beside
+RING_SCHEMATIC ?=
+
 plots:
-	$(PYTHON) tools/plot_ring.py $(RUNS)/ring/tt/ring_tuning.csv plots/ring_tuning_tt.png
+	$(PYTHON) tools/plot_ring.py $(RUNS)/ring/tt/ring_tuning.csv plots/ring_tuning_tt.png \
+	  $(if $(RING_SCHEMATIC),--schematic $(RING_SCHEMATIC))
 	$(PYTHON) tools/plot_drift.py $(RUNS)/drift plots/drift.png
 	$(PYTHON) tools/plot_coldstart.py $(RUNS)/model/tt/coldstart.csv --out plots/coldstart.png
 	$(PYTHON) tools/plot_phase_noise.py $(RUNS)/model/tt/phase_noise.csv --out plots/phase_noise_tt.png

@@ -132,13 +132,27 @@ def reference_rows(deck):
 
 
 def follower_rows(prop_text):
-    """The proportional switch's followers on bb_p and bb_n, its only load on the detector."""
-    kept = [words for words in netlist.subckt_rows(prop_text, "prop_switch")
-            if {"bb_p", "bb_n"} & set(netlist.element_nodes(words))]
-    names = sorted(words[0].lower() for words in kept)
-    if names != ["xmln", "xmlp"]:
-        raise FixtureError(f"the proportional switch loads bb_p and bb_n with {names}, not XMlp and XMln")
-    return [" ".join(words[:1] + ["0" if w.lower() == "gnd" else w for w in words[1:]]) for words in kept]
+    """The proportional switch's followers on bb_p and bb_n, its only load on the detector, and their wiring.
+
+    An extracted switch may draw a follower as several devices, and its wiring capacitance to nets that
+    the fixture leaves out goes to ground.
+    """
+    fixture_nets = {"vdda", "bb_p", "bb_n", "lsp", "lsn", "gnd"}
+    rows, sides = [], set()
+    for words in netlist.subckt_rows(prop_text, "prop_switch"):
+        nodes = netlist.element_nodes(words)
+        if not {"bb_p", "bb_n"} & set(nodes):
+            continue
+        if words[0][0] in "Cc":
+            words = [words[0]] + [n if n in fixture_nets else "gnd" for n in nodes] + words[3:]
+        elif (nodes[1], {nodes[0], nodes[2]}) in (("bb_p", {"vdda", "lsp"}), ("bb_n", {"vdda", "lsn"})):
+            sides.add(nodes[1])
+        else:
+            raise FixtureError(f"the proportional switch loads bb_p or bb_n with {words[0]}, which is no follower")
+        rows.append(words)
+    if sides != {"bb_p", "bb_n"}:
+        raise FixtureError("the proportional switch has no follower on each of bb_p and bb_n")
+    return [" ".join(words[:1] + ["0" if w.lower() == "gnd" else w for w in words[1:]]) for words in rows]
 
 
 def loop_reference(settings):

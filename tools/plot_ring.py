@@ -40,7 +40,7 @@ def read(path):
     return rows
 
 
-def plot(rows, out, title):
+def plot(rows, out, title, schematic=None):
     bands = defaultdict(list)
     for tm, integral, units, f in rows:
         bands[tm].append((integral, f))
@@ -57,7 +57,13 @@ def plot(rows, out, title):
     left.grid(alpha=0.3)
 
     points = sorted((units, f) for _, _, units, f in rows)
-    right.plot([p[0] * 2 for p in points], [p[1] / 1e9 for p in points], "o", ms=3)
+    right.plot([p[0] * 2 for p in points], [p[1] / 1e9 for p in points], "o", ms=3,
+               label="extracted" if schematic else None)
+    if schematic:
+        points = sorted((units, f) for _, _, units, f in schematic)
+        right.plot([p[0] * 2 for p in points], [p[1] / 1e9 for p in points], "x", ms=4, color="grey",
+                   label="schematic")
+        right.legend(fontsize=8, frameon=False)
     right.set_xlabel("summing-node current (uA, nominal)")
     right.set_ylabel("frequency (GHz)")
     right.grid(alpha=0.3)
@@ -75,9 +81,10 @@ def main(argv=None):
     parser.add_argument("csv", type=Path, nargs="?", default=DEFAULT_CSV)
     parser.add_argument("png", type=Path, nargs="?", default=DEFAULT_PNG)
     parser.add_argument("--title", default="ring tuning, tt, schematic")
+    parser.add_argument("--schematic", type=Path, help="the ring bench's CSV on the schematic, drawn beside")
     args = parser.parse_args(argv)
     try:
-        plot(read(args.csv), args.png, args.title)
+        plot(read(args.csv), args.png, args.title, read(args.schematic) if args.schematic else None)
     except (OSError, ValueError) as exc:
         print(f"plot_ring: {exc}", file=sys.stderr)
         return 1
