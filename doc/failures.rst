@@ -916,3 +916,41 @@ The divider bench's bias started 0.7% high
    stay kit tie cells: from ideal sources the chain divided by 8 at 10 GHz at slow where tie cells
    give 9, so fmax there depends on their driver (pending row divider_mode_lines).
 
+
+The drawn ring ran at 0.79 to 0.83 of its schematic
+   Extracted, the ring at TM 255 with the integral at full scale ran at 4.133, 3.372 and 5.056 GHz
+   at tt, slow and fast against 5.103, 4.074 and 6.379 GHz on its schematic without wire-load
+   estimates (dco bench, `signoff run signoff/chetrim_dco.toml` of e3f5a1a). Each stage output
+   carries 27 to 38 fF of wiring where the estimates gave 3 fF, and stages 2 and 3 about 10 fF more
+   than stage 1 because they also drive the buffers. In a scratch copy of the models configuration
+   with the drawn blocks, slew capacitors cut from 32 to 17 fF (3.41 um a side) brought the extracted
+   ring's top back to the schematic's (5.094 against 5.093 GHz at tt, ring bench), 2.0% faster at
+   slow and 2.2% slower at fast at the dco bench, since the extraction's wiring does not follow the
+   MIM corners. A 2.94 um capacitor gave 5.369 GHz and broke TM1.a where the top-plate strap met the
+   PCell's plate off centre, so the strap now follows the capacitor's centre. The cut is not landed:
+   the schematic keeps 32 fF while the models configuration simulates it (pending row layout).
+
+The drawn switch's level-shifted lines kicked its bias
+   With the drawn switch in the prop bench at tt (scratch copy of the models configuration), the
+   steps at pgain 3 and 8 never settled: each bb edge moved the switch's output by about 1.5 uA for
+   4 ns, against 0.1 to 0.3 uA of step. Deleting the extraction's capacitors one group of nets at a
+   time showed the cause. Without those on nsk and nhk (964 and 507 fF, most of it to the sinks'
+   source lines along each array row), or on ntail, nothing changed. Without those on lsp and lsn,
+   or on the bias nets vbs, nq2 and the cascode sources, the steps settled. In the channel, lsp lies
+   beside vbs and lsn does not (3.68 against 0.11 fF), and nq2 sees lsp twice as strongly as lsn
+   (6.12 against 3.03 fF), so each edge kicks the cascodes' gate and the followers' sinks. With vbs
+   moved off lsp in the channel's track order (0.20 against 0.12 fF) the steps settled, but row
+   prop_mean read 39.7 nA (limit 27) with 303% overshoot, from the nq2 and nkr imbalance that
+   remains. The drawn switch is not yet the one that the models configuration simulates.
+
+Make removed the LVS schematic after the extraction
+   `make layout` built the schematic less its wire-load estimates only as a step towards the merged
+   extraction, so make deleted it as an intermediate file, and the sign-off then found no schematic
+   for the LVS. The drawings and these schematics are now marked secondary.
+
+The extraction could not run under its own configuration
+   `signoff extract` reads the configuration's `extracted` netlist, which the merge makes from that
+   extraction, so the first build failed on a missing file. The configuration takes the path from a
+   variable that `make layout` sets empty for the extraction. The layout fault's build remakes only
+   the drawing, because the extraction's own LVS match refuses the fault, and a failed build is no
+   catch.

@@ -232,6 +232,52 @@ one finds TM at the new code. In preset mode, where no search runs, the TM prese
 must be one found at that M's code. The 2.4 and 2.8 GHz bands (M = 6 and 7) were not run, and their
 codes are trimmed in the same way.
 
+## Drawn oscillator
+
+The ring and the proportional switch are drawn from the kit's SG13_dev PCells by one KLayout script
+each (`layout/ring.py`, `layout/prop_switch.py`), built by `make layout` into `build/layout/`. The
+same target extracts each drawing with Magic through `signoff extract` and merges its parallel
+fingers into multiplied devices (`tools/reduce_netlist.py`). Magic gives each finger a device of its
+own, so the switch comes back as 2,454 devices in place of 64, each one model evaluation a time step.
+The merged netlist keeps every wiring capacitor of the extraction and each terminal's junction area. `signoff/chetrim_dco.toml` signs both blocks off on it.
+
+The ring stands in one row: the bias at the left edge with sum and iref, the three stages drawn by
+one function, and the output and divider buffers at the right edge with their outputs as pairs. Each
+stage's pair is placed A1 B1 B2 A2 with its clamps mirrored above, its slew and lift capacitors on MIM
+over the clamps, and its loads mirrored about the common-mode source. The tail mirror (XMT1 to XMT3
+with XMN and XMNP between them) is one row with a shorted dummy at each end. Every output pair and
+the crossed feedback run as two lines of equal length on one layer, a few um apart, since coupling
+inside a pair loads the ring twice. In the switch, the 1,582 units gated by iref form 101 rows of 16
+fingers, in which each binary weight's steering and companion sinks are interleaved two rows to one,
+with reference rows between the weights and full dummy rows at both ends. The followers, the steering
+pair with XMpx at its centre and the companion mirror face one routing channel above the array.
+
+| Block | Area | Outline | Wiring capacitance | LVS |
+|---|---|---|---|---|
+| ring | 12,123 um2 | 238 x 51 um | 679 fF, 27 to 38 fF on each stage output | 114 devices and 8 ports match |
+| prop_switch | 27,035 um2 | 154 x 176 um | 5,454 fF, 2,740 fF of it on iref | 64 devices and 14 ports match |
+
+Both pass the kit's DRC deck with no violation. Row dco_top runs the extracted ring and switch alone
+(bench dco), the summing node fed from an ideal sink equal to the DACs' current at TM 255 with the
+integral at full scale (746, 675 and 846 uA at tt, slow and fast, from the DACs' schematics at their
+operating point into the extracted ring) and bb held, pgain 0. The schematic columns are the same
+bench on the schematic, with and without its wire-load estimates.
+
+| Corner | Extracted | Schematic, no estimates | Ratio | Schematic with estimates | Ratio |
+|---|---|---|---|---|---|
+| tt | 4.133 GHz | 5.103 GHz | 0.810 | 5.017 GHz | 0.824 |
+| slow | 3.372 GHz | 4.074 GHz | 0.828 | 4.017 GHz | 0.839 |
+| fast | 5.056 GHz | 6.379 GHz | 0.793 | 6.259 GHz | 0.808 |
+
+The extracted figures are those of `signoff run signoff/chetrim_dco.toml` of e3f5a1a, the schematic
+ones `signoff sim signoff/chetrim_dco.toml dco --schematic` at each corner. Row dco_top holds at every
+corner with 0.17 GHz to spare at slow. The benches of `signoff/chetrim.toml` still simulate the
+schematics, so every other row in this document comes from the schematic (pending row layout).
+
+![Ring layout](plots/layout_ring.png)
+
+![Proportional switch layout](plots/layout_prop_switch.png)
+
 ## The transistor loop
 
 A whole-loop transient on transistors costs about 70 to 100 s of ngspice CPU a reference cycle, so a
@@ -345,11 +391,13 @@ reference gate line, so the model, which takes each change as immediate, does no
 settling run within 20% at any corner.
 
 The `dither_fine` bench (`make dither-fine`, outside the sign-off) runs the same window at tt at 200
-steps a ring cycle, where the loop bench takes 50. Run once on the schematic with its probe at 50 steps (3c19dc3), it
-started at the loop bench's code 1039, but at 200 steps the ring runs about 0.1% faster, so the run
-slewed to a lock point of 1029.78 and its 37.89 ps of TIE is no dither figure (doc/failures.rst). It
-now takes its probe at 200 steps as well, about 8,700 s of CPU in all, and has not been run so
-(pending row dither_fine).
+steps a ring cycle, where the loop bench takes 50. On the schematic (`make dither-fine` of 741f9d2) its
+probe put the lock at code 1029.23 and the run read 9.143 ps of TIE at the pads, against 7.363 ps at
+50 steps in the sign-off run of 636604c, both within row dither's 10 ps. The two are 1.78 ps apart,
+more than the 0.5 ps that would let the 50-step figure stand for both. The 200-step run started
+1.05 codes from its window's mean, so its first cycles may still slew. The sign-off keeps 50 steps,
+because the 200-step run in lock takes 3,457 s on one thread, which on the loop bench's serial path
+would take CI past its 120-minute stop (pending row dither_fine).
 
 ## CI times
 
@@ -567,17 +615,23 @@ ngspice each):
     make drift-bands
 
 The loop bench's dither window at tt at 200 steps a ring cycle, probe included, which the sign-off
-does not run (about 8,700 s of CPU in series, not yet run with its probe at 200 steps):
+does not run (4,683 s of CPU in series, 80 minutes here):
 
     make dither-fine
 
+The drawn ring and switch, their extraction and their plots:
+
+    make layout
+    make layout-plots
+
 The sign-off needs `signoff`, a tool installed on the project's machines, which judges every row of
-the specification from the benches in `signoff/chetrim.toml` (`make signoff` runs it whole). Only a
+the specification from the benches in `signoff/chetrim.toml` (`make signoff` runs it whole), and the
+drawn oscillator's DRC, LVS, extraction and row dco_top from `signoff/chetrim_dco.toml`. Only a
 last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending` with its reason.
 
 The machine needs ngspice with XSPICE and its Verilator script `vlnggen`, Verilator, Icarus Verilog,
-the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3. `make setup` installs NumPy, pytest and cocotb
+KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3. `make setup` installs NumPy, pytest and cocotb
 from `requirements.txt`, and every target that needs them depends on it. `make cosim` builds the
 logic's Verilator model for ngspice into `build/cosim/`.
 
@@ -589,7 +643,8 @@ logic's Verilator model for ngspice into `build/cosim/`.
 | `rtl/` | the logic in SystemVerilog and its d_cosim wrapper |
 | `benches/` | the command benches that signoff runs |
 | `chetrim/` | deck assembly, waveform measurements, the netlist walker, the characterisation, the detector's fixture and the ring's chain that benches and characterisation share, the sampled model and plant, the logic's Python mirror and the jitter estimate |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the layout scripts of the ring and the proportional switch, the kit's PCells and the layout plot |
+| `signoff/` | the sign-off configurations of the whole IP and of the drawn oscillator, the locked limits and the pending list |
 | `tests/` | pytest tests, the Icarus logic tests under `tests/logic/`, the cocotb bench under `tests/cocotb/`, planted faults under `tests/faults/` |
-| `tools/` | plot scripts and the collector of the drift-band table |
+| `tools/` | plot scripts, the collector of the drift-band table and the reduction of extracted netlists |
 | `doc/` | design review, design failures |
