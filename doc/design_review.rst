@@ -41,8 +41,11 @@ for every finding below, and the last column names the run or test that covers i
      - tt range on the extracted ring with the integral at mid of at most 1.5 GHz at TM 0 and at least
        4.3 GHz at TM 255, divider limit 7 GHz.
      - Rows range_low, range_high, top_band and divider_top met at tt, slow and fast on the schematic:
-       0.785 to 3.638 GHz at slow, 1.30 to 6.938 GHz at fast, divider to 8.875 GHz at slow. The ring is
-       not drawn, so the extracted ring's range is pending.
+       0.785 to 3.638 GHz at slow, 1.30 to 6.938 GHz at fast, divider to 8.875 GHz at slow. The drawn
+       ring runs at 0.810, 0.828 and 0.793 of its schematic at tt, slow and fast, and row dco_top holds
+       on the extraction at every corner (3.372 GHz at slow, bench dco, sign-off of
+       ``signoff/chetrim_dco.toml``). The range rows do not run on the extraction yet (pending row
+       layout).
    * - 4
      - Band search over 16-cycle windows of the divided clock resolves 6.25%, and a plain SAR leaves
        residuals up to 29 TM steps.
@@ -272,7 +275,9 @@ plan was fixed for each, and the last column names what covers it now.
      - An extracted ring that reaches 3.2 GHz by more tail current passes 40 mW.
      - minor
      - Slew capacitors take up the extracted wiring.
-     - Pending with the layout.
+     - Pending row layout. In a scratch copy of the models configuration with the drawn blocks, slew
+       capacitors of 17 fF in place of 32 fF brought the extracted ring's top back to the schematic's
+       at the same tail current (5.094 against 5.093 GHz at tt, ring bench); the cut is not landed.
    * - 30
      - The output buffer's tail followed the TC-trimmed unit current, giving about 275 mV at slow
        with TC 0.
