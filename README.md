@@ -101,8 +101,9 @@ written.
 
 ## Results
 
-Each figure names the run that made it and comes from the schematic (nothing is drawn yet) or from
-the sampled model. Rows not changed by the last release keep the run that made them. Runs named `signoff sim` are `signoff sim signoff/chetrim.toml BENCH --corner X`.
+Each figure names the run that made it and comes from the schematic or from the sampled model. The
+drawn ring and switch are signed off on their own extraction (Drawn oscillator, below), and no row
+of this table runs on it yet. Rows not changed by the last release keep the run that made them. Runs named `signoff sim` are `signoff sim signoff/chetrim.toml BENCH --corner X`.
 
 | Figure | tt | slow | fast | Specification | Source |
 |---|---|---|---|---|---|
