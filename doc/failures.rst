@@ -936,12 +936,16 @@ The drawn switch's level-shifted lines kicked its bias
    4 ns, against 0.1 to 0.3 uA of step. Deleting the extraction's capacitors one group of nets at a
    time showed the cause. Without those on nsk and nhk (964 and 507 fF, most of it to the sinks'
    source lines along each array row), or on ntail, nothing changed. Without those on lsp and lsn,
-   or on the bias nets vbs, nq2 and the cascode sources, the steps settled. In the channel, lsp lies
+   or on the bias and cascode-source nets (vbs, nq1, nq2, lsr, nht, nkb, nkr), the steps settled. In the channel, lsp lies
    beside vbs and lsn does not (3.68 against 0.11 fF), and nq2 sees lsp twice as strongly as lsn
    (6.12 against 3.03 fF), so each edge kicks the cascodes' gate and the followers' sinks. With vbs
    moved off lsp in the channel's track order (0.20 against 0.12 fF) the steps settled, but row
    prop_mean read 39.7 nA (limit 27) with 303% overshoot, from the nq2 and nkr imbalance that
-   remains. The drawn switch is not yet the one that the models configuration simulates.
+   remains. The loop bench on the drawn blocks stopped at the same point at every corner, in its
+   characterisation's step of the switch (`signoff sim` loop at tt, slow and fast in the scratch
+   copy): the step at tt never crossed half its size, at slow it had not settled by the next edge,
+   and at fast it was lost in noise. The drawn switch is not yet the one that the models
+   configuration simulates.
 
 Make removed the LVS schematic after the extraction
    `make layout` built the schematic less its wire-load estimates only as a step towards the merged
