@@ -945,7 +945,12 @@ The drawn switch's level-shifted lines kicked its bias
    characterisation's step of the switch (`signoff sim` loop at tt, slow and fast in the scratch
    copy): the step at tt never crossed half its size, at slow it had not settled by the next edge,
    and at fast it was lost in noise. The drawn switch is not yet the one that the models
-   configuration simulates.
+   configuration simulates. The lines now run as a pair between vdda shields at the top of the
+   channel, with the bias lines below them, sum above and two empty tracks on each side of ntail,
+   and each bias net sees lsp and lsn within 0.1 fF of each other. With that drawing in the scratch
+   copy the prop bench at tt read a charge delay of 0.32 ns, a mean of 18.58 nA and 103.5% overshoot,
+   against 0.70 ns, 8.84 nA and 32% on the schematic, so both rows hold on it at tt. The loop has
+   not run on it.
 
 Make removed the LVS schematic after the extraction
    `make layout` built the schematic less its wire-load estimates only as a step towards the merged

@@ -11,7 +11,7 @@ SWITCH_L = 0.13
 ROW_UNITS = 16
 GAP = 0.5
 TRACK = 0.41
-SPARE_TRACKS = 3
+SPARE_TRACKS = 7
 
 UNITS = {"XMr": 370, "XMq1": 74, "XMb1": 74, "XMkbs": 148, "XMkrs": 148, "XMsb": 2, "XMhb": 1}
 UNITS.update({f"XMs{k}": 2 ** (k + 1) for k in range(8)})
@@ -59,10 +59,14 @@ ROW_FAR = [
     ("XMq2", "pmosHV", 2, 2, 1, "nq1", "nq1", "vdda"),
     ("XMq3", "pmosHV", 2, 2, 1, "nq2", "nq1", "vdda"),
 ]
-# preferred order, bottom up: the summing node on top beside the supply, and each level-shifted
-# input between two bias lines so that both couple alike
-TRACKS = ["gnd", "nkb", "nkr", "nsk", "nhk", "nq1", "lsr", "nht", "ncd", "vbs", "lsp", "nq2", "lsn",
-          "vcp", "ntail", "ndump", "nm1", "nm2", "vdda", "sum"]
+# preferred order, bottom up: the tail with empty tracks around it, the level-shifted pair with each
+# line between two shields on the supply, and the summing node on top, where its lines from the far
+# row stay short beside the gate lines of the pair
+TRACKS = ["gnd", "nkb", "nhk", "nq1", "lsr", "nht", "ncd", "nq2", "vcp", "nm1", "nm2", "nsk", "nkr",
+          "vbs", "vdda", "ndump", "ntail", "lower_shield", "lsp", "middle_shield", "lsn",
+          "upper_shield", "sum"]
+PAIR = ("lsp", "lsn")
+SHIELDS = ("lower_shield", "middle_shield", "upper_shield")
 
 
 def pitch(length):
@@ -132,18 +136,28 @@ def gate_span(x, length, fingers):
     return x + 0.34, x + 0.34 + (fingers - 1) * pitch(length) + length
 
 
-def mos(layout, name, pcell, width, length, fingers):
-    """A device in its own cell, with source and drain lines on Metal2 and the gate contact at its left."""
+def mos(layout, name, pcell, width, length, fingers, tied=False):
+    """A device in its own cell, with source and drain lines on Metal2 and the gate contact at its left.
+
+    A tied device has its drains joined to the source line as well, and no source terminal.
+    """
     cell = layout.create_cell(name)
     device = kit.device(layout, pcell, w=f"{width * fingers:.3f}u", l=f"{length:g}u", ng=fingers)
     kit.place(cell, device, 0, 0)
     ends = columns(cell, 0, 0, width, length, fingers)
     sources, drains = ends["down"], ends["up"]
-    kit.rect(cell, "Metal2", -0.5, -0.45, sources[-1] + 0.145, -0.25)
+    source_end = (drains if tied else sources)[-1] + 0.145
+    kit.rect(cell, "Metal2", -0.5, -0.45, source_end, -0.25)
     drain_end = drains[-1] + (0.7 if len(drains) == 1 else 0.145)
     kit.rect(cell, "Metal2", drains[0] - 0.145, width + 0.05, drain_end, width + 0.25)
-    via(cell, "Via2", sources[0], -0.35)
     via(cell, "Via2", drains[-1], width + 0.15)
+    if tied:
+        for c in drains:
+            kit.rect(cell, "Metal1", c - 0.08, -0.495, c + 0.08, 0)
+            kit.rect(cell, "Metal1", c - 0.105, -0.495, c + 0.105, -0.205)
+            via(cell, "Via1", c, -0.35)
+    else:
+        via(cell, "Via2", sources[0], -0.35)
 
     gate_x = -0.6
     kit.rect(cell, "GatPoly", gate_x - 0.15, width + 0.07, gate_span(0, length, fingers)[1], width + 0.40)
@@ -156,7 +170,9 @@ def mos(layout, name, pcell, width, length, fingers):
     right = fingers * pitch(length) + 0.30
     if pcell == "pmosHV":
         kit.rect(cell, "pSD", gate_x - 0.3, -0.4, right + 0.18, width + 0.6)
-    terminals = {"S": (sources[0], -0.35), "D": (drains[-1], width + 0.15), "G": (gate_x, width + 0.25)}
+    terminals = {"D": (drains[-1], width + 0.15), "G": (gate_x, width + 0.25)}
+    if not tied:
+        terminals["S"] = (sources[0], -0.35)
     return cell, terminals, right
 
 
@@ -387,12 +403,16 @@ def draw_row(layout, top, entries, x, y_gate, mirror, pins):
             spans["nwell"] = left
             continue
         name, pcell, width, length, fingers, drain, gate, source = entry
-        cell, terminals, right = mos(layout, name, pcell, width, length, fingers)
+        # the feedthrough device joins its source to its drain on the far side, because a line of sum
+        # down beside its gate line would couple sum to lsn alone
+        cell, terminals, right = mos(layout, name, pcell, width, length, fingers, tied=source == drain)
         flip = name in FLIPPED
         origin = left + right + 0.3 if flip else left + 1.05
         y_origin = y_gate + width if mirror else y_gate - width
         kit.place(top, cell, origin, y_origin, rotation=180 if flip else 0, mirror=mirror != flip)
         for pin, net in (("S", source), ("D", drain), ("G", gate)):
+            if pin not in terminals:
+                continue
             px, py = terminals[pin]
             pins.append((net, origin - px if flip else origin + px, y_origin - py if mirror else y_origin + py))
 
@@ -424,12 +444,24 @@ def track_order(rising, falling):
         if not free:
             raise ValueError("channel tracks cannot be ordered")
         # two such lines on neighbouring tracks still come too close, so an empty track goes between
-        if order and order[-1] in above and free[0] in above[order[-1]]:
+        crowded = order and order[-1] in above and free[0] in above[order[-1]]
+        # the tail recharges through the up side after each edge, so its wiring capacitance shifts the
+        # mean current and two empty tracks are kept on either side
+        if order and "ntail" in (order[-1], free[0]):
+            order += [None, None]
+        elif crowded:
             order.append(None)
         order.append(free[0])
     if len(order) > len(TRACKS) + SPARE_TRACKS:
         raise ValueError("channel needs more spare tracks")
     return order
+
+
+def free_slot(x, taken):
+    """Middle of the gap of at least 1 um between channel lines that lies nearest to x."""
+    taken = sorted(taken)
+    middles = [(a + b) / 2 for a, b in zip(taken, taken[1:]) if b - a >= 1.0]
+    return min(middles, key=lambda middle: abs(middle - x))
 
 
 def build():
@@ -459,8 +491,20 @@ def build():
     via(top, "Via2", x_vdda, y_strip + 0.5)
     bundles = [(net, array["left_x"][net]) for net in ("nsk", "nhk")]
     bundles += [(net, array["right_x"][net]) for net in ("nq1", "vcp", "nkb", "nkr", "gnd")]
-    rising = [(net, x) for net, x, _ in near] + bundles
     falling = [(net, x) for net, x, _ in far if not net.startswith("bb")]
+
+    # the pair rises from its sinks in the gaps beside the feedthrough device, where both lines cross
+    # the same tracks, and each track of the pair spans both so that every far line crosses both
+    taken = [x for _, x in falling] + [x for net, x, _ in near if net not in PAIR]
+    jogs = {}
+    for index, (net, x, y) in enumerate(near):
+        if net in PAIR:
+            slot = free_slot(x, taken)
+            jogs[net] = (x, slot, y)
+            near[index] = (net, slot, y)
+    if len({slot for _, slot, _ in jogs.values()}) != len(PAIR):
+        raise ValueError("the pair has no two gaps to rise in")
+    rising = [(net, x) for net, x, _ in near] + bundles
     track_y = {net: y_channel + TRACK * i for i, net in enumerate(track_order(rising, falling)) if net}
     pins = near + far
 
@@ -484,6 +528,25 @@ def build():
             landed.append((net, x))
         low, high = reach.get(net, (x, x))
         reach[net] = (min(low, x), max(high, x))
+    for net, (x, slot, y) in jogs.items():
+        metal3.box(net, min(x, slot) - 0.145, y - 0.145, max(x, slot) + 0.145, y + 0.145)
+    pair_low = min(reach[net][0] for net in PAIR)
+    pair_high = max(reach[net][1] for net in PAIR)
+    for net in PAIR:
+        reach[net] = (pair_low, pair_high)
+    # the summing track spans the pair too, so that every far line of the pair crosses it
+    reach["sum"] = (min(reach["sum"][0], pair_low), reach["sum"][1])
+
+    # shields tied to the supply lines that drop past both ends of the pair
+    supply = [x for net, x, y in far if net == "vdda" and y < y_strip]
+    shield_low = max(x for x in supply if x < pair_low - 0.5)
+    shield_high = min(x for x in supply if x > pair_high + 0.5)
+    for shield in SHIELDS:
+        reach[shield] = (shield_low, shield_high)
+        for x in (shield_low, shield_high):
+            via(top, "Via2", x, track_y[shield])
+    if min(track_y[shield] for shield in SHIELDS) < track_y["vdda"]:
+        raise ValueError("the supply track lies above a shield")
     for net, (low, high) in reach.items():
         kit.rect(top, "Metal2", low - 0.15, track_y[net] - 0.1, high + 0.15, track_y[net] + 0.1)
 
@@ -505,8 +568,10 @@ def build():
     kit.label(top, "Metal3", "bb_p", x_p, y_top - 0.2)
     kit.label(top, "Metal3", "bb_n", x_p + 2.0, y_top - 0.2)
 
-    # summing node straight up on Metal4 to the top edge, which faces the ring
-    x_sum = min(x for net, x, y in pins if net == "sum") + 0.6
+    # summing node straight up on Metal4 to the top edge, which faces the ring, beside the first gate of
+    # the up side, where it offsets the sum lines that the far row puts beside the gates on lsn
+    x_gate = min(x for net, x, y in far if net == "lsp" and abs(y - y_far + 0.25) < 0.01)
+    x_sum = (x_gate + max(x for _, x, _ in far if x < x_gate)) / 2
     y_sum = track_y["sum"]
     via(top, "Via2", x_sum, y_sum)
     metal3.box("sum", x_sum - 0.145, y_sum - 0.3, x_sum + 0.145, y_sum + 0.3)

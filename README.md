@@ -251,12 +251,16 @@ the crossed feedback run as two lines of equal length on one layer, a few um apa
 inside a pair loads the ring twice. In the switch, the 1,582 units gated by iref form 101 rows of 16
 fingers, in which each binary weight's steering and companion sinks are interleaved two rows to one,
 with reference rows between the weights and full dummy rows at both ends. The followers, the steering
-pair with XMpx at its centre and the companion mirror face one routing channel above the array.
+pair with XMpx at its centre and the companion mirror face one routing channel above the array. The
+level-shifted gate lines lsp and lsn run there as a pair between three vdda shields, with the bias
+lines below them and sum above, and two empty tracks on each side of ntail. Each bias net then sees
+lsp and lsn within 0.1 fF of each other (vbs 0.14 and 0.14 fF, nq2 2.13 and 2.14 fF), since every
+bb edge moves them in opposite directions.
 
 | Block | Area | Outline | Wiring capacitance | LVS |
 |---|---|---|---|---|
 | ring | 12,123 um2 | 238 x 51 um | 679 fF, 27 to 38 fF on each stage output | 114 devices and 8 ports match |
-| prop_switch | 27,035 um2 | 154 x 176 um | 5,454 fF, 2,740 fF of it on iref | 64 devices and 14 ports match |
+| prop_switch | 27,476 um2 | 154 x 179 um | 5,497 fF, 2,740 fF of it on iref | 64 devices and 14 ports match |
 
 Both pass the kit's DRC deck with no violation. Row dco_top runs the extracted ring and switch alone
 (bench dco), the summing node fed from an ideal sink equal to the DACs' current at TM 255 with the
@@ -270,7 +274,7 @@ bench on the schematic, with and without its wire-load estimates.
 | slow | 3.372 GHz | 4.074 GHz | 0.828 | 4.017 GHz | 0.839 |
 | fast | 5.056 GHz | 6.379 GHz | 0.793 | 6.259 GHz | 0.808 |
 
-The extracted figures are those of `signoff run signoff/chetrim_dco.toml` of e3f5a1a, the schematic
+The extracted figures are those of `signoff run signoff/chetrim_dco.toml` with this release's layouts, the schematic
 ones `signoff sim signoff/chetrim_dco.toml dco --schematic` at each corner. Row dco_top holds at every
 corner with 0.17 GHz to spare at slow. The benches of `signoff/chetrim.toml` still simulate the
 schematics, so every other row in this document comes from the schematic (pending row layout).
