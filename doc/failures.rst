@@ -927,8 +927,9 @@ The drawn ring ran at 0.79 to 0.83 of its schematic
    ring's top back to the schematic's (5.094 against 5.093 GHz at tt, ring bench), 2.0% faster at
    slow and 2.2% slower at fast at the dco bench, since the extraction's wiring does not follow the
    MIM corners. A 2.94 um capacitor gave 5.369 GHz and broke TM1.a where the top-plate strap met the
-   PCell's plate off centre, so the strap now follows the capacitor's centre. The cut is not landed:
-   the schematic keeps 32 fF while the models configuration simulates it (pending row layout).
+   PCell's plate off centre, so in the scratch drawing the strap follows the capacitor's centre. The
+   cut is not landed: the schematic keeps 32 fF while the models configuration simulates it (pending
+   row layout).
 
 The drawn switch's level-shifted lines kicked its bias
    With the drawn switch in the prop bench at tt (scratch copy of the models configuration), the
