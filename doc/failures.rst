@@ -929,7 +929,12 @@ The drawn ring ran at 0.79 to 0.83 of its schematic
    MIM corners. A 2.94 um capacitor gave 5.369 GHz and broke TM1.a where the top-plate strap met the
    PCell's plate off centre, so in the scratch drawing the strap follows the capacitor's centre. The
    cut is not landed: the schematic keeps 32 fF while the models configuration simulates it (pending
-   row layout).
+   row layout). In the scratch copy the loop bench's chain found the 3.2 GHz band at TM 153, 202 and
+   111 at tt, slow and fast, against 155, 209 and 108 on the schematic. The planted fault
+   prop_companion_full patches the switch's schematic alone, which a configuration that simulates
+   the extraction never sees. Patched in the drawing too and rebuilt by `make layout`, it moved row
+   bias_prop_mean to 6,733 nA against 11.63 nA on the unpatched drawing (bias bench at tt, scratch
+   copy).
 
 The drawn switch's level-shifted lines kicked its bias
    With the drawn switch in the prop bench at tt (scratch copy of the models configuration), the
