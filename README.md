@@ -103,7 +103,8 @@ written.
 
 Each figure names the run that made it and comes from the schematic or from the sampled model. The
 drawn ring and switch are signed off on their own extraction (Drawn oscillator, below), and no row
-of this table runs on it yet. Rows not changed by the last release keep the run that made them. Runs named `signoff sim` are `signoff sim signoff/chetrim.toml BENCH --corner X`.
+of this table runs on it yet. Rows not changed by the last release keep the run that made them. Runs named `signoff sim` are `signoff sim signoff/chetrim.toml BENCH --corner X`. The sign-off run of 3369440 printed every figure of
+the table unchanged.
 
 | Figure | tt | slow | fast | Specification | Source |
 |---|---|---|---|---|---|
@@ -274,7 +275,7 @@ bench on the schematic, with and without its wire-load estimates.
 | slow | 3.372 GHz | 4.074 GHz | 0.828 | 4.017 GHz | 0.839 |
 | fast | 5.056 GHz | 6.379 GHz | 0.793 | 6.259 GHz | 0.808 |
 
-The extracted figures are those of `signoff run signoff/chetrim_dco.toml` with this release's layouts, the schematic
+The extracted figures are those of the sign-off of `signoff/chetrim_dco.toml` in the CI run of 3369440, the schematic
 ones `signoff sim signoff/chetrim_dco.toml dco --schematic` at each corner. Row dco_top holds at every
 corner with 0.17 GHz to spare at slow. The benches of `signoff/chetrim.toml` still simulate the
 schematics, so every other row in this document comes from the schematic (pending row layout).
@@ -418,41 +419,41 @@ analysis runs on KLU, except the whole loop's operating point: Sparse 1.3 solved
 where KLU took 60 s, and KLU lost the first point of a run in lock after 100 s of gmin and source
 stepping. A deck that fails on KLU runs again on Sparse 1.3.
 
-CI within 75 minutes is not met, by 5 minutes. A `.ci/run` of 636604c on a clean clone with an empty
-HOME took 4789 s (80 minutes), within CI's 120, with 33,869 s of ngspice CPU: the spec check took
-4129 s and the fault runs 626 s, with 3 of 3 faults caught, and it ended SIGNOFF OPEN with 29 of 39
-specification items met. The run of 001ed30 took 7018 s (117 minutes) with 48,892 s of CPU. The
-longest bench's serial path is the loop bench at tt: the chain's run at its starting code, then the
-probe (3.7 reference cycles) beside the chain's wide runs and the characterisation, a chain run at the
-predicted code beside the probe, and the run in lock of 23 reference cycles (2828 s of CPU with its
-probe and operating points). Its run in lock started 18 minutes into the spec check and the loop
-benches ended at 50 minutes. The project's own rows come after the locked ones, so the gear, prop, dac and
-bias benches started at 56 minutes and ended the spec check at 69, and the bandgap fault's model
-benches took the last 10 minutes. CPU by bench and corner (`python3 tools/cpu_table.py
-build/signoff/chetrim`; the loop and model benches include their characterisations):
+A `.ci/run` of 3369440 on a clean clone with an empty HOME took 2612 s (44 minutes), within the 75
+that CI is held to, with 19,006 s of ngspice CPU. The spec check took 2206 s and the fault runs 374 s,
+with 3 of 3 faults caught, and it ended SIGNOFF OPEN with 29 of 39 specification items met. The
+drawn oscillator's sign-off ran beside it (`make layout` first, then its DRC, LVS, extraction, the dco
+bench at three corners and its layout fault) and ended SIGNOFF PASS. The benches of the models
+configuration ran the same decks as in the run of 636604c and printed every figure unchanged, but
+each took about 55% of the CPU that it took there: the run of 636604c took 4789 s (80 minutes) with
+33,869 s of CPU. Nothing in those benches changed, so the cut lies in the machine that ran them. The longest bench's serial path is the loop bench at tt: the chain's run at its starting
+code, then the probe (3.7 reference cycles) beside the chain's wide runs and the characterisation, a
+chain run at the predicted code beside the probe, and the run in lock of 23 reference cycles (1582 s
+of CPU). The loop benches ended 28 minutes into the spec check and the project's own benches at 37.
+CPU by bench and corner (`python3 tools/cpu_table.py build/signoff/chetrim`; the loop and model
+benches include their characterisations):
 
-| Phase | Bench | tt | slow | fast | Total | Run of 001ed30 |
+| Phase | Bench | tt | slow | fast | Total | Run of 636604c |
 |---|---|---|---|---|---|---|
-| spec | loop | 4429 | 4289 | 4333 | 13052 | 16989 |
-| spec | model | 1333 | 814 | 939 | 3086 | 3828 |
-| faults | bandgap_weak_kick |  |  |  | 3044 | 3637 |
-| spec | divider | 805 | 917 | 896 | 2618 | 5163 |
-| spec | prop | 787 | 493 | 1196 | 2476 | 5095 |
-| spec | drift | 589 | 706 | 699 | 1994 | 2884 |
-| spec | outbuf | 447 (20 samples) | 714 (20 samples) | 594 (20 samples) | 1755 | 2230 |
-| spec | ring | 461 | 449 | 668 | 1578 | 2629 |
-| spec | gear | 460 | 299 | 682 | 1440 | 2476 |
-| spec | detector | 1134 (30 samples) | 80 | 71 | 1284 | 1579 |
-| spec | dac | 245 | 282 | 282 | 808 | 1508 |
-| spec | bias | 71 | 249 | 64 | 384 | 458 |
-| faults | prop_companion_full |  |  |  | 350 | 416 |
-| | all | | | | 33869 | 48892 |
+| spec | loop | 2428 | 2412 | 2442 | 7282 | 13052 |
+| faults | bandgap_weak_kick |  |  |  | 1906 | 3044 |
+| spec | model | 735 | 435 | 490 | 1659 | 3086 |
+| spec | prop | 488 | 286 | 739 | 1512 | 2476 |
+| spec | divider | 353 | 418 | 426 | 1197 | 2618 |
+| spec | drift | 296 | 361 | 329 | 986 | 1994 |
+| spec | outbuf | 227 (20 samples) | 382 (20 samples) | 335 (20 samples) | 944 | 1755 |
+| spec | gear | 260 | 163 | 418 | 841 | 1440 |
+| spec | ring | 260 | 241 | 334 | 835 | 1578 |
+| spec | dac | 217 | 212 | 235 | 664 | 808 |
+| spec | detector | 585 (30 samples) | 36 | 39 | 661 | 1284 |
+| spec | bias | 44 | 189 | 44 | 277 | 384 |
+| faults | prop_companion_full |  |  |  | 241 | 350 |
+| | all | | | | 19006 | 33869 |
 
-At 33,869 s of CPU no packing on 8 cores comes under 71 minutes, and the spec check alone holds
-30,475 s, so a run within 75 minutes needs its queue to start the project's benches beside the
-loop's, or about another 10% off the CPU (pending row ci_time).
+On a machine as slow as that of 636604c the same run would take about 80 minutes again, so the
+75 minutes hold here by the machine's speed, with 31 minutes to spare.
 
-### Cuts in this release
+### Cuts in the release of 636604c
 
 Every row, corner and sample is run as before. Each cut below names the figure it moved, from the
 sign-off runs of 636604c and 001ed30, on the schematic (random jitter from the model driven by the
