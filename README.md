@@ -401,9 +401,10 @@ steps a ring cycle, where the loop bench takes 50. On the schematic (`make dithe
 probe put the lock at code 1029.23 and the run read 9.143 ps of TIE at the pads, against 7.363 ps at
 50 steps in the sign-off run of 636604c, both within row dither's 10 ps. The two are 1.78 ps apart,
 more than the 0.5 ps that would let the 50-step figure stand for both. The 200-step run started
-1.05 codes from its window's mean, so its first cycles may still slew. The sign-off keeps 50 steps,
-because the 200-step run in lock takes 3,457 s on one thread, which on the loop bench's serial path
-would take CI past its 120-minute stop (pending row dither_fine).
+1.05 codes from its window's mean, so its first cycles may still slew. The sign-off keeps 50 steps.
+At 200 the run in lock took 3,782 s of CPU on one thread against 1,318 s at 50 (22 minutes in the CI
+run of 3369440), so the loop bench at tt would end about 45 minutes later and CI would take about
+80 minutes, past its 75 (pending row dither_fine).
 
 ## CI times
 
