@@ -955,8 +955,14 @@ The drawn switch's level-shifted lines kicked its bias
    channel, with the bias lines below them, sum above and two empty tracks on each side of ntail,
    and each bias net sees lsp and lsn within 0.1 fF of each other. With that drawing in the scratch
    copy the prop bench at tt read a charge delay of 0.32 ns, a mean of 18.58 nA and 103.5% overshoot,
-   against 0.70 ns, 8.84 nA and 32% on the schematic, so both rows hold on it at tt. The loop has
-   not run on it.
+   against 0.70 ns, 8.84 nA and 32% on the schematic, so both rows hold on it at tt. With it and the
+   17 fF slew capacitors, the loop bench at tt (scratch copy) passed its characterisation, put the
+   whole loop's lock at code 1060.89 against 1046.31 in the chain, 14.6 codes apart where the
+   schematic's chain and loop agree within 0.13%, and its settling run locked in 32 cycles against
+   the model's 30, with a peak error 23.6% from the model's and settling in 31 cycles against 19.
+   Its run in lock stopped before it began: the merged ring names the input diode's first finger
+   with vdda as its drain, and the loop's reading of the summing-node current looks for the diode
+   with sum first, so it found none.
 
 Make removed the LVS schematic after the extraction
    `make layout` built the schematic less its wire-load estimates only as a step towards the merged
