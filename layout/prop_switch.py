@@ -3,7 +3,6 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
-import pya  # noqa: E402
 
 ROW = 1.5
 UNIT_L = 8.0
@@ -78,7 +77,7 @@ def via(cell, layer, x, y):
 
 
 def thick_oxide(cell, x1, y1, x2, y2):
-    cell.shapes(cell.layout().layer(44, 0)).insert(pya.DBox(x1, y1, x2, y2))
+    kit.rect(cell, "ThickGateOx", x1, y1, x2, y2)
 
 
 def tap(cell, kind, x1, y1, x2, y2):

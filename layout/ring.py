@@ -3,11 +3,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import pya  # noqa: E402
-
 import kit  # noqa: E402
 
-EXTRA_LAYERS = {"Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "ThickGateOx": (44, 0)}
 METAL = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 CUT = ["Via1", "Via2", "Via3", "Via4"]
 
@@ -43,15 +40,20 @@ WIDTH = X_BUFFER + BUFFER_WIDTH
 
 
 def box(name, x1, y1, x2, y2):
-    spec = kit.LAYERS.get(name) or EXTRA_LAYERS[name]
-    shape = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-    top.shapes(layout.layer(*spec)).insert(shape)
+    kit.rect(top, name, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
 
 def wire(metal, x1, y1, x2, y2, width=0.2):
     half = width / 2
     box(METAL[metal - 1], min(x1, x2) - half, min(y1, y2) - half,
         max(x1, x2) + half, max(y1, y2) + half)
+
+
+def riser(x, y_from, y_to, from_metal=2, to_metal=2):
+    """A Metal3 riser from a line on one metal to a line on another."""
+    via(x, y_from, min(from_metal, 3), max(from_metal, 3))
+    wire(3, x, y_from, x, y_to)
+    via(x, y_to, min(to_metal, 3), max(to_metal, 3))
 
 
 def via(x, y, low, high):
@@ -76,7 +78,7 @@ def um(value):
 
 def shapes_of(cell, name):
     found = []
-    for shape in cell.shapes(layout.layer(*kit.LAYERS[name])).each():
+    for shape in cell.shapes(kit.layer(layout, name)).each():
         found.append(shape.dbbox())
     return sorted(found, key=lambda b: b.left)
 
@@ -209,9 +211,7 @@ def ring_stage(cx, side_in=-1):
 
         # each clamp emitter drops straight onto the opposite output line
         y_emitter = Y_OUT_P if dx in outer else Y_OUT_N
-        via(cx + dx, Y_CLAMP, 2, 3)
-        wire(3, cx + dx, Y_CLAMP, cx + dx, y_emitter)
-        via(cx + dx, y_emitter, 2, 3)
+        riser(cx + dx, Y_CLAMP, y_emitter)
 
     # output lines drawn to equal length, the p and n halves mirrored
     wire(2, cx - X_SENSE, Y_OUT_P, cx + COLUMNS[3], Y_OUT_P)
@@ -289,9 +289,7 @@ def ring_stage(cx, side_in=-1):
         for device, lane in ((lift, Y_BIAS_U), (sense, Y_CMFB), (pull, Y_PULL_GATE)):
             device.tie("s", Y_VDDA + 0.5)
             x = device.gate_via(inner_finger)
-            via(x, device.y_gate, 2, 3)
-            wire(3, x, device.y_gate, x, lane)
-            via(x, lane, 2, 3)
+            riser(x, device.y_gate, lane)
         x_drain = lift.role("d")[0]
         via(x_drain, Y_PMOS + 2.0, 1, 3)
         sense.bar("d", Y_DRAIN)
@@ -302,27 +300,19 @@ def ring_stage(cx, side_in=-1):
     source = Mos("pmosHV", 2, 1, 1, cx - 0.84, Y_PMOS, gate="bottom")
     source.tie("s", Y_VDDA + 0.5)
     x = source.gate_via(0)
-    via(x, source.y_gate, 2, 3)
-    wire(3, x, source.y_gate, x, Y_BIAS_U)
-    via(x, Y_BIAS_U, 2, 3)
+    riser(x, source.y_gate, Y_BIAS_U)
     x_drain = source.role("d")[0]
-    via(x_drain, Y_PMOS + 1.0, 1, 3)
-    wire(3, x_drain, Y_PMOS + 1.0, x_drain, Y_CMFB)
-    via(x_drain, Y_CMFB, 2, 3)
+    riser(x_drain, Y_PMOS + 1.0, Y_CMFB, 1, 2)
 
 
 def stage_input(cx, y_a, y_b, metal, side_in=-1):
     droppers = ((cx + side_in * 17.2, y_a, Y_BASE_A), (cx + side_in * 19.0, y_b, Y_BASE_B))
     for x, y_lane, y_line in droppers:
-        via(x, y_line, 2, 3)
-        wire(3, x, y_line, x, y_lane)
-        via(x, y_lane, 3, metal)
+        riser(x, y_line, y_lane, 2, metal)
 
 
 def tap(x, y_line, y_lane, metal):
-    via(x, y_line, 2, 3)
-    wire(3, x, y_line, x, y_lane)
-    via(x, y_lane, 3, metal)
+    riser(x, y_line, y_lane, 2, metal)
 
 
 def bus(x1, x2, y_p, y_n, metal):
@@ -343,9 +333,7 @@ def output_buffer(x0, y0, x_drop_a, x_drop_b, y_lane_a, y_lane_b, metal, x_iref,
     for index in (0, 11):
         tail.gate_via(index)
     wire(2, min(x_iref, centre - 8.0), tail.y_gate, max(x_iref, centre + 8.0), tail.y_gate)
-    via(x_iref, tail.y_gate, 2, 3)
-    wire(3, x_iref, 5.0, x_iref, tail.y_gate)
-    via(x_iref, 5.0, 3, 4)
+    riser(x_iref, tail.y_gate, 5.0, 2, 4)
 
     y_row = y0 + 12.0
     y_line_a, y_line_b = y0 + 8.5, y0 + 10.4
@@ -367,9 +355,7 @@ def output_buffer(x0, y0, x_drop_a, x_drop_b, y_lane_a, y_lane_b, metal, x_iref,
     for y_line in (y_line_a, y_line_b):
         wire(2, x_start, y_line, centre + columns[-1], y_line)
     for x, y_lane, y_line in ((x_drop_a, y_lane_a, y_line_a), (x_drop_b, y_lane_b, y_line_b)):
-        via(x, y_line, 2, 3)
-        wire(3, x, y_line, x, y_lane)
-        via(x, y_lane, 3, metal)
+        riser(x, y_line, y_lane, 2, metal)
     name_p, name_n = names
     wire(2, centre + columns[0], y_col_a, WIDTH, y_col_a)
     wire(2, centre + columns[0], y_col_b, WIDTH, y_col_b)
@@ -439,29 +425,19 @@ wire(3, 22.85, Y_DRAIN, 22.85, Y_NMOS + 4.65)
 
 pull_gate.bar("d", Y_DRAIN)
 x = diode_pad(pull_gate, Y_DRAIN)
-via(x, pull_gate.y_gate, 2, 3)
-wire(3, x, pull_gate.y_gate, x, Y_PULL_GATE)
-via(x, Y_PULL_GATE, 2, 3)
+riser(x, pull_gate.y_gate, Y_PULL_GATE)
 
 x = diode_pad(vbe_load, Y_PMOS + 2.0)
-via(x, vbe_load.y_gate, 2, 3)
-wire(3, x, vbe_load.y_gate, x, 30.0)
-via(x, 30.0, 2, 3)
+riser(x, vbe_load.y_gate, 30.0)
 
 x_col = vbe_collector.role("d")[0]
-via(x_col, Y_PMOS + 2.0, 1, 3)
-wire(3, x_col, Y_PMOS + 2.0, x_col, 25.6)
-via(x_col, 25.6, 2, 3)
+riser(x_col, Y_PMOS + 2.0, 25.6, 1, 2)
 
 x = diode_pad(bias_up, Y_PMOS + 2.0)
-via(x, bias_up.y_gate, 2, 3)
-wire(3, x, bias_up.y_gate, x, Y_BIAS_U)
-via(x, Y_BIAS_U, 2, 3)
+riser(x, bias_up.y_gate, Y_BIAS_U)
 
 x = bias_down.role("d")[0]
-via(x, Y_PMOS + 2.0, 1, 3)
-wire(3, x, Y_PMOS + 2.0, x, Y_BIAS_D)
-via(x, Y_BIAS_D, 2, 3)
+riser(x, Y_PMOS + 2.0, Y_BIAS_D, 1, 2)
 
 # nmos row: input mirror, VBE/R follower, lift sink reference, tail reference cascodes
 bias_in = Mos("nmos", 1, 1, 1, 0.8, Y_NMOS)
@@ -486,60 +462,42 @@ wire(4, x, bias_in.y_gate, x, 5.0)
 wire(4, x, 5.0, X_BUFFER + 25.5 + 20.4, 5.0)
 
 x = vbe_sink.role("d")[0]
-via(x, Y_NMOS + 0.5, 1, 3)
-wire(3, x, Y_NMOS + 0.5, x, 30.0)
-via(x, 30.0, 2, 3)
+riser(x, Y_NMOS + 0.5, 30.0, 1, 2)
 wire(2, x, 30.0, 33.6, 30.0)
 
 x = lift_copy.gate_via(0)
-via(x, lift_copy.y_gate, 2, 3)
-wire(3, x, lift_copy.y_gate, x, Y_TAIL_REF)
-via(x, Y_TAIL_REF, 2, 3)
+riser(x, lift_copy.y_gate, Y_TAIL_REF)
 x_copy = lift_copy.role("d")[0]
 via(x_copy, Y_NMOS + 0.2, 1, 2)
 wire(2, x_copy, Y_NMOS + 0.2, x_copy, Y_NMOS + 2.5)
 x = follower.role("d")[0]
 via(x, Y_NMOS + 2.5, 1, 2)
 wire(2, x_copy, Y_NMOS + 2.5, x, Y_NMOS + 2.5)
-via(x_copy, Y_NMOS + 2.5, 2, 3)
-wire(3, x_copy, Y_NMOS + 2.5, x_copy, Y_BIAS_U)
-via(x_copy, Y_BIAS_U, 2, 3)
+riser(x_copy, Y_NMOS + 2.5, Y_BIAS_U)
 
 follower.bar("s", Y_NMOS + 0.35)
 x = follower.gate_via(0)
-via(x, follower.y_gate, 2, 3)
-wire(3, x, follower.y_gate, x, 25.6)
-via(x, 25.6, 2, 3)
+riser(x, follower.y_gate, 25.6)
 x = follower.role("s")[-1]
-via(x, Y_NMOS + 0.35, 2, 3)
-wire(3, x, Y_NMOS + 0.35, x, 15.2)
-via(x, 15.2, 2, 3)
+riser(x, Y_NMOS + 0.35, 15.2)
 
 x_drain = sink_ref.role("d")[0]
 via(x_drain, Y_NMOS + 1.0, 1, 2)
 x = sink_ref.gate_via(0)
 wire(2, x_drain, Y_NMOS + 1.0, x_drain, sink_ref.y_gate)
 wire(2, x, sink_ref.y_gate, x_drain, sink_ref.y_gate)
-via(x, sink_ref.y_gate, 2, 3)
-wire(3, x, sink_ref.y_gate, x, Y_BIAS_D)
-via(x, Y_BIAS_D, 2, 3)
+riser(x, sink_ref.y_gate, Y_BIAS_D)
 
 cascode.bar("s", Y_NMOS + 0.35)
 cascode.bar("d", Y_NMOS + 4.65)
 diode_pad(cascode, Y_NMOS + 4.65, -1)
 via(22.85, Y_NMOS + 4.65, 2, 3)
-via(16.5, Y_NMOS + 0.35, 2, 3)
-wire(3, 16.5, Y_NMOS + 0.35, 16.5, Y_TAIL_REF)
-via(16.5, Y_TAIL_REF, 2, 3)
+riser(16.5, Y_NMOS + 0.35, Y_TAIL_REF)
 
 cascode_copy.bar("s", Y_NMOS + 0.35)
 cascode_copy.bar("d", Y_NMOS + 4.65)
-via(31.5, Y_NMOS + 0.35, 2, 3)
-wire(3, 31.5, Y_NMOS + 0.35, 31.5, Y_PULL_MID)
-via(31.5, Y_PULL_MID, 3, 4)
-via(44.0, Y_NMOS + 4.65, 2, 3)
-wire(3, 44.0, Y_NMOS + 4.65, 44.0, Y_PULL_GATE)
-via(44.0, Y_PULL_GATE, 2, 3)
+riser(31.5, Y_NMOS + 0.35, Y_PULL_MID, 2, 4)
+riser(44.0, Y_NMOS + 4.65, Y_PULL_GATE)
 
 # VBE reference npn inside its own ties, compensation cap over it
 npn(24.0, 21.0)
@@ -587,9 +545,7 @@ for x0, diode in ((BIAS_WIDTH + STAGE_WIDTH, True), (BIAS_WIDTH + 2 * STAGE_WIDT
     if diode:
         wire(2, x0, Y_NMOS + 8 - 0.35, x0, Y_TAIL_REF)
     else:
-        via(x0, Y_NMOS + 8 - 0.35, 2, 3)
-        wire(3, x0, Y_NMOS + 8 - 0.35, x0, Y_PULL_MID)
-        via(x0, Y_PULL_MID, 3, 4)
+        riser(x0, Y_NMOS + 8 - 0.35, Y_PULL_MID, 2, 4)
 
 # dummies at the tail row ends, every terminal on gnd
 for x, side in ((centres[0] - 13.25, -1), (centres[2] + 10.57, 1)):
@@ -639,9 +595,7 @@ supply = output_buffer(X_BUFFER, 0.0, X_BUFFER + 2.4, X_BUFFER + 4.0, Y_OUTPUT_P
 via(*supply, 1, 2)
 x_strap = X_BUFFER + 25.5 + 21.5
 wire(2, supply[0], supply[1], x_strap, supply[1])
-via(x_strap, supply[1], 2, 3)
-wire(3, x_strap, supply[1], x_strap, Y_VDDA + 0.5)
-via(x_strap, Y_VDDA + 0.5, 1, 3)
+riser(x_strap, supply[1], Y_VDDA + 0.5, 2, 1)
 supply = output_buffer(X_BUFFER, 23.5, X_BUFFER + 0.8, X_BUFFER + 1.6, Y_DIVIDER_P, Y_DIVIDER_N, 4,
                        X_BUFFER + 25.5 + 20.4, ("div_p", "div_n"))
 via(*supply, 1, 2)
