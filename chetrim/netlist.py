@@ -110,15 +110,17 @@ def npn_terminals(subckts, model, path, nodes, device="npn13g2"):
 
 
 def diode_devices(subckts, cell, node, supply):
-    """Instances of a cell whose drain and gate are node and whose source is supply.
+    """Instances of a cell whose gate is node, with node and supply on its drain and source.
 
-    A drawn diode comes back from the extraction as one device a finger, so there can be many.
+    A drawn diode comes back from the extraction as one device a finger, so there can be many, and a
+    finger may name either of its diffusions first.
     """
     cell = cell.lower()
     if cell not in subckts:
         raise NetlistError(f"no subcircuit {cell}")
     node, supply = node.lower(), supply.lower()
-    found = [name for name, nodes, _ in subckts[cell][1] if nodes[:3] == [node, node, supply]]
+    found = [name for name, nodes, _ in subckts[cell][1]
+             if len(nodes) >= 3 and nodes[1] == node and {nodes[0], nodes[2]} == {node, supply}]
     if not found:
         raise NetlistError(f"{cell} has no diode from {node} to {supply}")
     return found

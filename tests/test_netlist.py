@@ -58,13 +58,13 @@ EXTRACTED = """
 .subckt ring vdda gnd sum iref
 X0 sum sum vdda vdda sg13_hv_pmos w=10u l=1u pre_layout=0
 X1 ref_top sum vdda vdda sg13_hv_pmos w=10u l=1u pre_layout=0
-X2 sum sum vdda vdda sg13_hv_pmos w=10u l=1u pre_layout=0
+X2 vdda sum sum vdda sg13_hv_pmos w=10u l=1u pre_layout=0
 Cw0 sum gnd 1e-15
 .ends ring
 """
 
 
-def test_diode_found_finger_by_finger():
+def test_diode_found_finger_by_finger_either_way_round():
     subckts = netlist.subcircuits(EXTRACTED)
     assert netlist.diode_devices(subckts, "ring", "sum", "vdda") == ["x0", "x2"]
 
