@@ -962,7 +962,8 @@ The drawn switch's level-shifted lines kicked its bias
    the model's 30, with a peak error 23.6% from the model's and settling in 31 cycles against 19.
    Its run in lock stopped before it began: the merged ring names the input diode's first finger
    with vdda as its drain, and the loop's reading of the summing-node current looks for the diode
-   with sum first, so it found none.
+   with sum first, so it found none. The reading now takes either diffusion first (unit test, and
+   the merged ring's diode found as one device of 12 fingers); the loop has not run again on it.
 
 Make removed the LVS schematic after the extraction
    `make layout` built the schematic less its wire-load estimates only as a step towards the merged
