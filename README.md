@@ -451,8 +451,8 @@ benches include their characterisations):
 | faults | prop_companion_full |  |  |  | 241 | 350 |
 | | all | | | | 19006 | 33869 |
 
-The drawn oscillator's sign-off added 35 s of ngspice CPU (its dco bench: 8, 15 and 12 s at tt, slow
-and fast, `python3 tools/cpu_table.py build/signoff/chetrim_dco`), 19,041 s in all. On a machine as
+The drawn oscillator's sign-off added 36 s of ngspice CPU (its dco bench: 8, 15 and 12 s at tt, slow
+and fast, `python3 tools/cpu_table.py build/signoff/chetrim_dco`), 19,042 s in all. On a machine as
 slow as that of 636604c the same run would take about 80 minutes again, so the
 75 minutes hold here by the machine's speed, with 31 minutes to spare.
 
