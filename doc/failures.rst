@@ -924,7 +924,8 @@ The drawn ring ran at 0.79 to 0.83 of its schematic
    carries 27 to 38 fF of wiring where the estimates gave 3 fF, and stages 2 and 3 about 10 fF more
    than stage 1 because they also drive the buffers. In a scratch copy of the models configuration
    with the drawn blocks, slew capacitors cut from 32 to 17 fF (3.41 um a side) brought the extracted
-   ring's top back to the schematic's (5.094 against 5.093 GHz at tt, ring bench), 2.0% faster at
+   ring's top back to the schematic's (5.094 GHz extracted against 5.093 GHz on the schematic at tt,
+   ring bench), 2.0% faster at
    slow and 2.2% slower at fast at the dco bench, since the extraction's wiring does not follow the
    MIM corners. A 2.94 um capacitor gave 5.369 GHz and broke TM1.a where the top-plate strap met the
    PCell's plate off centre, so in the scratch drawing the strap follows the capacitor's centre. The
@@ -934,11 +935,11 @@ The drawn ring ran at 0.79 to 0.83 of its schematic
    prop_companion_full patches the switch's schematic alone, which a configuration that simulates
    the extraction never sees. Patched in the drawing too and rebuilt by `make layout`, it moved row
    bias_prop_mean to 6,733 nA against 11.63 nA on the unpatched drawing (bias bench at tt, scratch
-   copy).
+   copy, extracted).
 
 The drawn switch's level-shifted lines kicked its bias
    With the drawn switch in the prop bench at tt (scratch copy of the models configuration), the
-   steps at pgain 3 and 8 never settled: each bb edge moved the switch's output by about 1.5 uA for
+   steps at pgain 3 and 8 never settled on the extraction: each bb edge moved the switch's output by about 1.5 uA for
    4 ns, against 0.1 to 0.3 uA of step. Deleting the extraction's capacitors one group of nets at a
    time showed the cause. Without those on nsk and nhk (964 and 507 fF, most of it to the sinks'
    source lines along each array row), or on ntail, nothing changed. Without those on lsp and lsn,
@@ -954,9 +955,9 @@ The drawn switch's level-shifted lines kicked its bias
    configuration simulates. The lines now run as a pair between vdda shields at the top of the
    channel, with the bias lines below them, sum above and two empty tracks on each side of ntail,
    and each bias net sees lsp and lsn within 0.1 fF of each other. With that drawing in the scratch
-   copy the prop bench at tt read a charge delay of 0.32 ns, a mean of 18.58 nA and 103.5% overshoot,
+   copy the prop bench at tt read on the extraction a charge delay of 0.32 ns, a mean of 18.58 nA and 103.5% overshoot,
    against 0.70 ns, 8.84 nA and 32% on the schematic, so both rows hold on it at tt. With it and the
-   17 fF slew capacitors, the loop bench at tt (scratch copy) passed its characterisation, put the
+   17 fF slew capacitors, the loop bench at tt (scratch copy, extracted ring and switch) passed its characterisation, put the
    whole loop's lock at code 1060.89 against 1046.31 in the chain, 14.6 codes apart where the
    schematic's chain and loop agree within 0.13%, and its settling run locked in 32 cycles against
    the model's 30, with a peak error 23.6% from the model's and settling in 31 cycles against 19.

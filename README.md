@@ -258,6 +258,9 @@ lines below them and sum above, and two empty tracks on each side of ntail. Each
 lsp and lsn within 0.1 fF of each other (vbs 0.14 and 0.14 fF, nq2 2.13 and 2.14 fF), since every
 bb edge moves them in opposite directions.
 
+Areas, wiring and the LVS come from the sign-off of `signoff/chetrim_dco.toml` in the CI run of
+3369440, on the extraction; the couplings above from the same extraction.
+
 | Block | Area | Outline | Wiring capacitance | LVS |
 |---|---|---|---|---|
 | ring | 12,123 um2 | 238 x 51 um | 679 fF, 27 to 38 fF on each stage output | 114 devices and 8 ports match |
