@@ -977,3 +977,19 @@ The extraction could not run under its own configuration
    variable that `make layout` sets empty for the extraction. The layout fault's build remakes only
    the drawing, because the extraction's own LVS match refuses the fault, and a failed build is no
    catch.
+
+The detector's fixture refused the drawn switch
+   The detector bench copies the switch's two followers as the detector's load and refused any other
+   row on bb_p or bb_n. The extraction names the followers by number and adds 17 wiring capacitors on
+   those nets, so the bench and the loop's characterisation stopped at every corner in the scratch
+   copy. The fixture now keeps every follower on bb_p or bb_n, either way round, with the wiring, and
+   takes a capacitor's far end to ground where the fixture has no such net; it still refuses any
+   other device on those lines (unit tests). On the extracted switch the bench then read a static
+   phase error of 0.68 ps at tt against 0.64 ps on the schematic.
+
+The ring bench refused the schematic with the smaller slew capacitors
+   Run on the schematic with 17 fF slew capacitors and no wire-load estimates, the ring runs about a
+   quarter faster than the bench's time step allows, and TM 0 gave 42 steps a cycle where 50 are
+   needed (`signoff sim` ring --schematic at tt, scratch copy). The tuning plot therefore takes the
+   schematic's curve from any ring bench's table (`make plots RING_SCHEMATIC=...`) rather than from
+   a run of its own.
