@@ -415,7 +415,8 @@ Review of the corners' repairs, and of the plan for lock at every corner
 
 Findings 44 to 47 come from a reading of the release that repaired the corners, with its whole
 ``.ci/run`` repeated on a clean clone. Findings 48 to 52 come from a reading of the plan for lock at
-every corner against the landed benches and blocks. The plan was fixed for each.
+every corner against the landed benches and blocks, finding 53 from a cold start on the drawn ring.
+The plan was fixed for each but 53.
 
 .. list-table::
    :header-rows: 1
@@ -524,4 +525,9 @@ every corner against the landed benches and blocks. The plan was fixed for each.
      - The model bench runs with the mended fixture's offset and hysteresis at every corner in the
        sign-off run.
      - Row dither_every_m (model bench): 8.72, 9.55 and 8.77 ps at tt, slow and fast, met (sign-off run of 636604c); pending row dither_margin.
-
+   * - 53
+     - At slow the drawn ring's 3.2 GHz band lies above TM 255; the search presets the integral
+       beyond its measured range, and the cold start at M = 8 fails.
+     - serious
+     - Not built.
+     - Pending row layout.

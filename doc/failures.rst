@@ -993,3 +993,19 @@ The ring bench refused the schematic with the smaller slew capacitors
    needed (`signoff sim` ring --schematic at tt, scratch copy). The tuning plot therefore takes the
    schematic's curve from any ring bench's table (`make plots RING_SCHEMATIC=...`) rather than from
    a run of its own.
+
+The drawn ring's 3.2 GHz band at slow lies above TM 255
+   With the drawn ring as landed, the slow corner cannot reach 3.2 GHz with the integral at
+   mid-scale: row dco_top reads 3.372 GHz there with the integral at full scale (sign-off of
+   `signoff/chetrim_dco.toml` in the CI run of 3369440, extracted), and a scratch copy of the dco
+   bench with the integral at 1024 read 3.137 GHz (`signoff sim signoff/chetrim_dco.toml dco --corner
+   slow` of abdb412, extracted), both with no load but the bench's own. The band search therefore
+   ends at TM 255 still slow and converts what is left through the slope that it read between TM 128
+   and 192, beyond the range that it measured, into the integral preset, and the cold start at M = 8
+   fails at slow. That cold start was run with the shipped logic around a reference-cycle model whose
+   DCO curve comes from the drawn ring's transistor points at slow; no bench of the project runs it,
+   since every bench of `signoff/chetrim.toml` simulates the schematic ring, whose slow band lies at
+   TM 209, where the search's rounding leaves at most half a TM unit to the preset. The cause is the drawn wiring on each
+   stage output (above). Not fixed yet: the 17 fF slew capacitors of the scratch copy above put the
+   slow band at TM 202 in the loop's chain, but they are not landed and no cold start has run on them
+   (pending row layout).

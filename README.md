@@ -280,8 +280,10 @@ bench on the schematic, with and without its wire-load estimates.
 
 The extracted figures are those of the sign-off of `signoff/chetrim_dco.toml` in the CI run of 3369440, the schematic
 ones `signoff sim signoff/chetrim_dco.toml dco --schematic` at each corner. Row dco_top holds at every
-corner with 0.17 GHz to spare at slow. The benches of `signoff/chetrim.toml` still simulate the
-schematics, so every other row in this document comes from the schematic (pending row layout).
+corner with 0.17 GHz to spare at slow. With the drawn ring as landed, the slow corner's 3.2 GHz
+band lies above TM 255, and the cold start at M = 8 fails there (pending row layout). The benches of
+`signoff/chetrim.toml` still simulate the schematics, so every other row in this document comes from
+the schematic (pending row layout).
 
 ![Ring layout](plots/layout_ring.png)
 
