@@ -1005,7 +1005,8 @@ The drawn ring's 3.2 GHz band at slow lies above TM 255
    fails at slow. That cold start was run with the shipped logic around a reference-cycle model whose
    DCO curve comes from the drawn ring's transistor points at slow; no bench of the project runs it,
    since every bench of `signoff/chetrim.toml` simulates the schematic ring, whose slow band lies at
-   TM 209, where the search's rounding leaves at most half a TM unit to the preset. The cause is the drawn wiring on each
-   stage output (above). Not fixed yet: the 17 fF slew capacitors of the scratch copy above put the
-   slow band at TM 202 in the loop's chain, but they are not landed and no cold start has run on them
-   (pending row layout).
+   TM 209 (loop bench, sign-off run of 636604c, schematic), where the search's rounding leaves at
+   most half a TM unit to the preset. The cause is the drawn wiring on each stage output (above). Not
+   fixed yet: the 17 fF slew capacitors of the note above bring the slow band back inside the TM
+   range in the loop's chain, but they are not landed and no cold start has run on them (pending row
+   layout).

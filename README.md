@@ -425,41 +425,45 @@ analysis runs on KLU, except the whole loop's operating point: Sparse 1.3 solved
 where KLU took 60 s, and KLU lost the first point of a run in lock after 100 s of gmin and source
 stepping. A deck that fails on KLU runs again on Sparse 1.3.
 
-A `.ci/run` of 3369440 on a clean clone with an empty HOME took 2612 s (44 minutes), within the 75
-that CI is held to, with 19,006 s of ngspice CPU. The spec check took 2206 s and the fault runs 374 s,
-with 3 of 3 faults caught, and it ended SIGNOFF OPEN with 29 of 39 specification items met. The
-drawn oscillator's sign-off ran beside it (`make layout` first, then its DRC, LVS, extraction, the dco
-bench at three corners and its layout fault) and ended SIGNOFF PASS. The benches of the models
-configuration ran the same decks as in the run of 636604c and printed every figure unchanged, but
-each took about 55% of the CPU that it took there: the run of 636604c took 4789 s (80 minutes) with
-33,869 s of CPU. Nothing in those benches changed, so the cut lies in the machine that ran them. The longest bench's serial path is the loop bench at tt: the chain's run at its starting
-code, then the probe (3.7 reference cycles) beside the chain's wide runs and the characterisation, a
-chain run at the predicted code beside the probe, and the run in lock of 23 reference cycles (1582 s
-of CPU). The loop benches ended 28 minutes into the spec check and the project's own benches at 37.
-CPU by bench and corner (`python3 tools/cpu_table.py build/signoff/chetrim`; the loop and model
-benches include their characterisations):
+A `.ci/run` of 84971f7 on a clean clone with an empty HOME took 2490 s (41.5 minutes), within the
+75 that CI is held to, with 16,779 s of ngspice CPU. The spec check took 2114 s and the fault runs
+341 s, with 3 of 3 faults caught, and it ended SIGNOFF OPEN with 29 of 39 specification items met.
+The drawn oscillator's sign-off ran beside it (`make layout` first, then its DRC, LVS, extraction,
+the dco bench at three corners and its layout fault) and ended SIGNOFF PASS. Each of the 99 figures
+that its spec check wrote (build/signoff/chetrim/spec/values.csv) stands in this README or the
+pending list, to the digits given there. Since the run of 3369440 (2612 s, 19,006 s of CPU) the
+models configuration's benches have changed only in the loop's reading of the summing-node diode,
+which still finds the schematic's one device, and they took 88% of that run's CPU. The run of
+3369440 ran the decks of 636604c, printed every figure unchanged and took about 55% of its CPU: the
+run of 636604c took 4789 s (80 minutes) with 33,869 s of CPU. Nothing in those benches changed, so
+the cut lies in the machine that ran them. The longest bench's serial path is the loop bench at tt: the chain's run at its starting code, then the
+probe (3.7 reference cycles) beside the chain's wide runs and the characterisation, a chain run at
+the predicted code beside the probe, and the run in lock of 23 reference cycles (1539 s of CPU). The
+loop benches ended 30 minutes into the spec check and the project's own benches at 35. CPU by bench
+and corner (`python3 tools/cpu_table.py build/signoff/chetrim`; the loop and model benches include
+their characterisations):
 
-| Phase | Bench | tt | slow | fast | Total | Run of 636604c |
-|---|---|---|---|---|---|---|
-| spec | loop | 2428 | 2412 | 2442 | 7282 | 13052 |
-| faults | bandgap_weak_kick |  |  |  | 1906 | 3044 |
-| spec | model | 735 | 435 | 490 | 1659 | 3086 |
-| spec | prop | 488 | 286 | 739 | 1512 | 2476 |
-| spec | divider | 353 | 418 | 426 | 1197 | 2618 |
-| spec | drift | 296 | 361 | 329 | 986 | 1994 |
-| spec | outbuf | 227 (20 samples) | 382 (20 samples) | 335 (20 samples) | 944 | 1755 |
-| spec | gear | 260 | 163 | 418 | 841 | 1440 |
-| spec | ring | 260 | 241 | 334 | 835 | 1578 |
-| spec | dac | 217 | 212 | 235 | 664 | 808 |
-| spec | detector | 585 (30 samples) | 36 | 39 | 661 | 1284 |
-| spec | bias | 44 | 189 | 44 | 277 | 384 |
-| faults | prop_companion_full |  |  |  | 241 | 350 |
-| | all | | | | 19006 | 33869 |
+| Phase | Bench | tt | slow | fast | Total | Run of 3369440 | Run of 636604c |
+|---|---|---|---|---|---|---|---|
+| spec | loop | 2368 | 2292 | 2334 | 6994 | 7282 | 13052 |
+| faults | bandgap_weak_kick |  |  |  | 1648 | 1906 | 3044 |
+| spec | model | 649 | 402 | 436 | 1488 | 1659 | 3086 |
+| spec | divider | 328 | 382 | 387 | 1097 | 1197 | 2618 |
+| spec | prop | 320 | 206 | 522 | 1047 | 1512 | 2476 |
+| spec | drift | 287 | 326 | 325 | 938 | 986 | 1994 |
+| spec | outbuf | 194 (20 samples) | 317 (20 samples) | 271 (20 samples) | 782 | 944 | 1755 |
+| spec | ring | 230 | 221 | 313 | 765 | 835 | 1578 |
+| spec | gear | 184 | 117 | 291 | 592 | 841 | 1440 |
+| spec | detector | 491 (30 samples) | 31 | 29 | 551 | 661 | 1284 |
+| spec | dac | 169 | 167 | 168 | 504 | 664 | 808 |
+| faults | prop_companion_full |  |  |  | 193 | 241 | 350 |
+| spec | bias | 29 | 122 | 30 | 182 | 277 | 384 |
+| | all | | | | 16779 | 19006 | 33869 |
 
-The drawn oscillator's sign-off added 36 s of ngspice CPU (its dco bench: 8, 15 and 12 s at tt, slow
-and fast, `python3 tools/cpu_table.py build/signoff/chetrim_dco`), 19,042 s in all. On a machine as
-slow as that of 636604c the same run would take about 80 minutes again, so the
-75 minutes hold here by the machine's speed, with 31 minutes to spare.
+The drawn oscillator's sign-off added 29 s of ngspice CPU (its dco bench: 7, 12 and 10 s at tt, slow
+and fast, `python3 tools/cpu_table.py build/signoff/chetrim_dco`), 16,808 s in all. On a machine as
+slow as that of 636604c the same run would take about 80 minutes again, so the 75 minutes hold here
+by the machine's speed, with 33 minutes to spare.
 
 ### Cuts in the release of 636604c
 
