@@ -9,6 +9,12 @@ UNIT_L = 8.0
 SWITCH_L = 0.13
 ROW_UNITS = 16
 GAP = 0.5
+# unit positions in a row where a column of substrate ties splits it: a group of four units spans 34
+# to 35.4 um between two ties, so no part of the array's N+ diffusion lies more than about 18 um from
+# one, inside LU.b's 20 um; three groups of five or six would leave 25 um
+TIE_BREAKS = (4, 8, 12)
+TIE_W = 0.6  # one column of contacts, as in the tie beside the switches
+TIE_SPACE = 0.6  # keeps the tie's pSD clear of the units' N+ diffusion and their end columns
 TRACK = 0.41
 SPARE_TRACKS = 7
 
@@ -237,6 +243,39 @@ def unit_width(units):
     return units * pitch(UNIT_L) + 0.30
 
 
+def row_pieces(row):
+    """The row's segments split at the tie columns, each piece as (group, name, units, drain, source)."""
+    pieces, start = [], 0
+    ends = TIE_BREAKS + (ROW_UNITS,)
+    for name, n, drain, source in row["segments"]:
+        while n > 0:
+            group = sum(start >= b for b in TIE_BREAKS)
+            take = min(n, ends[group] - start)
+            pieces.append((group, name, take, drain, source))
+            start, n = start + take, n - take
+    return pieces
+
+
+def place_pieces(rows, x_units):
+    """Each row's pieces with their left edges, every group starting at one x in all rows, and the tie
+    columns' left edges, so that the columns run straight through the array."""
+    rows = [row_pieces(row) for row in rows]
+    starts, ties = [x_units], []
+    for group in range(len(TIE_BREAKS)):
+        width = max(sum(unit_width(p[2]) + GAP for p in pieces if p[0] == group) - GAP for pieces in rows)
+        ties.append(starts[-1] + width + TIE_SPACE)
+        starts.append(ties[-1] + TIE_W + TIE_SPACE)
+    placed = []
+    for pieces in rows:
+        x = {group: start for group, start in enumerate(starts)}
+        row = []
+        for piece in pieces:
+            row.append((x[piece[0]],) + piece[1:])
+            x[piece[0]] += unit_width(piece[2]) + GAP
+        placed.append(row)
+    return placed, ties
+
+
 def switch_width(units):
     return units * pitch(SWITCH_L) + 0.30
 
@@ -252,7 +291,8 @@ def draw_array(layout, top):
     x_units = x_switch_end + 1.5
     left_nets = ["nsk", "nhk", "nq1", "vcp", "nkb", "nkr", "gnd"]
     left_x = {net: x_units + 0.8 + 0.45 * i for i, net in enumerate(left_nets)}
-    row_end = max(x_units + sum(unit_width(s[1]) + GAP for s in row["segments"]) - GAP for row in rows)
+    placed, tie_columns = place_pieces(rows, x_units)
+    row_end = max(x + unit_width(n) for row in placed for x, _, n, _, _ in row)
     x_right = row_end + 0.6
     right_x = {net: x_right + 0.3 + 0.45 * i for i, net in enumerate(["gnd", "nq1", "vcp", "nkb", "nkr"])}
     x_iref = x_right + 2.75
@@ -290,9 +330,8 @@ def draw_array(layout, top):
             vias.setdefault(("gnd", switch_x["gnd"]), []).append(y + 0.65)
 
         # units
-        x = x_units
         gates = []
-        for index, (name, n, drain, source) in enumerate(row["segments"]):
+        for index, (x, name, n, drain, source) in enumerate(placed[j]):
             kit.place(top, kit.device(layout, "nmos", w=f"{0.5 * n:g}u", l=f"{UNIT_L:g}u", ng=n), x, y)
             ends = columns(top, x, y, 0.5, UNIT_L, n)
             gate = "gnd" if name == "dummy" else "iref"
@@ -311,7 +350,6 @@ def draw_array(layout, top):
                 source_lines[-1][2] = sources[-1] + 0.145
             else:
                 source_lines.append([source, sources[0] - 0.145, sources[-1] + 0.145])
-            x += unit_width(n) + GAP
 
         # drain and source lines, the last ones out to the right bundle
         for lines, dy in ((drain_lines, 0.65), (source_lines, -0.35)):
@@ -358,7 +396,9 @@ def draw_array(layout, top):
         kit.rect(top, "Metal2", 0, y - 0.1, x_pg + 0.145, y + 0.1)
         kit.label(top, "Metal2", gate, 0.1, y)
 
-    # substrate ring, and a tie beside the switches that keeps the lowest bit's bias units within LU.b's 20 um
+    # substrate ring, a tie between the switches and their sinks, and a column of ties through the units
+    # at each break; a column's ties sit between the gate lines of two rows, which cross it on GatPoly,
+    # and its Metal1 joins them to the ring
     y_bottom = y0 - 1.9
     y_ring_top = y0 + len(rows) * ROW - 0.1
     tap(top, "ptap1", 0.2, y_bottom, x_ring + 0.8, y_bottom + 0.8)
@@ -366,6 +406,11 @@ def draw_array(layout, top):
     for x1, x2 in ((0.2, 1.0), (x_ring, x_ring + 0.8), (x_tie, x_tie + 0.6)):
         tap(top, "ptap1", x1, y_bottom + 1.3, x2, y_ring_top - 0.5)
         kit.rect(top, "Metal1", x1 + 0.15, y_bottom + 0.15, x2 - 0.15, y_ring_top + 0.65)
+    for x1 in tie_columns:
+        for j in range(len(rows)):
+            y = y0 + j * ROW
+            tap(top, "ptap1", x1, y - 0.45, x1 + TIE_W, y + 0.4)
+        kit.rect(top, "Metal1", x1 + 0.15, y_bottom + 0.15, x1 + TIE_W - 0.15, y_ring_top + 0.65)
 
     # ground rail on the bottom edge
     y_rail = y_bottom + 0.4
