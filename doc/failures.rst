@@ -1010,3 +1010,11 @@ The drawn ring's 3.2 GHz band at slow lies above TM 255
    fixed yet: the 17 fF slew capacitors of the note above bring the slow band back inside the TM
    range in the loop's chain, but they are not landed and no cold start has run on them (pending row
    layout).
+
+The switch array's middle lay beyond LU.b's 20 um from a substrate tie
+   The units gated by iref stood in rows about 120 um long with ties only at the substrate ring and
+   beside the switches, so 84 parts of its N+ diffusion between x = 32 and 133 um lay more than 20 um
+   from any tie. The kit's deck passed the drawing, because its LU.b flags a diffusion shape only
+   when the whole of it lies out of reach. Three columns of ties now split every row into four groups
+   of four units, and `layout/kit.py` refuses to write a drawing with any part of N+ diffusion outside
+   NWell more than 20 um from a tie; run on the earlier drawing it reports the same 84 parts.

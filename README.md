@@ -251,25 +251,30 @@ with XMN and XMNP between them) is one row with a shorted dummy at each end. Eve
 the crossed feedback run as two lines of equal length on one layer, a few um apart, since coupling
 inside a pair loads the ring twice. In the switch, the 1,582 units gated by iref form 101 rows of 16
 fingers, in which each binary weight's steering and companion sinks are interleaved two rows to one,
-with reference rows between the weights and full dummy rows at both ends. The followers, the steering
-pair with XMpx at its centre and the companion mirror face one routing channel above the array. The
-level-shifted gate lines lsp and lsn run there as a pair between three vdda shields, with the bias
+with reference rows between the weights and full dummy rows at both ends. Three columns of substrate
+ties split every row into four groups of four fingers, with a tie between the gate lines of each two
+rows, so that no part of the array's N+ diffusion lies more than about 18 um from a tie. The
+followers, the steering pair with XMpx at its centre and the companion mirror face one routing
+channel above the array. The level-shifted gate lines lsp and lsn run there as a pair between three vdda shields, with the bias
 lines below them and sum above, and two empty tracks on each side of ntail. Each bias net then sees
 lsp and lsn within 0.1 fF of each other (vbs 0.14 and 0.14 fF, nq2 2.13 and 2.14 fF), since every
 bb edge moves them in opposite directions.
 
-Areas, wiring and the LVS come from the sign-off of `signoff/chetrim_dco.toml` in the CI run of
-3369440, on the extraction; the couplings above from the same extraction.
+Areas, wiring and the LVS come from `signoff run signoff/chetrim_dco.toml` on 2997416, on the
+extraction; the couplings above from the same extraction.
 
 | Block | Area | Outline | Wiring capacitance | LVS |
 |---|---|---|---|---|
 | ring | 12,123 um2 | 238 x 51 um | 679 fF, 27 to 38 fF on each stage output | 114 devices and 8 ports match |
-| prop_switch | 27,476 um2 | 154 x 179 um | 5,497 fF, 2,740 fF of it on iref | 64 devices and 14 ports match |
+| prop_switch | 28,745 um2 | 161 x 179 um | 5,773 fF, 2,854 fF of it on iref | 64 devices and 14 ports match |
 
-Both pass the kit's DRC deck with no violation. Row dco_top runs the extracted ring and switch alone
-(bench dco), the summing node fed from an ideal sink equal to the DACs' current at TM 255 with the
-integral at full scale (746, 675 and 846 uA at tt, slow and fast, from the DACs' schematics at their
-operating point into the extracted ring) and bb held, pgain 0. The schematic columns are the same
+Both pass the kit's DRC deck with no violation. Every part of their N+ diffusion outside NWell lies
+within LU.b's 20 um of a substrate tie. The deck's LU.b flags a diffusion shape only when the whole
+of it lies beyond 20 um of every tie, so `layout/kit.py` refuses to write a drawing in which any
+part lies further. Row dco_top runs the extracted ring and switch alone (bench dco), the summing
+node fed from an ideal sink equal to the DACs' current at TM 255 with the integral at full scale
+(746, 675 and 846 uA at tt, slow and fast, from the DACs' schematics at their operating point into
+the extracted ring) and bb held, pgain 0. The schematic columns are the same
 bench on the schematic, with and without its wire-load estimates.
 
 | Corner | Extracted | Schematic, no estimates | Ratio | Schematic with estimates | Ratio |
@@ -278,7 +283,7 @@ bench on the schematic, with and without its wire-load estimates.
 | slow | 3.372 GHz | 4.074 GHz | 0.828 | 4.017 GHz | 0.839 |
 | fast | 5.056 GHz | 6.379 GHz | 0.793 | 6.259 GHz | 0.808 |
 
-The extracted figures are those of the sign-off of `signoff/chetrim_dco.toml` in the CI run of 3369440, the schematic
+The extracted figures are those of `signoff run signoff/chetrim_dco.toml` on 2997416, the schematic
 ones `signoff sim signoff/chetrim_dco.toml dco --schematic` at each corner. Row dco_top holds at every
 corner with 0.17 GHz to spare at slow. With the drawn ring as landed, the slow corner's 3.2 GHz
 band lies above TM 255, and the cold start at M = 8 fails there (pending row layout). The benches of
