@@ -52,8 +52,12 @@ def label(cell, metal, text, x, y):
     cell.shapes(layer(layout, metal + ".text")).insert(pya.DText(text, x, y))
 
 
-def far_from_ties(layout, reach=20.0):
-    """Parts of N+ diffusion outside NWell that lie more than reach um from every p+ substrate tie.
+# LU.b: the farthest that any part of N+ diffusion outside NWell may lie from a p+ substrate tie, um
+TIE_REACH = 20.0
+
+
+def far_from_ties(layout):
+    """Parts of N+ diffusion outside NWell that lie more than TIE_REACH from every p+ substrate tie.
 
     LU.b asks this of every part of the diffusion; the kit's deck only asks it of each whole shape,
     so a long row with a tie at one end passes there, and the drawing is held to the rule here.
@@ -65,13 +69,14 @@ def far_from_ties(layout, reach=20.0):
 
     activ, psd, nwell = region("Activ"), region("pSD"), region("NWell")
     ties = (activ & psd) - nwell
-    return ((activ - psd) - nwell) - ties.sized(round(reach / layout.dbu))
+    return ((activ - psd) - nwell) - ties.sized(round(TIE_REACH / layout.dbu))
 
 
 def write(layout, path):
     far = far_from_ties(layout)
     if not far.is_empty():
         box = far.bbox().to_dtype(layout.dbu)
-        raise ValueError(f"{far.count()} parts of N+ diffusion lie over 20 um from a substrate tie, within {box}")
+        raise ValueError(f"{far.count()} parts of N+ diffusion lie over {TIE_REACH:g} um from a substrate tie, "
+                         f"within {box}")
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)

@@ -267,7 +267,7 @@ def place_pieces(rows, x_units):
         starts.append(ties[-1] + TIE_W + TIE_SPACE)
     placed = []
     for pieces in rows:
-        x = {group: start for group, start in enumerate(starts)}
+        x = list(starts)
         row = []
         for piece in pieces:
             row.append((x[piece[0]],) + piece[1:])
