@@ -430,45 +430,46 @@ analysis runs on KLU, except the whole loop's operating point: Sparse 1.3 solved
 where KLU took 60 s, and KLU lost the first point of a run in lock after 100 s of gmin and source
 stepping. A deck that fails on KLU runs again on Sparse 1.3.
 
-A `.ci/run` of 84971f7 on a clean clone with an empty HOME took 2490 s (41.5 minutes), within the
-75 that CI is held to, with 16,779 s of ngspice CPU. The spec check took 2114 s and the fault runs
-341 s, with 3 of 3 faults caught, and it ended SIGNOFF OPEN with 29 of 39 specification items met.
+A `.ci/run` of 0bd2b16 on a clean clone with an empty HOME took 2845 s (47.4 minutes), within the
+75 that CI is held to, with 20,519 s of ngspice CPU. The spec check took 2320 s and the fault runs
+492 s, with 3 of 3 faults caught, and it ended SIGNOFF OPEN with 29 of 39 specification items met.
 The drawn oscillator's sign-off ran beside it (`make layout` first, then its DRC, LVS, extraction,
 the dco bench at three corners and its layout fault) and ended SIGNOFF PASS. Each of the 99 figures
 that its spec check wrote (build/signoff/chetrim/spec/values.csv) stands in this README or the
-pending list, to the digits given there. Since the run of 3369440 (2612 s, 19,006 s of CPU) the
-models configuration's benches have changed only in the loop's reading of the summing-node diode,
-which still finds the schematic's one device, and they took 88% of that run's CPU. The run of
-3369440 ran the decks of 636604c, printed every figure unchanged and took about 55% of its CPU: the
-run of 636604c took 4789 s (80 minutes) with 33,869 s of CPU. Nothing in those benches changed, so
-the cut lies in the machine that ran them. The longest bench's serial path is the loop bench at tt: the chain's run at its starting code, then the
-probe (3.7 reference cycles) beside the chain's wide runs and the characterisation, a chain run at
-the predicted code beside the probe, and the run in lock of 23 reference cycles (1539 s of CPU). The
-loop benches ended 30 minutes into the spec check and the project's own benches at 35. CPU by bench
-and corner (`python3 tools/cpu_table.py build/signoff/chetrim`; the loop and model benches include
-their characterisations):
+pending list, to the digits given there (a short script, not committed, matched each against the
+numbers in both). No bench of the models configuration changed since the run of 84971f7 (2490 s,
+16,779 s of CPU), yet this run took 122% of its CPU, bench by bench from 111% to 166%, so the
+difference lies in the machine's speed or load. The run of 3369440 (2612 s, 19,006 s of CPU) ran
+the decks of 636604c, printed every figure unchanged and took about 55% of its CPU: the run of
+636604c took 4789 s (80 minutes) with 33,869 s of CPU. The longest bench's serial path is the loop bench at
+tt: the chain's run at its starting code, then the probe (3.7 reference cycles) beside the chain's
+wide runs and the characterisation, a chain run at the predicted code beside the probe, and the run
+in lock of 23 reference cycles (1443 s of CPU). The loop benches ended 31 minutes into the spec
+check and the project's own benches at 39 (the newest file of each bench's run folder). CPU by
+bench and corner (`python3 tools/cpu_table.py build/signoff/chetrim`; the loop and model benches
+include their characterisations):
 
-| Phase | Bench | tt | slow | fast | Total | Run of 3369440 | Run of 636604c |
-|---|---|---|---|---|---|---|---|
-| spec | loop | 2368 | 2292 | 2334 | 6994 | 7282 | 13052 |
-| faults | bandgap_weak_kick |  |  |  | 1648 | 1906 | 3044 |
-| spec | model | 649 | 402 | 436 | 1488 | 1659 | 3086 |
-| spec | divider | 328 | 382 | 387 | 1097 | 1197 | 2618 |
-| spec | prop | 320 | 206 | 522 | 1047 | 1512 | 2476 |
-| spec | drift | 287 | 326 | 325 | 938 | 986 | 1994 |
-| spec | outbuf | 194 (20 samples) | 317 (20 samples) | 271 (20 samples) | 782 | 944 | 1755 |
-| spec | ring | 230 | 221 | 313 | 765 | 835 | 1578 |
-| spec | gear | 184 | 117 | 291 | 592 | 841 | 1440 |
-| spec | detector | 491 (30 samples) | 31 | 29 | 551 | 661 | 1284 |
-| spec | dac | 169 | 167 | 168 | 504 | 664 | 808 |
-| faults | prop_companion_full |  |  |  | 193 | 241 | 350 |
-| spec | bias | 29 | 122 | 30 | 182 | 277 | 384 |
-| | all | | | | 16779 | 19006 | 33869 |
+| Phase | Bench | tt | slow | fast | Total | Run of 84971f7 | Run of 3369440 | Run of 636604c |
+|---|---|---|---|---|---|---|---|---|
+| spec | loop | 2628 | 2579 | 2582 | 7789 | 6994 | 7282 | 13052 |
+| faults | bandgap_weak_kick |  |  |  | 2342 | 1648 | 1906 | 3044 |
+| spec | model | 771 | 464 | 514 | 1749 | 1488 | 1659 | 3086 |
+| spec | prop | 437 | 275 | 742 | 1454 | 1047 | 1512 | 2476 |
+| spec | divider | 379 | 412 | 469 | 1259 | 1097 | 1197 | 2618 |
+| spec | drift | 400 | 387 | 450 | 1237 | 938 | 986 | 1994 |
+| spec | outbuf | 287 (20 samples) | 398 (20 samples) | 317 (20 samples) | 1002 | 782 | 944 | 1755 |
+| spec | ring | 287 | 254 | 359 | 899 | 765 | 835 | 1578 |
+| spec | gear | 248 | 150 | 409 | 806 | 592 | 841 | 1440 |
+| spec | detector | 626 (30 samples) | 43 | 40 | 709 | 551 | 661 | 1284 |
+| spec | dac | 233 | 223 | 232 | 687 | 504 | 664 | 808 |
+| faults | prop_companion_full |  |  |  | 321 | 193 | 241 | 350 |
+| spec | bias | 39 | 180 | 44 | 263 | 182 | 277 | 384 |
+| | all | | | | 20519 | 16779 | 19006 | 33869 |
 
-The drawn oscillator's sign-off added 29 s of ngspice CPU (its dco bench: 7, 12 and 10 s at tt, slow
-and fast, `python3 tools/cpu_table.py build/signoff/chetrim_dco`), 16,808 s in all. On a machine as
+The drawn oscillator's sign-off added 36 s of ngspice CPU (its dco bench: 8, 15 and 13 s at tt, slow
+and fast, `python3 tools/cpu_table.py build/signoff/chetrim_dco`), 20,555 s in all. On a machine as
 slow as that of 636604c the same run would take about 80 minutes again, so the 75 minutes hold here
-by the machine's speed, with 33 minutes to spare.
+by the machine's speed, with 28 minutes to spare.
 
 ### Cuts in the release of 636604c
 
